@@ -1,0 +1,77 @@
+"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, loop)."""
+
+import os
+import sys
+import time
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+
+
+def context():
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise spice.SimulationError("not set: " + ", ".join(missing))
+    return spice.Context(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_HEADER"],
+                         os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+
+
+def print_figures(prefix, figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+
+
+def osc(ctx):
+    import osc as oscillator
+    import ilfd
+
+    result = oscillator.measure(ctx)
+    print(f"osc {ctx.name}: f in GHz at vctrl = 0.15 V, vdd/2, vdd-0.15 V; Kvco/f at vdd/2 (schematic)")
+    for band, points in sorted(result["table"].items()):
+        cells = " ".join(f"{value:7.3f}" for value in points)
+        print(f"  band {band:2d}: {cells}   Kvco/f {result['kvco_per_v'][band]:5.2f} /V")
+
+    ratios = ilfd.ratio(ctx, bands=(0, 15, 31))
+    for band, value in sorted(ratios.items()):
+        print(f"  ilfd band {band:2d}: 2 f_ilfd / f_vco = {value:.3f} with inj_en = 0 at vdd/2")
+
+    print_figures("osc", {"fmin_ghz": result["fmin_ghz"], "fmax_ghz": result["fmax_ghz"],
+                          "band_overlap_pct": result["band_overlap_pct"]})
+
+
+def loop(ctx):
+    import loop as loop_bench
+
+    figures = loop_bench.run(ctx)
+    print_figures("loop", figures)
+
+
+MODES = {"osc": osc, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: hurtleclk_bench.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    mode = argv[1]
+    start = time.time()
+    try:
+        ctx = context()
+        MODES[mode](ctx)
+    except Exception:
+        traceback.print_exc()
+        print(f"{mode}: failed", file=sys.stderr)
+        return 1
+    print(f"{mode} {ctx.name}: simulated {ctx.simulated_ns:.0f} ns, "
+          f"cpu {ctx.cpu_seconds:.0f} s, wall {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

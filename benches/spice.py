@@ -1,0 +1,174 @@
+"""Running ngspice decks in their own folders, and reading what they print."""
+
+import os
+import re
+import subprocess
+import threading
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hurtleclk.limits.toml"
+PARENTS = ("vco", "pdiv", "hurtleclk")
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# ngspice can abort a transient and still exit 0, so the log decides
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|doanalyses:.*fail|"
+    r"^error|error on line|fatal|no such file|could not find|unknown subckt|"
+    r"singular matrix|iteration limit reached|measure .* failed)",
+    re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corner(name):
+    """The corner of the locked limits file, as a dict."""
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    for entry in corners:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"unknown corner {name!r}")
+
+
+def header_text(name, cwire=None):
+    """A corner header like the one signoff writes, with the wire load if given."""
+    entry = corner(name)
+    models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[entry["process"]]
+    lines = [f"* {name}", f".include {models}", f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    if cwire is not None:
+        lines.append(f".param cwire={cwire}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(names=None):
+    """Every subcircuit of circuits/, or the named ones, in one text."""
+    files = sorted((ROOT / "circuits").glob("*.sp"))
+    if names is not None:
+        files = [ROOT / "circuits" / f"{name}.sp" for name in names]
+    return "".join(path.read_text() + "\n" for path in files)
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise SimulationError(f"missing {osdi}")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def check_log(text, log):
+    match = FATAL.search(text)
+    if match:
+        raise SimulationError(f"{log}: {match.group(0).strip()}")
+
+
+def figures(text):
+    """Lines 'name = number' of an ngspice log, in order."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Run one deck in folder with one thread; return (figures, cpu seconds).
+
+    Raises SimulationError on a non-zero exit, a time-out or an abort in the log.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode < 0:
+        raise SimulationError(f"{log}: killed after {timeout} s or by signal {-process.returncode}")
+    if process.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exit {process.returncode}")
+    check_log(text, log)
+    cpu = usage.ru_utime + usage.ru_stime
+    return figures(text), cpu
+
+
+class Context:
+    """What a bench mode needs: the corner, its header and cells, and a runner.
+
+    Each run gets a folder of its own under folder; runs given together go in
+    parallel, one ngspice thread each.
+    """
+
+    def __init__(self, corner_name, header, netlist, folder, workers=None, cwire=None):
+        self.corner = corner(corner_name)
+        self.name = corner_name
+        self.vdd = float(self.corner["vdd"])
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.workers = workers or max(1, min(8, os.cpu_count() or 1))
+        self.cwire = cwire or os.environ.get("HURTLECLK_CWIRE", "0.15f")
+        self.cpu_seconds = 0.0
+        self.simulated_ns = 0.0
+
+    @classmethod
+    def local(cls, corner_name, folder):
+        """A context as signoff would make it: header and leaf cells in folder."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        leaves = [path.stem for path in sorted((ROOT / "circuits").glob("*.sp"))
+                  if path.stem not in PARENTS]
+        (folder / "header.spice").write_text(header_text(corner_name))
+        (folder / "cells.spice").write_text(cells_text(leaves))
+        return cls(corner_name, folder / "header.spice", folder / "cells.spice", folder)
+
+    def preamble(self, title):
+        """Title line and includes for a deck of this corner.
+
+        The netlist holds the leaf cells; the parents are read from circuits/.
+        """
+        parents = "".join(f".include {ROOT / 'circuits' / name}.sp\n" for name in PARENTS
+                          if (ROOT / "circuits" / f"{name}.sp").exists())
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{parents}"
+                f".param cwire={self.cwire}\n")
+
+    def run(self, deck, name, simulated_ns=0.0):
+        found, cpu = run(deck, self.folder / name, name)
+        self.cpu_seconds += cpu
+        self.simulated_ns += simulated_ns
+        return found
+
+    def run_many(self, jobs):
+        """jobs: list of (deck, name, simulated_ns); results in the same order."""
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(self.workers) as pool:
+            futures = [pool.submit(run, deck, self.folder / name, name) for deck, name, _ in jobs]
+            results = [future.result() for future in futures]
+        for (_, _, ns), (_, cpu) in zip(jobs, results):
+            self.cpu_seconds += cpu
+            self.simulated_ns += ns
+        return [found for found, _ in results]
