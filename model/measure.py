@@ -97,18 +97,34 @@ def edges_per_interval(reference, other):
     return np.diff(np.searchsorted(other, reference))
 
 
+def edges_per_reference(reference, other):
+    """How many edges of other fall within half a cycle of each reference edge.
+
+    The windows meet at the midpoints between reference edges, so a feedback
+    edge that moves from lagging to leading is still counted once.
+    """
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.size < 2:
+        raise MeasurementError("windows need at least two reference edges")
+    middles = (reference[1:] + reference[:-1]) / 2
+    bounds = np.concatenate(([2 * reference[0] - middles[0]], middles,
+                             [2 * reference[-1] - middles[-1]]))
+    return np.diff(np.searchsorted(other, bounds))
+
+
 def lock_state(reference, feedback, last=20, drift_limit=2e-12):
     """Lock over the edge trains of a settling run.
 
-    Locked needs one feedback edge between consecutive reference edges over
-    the whole run and offsets that move less than drift_limit (peak to peak)
+    Locked needs one feedback edge within half a cycle of every reference edge
+    over the whole run and offsets that move less than drift_limit (peak to peak)
     over the last `last` reference cycles. Returns (locked, offset of the
     last cycle, peak-to-peak drift of the last cycles).
     """
     reference = np.asarray(reference, dtype=float)
     if reference.size < last + 1:
         raise MeasurementError(f"lock needs at least {last + 1} reference edges")
-    counts = edges_per_interval(reference, feedback)
+    counts = edges_per_reference(reference, feedback)
     offsets = phase_offsets(reference[-last:], feedback)
     drift = float(offsets.max() - offsets.min())
     locked = bool(np.all(counts == 1)) and drift < drift_limit

@@ -85,6 +85,25 @@ def test_lock_of_a_settled_train():
     assert drift < 0.1e-12
 
 
+def test_an_offset_that_changes_sign_is_still_locked():
+    reference = np.arange(1, 60) * 4e-9
+    offsets = 100e-12 * np.exp(-np.arange(59) / 3.0) * np.cos(np.arange(59) / 2.0)
+    offsets[-25:] = -0.2e-12
+    feedback = reference + offsets
+    locked, offset, _ = measure.lock_state(reference, feedback)
+    assert locked
+    assert offset == pytest.approx(-0.2e-12)
+
+
+def test_windows_centred_on_reference_edges():
+    reference = np.array([4e-9, 8e-9, 12e-9])
+    feedback = np.array([4.1e-9, 7.9e-9, 12.0e-9, 14.1e-9])
+    assert list(measure.edges_per_reference(reference, feedback)) == [1, 1, 1]
+    assert list(measure.edges_per_interval(reference, feedback)) == [2, 0]
+    feedback = np.array([4.1e-9, 7.9e-9, 8.1e-9, 12.0e-9])
+    assert list(measure.edges_per_reference(reference, feedback)) == [1, 2, 1]
+
+
 def test_a_drifting_train_is_not_locked():
     reference = np.arange(1, 60) * 4e-9
     feedback = reference + 0.2e-12 * np.arange(59)

@@ -1,0 +1,307 @@
+"""Loop bench: the settling run with a behavioural oscillator, then the whole deck on transistors."""
+
+import math
+import re
+
+import numpy as np
+
+import behavioural
+import osc as oscillator
+import spice
+from model import measure
+
+CHANNEL_GHZ = 7.0
+RATIO = 28
+REFERENCE = 4e-9
+SOURCE_OHMS = 200
+EDGE = 20e-12
+
+# settling run
+SETTLE_STOP = 1e-6
+SETTLE_FIRST_EDGE = 2e-9
+PHASE_ERROR = 100e-12
+SETTLE_MAX_STEP = 5e-12
+FIT_POINTS = 9
+
+# transistor runs
+RELEASE = 3e-9
+PRE_STOP = 12e-9
+CYCLES = 10
+SIGN_OFFSET = 20e-12
+STEP = 1e-12
+
+TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def filter_values():
+    """R1, C1, C2 of the top level's filter instance, in ohms and farads."""
+    match = re.search(r"^Xlf\s.*?r1=(\S+)\s+c1=(\S+)\s+c2=(\S+)", TOP.read_text(), re.MULTILINE)
+    if not match:
+        raise LoopError(f"no filter values on Xlf in {TOP}")
+    scale = {"k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9}
+    values = []
+    for text in match.groups():
+        number = re.fullmatch(r"([0-9.]+)([kpfn]?)", text)
+        if not number:
+            raise LoopError(f"filter value {text!r} not understood")
+        values.append(float(number.group(1)) * scale.get(number.group(2), 1.0))
+    return tuple(values)
+
+
+# Band and fit
+
+def select_band(ctx):
+    """Successive approximation of the band at vmid against the channel, then the nearer neighbour."""
+    middle = ctx.vdd / 2
+    cache = {}
+
+    def frequency(band):
+        if band not in cache:
+            cache[band] = oscillator.tuning(ctx, band, [middle])[0][1]
+        return cache[band]
+
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | (1 << bit)
+        if frequency(trial) <= CHANNEL_GHZ:
+            band = trial
+    neighbours = [candidate for candidate in (band, band + 1) if candidate < oscillator.BANDS]
+    best = min(neighbours, key=lambda candidate: abs(frequency(candidate) - CHANNEL_GHZ))
+    return best, cache
+
+
+def fitted_tuning(ctx, band):
+    low, _, high = oscillator.control_points(ctx.vdd)
+    points = list(np.linspace(low, high, FIT_POINTS))
+    fit = oscillator.tuning(ctx, band, points)
+    frequencies = [value for _, value in fit]
+    if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
+        raise LoopError(f"band {band} does not rise monotonically with vctrl: {frequencies}")
+    if not frequencies[0] < CHANNEL_GHZ < frequencies[-1]:
+        raise LoopError(f"band {band} spans {frequencies[0]:.3f} to {frequencies[-1]:.3f} GHz, "
+                        f"not {CHANNEL_GHZ} GHz")
+    return [(vctrl, value * 1e9) for vctrl, value in fit]
+
+
+def control_for(fit, frequency_hz):
+    controls, frequencies = zip(*fit)
+    return float(np.interp(frequency_hz, frequencies, controls))
+
+
+def slope_at(fit, vctrl):
+    controls = np.array([point[0] for point in fit])
+    frequencies = np.array([point[1] for point in fit])
+    index = int(np.clip(np.searchsorted(controls, vctrl), 1, len(controls) - 1))
+    return (frequencies[index] - frequencies[index - 1]) / (controls[index] - controls[index - 1])
+
+
+# Settling run
+
+def settling_deck(ctx, fit, vctrl, latency):
+    r1, c1, c2 = filter_values()
+    first = SETTLE_FIRST_EDGE
+    frequency = float(np.interp(vctrl, *zip(*fit)))
+
+    # first divided-phase crossing lands PHASE_ERROR after the first reference edge
+    phase0 = 1 - (first + EDGE / 2 + PHASE_ERROR - latency) * frequency / RATIO
+    steps = int(SETTLE_STOP / REFERENCE)
+    return "\n".join([
+        ctx.preamble("loop settling run: transistor detector, pump, filter and biases, "
+                     "behavioural oscillator and dividers").rstrip("\n"),
+        behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0),
+        "Vdd vdd 0 {vdd}",
+        "Venable en 0 {vdd}",
+        "Vicp1 icp1 0 {vdd}",
+        "Vicp0 icp0 0 0",
+        "Vpreset preset 0 0",
+        f"Vref ref_source 0 PULSE(0 {{vdd}} {_number(first)} {_number(EDGE)} {_number(EDGE)} "
+        f"{_number(REFERENCE / 2 - EDGE)} {_number(REFERENCE)})",
+        f"Rref ref_source ref {SOURCE_OHMS}",
+        "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
+        "Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
+        "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
+        "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
+        f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(r1)} c1={_number(c1)} c2={_number(c2)}",
+        "Xoscillator vctrl fdiv vdd 0 oscillator",
+        # the phase node needs its initial value in the operating point too
+        f".ic v(vctrl)={_number(vctrl)} v(xlf.vc1)={_number(vctrl)} "
+        f"v(xoscillator.phase)={_number(phase0)}",
+        # Gear, because trap rang on the detector's supply and control nodes at steps
+        # of a few picoseconds and stopped the run; Gear-2 still integrates the phase ramp exactly.
+        ".option method=gear",
+        ".control",
+        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(SETTLE_MAX_STEP)}",
+        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl)",
+        ".endc",
+        ".end",
+        f"* {steps} reference cycles",
+        ""])
+
+
+def settling_run(ctx, fit, vctrl, latency):
+    name = "loop_settle"
+    ctx.run(settling_deck(ctx, fit, vctrl, latency), name, SETTLE_STOP * 1e9)
+    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl"])
+    threshold = ctx.vdd / 2
+    # the detector's input chains invert, so a rising input is a falling refn or fdivn
+    reference = measure.edges(*data["refn"], threshold, rising=False)
+    feedback = measure.edges(*data["fdivn"], threshold, rising=False)
+    locked, offset, drift = measure.lock_state(reference, feedback)
+    time, control = data["vctrl"]
+    final = float(np.mean(control[time > time[-1] - REFERENCE]))
+    offsets = measure.phase_offsets(reference, feedback)
+    return {"locked": locked, "offset": offset, "drift": drift, "vctrl": final,
+            "reference": reference, "offsets": offsets, "time": time, "control": control}
+
+
+def main_deck(ctx, band, vctrl, reference_edge, stop, title):
+    """The whole transistor deck at 7.0 GHz, N = 28, from the settled control voltage."""
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    bits.update({f"trim{bit}": 0 for bit in range(4)})
+    code = RATIO // 2 - 8
+    bits.update({f"p{bit}": (code >> bit) & 1 for bit in range(3)})
+    bits.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1})
+    sources = [f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in bits.items()]
+
+    if reference_edge is None:
+        reference = "Vref ref_source 0 0"
+    else:
+        reference = (f"Vref ref_source 0 PULSE(0 {{vdd}} {_number(reference_edge - EDGE / 2)} "
+                     f"{_number(EDGE)} {_number(EDGE)} {_number(REFERENCE / 2 - EDGE)} {_number(REFERENCE)})")
+    ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
+             "p0 p1 p2 icp0 icp1 inj_en preset div_rst vdd 0")
+    return "\n".join([
+        ctx.preamble(title).rstrip("\n"),
+        "Vdd vdd 0 {vdd}",
+        *sources,
+        reference,
+        f"Rref ref_source ref {SOURCE_OHMS}",
+        f"Vreset reset_source 0 PWL(0 {{vdd}} {_number(RELEASE)} {{vdd}} {_number(RELEASE + EDGE)} 0)",
+        f"Rreset reset_source div_rst {SOURCE_OHMS}",
+        f"Xtop {ports} hurtleclk",
+        "Cclkout clkout 0 20f",
+        f".ic v(xtop.vctrl)={_number(vctrl)} v(xtop.xlf.vc1)={_number(vctrl)} "
+        "v(xtop.ph0)={vdd} v(xtop.ph3)=0",
+        ".option method=trap",
+        ".control",
+        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)}",
+        "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
+        "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
+        ".endc",
+        ".end",
+        ""])
+
+
+WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
+
+
+def whole_runs(ctx, band, vctrl, offset):
+    """Find the first feedback edge, then run in lock at the settled offset and at a lead."""
+    threshold = ctx.vdd / 2
+    ctx.run(main_deck(ctx, band, vctrl, None, PRE_STOP, "loop whole deck, start-up to the first feedback edge"),
+            "loop_start", PRE_STOP * 1e9)
+    start = measure.read_wrdata(ctx.folder / "loop_start" / "whole.txt", WHOLE)
+    feedback = measure.edges(*start["fdivn"], threshold, rising=False)
+    if feedback.size == 0:
+        raise LoopError("no feedback edge after div_rst was released")
+    first = float(feedback[0])
+    stop = first + CYCLES * REFERENCE + REFERENCE / 4
+
+    # The reference's own chain delay is taken from the settling run.
+    jobs = []
+    for name, lead in (("loop_locked", 0.0), ("loop_lead", SIGN_OFFSET)):
+        edge = first - offset - lead - ctx.reference_delay
+        jobs.append((main_deck(ctx, band, vctrl, edge, stop, f"loop whole deck, {name}"), name, stop * 1e9))
+    ctx.run_many(jobs)
+
+    results = {}
+    for _, name, _ in jobs:
+        data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
+        reference = measure.edges(*data["refn"], threshold, rising=False)
+        feedback = measure.edges(*data["fdivn"], threshold, rising=False)
+        ring = measure.edges(*data["ring"], 0.0)
+        if reference.size < CYCLES:
+            raise LoopError(f"{name}: {reference.size} reference edges, expected {CYCLES}")
+        offsets = measure.phase_offsets(reference, feedback)
+        cycles = measure.edges_per_interval(reference, ring)
+        time, control = data["vctrl"]
+        window = time > time[-1] - REFERENCE
+        power = measure.supply_power(*data["supply"], ctx.vdd, reference[-6], reference[-1])
+        results[name] = {"offsets": offsets, "cycles": cycles,
+                         "feedback_per_cycle": measure.edges_per_interval(reference, feedback),
+                         "vctrl_end": float(np.mean(control[window])), "power": power}
+    return first, results
+
+
+def reference_delay(ctx):
+    """Delay of the detector's reference chain, from a short run of the detector alone."""
+    name = "loop_reference_chain"
+    deck = "\n".join([
+        ctx.preamble("detector reference chain delay").rstrip("\n"),
+        "Vdd vdd 0 {vdd}",
+        f"Vref ref_source 0 PULSE(0 {{vdd}} 1n {_number(EDGE)} {_number(EDGE)} 2n 4n)",
+        f"Rref ref_source ref {SOURCE_OHMS}",
+        "Vfdiv fdiv 0 0",
+        "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
+        ".option method=trap",
+        ".control",
+        f"tran {_number(STEP / 4)} 3n 0 {_number(STEP)}",
+        f"meas tran delay trig v(ref_source) val={_number(ctx.vdd / 2)} rise=1 "
+        f"targ v(xpfd.refn) val={_number(ctx.vdd / 2)} fall=1",
+        "print delay",
+        ".endc",
+        ".end", ""])
+    found = ctx.run(deck, name, 3.0)
+    if "delay" not in found:
+        raise LoopError("no reference chain delay")
+    # the source edge is centred on its PULSE start plus half the edge
+    return found["delay"] + EDGE / 2
+
+
+def run(ctx):
+    band, searched = select_band(ctx)
+    for candidate, value in sorted(searched.items()):
+        print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
+    fit = fitted_tuning(ctx, band)
+    vctrl = control_for(fit, CHANNEL_GHZ * 1e9)
+    gain = slope_at(fit, vctrl)
+    print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
+          f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
+
+    ctx.reference_delay = reference_delay(ctx)
+    settle = settling_run(ctx, fit, vctrl, behavioural_latency())
+    print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
+          f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
+          f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
+
+    first, whole = whole_runs(ctx, band, settle["vctrl"], settle["offset"])
+    locked_run, lead_run = whole["loop_locked"], whole["loop_lead"]
+    print(f"  transistor run: first feedback edge at {first * 1e9:.3f} ns after release at {RELEASE * 1e9:.1f} ns")
+    print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in locked_run["offsets"]))
+    print("  transistor run, ring cycles per reference cycle: " + " ".join(str(int(c)) for c in locked_run["cycles"]))
+    correction = lead_run["vctrl_end"] - locked_run["vctrl_end"]
+    print(f"  transistor runs: vctrl ends {correction * 1e3:+.3f} mV higher with the reference "
+          f"{SIGN_OFFSET * 1e12:.0f} ps earlier")
+
+    counts_right = bool(np.all(locked_run["cycles"] == RATIO)) and bool(np.all(locked_run["feedback_per_cycle"] == 1))
+    sign_right = correction > 0
+    locked = settle["locked"] and counts_right and sign_right
+    static = measure.worst_magnitude(locked_run["offsets"][-5:])
+    print(f"  static phase error from the transistor run: {static * 1e12:.2f} ps; "
+          f"power from the transistor run: {locked_run['power'] * 1e3:.2f} mW")
+    return {"locked": 1.0 if locked else 0.0,
+            "static_phase_error_ps": abs(static) * 1e12,
+            "power_mw": locked_run["power"] * 1e3}
+
+
+def behavioural_latency():
+    """Oscillator edge to fdiv edge: ILFD, its buffer and the retiming flop, about half a nanosecond."""
+    return 0.5e-9
