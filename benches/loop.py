@@ -24,8 +24,9 @@ SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
 
 # transistor runs
-RELEASE = 3e-9
-PRE_STOP = 12e-9
+RAMP = 0.2e-9
+RELEASE = 5e-9
+PRE_STOP = 9e-9
 CYCLES = 10
 SIGN_OFFSET = 20e-12
 STEP = 1e-12
@@ -54,6 +55,18 @@ def filter_values():
             raise LoopError(f"filter value {text!r} not understood")
         values.append(float(number.group(1)) * scale.get(number.group(2), 1.0))
     return tuple(values)
+
+
+def reference_source(first_edge):
+    """The 250 MHz reference with a 20 ps edge centred on first_edge, and none before.
+
+    A smooth source sets no breakpoints: at the breakpoints of a PULSE source the
+    kit's devices stopped the run with a vanishing time step.
+    """
+    steepness = 2 * math.atanh(0.8) / (2 * math.pi * EDGE / REFERENCE)
+    return (f"Bref ref_source 0 V = time < {_number(first_edge - REFERENCE / 4)} ? 0 : "
+            f"{{vdd/2}}*(1 + tanh({_number(steepness)}*sin({_number(2 * math.pi / REFERENCE)}"
+            f"*(time - {_number(first_edge)}))))")
 
 
 # Band and fit
@@ -122,8 +135,7 @@ def settling_deck(ctx, fit, vctrl, latency):
         "Vicp1 icp1 0 {vdd}",
         "Vicp0 icp0 0 0",
         "Vpreset preset 0 0",
-        f"Vref ref_source 0 PULSE(0 {{vdd}} {_number(first)} {_number(EDGE)} {_number(EDGE)} "
-        f"{_number(REFERENCE / 2 - EDGE)} {_number(REFERENCE)})",
+        reference_source(first + EDGE / 2),
         f"Rref ref_source ref {SOURCE_OHMS}",
         "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
         "Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
@@ -174,13 +186,13 @@ def main_deck(ctx, band, vctrl, reference_edge, stop, title):
     if reference_edge is None:
         reference = "Vref ref_source 0 0"
     else:
-        reference = (f"Vref ref_source 0 PULSE(0 {{vdd}} {_number(reference_edge - EDGE / 2)} "
-                     f"{_number(EDGE)} {_number(EDGE)} {_number(REFERENCE / 2 - EDGE)} {_number(REFERENCE)})")
+        reference = reference_source(reference_edge)
     ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
              "p0 p1 p2 icp0 icp1 inj_en preset div_rst vdd 0")
+    # TSPC nodes have no operating point at ff_cold, so the supply ramps from zero
     return "\n".join([
         ctx.preamble(title).rstrip("\n"),
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 PWL(0 0 {_number(RAMP)} {{vdd}})",
         *sources,
         reference,
         f"Rref ref_source ref {SOURCE_OHMS}",
@@ -189,10 +201,10 @@ def main_deck(ctx, band, vctrl, reference_edge, stop, title):
         f"Xtop {ports} hurtleclk",
         "Cclkout clkout 0 20f",
         f".ic v(xtop.vctrl)={_number(vctrl)} v(xtop.xlf.vc1)={_number(vctrl)} "
-        "v(xtop.ph0)={vdd} v(xtop.ph3)=0",
+        "v(xtop.ph0)={vdd/2} v(xtop.ph3)=0",
         ".option method=trap",
         ".control",
-        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)}",
+        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)} uic",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
         "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
         ".endc",
@@ -247,7 +259,7 @@ def reference_delay(ctx):
     deck = "\n".join([
         ctx.preamble("detector reference chain delay").rstrip("\n"),
         "Vdd vdd 0 {vdd}",
-        f"Vref ref_source 0 PULSE(0 {{vdd}} 1n {_number(EDGE)} {_number(EDGE)} 2n 4n)",
+        reference_source(1e-9),
         f"Rref ref_source ref {SOURCE_OHMS}",
         "Vfdiv fdiv 0 0",
         "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
@@ -262,8 +274,7 @@ def reference_delay(ctx):
     found = ctx.run(deck, name, 3.0)
     if "delay" not in found:
         raise LoopError("no reference chain delay")
-    # the source edge is centred on its PULSE start plus half the edge
-    return found["delay"] + EDGE / 2
+    return found["delay"]
 
 
 def run(ctx):
