@@ -1,5 +1,6 @@
 """hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, loop)."""
 
+import json
 import os
 import sys
 import time
@@ -32,6 +33,9 @@ def osc(ctx):
     import ilfd
 
     result = oscillator.measure(ctx)
+    table = {"corner": ctx.name, "controls": oscillator.control_points(ctx.vdd),
+             "table": result["table"], "kvco_per_v": result["kvco_per_v"]}
+    (ctx.folder / "osc_table.json").write_text(json.dumps(table, indent=1))
     print(f"osc {ctx.name}: f in GHz at vctrl = 0.15 V, vdd/2, vdd-0.15 V; Kvco/f at vdd/2 (schematic)")
     for band, points in sorted(result["table"].items()):
         cells = " ".join(f"{value:7.3f}" for value in points)

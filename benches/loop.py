@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,11 +25,12 @@ SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
 
 # transistor runs
-RAMP = 0.2e-9
-RELEASE = 5e-9
-PRE_STOP = 9e-9
+KICK = 0.1
+RELEASE = 8e-9
+PRE_STOP = 11.5e-9
 CYCLES = 10
 SIGN_OFFSET = 20e-12
+KICK_DELAY = 0.25e-9
 STEP = 1e-12
 
 TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
@@ -148,7 +150,7 @@ def settling_deck(ctx, fit, vctrl, latency):
         f"v(xoscillator.phase)={_number(phase0)}",
         # Gear, because trap rang on the detector's supply and control nodes at steps
         # of a few picoseconds and stopped the run; Gear-2 still integrates the phase ramp exactly.
-        ".option method=gear",
+        ".option method=gear rshunt=1e12",
         ".control",
         f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(SETTLE_MAX_STEP)}",
         "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl)",
@@ -174,7 +176,7 @@ def settling_run(ctx, fit, vctrl, latency):
             "reference": reference, "offsets": offsets, "time": time, "control": control}
 
 
-def main_deck(ctx, band, vctrl, reference_edge, stop, title):
+def main_deck(ctx, band, state, reference_edge, stop, title):
     """The whole transistor deck at 7.0 GHz, N = 28, from the settled control voltage."""
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     bits.update({f"trim{bit}": 0 for bit in range(4)})
@@ -189,10 +191,9 @@ def main_deck(ctx, band, vctrl, reference_edge, stop, title):
         reference = reference_source(reference_edge)
     ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
              "p0 p1 p2 icp0 icp1 inj_en preset div_rst vdd 0")
-    # TSPC nodes have no operating point at ff_cold, so the supply ramps from zero
     return "\n".join([
         ctx.preamble(title).rstrip("\n"),
-        f"Vdd vdd 0 PWL(0 0 {_number(RAMP)} {{vdd}})",
+        "Vdd vdd 0 {vdd}",
         *sources,
         reference,
         f"Rref ref_source ref {SOURCE_OHMS}",
@@ -200,11 +201,12 @@ def main_deck(ctx, band, vctrl, reference_edge, stop, title):
         f"Rreset reset_source div_rst {SOURCE_OHMS}",
         f"Xtop {ports} hurtleclk",
         "Cclkout clkout 0 20f",
-        f".ic v(xtop.vctrl)={_number(vctrl)} v(xtop.xlf.vc1)={_number(vctrl)} "
-        "v(xtop.ph0)={vdd/2} v(xtop.ph3)=0",
-        ".option method=trap",
+        *initial_lines(ctx, state),
+        # A shunt of 1 Gohm on every node lets the divider's dynamic nodes settle in the
+        # operating point; it leaks 0.35 nA, 0.01 ps of phase error against the pump.
+        ".option method=trap rshunt=1e9",
         ".control",
-        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)} uic",
+        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)}",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
         "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
         ".endc",
@@ -212,26 +214,107 @@ def main_deck(ctx, band, vctrl, reference_edge, stop, title):
         ""])
 
 
+CONTROLS = ("en", "band0", "band1", "band2", "band3", "band4", "trim0", "trim1", "trim2",
+            "trim3", "icp0", "icp1", "inj_en", "preset")
+BENCH_NETS = CONTROLS + ("vdd", "up", "upb", "dn", "dnb", "clkout")
+
+
+def analog_state(ctx, band, vctrl):
+    """Node voltages of the analog blocks at vctrl, for the whole deck's start.
+
+    The whole deck has no operating point (the TSPC flops' dynamic nodes and the
+    detector's latches), so its analog part is solved alone, with the detector's
+    outputs off and vctrl held, and the transient starts from these values.
+    """
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    levels.update({f"trim{bit}": 0 for bit in range(4)})
+    levels.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1,
+                   "up": 0, "upb": 1, "dn": 0, "dnb": 1})
+    r1, c1, c2 = filter_values()
+    deck = "\n".join([
+        ctx.preamble("analog operating point of the whole deck").rstrip("\n"),
+        "Vdd vdd 0 {vdd}",
+        *(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items()),
+        f"Vcontrol vctrl 0 {_number(vctrl)}",
+        "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
+        "Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
+        "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
+        "Xclkout ph0 ph3 clkout vdd 0 cml2cmos scale=4",
+        "Cclkout clkout 0 20f",
+        "Xilfd ph1 vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "
+        "ilfd_p ilfd_n vdd 0 ilfd",
+        "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd 0 cml2cmos scale=1",
+        "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
+        f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(r1)} c1={_number(c1)} c2={_number(c2)}",
+        f".ic v(xlf.vc1)={_number(vctrl)}",
+        ".option rshunt=1e12",
+        ".control", "op", "print all", ".endc", ".end", ""])
+    found = ctx.run(deck, "loop_operating_point")
+    state = {}
+    for name, value in found.items():
+        if name in BENCH_NETS:
+            continue
+        state[name if name == "clkout" else f"xtop.{name}"] = value
+    if "xtop.ph0" not in state or "xtop.xlf.vc1" not in state:
+        raise LoopError("the analog operating point printed no ring or filter node")
+
+    return state
+
+
+def _continued(keyword, values):
+    items = [f"v({name})={_number(value)}" for name, value in values.items()]
+    return [f"{keyword} " + " ".join(items[:8])] + ["+ " + " ".join(items[k:k + 8])
+                                                    for k in range(8, len(items), 8)]
+
+
+def initial_lines(ctx, state):
+    """Operating point of the whole deck: the analog solution as node sets, and
+    initial conditions that start the ring and the ILFD and pick one state of
+    every latch, because the divider's flops and the detector's latches leave the
+    operating point without a unique solution."""
+    held = {name: state[name] for name in ("xtop.vctrl", "xtop.xlf.vc1")}
+
+    # a differential kick starts the ring and the ILFD at once
+    for plus, minus in (("xtop.ph0", "xtop.ph3"), ("xtop.ilfd_p", "xtop.ilfd_n")):
+        held[plus] = state[plus] + KICK
+        held[minus] = state[minus] - KICK
+
+    # detector idle, divider in reset
+    held.update({f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")})
+    held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
+    held.update({"xtop.xpdiv.resync": ctx.vdd, "xtop.xpdiv.reset": ctx.vdd, "fdiv": 0.0, "cnt_tap": 0.0})
+    held.update({f"xtop.xpdiv.{node}": 0.0 for node in ("out0", "out1", "out2", "mod0", "mod1", "mod2")})
+
+    guesses = {name: value for name, value in sorted(state.items()) if name not in held}
+    return _continued(".nodeset", guesses) + _continued(".ic", held)
+
+
 WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
 
 
-def whole_runs(ctx, band, vctrl, offset):
-    """Find the first feedback edge, then run in lock at the settled offset and at a lead."""
+def start_run(ctx, band, vctrl):
+    """The whole deck from its operating point to the first feedback edge after div_rst."""
     threshold = ctx.vdd / 2
-    ctx.run(main_deck(ctx, band, vctrl, None, PRE_STOP, "loop whole deck, start-up to the first feedback edge"),
+    state = analog_state(ctx, band, vctrl)
+    ctx.run(main_deck(ctx, band, state, None, PRE_STOP, "loop whole deck, start-up to the first feedback edge"),
             "loop_start", PRE_STOP * 1e9)
     start = measure.read_wrdata(ctx.folder / "loop_start" / "whole.txt", WHOLE)
     feedback = measure.edges(*start["fdivn"], threshold, rising=False)
     if feedback.size == 0:
         raise LoopError("no feedback edge after div_rst was released")
-    first = float(feedback[0])
+    return state, float(feedback[0])
+
+
+def locked_runs(ctx, band, state, first, offset):
+    """The whole deck in lock at the settled offset, and with the reference leading more."""
+    threshold = ctx.vdd / 2
     stop = first + CYCLES * REFERENCE + REFERENCE / 4
 
     # The reference's own chain delay is taken from the settling run.
     jobs = []
     for name, lead in (("loop_locked", 0.0), ("loop_lead", SIGN_OFFSET)):
         edge = first - offset - lead - ctx.reference_delay
-        jobs.append((main_deck(ctx, band, vctrl, edge, stop, f"loop whole deck, {name}"), name, stop * 1e9))
+        jobs.append((main_deck(ctx, band, state, edge, stop, f"loop whole deck, {name}"), name, stop * 1e9))
     ctx.run_many(jobs)
 
     results = {}
@@ -243,14 +326,15 @@ def whole_runs(ctx, band, vctrl, offset):
         if reference.size < CYCLES:
             raise LoopError(f"{name}: {reference.size} reference edges, expected {CYCLES}")
         offsets = measure.phase_offsets(reference, feedback)
-        cycles = measure.edges_per_interval(reference, ring)
+        cycles = measure.edges_per_interval(feedback, ring)
         time, control = data["vctrl"]
-        window = time > time[-1] - REFERENCE
         power = measure.supply_power(*data["supply"], ctx.vdd, reference[-6], reference[-1])
         results[name] = {"offsets": offsets, "cycles": cycles,
-                         "feedback_per_cycle": measure.edges_per_interval(reference, feedback),
-                         "vctrl_end": float(np.mean(control[window])), "power": power}
-    return first, results
+                         "feedback_per_cycle": measure.edges_per_reference(reference, feedback),
+                         "kick_time": reference[0] + KICK_DELAY,
+                         "vctrl_kick": float(np.interp(reference[0] + KICK_DELAY, time, control)),
+                         "power": power}
+    return results
 
 
 def reference_delay(ctx):
@@ -287,20 +371,33 @@ def run(ctx):
     print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
           f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
 
+    # The settling run and the whole deck's start-up are independent, so they run side by side.
+    # The start-up takes the control voltage of 7.0 GHz on the fit, which is where the
+    # behavioural oscillator settles.
     ctx.reference_delay = reference_delay(ctx)
-    settle = settling_run(ctx, fit, vctrl, behavioural_latency())
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
+        starting = pool.submit(start_run, ctx, band, vctrl)
+        settle = settling.result()
+        state, first = starting.result()
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
 
-    first, whole = whole_runs(ctx, band, settle["vctrl"], settle["offset"])
+    print(f"  settled vctrl {settle['vctrl']:.4f} V against {vctrl:.4f} V from the fit, "
+          f"{(settle['vctrl'] - vctrl) * 1e3:+.2f} mV")
+    whole = locked_runs(ctx, band, state, first, settle["offset"])
     locked_run, lead_run = whole["loop_locked"], whole["loop_lead"]
     print(f"  transistor run: first feedback edge at {first * 1e9:.3f} ns after release at {RELEASE * 1e9:.1f} ns")
     print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in locked_run["offsets"]))
-    print("  transistor run, ring cycles per reference cycle: " + " ".join(str(int(c)) for c in locked_run["cycles"]))
-    correction = lead_run["vctrl_end"] - locked_run["vctrl_end"]
-    print(f"  transistor runs: vctrl ends {correction * 1e3:+.3f} mV higher with the reference "
-          f"{SIGN_OFFSET * 1e12:.0f} ps earlier")
+    print("  transistor run, ring cycles per feedback cycle: " + " ".join(str(int(c)) for c in locked_run["cycles"]))
+    print("  transistor run, feedback edges per reference edge: "
+          + " ".join(str(int(c)) for c in locked_run["feedback_per_cycle"]))
+    # The runs are alike up to the first reference edge, so the difference in vctrl
+    # just after it is the pump's answer to the extra lead alone.
+    correction = lead_run["vctrl_kick"] - locked_run["vctrl_kick"]
+    print(f"  transistor runs: {KICK_DELAY * 1e9:.2f} ns after the first reference edge vctrl is "
+          f"{correction * 1e3:+.3f} mV higher with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier")
 
     counts_right = bool(np.all(locked_run["cycles"] == RATIO)) and bool(np.all(locked_run["feedback_per_cycle"] == 1))
     sign_right = correction > 0

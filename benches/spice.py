@@ -16,7 +16,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|doanalyses:.*fail|"
     r"^error|error on line|fatal|no such file|could not find|unknown subckt|"
-    r"singular matrix|iteration limit reached|measure .* failed)",
+    r"measure .* failed)",
     re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

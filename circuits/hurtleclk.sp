@@ -19,7 +19,7 @@ Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd vss pdiv
 * detector, pump and filter
 Xpfd ref fdiv up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd vss cp
-Xlf vctrl vbuf preset vdd vss lf r1=740 c1=180p c2=6p   $ 6.6 MHz crossover at 16.2 GHz/V, 100 uA
+Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p c2=7.1p   $ 6.6 MHz crossover at 19.1 GHz/V, 100 uA
 
 * wire loads
 Cw_icp_ref icp_ref vss {cwire*cscale}
