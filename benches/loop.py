@@ -247,7 +247,7 @@ def analog_state(ctx, band, vctrl):
         "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
         f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(r1)} c1={_number(c1)} c2={_number(c2)}",
         f".ic v(xlf.vc1)={_number(vctrl)}",
-        ".option rshunt=1e12",
+        ".option rshunt=1e9",
         ".control", "op", "print all", ".endc", ".end", ""])
     found = ctx.run(deck, "loop_operating_point")
     state = {}
@@ -299,7 +299,9 @@ def start_run(ctx, band, vctrl):
     ctx.run(main_deck(ctx, band, state, None, PRE_STOP, "loop whole deck, start-up to the first feedback edge"),
             "loop_start", PRE_STOP * 1e9)
     start = measure.read_wrdata(ctx.folder / "loop_start" / "whole.txt", WHOLE)
+    # the detector's input chain settles from its initial state with one edge, well before release
     feedback = measure.edges(*start["fdivn"], threshold, rising=False)
+    feedback = feedback[feedback > RELEASE]
     if feedback.size == 0:
         raise LoopError("no feedback edge after div_rst was released")
     return state, float(feedback[0])
