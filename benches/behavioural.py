@@ -1,11 +1,8 @@
 """Behavioural oscillator and dividers for the loop's settling run."""
 
 import math
-import os
 import re
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -103,33 +100,9 @@ CYCLE = re.compile(r"^cycle\s+(\d+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def run_deck(deck, folder, name, timeout=3600):
-    """Run a deck with ngspice -b in folder; return (log text, figures, cpu seconds).
-
-    Raises spice.SimulationError on a non-zero exit, a time-out or an abort in the log.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # No device models, so the kit is not needed
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise spice.SimulationError(f"{log}: ngspice exit {code}")
-    spice.check_log(text, log)
-    return text, spice.figures(text), usage.ru_utime + usage.ru_stime
+    """Run a deck with no device models; return (log text, figures, cpu seconds)."""
+    found, cpu = spice.run(deck, folder, name, timeout, devices=False)
+    return (Path(folder) / f"{name}.log").read_text(errors="replace"), found, cpu
 
 
 def cycle_errors(text):

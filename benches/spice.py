@@ -62,7 +62,10 @@ def cells_text(names=None):
     return "".join(path.read_text() + "\n" for path in files)
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, devices=True):
+    if not devices:
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        return
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
         raise SimulationError(f"missing {osdi}")
@@ -85,14 +88,15 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run", timeout=3600, devices=True):
     """Run one deck in folder with one thread; return (figures, cpu seconds).
 
+    devices=False skips the kit's device models, for purely behavioural decks.
     Raises SimulationError on a non-zero exit, a time-out or an abort in the log.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, devices)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
