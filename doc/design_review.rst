@@ -51,8 +51,8 @@ means no test or run of the project shows the case today.
      - serious
      - Half-width cells whose nodes carry the VCO node's full capacitance.
      - ``osc`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for bands
-       0, 15 and 31 at every corner. Every band at every corner waits for the
-       divider bench.
+       0, 15 and 31 at every corner (0.990 to 1.005 in the CI run). Every band
+       at every corner waits for the divider bench.
    * - R6
      - The injector's DC current, fixed trim caps and coarse counts leave the
        ILFD about 4 % off its locked centre.
@@ -63,8 +63,10 @@ means no test or run of the project shows the case today.
      - div_rst held through calibration leaves nothing to count.
      - serious
      - div_rst released after power-up; pulsed at release on a reference edge.
-     - ``loop`` bench releases div_rst on the reference grid and the dividers
-       run before it. The logic bench is not built.
+     - Partly. The ``loop`` bench's whole deck runs the ILFD and cnt_tap before
+       release and releases div_rst at 8 ns, 1 ns before the first feedback edge,
+       but the reference is idle until that edge, so the release is not on a
+       reference edge. The logic bench is not built.
    * - R8
      - A loop railed 0.5 % off reads the right count in 92 % of windows.
      - serious
@@ -80,13 +82,16 @@ means no test or run of the project shows the case today.
      - serious
      - The loop takes the two-run form; the divider bench trims from
        free-running periods.
-     - CI prints simulated ns and CPU seconds of every bench at every corner.
+     - CI prints simulated ns and CPU seconds of every bench at every corner
+       (osc about 650 to 720 CPU seconds, loop about 2,900 to 3,300).
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
-     - ``loop`` bench prints the static phase error at every corner. The
-       lowest icp code and the mismatch seed are not covered yet.
+     - ``loop`` bench prints the static phase error at every corner, but its
+       ten transistor cycles still show the oscillator's start-up drift (63 ps
+       at ss_hot). The lowest icp code and the mismatch seed are not covered
+       yet. The pump's block deck measured 5.8 nA of leakage at ss_hot.
    * - S1
      - At ss_hot, channel 6, a band that reaches 7.0 GHz only above vdd/2
        reads 217 counts against 224 at the end code and calibration fails.

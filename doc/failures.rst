@@ -29,3 +29,48 @@ The first lock check counted feedback edges between consecutive reference
 edges. As the phase error swung from lagging to leading during settling, one
 interval held two feedback edges and the next none, so a settled loop was called
 unlocked. The count now uses windows centred on each reference edge.
+
+Whole deck from initial conditions
+----------------------------------
+
+Starting the whole transistor deck with ``uic`` from the analog operating point
+did not hold that point: the first step kicked vbp from 0.34 V to 0.93 V and the
+bias collapsed, then needed tens of nanoseconds to start again. Starting from
+zero with a supply ramp left the ring and the ILFD at their symmetric point for
+several nanoseconds. The whole deck now finds a true operating point. Its analog
+part is solved alone with vctrl held and given as node sets, the detector's
+latches and the divider's flops get initial states, and a 1 GΩ shunt on every
+node lets the TSPC dynamic nodes settle. Without the shunt the divider alone had
+no operating point.
+
+Analog operating point at ff_cold
+---------------------------------
+
+The analog operating point with vctrl held failed at ff_cold in every stepping
+method with a 1 TΩ shunt. A 1 GΩ shunt converges.
+
+Early feedback edge at start-up
+-------------------------------
+
+In the first CI run the detector's input chain made one falling edge while it
+settled from its initial state, at 0.6 ns, and the bench took it for the first
+feedback edge after release. The reference was then placed 9 ns early and tt was
+judged unlocked. Edges before the release are now ignored.
+
+Settling run at ff_cold
+-----------------------
+
+Open. At ff_cold the settling run stops 45 ps after its start with a vanishing
+time step at the 5 ps step limit. A 2 ps limit runs, but costs about 2.5 times
+as much, which the CI time does not allow. lock_corners and static_phase_error
+are listed as pending for it.
+
+Static phase error over ten cycles
+----------------------------------
+
+Open. The transistor run starts at the offset the settling run settled to, but
+the oscillator in the whole deck still drifts while its biases settle, by about
+0.5 % at first and decaying over about 15 ns. At ss_hot the offset moved from
+−2.9 ps to 63 ps over the ten cycles, so the row reads the drift. The fix is a
+longer start-up before the reference begins, or a start from a settled state of
+the whole deck; both cost run time that has to be found first.

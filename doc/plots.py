@@ -54,7 +54,7 @@ def lock(folder, out, vdd):
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title("Settling run, tt: transistor detector, pump and filter, behavioural oscillator")
+    top.set_title("Settling run at tt")
     figure.tight_layout()
     figure.savefig(out)
 
