@@ -74,3 +74,14 @@ the oscillator in the whole deck still drifts while its biases settle, by about
 −2.9 ps to 63 ps over the ten cycles, so the row reads the drift. The fix is a
 longer start-up before the reference begins, or a start from a settled state of
 the whole deck; both cost run time that has to be found first.
+
+Transistor run at tt not locked
+-------------------------------
+
+Open. In the CI run the tt transistor run started 0.9 ps from the settled offset,
+then the feedback fell up to 700 ps behind over the next cycles and was coming
+back (346 ps at the tenth). The ring-cycle count also took the detector chain's
+start-up edge as a feedback edge, so its first interval read 54 ring cycles.
+Both point at the whole deck's start: the oscillator and its biases are not
+settled when the reference starts, and edges before release must be dropped in
+every count, not only in the search for the first edge.
