@@ -19,7 +19,7 @@ EDGE = 20e-12
 
 # settling run
 SETTLE_STOP = 1e-6
-SETTLE_FIRST_EDGE = 2e-9
+SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
 SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
@@ -59,16 +59,28 @@ def filter_values():
     return tuple(values)
 
 
-def reference_source(first_edge):
-    """The 250 MHz reference with a 20 ps edge centred on first_edge, and none before.
+def reference_source(first_edge, earlier=1):
+    """The 250 MHz reference with a 20 ps edge centred on first_edge and `earlier`
+    whole cycles before it, low until then.
 
     A smooth source sets no breakpoints: at the breakpoints of a PULSE source the
     kit's devices stopped the run with a vanishing time step.
     """
     steepness = 2 * math.atanh(0.8) / (2 * math.pi * EDGE / REFERENCE)
-    return (f"Bref ref_source 0 V = time < {_number(first_edge - REFERENCE / 4)} ? 0 : "
+    start = first_edge - REFERENCE / 4 - earlier * REFERENCE
+    if start < 0:
+        raise LoopError(f"the reference would start at {start * 1e9:.2f} ns, before the run")
+    return (f"Bref ref_source 0 V = time < {_number(start)} ? 0 : "
             f"{{vdd/2}}*(1 + tanh({_number(steepness)}*sin({_number(2 * math.pi / REFERENCE)}"
             f"*(time - {_number(first_edge)}))))")
+
+
+def detector_enable(first_edge):
+    """pfd_en, released on the reference's falling edge half a cycle before first_edge."""
+    release = first_edge - REFERENCE / 2
+    return [f"Vpfd_en pfd_en_source 0 PWL(0 0 {_number(release - EDGE / 2)} 0 "
+            f"{_number(release + EDGE / 2)} {{vdd}})",
+            f"Rpfd_en pfd_en_source pfd_en {SOURCE_OHMS}"]
 
 
 # Band and fit
@@ -139,9 +151,10 @@ def settling_deck(ctx, fit, vctrl, latency):
         "Vpreset preset 0 0",
         reference_source(first + EDGE / 2),
         f"Rref ref_source ref {SOURCE_OHMS}",
+        *detector_enable(first + EDGE / 2),
         "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
         "Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
-        "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
+        "Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd",
         "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
         f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(r1)} c1={_number(c1)} c2={_number(c2)}",
         "Xoscillator vctrl fdiv vdd 0 oscillator",
@@ -186,16 +199,17 @@ def main_deck(ctx, band, state, reference_edge, stop, title):
     sources = [f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in bits.items()]
 
     if reference_edge is None:
-        reference = "Vref ref_source 0 0"
+        reference = ["Vref ref_source 0 0", "Vpfd_en pfd_en 0 0"]
     else:
-        reference = reference_source(reference_edge)
+        reference = [reference_source(reference_edge, int((reference_edge - REFERENCE / 4) // REFERENCE)),
+                     *detector_enable(reference_edge)]
     ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
-             "p0 p1 p2 icp0 icp1 inj_en preset div_rst vdd 0")
+             "p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd 0")
     return "\n".join([
         ctx.preamble(title).rstrip("\n"),
         "Vdd vdd 0 {vdd}",
         *sources,
-        reference,
+        *reference,
         f"Rref ref_source ref {SOURCE_OHMS}",
         f"Vreset reset_source 0 PWL(0 {{vdd}} {_number(RELEASE)} {{vdd}} {_number(RELEASE + EDGE)} 0)",
         f"Rreset reset_source div_rst {SOURCE_OHMS}",
@@ -345,10 +359,10 @@ def reference_delay(ctx):
     deck = "\n".join([
         ctx.preamble("detector reference chain delay").rstrip("\n"),
         "Vdd vdd 0 {vdd}",
-        reference_source(1e-9),
+        reference_source(1e-9, earlier=0),
         f"Rref ref_source ref {SOURCE_OHMS}",
         "Vfdiv fdiv 0 0",
-        "Xpfd ref fdiv up upb dn dnb vdd 0 pfd",
+        "Xpfd ref fdiv vdd up upb dn dnb vdd 0 pfd",
         ".option method=trap",
         ".control",
         f"tran {_number(STEP / 4)} 3n 0 {_number(STEP)}",

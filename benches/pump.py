@@ -274,7 +274,7 @@ Vref ref_source 0 pwl({_clock_pwl(ref, 50e-12, period)})
 Rref ref_source ref 500
 Vfdiv fdiv_source 0 pwl({_clock_pwl(fdiv, 20e-12, period)})
 Rfdiv fdiv_source fdiv 200
-Xpfd ref fdiv up upb dn dnb vdd 0 pfd
+Xpfd ref fdiv vdd up upb dn dnb vdd 0 pfd
 Xbias vdd icp_ref iamp iamp_rep vdd 0 bias
 {REPLICA_BIAS_LOAD}
 Vicp0 icp0 0 {icp0}

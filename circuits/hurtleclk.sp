@@ -1,6 +1,6 @@
 * hurtleclk top: PLL core, 4.0 to 7.0 GHz from 250 MHz
 .subckt hurtleclk ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 p0 p1 p2 icp0 icp1 inj_en preset div_rst vdd vss
++ trim0 trim1 trim2 trim3 p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd vss
 
 * references
 Xbias en icp_ref iamp_cp iamp_rep vdd vss bias
@@ -17,7 +17,7 @@ Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd vss cml2cmos scale=1
 Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd vss pdiv
 
 * detector, pump and filter
-Xpfd ref fdiv up upb dn dnb vdd vss pfd
+Xpfd ref fdiv pfd_en up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd vss cp
 Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p c2=7.1p   $ 6.6 MHz crossover at 19.1 GHz/V, 100 uA
 

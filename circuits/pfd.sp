@@ -1,6 +1,6 @@
-* Tri-state NAND phase-frequency detector with input squaring and a gate-delay reset
+* Tri-state NAND phase-frequency detector with input squaring, a gate-delay reset and an enable
 
-.subckt pfd ref fdiv up upb dn dnb vdd vss
+.subckt pfd ref fdiv en up upb dn dnb vdd vss
 
 * Reference squaring, three inverters
 * fdiv gets the same chain, so both edges see the same delay.
@@ -77,18 +77,27 @@ Nrst_p2 reset ulatch vdd vdd pmos_lvt nfin=2 l=21n
 Nrst_p3 reset din vdd vdd pmos_lvt nfin=2 l=21n
 Nrst_p4 reset dlatch vdd vdd pmos_lvt nfin=2 l=21n
 
-* Reset delay, four long-channel inverters
-* Holds both outputs on for 60 to 70 ps after the later edge at tt (45 to
-* 100 ps over the corners), so the pump switches settle fully and there is
-* no dead zone.
-Nrd1_n rd1 reset vss vss nmos_lvt nfin=1 l=84n   $ 84 nm sets about 60 ps at tt with the NAND4
+* Reset delay, three long-channel inverters and a NOR
+* Holds both outputs on for 70 to 80 ps after the later edge at tt, so the
+* pump switches settle fully and there is no dead zone.
+Nrd1_n rd1 reset vss vss nmos_lvt nfin=1 l=84n   $ 84 nm sets about 70 ps at tt with the NAND4
 Nrd1_p rd1 reset vdd vdd pmos_lvt nfin=1 l=84n
 Nrd2_n rd2 rd1 vss vss nmos_lvt nfin=1 l=84n
 Nrd2_p rd2 rd1 vdd vdd pmos_lvt nfin=1 l=84n
 Nrd3_n rd3 rd2 vss vss nmos_lvt nfin=1 l=84n
 Nrd3_p rd3 rd2 vdd vdd pmos_lvt nfin=1 l=84n
+
+* Enable, the last stage as NOR(rd3, disable)
+* While en is low resetd stays low, so both outputs are off and the latches follow their
+* inputs without holding a state. An edge seen while disabled, such as the input chain
+* leaving its initial state, is never stored. Released with an input high, that side
+* waits for its next rising edge, so en may rise on either edge of the reference.
+Ndisable_n disable en vss vss nmos_lvt nfin=1 l=21n
+Ndisable_p disable en vdd vdd pmos_lvt nfin=1 l=21n
 Nrd4_n resetd rd3 vss vss nmos_lvt nfin=2 l=21n
-Nrd4_p resetd rd3 vdd vdd pmos_lvt nfin=2 l=21n
+Nrd4_off resetd disable vss vss nmos_lvt nfin=2 l=21n
+Nrd4_p rd4_s rd3 vdd vdd pmos_lvt nfin=4 l=21n   $ two in series, twice the inverter's fins
+Nrd4_enable resetd disable rd4_s vdd pmos_lvt nfin=4 l=21n
 
 * Up outputs
 * upb goes through two inverters and up through an always-on
@@ -151,6 +160,9 @@ Cw_rd1 rd1 vss {cwire*cscale}
 Cw_rd2 rd2 vss {cwire*cscale}
 Cw_rd3 rd3 vss {cwire*cscale}
 Cw_resetd resetd vss {cwire*cscale}
+Cw_en en vss {cwire*cscale}
+Cw_disable disable vss {cwire*cscale}
+Cw_rd4_s rd4_s vss {cwire*cscale}
 Cw_upa upa vss {cwire*cscale}
 Cw_upt upt vss {cwire*cscale}
 Cw_dna dna vss {cwire*cscale}

@@ -1,4 +1,4 @@
-pfd: up and down pulse widths for ref leading by 0, +50 and -50 ps, reset pulse, zero-charge offset, power
+pfd: enable, up and down pulse widths for ref leading by 0, +50 and -50 ps, reset pulse, zero-charge offset, power
 .include header.spice
 .include cells.spice
 
@@ -8,7 +8,7 @@ Vcp vdd_cp 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
 * Reference, a slow 50 ps edge through 500 ohm
-* Cycle 1 settles the start; then ref leads fdiv by 0, +50, -50, +5, -5 ps,
+* Cycle 1 comes while the detector is disabled; then ref leads fdiv by 0, +50, -50, +5, -5 ps,
 * timed at the 50 % points of the sources.
 Vref ref_source 0 pwl(0 0 1.9750n 0 2.0250n {vdd} 3.9750n {vdd} 4.0250n 0
 + 5.9750n 0 6.0250n {vdd} 7.9750n {vdd} 8.0250n 0 9.9250n 0 9.9750n {vdd} 11.9250n {vdd} 11.9750n 0
@@ -23,8 +23,12 @@ Vfdiv fdiv_source 0 pwl(0 0 1.9900n 0 2.0100n {vdd} 3.9900n {vdd} 4.0100n 0
 + 21.9900n 0 22.0100n {vdd} 23.9900n {vdd} 24.0100n 0)
 Rfdiv fdiv_source fdiv 200
 
+* Enable, held off through cycle 1 and released while both inputs are high
+Ven en_source 0 pwl(0 0 2.99n 0 3.01n {vdd})
+Ren en_source en 200
+
 * Detector, loaded by the pump at icp = 2 with vctrl held at vdd/2
-Xpfd ref fdiv up upb dn dnb vdd_pfd 0 pfd
+Xpfd ref fdiv en up upb dn dnb vdd_pfd 0 pfd
 Xbias vdd_bias icp_ref iamp iamp_rep vdd_bias 0 bias
 Nreplica_load iamp_rep iamp_rep 0 0 nmos_lvt nfin=2 l=84n
 Vicp1 icp1 0 {vdd}
@@ -37,6 +41,14 @@ Xcp up upb dn dnb 0 icp1 icp_ref iamp vctrl vbuf vdd_cp 0 cp
 .control
 tran 1p 25n
 let half = v(vdd_pfd)[0]/2
+
+* Disabled: neither output may move in cycle 1, and the release at 3 ns with both
+* inputs high must start nothing before the edges at 6 ns
+meas tran up_disabled max v(up) from=0 to=5.5e-9
+meas tran dn_disabled max v(dn) from=0 to=5.5e-9
+let pfd_disabled_up_v = up_disabled
+let pfd_disabled_dn_v = dn_disabled
+print pfd_disabled_up_v pfd_disabled_dn_v
 
 * Each case: lead at the pins, pulse widths, charge into the pump's output
 let start = 5e-9
