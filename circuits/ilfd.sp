@@ -9,11 +9,11 @@
 * stage 0, injected
 Npair_p0 ring1n outp tail0 vss nmos_lvt nfin=16 nf=16 l=42n   $ half the cell's pair
 Npair_n0 ring1p outn tail0 vss nmos_lvt nfin=16 nf=16 l=42n
-Ntail0 tail0 vbn vss vss nmos_lvt nfin=20 nf=4 l=42n   $ half tail less the sign slice and the injector
-Ndiode_p0 ring1p ring1p vdd vdd pmos_lvt nfin=14 nf=8 l=42n   $ half the cell's load
-Ncontrol_p0 ring1p vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n   $ half less the sign slice
-Ndiode_n0 ring1n ring1n vdd vdd pmos_lvt nfin=14 nf=8 l=42n
-Ncontrol_n0 ring1n vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n
+Ntail0 tail0 vbn vss vss nmos_lvt nfin=24 nf=3 l=42n   $ half tail less the sign slice and the injector
+Ndiode_p0 ring1p ring1p vdd vdd pmos_lvt nfin=13 nf=8 l=42n   $ half the cell's load less the sign slice
+Ncontrol_p0 ring1p vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ndiode_n0 ring1n ring1n vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_n0 ring1n vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
 
 * stage 0 node load
 * Half-width devices leave a node short of the cell's device capacitance. Ngate puts
@@ -70,28 +70,36 @@ Nswitch4_n0 plate4_n0 band4 vdd vdd pmos_lvt nfin=12 nf=4
 Nidle4_n0 plate4_n0 vdd vdd vdd pmos_lvt nfin=12 nf=4
 Rkeep4_n0 plate4_n0 vss {400k*rscale}
 
-* stage 0 trim slices
-Ntrim0_tail0 tail0 trimn0 vss vss nmos_lvt nfin=1 l=42n
-Ntrim0_control_p0 ring1p trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim0_control_n0 ring1n trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim1_tail0 tail0 trimn1 vss vss nmos_lvt nfin=2 l=42n
-Ntrim1_control_p0 ring1p trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim1_control_n0 ring1n trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim2_tail0 tail0 trimn2 vss vss nmos_lvt nfin=4 l=42n
-Ntrim2_control_p0 ring1p trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim2_control_n0 ring1n trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim3_tail0 tail0 trimn3 vss vss nmos_lvt nfin=8 l=42n
-Ntrim3_control_p0 ring1p trimp3 vdd vdd pmos_lvt nfin=24 l=42n
-Ntrim3_control_n0 ring1n trimp3 vdd vdd pmos_lvt nfin=24 l=42n
+* stage 0 trim slices, units 1, 2, 4 and 8
+Ntrim0_tail0 tail0 trimn0 vss vss nmos_lvt nfin=2 l=42n
+Ntrim0_diode_p0 ring1p ring1p diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_p0 ring1p trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim0_diode_n0 ring1n ring1n diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_n0 ring1n trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim1_tail0 tail0 trimn1 vss vss nmos_lvt nfin=4 l=42n
+Ntrim1_diode_p0 ring1p ring1p diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_p0 ring1p trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim1_diode_n0 ring1n ring1n diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_n0 ring1n trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim2_tail0 tail0 trimn2 vss vss nmos_lvt nfin=8 l=42n
+Ntrim2_diode_p0 ring1p ring1p diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_p0 ring1p trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim2_diode_n0 ring1n ring1n diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_n0 ring1n trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim3_tail0 tail0 trimn3 vss vss nmos_lvt nfin=16 l=42n
+Ntrim3_diode_p0 ring1p ring1p diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_p0 ring1p trimp3 vdd vdd pmos_lvt nfin=8 l=42n
+Ntrim3_diode_n0 ring1n ring1n diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_n0 ring1n trimp3 vdd vdd pmos_lvt nfin=8 l=42n
 
 * stage 1
 Npair_p1 ring2n ring1p tail1 vss nmos_lvt nfin=16 nf=16 l=42n
 Npair_n1 ring2p ring1n tail1 vss nmos_lvt nfin=16 nf=16 l=42n
-Ntail1 tail1 vbn vss vss nmos_lvt nfin=17 nf=8 l=42n   $ half tail less the sign slice
-Ndiode_p1 ring2p ring2p vdd vdd pmos_lvt nfin=14 nf=8 l=42n
-Ncontrol_p1 ring2p vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n
-Ndiode_n1 ring2n ring2n vdd vdd pmos_lvt nfin=14 nf=8 l=42n
-Ncontrol_n1 ring2n vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n
+Ntail1 tail1 vbn vss vss nmos_lvt nfin=16 nf=8 l=42n   $ half tail less the sign slice
+Ndiode_p1 ring2p ring2p vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_p1 ring2p vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ndiode_n1 ring2n ring2n vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_n1 ring2n vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
 
 * stage 1 node load
 Cfixed_p1 ring2p vss {42f*cscale}
@@ -141,28 +149,36 @@ Nswitch4_n1 plate4_n1 band4 vdd vdd pmos_lvt nfin=12 nf=4
 Nidle4_n1 plate4_n1 vdd vdd vdd pmos_lvt nfin=12 nf=4
 Rkeep4_n1 plate4_n1 vss {400k*rscale}
 
-* stage 1 trim slices
-Ntrim0_tail1 tail1 trimn0 vss vss nmos_lvt nfin=1 l=42n
-Ntrim0_control_p1 ring2p trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim0_control_n1 ring2n trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim1_tail1 tail1 trimn1 vss vss nmos_lvt nfin=2 l=42n
-Ntrim1_control_p1 ring2p trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim1_control_n1 ring2n trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim2_tail1 tail1 trimn2 vss vss nmos_lvt nfin=4 l=42n
-Ntrim2_control_p1 ring2p trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim2_control_n1 ring2n trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim3_tail1 tail1 trimn3 vss vss nmos_lvt nfin=8 l=42n
-Ntrim3_control_p1 ring2p trimp3 vdd vdd pmos_lvt nfin=24 l=42n
-Ntrim3_control_n1 ring2n trimp3 vdd vdd pmos_lvt nfin=24 l=42n
+* stage 1 trim slices, units 1, 2, 4 and 8
+Ntrim0_tail1 tail1 trimn0 vss vss nmos_lvt nfin=2 l=42n
+Ntrim0_diode_p1 ring2p ring2p diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_p1 ring2p trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim0_diode_n1 ring2n ring2n diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_n1 ring2n trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim1_tail1 tail1 trimn1 vss vss nmos_lvt nfin=4 l=42n
+Ntrim1_diode_p1 ring2p ring2p diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_p1 ring2p trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim1_diode_n1 ring2n ring2n diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_n1 ring2n trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim2_tail1 tail1 trimn2 vss vss nmos_lvt nfin=8 l=42n
+Ntrim2_diode_p1 ring2p ring2p diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_p1 ring2p trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim2_diode_n1 ring2n ring2n diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_n1 ring2n trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim3_tail1 tail1 trimn3 vss vss nmos_lvt nfin=16 l=42n
+Ntrim3_diode_p1 ring2p ring2p diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_p1 ring2p trimp3 vdd vdd pmos_lvt nfin=8 l=42n
+Ntrim3_diode_n1 ring2n ring2n diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_n1 ring2n trimp3 vdd vdd pmos_lvt nfin=8 l=42n
 
 * stage 2, crossed back to stage 0
 Npair_p2 outp ring2p tail2 vss nmos_lvt nfin=16 nf=16 l=42n
 Npair_n2 outn ring2n tail2 vss nmos_lvt nfin=16 nf=16 l=42n
-Ntail2 tail2 vbn vss vss nmos_lvt nfin=17 nf=8 l=42n   $ half tail less the sign slice
-Ndiode_p2 outn outn vdd vdd pmos_lvt nfin=14 nf=8 l=42n
-Ncontrol_p2 outn vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n
-Ndiode_n2 outp outp vdd vdd pmos_lvt nfin=14 nf=8 l=42n
-Ncontrol_n2 outp vbp vdd vdd pmos_lvt nfin=22 nf=4 l=42n
+Ntail2 tail2 vbn vss vss nmos_lvt nfin=16 nf=8 l=42n   $ half tail less the sign slice
+Ndiode_p2 outn outn vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_p2 outn vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ndiode_n2 outp outp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_n2 outp vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
 
 * stage 2 node load
 Cfixed_p2 outn vss {42f*cscale}
@@ -212,24 +228,34 @@ Nswitch4_n2 plate4_n2 band4 vdd vdd pmos_lvt nfin=12 nf=4
 Nidle4_n2 plate4_n2 vdd vdd vdd pmos_lvt nfin=12 nf=4
 Rkeep4_n2 plate4_n2 vss {400k*rscale}
 
-* stage 2 trim slices
-Ntrim0_tail2 tail2 trimn0 vss vss nmos_lvt nfin=1 l=42n
-Ntrim0_control_p2 outn trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim0_control_n2 outp trimp0 vdd vdd pmos_lvt nfin=3 l=42n
-Ntrim1_tail2 tail2 trimn1 vss vss nmos_lvt nfin=2 l=42n
-Ntrim1_control_p2 outn trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim1_control_n2 outp trimp1 vdd vdd pmos_lvt nfin=6 l=42n
-Ntrim2_tail2 tail2 trimn2 vss vss nmos_lvt nfin=4 l=42n
-Ntrim2_control_p2 outn trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim2_control_n2 outp trimp2 vdd vdd pmos_lvt nfin=12 l=42n
-Ntrim3_tail2 tail2 trimn3 vss vss nmos_lvt nfin=8 l=42n
-Ntrim3_control_p2 outn trimp3 vdd vdd pmos_lvt nfin=24 l=42n
-Ntrim3_control_n2 outp trimp3 vdd vdd pmos_lvt nfin=24 l=42n
+* stage 2 trim slices, units 1, 2, 4 and 8
+Ntrim0_tail2 tail2 trimn0 vss vss nmos_lvt nfin=2 l=42n
+Ntrim0_diode_p2 outn outn diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_p2 outn trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim0_diode_n2 outp outp diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_n2 outp trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim1_tail2 tail2 trimn1 vss vss nmos_lvt nfin=4 l=42n
+Ntrim1_diode_p2 outn outn diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_p2 outn trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim1_diode_n2 outp outp diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_n2 outp trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim2_tail2 tail2 trimn2 vss vss nmos_lvt nfin=8 l=42n
+Ntrim2_diode_p2 outn outn diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_p2 outn trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim2_diode_n2 outp outp diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_n2 outp trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim3_tail2 tail2 trimn3 vss vss nmos_lvt nfin=16 l=42n
+Ntrim3_diode_p2 outn outn diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_p2 outn trimp3 vdd vdd pmos_lvt nfin=8 l=42n
+Ntrim3_diode_n2 outp outp diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_n2 outp trimp3 vdd vdd pmos_lvt nfin=8 l=42n
 
 * trim decode
-* A slice is in while its gates sit on vbn and vbp and out while they sit on vss and vdd.
-* Switching the gates keeps every switch out of the cell's current path. trim3 has
-* weight -8, so its slice is in at trim3 = 0 and the half-width cell is at code 0.
+* A unit is two tail fins and one fin of each load, switched together, because the
+* control load alone moves f the wrong way below its nominal width. Tail and control
+* slices switch at their gates, between vbn or vbp and the rail, so no switch carries
+* their current; the diode slices share one source switch a bit. trim3 has weight -8,
+* so its slice is in at trim3 = 0 and the cell is exactly half-width at code 0.
 Ntrim0_inv_n trimb0 trim0 vss vss nmos_lvt nfin=2
 Ntrim0_inv_p trimb0 trim0 vdd vdd pmos_lvt nfin=2
 Ntrim0_passn_n trimn0 trim0 vbn vss nmos_lvt nfin=2
@@ -238,6 +264,7 @@ Ntrim0_offn trimn0 trimb0 vss vss nmos_lvt nfin=2
 Ntrim0_passp_n trimp0 trim0 vbp vss nmos_lvt nfin=2
 Ntrim0_passp_p trimp0 trimb0 vbp vdd pmos_lvt nfin=2
 Ntrim0_offp trimp0 trim0 vdd vdd pmos_lvt nfin=2
+Ntrim0_diode_switch diodesource0 trimb0 vdd vdd pmos_lvt nfin=8
 Ntrim1_inv_n trimb1 trim1 vss vss nmos_lvt nfin=2
 Ntrim1_inv_p trimb1 trim1 vdd vdd pmos_lvt nfin=2
 Ntrim1_passn_n trimn1 trim1 vbn vss nmos_lvt nfin=2
@@ -246,6 +273,7 @@ Ntrim1_offn trimn1 trimb1 vss vss nmos_lvt nfin=2
 Ntrim1_passp_n trimp1 trim1 vbp vss nmos_lvt nfin=2
 Ntrim1_passp_p trimp1 trimb1 vbp vdd pmos_lvt nfin=2
 Ntrim1_offp trimp1 trim1 vdd vdd pmos_lvt nfin=2
+Ntrim1_diode_switch diodesource1 trimb1 vdd vdd pmos_lvt nfin=16
 Ntrim2_inv_n trimb2 trim2 vss vss nmos_lvt nfin=2
 Ntrim2_inv_p trimb2 trim2 vdd vdd pmos_lvt nfin=2
 Ntrim2_passn_n trimn2 trim2 vbn vss nmos_lvt nfin=2
@@ -254,6 +282,7 @@ Ntrim2_offn trimn2 trimb2 vss vss nmos_lvt nfin=2
 Ntrim2_passp_n trimp2 trim2 vbp vss nmos_lvt nfin=2
 Ntrim2_passp_p trimp2 trimb2 vbp vdd pmos_lvt nfin=2
 Ntrim2_offp trimp2 trim2 vdd vdd pmos_lvt nfin=2
+Ntrim2_diode_switch diodesource2 trimb2 vdd vdd pmos_lvt nfin=32
 Ntrim3_inv_n trimb3 trim3 vss vss nmos_lvt nfin=2
 Ntrim3_inv_p trimb3 trim3 vdd vdd pmos_lvt nfin=2
 Ntrim3_passn_n trimn3 trimb3 vbn vss nmos_lvt nfin=2
@@ -262,13 +291,14 @@ Ntrim3_offn trimn3 trim3 vss vss nmos_lvt nfin=2
 Ntrim3_passp_n trimp3 trimb3 vbp vss nmos_lvt nfin=2
 Ntrim3_passp_p trimp3 trim3 vbp vdd pmos_lvt nfin=2
 Ntrim3_offp trimp3 trimb3 vdd vdd pmos_lvt nfin=2
+Ntrim3_diode_switch diodesource3 trim3 vdd vdd pmos_lvt nfin=64   $ eight fins a unit, about 2 mV drop at tt
 
 * injection
-* Ninject takes the oscillator's node through Ccouple on a gate held at vbn, so its DC
+* Ninject takes the oscillator's node through Cinject on a gate held at vbn, so its DC
 * current is a slice of the tail. inj_en steers its drain into tail0 or into vdd, and
 * Nstandin, of the same size on vbn alone, into the other, so tail0 carries the same DC
 * current in both states and the oscillator's node sees the same load.
-Cinject inj injgate {50f*cscale}   $ about 7 times the injector's gate
+Cinject inj injgate {50f*cscale}   $ about 12 times the injector's gate
 Rinject vbn injgate {50k*rscale}   $ 64 MHz corner with 50 fF
 Ninject injdrain injgate vss vss nmos_lvt nfin=56 l=42n   $ 2f current about 0.5 of the stage's DC
 Nstandin standindrain vbn vss vss nmos_lvt nfin=56 l=42n
@@ -341,15 +371,19 @@ Cwplate4_n2 plate4_n2 vss {cwire*cscale}
 Cwtrimb0 trimb0 vss {cwire*cscale}
 Cwtrimn0 trimn0 vss {cwire*cscale}
 Cwtrimp0 trimp0 vss {cwire*cscale}
+Cwdiodesource0 diodesource0 vss {cwire*cscale}
 Cwtrimb1 trimb1 vss {cwire*cscale}
 Cwtrimn1 trimn1 vss {cwire*cscale}
 Cwtrimp1 trimp1 vss {cwire*cscale}
+Cwdiodesource1 diodesource1 vss {cwire*cscale}
 Cwtrimb2 trimb2 vss {cwire*cscale}
 Cwtrimn2 trimn2 vss {cwire*cscale}
 Cwtrimp2 trimp2 vss {cwire*cscale}
+Cwdiodesource2 diodesource2 vss {cwire*cscale}
 Cwtrimb3 trimb3 vss {cwire*cscale}
 Cwtrimn3 trimn3 vss {cwire*cscale}
 Cwtrimp3 trimp3 vss {cwire*cscale}
+Cwdiodesource3 diodesource3 vss {cwire*cscale}
 Cwinjgate injgate vss {cwire*cscale}
 Cwinjdrain injdrain vss {cwire*cscale}
 Cwstandindrain standindrain vss {cwire*cscale}

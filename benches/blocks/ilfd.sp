@@ -46,13 +46,14 @@ Vinj_en inj_en 0 {vdd}
 .ic v(ph0)=0.45 v(ph3)=0.6 v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6
 
 .control
-* Each case settles 6 ns. Then 16 divider cycles and the 32 oscillator cycles that start
-* with them are timed; locked, both spans are the same time and drift_ps is near zero.
-let settle = 6n
+* Each case settles 10 ns, which at tt covers the pull-in at the trim ends. Then 16
+* divider cycles and the 32 oscillator cycles that start with them are timed; locked,
+* both spans are the same time and drift_ps is near zero.
+let settle = 10n
 let high = supply
 
 * locked, trim 0
-tran 1p 15n 0 1p
+tran 1p 19n 0 1p
 meas tran ilfd_start when v(outp)=v(outn) rise=1 from=$&settle
 meas tran ilfd_end when v(outp)=v(outn) rise=17 from=$&settle
 meas tran vco_start when v(ph0)=v(ph3) rise=1 from=$&ilfd_start
@@ -71,14 +72,14 @@ echo ilfd_power_uw = $&ilfd_power_uw
 
 * injection pin capacitance, for the oscillator's dummy on ph4
 linearize v(inj) i(vinject)
-let settled = time gt 6n
+let settled = time gt 10n
 let slope = deriv(v(inj))
 let inj_cin_ff = 1e15*mean(i(vinject)*slope*settled)/mean(slope*slope*settled)
 echo inj_cin_ff = $&inj_cin_ff
 
 * free-running, trim 0
 alter vinj_en dc = 0
-tran 1p 15n 0 1p
+tran 1p 19n 0 1p
 meas tran ilfd_start when v(outp)=v(outn) rise=1 from=$&settle
 meas tran ilfd_end when v(outp)=v(outn) rise=17 from=$&settle
 meas tran vco_start when v(ph0)=v(ph3) rise=1 from=$&ilfd_start
@@ -110,7 +111,7 @@ foreach end 0 1
       set state = locked
       alter vinj_en dc = $&high
     end
-    tran 1p 15n 0 1p
+    tran 1p 19n 0 1p
     meas tran ilfd_start when v(outp)=v(outn) rise=1 from=$&settle
     meas tran ilfd_end when v(outp)=v(outn) rise=17 from=$&settle
     meas tran vco_start when v(ph0)=v(ph3) rise=1 from=$&ilfd_start

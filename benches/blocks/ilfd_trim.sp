@@ -40,8 +40,8 @@ Vtrim3 trim3 0 0
 .ic v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6
 
 .control
-* Each case settles 6 ns and then times 8 divider cycles. The codes are -8, -1, 0 and 7;
-* -1 to 0 is the carry into the sign slice, the step most likely to be off.
+* Each case settles 6 ns and then times 8 divider cycles. The codes are -8, -1, 0 and 7
+* (written as 8, 15, 0, 7); -1 to 0 is the carry into the sign slice.
 let settle = 6n
 let high = supply
 foreach band 0 31
@@ -72,13 +72,15 @@ foreach band 0 31
     tran 1p $&stop 0 1p
     meas tran start when v(outp)=v(outn) rise=1 from=$&settle
     meas tran end when v(outp)=v(outn) rise=9 from=$&settle
-    let f_{$code} = 8/(end - start)
+    let frequency = 8/(end - start)
+    set f_{$code} = "$&frequency"
   end
-  let f_ghz = 1e-9*f_0
-  let step_pct = 100*((f_7/f_8)^(1/15) - 1)
-  let carry_pct = 100*(f_0/f_15 - 1)
-  let low_pct = 100*(f_8/f_0 - 1)
-  let high_pct = 100*(f_7/f_0 - 1)
+  * Results go through shell variables, because each tran starts a new plot.
+  let f_ghz = 1e-9*$f_0
+  let step_pct = 100*(($f_7/$f_8)^(1/15) - 1)
+  let carry_pct = 100*($f_0/$f_15 - 1)
+  let low_pct = 100*($f_8/$f_0 - 1)
+  let high_pct = 100*($f_7/$f_0 - 1)
   echo band{$band}_f_ilfd_ghz = $&f_ghz
   echo band{$band}_trim_step_pct = $&step_pct
   echo band{$band}_trim_carry_step_pct = $&carry_pct
