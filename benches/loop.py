@@ -17,6 +17,11 @@ REFERENCE = 4e-9
 SOURCE_OHMS = 200
 EDGE = 20e-12
 
+# The detector's enable rises a quarter cycle before the first counted reference edge,
+# while the reference is low and steady, so the release never races an edge that sets or
+# re-arms a latch.
+ENABLE_LEAD = REFERENCE / 4
+
 # settling run
 SETTLE_STOP = 1e-6
 SETTLE_FIRST_EDGE = 5e-9
@@ -24,14 +29,31 @@ PHASE_ERROR = 100e-12
 SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
 
+# The detector's latches regenerate with a 4.0 ps time constant at tt and 3.0 ps at ff_cold,
+# and Gear's Newton matrix goes singular at a step of 1.5 times that. ff takes 3.7 ps, the
+# margin tt has at 5 ps. Both are whole fractions of the reference cycle: with a step grid
+# that slid against the reference, the settled offset rippled by 0.4 ps over 12 cycles.
+SETTLE_PROCESS_STEP = {"ff": REFERENCE / 1080}
+
 # transistor runs
 KICK = 0.1
 RELEASE = 8e-9
-PRE_STOP = 11.5e-9
+PROBE_STOP = 11e-9
+PROBE_STEP = 2e-3
+FIRST_FEEDBACK_BOUND = 2e-9
 CYCLES = 10
+LAST_CYCLES = 5
 SIGN_OFFSET = 20e-12
 KICK_DELAY = 0.25e-9
 STEP = 1e-12
+
+# 50 steps a ring cycle. The ring reads about 0.13 % slower than at 1 ps, but the probes
+# and the locked run share the step, so the run still starts in lock.
+WHOLE_STEP = 2.8e-12
+
+# ring steady before the first counted reference edge
+STEADY_SPAN = 2e-9
+STEADY_LIMIT = 5e-4
 
 TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
 
@@ -76,8 +98,8 @@ def reference_source(first_edge, earlier=1):
 
 
 def detector_enable(first_edge):
-    """pfd_en, released on the reference's falling edge half a cycle before first_edge."""
-    release = first_edge - REFERENCE / 2
+    """pfd_en, released a quarter cycle before first_edge, while the reference is low."""
+    release = first_edge - ENABLE_LEAD
     return [f"Vpfd_en pfd_en_source 0 PWL(0 0 {_number(release - EDGE / 2)} 0 "
             f"{_number(release + EDGE / 2)} {{vdd}})",
             f"Rpfd_en pfd_en_source pfd_en {SOURCE_OHMS}"]
@@ -140,6 +162,7 @@ def settling_deck(ctx, fit, vctrl, latency):
     # first divided-phase crossing lands PHASE_ERROR after the first reference edge
     phase0 = 1 - (first + EDGE / 2 + PHASE_ERROR - latency) * frequency / RATIO
     steps = int(SETTLE_STOP / REFERENCE)
+    step = SETTLE_PROCESS_STEP.get(ctx.corner["process"], SETTLE_MAX_STEP)
     return "\n".join([
         ctx.preamble("loop settling run: transistor detector, pump, filter and biases, "
                      "behavioural oscillator and dividers").rstrip("\n"),
@@ -165,7 +188,7 @@ def settling_deck(ctx, fit, vctrl, latency):
         # of a few picoseconds and stopped the run; Gear-2 still integrates the phase ramp exactly.
         ".option method=gear rshunt=1e12",
         ".control",
-        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(SETTLE_MAX_STEP)}",
+        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(step)}",
         "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl)",
         ".endc",
         ".end",
@@ -189,8 +212,10 @@ def settling_run(ctx, fit, vctrl, latency):
             "reference": reference, "offsets": offsets, "time": time, "control": control}
 
 
-def main_deck(ctx, band, state, reference_edge, stop, title):
-    """The whole transistor deck at 7.0 GHz, N = 28, from the settled control voltage."""
+def main_deck(ctx, band, state, reference, stop, title):
+    """The whole transistor deck at 7.0 GHz, N = 28, from the analog state at one control
+    voltage. reference holds the lines that drive ref_source and pfd_en; without them the
+    reference stays low and the detector off."""
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     bits.update({f"trim{bit}": 0 for bit in range(4)})
     code = RATIO // 2 - 8
@@ -198,11 +223,8 @@ def main_deck(ctx, band, state, reference_edge, stop, title):
     bits.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1})
     sources = [f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in bits.items()]
 
-    if reference_edge is None:
+    if reference is None:
         reference = ["Vref ref_source 0 0", "Vpfd_en pfd_en 0 0"]
-    else:
-        reference = [reference_source(reference_edge, int((reference_edge - REFERENCE / 4) // REFERENCE)),
-                     *detector_enable(reference_edge)]
     ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
              "p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd 0")
     return "\n".join([
@@ -220,7 +242,7 @@ def main_deck(ctx, band, state, reference_edge, stop, title):
         # operating point; it leaks 0.35 nA, 0.01 ps of phase error against the pump.
         ".option method=trap rshunt=1e9",
         ".control",
-        f"tran {_number(STEP / 4)} {_number(stop)} 0 {_number(STEP)}",
+        f"tran {_number(WHOLE_STEP / 4)} {_number(stop)} 0 {_number(WHOLE_STEP)}",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
         "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
         ".endc",
@@ -233,7 +255,7 @@ CONTROLS = ("en", "band0", "band1", "band2", "band3", "band4", "trim0", "trim1",
 BENCH_NETS = CONTROLS + ("vdd", "up", "upb", "dn", "dnb", "clkout")
 
 
-def analog_state(ctx, band, vctrl):
+def analog_state(ctx, band, vctrl, name="loop_operating_point"):
     """Node voltages of the analog blocks at vctrl, for the whole deck's start.
 
     The whole deck has no operating point (the TSPC flops' dynamic nodes and the
@@ -263,7 +285,7 @@ def analog_state(ctx, band, vctrl):
         f".ic v(xlf.vc1)={_number(vctrl)}",
         ".option rshunt=1e9",
         ".control", "op", "print all", ".endc", ".end", ""])
-    found = ctx.run(deck, "loop_operating_point")
+    found = ctx.run(deck, name)
     state = {}
     for name, value in found.items():
         if name in BENCH_NETS:
@@ -293,6 +315,11 @@ def initial_lines(ctx, state):
         held[plus] = state[plus] + KICK
         held[minus] = state[minus] - KICK
 
+    # ph1 is held at its DC too. Left free, the kick pulls it near vdd in the operating
+    # point, so Cinject starts 0.17 V off and Rinject draws vbn down until it recovers,
+    # slowing the ring by 1.6 % with a 4 ns time constant.
+    held["xtop.ph1"] = state["xtop.ph1"]
+
     # detector idle, divider in reset
     held.update({f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")})
     held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
@@ -306,51 +333,83 @@ def initial_lines(ctx, state):
 WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
 
 
-def start_run(ctx, band, vctrl):
-    """The whole deck from its operating point to the first feedback edge after div_rst."""
+def probe_run(ctx, band, vctrl, name):
+    """The whole deck with the detector off: the ring's frequency at vctrl, from the last
+    STEADY_SPAN of the run, and its period drift there."""
+    state = analog_state(ctx, band, vctrl, f"{name}_operating_point")
+    ctx.run(main_deck(ctx, band, state, None, PROBE_STOP, f"loop whole deck, ring frequency at {vctrl:.4f} V"),
+            name, PROBE_STOP * 1e9)
+    data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
+    ring = measure.edges(*data["ring"], 0.0)
+    window = ring[ring >= PROBE_STOP - STEADY_SPAN]
+    return measure.frequency(window), measure.period_drift(ring, PROBE_STOP - STEADY_SPAN, PROBE_STOP)
+
+
+def captured_reference(ctx, offset):
+    """Reference and detector enable placed from the first feedback edge after release.
+
+    The bench captures the time of that edge at the detector (fdivn falling) in
+    v(elapsed), which counts 1 V a nanosecond until then. The first counted reference
+    edge comes one cycle later, offset ahead of the second feedback edge, so the run starts
+    in lock; the detector is released a quarter cycle before it. The edge
+    after CYCLES counted ones comes SIGN_OFFSET early, for the pump's answer to a lead.
+    """
     threshold = ctx.vdd / 2
-    state = analog_state(ctx, band, vctrl)
-    ctx.run(main_deck(ctx, band, state, None, PRE_STOP, "loop whole deck, start-up to the first feedback edge"),
-            "loop_start", PRE_STOP * 1e9)
-    start = measure.read_wrdata(ctx.folder / "loop_start" / "whole.txt", WHOLE)
-    # the detector's input chain settles from its initial state with one edge, well before release
-    feedback = measure.edges(*start["fdivn"], threshold, rising=False)
-    feedback = feedback[feedback > RELEASE]
-    if feedback.size == 0:
-        raise LoopError("no feedback edge after div_rst was released")
-    return state, float(feedback[0])
+    steepness = 2 * math.atanh(0.8) / (2 * math.pi * EDGE / REFERENCE)
+    omega = 2 * math.pi / REFERENCE
+    first = (f"(v(elapsed)*1e-9 + {_number(REFERENCE - offset - ctx.reference_delay)})")
+    lead = f"(time > {first} + {_number((CYCLES - 0.25) * REFERENCE)} ? {_number(SIGN_OFFSET)} : 0)"
+    wave = (f"{_number(threshold)}*(1 + tanh({_number(steepness)}*sin({_number(omega)}"
+            f"*(time - {first} + {lead}))))")
+    enable = f"{_number(ctx.vdd)}*min(1, max(0, (time - {first} + {_number(ENABLE_LEAD)})/{_number(EDGE)} + 0.5))"
+    return [
+        "* first feedback edge after release, captured",
+        f"Bseen seen_drive 0 V = max(v(seen), (time > {_number(RELEASE)})"
+        f"*min(1, max(0, 0.5 + 20*({_number(threshold)} - v(xtop.xpfd.fdivn)))))",
+        "Rseen seen_drive seen 1",
+        "Cseen seen 0 1p",
+        "Belapsed 0 elapsed I = 1e-3*(1 - min(1, max(0, v(seen))))",
+        "Celapsed elapsed 0 1p",
+        f"Bref ref_source 0 V = v(seen) < 0.5 ? 0 : (time < {first} - {_number(REFERENCE / 4)} ? 0 : {wave})",
+        f"Bpfd_en pfd_en_source 0 V = v(seen) < 0.5 ? 0 : {enable}",
+        f"Rpfd_en pfd_en_source pfd_en {SOURCE_OHMS}",
+        ".ic v(seen)=0 v(elapsed)=0"]
 
 
-def locked_runs(ctx, band, state, first, offset):
-    """The whole deck in lock at the settled offset, and with the reference leading more."""
+def locked_run(ctx, band, state, offset):
+    """The whole deck in lock at the settled offset: CYCLES counted reference cycles and
+    one more edge that leads by SIGN_OFFSET."""
     threshold = ctx.vdd / 2
-    stop = first + CYCLES * REFERENCE + REFERENCE / 4
+    name = "loop_locked"
+    stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY
+    deck = main_deck(ctx, band, state, captured_reference(ctx, offset), stop, "loop whole deck, in lock")
+    ctx.run(deck, name, stop * 1e9)
+    data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
 
-    # The reference's own chain delay is taken from the settling run.
-    jobs = []
-    for name, lead in (("loop_locked", 0.0), ("loop_lead", SIGN_OFFSET)):
-        edge = first - offset - lead - ctx.reference_delay
-        jobs.append((main_deck(ctx, band, state, edge, stop, f"loop whole deck, {name}"), name, stop * 1e9))
-    ctx.run_many(jobs)
+    # edges before the detector's release are the chains' start-up, not cycles
+    reference = measure.edges(*data["refn"], threshold, rising=False)
+    reference = reference[reference > RELEASE]
+    if reference.size != CYCLES + 1:
+        raise LoopError(f"{name}: {reference.size} reference edges, expected {CYCLES + 1}; "
+                        f"the first feedback edge came later than {FIRST_FEEDBACK_BOUND * 1e9:.1f} ns "
+                        f"after release, or not at all")
+    feedback = measure.edges(*data["fdivn"], threshold, rising=False)
+    feedback = feedback[feedback > reference[0] - 1.5 * REFERENCE]
+    ring = measure.edges(*data["ring"], 0.0)
+    counted, lead_edge = reference[:CYCLES], reference[CYCLES]
 
-    results = {}
-    for _, name, _ in jobs:
-        data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
-        reference = measure.edges(*data["refn"], threshold, rising=False)
-        feedback = measure.edges(*data["fdivn"], threshold, rising=False)
-        ring = measure.edges(*data["ring"], 0.0)
-        if reference.size < CYCLES:
-            raise LoopError(f"{name}: {reference.size} reference edges, expected {CYCLES}")
-        offsets = measure.phase_offsets(reference, feedback)
-        cycles = measure.edges_per_interval(feedback, ring)
-        time, control = data["vctrl"]
-        power = measure.supply_power(*data["supply"], ctx.vdd, reference[-6], reference[-1])
-        results[name] = {"offsets": offsets, "cycles": cycles,
-                         "feedback_per_cycle": measure.edges_per_reference(reference, feedback),
-                         "kick_time": reference[0] + KICK_DELAY,
-                         "vctrl_kick": float(np.interp(reference[0] + KICK_DELAY, time, control)),
-                         "power": power}
-    return results
+    # the pump's answer: vctrl across the lead edge against across the edge before it
+    time, control = data["vctrl"]
+    def step_across(edge):
+        return float(np.interp(edge + KICK_DELAY, time, control) - np.interp(edge - KICK_DELAY, time, control))
+
+    cycled = feedback[feedback < counted[-1] + REFERENCE / 2]
+    return {"offsets": measure.phase_offsets(reference, feedback),
+            "cycles": measure.edges_per_interval(cycled, ring),
+            "feedback_per_cycle": measure.edges_per_reference(counted, feedback),
+            "ring_drift": measure.period_drift(ring, counted[0] - STEADY_SPAN, counted[0]),
+            "correction": step_across(lead_edge) - step_across(counted[-1]),
+            "power": measure.supply_power(*data["supply"], ctx.vdd, counted[-LAST_CYCLES - 1], counted[-1])}
 
 
 def reference_delay(ctx):
@@ -387,43 +446,56 @@ def run(ctx):
     print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
           f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
 
-    # The settling run and the whole deck's start-up are independent, so they run side by side.
-    # The start-up takes the control voltage of 7.0 GHz on the fit, which is where the
-    # behavioural oscillator settles.
+    # The settling run and the whole deck's probe are independent, so they run side by side.
     ctx.reference_delay = reference_delay(ctx)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(2, ctx.workers)) as pool:
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
-        starting = pool.submit(start_run, ctx, band, vctrl)
+        probes = [pool.submit(probe_run, ctx, band, vctrl + index * PROBE_STEP, f"loop_probe_{index}")
+                  for index in (0, 1)]
         settle = settling.result()
-        state, first = starting.result()
+        probed = [probe.result() for probe in probes]
+    settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
 
-    print(f"  settled vctrl {settle['vctrl']:.4f} V against {vctrl:.4f} V from the fit, "
-          f"{(settle['vctrl'] - vctrl) * 1e3:+.2f} mV")
-    whole = locked_runs(ctx, band, state, first, settle["offset"])
-    locked_run, lead_run = whole["loop_locked"], whole["loop_lead"]
-    print(f"  transistor run: first feedback edge at {first * 1e9:.3f} ns after release at {RELEASE * 1e9:.1f} ns")
-    print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in locked_run["offsets"]))
-    print("  transistor run, ring cycles per feedback cycle: " + " ".join(str(int(c)) for c in locked_run["cycles"]))
-    print("  transistor run, feedback edges per reference edge: "
-          + " ".join(str(int(c)) for c in locked_run["feedback_per_cycle"]))
-    # The runs are alike up to the first reference edge, so the difference in vctrl
-    # just after it is the pump's answer to the extra lead alone.
-    correction = lead_run["vctrl_kick"] - locked_run["vctrl_kick"]
-    print(f"  transistor runs: {KICK_DELAY * 1e9:.2f} ns after the first reference edge vctrl is "
-          f"{correction * 1e3:+.3f} mV higher with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier")
+    # The whole deck runs a little off the oscillator bench's fit (it carries the real
+    # divider and buffers), so it starts where its own ring gives 7.0 GHz, interpolated
+    # between two probes.
+    (low, low_drift), (high, high_drift) = probed
+    if not high > low:
+        raise LoopError(f"whole deck: the ring does not speed up with vctrl ({low:.6g} then {high:.6g} Hz)")
+    whole_gain = (high - low) / PROBE_STEP
+    whole_vctrl = vctrl + (CHANNEL_GHZ * 1e9 - low) / whole_gain
+    print(f"  whole deck at the fitted vctrl {vctrl:.4f} V: ring at {low / 1e9:.4f} GHz "
+          f"({(low / (CHANNEL_GHZ * 1e9) - 1) * 100:+.3f} %), Kvco {whole_gain / 1e9:.2f} GHz/V, period drift "
+          f"{low_drift * 100:+.4f} % and {high_drift * 100:+.4f} % over the probes' last "
+          f"{STEADY_SPAN * 1e9:.0f} ns; started at {whole_vctrl:.4f} V")
 
-    counts_right = bool(np.all(locked_run["cycles"] == RATIO)) and bool(np.all(locked_run["feedback_per_cycle"] == 1))
-    sign_right = correction > 0
-    locked = settle["locked"] and counts_right and sign_right
-    static = measure.worst_magnitude(locked_run["offsets"][-5:])
-    print(f"  static phase error from the transistor run: {static * 1e12:.2f} ps; "
-          f"power from the transistor run: {locked_run['power'] * 1e3:.2f} mW")
+    result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), settle["offset"])
+    steady = abs(result["ring_drift"]) < STEADY_LIMIT
+    print(f"  transistor run: ring period drift {result['ring_drift'] * 100:+.4f} % over the "
+          f"{STEADY_SPAN * 1e9:.0f} ns before the first counted reference edge, with the detector off; "
+          f"steady {int(steady)}")
+    print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["offsets"])
+          + f" (the last with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier)")
+    print("  transistor run, ring cycles per feedback cycle: " + " ".join(str(int(c)) for c in result["cycles"]))
+    print("  transistor run, feedback edges per reference edge: "
+          + " ".join(str(int(c)) for c in result["feedback_per_cycle"]))
+    print(f"  transistor run: across the leading edge vctrl steps {result['correction'] * 1e3:+.3f} mV "
+          f"more than across the edge before it")
+
+    counts_right = bool(np.all(result["cycles"] == RATIO)) and bool(np.all(result["feedback_per_cycle"] == 1))
+    sign_right = result["correction"] > 0
+    locked = settle["locked"] and steady and counts_right and sign_right
+    whole_worst = measure.worst_magnitude(result["offsets"][CYCLES - LAST_CYCLES:CYCLES])
+    static = measure.worst_magnitude([settle_worst, whole_worst])
+    print(f"  static phase error: {settle_worst * 1e12:+.2f} ps worst of the settling run's last 20 cycles, "
+          f"{whole_worst * 1e12:+.2f} ps worst of the transistor run's last {LAST_CYCLES}; "
+          f"power from the transistor run: {result['power'] * 1e3:.2f} mW")
     return {"locked": 1.0 if locked else 0.0,
             "static_phase_error_ps": abs(static) * 1e12,
-            "power_mw": locked_run["power"] * 1e3}
+            "power_mw": result["power"] * 1e3}
 
 
 def behavioural_latency():

@@ -2,7 +2,6 @@
 
 import math
 import re
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import spice
@@ -303,8 +302,6 @@ def _run_decks(ctx, requests):
     Decks run in parallel, one ngspice thread each. A numerical abort is tried again
     up to ATTEMPTS in all; any other failure raises at once.
     """
-    lock = threading.Lock()
-
     def one(request):
         name, make, simulated_ns = request
         folder = ctx.folder / name
@@ -317,9 +314,7 @@ def _run_decks(ctx, requests):
                 if attempt + 1 < ATTEMPTS and NUMERICAL_ABORT.search(text):
                     continue
                 raise
-            with lock:
-                ctx.cpu_seconds += cpu
-                ctx.simulated_ns += simulated_ns
+            ctx.count(name, simulated_ns, cpu)
             return found
 
     with ThreadPoolExecutor(ctx.workers) as pool:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurtleclk.limits.toml"
+CONFIG = ROOT / "signoff" / "hurtleclk.toml"
 PARENTS = ("vco", "pdiv", "hurtleclk")
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
@@ -40,6 +41,23 @@ def corner(name):
         if entry["name"] == name:
             return entry
     raise SimulationError(f"unknown corner {name!r}")
+
+
+def pool_size(cpus=None, config=CONFIG, limits=LIMITS):
+    """ngspice runs that one bench may start at once.
+
+    signoff starts every bench at every corner together, so the CPUs are shared
+    among all of those jobs, rounded up so that no bench is left to one run at a time
+    while others finish.
+    """
+    cpus = cpus or os.cpu_count() or 1
+    with open(config, "rb") as handle:
+        benches = len(tomllib.load(handle).get("bench", []))
+    with open(limits, "rb") as handle:
+        corners = len(tomllib.load(handle).get("corner", []))
+    if benches == 0 or corners == 0:
+        raise SimulationError(f"no benches in {config} or no corners in {limits}")
+    return max(1, -(-cpus // (benches * corners)))
 
 
 def header_text(name, cwire=None):
@@ -134,10 +152,11 @@ class Context:
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
-        self.workers = workers or max(1, min(8, os.cpu_count() or 1))
+        self.workers = workers or pool_size()
         self.cwire = cwire or os.environ.get("HURTLECLK_CWIRE", "0.15f")
         self.cpu_seconds = 0.0
         self.simulated_ns = 0.0
+        self._lock = threading.Lock()
 
     @classmethod
     def local(cls, corner_name, folder):
@@ -160,10 +179,15 @@ class Context:
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{parents}"
                 f".param cwire={self.cwire}\n")
 
+    def count(self, name, simulated_ns, cpu):
+        with self._lock:
+            self.cpu_seconds += cpu
+            self.simulated_ns += simulated_ns
+        print(f"  run {name}: simulated {simulated_ns:.1f} ns, cpu {cpu:.0f} s", flush=True)
+
     def run(self, deck, name, simulated_ns=0.0):
         found, cpu = run(deck, self.folder / name, name)
-        self.cpu_seconds += cpu
-        self.simulated_ns += simulated_ns
+        self.count(name, simulated_ns, cpu)
         return found
 
     def run_many(self, jobs):
@@ -172,7 +196,6 @@ class Context:
         with ThreadPoolExecutor(self.workers) as pool:
             futures = [pool.submit(run, deck, self.folder / name, name) for deck, name, _ in jobs]
             results = [future.result() for future in futures]
-        for (_, _, ns), (_, cpu) in zip(jobs, results):
-            self.cpu_seconds += cpu
-            self.simulated_ns += ns
+        for (_, name, ns), (_, cpu) in zip(jobs, results):
+            self.count(name, ns, cpu)
         return [found for found, _ in results]

@@ -74,6 +74,22 @@ def frequency(edge_times):
     return 1.0 / period(edge_times)
 
 
+def period_drift(edge_times, start, stop):
+    """Change of the mean period from the first to the second half of [start, stop],
+    as a fraction of the mean period over the span. Positive when the period grows."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if not stop > start:
+        raise MeasurementError("the span must end after it starts")
+    middle = (start + stop) / 2
+    halves = [edge_times[(edge_times >= low) & (edge_times <= high)]
+              for low, high in ((start, middle), (middle, stop))]
+    if any(half.size < 3 for half in halves):
+        raise MeasurementError("period drift needs at least three edges in each half of the span")
+    early, late = (period(half) for half in halves)
+    inside = edge_times[(edge_times >= start) & (edge_times <= stop)]
+    return (late - early) / period(inside)
+
+
 def phase_offsets(reference, feedback):
     """Feedback edge minus reference edge, pairing each reference edge with the
     nearest feedback edge. Positive when feedback lags."""

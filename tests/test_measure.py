@@ -155,3 +155,24 @@ def test_power_of_a_known_current():
     assert measure.supply_power(time, current, 0.7, 0.0, 5e-9) == pytest.approx(7e-3, rel=2e-3)
     with pytest.raises(MeasurementError):
         measure.supply_power(time, current, 0.7, 5e-9, 20e-9)
+
+
+def test_period_drift_of_a_steady_and_a_slowing_ring():
+    steady = np.arange(40) * 143e-12
+    assert measure.period_drift(steady, 0.1e-9, 5.5e-9) == pytest.approx(0.0, abs=1e-12)
+
+    # 100 ps for 20 cycles, then 100.1 ps: 0.1 % slower in the second half
+    slowing = np.concatenate((np.arange(21) * 100e-12, 2e-9 + np.arange(1, 21) * 100.1e-12))
+    drift = measure.period_drift(slowing, 0.0, 4.002e-9)
+    assert drift == pytest.approx(1e-3, rel=0.02)
+
+    # a ring that speeds up reads negative
+    assert measure.period_drift(4.002e-9 - slowing[::-1], 0.0, 4.002e-9) == pytest.approx(-1e-3, rel=0.02)
+
+
+def test_period_drift_needs_edges_in_both_halves():
+    edges = np.arange(10) * 100e-12
+    with pytest.raises(measure.MeasurementError):
+        measure.period_drift(edges, 0.0, 2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_drift(edges, 1e-9, 0.5e-9)

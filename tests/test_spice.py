@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spice  # noqa: E402
+
+
+def write_config(folder, benches):
+    path = folder / "config.toml"
+    path.write_text("".join(f'[[bench]]\nname = "b{index}"\ncommand = "true"\n\n' for index in range(benches)))
+    return path
+
+
+def test_pool_shares_the_cpus_among_bench_corner_jobs(tmp_path):
+    # three corners in the limits: 2 benches make 6 jobs, 1 bench makes 3
+    assert spice.pool_size(8, write_config(tmp_path, 2)) == 2
+    assert spice.pool_size(8, write_config(tmp_path, 1)) == 3
+    assert spice.pool_size(2, write_config(tmp_path, 4)) == 1
+    assert spice.pool_size(24, write_config(tmp_path, 4)) == 2
+
+
+def test_pool_of_a_config_without_benches_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.pool_size(8, write_config(tmp_path, 0))
+    with pytest.raises(FileNotFoundError):
+        spice.pool_size(8, tmp_path / "missing.toml")
