@@ -1,9 +1,18 @@
 CORNER ?= tt
 CONFIG := signoff/hurtleclk.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
 SHELL := /bin/bash
 
-.PHONY: signoff test osc loop block wires plots clean
+# the benches run as python3, which must be the environment's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup signoff test osc loop block wires plots clean
+
+# the project's Python packages, in a virtual environment of their own
+setup:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 
 # only PASS and OPEN land; OPEN means every miss is on signoff/pending
 signoff:
@@ -12,6 +21,7 @@ signoff:
 	tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test:
+	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
 osc loop:

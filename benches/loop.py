@@ -409,6 +409,7 @@ def locked_run(ctx, band, state, offset):
             "feedback_per_cycle": measure.edges_per_reference(counted, feedback),
             "ring_drift": measure.period_drift(ring, counted[0] - STEADY_SPAN, counted[0]),
             "correction": step_across(lead_edge) - step_across(counted[-1]),
+            "held_drift": float(np.interp(counted[0] - ENABLE_LEAD, time, control) - control[0]),
             "power": measure.supply_power(*data["supply"], ctx.vdd, counted[-LAST_CYCLES - 1], counted[-1])}
 
 
@@ -476,7 +477,7 @@ def run(ctx):
     steady = abs(result["ring_drift"]) < STEADY_LIMIT
     print(f"  transistor run: ring period drift {result['ring_drift'] * 100:+.4f} % over the "
           f"{STEADY_SPAN * 1e9:.0f} ns before the first counted reference edge, with the detector off; "
-          f"steady {int(steady)}")
+          f"steady {int(steady)}; vctrl moved {result['held_drift'] * 1e3:+.3f} mV before the detector's release")
     print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["offsets"])
           + f" (the last with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier)")
     print("  transistor run, ring cycles per feedback cycle: " + " ".join(str(int(c)) for c in result["cycles"]))

@@ -64,9 +64,10 @@ means no test or run of the project shows the case today.
      - serious
      - div_rst released after power-up; pulsed at release on a reference edge.
      - Partly. The ``loop`` bench's whole deck runs the ILFD and cnt_tap before
-       release and releases div_rst at 8 ns, 1 ns before the first feedback edge,
-       but the reference is idle until that edge, so the release is not on a
-       reference edge. The logic bench is not built.
+       release and releases div_rst at 8 ns, about 1 ns before the first
+       feedback edge. The reference is still idle then, because it is placed
+       from that edge so that the run starts in lock, so the release is not on
+       a reference edge. The logic bench is not built.
    * - R8
      - A loop railed 0.5 % off reads the right count in 92 % of windows.
      - serious
@@ -82,16 +83,19 @@ means no test or run of the project shows the case today.
      - serious
      - The loop takes the two-run form; the divider bench trims from
        free-running periods.
-     - CI prints simulated ns and CPU seconds of every bench at every corner
-       (osc about 650 to 720 CPU seconds, loop about 2,900 to 3,300).
+     - CI prints simulated ns and CPU seconds of every run and every bench at
+       every corner. The loop bench took 1,700 to 2,070 CPU seconds a corner
+       in ``signoff sim`` runs of each corner, over the 10 CPU-minutes of the
+       plan: the 1 µs settling run alone takes 830 to 1,160.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
-     - ``loop`` bench prints the static phase error at every corner, but its
-       ten transistor cycles still show the oscillator's start-up drift (63 ps
-       at ss_hot). The lowest icp code and the mismatch seed are not covered
-       yet. The pump's block deck measured 5.8 nA of leakage at ss_hot.
+     - ``loop`` bench prints the static phase error at every corner, the worse
+       of the settling run's last 20 cycles and the whole deck's last 5 (1.8 ps
+       at tt, 3.0 ps at ss_hot, 2.2 ps at ff_cold), without mismatch and at the
+       nominal pump current. The lowest icp code and the mismatch seed are not
+       covered yet. The pump's block deck measured 5.8 nA of leakage at ss_hot.
    * - S1
      - At ss_hot, channel 6, a band that reaches 7.0 GHz only above vdd/2
        reads 217 counts against 224 at the end code and calibration fails.
@@ -103,9 +107,15 @@ means no test or run of the project shows the case today.
      - The pump stays live while preset holds vctrl, so the trim and the band
        search see a pulled count.
      - serious
-     - Not built yet: the detector must hold both pump outputs off from
-       power-up until preset is released.
-     - Not covered yet.
+     - The detector has an enable (pfd_en) that holds its reset while low, so
+       both pump outputs stay off and no edge is stored. The logic that holds
+       it low from power-up until preset is released is not built.
+     - The pfd block deck (``make block B=pfd``) holds the outputs below 1 mV
+       through a reference cycle with the enable low and through a release
+       with both inputs high. The ``loop`` bench holds the enable low through
+       the whole deck's start and prints how far vctrl moved before the
+       release. The logic's hold through calibration is not covered yet
+       (logic bench).
    * - S3
      - When the feedback clock stops, lock_detect (clocked by fdiv) keeps
        locked = 1.

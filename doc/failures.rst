@@ -60,28 +60,81 @@ judged unlocked. Edges before the release are now ignored.
 Settling run at ff_cold
 -----------------------
 
-Open. At ff_cold the settling run stops 45 ps after its start with a vanishing
-time step at the 5 ps step limit. A 2 ps limit runs, but costs about 2.5 times
-as much, which the CI time does not allow. lock_corners and static_phase_error
-are listed as pending for it.
+At ff_cold the settling run stopped with a vanishing time step, 45 ps after its
+start while the detector still started from its initial state, and at 3.04 ns
+once the detector had an enable. The log blamed node ref, but that is only the
+first free node of the matrix: with ngspice's debug output every node of the
+failed solution was NaN, and with another node listed first the log named that
+one instead. Neither 2 fF on ref nor a 1 Ω source changed the failure.
 
-Static phase error over ten cycles
-----------------------------------
+The cause is the step against the regeneration of the detector's latches.
+Started from a metastable point, a latch pair grew with a time constant of
+3.0 ps at ff_cold, 4.0 ps at tt and 5.9 ps at ss_hot, and with Gear the Newton
+matrix is singular at a step of 1.5 times that. The detector alone stopped at
+steps of 4.5 ps at ff_cold, 7 ps at tt and 10 ps at ss_hot, and ran at 4, 5 and
+8 ps. A deck of the detector alone at ff_cold with a 5 ps limit also stopped at
+an ordinary rising reference edge with the detector enabled, so the margin is
+short at every latch event of that corner, not only at the release. A tighter
+charge tolerance added as many time points as a shorter step, at tt as well.
 
-Open. The transistor run starts at the offset the settling run settled to, but
-the oscillator in the whole deck still drifts while its biases settle, by about
-0.5 % at first and decaying over about 15 ns. At ss_hot the offset moved from
-−2.9 ps to 63 ps over the ten cycles, so the row reads the drift. The fix is a
-longer start-up before the reference begins, or a start from a settled state of
-the whole deck; both cost run time that has to be found first.
+The settling run now takes a step limit of 3.7 ps (1080 steps a reference
+cycle) at the ff process and keeps 5 ps elsewhere. The limit must divide the
+reference cycle: a plain 3.7 ps step slid against the reference by 0.3 ps a
+cycle and made the settled offset ripple by 0.4 ps over 12 cycles. At ff_cold
+the run then locks at +1.43 ps and costs about 1,050 CPU seconds, 1.2 times the
+tt run.
 
-Transistor run at tt not locked
--------------------------------
+Detector pulled the pump at start-up
+------------------------------------
 
-Open. In the CI run the tt transistor run started 0.9 ps from the settled offset,
-then the feedback fell up to 700 ps behind over the next cycles and was coming
-back (346 ps at the tenth). The ring-cycle count also took the detector chain's
-start-up edge as a feedback edge, so its first interval read 54 ring cycles.
-Both point at the whole deck's start: the oscillator and its biases are not
-settled when the reference starts, and edges before release must be dropped in
-every count, not only in the search for the first edge.
+In the whole deck the detector's feedback chain leaves its initial state with a
+falling fdivn edge at 0.60 ns. A 10 ns run at tt with the detector enabled from
+the start shows dn rising at 0.63 ns and staying on until the first reference
+edge, and vctrl falling from 0.3434 V to 0.2907 V by 8 ns, so the ring ran near
+5.9 GHz when the reference started and the ten cycles showed the loop pulling in
+(up to 700 ps of offset). The detector now has an enable (pfd_en) that holds its
+reset while low, so both pump outputs stay off and no edge is stored. The loop
+decks hold it low until a quarter cycle before the first counted reference
+edge. With the enable low the same start leaves vctrl at 0.3434 V.
+
+Whole deck slow to start
+------------------------
+
+With vctrl steady the whole deck's ring ran 1.6 % slow at first and recovered
+with a 4 ns time constant at ss_hot (6.87 to 7.00 GHz over about 40 ns), and
+2.4 % slow at tt. The oscillator with its biases alone settled within 5 ns.
+A 60 ns run at ss_hot showed the cause in the start, not in a block. The initial
+conditions kicked ph0 and ph3 apart and left ph1 free, so in the operating point
+ph1 sat at 0.662 V against its running mean of 0.497 V. The ILFD's injection
+capacitor stored that charge, and once the ring ran its gate sat 106 mV below
+vbn and Rinject drew about 1.8 µA out of vbn, 4 mV low, which recovered over
+4 ns. The period's excess followed the vbn deficit at about 0.5 % a millivolt.
+ph1 is now held at its DC value in the initial state, and the ring's period is
+steady to 0.05 % over 2 ns from 4 ns on at tt and ss_hot.
+
+Whole deck off the oscillator bench's fit
+-----------------------------------------
+
+The whole deck's ring runs slower than the oscillator bench's fit at the same
+vctrl, by 0.27 % at tt and 0.39 % at ss_hot with 1 ps steps. The bench carries
+a stand-in for the ILFD's injection input, not the ILFD itself, and no divider.
+Started at the settling run's vctrl, the ten cycles then showed the loop
+correcting a frequency error, not the static offset. The loop bench now probes
+the whole deck's ring at the fitted vctrl and 2 mV above it and starts the
+locked run where the ring gives 7.0 GHz. A single probe at 7 ns still left
+0.05 % of error (the offsets ran from −1.8 to 8.1 ps over ten cycles at tt); two
+probes of 11 ns leave about 0.01 %.
+
+ILFD trim moved the wrong way
+-----------------------------
+
+The first trim switched control-load slices with tail slices. Below its
+nominal width the control load moves f the wrong way, so at band 0 the code −8
+ran 0.21 % above code 0 while −1 ran 0.67 % below it, and at band 31 the low
+side reached only −4 %. Each trim unit is now two tail fins with one fin of
+each load, diode and control, switched together. The trim deck at tt reads
+steps of 1.25 % at band 0 and 0.93 % at band 31, a monotonic code range at band
+31, and −9.7 to +8.9 % at band 0. Still open: the step differs between bands by
+a third, an idle diode slice's shared source floats (0.42 to 0.55 V, moving
+with history), and under drive the injector rectifies, so tail0 carries about
+48 µA more with inj_en high than low.

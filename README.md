@@ -12,9 +12,10 @@ bank of switched load capacitors. It runs at the output frequency. The first
 divider is an injection-locked ring of half-width copies of the oscillator's
 cells on the same bias and band code, so its free-running frequency tracks half
 the oscillator's. A TSPC divider by P = 8 to 14 follows, then a tri-state NAND
-phase-frequency detector, a current-steering pump whose dummy node is held at
-vctrl by a unity-gain amplifier, and a passive second-order filter that drives
-the replica bias.
+phase-frequency detector, whose enable holds both pump outputs off until the
+loop is released, a current-steering pump whose dummy node is held at vctrl by a
+unity-gain amplifier, and a passive second-order filter that drives the replica
+bias.
 
 ```
  ref ──► refbuf ──► PFD ──up/dn──► CP ──► LF ──vctrl──► replica bias ──vbn,vbp──┐
@@ -28,9 +29,9 @@ the replica bias.
 
 ## Results
 
-Figures come from the schematic (no layout is drawn), from the CI run of
-`signoff run signoff/hurtleclk.toml` on this commit, each bench at each corner.
-Rows without a bench stand in `signoff/pending` with their reason.
+Figures come from the schematic (no layout is drawn), from `signoff run
+signoff/hurtleclk.toml` in CI, each bench at each corner. Rows without a bench
+stand in `signoff/pending` with their reason.
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -43,53 +44,71 @@ Rows without a bench stand in `signoff/pending` with their reason.
 | lock_time (≤ 3 µs) | pending | pending | pending | no loop model or logic yet |
 | jitter (≤ 5 ps, stretch 4 ps) | pending | pending | pending | no .noise or ISF runs yet |
 | reference_spur (≤ −35 dBc) | pending | pending | pending | no pump bench yet |
-| lock_typical, loop.locked (= 1) | missed (0) | | | loop bench, both runs |
-| lock_corners, loop.locked (= 1) | missed (0) | see CI log | no figure | loop bench; ff_cold's settling run stops on a time step |
-| static_phase_error (≤ 30 ps) | 550 ps | see CI log | no figure | loop bench, transistor run |
-| power at 7.0 GHz (≤ 20 mW) | 4.45 mW | | | loop bench, transistor run |
+| lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
+| lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
+| static_phase_error (≤ 30 ps) | 1.84 ps | 2.99 ps | 2.20 ps | loop bench, worse of the two runs |
+| power at 7.0 GHz (≤ 20 mW) | 4.39 mW | | | loop bench, whole-deck run |
 | model_agreement (≤ 20 %) | pending | pending | pending | no loop model yet |
 | logic and flow rows | pending | | | no RTL yet |
 
-The oscillator bench also prints 2·f_ILFD/f_VCO with the injection off at vdd/2:
-1.003, 1.000 and 0.994 for bands 0, 15 and 31 at tt (0.998 to 1.005 at the other
-corners). The loop bench fits the 7.0 GHz band at each corner: band 26 with
-Kvco = 19.75 GHz/V (Kvco/f = 2.82 /V) at tt, band 30 with 17.49 GHz/V at ss_hot
-and band 20 with 18.63 GHz/V at ff_cold. The filter (R1 = 630 Ω, C1 = 215 pF,
-C2 = 7.1 pF with 100 µA) was sized from the tt value for a 6.6 MHz crossover; the
-linear view gives 6.8 MHz, 59° and 12.2 MHz of bandwidth at tt. This view is
-not the model row, which waits for the loop model.
+The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
+settling run (detector, pump, filter and biases as transistors, a behavioural
+oscillator and dividers fitted to the oscillator bench at the same corner)
+starts 100 ps from lock and runs 1 µs. The whole transistor deck then runs ten
+reference cycles in lock and an eleventh edge 20 ps early. Before it, two short
+probes of the whole deck find the control voltage where its own ring gives
+7.0 GHz, since at its 2.8 ps steps the whole deck runs 0.29 to 0.39 % slower
+than the oscillator bench's fit. Its detector is held off until the ring's period is steady, and
+the reference is placed from the first feedback edge so that the run starts at
+the settled offset.
 
-The loop is not yet locked on transistors at tt. The settling run locks, but in the
-ten-cycle transistor run the feedback falls up to 700 ps behind after the first
-cycle, so the static phase error of that run is not yet a settled figure. The
-run starts the whole deck at the offset the settling run settled to, but the
-transistor oscillator is still drifting by a few tenths of a percent as its
-biases settle, and ten reference cycles show that drift rather than the static
-offset. The settling run itself settles to −0.84 ps at tt and −2.9 ps at
-ss_hot.
+| loop bench figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, Kvco of the oscillator bench at 7.0 GHz (GHz/V) | 26, 19.75 | 30, 17.49 | 20, 18.63 |
+| settling run: settled offset, drift over the last 20 cycles (ps) | −0.96, 0.002 | −2.96, 0.024 | +1.43, 0.000 |
+| whole deck: ring against the fit at the fitted vctrl | −0.38 % | −0.39 % | −0.29 % |
+| whole deck: offsets of the ten cycles (ps) | −1.1 to +1.8 | −3.9 to −1.0 | +0.3 to +2.2 |
+| whole deck: ring cycles per feedback cycle | 28 | 28 | 28 |
+| whole deck: extra vctrl step for a 20 ps lead (mV) | +0.289 | +0.213 | +0.380 |
+| whole deck: supply power (mW) | 4.39 | 3.23 | 6.22 |
+| CPU seconds, whole bench | 1,703 | 1,720 | 2,065 |
+
+The whole-deck figures come from 2.8 ps steps, at which the ring reads about
+0.13 % slower than at 1 ps. The static phase error is judged without mismatch
+and at the nominal pump current; both cases wait for the pump bench and the
+loop's mismatch seeds.
+
+The oscillator bench also prints 2·f_ILFD/f_VCO with the injection off at vdd/2
+for bands 0, 15 and 31. The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF with
+100 µA) was sized from the tt Kvco for a 6.6 MHz crossover; the linear view gives
+6.8 MHz, 59° and 12.2 MHz of bandwidth at tt. This view is not the model row,
+which waits for the loop model.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Settling run at tt](doc/lock_tt.png)
 
-The plots come from the osc and loop benches at tt (`python3 doc/plots.py` on
-their run folders).
+The plots come from the osc and loop benches at tt (`make plots` on their run
+folders). The tuning plot comes from an earlier osc run; the oscillator's
+circuits have not changed since.
 
 ## Running
 
 `signoff` is a tool the project needs: it is installed on the design machines
 and runs the benches at every corner against the locked limits. Only its last
 line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every miss is listed
-in `signoff/pending`.
+in `signoff/pending`. ngspice and the ASAP7 kit under `$PDK_ROOT` come with the
+machine as well.
 
-Set-up and the main job (installs the Python packages, runs the tests, then
-`signoff run signoff/hurtleclk.toml`):
+Set-up, a virtual environment in `build/venv` with the Python packages:
 
-    bash .ci/run
+    make setup
 
-Tests alone:
+Test, pytest and then the main job, `signoff run signoff/hurtleclk.toml`:
 
-    python3 -m pytest -q tests
+    make test signoff
+
+`bash .ci/run` runs both as CI does, after installing the system packages it needs.
 
 One bench at one corner while designing: `make osc CORNER=tt`,
 `make loop CORNER=ss_hot`, or a block deck with `make block B=pfd CORNER=tt`.
