@@ -81,8 +81,8 @@ The settling run now takes a step limit of 3.7 ps (1080 steps a reference
 cycle) at the ff process and keeps 5 ps elsewhere. The limit must divide the
 reference cycle: a plain 3.7 ps step slid against the reference by 0.3 ps a
 cycle and made the settled offset ripple by 0.4 ps over 12 cycles. At ff_cold
-the run then locks at +1.43 ps and costs about 1,050 CPU seconds, 1.2 times the
-tt run.
+the run then locks at +1.43 ps and costs 1,050 to 1,160 CPU seconds, 1.2 to 1.4
+times the tt run.
 
 Detector pulled the pump at start-up
 ------------------------------------
@@ -91,8 +91,8 @@ In the whole deck the detector's feedback chain leaves its initial state with a
 falling fdivn edge at 0.60 ns. A 10 ns run at tt with the detector enabled from
 the start shows dn rising at 0.63 ns and staying on until the first reference
 edge, and vctrl falling from 0.3434 V to 0.2907 V by 8 ns, so the ring ran near
-5.9 GHz when the reference started and the ten cycles showed the loop pulling in
-(up to 700 ps of offset). The detector now has an enable (pfd_en) that holds its
+5.9 GHz when the reference started, and in the earlier CI run the ten cycles
+showed the loop pulling in with up to 700 ps of offset. The detector now has an enable (pfd_en) that holds its
 reset while low, so both pump outputs stay off and no edge is stored. The loop
 decks hold it low until a quarter cycle before the first counted reference
 edge. With the enable low the same start leaves vctrl at 0.3434 V.
