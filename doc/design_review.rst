@@ -51,7 +51,7 @@ means no test or run of the project shows the case today.
      - serious
      - Half-width cells whose nodes carry the VCO node's full capacitance.
      - ``osc`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for bands
-       0, 15 and 31 at every corner (0.990 to 1.005 in the CI run). Every band
+       0, 15 and 31 at every corner (0.991 to 1.005 in the CI run). Every band
        at every corner waits for the divider bench.
    * - R6
      - The injector's DC current, fixed trim caps and coarse counts leave the
@@ -84,9 +84,9 @@ means no test or run of the project shows the case today.
      - The loop takes the two-run form; the divider bench trims from
        free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. The loop bench took 1,700 to 2,070 CPU seconds a corner
-       in ``signoff sim`` runs of each corner, over the 10 CPU-minutes of the
-       plan: the 1 µs settling run alone takes 830 to 1,160.
+       every corner. In the CI run the loop bench took 1,515 to 1,882 CPU
+       seconds a corner, over the 10 CPU-minutes of the plan (the 1 µs
+       settling run alone takes 830 to 1,160), and the osc bench about 650.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious

@@ -71,7 +71,7 @@ the settled offset.
 | whole deck: ring cycles per feedback cycle | 28 | 28 | 28 |
 | whole deck: extra vctrl step for a 20 ps lead (mV) | +0.289 | +0.213 | +0.380 |
 | whole deck: supply power (mW) | 4.39 | 3.23 | 6.22 |
-| CPU seconds, whole bench | 1,703 | 1,720 | 2,065 |
+| CPU seconds, whole bench | 1,605 | 1,515 | 1,882 |
 
 The whole-deck figures come from 2.8 ps steps, at which the ring reads about
 0.13 % slower than at 1 ps. The static phase error is judged without mismatch
@@ -79,7 +79,9 @@ and at the nominal pump current; both cases wait for the pump bench and the
 loop's mismatch seeds.
 
 The oscillator bench also prints 2·f_ILFD/f_VCO with the injection off at vdd/2
-for bands 0, 15 and 31. The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF with
+for bands 0, 15 and 31: 1.003, 1.001 and 0.995 at tt, 0.998, 0.991 and 0.991 at
+ss_hot, 1.005, 1.005 and 1.002 at ff_cold. It took about 650 CPU seconds a
+corner, and the whole CI run 30 minutes on 8 cores. The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF with
 100 µA) was sized from the tt Kvco for a 6.6 MHz crossover; the linear view gives
 6.8 MHz, 59° and 12.2 MHz of bandwidth at tt. This view is not the model row,
 which waits for the loop model.
