@@ -91,7 +91,8 @@ Nrd3_p rd3 rd2 vdd vdd pmos_lvt nfin=1 l=84n
 * While en is low resetd stays low, so both outputs are off and the latches follow their
 * inputs without holding a state. An edge seen while disabled, such as the input chain
 * leaving its initial state, is never stored. Released with an input high, that side
-* waits for its next rising edge, so en may rise on either edge of the reference.
+* waits for its next rising edge. en must still change away from the reference's edges:
+* a release that meets an edge races the latch that the edge sets or re-arms.
 Ndisable_n disable en vss vss nmos_lvt nfin=1 l=21n
 Ndisable_p disable en vdd vdd pmos_lvt nfin=1 l=21n
 Nrd4_n resetd rd3 vss vss nmos_lvt nfin=2 l=21n
