@@ -3,6 +3,8 @@
 import json
 from dataclasses import asdict, dataclass, field, replace
 
+from model.tuning import Tuning
+
 REFERENCE_HZ = 250e6
 ICP_CODES = 4
 BANDS = 32
@@ -11,37 +13,6 @@ P_CODES = 7
 
 
 # Parameters
-
-@dataclass(frozen=True)
-class Tuning:
-    """Oscillator period T(v, band) = sum_k (offset[k] + slope[k] * band) * (v - centre)**k.
-
-    With binary band caps the period grows linearly with the band code at any control
-    voltage, and both terms are smooth in v. v is held inside [low, high], the pump's
-    control range, so a railed control gives the end frequency.
-    """
-
-    offset: tuple[float, ...]
-    slope: tuple[float, ...]
-    centre: float
-    low: float
-    high: float
-
-    def period(self, vctrl, band):
-        raise NotImplementedError
-
-    def frequency(self, vctrl, band):
-        """f in Hz."""
-        raise NotImplementedError
-
-    def gain(self, vctrl, band):
-        """df/dv in Hz/V (Kvco)."""
-        raise NotImplementedError
-
-    def control_for(self, frequency, band):
-        """The v in [low, high] where the band gives frequency, or None when it can't."""
-        raise NotImplementedError
-
 
 @dataclass(frozen=True)
 class Ilfd:
@@ -110,15 +81,6 @@ class Parameters:
         tuning["offset"], tuning["slope"] = tuple(tuning["offset"]), tuple(tuning["slope"])
         return cls(tuning=Tuning(**tuning), ilfd=Ilfd(**raw.pop("ilfd")),
                    pump=Pump(**raw.pop("pump")), filter=Filter(**raw.pop("filter")), **raw)
-
-
-def fit_tuning(points, degree=2, centre=None, low=None, high=None):
-    """Least-squares Tuning from (band, vctrl, f in Hz) points of at least two bands.
-
-    The fit is linear in the unknowns when written as a period, so it is exact for
-    points that follow the law.
-    """
-    raise NotImplementedError
 
 
 # Controls from the logic, and outside disturbances a bench may apply
@@ -205,3 +167,17 @@ def count_window(ratio):
     """Target cnt_tap count of a 32-cycle window: 32 N / 4."""
     return 8 * ratio
 
+
+
+def select_band(parameters, ratio, disturbance=None):
+    """The band the logic's search ends on for divide ratio `ratio` with the ILFD locked:
+    successive approximation of the band at vdd/2 against 8 N counts, then the
+    neighbouring band, the nearer kept."""
+    raise NotImplementedError
+
+
+def linear_view(parameters, ratio, band, icp=2):
+    """model.linear.Loop at the vctrl where `band` gives ratio * reference_hz, with
+    Kvco from the tuning law there, the measured pump, filter, replica pole and divider
+    latency, and the ILFD's locking pole at lock_range * f_ilfd."""
+    raise NotImplementedError
