@@ -168,3 +168,22 @@ def supply_power(time, current, vdd, start, stop):
     sampled = np.interp(grid, time, current)
     mean = np.trapezoid(sampled, grid) / (stop - start)
     return -vdd * mean
+
+
+def response_difference(measured, modelled, step):
+    """Largest |measured - modelled| over the cycles both cover, as a percentage of step.
+
+    measured and modelled are per-cycle phase offsets (s) from the same start, cycle 0
+    first. The shorter sets the span, which must hold at least ten cycles.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if not (math.isfinite(step) and step > 0):
+        raise MeasurementError(f"step {step!r} is not positive")
+    span = min(measured.size, modelled.size)
+    if span < 10:
+        raise MeasurementError(f"a response comparison needs ten cycles, got {span}")
+    measured, modelled = measured[:span], modelled[:span]
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasurementError("responses must be finite")
+    return 100 * float(np.max(np.abs(measured - modelled))) / step

@@ -176,3 +176,30 @@ def test_period_drift_needs_edges_in_both_halves():
         measure.period_drift(edges, 0.0, 2e-9)
     with pytest.raises(measure.MeasurementError):
         measure.period_drift(edges, 1e-9, 0.5e-9)
+
+
+def test_response_difference_of_a_known_pair():
+    cycles = np.arange(40)
+    measured = 100e-12 * np.exp(-cycles / 10)
+    modelled = measured.copy()
+    modelled[7] += 12e-12
+    assert measure.response_difference(measured, modelled, 100e-12) == pytest.approx(12.0)
+    assert measure.response_difference(modelled, measured, 100e-12) == pytest.approx(12.0)
+    assert measure.response_difference(measured, -measured, 100e-12) == pytest.approx(200.0)
+
+
+def test_response_difference_uses_the_shorter_span():
+    measured = np.zeros(30)
+    modelled = np.concatenate((np.zeros(20), np.full(20, 50e-12)))
+    assert measure.response_difference(measured, modelled, 100e-12) == pytest.approx(50.0)
+    assert measure.response_difference(measured[:20], modelled, 100e-12) == pytest.approx(0.0)
+
+
+def test_response_difference_refuses_bad_input():
+    good = np.zeros(20)
+    with pytest.raises(measure.MeasurementError):
+        measure.response_difference(good[:5], good, 100e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.response_difference(good, np.full(20, np.nan), 100e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.response_difference(good, good, 0.0)
