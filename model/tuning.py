@@ -14,8 +14,9 @@ def _finite(value):
 class Tuning:
     """Oscillator period T(v, band) = sum_k (offset[k] + slope[k] * band) * (v - centre)**k.
 
-    With binary band caps the period grows linearly with the band code at any control
-    voltage, and both terms are smooth in v. v is held inside [low, high], the pump's
+    With binary band caps the period moves linearly with the band code at any control
+    voltage (it shrinks on this ring, where a set band bit switches its cap out), and
+    both terms are smooth in v. v is held inside [low, high], the pump's
     control range, so a railed control gives the end frequency.
     """
 

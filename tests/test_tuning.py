@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.tuning import Tuning, fit_tuning  # noqa: E402
 
-# 200 ps at band 0 and mid-rail, 4 ps more a band code, shorter as v rises
-LAW = Tuning(offset=(200e-12, -120e-12, 40e-12), slope=(4e-12, -1.5e-12, 0.3e-12),
+# 200 ps at band 0 and mid-rail, 3 ps less a band code, shorter as v rises
+LAW = Tuning(offset=(200e-12, -120e-12, 40e-12), slope=(-3e-12, 1.5e-12, -0.3e-12),
              centre=0.35, low=0.1, high=0.6)
 
 
@@ -20,13 +20,13 @@ def law_points(tuning, bands=(0, 7, 19, 31), voltages=np.linspace(0.1, 0.6, 6)):
 # law
 
 def test_period_known_answer():
-    # band 10 at v = 0.45: (240 - 135 * 0.1 + 43 * 0.01) ps
-    assert LAW.period(0.45, 10) == pytest.approx(226.93e-12, rel=1e-12)
+    # band 10 at v = 0.45: (170 - 105 * 0.1 + 37 * 0.01) ps
+    assert LAW.period(0.45, 10) == pytest.approx(159.87e-12, rel=1e-12)
     assert LAW.frequency(0.35, 0) == pytest.approx(5e9, rel=1e-12)
 
 
 def test_frequency_rises_with_band_and_voltage():
-    assert LAW.frequency(0.35, 1) < LAW.frequency(0.35, 0)
+    assert LAW.frequency(0.35, 1) > LAW.frequency(0.35, 0)
     assert LAW.frequency(0.5, 3) > LAW.frequency(0.2, 3)
 
 
