@@ -510,6 +510,9 @@ class Loop:
         crossing = course.rail_crossing(duration, vdd)
         if crossing:
             limit, rail = crossing
+        if limit <= 0:
+            self.v_ctrl = rail
+            return start
         grid = _Grid(course, setting.law, limit, self._substeps(course, setting.law, limit))
 
         # fdiv launches; the first fdiv edge inside the span ends it

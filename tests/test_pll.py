@@ -401,3 +401,8 @@ def test_cycle_is_a_cycle():
     cycle = Loop(make()).cycle(HELD)
     assert isinstance(cycle, Cycle)
     assert cycle.start == 0.0 and cycle.vctrl == 0.35
+
+
+def test_parameters_survive_json():
+    parameters = make(up=100e-6, down=90e-6, leakage=-1e-9)
+    assert Parameters.from_json(parameters.to_json()) == parameters
