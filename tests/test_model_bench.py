@@ -1,0 +1,308 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import model_bench as bench  # noqa: E402
+
+
+# Readers
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_columns_known_file(tmp_path):
+    path = write(tmp_path / "wave.txt", " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n")
+    columns = bench.read_columns(path, ["up_v", "down_v"])
+    assert list(columns) == ["time", "up_v", "down_v"]
+    assert columns["time"][1] == pytest.approx(1e-12)
+    assert columns["up_v"][2] == pytest.approx(0.2)
+    assert columns["down_v"][0] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("text", [
+    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 x\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1\n 2e-12 0.2 0.5\n",
+    " time down_v up_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 2e-12 0.1 0.6\n 1e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 1e-12 nan 0.6\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n",
+    "",
+])
+def test_read_columns_garbled_fails(tmp_path, text):
+    with pytest.raises(bench.ModelBenchError):
+        bench.read_columns(write(tmp_path / "wave.txt", text), ["up_v", "down_v"])
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(bench.ModelBenchError):
+        bench.read_columns(tmp_path / "none.txt", ["up_v"])
+
+
+def test_top_filter_reads_the_top():
+    values = bench.top_filter(bench.TOP.read_text())
+    assert values == pytest.approx({"r1": 630.0, "c1": 215e-12, "c2": 7.1e-12})
+
+
+def test_top_filter_ignores_the_comment():
+    text = "Xlf vctrl vbuf preset vdd vss lf r1=1k c1=20p c2=1p   $ c2=9p\n"
+    assert bench.top_filter(text) == pytest.approx({"r1": 1e3, "c1": 20e-12, "c2": 1e-12})
+
+
+@pytest.mark.parametrize("text", [
+    "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd vss cp\n",
+    "Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p\n",
+    "Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p c2=seven\n",
+])
+def test_top_filter_garbled_fails(text):
+    with pytest.raises(ValueError):
+        bench.top_filter(text)
+
+
+# Filter fit
+
+FREQUENCIES = np.logspace(4, 9, 101)
+
+
+@pytest.mark.parametrize("r1, c1, c2", [(630.0, 215e-12, 7.1e-12), (2.4e3, 55e-12, 1.85e-12)])
+def test_fit_filter_known_answer(r1, c1, c2):
+    fit = bench.fit_filter(FREQUENCIES, bench.filter_impedance(FREQUENCIES, r1, c1, c2))
+    assert fit["r1"] == pytest.approx(r1, rel=1e-6)
+    assert fit["c1"] == pytest.approx(c1, rel=1e-6)
+    assert fit["c2"] == pytest.approx(c2, rel=1e-6)
+    assert fit["largest_error"] < 1e-6
+
+
+def test_fit_filter_tells_c1_from_c2():
+    impedance = bench.filter_impedance(FREQUENCIES, 630.0, 7.1e-12, 215e-12)
+    fit = bench.fit_filter(FREQUENCIES, impedance)
+    assert fit["c1"] == pytest.approx(7.1e-12, rel=1e-6)
+    assert fit["c2"] == pytest.approx(215e-12, rel=1e-6)
+
+
+def test_fit_filter_reports_a_poor_fit():
+    impedance = bench.filter_impedance(FREQUENCIES, 630.0, 215e-12, 7.1e-12)
+    impedance = impedance * (1 + 0.05 * np.sin(np.log(FREQUENCIES)))
+    assert bench.fit_filter(FREQUENCIES, impedance)["largest_error"] > 0.02
+
+
+@pytest.mark.parametrize("frequency, impedance", [
+    (FREQUENCIES[:5], bench.filter_impedance(FREQUENCIES[:5], 630.0, 215e-12, 7.1e-12)),
+    (FREQUENCIES, np.full(FREQUENCIES.size, 1e3 + 0j)),
+    (FREQUENCIES, np.where(FREQUENCIES > 1e6, np.nan, 1.0) + 0j),
+    (FREQUENCIES[:50], bench.filter_impedance(FREQUENCIES, 630.0, 215e-12, 7.1e-12)),
+])
+def test_fit_filter_garbled_fails(frequency, impedance):
+    with pytest.raises(ValueError):
+        bench.fit_filter(frequency, impedance)
+
+
+# Replica response
+
+def test_corner_frequency_single_pole():
+    frequency = np.logspace(5, 11, 121)
+    response = -0.235 / (1 + 1j * frequency / 434e6)
+    assert bench.corner_frequency(frequency, response) == pytest.approx(434e6, rel=5e-3)
+
+
+def test_corner_frequency_two_poles():
+    frequency = np.logspace(5, 11, 121)
+    first, second = 300e6, 900e6
+    response = 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    # |H|^2 = 1/2: (1 + x^2)(1 + x^2 r^2) = 2 with x = f/first, r = first/second
+    ratio = first / second
+    x = math.sqrt((-(1 + ratio ** 2) + math.sqrt((1 + ratio ** 2) ** 2 + 4 * ratio ** 2)) / (2 * ratio ** 2))
+    assert bench.corner_frequency(frequency, response) == pytest.approx(x * first, rel=5e-3)
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (np.logspace(5, 11, 121), np.ones(121) + 0j),
+    (np.logspace(9, 11, 41), 1 / (1 + 1j * np.logspace(9, 11, 41) / 434e6)),
+    (np.logspace(11, 5, 121), 1 / (1 + 1j * np.logspace(11, 5, 121) / 434e6)),
+    (np.logspace(5, 11, 121), np.zeros(121) + 0j),
+])
+def test_corner_frequency_garbled_fails(frequency, response):
+    with pytest.raises(ValueError):
+        bench.corner_frequency(frequency, response)
+
+
+# Detector overlap
+
+def pulse(time, rise, fall, edge=10e-12, high=0.7):
+    return high * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
+
+
+TIME = np.arange(0, 3e-9, 1e-12)
+
+
+def test_overlap_width_known_answer():
+    up = pulse(TIME, 1.00e-9, 1.13e-9)
+    down = pulse(TIME, 1.05e-9, 1.12e-9)
+    assert bench.overlap_width(TIME, up, down, 0.35, 0.5e-9, 1.5e-9) == pytest.approx(70e-12, abs=0.1e-12)
+    assert bench.overlap_width(TIME, down, up, 0.35, 0.5e-9, 1.5e-9) == pytest.approx(70e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("up, down, window", [
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.2e-9, 1.3e-9), (0.5e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9) + pulse(TIME, 1.3e-9, 1.4e-9),
+     pulse(TIME, 1.0e-9, 1.1e-9) + pulse(TIME, 1.3e-9, 1.4e-9), (0.5e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.0e-9, 1.1e-9), (1.05e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.0e-9, 1.1e-9), (1.5e-9, 0.5e-9)),
+])
+def test_overlap_width_garbled_fails(up, down, window):
+    with pytest.raises(ValueError):
+        bench.overlap_width(TIME, up, down, 0.35, *window)
+
+
+def test_detector_times_fdiv_late_on_the_last_edge():
+    ref, fdiv, windows = bench.detector_times()
+    assert fdiv[1] - ref[1] == 0
+    assert fdiv[2] - ref[2] == pytest.approx(50e-12)
+    assert ref[0] < bench.DETECTOR_RELEASE < ref[0] + bench.DETECTOR_PERIOD / 2
+    for (start, stop), edge in zip(windows, ref[1:]):
+        assert start < edge < stop
+
+
+# Divider latency
+
+def test_edge_delays_known_answer():
+    assert bench.edge_delays([0.0, 1.0, 2.0], [0.3, 2.5]) == pytest.approx([0.3, 0.5])
+    with pytest.raises(ValueError):
+        bench.edge_delays([1.0, 2.0], [0.5])
+    with pytest.raises(ValueError):
+        bench.edge_delays([], [0.5])
+
+
+def latency_waves(buffer, flop, release, fdiv_after=True):
+    frequency = 3.5e9
+    period = 1 / frequency
+    time = np.arange(0, 3e-9, 0.25e-12)
+    drive = 0.13 * np.sin(2 * np.pi * frequency * time)
+    clock_edges = np.arange(0, 3e-9, period) + buffer
+    clock = sum(pulse(time, edge, edge + period / 2) for edge in clock_edges)
+    launching = clock_edges[clock_edges > release][3]
+    divided = pulse(time, launching + flop, 3e-9 + 1e-9) if fdiv_after else np.zeros_like(time)
+    return time, drive, clock, divided
+
+
+def test_divider_latency_known_answer():
+    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9)
+    result = bench.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
+    assert result["buffer"] == pytest.approx(35e-12, abs=0.1e-12)
+    assert result["flop"] == pytest.approx(15e-12, abs=0.1e-12)
+    assert result["latency"] == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_divider_latency_without_an_fdiv_edge_fails():
+    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9, fdiv_after=False)
+    with pytest.raises(bench.ModelBenchError):
+        bench.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
+
+
+# ILFD
+
+def test_free_frequency_known_answer():
+    time = np.arange(0, 4e-9, 1e-12)
+    divider = 0.27 * np.sin(2 * np.pi * 3.5e9 * time)
+    assert bench.free_frequency(time, divider, 2e-9, 4e-9) == pytest.approx(3.5e9, rel=1e-4)
+
+
+def test_free_frequency_drifting_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    divider = np.sin(2 * np.pi * 3.5e9 * time * (1 + 0.02 * time / 4e-9))
+    with pytest.raises(bench.ModelBenchError):
+        bench.free_frequency(time, divider, 2e-9, 4e-9)
+
+
+def test_trim_step_known_answer():
+    f0, step = 3.54e9, 0.011
+    values = {-4: f0 * (1 - 4 * step), 4: f0 * (1 + 4 * step)}
+    assert bench.trim_step(values) == pytest.approx(step, rel=1e-9)
+    reversed_order = {4: values[4], -4: values[-4]}
+    assert bench.trim_step(reversed_order) == pytest.approx(step, rel=1e-9)
+    falling = {-4: values[4], 4: values[-4]}
+    assert bench.trim_step(falling) == pytest.approx(-step, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [{4: 3.5e9}, {-4: 3.4e9, 4: -3.6e9}, {-4: 3.4e9, 4: math.nan}])
+def test_trim_step_garbled_fails(values):
+    with pytest.raises(ValueError):
+        bench.trim_step(values)
+
+
+# Band choice
+
+def test_band_span_known_answer():
+    # period 329 ps at band 0 falling to 114 ps at 31; 250 ps at 10, 143 ps at 25
+    def period(band):
+        return (329 - 7.9 * band + 0.0326 * band ** 2) * 1e-12
+    low, high = bench.band_span({band: period(band) for band in (0, 16, 31)})
+    exact = sorted(np.roots([0.0326, -7.9, 329 - target]).min() for target in (250, 1e12 / 7e9))
+    assert low == math.floor(exact[0]) - bench.SPAN_MARGIN
+    assert high == math.ceil(exact[1]) + bench.SPAN_MARGIN
+
+
+def test_band_span_held_to_the_codes():
+    low, high = bench.band_span({0: 200e-12, 16: 170e-12, 31: 145e-12})
+    assert (low, high) == (0, 31)
+
+
+@pytest.mark.parametrize("periods", [
+    {0: 300e-12, 31: 100e-12},
+    {0: 100e-12, 16: 200e-12, 31: 300e-12},
+    {0: 300e-12, 16: math.nan, 31: 100e-12},
+])
+def test_band_span_garbled_fails(periods):
+    with pytest.raises(ValueError):
+        bench.band_span(periods)
+
+
+def test_fitted_bands_spread_and_off_the_probes():
+    assert bench.fitted_bands(8, 28) == (8, 15, 21, 28)
+    assert bench.fitted_bands(0, 31) == (1, 10, 21, 30)
+    chosen = bench.fitted_bands(4, 31)
+    assert not set(chosen) & set(bench.PROBE_BANDS)
+    assert len(set(chosen)) == 4
+    with pytest.raises(ValueError):
+        bench.fitted_bands(10, 14)
+
+
+def test_check_band_between_the_middle_bands():
+    assert bench.check_band((8, 15, 21, 28)) == 18
+    assert bench.check_band((28, 8, 21, 15)) == 18
+    assert bench.check_band((2, 12, 20, 30)) == 17
+    with pytest.raises(ValueError):
+        bench.check_band((4, 15, 17, 28))
+
+
+def test_control_points():
+    assert bench.control_points(0.7) == pytest.approx([0.15, 0.25, 0.35, 0.45, 0.55])
+    with pytest.raises(ValueError):
+        bench.control_points(0.25)
+
+
+# Rows
+
+def test_worst_picks_each_figure_in_both_orders():
+    rows = [(16, 10, 0.3, 15e9, 9e6, 58.0), (28, 26, 0.35, 20e9, 13e6, 61.0),
+            (22, 18, 0.4, 17e9, 11e6, 56.5)]
+    for table in (rows, rows[::-1]):
+        found = bench.worst(table)
+        assert found["bw_min"] == (9e6, 16)
+        assert found["bw_max"] == (13e6, 28)
+        assert found["pm_min"] == (56.5, 22)
+    with pytest.raises(ValueError):
+        bench.worst([])
+
+
+def test_lock_time_is_not_built():
+    with pytest.raises(NotImplementedError):
+        bench.lock_time(None, None)
