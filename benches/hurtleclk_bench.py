@@ -1,4 +1,4 @@
-"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, loop)."""
+"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, model, loop)."""
 
 import json
 import os
@@ -49,6 +49,14 @@ def osc(ctx):
                           "band_overlap_pct": result["band_overlap_pct"]})
 
 
+def model(ctx):
+    import model_bench
+
+    parameters = model_bench.measure(ctx)
+    (ctx.folder / "model_parameters.json").write_text(parameters.to_json())
+    print_figures("model", model_bench.rows(ctx, parameters))
+
+
 def loop(ctx):
     import loop as loop_bench
 
@@ -56,7 +64,7 @@ def loop(ctx):
     print_figures("loop", figures)
 
 
-MODES = {"osc": osc, "loop": loop}
+MODES = {"osc": osc, "model": model, "loop": loop}
 
 
 def main(argv):

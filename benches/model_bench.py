@@ -31,9 +31,9 @@ TUNING_DEGREE = 3
 LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
 
 # ILFD
-# The ratio comes from the ILFD bench's fixture and analysis over a shorter run: both
-# rings drift together by 3 % over 12 ns at tt while the bias settles, but their ratio
-# stays within 0.1 % from 2 ns on, and the full 14 ns would take a third of the budget.
+# The ratio comes from the ILFD bench's fixture and analysis over a shorter run. In that
+# fixture both rings drift together by 3 % over 12 ns at tt, but their ratio stays within
+# 0.1 % from 2 ns on, and the full 14 ns would take a third of the budget.
 # The locking range waits for the divider bench.
 RATIO_SETTLE = 2e-9
 RATIO_WINDOW = 4e-9
@@ -72,6 +72,7 @@ LATENCY_SETTLED = 1e-12
 
 # Small-signal sweeps
 FILTER_START, FILTER_STOP = 1e4, 1e9
+FILTER_FIT_ERROR = 0.02
 REPLICA_START, REPLICA_STOP = 1e5, 1e11
 POINTS_PER_DECADE = 20
 
@@ -408,8 +409,7 @@ def detector_deck(ctx):
              pump.REPLICA_BIAS_LOAD,
              f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
              "Vctrl vctrl 0 {vdd/2}",
-             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
-             "Cvbuf vbuf 0 1p"]
+             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
     lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf"])
     lines += ["",
@@ -576,6 +576,9 @@ def measure_filter(ctx):
     ctx.run(filter_deck(ctx, values), name)
     columns = read_columns(ctx.folder / name / "filter.txt", ["resistance", "reactance"])
     fit = fit_filter(columns["frequency"], columns["resistance"] + 1j * columns["reactance"])
+    if fit["largest_error"] > FILTER_FIT_ERROR:
+        raise ModelBenchError(f"{name}: R1-C1 || C2 misses the impedance by up to "
+                              f"{100 * fit['largest_error']:.1f} %")
     return {"drawn": values, "fit": fit, "run": name}
 
 
@@ -762,7 +765,6 @@ def measure(ctx):
             "replica_pole": f"{replica['run']} (-3 dB of vctrl to {pole_node}, the lower)",
             "divider_latency": f"{latency['run']} (ILFD buffer and pdiv retiming)",
         })
-    (ctx.folder / "model_parameters.json").write_text(parameters.to_json())
 
     # what the fits and checks gave
     residuals = tuning_residuals(law, points)
