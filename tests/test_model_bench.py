@@ -306,3 +306,31 @@ def test_worst_picks_each_figure_in_both_orders():
 def test_lock_time_is_not_built():
     with pytest.raises(NotImplementedError):
         bench.lock_time(None, None)
+
+
+# Generated cases
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_case_file_reads_back_with_its_sources(corner):
+    from model.pll import Parameters
+
+    parameters = Parameters.from_json((ROOT / "tests" / "cases" / f"model_{corner}.json").read_text())
+    assert parameters.corner == corner
+    assert f"benches/make_cases.py {corner}" in parameters.sources["generated_by"]
+    for name in ("tuning", "ilfd.ratio", "ilfd.trim_step", "pump", "filter", "reset_pulse",
+                 "replica_pole", "divider_latency"):
+        assert parameters.sources[name]
+    assert parameters.ilfd.lock_range == bench.LOCK_RANGE
+    assert "not measured" in parameters.sources["ilfd.lock_range"]
+
+    # figures in their units, within a factor of about 2 of the design
+    assert 50e-6 < parameters.pump.up < 200e-6 and 50e-6 < parameters.pump.down < 200e-6
+    assert abs(parameters.pump.leakage) < 1e-6
+    assert 300 < parameters.filter.r1 < 1200 and 100e-12 < parameters.filter.c1 < 400e-12
+    assert 3e-12 < parameters.filter.c2 < 15e-12
+    assert 30e-12 < parameters.reset_pulse < 200e-12
+    assert 100e6 < parameters.replica_pole < 5e9
+    assert 10e-12 < parameters.divider_latency < 300e-12
+    assert 0.9 < parameters.ilfd.ratio < 1.1
+    assert 0.004 < parameters.ilfd.trim_step < 0.03
+    assert 3.5e9 < parameters.tuning.frequency(parameters.vdd / 2, 31)
