@@ -718,7 +718,7 @@ def measure(ctx):
 
         points = [(band, vctrl, 1e9 * frequency)
                   for band, job in tuning_jobs.items() for vctrl, frequency in job.result()]
-        law = fit_tuning(points, degree=TUNING_DEGREE, centre=middle, low=controls[0],
+        law = fit_tuning(points, degree=TUNING_DEGREE, centre=middle, low=controls[0], band_degree=2,
                          high=controls[-1])
 
         # divider at the 7 GHz band
@@ -752,7 +752,7 @@ def measure(ctx):
         sources={
             "corner": f"{ctx.name}, schematic, cwire {ctx.cwire}",
             "tuning": ", ".join(f"osc_tuning_{band}" for band in bands)
-                      + f" ({len(controls)} control voltages each, degree {TUNING_DEGREE})",
+                      + f" ({len(controls)} control voltages each, degree {TUNING_DEGREE} in v, 2 in the band)",
             "tuning_check": f"osc_tuning_{check} (not fitted)",
             "tuning_bands": ", ".join(f"osc_tuning_{band}" for band in PROBE_BANDS)
                             + " at vdd/2, span of the channels' bands",

@@ -46,18 +46,19 @@ def corner(name):
 def pool_size(cpus=None, config=CONFIG, limits=LIMITS):
     """ngspice runs that one bench may start at once.
 
-    signoff starts every bench at every corner together, so the CPUs are shared
-    among all of those jobs, rounded up so that no bench is left to one run at a time
-    while others finish.
+    signoff starts every bench at every corner together (a bench with no_corners
+    once), so the CPUs are shared among all of those jobs, rounded up so that no bench
+    is left to one run at a time while others finish.
     """
     cpus = cpus or os.cpu_count() or 1
     with open(config, "rb") as handle:
-        benches = len(tomllib.load(handle).get("bench", []))
+        benches = tomllib.load(handle).get("bench", [])
     with open(limits, "rb") as handle:
         corners = len(tomllib.load(handle).get("corner", []))
-    if benches == 0 or corners == 0:
+    if not benches or corners == 0:
         raise SimulationError(f"no benches in {config} or no corners in {limits}")
-    return max(1, -(-cpus // (benches * corners)))
+    jobs = sum(1 if "no_corners" in bench else corners for bench in benches)
+    return max(1, -(-cpus // jobs))
 
 
 def header_text(name, cwire=None):

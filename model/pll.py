@@ -83,7 +83,8 @@ class Parameters:
     def from_json(cls, text):
         raw = json.loads(text)
         tuning = raw.pop("tuning")
-        tuning["offset"], tuning["slope"] = tuple(tuning["offset"]), tuple(tuning["slope"])
+        for key in ("offset", "slope", "curvature"):
+            tuning[key] = tuple(tuning.get(key, ()))
         return cls(tuning=Tuning(**tuning), ilfd=Ilfd(**raw.pop("ilfd")),
                    pump=Pump(**raw.pop("pump")), filter=Filter(**raw.pop("filter")), **raw)
 

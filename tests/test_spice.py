@@ -8,9 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spice  # noqa: E402
 
 
-def write_config(folder, benches):
+def write_config(folder, benches, once=0):
     path = folder / "config.toml"
-    path.write_text("".join(f'[[bench]]\nname = "b{index}"\ncommand = "true"\n\n' for index in range(benches)))
+    text = "".join(f'[[bench]]\nname = "b{index}"\ncommand = "true"\n\n' for index in range(benches))
+    text += "".join(f'[[bench]]\nname = "o{index}"\ncommand = "true"\nno_corners = "no corner bears on it"\n\n'
+                    for index in range(once))
+    path.write_text(text)
     return path
 
 
@@ -20,6 +23,13 @@ def test_pool_shares_the_cpus_among_bench_corner_jobs(tmp_path):
     assert spice.pool_size(8, write_config(tmp_path, 1)) == 3
     assert spice.pool_size(2, write_config(tmp_path, 4)) == 1
     assert spice.pool_size(24, write_config(tmp_path, 4)) == 2
+
+
+def test_a_bench_without_corners_is_one_job(tmp_path):
+    # 2 benches at three corners and one once: 7 jobs, 16 CPUs give 3, not 2
+    assert spice.pool_size(16, write_config(tmp_path, 2, once=1)) == 3
+    assert spice.pool_size(14, write_config(tmp_path, 2, once=1)) == 2
+    assert spice.pool_size(8, write_config(tmp_path, 0, once=2)) == 4
 
 
 def test_pool_of_a_config_without_benches_fails(tmp_path):

@@ -135,3 +135,36 @@ def test_fit_rejects_garbled_points(points):
 def test_fit_rejects_bad_degree():
     with pytest.raises(ValueError):
         fit_tuning(law_points(LAW), degree=0)
+
+
+# curvature in the band code
+
+BENT = Tuning(offset=(200e-12, -120e-12, 40e-12), slope=(-5e-12, 1.5e-12, -0.3e-12),
+              curvature=(0.06e-12, -0.01e-12, 0.0), centre=0.35, low=0.1, high=0.6)
+
+
+def test_curvature_known_answer():
+    # band 10 at the centre: 200 - 50 + 6 ps
+    assert BENT.period(0.35, 10) == pytest.approx(156e-12, rel=1e-12)
+    assert BENT.period(0.35, 10) - LAW.period(0.35, 10) == pytest.approx(-20e-12 + 6e-12, rel=1e-9)
+
+
+def test_fit_recovers_curvature():
+    fitted = fit_tuning(law_points(BENT), degree=2, centre=0.35, band_degree=2)
+    assert fitted.curvature == pytest.approx(BENT.curvature, rel=1e-7, abs=1e-26)
+    assert fitted.slope == pytest.approx(BENT.slope, rel=1e-8, abs=1e-24)
+
+
+def test_straight_fit_misses_a_bent_law():
+    straight = fit_tuning(law_points(BENT), degree=2, centre=0.35)
+    errors = [abs(straight.frequency(0.35, band) / BENT.frequency(0.35, band) - 1) for band in (0, 15, 31)]
+    assert max(errors) > 0.005
+
+
+def test_curvature_needs_three_bands():
+    with pytest.raises(ValueError):
+        fit_tuning(law_points(BENT, bands=(0, 31)), degree=2, band_degree=2)
+    with pytest.raises(ValueError):
+        fit_tuning(law_points(BENT), degree=2, band_degree=3)
+    with pytest.raises(ValueError):
+        Tuning(offset=(1e-10,), slope=(0.0,), curvature=(0.0, 0.0), centre=0.3, low=0.1, high=0.5)
