@@ -1,0 +1,330 @@
+// Start-up sequencer: power-up, ILFD trim, band search, release and lock watch.
+// Each measurement is a window of SETTLE + WINDOW reference cycles whose cnt_tap count is read
+// at the window's last edge, where the codes of the next window are set. The trim is found by
+// successive approximation against count A of the locked ILFD and the band against 8N, and a
+// failed check parks the sequencer with cal_fail set.
+
+module sequencer #(
+    parameter int WINDOW          = 32,
+    parameter int SETTLE          = 2,
+    parameter int POWER_UP_CYCLES = 25,
+    // A band tunes at least 18 % over the pump's range in the oscillator bench, about 9 %
+    // either side of vdd/2 if the split were even. We credit an end band with 15/256 (5.9 %)
+    // of the target count on either side, which leaves a third of the even split for a
+    // lopsided curve and for the loop's own excursion while it settles.
+    parameter int END_REACH       = 15,
+    // Power-up band of each channel, channel 0 in the low five bits; the trim is taken on it
+    parameter logic [34:0] START_BANDS = {5'd26, 5'd25, 5'd23, 5'd21, 5'd19, 5'd16, 5'd13}
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // register controls
+    input  logic       enable,
+    input  logic       start,
+    input  logic       auto_relock,
+    input  logic [2:0] channel,
+    input  logic [4:0] band_value,
+    input  logic       band_override,
+    input  logic       band_force,
+    input  logic [3:0] trim_value,
+    input  logic       trim_override,
+    input  logic       trim_force,
+
+    // measurements
+    input  logic [9:0] count,
+    input  logic       locked,
+    input  logic       lost,
+    output logic       window_active,
+    output logic       detect_enable,
+
+    // analog controls
+    output logic       en,
+    output logic [4:0] band,
+    output logic [3:0] trim,
+    output logic [2:0] p,
+    output logic       inj_en,
+    output logic       preset,
+    output logic       div_rst,
+    output logic       pfd_en,
+
+    // status
+    output logic [3:0] state_code,
+    output logic       cal_fail,
+    output logic [9:0] last_count
+);
+
+    typedef enum logic [3:0] {
+        IDLE           = 4'd0,
+        POWER_UP       = 4'd1,
+        TRIM_COUNT     = 4'd2,
+        TRIM_SEARCH    = 4'd3,
+        TRIM_CHECK     = 4'd4,
+        BAND_SEARCH    = 4'd5,
+        BAND_NEIGHBOUR = 4'd6,
+        RELEASE        = 4'd7,
+        ACQUIRE        = 4'd8,
+        LOCKED         = 4'd9,
+        HOLD           = 4'd10,
+        REPRESET       = 4'd11,
+        FAIL           = 4'd12
+    } state_t;
+
+    localparam int LAST = WINDOW + SETTLE - 1;
+
+    state_t     state, state_d;
+    logic [5:0] timer, timer_d;
+    logic [2:0] step, step_d;
+    logic [3:0] trim_code, trim_code_d;     // trim + 8
+    logic [3:0] trim_kept, trim_kept_d;
+    logic [4:0] band_code, band_code_d;
+    logic [4:0] tested_band, tested_band_d;
+    logic [9:0] tested_count, tested_count_d;
+    logic [9:0] count_a, count_a_d;
+    logic [2:0] run_channel, run_channel_d;
+    logic       fail, fail_d;
+
+    // channel arithmetic
+    logic [9:0] target;
+    logic [9:0] reach;
+    logic [4:0] start_band;
+    logic [2:0] table_channel;
+    logic [17:0] reach_product;
+
+    assign target        = 10'd128 + {3'b000, run_channel, 4'b0000};
+    assign reach_product = target * END_REACH;
+    assign reach         = reach_product[17:8];
+    logic [3:0] trim_value_code;
+
+    assign trim_value_code = {~trim_value[3], trim_value[2:0]};
+    assign table_channel = (channel > 3'd6) ? 3'd6 : channel;
+    assign start_band    = band_override ? band_value : START_BANDS[table_channel * 5 +: 5];
+
+    // window bookkeeping
+    logic in_window;
+    logic window_end;
+
+    assign in_window     = state == TRIM_COUNT || state == TRIM_SEARCH || state == TRIM_CHECK
+                        || state == BAND_SEARCH || state == BAND_NEIGHBOUR;
+    assign window_end    = in_window && timer == LAST;
+    assign window_active = in_window && timer < WINDOW;
+
+    // distances to the references
+    function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
+        return (a > b) ? a - b : b - a;
+    endfunction
+
+    logic       too_fast;
+    logic [4:0] band_result;
+    logic [3:0] trim_result;
+    logic [4:0] pair_low;
+    logic [4:0] neighbour;
+    logic       take_neighbour;
+    logic [4:0] kept_band;
+    logic [9:0] kept_count;
+
+    // Frequency rises with both codes, so a count above the reference clears the bit
+    assign too_fast    = count > ((state == TRIM_SEARCH) ? count_a : target);
+    assign band_result = too_fast ? band_code & ~(5'd1 << step) : band_code;
+    assign trim_result = too_fast ? trim_code & ~(4'd1 << step) : trim_code;
+
+    // The last tested band is one of band_result and band_result + 1; the other is measured next
+    assign pair_low  = (band_result == 5'd31) ? 5'd30 : band_result;
+    assign neighbour = (band_code == pair_low) ? pair_low + 5'd1 : pair_low;
+
+    assign take_neighbour = distance(count, target) < distance(tested_count, target);
+    assign kept_band      = take_neighbour ? band_code : tested_band;
+    assign kept_count     = take_neighbour ? count : tested_count;
+
+    // next state
+    always_comb begin
+        state_d        = state;
+        timer_d        = timer;
+        step_d         = step;
+        trim_code_d    = trim_code;
+        trim_kept_d    = trim_kept;
+        band_code_d    = band_code;
+        tested_band_d  = tested_band;
+        tested_count_d = tested_count;
+        count_a_d      = count_a;
+        run_channel_d  = run_channel;
+        fail_d         = fail;
+
+        if (!enable) begin
+            state_d       = IDLE;
+            timer_d       = '0;
+            fail_d        = 1'b0;
+            run_channel_d = channel;
+            band_code_d   = start_band;
+            trim_code_d   = 4'd8;
+        end else if (start) begin
+            state_d       = POWER_UP;
+            timer_d       = '0;
+            fail_d        = 1'b0;
+            run_channel_d = channel;
+            band_code_d   = start_band;
+            trim_code_d   = trim_override ? trim_value_code : 4'd8;
+        end else begin
+            if (in_window)
+                timer_d = window_end ? '0 : timer + 1'b1;
+
+            case (state)
+                IDLE: begin
+                    run_channel_d = channel;
+                    band_code_d   = start_band;
+                end
+
+                POWER_UP, REPRESET: begin
+                    timer_d = timer + 1'b1;
+                    if (timer == POWER_UP_CYCLES - 1) begin
+                        timer_d = '0;
+                        if (state == POWER_UP && !trim_override) begin
+                            state_d = TRIM_COUNT;
+                        end else if (!band_override) begin
+                            state_d     = BAND_SEARCH;
+                            step_d      = 3'd4;
+                            band_code_d = 5'b10000;
+                        end else begin
+                            state_d     = RELEASE;
+                            band_code_d = band_value;
+                        end
+                    end
+                end
+
+                TRIM_COUNT: if (window_end) begin
+                    count_a_d   = count;
+                    state_d     = TRIM_SEARCH;
+                    step_d      = 3'd3;
+                    trim_code_d = 4'b1000;
+                end
+
+                TRIM_SEARCH: if (window_end) begin
+                    if (step != 3'd0) begin
+                        step_d      = step - 1'b1;
+                        trim_code_d = trim_result | (4'd1 << (step - 1'b1));
+                    end else if (trim_result == 4'd0 || trim_result == 4'd15) begin
+                        state_d = FAIL;
+                        fail_d  = 1'b1;
+                    end else begin
+                        // Check towards zero, so the code never wraps
+                        state_d     = TRIM_CHECK;
+                        trim_kept_d = trim_result;
+                        trim_code_d = (trim_result > 4'd8) ? trim_result - 4'd3 : trim_result + 4'd3;
+                    end
+                end
+
+                TRIM_CHECK: if (window_end) begin
+                    trim_code_d = trim_kept;
+                    if (distance(count, count_a) <= 10'd1) begin
+                        state_d     = BAND_SEARCH;
+                        step_d      = 3'd4;
+                        band_code_d = 5'b10000;
+                    end else begin
+                        state_d = FAIL;
+                        fail_d  = 1'b1;
+                    end
+                end
+
+                BAND_SEARCH: if (window_end) begin
+                    tested_band_d  = band_code;
+                    tested_count_d = count;
+                    if (step != 3'd0) begin
+                        step_d      = step - 1'b1;
+                        band_code_d = band_result | (5'd1 << (step - 1'b1));
+                    end else begin
+                        state_d     = BAND_NEIGHBOUR;
+                        band_code_d = neighbour;
+                    end
+                end
+
+                BAND_NEIGHBOUR: if (window_end) begin
+                    band_code_d = kept_band;
+                    if ((kept_band == 5'd0 || kept_band == 5'd31) && distance(kept_count, target) > reach) begin
+                        state_d = FAIL;
+                        fail_d  = 1'b1;
+                    end else begin
+                        state_d = RELEASE;
+                    end
+                end
+
+                RELEASE: state_d = ACQUIRE;
+
+                ACQUIRE, LOCKED: begin
+                    if (lost) begin
+                        if (auto_relock) state_d = REPRESET;
+                        else             state_d = HOLD;
+                        timer_d = '0;
+                    end else if (locked) begin
+                        state_d = LOCKED;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // state and outputs
+    logic closed_d;
+    logic divider_reset_d;
+
+    assign closed_d        = state_d == ACQUIRE || state_d == LOCKED || state_d == HOLD;
+    assign divider_reset_d = state_d == IDLE || state_d == POWER_UP || state_d == RELEASE;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state         <= IDLE;
+            timer         <= '0;
+            step          <= '0;
+            trim_code     <= 4'd8;
+            trim_kept     <= 4'd8;
+            band_code     <= '0;
+            tested_band   <= '0;
+            tested_count  <= '0;
+            count_a       <= '0;
+            run_channel   <= '0;
+            fail          <= 1'b0;
+            last_count    <= '0;
+            en            <= 1'b0;
+            band          <= '0;
+            trim          <= '0;
+            p             <= '0;
+            inj_en        <= 1'b1;
+            preset        <= 1'b1;
+            div_rst       <= 1'b1;
+            detect_enable <= 1'b0;
+        end else begin
+            state        <= state_d;
+            timer        <= timer_d;
+            step         <= step_d;
+            trim_code    <= trim_code_d;
+            trim_kept    <= trim_kept_d;
+            band_code    <= band_code_d;
+            tested_band  <= tested_band_d;
+            tested_count <= tested_count_d;
+            count_a      <= count_a_d;
+            run_channel  <= run_channel_d;
+            fail         <= fail_d;
+            if (window_end)
+                last_count <= count;
+
+            en      <= state_d != IDLE;
+            band    <= band_force ? band_value : band_code_d;
+            trim    <= trim_force ? trim_value : {~trim_code_d[3], trim_code_d[2:0]};
+            p       <= run_channel_d;
+            inj_en  <= state_d != TRIM_SEARCH;
+            div_rst <= divider_reset_d;
+            // Preset returns only after pfd_en has fallen, so the pump is never live under it
+            preset  <= !closed_d && !pfd_en;
+            detect_enable <= closed_d;
+        end
+
+    // On the falling edge, so that the detector never wakes or sleeps on a reference edge
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) pfd_en <= 1'b0;
+        else        pfd_en <= detect_enable && !preset;
+
+    assign state_code = state;
+    assign cal_fail   = fail;
+
+endmodule
