@@ -1,0 +1,56 @@
+"""Lock time of every channel from reset, through the RTL around model.pll with one parameter set."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from simulate import BenchError, read_results, run_cocotb  # noqa: E402
+
+CHANNELS = range(7)
+
+
+def lock_time(parameters_json_path, out_folder):
+    """{channel: microseconds from the start write to locked} for channels 0 to 6, and "worst".
+
+    A channel that is not locked 5 us after its start gets math.inf. Raises BenchError when
+    the parameter file is missing or a simulation fails.
+    """
+    parameters = Path(parameters_json_path).resolve()
+    if not parameters.is_file():
+        raise BenchError(f"missing parameter set {parameters}")
+    out = Path(out_folder).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    record = out / "lock_time.json"
+    record.unlink(missing_ok=True)
+
+    results_file = run_cocotb(out, "test_lock_time", {"HURTLECLK_PARAMETERS": str(parameters),
+                                                      "HURTLECLK_RECORD": str(record)},
+                              log_name="lock_time.log")
+    results = read_results(results_file, ["lock_times"])
+    if results["lock_times"] is not None:
+        raise BenchError(f"lock time run failed: {results['lock_times']}")
+    times = json.loads(record.read_text())
+    lock = {}
+    for channel in CHANNELS:
+        value = times.get(str(channel))
+        if value is None and str(channel) not in times:
+            raise BenchError(f"no lock time for channel {channel} in {record}")
+        lock[channel] = math.inf if value is None else float(value)
+    lock["worst"] = max(lock[channel] for channel in CHANNELS)
+    return lock
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: lock_time.py PARAMETERS_JSON OUT_FOLDER", file=sys.stderr)
+        sys.exit(2)
+    try:
+        figures = lock_time(sys.argv[1], sys.argv[2])
+    except BenchError as error:
+        print(f"lock_time: {error}", file=sys.stderr)
+        sys.exit(2)
+    for key, value in figures.items():
+        print(f"channel {key}: {value:.3f} us" if key != "worst" else f"worst: {value:.3f} us")

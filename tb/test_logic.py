@@ -1,0 +1,540 @@
+"""Cases of the logic bench: the RTL closed around model.pll, one cocotb test each."""
+
+import json
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from model.pll import REFERENCE_HZ, channel_ratio, count_window
+from plant import (BAND, COUNT, CTRL, INT, STATE_NAMES, STATUS, TRIM, Apb, Plant, ctrl_word,
+                   load_parameters, nearest_band, reset, signed4)
+
+LOCK_LIMIT_US = 3.0
+LOST_LIMIT_US = 2.0
+HOLD_US = 0.4
+
+FAIL = 12
+LOCKED = 9
+HOLD = 10
+
+
+def cases_folder():
+    folder = os.environ.get("HURTLECLK_CASES")
+    if not folder:
+        raise RuntimeError("HURTLECLK_CASES is not set")
+    return Path(folder)
+
+
+def record(name, **values):
+    """Adds figures of one case to the bench's record file."""
+    path = os.environ.get("HURTLECLK_RECORD")
+    if not path:
+        return
+    path = Path(path)
+    data = json.loads(path.read_text()) if path.exists() else {}
+    data.setdefault(name, {}).update(values)
+    path.write_text(json.dumps(data, indent=1))
+
+
+@dataclass
+class Bench:
+    dut: object
+    plant: Plant
+    apb: Apb
+    parameters: object
+    edges: dict = field(default_factory=dict)
+
+    def now_ps(self):
+        return round(get_sim_time("ps"))
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.ref_clk)
+
+    async def until(self, predicate, limit_us):
+        """Waits on reference edges until predicate() holds; returns the time in ps or None."""
+        stop = self.now_ps() + limit_us * 1e6
+        while self.now_ps() <= stop:
+            await RisingEdge(self.dut.ref_clk)
+            if predicate():
+                return self.now_ps()
+        return None
+
+    async def start(self, channel, auto_relock=0, icp=2):
+        error = await self.apb.write(CTRL, ctrl_word(enable=1, start=1, channel=channel,
+                                                     auto_relock=auto_relock, icp=icp))
+        assert not error, "CTRL write ended with PSLVERR"
+        started = self.now_ps()
+        # locked of an earlier lock takes two cycles to fall
+        await self.cycles(3)
+        return started
+
+    def locked(self):
+        return bool(self.dut.locked.value)
+
+    def state(self):
+        return int(self.dut.state_code.value)
+
+    async def status(self):
+        value = await self.apb.read(STATUS)
+        return {"state": value & 15, "locked": value >> 4 & 1, "lock_lost": value >> 5 & 1,
+                "cal_fail": value >> 6 & 1, "channel_error": value >> 7 & 1}
+
+    def check_common(self):
+        shift = max(self.plant.tap.largest_shift, self.plant.fdiv.largest_shift)
+        assert shift <= 1, f"an edge was driven {shift} ps late"
+        assert self.plant.unknown == 0, f"{self.plant.unknown} reference edges with unknown outputs"
+        assert not self.plant.violations, \
+            f"pfd_en high under preset or during calibration at {self.plant.violations[:3]}"
+
+    async def lock(self, channel, name, limit_us=LOCK_LIMIT_US, **start):
+        started = await self.start(channel, **start)
+        reached = await self.until(lambda: self.locked() or self.state() == FAIL, limit_us)
+        assert reached is not None and self.locked(), \
+            f"no lock within {limit_us} us: state {STATE_NAMES[self.state()]}"
+        lock_us = (reached - started) * 1e-6
+        record(name, lock_us=lock_us, band=int(self.dut.band.value), trim=signed4(int(self.dut.trim.value)))
+        self.dut._log.info(f"{name}: locked {lock_us:.3f} us after start, band {int(self.dut.band.value)}, "
+                           f"trim {signed4(int(self.dut.trim.value))}")
+        return lock_us
+
+    async def stays_locked(self, channel, hold_us=HOLD_US, lost_before=False):
+        """Lock holds, the oscillator sits on the channel with the ILFD locked and no loss is flagged."""
+        left = await self.until(lambda: not self.locked(), hold_us)
+        assert left is None, f"locked fell {left * 1e-6:.3f} us into the hold"
+        sample = self.plant.samples[-1]
+        target = channel_ratio(channel) * REFERENCE_HZ
+        assert abs(sample.frequency / target - 1) < 2e-3, \
+            f"oscillator at {sample.frequency / 1e9:.4f} GHz, channel at {target / 1e9:.4f} GHz"
+        assert sample.ilfd_locked, "ILFD not locked in the model"
+        status = await self.status()
+        assert status["lock_lost"] == int(lost_before) and status["cal_fail"] == 0, f"STATUS {status}"
+        assert status["state"] == LOCKED, f"state {STATE_NAMES[status['state']]}"
+
+    def trim_check_codes(self):
+        """(trim kept, trim of the check window) from the reference-edge samples."""
+        checks = [s.controls.trim for s in self.plant.samples if s.state == 4 and s.controls]
+        kept = [s.controls.trim for s in self.plant.samples if s.state == 5 and s.controls]
+        return (kept[0] if kept else None), (checks[0] if checks else None)
+
+
+async def bench(dut, corner="tt", **disturbance):
+    from model.pll import Disturbance
+    parameters = load_parameters(cases_folder() / f"model_{corner}.json")
+    plant = Plant(dut, parameters, Disturbance(**disturbance))
+    apb = Apb(dut)
+    dut.rst_n.value = 0
+    plant.start()
+    await reset(dut)
+    return Bench(dut, plant, apb, parameters)
+
+
+def band_frequency(parameters, band, scale=1.0):
+    return scale * parameters.tuning.frequency(parameters.vdd / 2, band)
+
+
+def check_band_choice(b, channel, scale=1.0):
+    """The kept band is the nearest at vdd/2, or within a count of it."""
+    target = channel_ratio(channel) * REFERENCE_HZ
+    kept = int(b.dut.band.value)
+    best = nearest_band(b.parameters, target, scale)
+    window = count_window(channel_ratio(channel))
+    miss = abs(band_frequency(b.parameters, kept, scale) / target - 1) * window
+    best_miss = abs(band_frequency(b.parameters, best, scale) / target - 1) * window
+    assert kept == best or miss - best_miss <= 1.0, \
+        f"band {kept} kept ({miss:.1f} counts off), band {best} is {best_miss:.1f} counts off"
+
+
+# Every channel from reset at tt
+
+async def channel_case(dut, channel, corner="tt"):
+    name = f"channel_{channel}" if corner == "tt" else f"s1_{corner}_channel_{channel}"
+    b = await bench(dut, corner=corner)
+    lock_us = await b.lock(channel, name)
+    assert lock_us <= LOCK_LIMIT_US
+    await b.stays_locked(channel)
+    check_band_choice(b, channel)
+    b.check_common()
+
+
+@cocotb.test()
+async def channel_0(dut):
+    await channel_case(dut, 0)
+
+
+@cocotb.test()
+async def channel_1(dut):
+    await channel_case(dut, 1)
+
+
+@cocotb.test()
+async def channel_2(dut):
+    await channel_case(dut, 2)
+
+
+@cocotb.test()
+async def channel_3(dut):
+    await channel_case(dut, 3)
+
+
+@cocotb.test()
+async def channel_4(dut):
+    await channel_case(dut, 4)
+
+
+@cocotb.test()
+async def channel_5(dut):
+    await channel_case(dut, 5)
+
+
+@cocotb.test()
+async def channel_6(dut):
+    await channel_case(dut, 6)
+
+
+# R2: a channel 6.5 to 7 % above a band's f(vdd/2)
+
+@cocotb.test()
+async def r2_between_bands(dut):
+    parameters = load_parameters(cases_folder() / "model_tt.json")
+    channel = 3
+    target = channel_ratio(channel) * REFERENCE_HZ
+    below = max(band for band in range(32) if band_frequency(parameters, band) <= target)
+    scale = target / (1.0675 * band_frequency(parameters, below))
+    b = await bench(dut, frequency_scale=scale)
+    await b.lock(channel, "r2_between_bands")
+    await b.stays_locked(channel)
+    check_band_choice(b, channel, scale)
+    record("r2_between_bands", frequency_scale=scale, band_below=below)
+    b.check_common()
+
+
+# R9: an ILFD only pulled during count A must end in cal_fail
+
+async def ilfd_off_case(dut, name, offset):
+    b = await bench(dut, ilfd_offset=offset)
+    started = await b.start(3)
+    ended = await b.until(lambda: b.state() in (FAIL, LOCKED), LOCK_LIMIT_US)
+    kept, check = b.trim_check_codes()
+    record(name, state=STATE_NAMES[b.state()], trim_kept=kept, trim_check=check,
+           trim_samples=sorted({s.controls.trim for s in b.plant.samples if s.controls and s.state == 3}))
+    assert ended is not None and b.state() == FAIL, \
+        f"calibration ended in {STATE_NAMES[b.state()]} (trim kept {kept}, check at {check})"
+    status = await b.status()
+    assert status["cal_fail"] == 1
+    await b.cycles(40)
+    assert b.state() == FAIL and int(b.dut.pfd_en.value) == 0 and int(b.dut.preset.value) == 1, \
+        "sequencer not parked with the loop open"
+    record(name, fail_us=(ended - started) * 1e-6)
+    b.check_common()
+
+
+@cocotb.test()
+async def r9_ilfd_fast_15_percent(dut):
+    await ilfd_off_case(dut, "r9_ilfd_fast_15_percent", 0.15)
+
+
+@cocotb.test()
+async def r9_ilfd_slow_15_percent(dut):
+    await ilfd_off_case(dut, "r9_ilfd_slow_15_percent", -0.15)
+
+
+# S5: tracking error of +-5 %, check window towards zero
+
+async def tracking_case(dut, name, offset):
+    b = await bench(dut, ilfd_offset=offset)
+    await b.lock(6, name)
+    await b.stays_locked(6)
+    kept, check = b.trim_check_codes()
+    record(name, trim_kept=kept, trim_check=check)
+    assert kept is not None and check is not None, "no trim check window seen"
+    assert (kept < 0) == (offset > 0), f"trim {kept} for a tracking error of {offset:+.0%}"
+    assert check == (kept - 3 if kept > 0 else kept + 3), f"check at {check} for trim {kept}"
+    b.check_common()
+
+
+@cocotb.test()
+async def s5_tracking_plus_5_percent(dut):
+    await tracking_case(dut, "s5_tracking_plus_5_percent", 0.05)
+
+
+@cocotb.test()
+async def s5_tracking_minus_5_percent(dut):
+    await tracking_case(dut, "s5_tracking_minus_5_percent", -0.05)
+
+
+# S1: end channels at the slow and fast corners, and the end-code rule
+
+@cocotb.test()
+async def s1_ss_hot_channel_0(dut):
+    await channel_case(dut, 0, "ss_hot")
+
+
+@cocotb.test()
+async def s1_ss_hot_channel_6(dut):
+    await channel_case(dut, 6, "ss_hot")
+
+
+@cocotb.test()
+async def s1_ff_cold_channel_0(dut):
+    await channel_case(dut, 0, "ff_cold")
+
+
+@cocotb.test()
+async def s1_ff_cold_channel_6(dut):
+    await channel_case(dut, 6, "ff_cold")
+
+
+async def end_code_case(dut, name, channel, band, shortfall):
+    """The channel lies `shortfall` beyond `band`'s f(vdd/2), past the end of the band grid."""
+    parameters = load_parameters(cases_folder() / "model_tt.json")
+    target = channel_ratio(channel) * REFERENCE_HZ
+    scale = target * (1 - shortfall if band == 31 else 1 + shortfall) / band_frequency(parameters, band)
+    b = await bench(dut, frequency_scale=scale)
+    record(name, frequency_scale=scale)
+    return b
+
+
+@cocotb.test()
+async def s1_end_code_top_within_reach(dut):
+    b = await end_code_case(dut, "s1_end_code_top_within_reach", 6, 31, 0.03)
+    await b.lock(6, "s1_end_code_top_within_reach")
+    assert int(b.dut.band.value) == 31
+    await b.stays_locked(6)
+    b.check_common()
+
+
+@cocotb.test()
+async def s1_end_code_bottom_within_reach(dut):
+    b = await end_code_case(dut, "s1_end_code_bottom_within_reach", 0, 0, 0.03)
+    await b.lock(0, "s1_end_code_bottom_within_reach")
+    assert int(b.dut.band.value) == 0
+    await b.stays_locked(0)
+    b.check_common()
+
+
+@cocotb.test()
+async def band_out_of_reach(dut):
+    """No band reaches the channel: calibration can't succeed and must end with cal_fail."""
+    name = "band_out_of_reach"
+    b = await end_code_case(dut, name, 6, 31, 0.15)
+    record(name, cal_fail_flagged=0)
+    await b.start(6)
+    ended = await b.until(lambda: b.state() in (FAIL, LOCKED), LOCK_LIMIT_US)
+    await b.cycles(40)
+    status = await b.status()
+    flagged = int(b.state() == FAIL and status["cal_fail"] == 1 and bool(b.dut.cal_fail.value))
+    record(name, cal_fail_flagged=flagged, band=int(b.dut.band.value), state=STATE_NAMES[b.state()])
+    assert ended is not None and flagged, f"ended in {STATE_NAMES[b.state()]}, STATUS {status}"
+    assert int(b.dut.band.value) == 31 and int(b.dut.pfd_en.value) == 0
+    b.check_common()
+
+
+# R8: a loop railed off after lock
+
+async def railed_case(dut, name, offset):
+    channel = 4
+    b = await bench(dut)
+    await b.lock(channel, name)
+    await b.stays_locked(channel)
+    target = channel_ratio(channel) * REFERENCE_HZ
+    b.plant.disturb(railed_hz=target * (1 + offset))
+    railed = b.now_ps()
+    lost = await b.until(lambda: not b.locked(), LOST_LIMIT_US + 0.5)
+    await b.cycles(4)
+    status = await b.status()
+    lost_us = None if lost is None else (lost - railed) * 1e-6
+    record(name, lost_us=lost_us)
+    assert lost is not None and lost_us <= LOST_LIMIT_US, f"locked still set {LOST_LIMIT_US} us after railing"
+    assert status["lock_lost"] == 1 and bool(b.dut.irq.value), f"STATUS {status}, irq {b.dut.irq.value}"
+    assert b.state() == HOLD
+    b.check_common()
+
+
+@cocotb.test()
+async def r8_railed_plus_half_percent(dut):
+    await railed_case(dut, "r8_railed_plus_half_percent", 0.005)
+
+
+@cocotb.test()
+async def r8_railed_minus_half_percent(dut):
+    await railed_case(dut, "r8_railed_minus_half_percent", -0.005)
+
+
+@cocotb.test()
+async def r8_railed_plus_2_percent(dut):
+    await railed_case(dut, "r8_railed_plus_2_percent", 0.02)
+
+
+# S3: fdiv stops after lock
+
+@cocotb.test()
+async def s3_fdiv_stopped(dut):
+    name = "s3_fdiv_stopped"
+    b = await bench(dut)
+    await b.lock(5, name)
+    await b.stays_locked(5)
+    b.plant.disturb(fdiv_stopped=True)
+    stopped = b.now_ps()
+    lost = await b.until(lambda: not b.locked(), 1.0)
+    await b.cycles(4)
+    status = await b.status()
+    lost_us = None if lost is None else (lost - stopped) * 1e-6
+    record(name, lost_us=lost_us)
+    # two windows of 128 ns, the synchronisers and the window in flight
+    assert lost is not None and lost_us <= 0.45, f"locked not cleared ({lost_us} us)"
+    assert status["lock_lost"] == 1 and bool(b.dut.irq.value), f"STATUS {status}"
+    b.check_common()
+
+
+# The reference stops and restarts; relock by register
+
+@cocotb.test()
+async def reference_stop_restart(dut):
+    name = "reference_stop_restart"
+    channel = 2
+    b = await bench(dut)
+    await b.lock(channel, name)
+    await b.stays_locked(channel)
+    b.plant.stop_reference()
+    await Timer(1, unit="us")
+    # With only fdiv edges the detector pumps down, so the loop comes back at the low end
+    b.plant.restart_reference(b.parameters.tuning.low)
+    lost = await b.until(lambda: not b.locked(), LOST_LIMIT_US)
+    await b.cycles(4)
+    status = await b.status()
+    assert lost is not None and status["lock_lost"] == 1, f"no loss after the restart, STATUS {status}"
+    assert b.state() == HOLD, f"state {STATE_NAMES[b.state()]} with auto_relock off"
+    assert not await b.apb.write(STATUS, 1 << 5)
+    relock_us = await b.lock(channel, name)
+    record(name, relock_us=relock_us)
+    await b.stays_locked(channel)
+    b.check_common()
+
+
+# A channel code of 7 is refused
+
+@cocotb.test()
+async def channel_code_7_refused(dut):
+    name = "channel_code_7_refused"
+    b = await bench(dut)
+    await b.lock(2, name)
+    error = await b.apb.write(CTRL, ctrl_word(enable=1, start=1, channel=7))
+    ctrl = await b.apb.read(CTRL)
+    status = await b.status()
+    assert error, "no PSLVERR on the refused write"
+    assert (ctrl >> 2) & 7 == 2 and ctrl & 1, f"CTRL read {ctrl:#x}"
+    assert status["channel_error"] == 1, f"STATUS {status}"
+    assert int(b.dut.p.value) == 2
+    await b.stays_locked(2)
+    assert not await b.apb.write(STATUS, 1 << 7)
+    status = await b.status()
+    assert status["channel_error"] == 0, "channel_error not cleared by writing 1"
+    b.check_common()
+
+
+# R7: cold start at N = 28, div_rst released on reference edges
+
+@cocotb.test()
+async def r7_cold_start_divider_reset(dut):
+    name = "r7_cold_start_divider_reset"
+    b = await bench(dut)
+    falls, rises, fdiv_rises = [], [], []
+
+    async def watch_div_rst():
+        while True:
+            await FallingEdge(dut.div_rst)
+            falls.append(b.now_ps())
+            await RisingEdge(dut.div_rst)
+            rises.append(b.now_ps())
+
+    async def watch_fdiv():
+        while True:
+            await RisingEdge(dut.fdiv)
+            fdiv_rises.append((b.now_ps(), int(dut.div_rst.value)))
+
+    cocotb.start_soon(watch_div_rst())
+    cocotb.start_soon(watch_fdiv())
+    await b.lock(6, name)
+    await b.stays_locked(6)
+    phase = b.plant.samples[0].time_ps % 4000
+    record(name, div_rst_falls=falls, div_rst_rises=rises)
+    assert len(falls) == 2 and len(rises) == 1, f"div_rst fell at {falls} and rose at {rises}"
+    assert all(fall % 4000 == phase for fall in falls + rises), "div_rst moved off a reference edge"
+    assert falls[1] - rises[0] == 4000, f"release pulse of {falls[1] - rises[0]} ps"
+    held = [time for time, level in fdiv_rises if level]
+    assert not held, f"fdiv rose while div_rst was set at {held[:3]}"
+    first = [time for time, _ in fdiv_rises if time > falls[1]]
+    delay = first[0] - falls[1]
+    period = 1e12 / (channel_ratio(6) * REFERENCE_HZ / 2)
+    record(name, first_fdiv_after_release_ps=delay)
+    # P - 1 to P ILFD cycles and the divider latency after the release edge, with 6 % for the band's offset
+    latency = b.parameters.divider_latency * 1e12
+    low, high = 13 * period * 0.94 + latency, 14 * period * 1.06 + latency
+    assert low <= delay <= high, f"first fdiv {delay} ps after release, {low:.0f} to {high:.0f} expected"
+    b.check_common()
+
+
+# lock_lost restarts the band search by itself with auto_relock
+
+@cocotb.test()
+async def auto_relock(dut):
+    name = "auto_relock"
+    channel = 4
+    b = await bench(dut)
+    await b.lock(channel, name, auto_relock=1)
+    target = channel_ratio(channel) * REFERENCE_HZ
+    b.plant.disturb(railed_hz=target * 1.02)
+    lost = await b.until(lambda: b.state() in (11, 5), LOST_LIMIT_US)
+    assert lost is not None, f"no band search after the loss, state {STATE_NAMES[b.state()]}"
+    b.plant.disturb(railed_hz=None)
+    relocked = await b.until(b.locked, LOCK_LIMIT_US)
+    assert relocked is not None, "no relock"
+    record(name, relock_us=(relocked - lost) * 1e-6)
+    status = await b.status()
+    assert status["lock_lost"] == 1, "lock_lost is not sticky"
+    await b.stays_locked(channel, lost_before=True)
+    b.check_common()
+
+
+# Registers: override, force, COUNT and a bad address
+
+@cocotb.test()
+async def registers(dut):
+    name = "registers"
+    channel = 3
+    b = await bench(dut)
+    await b.lock(channel, name)
+    band_word = await b.apb.read(BAND)
+    trim_word = await b.apb.read(TRIM)
+    band, trim = band_word >> 16 & 31, trim_word >> 16 & 15
+    assert band == int(b.dut.band.value) and trim == int(b.dut.trim.value)
+    count = await b.apb.read(COUNT)
+    assert count >> 16 & 255 == 32 and count >> 24 == 2, f"COUNT {count:#x}"
+    assert abs((count & 1023) - count_window(channel_ratio(channel))) <= 16, f"COUNT {count:#x}"
+
+    # calibrated codes written back and overridden: both searches skipped
+    assert not await b.apb.write(BAND, band | 1 << 8)
+    assert not await b.apb.write(TRIM, trim | 1 << 8)
+    first = len(b.plant.samples)
+    lock_us = await b.lock(channel, name)
+    states = {s.state for s in b.plant.samples[first:]}
+    assert not states & {2, 3, 4, 5, 6}, f"searches ran under override: {sorted(states)}"
+    assert lock_us < 1.5, f"override lock took {lock_us:.2f} us"
+    record(name, override_lock_us=lock_us)
+
+    # force drives the pins at once
+    assert not await b.apb.write(BAND, (band ^ 1) | 1 << 9)
+    await b.cycles(2)
+    assert int(b.dut.band.value) == band ^ 1
+    assert not await b.apb.write(BAND, band)
+    await b.cycles(2)
+    assert int(b.dut.band.value) == band
+
+    assert await b.apb.write(0x40, 0), "no PSLVERR at an unmapped address"
+    assert await b.apb.read(INT) == 1
+    b.check_common()
