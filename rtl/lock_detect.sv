@@ -2,8 +2,8 @@
 // A tick toggled every WINDOW reference cycles on the falling edge crosses into the fdiv
 // domain, which counts fdiv edges between ticks, so the windows are contiguous and every
 // edge falls in exactly one. The reference domain keeps a running sum of (count - WINDOW):
-// locked is set once the sum stays within +-1 over two windows and cleared, with a lost
-// pulse, when it reaches +-2 or when no count arrives for two windows (fdiv stopped).
+// locked is set once the sum stays within +-1 over two windows, and cleared with a lost
+// pulse when the sum since then reaches +-2 or when no count arrives for two windows.
 
 module lock_detect #(
     parameter int WINDOW  = 32,
@@ -131,8 +131,9 @@ module lock_detect #(
             if (arrived && !primed) begin
                 primed <= 1'b1;
             end else if (arrived && !locked) begin
+                // The sum restarts at lock, so a loss is always two slips from there
                 if (sum_next >= -1 && sum_next <= 1) begin
-                    sum    <= sum_next[1:0];
+                    sum    <= second ? 2'sd0 : sum_next[1:0];
                     second <= 1'b1;
                     locked <= second;
                 end else begin
