@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from simulate import ROOT, TB, BenchError, need_tools, read_results, rtl_sources, run_cocotb, test_names
+from simulate import ROOT, TB, BenchError, case_names, need_tools, read_results, rtl_sources, run_cocotb
 
 CAL_FAIL_CASE = "band_out_of_reach"
 
@@ -47,7 +47,7 @@ def cocotb_cases(out, cases):
     record = out / "record.json"
     record.unlink(missing_ok=True)
     module = TB / "test_logic.py"
-    expected = test_names(module)
+    expected = case_names(module)
     environment = {"HURTLECLK_CASES": str(cases.resolve()), "HURTLECLK_RECORD": str(record)}
     crash = None
     try:

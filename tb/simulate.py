@@ -28,7 +28,7 @@ def need_tools(*tools):
         raise BenchError("missing tool: " + ", ".join(missing))
 
 
-def test_names(module_path):
+def case_names(module_path):
     """Names of the module-level coroutines decorated with cocotb.test, in file order."""
     tree = ast.parse(Path(module_path).read_text(), str(module_path))
     names = []
