@@ -1,0 +1,127 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+from logic_bench import parse_unknown_outputs  # noqa: E402
+from simulate import BenchError, case_names, read_results  # noqa: E402
+
+
+def icarus(tmp_path, *sources, plusargs=()):
+    image = tmp_path / "image.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
+                   capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], check=True, capture_output=True,
+                          text=True).stdout
+
+
+# results of the cocotb run
+
+RESULTS = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="test_logic">
+<testcase classname="test_logic" name="channel_0" time="1.0"><properties /></testcase>
+<testcase classname="test_logic" name="channel_1" time="1.0">
+<failure message="no lock within 3.0 us: state ACQUIRE&#10;assert None is not None" type="AssertionError" />
+</testcase>
+<testcase classname="test_logic" name="stray" time="1.0" />
+</testsuite></testsuites>
+"""
+
+
+def test_results_pass_fail_and_missing(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    results = read_results(path, ["channel_0", "channel_1", "channel_2"])
+    assert results["channel_0"] is None
+    assert results["channel_1"] == "no lock within 3.0 us: state ACQUIRE"
+    assert results["channel_2"].startswith("not run")
+    assert results["stray"] == "not expected by the bench"
+
+
+def test_results_order_does_not_matter(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    forward = read_results(path, ["channel_0", "channel_1"])
+    backward = read_results(path, ["channel_1", "channel_0"])
+    assert forward == backward
+
+
+def test_results_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[:200])
+    with pytest.raises(BenchError):
+        read_results(path, ["channel_0"])
+    with pytest.raises(BenchError):
+        read_results(tmp_path / "absent.xml", ["channel_0"])
+
+
+# reset test output
+
+def test_unknown_outputs_line():
+    assert parse_unknown_outputs("reset test: 56 output bits\nunknown_outputs = 3\n") == 3
+    assert parse_unknown_outputs("unknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 1\n"])
+def test_unknown_outputs_garbled(text):
+    with pytest.raises(BenchError):
+        parse_unknown_outputs(text)
+
+
+# case list
+
+def test_case_names_of_the_bench():
+    names = case_names(ROOT / "tb" / "test_logic.py")
+    assert names[:7] == [f"channel_{channel}" for channel in range(7)]
+    assert "band_out_of_reach" in names and len(names) == len(set(names))
+
+
+def test_case_names_none(tmp_path):
+    path = tmp_path / "empty.py"
+    path.write_text("async def helper(dut):\n    pass\n")
+    with pytest.raises(BenchError):
+        case_names(path)
+
+
+# Icarus benches with known answers
+
+STUB = """
+module hurtleclk_ctrl (
+    input  logic ref_clk, rst_n, fdiv, cnt_tap, psel, penable, pwrite,
+    input  logic [7:0] paddr, input logic [31:0] pwdata,
+    output logic [31:0] prdata, output logic pready, pslverr, irq, en,
+    output logic [4:0] band, output logic [3:0] trim, output logic [2:0] p, output logic [1:0] icp,
+    output logic inj_en, preset, div_rst, pfd_en, locked, cal_fail);
+    // band is never reset or loaded, so it stays unknown
+    always_ff @(posedge ref_clk) band <= band;
+    assign {prdata, pready, pslverr, irq, en, trim, p, icp, inj_en, preset, div_rst, pfd_en,
+            locked, cal_fail} = '0;
+endmodule
+"""
+
+
+def test_reset_test_finds_unknown_bits(tmp_path):
+    stub = tmp_path / "stub.sv"
+    stub.write_text(STUB)
+    assert parse_unknown_outputs(icarus(tmp_path, ROOT / "tb" / "reset_test.sv", stub)) == 5
+
+
+def test_reset_test_on_the_rtl(tmp_path):
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    assert sources
+    assert parse_unknown_outputs(icarus(tmp_path, ROOT / "tb" / "reset_test.sv", *sources)) == 0
+
+
+@pytest.mark.parametrize("tap_ps", [571, 1000])
+def test_counter_counts_a_known_tap(tmp_path, tap_ps):
+    output = icarus(tmp_path, ROOT / "tb" / "counter_test.sv", ROOT / "rtl" / "freq_counter.sv",
+                    plusargs=[f"+tap_ps={tap_ps}"])
+    count = int(re.search(r"^count = (\d+)$", output, re.MULTILINE).group(1))
+    # the bench's half period is tap_ps // 2, so its period is that doubled
+    expected = 32 * 4000 / (2 * (tap_ps // 2))
+    assert abs(count - expected) <= 1
