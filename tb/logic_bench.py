@@ -9,7 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from simulate import ROOT, TB, BenchError, case_names, need_tools, read_results, rtl_sources, run_cocotb
+from simulate import (ROOT, TB, BenchError, case_names, need_cocotb, need_tools, read_results, rtl_sources,
+                      run_cocotb)
 
 CAL_FAIL_CASE = "band_out_of_reach"
 
@@ -57,7 +58,7 @@ def cocotb_cases(out, cases):
         crash = error
         results_file = out / "test_logic.xml"
         results = read_results(results_file, expected) if results_file.is_file() \
-            else {name: f"not run: {error}" for name in expected}
+            else {name: "not run: the simulation failed" for name in expected}
     figures = json.loads(record.read_text()) if record.is_file() else {}
     return results, figures, crash
 
@@ -82,6 +83,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     try:
+        need_tools("iverilog", "vvp")
+        need_cocotb()
         results, figures, crash = cocotb_cases(out, arguments.cases)
         unknown = reset_test(out)
     except BenchError as error:

@@ -79,13 +79,18 @@ def read_results(path, expected):
     return results
 
 
-def run_cocotb(out, test_module, environment, testcases=None, log_name="cocotb.log"):
-    """Builds the RTL in out/build and runs test_module there; returns the results file."""
-    need_tools("iverilog", "vvp")
+def need_cocotb():
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is not installed for {sys.executable}: {error}") from None
+    return get_runner
+
+
+def run_cocotb(out, test_module, environment, testcases=None, log_name="cocotb.log"):
+    """Builds the RTL in out/build and runs test_module there; returns the results file."""
+    need_tools("iverilog", "vvp")
+    get_runner = need_cocotb()
 
     for folder in (str(ROOT), str(TB)):
         if folder not in sys.path:
