@@ -13,9 +13,10 @@ CHANNELS = range(7)
 
 
 def lock_time(parameters_json_path, out_folder):
-    """{channel: microseconds from the start write to locked} for channels 0 to 6, and "worst".
+    """{channel: microseconds from the reset release to locked} for channels 0 to 6, and "worst".
 
-    A channel that is not locked 5 us after its start gets math.inf. Raises BenchError when
+    The start is written right after the reset. A channel that is not locked 5 us after the
+    reset gets math.inf. Raises BenchError when
     the parameter file is missing or a simulation fails.
     """
     parameters = Path(parameters_json_path).resolve()

@@ -247,11 +247,13 @@ class Apb:
 
 
 async def reset(dut, cycles=4):
+    """Holds rst_n low for some reference cycles; returns the time of its release in ps."""
     dut.rst_n.value = 0
     for _ in range(cycles):
         await RisingEdge(dut.ref_clk)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    return round(get_sim_time("ps"))
 
 
 def time_us(ps):

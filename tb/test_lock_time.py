@@ -24,10 +24,9 @@ async def lock_times(dut):
         apb = Apb(dut)
         dut.rst_n.value = 0
         plant.start()
-        await reset(dut)
+        started = await reset(dut)
         error = await apb.write(CTRL, ctrl_word(enable=1, start=1, channel=channel))
         assert not error, "CTRL write ended with PSLVERR"
-        started = round(get_sim_time("ps"))
         cycles = int(LIMIT_US * 1e6 / 4000)
         times[channel] = None
         for _ in range(cycles):

@@ -2,7 +2,7 @@
 
 import json
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import cocotb
@@ -46,7 +46,7 @@ class Bench:
     plant: Plant
     apb: Apb
     parameters: object
-    edges: dict = field(default_factory=dict)
+    released: int | None = None
 
     def now_ps(self):
         return round(get_sim_time("ps"))
@@ -92,13 +92,18 @@ class Bench:
             f"pfd_en high under preset or during calibration at {self.plant.violations[:3]}"
 
     async def lock(self, channel, name, limit_us=LOCK_LIMIT_US, **start):
+        """Starts the channel and waits for locked. The first lock of a case counts from the
+        reset release, a later one from its start write."""
         started = await self.start(channel, **start)
-        reached = await self.until(lambda: self.locked() or self.state() == FAIL, limit_us)
+        since, event = (self.released, "reset") if self.released is not None else (started, "start")
+        self.released = None
+        reached = await self.until(lambda: self.locked() or self.state() == FAIL,
+                                   limit_us - (self.now_ps() - since) * 1e-6)
         assert reached is not None and self.locked(), \
-            f"no lock within {limit_us} us: state {STATE_NAMES[self.state()]}"
-        lock_us = (reached - started) * 1e-6
+            f"no lock within {limit_us} us of {event}: state {STATE_NAMES[self.state()]}"
+        lock_us = (reached - since) * 1e-6
         record(name, lock_us=lock_us, band=int(self.dut.band.value), trim=signed4(int(self.dut.trim.value)))
-        self.dut._log.info(f"{name}: locked {lock_us:.3f} us after start, band {int(self.dut.band.value)}, "
+        self.dut._log.info(f"{name}: locked {lock_us:.3f} us after {event}, band {int(self.dut.band.value)}, "
                            f"trim {signed4(int(self.dut.trim.value))}")
         return lock_us
 
@@ -129,8 +134,8 @@ async def bench(dut, corner="tt", **disturbance):
     apb = Apb(dut)
     dut.rst_n.value = 0
     plant.start()
-    await reset(dut)
-    return Bench(dut, plant, apb, parameters)
+    released = await reset(dut)
+    return Bench(dut, plant, apb, parameters, released)
 
 
 def band_frequency(parameters, band, scale=1.0):
