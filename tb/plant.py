@@ -1,16 +1,16 @@
 """The analog loop seen by the logic: model.pll driven from the DUT's controls, and an APB master."""
 
-import math
 from collections import deque
 from dataclasses import dataclass, replace
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.pll import Controls, Disturbance, Loop, Parameters
+from model.pll import REFERENCE_HZ, Controls, Disturbance, Loop, Parameters
 
-REFERENCE_PS = 4000
+REFERENCE_PS = round(1e12 / REFERENCE_HZ)
 
 # register map
 CTRL, STATUS, BAND, TRIM, COUNT, INT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
@@ -119,7 +119,7 @@ class Plant:
         self.clock = Clock(self.dut.ref_clk, REFERENCE_PS, unit="ps")
         self.clock.start(start_high=False)
         for coroutine in (self.tap.run(), self.fdiv.run(), self.run(), self.watch_falling()):
-            self.tasks.append(cocotb_start(coroutine))
+            self.tasks.append(cocotb.start_soon(coroutine))
 
     def stop(self):
         for task in self.tasks:
@@ -203,11 +203,6 @@ class Plant:
                                        cycle.vctrl, len(cycle.fdiv), len(cycle.cnt_tap)))
 
 
-def cocotb_start(coroutine):
-    import cocotb
-    return cocotb.start_soon(coroutine)
-
-
 class Apb:
     """APB3 master on the reference clock."""
 
@@ -256,21 +251,6 @@ async def reset(dut, cycles=4):
     return round(get_sim_time("ps"))
 
 
-def time_us(ps):
-    return ps * 1e-6
-
-
-def first_time(samples, predicate, after_ps=0):
-    for sample in samples:
-        if sample.time_ps >= after_ps and predicate(sample):
-            return sample.time_ps
-    return None
-
-
 def nearest_band(parameters, frequency, scale=1.0):
     tuning = parameters.tuning
     return min(range(32), key=lambda band: abs(scale * tuning.frequency(parameters.vdd / 2, band) - frequency))
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)
