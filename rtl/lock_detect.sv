@@ -18,16 +18,21 @@ module lock_detect #(
     output logic [5:0] last_count
 );
 
+    localparam int TICK_WIDTH  = $clog2(WINDOW);
     localparam int TIMER_WIDTH = $clog2(TIMEOUT + 1);
 
+    localparam logic [TICK_WIDTH-1:0]  TICK_LAST = TICK_WIDTH'(WINDOW - 1);
+    localparam logic [TIMER_WIDTH-1:0] SILENCE   = TIMER_WIDTH'(TIMEOUT);
+    localparam logic signed [7:0]      EXPECTED  = 8'(WINDOW);
+
     // window tick, reference domain
-    logic [$clog2(WINDOW)-1:0] tick_timer;
+    logic [TICK_WIDTH-1:0]     tick_timer;
     logic                      tick_toggle;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n)       tick_timer <= '0;
         else if (!enable) tick_timer <= '0;
-        else              tick_timer <= (tick_timer == WINDOW - 1) ? '0 : tick_timer + 1'b1;
+        else              tick_timer <= (tick_timer == TICK_LAST) ? '0 : tick_timer + 1'b1;
 
     // Launched on the falling edge, half a period from the fdiv edges of a locked loop
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -92,7 +97,7 @@ module lock_detect #(
     logic [TIMER_WIDTH-1:0] silence;
 
     // held is still here: it changes only WINDOW fdiv cycles after its toggle
-    assign sum_next = sum + $signed({2'b00, held}) - WINDOW;
+    assign sum_next = 8'(sum) + $signed({2'b00, held}) - EXPECTED;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -116,7 +121,7 @@ module lock_detect #(
             if (arrived) begin
                 silence    <= '0;
                 last_count <= held;
-            end else if (silence == TIMEOUT) begin
+            end else if (silence == SILENCE) begin
                 silence <= '0;
                 primed  <= 1'b0;
                 second  <= 1'b0;

@@ -70,7 +70,10 @@ module sequencer #(
         FAIL           = 4'd12
     } state_t;
 
-    localparam int LAST = WINDOW + SETTLE - 1;
+    localparam logic [5:0] LAST          = 6'(WINDOW + SETTLE - 1);
+    localparam logic [5:0] COUNTED       = 6'(WINDOW);
+    localparam logic [5:0] POWERED       = 6'(POWER_UP_CYCLES - 1);
+    localparam logic [7:0] REACH_FACTOR  = 8'(END_REACH);
 
     state_t     state, state_d;
     logic [5:0] timer, timer_d;
@@ -92,7 +95,7 @@ module sequencer #(
     logic [17:0] reach_product;
 
     assign target        = 10'd128 + {3'b000, run_channel, 4'b0000};
-    assign reach_product = target * END_REACH;
+    assign reach_product = {8'd0, target} * {10'd0, REACH_FACTOR};
     assign reach         = reach_product[17:8];
     logic [3:0] trim_value_code;
 
@@ -107,7 +110,7 @@ module sequencer #(
     assign in_window     = state == TRIM_COUNT || state == TRIM_SEARCH || state == TRIM_CHECK
                         || state == BAND_SEARCH || state == BAND_NEIGHBOUR;
     assign window_end    = in_window && timer == LAST;
-    assign window_active = in_window && timer < WINDOW;
+    assign window_active = in_window && timer < COUNTED;
 
     // distances to the references
     function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
@@ -176,7 +179,7 @@ module sequencer #(
 
                 POWER_UP, REPRESET: begin
                     timer_d = timer + 1'b1;
-                    if (timer == POWER_UP_CYCLES - 1) begin
+                    if (timer == POWERED) begin
                         timer_d = '0;
                         if (state == POWER_UP && !trim_override) begin
                             state_d = TRIM_COUNT;
