@@ -13,8 +13,9 @@ module sequencer #(
     // of the target count on either side, which leaves a third of the even split for a
     // lopsided curve and for the loop's own excursion while it settles.
     parameter int END_REACH       = 15,
-    // Power-up band of each channel, channel 0 in the low five bits; the trim is taken on it
-    parameter logic [34:0] START_BANDS = {5'd26, 5'd25, 5'd23, 5'd21, 5'd19, 5'd16, 5'd13}
+    // Power-up band of each channel, channel 0 in the low five bits: the band the search
+    // ends on with the tt tuning fit. The trim is taken on it.
+    parameter logic [34:0] START_BANDS = {5'd26, 5'd24, 5'd22, 5'd20, 5'd18, 5'd14, 5'd10}
 ) (
     input  logic       clk,
     input  logic       rst_n,
