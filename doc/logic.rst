@@ -67,12 +67,12 @@ trim is positive and plus 3 otherwise, so the code never wraps. It must read
 A ± 1. An ILFD that was only pulled during count A moves the count here, and
 calibration fails.
 
-Note that a check towards zero lands on trim 0, where A was taken, when the
-search ends at +3. With a locking range of ±10 % and a trim step of 1 %, an
-ILFD that is 15 % slow is only pulled during A, and pulling puts its count 3 %
-above its free frequency. The search then ends at +3, the check repeats count A
-and passes. The logic bench keeps
-this case (``r9_ilfd_slow_15_percent``) and it fails.
+Note that a check towards zero returns close to trim 0, where A was taken. An
+ILFD that is 15 % slow is only pulled during A, and the pull puts its count
+about 3 % above its free frequency. With the tt parameter set the search ends
+at +2 and the check at −1 reads 151 against an A of 152, so calibration passes
+and the loop locks 12 % above the channel (6.16 GHz for 5.5 GHz). The logic
+bench keeps this case (``r9_ilfd_slow_15_percent``), and it fails.
 
 Band search
 -----------
@@ -355,3 +355,16 @@ on any latch.
 the lock detector judge each window alone. With it the three r8 cases and
 auto_relock fail, because a loop that slips once every few windows never gives
 a window that is 2 off.
+
+Results
+-------
+
+With the parameter sets of tt, ss_hot and ff_cold in ``tests/cases``, every
+channel locks 2.03 to 2.16 µs after the reset release. The longer figure is one
+more lock window, taken when the first window after release still holds a
+slipped cycle. A loop railed 0.5 % off loses lock 1.25 µs after the rail (0.35
+µs at 2 %), and a stopped fdiv 0.24 µs after it stops. The bench takes about 30
+CPU seconds and ``tb/lock_time.py`` about 8 for the seven channels. Of the 28
+cases, ``r9_ilfd_slow_15_percent`` fails as described under Trim. The reset
+test finds no unknown output bit. Yosys maps the logic to 168 flip-flops and no
+latch.
