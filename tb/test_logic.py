@@ -9,7 +9,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model.pll import REFERENCE_HZ, channel_ratio, count_window
+from model.pll import REFERENCE_HZ, Disturbance, channel_ratio, count_window
 from plant import (BAND, COUNT, CTRL, INT, STATE_NAMES, STATUS, TRIM, Apb, Plant, ctrl_word,
                    load_parameters, nearest_band, reset, signed4)
 
@@ -128,7 +128,6 @@ class Bench:
 
 
 async def bench(dut, corner="tt", **disturbance):
-    from model.pll import Disturbance
     parameters = load_parameters(cases_folder() / f"model_{corner}.json")
     plant = Plant(dut, parameters, Disturbance(**disturbance))
     apb = Apb(dut)
