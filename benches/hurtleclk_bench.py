@@ -53,8 +53,11 @@ def model(ctx):
     import model_bench
 
     parameters = model_bench.measure(ctx)
-    (ctx.folder / "model_parameters.json").write_text(parameters.to_json())
-    print_figures("model", model_bench.rows(ctx, parameters))
+    path = ctx.folder / "model_parameters.json"
+    path.write_text(parameters.to_json())
+    figures = model_bench.rows(ctx, parameters)
+    figures["lock_time_us"] = model_bench.lock_time(ctx, path)
+    print_figures("model", figures)
 
 
 def loop(ctx):

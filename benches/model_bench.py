@@ -1,7 +1,9 @@
 """Model bench: every parameter of the loop model measured at the bench's corner, and the model's rows."""
 
 import math
+import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +13,9 @@ import ilfd
 import osc
 import pump
 import spice
+
+sys.path.insert(0, str(spice.ROOT / "tb"))
+import lock_time as logic_lock_time  # noqa: E402
 from model.pll import (Filter, Ilfd, Parameters, Pump, channel_ratio, linear_view,
                        select_band)
 from model.tuning import fit_tuning
@@ -20,9 +25,9 @@ ICP = 2
 TARGET_HZ = 7.0e9
 
 # Tuning
-# Period linear in the band code leaves residuals of 8 to 11 % over all 32 bands at tt
-# but 2 to 3 % over the 20 bands that a corner's channels use, so each corner first finds
-# its bands from three probes at vmid and fits four bands across them, cubic in v.
+# The law is fitted over the bands that a corner's channels use (about 20 of the 32),
+# so each corner first finds them from three probes at vmid and fits four bands across
+# them, cubic in v and quadratic in the band.
 PROBE_BANDS = (0, 16, 31)
 FITTED_BANDS = 4
 SPAN_MARGIN = 2
@@ -836,6 +841,27 @@ def rows(ctx, parameters):
             "pm_min_deg": found["pm_min"][0]}
 
 
-def lock_time(ctx, parameters):
-    """Reset release to lock through the logic, longest over the divide ratios."""
-    raise NotImplementedError("lock time needs the cocotb run of the logic around the model")
+def lock_time(ctx, parameters_path):
+    """Reset release to lock through the logic around the model, longest over the channels (us).
+
+    A channel that is not locked when its run ends has no lock time, and the row then
+    takes the run's length, which is over the limit, so the row fails on it.
+    """
+    import time
+
+
+    started = time.process_time()
+    times = logic_lock_time.lock_time(parameters_path, ctx.folder / "model_lock_time")
+    # cocotb and Icarus run as children, so their CPU is the children's
+    children = os.times()
+    ctx.count("model_lock_time", 0.0, children.children_user + children.children_system
+              + time.process_time() - started)
+    channels = [channel for channel in times if channel != "worst"]
+    print(f"model {ctx.name}: lock time from reset release through the logic, "
+          f"every channel (model with this corner's parameters)")
+    for channel in channels:
+        value = times[channel]
+        shown = f"{value:.3f} us" if math.isfinite(value) else f"not locked in {logic_lock_time.RUN_US} us"
+        print(f"  channel {channel} (N = {16 + 2 * channel}): {shown}")
+    worst = times["worst"]
+    return worst if math.isfinite(worst) else logic_lock_time.RUN_US

@@ -62,17 +62,19 @@ locking range divides the oscillator exactly by 2. The free-running ILFD is
 then trimmed against A with the injection off. Each step keeps a trim bit when
 the count is at most A, so the search ends on the highest code that does not
 run fast. An end code (−8 or 7) means the trim has saturated and calibration
-fails. The check window runs with the injection on at the trim minus 3 when the
-trim is positive and plus 3 otherwise, so the code never wraps. It must read
-A ± 1. An ILFD that was only pulled during count A moves the count here, and
-calibration fails.
+fails. The check window then runs with the injection on, three codes further
+from zero than the trim, or three codes back towards zero where going further
+would wrap the 4-bit code (trim 5, 6 or 7 checks at 2, 3 or 4, trim −6, −7 checks
+at −3, −4). It must read A ± 1. An ILFD that was only pulled during count A
+moves the count here, and calibration fails.
 
-Note that a check towards zero returns close to trim 0, where A was taken. An
-ILFD that is 15 % slow is only pulled during A, and the pull puts its count
-about 3 % above its free frequency. With the tt parameter set the search ends
-at +2 and the check at −1 reads 151 against an A of 152, so calibration passes
-and the loop locks 12 % above the channel (6.16 GHz for 5.5 GHz). The logic
-bench keeps this case (``r9_ilfd_slow_15_percent``), and it fails.
+The check first ran towards zero, which never wraps either, but a pulled ILFD
+then passed. Its count follows its distance from trim 0, where A was taken, so a
+check back near zero reads A again. With the tt parameter set and the ILFD 15 %
+slow, the search ended at +2, the check at −1 read 151 against an A of 152, and
+the loop locked 12 % above the channel (6.16 GHz for 5.5 GHz). Checking away
+from zero fails that part, and over ILFD offsets from −20 to +20 % at channel 3
+no pulled ILFD passed.
 
 Band search
 -----------

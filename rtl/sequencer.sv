@@ -210,10 +210,16 @@ module sequencer #(
                         state_d = FAIL;
                         fail_d  = 1'b1;
                     end else begin
-                        // Check towards zero, so the code never wraps
+                        // Check three codes further from zero, or back towards zero where that
+                        // would wrap. A pulled ILFD's count moves with its distance from the
+                        // trim at which A was counted (zero), so a check back near zero can
+                        // read A again and pass a pulled ILFD.
                         state_d     = TRIM_CHECK;
                         trim_kept_d = trim_result;
-                        trim_code_d = (trim_result > 4'd8) ? trim_result - 4'd3 : trim_result + 4'd3;
+                        if (trim_result > 4'd8)
+                            trim_code_d = (trim_result <= 4'd12) ? trim_result + 4'd3 : trim_result - 4'd3;
+                        else
+                            trim_code_d = (trim_result >= 4'd3) ? trim_result - 4'd3 : trim_result + 4'd3;
                     end
                 end
 

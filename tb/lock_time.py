@@ -11,12 +11,15 @@ from simulate import BenchError, read_results, run_cocotb  # noqa: E402
 
 CHANNELS = range(7)
 
+# each channel runs this long after its reset
+RUN_US = 5.0
+
 
 def lock_time(parameters_json_path, out_folder):
     """{channel: microseconds from the reset release to locked} for channels 0 to 6, and "worst".
 
-    The start is written right after the reset. A channel that is not locked 5 us after the
-    reset gets math.inf. Raises BenchError when
+    The start is written right after the reset. A channel that is not locked RUN_US after
+    the reset gets math.inf. Raises BenchError when
     the parameter file is missing or a simulation fails.
     """
     parameters = Path(parameters_json_path).resolve()

@@ -9,9 +9,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge
 
 from model.pll import Disturbance
+from lock_time import RUN_US
 from plant import CTRL, Apb, Plant, ctrl_word, load_parameters, reset
-
-LIMIT_US = 5.0
 
 
 @cocotb.test()
@@ -27,7 +26,7 @@ async def lock_times(dut):
         started = await reset(dut)
         error = await apb.write(CTRL, ctrl_word(enable=1, start=1, channel=channel))
         assert not error, "CTRL write ended with PSLVERR"
-        cycles = int(LIMIT_US * 1e6 / 4000)
+        cycles = int(RUN_US * 1e6 / 4000)
         times[channel] = None
         for _ in range(cycles):
             await RisingEdge(dut.ref_clk)

@@ -247,7 +247,13 @@ async def r9_ilfd_slow_15_percent(dut):
     await ilfd_off_case(dut, "r9_ilfd_slow_15_percent", -0.15)
 
 
-# S5: tracking error of +-5 %, check window towards zero
+# S5: tracking error of +-5 %, check window three codes out, never wrapped
+
+def check_code(kept):
+    """Where the trim check runs: three codes further from zero, back towards zero where that wraps."""
+    if kept > 0:
+        return kept + 3 if kept + 3 <= 7 else kept - 3
+    return kept - 3 if kept - 3 >= -8 else kept + 3
 
 async def tracking_case(dut, name, offset):
     b = await bench(dut, ilfd_offset=offset)
@@ -257,7 +263,7 @@ async def tracking_case(dut, name, offset):
     record(name, trim_kept=kept, trim_check=check)
     assert kept is not None and check is not None, "no trim check window seen"
     assert (kept < 0) == (offset > 0), f"trim {kept} for a tracking error of {offset:+.0%}"
-    assert check == (kept - 3 if kept > 0 else kept + 3), f"check at {check} for trim {kept}"
+    assert check == check_code(kept), f"check at {check} for trim {kept}"
     b.check_common()
 
 
