@@ -847,15 +847,12 @@ def lock_time(ctx, parameters_path):
     A channel that is not locked when its run ends has no lock time, and the row then
     takes the run's length, which is over the limit, so the row fails on it.
     """
-    import time
-
-
-    started = time.process_time()
+    # cocotb and Icarus run as children, so their CPU is the children's, counted across the call
+    before = os.times()
     times = logic_lock_time.lock_time(parameters_path, ctx.folder / "model_lock_time")
-    # cocotb and Icarus run as children, so their CPU is the children's
-    children = os.times()
-    ctx.count("model_lock_time", 0.0, children.children_user + children.children_system
-              + time.process_time() - started)
+    after = os.times()
+    ctx.count("model_lock_time", 0.0, sum(getattr(after, key) - getattr(before, key)
+                                           for key in ("children_user", "children_system", "user", "system")))
     channels = [channel for channel in times if channel != "worst"]
     print(f"model {ctx.name}: lock time from reset release through the logic, "
           f"every channel (model with this corner's parameters)")
