@@ -28,10 +28,11 @@ means no test or run of the project shows the case today.
      - A plain successive approximation on fdiv counts stops up to 10 % from
        the channel, beyond a band's reach.
      - serious
-     - Count cnt_tap and compare the neighbouring band. The logic is not built.
-     - Not covered yet (logic bench). The ``loop`` bench picks its band by the
-       same successive approximation with the neighbour check, on measured
-       frequencies.
+     - Count cnt_tap (f_out/4, 0.8 % a count at most) and compare the
+       neighbouring band, the nearer kept.
+     - ``logic`` bench case ``r2_between_bands``: a channel 6.75 % above a
+       band's f(vdd/2) locks on the nearer band. The ``model`` bench's lock
+       time runs every channel from reset at each corner.
    * - R3
      - The first-cut filter gives a −3 dB bandwidth of 14.2 MHz at tt and
        16.9 MHz at ss_hot.
@@ -39,7 +40,10 @@ means no test or run of the project shows the case today.
      - Crossover at 6.6 MHz, Icp from a voltage over a resistor so that
        Icp·R1 holds over rscale.
      - ``tests/test_linear.py`` reproduces 14.2 MHz on the old values. The
-       model bench (bandwidth rows) is not built.
+       ``model`` bench gives bandwidth and phase margin over N = 16 to 28 at
+       tt, ss_hot and ff_cold from that corner's measured pump, filter, tuning,
+       replica pole and divider latency (rows bandwidth_low, bandwidth_high,
+       phase_margin).
    * - R4
      - Kvco/f of the replica-biased cell is 2 to 6 /V, not 0.7 /V.
      - serious
@@ -63,21 +67,32 @@ means no test or run of the project shows the case today.
      - div_rst held through calibration leaves nothing to count.
      - serious
      - div_rst released after power-up; pulsed at release on a reference edge.
-     - Partly. The ``loop`` bench's whole deck runs the ILFD and cnt_tap before
-       release and releases div_rst at 8 ns, about 1 ns before the first
-       feedback edge. The reference is still idle then, because it is placed
-       from that edge so that the run starts in lock, so the release is not on
-       a reference edge. The logic bench is not built.
+     - ``logic`` bench case ``r7_cold_start_divider_reset``: cold start at tt,
+       N = 28, with the model's divider honouring div_rst; div_rst changes only
+       on reference edges, no fdiv edge comes while it is set, and the loop
+       locks. The reset test holds fdiv and cnt_tap at 0. The ``loop`` bench's
+       whole deck still releases div_rst at 8 ns with the reference idle,
+       because the reference is placed from the first feedback edge so that
+       the run starts in lock.
    * - R8
      - A loop railed 0.5 % off reads the right count in 92 % of windows.
      - serious
-     - Running sum of (count − window) over contiguous windows.
-     - Not covered yet (logic bench).
+     - Running sum of (count − window) over contiguous windows, locked within
+       ±1, lock_lost at ±2.
+     - ``logic`` bench cases ``r8_railed_plus_half_percent``,
+       ``r8_railed_minus_half_percent`` and ``r8_railed_plus_2_percent``:
+       lock_lost 1.25 µs after a 0.5 % rail and 0.36 µs after a 2 % rail.
    * - R9
      - An ILFD only pulled during count A passes calibration.
      - serious
-     - One locked window at trim + 3 must read A ± 1.
-     - Not covered yet (logic bench, divider bench).
+     - One window with the injection on, three trim codes from the trimmed
+       value, must read A ± 1. The check runs away from zero (towards zero only
+       where that would wrap), because a check back near zero passed a pulled
+       ILFD (S5 below).
+     - ``logic`` bench cases ``r9_ilfd_slow_15_percent`` and
+       ``r9_ilfd_fast_15_percent`` end with cal_fail. The divider bench on a
+       seed with the trim offset is not built, and the model's locking range
+       is still the plan's 10 %, not a measurement.
    * - R10
      - The whole-deck settle and the divider bench are far over the CI budget.
      - serious
@@ -100,29 +115,35 @@ means no test or run of the project shows the case today.
      - At ss_hot, channel 6, a band that reaches 7.0 GHz only above vdd/2
        reads 217 counts against 224 at the end code and calibration fails.
      - serious
-     - Not built yet. The rule for the logic: accept an end code when 8N lies
-       within that band's guaranteed tuning from vdd/2.
-     - Not covered yet (logic bench at both end channels, ss_hot and ff_cold).
+     - An end code is accepted when 8N lies within 15/256 of the count
+       (5.9 %) of that band's vdd/2 count, a third short of the half of the
+       18 % tuning that every band has.
+     - ``logic`` bench cases ``s1_ss_hot_channel_0``, ``s1_ss_hot_channel_6``,
+       ``s1_ff_cold_channel_0`` and ``s1_ff_cold_channel_6`` lock with those
+       corners' parameter sets; ``s1_end_code_top_within_reach`` and
+       ``s1_end_code_bottom_within_reach`` keep an end band 3 % short of the
+       channel, and ``band_out_of_reach`` (15 % short) ends with cal_fail.
    * - S2
      - The pump stays live while preset holds vctrl, so the trim and the band
        search see a pulled count.
      - serious
      - The detector has an enable (pfd_en) that holds its reset while low, so
-       both pump outputs stay off and no edge is stored. The logic that holds
-       it low from power-up until preset is released is not built.
+       both pump outputs stay off and no edge is stored. The logic holds it low
+       from power-up until preset is released.
      - The pfd block deck (``make block B=pfd``) holds the outputs below 1 mV
        through a reference cycle with the enable low and through a release
        with both inputs high. The ``loop`` bench holds the enable low through
        the whole deck's start and prints how far vctrl moved before the
-       release. The logic's hold through calibration is not covered yet
-       (logic bench).
+       release. Every ``logic`` bench case checks on every reference edge that
+       pfd_en stays low under preset and through calibration.
    * - S3
      - When the feedback clock stops, lock_detect (clocked by fdiv) keeps
        locked = 1.
      - serious
-     - Not built yet. The rule for the logic: a reference-domain timeout of two
-       windows clears locked and sets lock_lost.
-     - Not covered yet (logic bench with fdiv stopped).
+     - A reference-domain timeout of two windows clears locked and sets
+       lock_lost.
+     - ``logic`` bench case ``s3_fdiv_stopped``: locked clears 0.24 µs after
+       fdiv stops.
    * - S4
      - Static phase error is judged on perfectly matched devices; pump
        mismatch can add 28 ps.
@@ -133,6 +154,10 @@ means no test or run of the project shows the case today.
    * - S5
      - The trim check at trim + 3 wraps a 4-bit code on a part 5 % low.
      - serious
-     - Not built yet. The rule for the logic: check at trim − 3 when the trim
-       is positive and trim + 3 otherwise.
-     - Not covered yet (logic cases at +5 % and −5 % tracking error).
+     - The check never wraps. The rule first taken, trim − 3 when the trim is
+       positive and trim + 3 otherwise, passed an ILFD 15 % slow that was only
+       pulled (the ``r9_ilfd_slow_15_percent`` case). The check now runs three
+       codes further from zero, and three codes back where that would wrap.
+     - ``logic`` bench cases ``s5_tracking_plus_5_percent`` (trim −4, check
+       at −7) and ``s5_tracking_minus_5_percent`` (trim +5, check at +2), both
+       locked.

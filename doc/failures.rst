@@ -138,3 +138,29 @@ steps of 1.25 % at band 0 and 0.93 % at band 31, a monotonic code range at band
 a third, an idle diode slice's shared source floats (0.42 to 0.55 V, moving
 with history), and under drive the injector rectifies, so tail0 carries about
 48 µA more with inj_en high than low.
+
+Tuning law straight in the band code
+------------------------------------
+
+The model's first tuning law had the period linear in the band code at every
+control voltage, as binary caps alone would give. Over the 32 bands at tt it
+missed the oscillator bench by up to 7 %, and over the four bands fitted at
+ss_hot by 5.3 %, with a band left out of the fit 4.5 % off. Kvco at N = 28,
+ss_hot read 18.57 GHz/V against 17.28 measured at that point, so the least
+bandwidth read 0.85 MHz high. The caps hang on their switches' on-resistance,
+whose phase grows as the ring speeds up, so the law now has a term in the square
+of the band code. The ss_hot fit's largest residual fell to 1.45 %, the left-out
+band to 1.0 %, and Kvco at N = 28 to 17.40 GHz/V (model bench at ss_hot).
+
+Trim check towards zero passed a pulled ILFD
+--------------------------------------------
+
+The trim check was first placed three codes towards zero, so that a 4-bit code
+never wraps. The logic bench's case with the ILFD 15 % slow (tt parameter set,
+channel 3) then passed calibration. Count A at trim 0 was a pulled count (152),
+the trim search ended at +2, and the check at −1 read 151, within A ± 1. The
+loop locked at 6.16 GHz for a 5.5 GHz channel. A pulled ILFD's count follows its
+detuning, and a check back near trim 0 sits where A was counted. The check now
+runs three codes further from zero, and back towards zero only where going
+further would wrap (trim 5 to 7 and −6 to −7). The case then ends with cal_fail,
+and so does the case 15 % fast; the ±5 % tracking cases still lock.
