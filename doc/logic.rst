@@ -315,8 +315,8 @@ never high under preset or during a count.
    * - r9_ilfd_fast_15_percent, r9_ilfd_slow_15_percent
      - an ILFD 15 % off ends in cal_fail with the loop open
    * - s5_tracking_plus_5_percent, s5_tracking_minus_5_percent
-     - ±5 % tracking error locks, and the check window moves the trim towards
-       zero
+     - ±5 % tracking error locks, and the check window runs three codes from
+       the trim without wrapping
    * - s1_ss_hot_channel_0 and 6, s1_ff_cold_channel_0 and 6
      - end channels at the slow and fast corners
    * - s1_end_code_top_within_reach, s1_end_code_bottom_within_reach
@@ -366,7 +366,7 @@ channel locks 2.03 to 2.16 µs after the reset release. The longer figure is one
 more lock window, taken when the first window after release still holds a
 slipped cycle. A loop railed 0.5 % off loses lock 1.25 µs after the rail (0.35
 µs at 2 %), and a stopped fdiv 0.24 µs after it stops. The bench takes about 30
-CPU seconds and ``tb/lock_time.py`` about 8 for the seven channels. Of the 28
-cases, ``r9_ilfd_slow_15_percent`` fails as described under Trim. The reset
-test finds no unknown output bit. Yosys maps the logic to 168 flip-flops and no
+CPU seconds and ``tb/lock_time.py`` about 8 for the seven channels. All 28
+cases pass with the trim check described under Trim. The reset test finds no
+unknown output bit. Yosys maps the logic to 168 flip-flops and no
 latch.
