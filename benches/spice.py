@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurtleclk.limits.toml"
 CONFIG = ROOT / "signoff" / "hurtleclk.toml"
-PARENTS = ("vco", "pdiv", "hurtleclk")
+PARENTS = ("vco", "ilfd", "pdiv", "hurtleclk")
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # ngspice can abort a transient and still exit 0, so the log decides

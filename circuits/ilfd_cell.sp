@@ -1,0 +1,112 @@
+* Half-width delay cell of the ILFD ring, with its node load, band bank and trim slices
+.subckt ilfd_cell inp inn outp outn tail next_tail vbn vbp band0 band1 band2 band3 band4
++ trimn0 trimn1 trimn2 trimn3 trimp0 trimp1 trimp2 trimp3
++ diodesource0 diodesource1 diodesource2 diodesource3 vdd vss tail_nfin=16 tail_nf=8
+
+* pair, tail and loads at half the oscillator cell's fins
+* The default tail is the cell's half tail less the trim's sign slice. The injected
+* stage passes a smaller one, since the injector and its stand-in make up the rest.
+Npair_p outn inp tail vss nmos_lvt nfin=16 nf=16 l=42n
+Npair_n outp inn tail vss nmos_lvt nfin=16 nf=16 l=42n
+Ntail tail vbn vss vss nmos_lvt nfin={tail_nfin} nf={tail_nf} l=42n
+Ndiode_p outp outp vdd vdd pmos_lvt nfin=13 nf=8 l=42n   $ half the cell's load less the sign slice
+Ncontrol_p outp vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ndiode_n outn outn vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+Ncontrol_n outn vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n
+
+* node load
+* Half-width devices leave a node short of the cell's device capacitance. Ngate puts
+* it back as device capacitance, so it follows process and temperature: an idle NMOS
+* the size of the cell's pair on the next stage's tail, its drain left open so it
+* carries no current. Cmatch is the small remainder, set at tt for 2 f_ilfd / f_vco = 1.
+* Each bank has the cell's capacitor on half its switch, so the switch's RC phase at
+* half the frequency is the cell's, and an idle half-switch restores the cell's off
+* capacitance. The keeper has twice the cell's resistance for the same reason.
+Cfixed_p outp vss {42f*cscale}
+Cmatch_p outp vss {3f*cscale}
+Ngate_p gatedrain_p outp next_tail vss nmos_lvt nfin=16 nf=32 l=42n
+Cbank0_p outp plate0_p {5.6f*cscale}
+Nswitch0_p plate0_p band0 vdd vdd pmos_lvt nfin=3
+Nidle0_p plate0_p vdd vdd vdd pmos_lvt nfin=3
+Rkeep0_p plate0_p vss {400k*rscale}
+Cbank1_p outp plate1_p {11.2f*cscale}
+Nswitch1_p plate1_p band1 vdd vdd pmos_lvt nfin=6
+Nidle1_p plate1_p vdd vdd vdd pmos_lvt nfin=6
+Rkeep1_p plate1_p vss {400k*rscale}
+Cbank2_p outp plate2_p {22.4f*cscale}
+Nswitch2_p plate2_p band2 vdd vdd pmos_lvt nfin=12
+Nidle2_p plate2_p vdd vdd vdd pmos_lvt nfin=12
+Rkeep2_p plate2_p vss {400k*rscale}
+Cbank3_p outp plate3_p {44.8f*cscale}
+Nswitch3_p plate3_p band3 vdd vdd pmos_lvt nfin=12 nf=2
+Nidle3_p plate3_p vdd vdd vdd pmos_lvt nfin=12 nf=2
+Rkeep3_p plate3_p vss {400k*rscale}
+Cbank4_p outp plate4_p {89.6f*cscale}
+Nswitch4_p plate4_p band4 vdd vdd pmos_lvt nfin=12 nf=4
+Nidle4_p plate4_p vdd vdd vdd pmos_lvt nfin=12 nf=4
+Rkeep4_p plate4_p vss {400k*rscale}
+Cfixed_n outn vss {42f*cscale}
+Cmatch_n outn vss {3f*cscale}
+Ngate_n gatedrain_n outn next_tail vss nmos_lvt nfin=16 nf=32 l=42n
+Cbank0_n outn plate0_n {5.6f*cscale}
+Nswitch0_n plate0_n band0 vdd vdd pmos_lvt nfin=3
+Nidle0_n plate0_n vdd vdd vdd pmos_lvt nfin=3
+Rkeep0_n plate0_n vss {400k*rscale}
+Cbank1_n outn plate1_n {11.2f*cscale}
+Nswitch1_n plate1_n band1 vdd vdd pmos_lvt nfin=6
+Nidle1_n plate1_n vdd vdd vdd pmos_lvt nfin=6
+Rkeep1_n plate1_n vss {400k*rscale}
+Cbank2_n outn plate2_n {22.4f*cscale}
+Nswitch2_n plate2_n band2 vdd vdd pmos_lvt nfin=12
+Nidle2_n plate2_n vdd vdd vdd pmos_lvt nfin=12
+Rkeep2_n plate2_n vss {400k*rscale}
+Cbank3_n outn plate3_n {44.8f*cscale}
+Nswitch3_n plate3_n band3 vdd vdd pmos_lvt nfin=12 nf=2
+Nidle3_n plate3_n vdd vdd vdd pmos_lvt nfin=12 nf=2
+Rkeep3_n plate3_n vss {400k*rscale}
+Cbank4_n outn plate4_n {89.6f*cscale}
+Nswitch4_n plate4_n band4 vdd vdd pmos_lvt nfin=12 nf=4
+Nidle4_n plate4_n vdd vdd vdd pmos_lvt nfin=12 nf=4
+Rkeep4_n plate4_n vss {400k*rscale}
+
+* trim slices, units 1, 2, 4 and 8
+Ntrim0_tail tail trimn0 vss vss nmos_lvt nfin=2 l=42n
+Ntrim0_diode_p outp outp diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_p outp trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim0_diode_n outn outn diodesource0 vdd pmos_lvt nfin=1 l=42n
+Ntrim0_control_n outn trimp0 vdd vdd pmos_lvt nfin=1 l=42n
+Ntrim1_tail tail trimn1 vss vss nmos_lvt nfin=4 l=42n
+Ntrim1_diode_p outp outp diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_p outp trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim1_diode_n outn outn diodesource1 vdd pmos_lvt nfin=2 l=42n
+Ntrim1_control_n outn trimp1 vdd vdd pmos_lvt nfin=2 l=42n
+Ntrim2_tail tail trimn2 vss vss nmos_lvt nfin=8 l=42n
+Ntrim2_diode_p outp outp diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_p outp trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim2_diode_n outn outn diodesource2 vdd pmos_lvt nfin=4 l=42n
+Ntrim2_control_n outn trimp2 vdd vdd pmos_lvt nfin=4 l=42n
+Ntrim3_tail tail trimn3 vss vss nmos_lvt nfin=16 l=42n
+Ntrim3_diode_p outp outp diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_p outp trimp3 vdd vdd pmos_lvt nfin=8 l=42n
+Ntrim3_diode_n outn outn diodesource3 vdd pmos_lvt nfin=8 l=42n
+Ntrim3_control_n outn trimp3 vdd vdd pmos_lvt nfin=8 l=42n
+
+* wire loads
+* Only the nets that belong to this cell. The shared bias, band and trim lines carry
+* theirs once, in ilfd.
+Cw_outp outp vss {cwire*cscale}
+Cw_outn outn vss {cwire*cscale}
+Cw_tail tail vss {cwire*cscale}
+Cw_gatedrain_p gatedrain_p vss {cwire*cscale}
+Cw_plate0_p plate0_p vss {cwire*cscale}
+Cw_plate1_p plate1_p vss {cwire*cscale}
+Cw_plate2_p plate2_p vss {cwire*cscale}
+Cw_plate3_p plate3_p vss {cwire*cscale}
+Cw_plate4_p plate4_p vss {cwire*cscale}
+Cw_gatedrain_n gatedrain_n vss {cwire*cscale}
+Cw_plate0_n plate0_n vss {cwire*cscale}
+Cw_plate1_n plate1_n vss {cwire*cscale}
+Cw_plate2_n plate2_n vss {cwire*cscale}
+Cw_plate3_n plate3_n vss {cwire*cscale}
+Cw_plate4_n plate4_n vss {cwire*cscale}
+.ends ilfd_cell
