@@ -2,12 +2,25 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
-# Both rings and the replica bias settle for SETTLE; both frequencies are then averaged
-# over the same window, long enough for six divider cycles at 0.7 GHz.
-SETTLE = 5e-9
-WINDOW = 9e-9
-STEP = 1e-12
+import osc
+
+# Both rings start from the balanced operating point with a kick each, as in the
+# oscillator bench, and settle for SETTLE. A start from .ic leaves the idle bank plates
+# charged by up to 0.15 V, which their keepers bleed over tens of nanoseconds, so the
+# frequencies were still drifting 14 ns after such a start. After the kicks the plates
+# start near their level, and after 2 ns only the pulling below moves the ratio.
+SETTLE = 2.5e-9
+
+# Both frequencies are then averaged over WINDOW_CYCLES divider cycles at half the
+# oscillator's frequency, with STEPS_PER_PERIOD steps an oscillator period, at least as
+# fine as the earlier fixed 1 ps at the fastest band (92 steps at ff_cold, band 31). The
+# oscillator bench's tuning of the band at vdd/2 sizes both.
+# With inj_en = 0 the rings still pull each other a little: at band 31, tt, the ratio
+# moved by up to 0.2 % over 20 ns, up or down with the relative phase the kicks set.
+WINDOW_CYCLES = 12
+STEPS_PER_PERIOD = 100
 
 # Checks of a measured case
 LEAST_CYCLES = 6
@@ -70,16 +83,28 @@ def fixture(ctx, band, trim=0, inj_en=False):
     return lines
 
 
-def deck(ctx, band, trim=0, inj_en=False):
+def timing(vco_ghz):
+    """(step, window) in s for an oscillator at vco_ghz."""
+    if isinstance(vco_ghz, bool) or not isinstance(vco_ghz, (int, float)) \
+            or not math.isfinite(vco_ghz) or vco_ghz <= 0:
+        raise ValueError(f"bad oscillator frequency {vco_ghz!r} GHz")
+    period = 1e-9 / vco_ghz
+    return period / STEPS_PER_PERIOD, 2 * WINDOW_CYCLES * period
+
+
+def deck(ctx, band, vco_ghz, trim=0, inj_en=False):
     """One transient that writes both rings' differential outputs and the divider's current."""
-    stop = SETTLE + WINDOW
+    step, window = timing(vco_ghz)
+    stop = SETTLE + window
     lines = [ctx.preamble(f"ilfd band {band} trim {trim} inj_en {int(inj_en)}").rstrip("\n")]
     lines += fixture(ctx, band, trim, inj_en)
-    # Starting points off the rails; a node held at vdd stalls the operating point.
-    lines += [".ic v(ph0)=0.45 v(ph3)=0.6 v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6",
+
+    # a divider node carries the load of an oscillator node, so both take the same kick
+    lines += [osc.kick(ctx, band, "Ikick", "ph3", "ph0"),
+              osc.kick(ctx, band, "Ikick_ilfd", "xilfd.ring1n", "xilfd.ring1p"),
               ".option method=trap", "", ".control",
               "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(STEP)} {_number(stop)} 0 {_number(STEP)}",
+              f"tran {_number(step)} {_number(stop)} 0 {_number(step)}",
               "let vco = v(ph0) - v(ph3)",
               "let divider = v(outp) - v(outn)",
               "let current = -i(vilfd)",
@@ -164,13 +189,25 @@ def analyse(wave, start, stop):
 
 # Measurements
 
+def oscillator_ghz(ctx, bands):
+    """{band: f_vco in GHz at vdd/2} from the oscillator bench's own fixture."""
+    def one(band):
+        (_, frequency), = osc.tuning(ctx, band, [ctx.vdd / 2])
+        return frequency
+
+    with ThreadPoolExecutor(ctx.workers) as pool:
+        return dict(zip(bands, pool.map(one, bands)))
+
+
 def free_running(ctx, bands=(0, 15, 31), trim=0):
     """{band: analysis} with inj_en = 0 at vctrl = vdd/2."""
     bands = list(bands)
-    jobs = [(deck(ctx, band, trim, inj_en=False), f"ilfd_free_{band}", (SETTLE + WINDOW) * 1e9)
+    vco_ghz = oscillator_ghz(ctx, bands)
+    stops = {band: SETTLE + timing(vco_ghz[band])[1] for band in bands}
+    jobs = [(deck(ctx, band, vco_ghz[band], trim, inj_en=False), f"ilfd_free_{band}", stops[band] * 1e9)
             for band in bands]
     ctx.run_many(jobs)
-    return {band: analyse(read_wave(ctx.folder / name / WAVE), SETTLE, SETTLE + WINDOW)
+    return {band: analyse(read_wave(ctx.folder / name / WAVE), SETTLE, stops[band])
             for band, (_, name, _) in zip(bands, jobs)}
 
 

@@ -183,6 +183,13 @@ def _fixture(ctx, band):
     return lines
 
 
+def kick(ctx, band, name, source, sink):
+    """Current pulse from source into sink that starts a ring of the band near full swing."""
+    cscale = float(ctx.corner.get("params", {}).get("cscale", 1.0))
+    charge = KICK_VOLTS * (NODE_FIXED + NODE_UNIT * (BANDS - 1 - band)) * cscale
+    return f"{name} {source} {sink} pulse(0 {_number(charge / KICK_WIDTH)} 0 5p 5p {_number(KICK_WIDTH)})"
+
+
 def _options(attempt, guess):
     lines = [".option " + OPERATING_OPTIONS[attempt % len(OPERATING_OPTIONS)]]
     if guess:
@@ -214,9 +221,7 @@ def deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=None):
     lines = [ctx.preamble(f"osc band {band}").rstrip("\n")]
     lines += _fixture(ctx, band)
 
-    cscale = float(ctx.corner.get("params", {}).get("cscale", 1.0))
-    charge = KICK_VOLTS * (NODE_FIXED + NODE_UNIT * (BANDS - 1 - band)) * cscale
-    lines.append(f"Ikick ph3 ph0 pulse(0 {_number(charge / KICK_WIDTH)} 0 5p 5p {_number(KICK_WIDTH)})")
+    lines.append(kick(ctx, band, "Ikick", "ph3", "ph0"))
     lines += [""] + _options(attempt, guess) + ["", ".control"]
 
     scale = RETRY_STEP ** attempt
