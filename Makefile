@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc loop block wires plots clean
+.PHONY: setup signoff test osc loop block wires tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -34,6 +34,11 @@ block:
 wires:
 	mkdir -p build
 	HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
+
+# nine points a band at tt for the tuning plot, about half an hour of CPU, kept out of CI
+tuning:
+	$(PYTHON) benches/tuning_sweep.py tt doc/tuning_tt.json
+	$(PYTHON) doc/plots.py tuning
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -1,11 +1,14 @@
-"""Plots for the datasheet, from the osc and loop bench runs at one corner.
+"""Plots for the datasheet at one corner.
 
-Generates doc/tuning_tt.png and doc/lock_tt.png:
-    python3 doc/plots.py [OSC_RUN_FOLDER] [LOOP_RUN_FOLDER]
-The folders default to those of `make osc loop CORNER=tt`.
+doc/tuning_tt.png is drawn from doc/tuning_tt.json, which `make tuning` writes
+(benches/tuning_sweep.py), and doc/lock_tt.png from the loop bench's run folder:
+    python3 doc/plots.py [--loop LOOP_RUN_FOLDER] [tuning] [lock]
+The loop folder defaults to that of `make loop CORNER=tt`.
 """
 
+import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -21,21 +24,62 @@ sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
 SIM = ROOT / "build" / "signoff"
+LEAST_POINTS = 9
+RUN_KEYS = ("bench", "tree", "ngspice", "cpu_s")
 
 
-def tuning(folder, out):
-    table = json.loads((folder / "osc_table.json").read_text())
-    controls = table["controls"]
+class TuningError(ValueError):
+    pass
+
+
+def read_tuning(path):
+    """The sweep's JSON, checked: rising controls, every band from 0, each rising in f."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise TuningError(f"{path}: {error}") from error
+    for key in ("corner", "run", "controls_v", "f_ghz"):
+        if key not in data:
+            raise TuningError(f"{path}: no {key}")
+    missing = [key for key in RUN_KEYS if key not in data["run"]]
+    if missing:
+        raise TuningError(f"{path}: the run lacks {', '.join(missing)}")
+    controls = data["controls_v"]
+    if len(controls) < LEAST_POINTS or any(not isinstance(value, (int, float)) for value in controls) \
+            or any(right <= left for left, right in zip(controls, controls[1:])):
+        raise TuningError(f"{path}: controls must be {LEAST_POINTS} or more rising voltages")
+    bands = sorted(int(band) for band in data["f_ghz"])
+    if not bands or bands != list(range(len(bands))):
+        raise TuningError(f"{path}: bands must run 0, 1, ... without gaps, got {bands}")
+    for band in bands:
+        points = data["f_ghz"][str(band)]
+        if len(points) != len(controls):
+            raise TuningError(f"{path}: band {band} has {len(points)} points for {len(controls)} controls")
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+               or value <= 0 for value in points):
+            raise TuningError(f"{path}: band {band} has a bad frequency")
+        if any(right <= left for left, right in zip(points, points[1:])):
+            raise TuningError(f"{path}: band {band} does not rise with vctrl")
+    return data
+
+
+def tuning(path, out):
+    data = read_tuning(path)
+    controls = data["controls_v"]
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
-    for band, points in sorted(table["table"].items(), key=lambda item: int(item[0])):
-        axes.plot(controls, points, color="tab:blue" if int(band) % 2 else "tab:orange", linewidth=1)
+    for band, points in sorted(data["f_ghz"].items(), key=lambda item: int(item[0])):
+        axes.plot(controls, points, color="tab:blue" if int(band) % 2 else "tab:orange",
+                  linewidth=1, marker=".", markersize=3)
     axes.axhline(4.0, color="grey", linestyle=":")
     axes.axhline(7.0, color="grey", linestyle=":")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("f (GHz)")
-    axes.set_title(f"Tuning of the 32 bands, schematic, {table['corner']}")
+    axes.set_title(f"Tuning of the {len(data['f_ghz'])} bands, schematic, {data['corner']}")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
+    run = data["run"]
+    figure.text(0.01, 0.01, f"{run['bench']} at {len(controls)} points a band, tree {run['tree']}, "
+                f"{run['ngspice']}, {run['cpu_s']} CPU s", fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)
 
 
@@ -60,10 +104,18 @@ def lock(folder, out, vdd):
 
 
 def main(argv):
-    osc_folder = Path(argv[1]) if len(argv) > 1 else SIM / "hurtleclk.sim.osc" / "spec" / "osc" / "tt"
-    loop_folder = Path(argv[2]) if len(argv) > 2 else SIM / "hurtleclk.sim.loop" / "spec" / "loop" / "tt"
-    tuning(osc_folder, ROOT / "doc" / "tuning_tt.png")
-    lock(loop_folder, ROOT / "doc" / "lock_tt.png", 0.7)
+    parser = argparse.ArgumentParser(description="datasheet plots at tt")
+    parser.add_argument("plots", nargs="*", help="tuning, lock or both (default)")
+    parser.add_argument("--loop", type=Path, default=SIM / "hurtleclk.sim.loop" / "spec" / "loop" / "tt")
+    arguments = parser.parse_args(argv[1:])
+    unknown = set(arguments.plots) - {"tuning", "lock"}
+    if unknown:
+        parser.error(f"no plot {', '.join(sorted(unknown))}")
+    chosen = arguments.plots or ["tuning", "lock"]
+    if "tuning" in chosen:
+        tuning(ROOT / "doc" / "tuning_tt.json", ROOT / "doc" / "tuning_tt.png")
+    if "lock" in chosen:
+        lock(arguments.loop, ROOT / "doc" / "lock_tt.png", 0.7)
 
 
 if __name__ == "__main__":
