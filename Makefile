@@ -35,7 +35,7 @@ wires:
 	mkdir -p build
 	HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
 
-# nine points a band at tt for the tuning plot, about half an hour of CPU, kept out of CI
+# nine points a band at tt for the tuning plot, about 18 CPU-minutes, kept out of CI
 tuning:
 	$(PYTHON) benches/tuning_sweep.py tt doc/tuning_tt.json
 	$(PYTHON) doc/plots.py tuning

@@ -4,7 +4,7 @@
 
 Runs osc.tuning on each band with two ngspice runs at a time and writes the
 frequencies, with the tree and the cost of the run, to JSON (default
-doc/tuning_CORNER.json). It takes about half an hour of CPU and is not part of CI.
+doc/tuning_CORNER.json). At tt it took 18 CPU-minutes; it is not part of CI.
 """
 
 import argparse
