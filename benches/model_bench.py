@@ -36,12 +36,8 @@ TUNING_DEGREE = 3
 LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
 
 # ILFD
-# The ratio comes from the ILFD bench's fixture and analysis over a shorter run. In that
-# fixture both rings drift together by 3 % over 12 ns at tt, but their ratio stays within
-# 0.1 % from 2 ns on, and the full 14 ns would take a third of the budget.
-# The locking range waits for the divider bench.
-RATIO_SETTLE = 2e-9
-RATIO_WINDOW = 3e-9
+# The ratio comes from the ILFD bench's own deck at the 7 GHz band. The locking range
+# waits for the divider bench.
 LOCK_RANGE = 0.10
 TRIMS = (-4, 4)
 
@@ -431,20 +427,6 @@ def detector_deck(ctx):
     return "\n".join(lines)
 
 
-def ratio_deck(ctx, band):
-    """Oscillator, divider free-running and both buffers as in the ILFD bench, band at vdd/2."""
-    stop = RATIO_SETTLE + RATIO_WINDOW
-    lines = [ctx.preamble(f"model ilfd beside the oscillator, band {band}, inj_en 0").rstrip("\n")]
-    lines += ilfd.fixture(ctx, band, 0, inj_en=False)
-    lines += ["", ".ic v(ph0)=0.45 v(ph3)=0.6 v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6",
-              ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(ilfd.STEP)} {_number(stop)} 0 {_number(ilfd.STEP)}",
-              "let vco = v(ph0) - v(ph3)", "let divider = v(outp) - v(outn)",
-              "let current = -i(vilfd)", "linearize vco divider current",
-              f"wrdata {ilfd.WAVE} vco divider current", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def trim_deck(ctx, band, trim):
     """The divider free-running alone on the replica bias at vdd/2."""
     if not -8 <= trim <= 7:
@@ -641,12 +623,12 @@ def free_frequency(time, divider, start, stop, agreement=TRIM_AGREEMENT):
     return frequency
 
 
-def measure_ratio(ctx, band):
+def measure_ratio(ctx, band, vco_ghz):
+    """The ILFD bench's free-running deck at one band, sized from the law's f at vdd/2."""
     name = f"model_ilfd_free_{band}"
-    stop = RATIO_SETTLE + RATIO_WINDOW
-    ctx.run(ratio_deck(ctx, band), name, simulated_ns=stop * 1e9)
-    wave = ilfd.read_wave(ctx.folder / name / ilfd.WAVE)
-    result = ilfd.analyse(wave, RATIO_SETTLE, stop)
+    stop = ilfd.SETTLE + ilfd.timing(vco_ghz)[1]
+    ctx.run(ilfd.deck(ctx, band, vco_ghz), name, simulated_ns=stop * 1e9)
+    result = ilfd.analyse(ilfd.read_wave(ctx.folder / name / ilfd.WAVE), ilfd.SETTLE, stop)
     result["run"] = name
     return result
 
@@ -728,7 +710,7 @@ def measure(ctx):
 
         # divider at the 7 GHz band
         band = nearest_band(law, middle, TARGET_HZ)
-        ratio_job = pool.submit(measure_ratio, ctx, band)
+        ratio_job = pool.submit(measure_ratio, ctx, band, law.frequency(middle, band) / 1e9)
         trim_jobs = {trim: pool.submit(measure_trim, ctx, band, trim) for trim in TRIMS}
         free = ratio_job.result()
         latency_job = pool.submit(measure_latency, ctx, free["f_divider"], free["swing_divider"])
