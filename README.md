@@ -94,6 +94,71 @@ The plots come from the osc and loop benches at tt (`make plots` on their run
 folders). The tuning plot comes from an earlier osc run; the oscillator's
 circuits have not changed since.
 
+## Logic
+
+The logic in `rtl/` (SystemVerilog, clocked by the reference) starts the loop,
+calibrates it and watches the lock. After power-up it trims the ILFD against the
+locked count, searches the band against 8N counts of cnt_tap, releases the
+loop and judges lock by the running sum of fdiv counts against the reference.
+`doc/logic.rst` gives the sequence, the rules and the verification. Its ports
+and registers are below.
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | in | 250 MHz reference, clocks the logic and the APB port |
+| rst_n | in | reset, active low, asynchronous |
+| fdiv | in | divider output, ref / N when locked |
+| cnt_tap | in | f_out / 4, free running |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB3 request |
+| prdata[31:0], pready, pslverr | out | APB3 response, no wait states |
+| irq | out | interrupt, active high |
+| en | out | enables the bias, the replica bias and the ring |
+| band[4:0] | out | oscillator and ILFD band |
+| trim[3:0] | out | ILFD trim, two's complement, −8 to 7 |
+| p[2:0] | out | divider setting, P = 8 + p |
+| icp[1:0] | out | pump current, 50 + 25·k % |
+| inj_en | out | ILFD injection |
+| preset | out | holds vctrl at vdd/2 |
+| div_rst | out | holds fdiv low |
+| pfd_en | out | detector enable, changes on the falling edge of ref_clk |
+| locked, cal_fail | out | status |
+
+| address | register | fields |
+|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] start (reads 0), [4:2] channel = N/2 − 8, [5] auto_relock, [7:6] icp (2 after reset) |
+| 0x04 | STATUS | [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6] cal_fail, [7] channel_error (sticky, write 1 to clear) |
+| 0x08 | BAND | [4:0] value, [8] override, [9] force, [20:16] band in use (read only) |
+| 0x0C | TRIM | [3:0] value, [8] override, [9] force, [19:16] trim in use (read only) |
+| 0x10 | COUNT | [9:0] count of the last calibration window, [15:10] fdiv count of the last lock window, [23:16] window length (32), [31:24] settle cycles (2), read only |
+| 0x14 | INT | [0] lock_lost enable (1 after reset), [1] cal_fail enable |
+
+A CTRL write with a channel above 6 is refused: CTRL keeps its value, the access
+ends with PSLVERR and STATUS.channel_error is set. An unmapped address ends
+with PSLVERR and reads 0.
+
+## Loop model
+
+The loop model in `model/pll.py` steps the loop one reference cycle at a time.
+The oscillator's phase is integrated over the tuning law f(v, band) behind the
+replica bias's pole, the ILFD divides it by 2 while it is inside its locking
+range and beats at Adler's rate outside it, the divider counts P ILFD edges with
+its latency, and the detector's two latches drive the pump's up and down
+currents with their leakage for the reset pulse. Between events the pump current
+is constant, so R1, C1 and C2 are updated exactly. The tuning law
+(`model/tuning.py`) writes the period as a polynomial in vctrl whose
+coefficients are quadratic in the band code: binary caps make the period linear
+in the code, and the switches' on-resistance adds a small square term.
+
+The model bench measures every parameter at its own corner, in the same run:
+tuning of four bands at five control voltages (and a fifth band left out to check
+the law), the pump's currents and leakage at vdd/2, R1, C1 and C2 from an AC run
+of the filter, the detector's reset pulse, the replica bias's −3 dB point, the
+divider's latency, and the ILFD's free-running ratio and trim step. The ILFD's
+locking range is the plan's 10 % until the divider bench measures it. The
+bench then gives bandwidth and phase margin from the linear view at every N on
+the band that the logic's search picks, and the lock time of every channel from
+reset through the RTL itself (cocotb on Icarus, with this corner's model).
+
 ## Running
 
 `signoff` is a tool the project needs: it is installed on the design machines
@@ -122,7 +187,9 @@ One bench at one corner while designing: `make osc CORNER=tt`,
 |---|---|
 | circuits/ | one subcircuit a file |
 | benches/ | the bench script (`hurtleclk_bench.py`), its modes and the block decks in `blocks/` |
-| model/ | measurements and the linear loop view |
+| model/ | the loop model, its tuning law, the linear loop view and the measurements |
+| rtl/ | the calibration and lock logic, one module a file |
+| tb/ | the logic bench (cocotb around the loop model), the reset test and the lock-time run |
 | tests/ | pytest, own inputs in `cases/`, planted faults in `faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review table, failure notes, plots and their generator |
