@@ -172,8 +172,11 @@ def test_bench_cells_are_leaves_that_cover_their_parents():
         assert re.search(rf"^\.subckt {name}\s", path.read_text(), re.MULTILINE), name
     assert "ilfd_cell" in schematics and "ilfd" not in schematics
     parents = subcircuits("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in spice.PARENTS))
-    uses = {"osc": ["vco", "ilfd"], "loop": ["hurtleclk"]}
+    uses = {"osc": ["vco", "ilfd"], "model": ["hurtleclk"], "loop": ["hurtleclk"]}
     for bench in config["bench"]:
+        if "cell" not in bench:
+            assert "no_corners" in bench, bench["name"]
+            continue
         assert not set(bench["cell"]) & set(spice.PARENTS), bench["name"]
         library = dict(parents)
         library.update(subcircuits("".join(schematics[name].read_text() for name in bench["cell"])))
