@@ -39,13 +39,16 @@ def _check_fit(fit, vdd):
     return points
 
 
-def vco_divider_text(name, fit, n, vdd, latency=0.5e-9, phase0=0.0):
+def vco_divider_text(name, fit, n, vdd, latency=0.5e-9, phase0=0.0, delay_phase=False):
     """ngspice subcircuit NAME (vctrl fdiv vdd vss): VCO phase from f(vctrl), divided by n.
 
     fit is a list of (vctrl in V, f in Hz), interpolated piecewise-linearly and held
     flat beyond its ends. The instance parameters latency (s) and phase0 (cycles of
     fdiv at time 0) default to the arguments. fdiv rises where the divided phase
     crosses an integer, latency later.
+
+    With delay_phase the line delays the phase, node delayed, and the edges are formed
+    after it, so a run may step coarsely away from fdiv's own edges.
     """
     if isinstance(n, bool) or int(n) != n or n < 1:
         raise ValueError(f"divide ratio {n!r} is not a positive integer")
@@ -65,6 +68,34 @@ def vco_divider_text(name, fit, n, vdd, latency=0.5e-9, phase0=0.0):
     middle = 0.5 * (points[0][1] + points[-1][1]) / n
     steepness = 2 * math.atanh(0.8) / (2 * math.pi * middle * EDGE_TIME)
 
+    edges = f"v(vdd,vss)*0.5*(1 + tanh({_number(steepness)}*sin(6.283185307179586*v(SOURCE))))"
+    if delay_phase:
+        latency_lines = f"""\
+* divider latency, on the phase
+* A matched line driven from an ideal source delays the phase exactly, and the edges
+* are formed after it. The line starts settled, so no edge comes in the first latency.
+Bcopy copy vss V = v(phase,vss)
+Tlatency copy vss delayed vss Z0={_number(LINE_OHMS)} TD={{latency}}
+Rterminate delayed vss {_number(LINE_OHMS)}
+
+* output
+Bout drive vss V = {edges.replace("SOURCE", "delayed,vss")}
+"""
+    else:
+        latency_lines = f"""\
+* edge train
+Bedge edge vss V = {edges.replace("SOURCE", "phase")}
+
+* divider latency
+* A matched line driven from an ideal source delays the edges exactly. Edges due in
+* the first latency after time 0 are not produced, since the line starts settled.
+Tlatency edge vss delayed vss Z0={_number(LINE_OHMS)} TD={{latency}}
+Rterminate delayed vss {_number(LINE_OHMS)}
+
+* output
+Bout drive vss V = v(delayed,vss)
+"""
+
     return f"""\
 .subckt {name} vctrl fdiv vdd vss latency={_number(latency)} phase0={_number(phase0)}
 * oscillator frequency in GHz
@@ -77,18 +108,7 @@ Bfrequency frequency vss V = pwl(v(vctrl,vss), {pairs})
 Cphase phase vss 1n
 Bphase vss phase I = time > 0 ? v(frequency)/{n} : 1e-6*(phase0 - v(phase))
 
-* edge train
-Bedge edge vss V = v(vdd,vss)*0.5*(1 + tanh({_number(steepness)}*sin(6.283185307179586*v(phase))))
-
-* divider latency
-* A matched line driven from an ideal source delays the edges exactly. Edges due in
-* the first latency after time 0 are not produced, since the line starts settled.
-Tlatency edge vss delayed vss Z0={_number(LINE_OHMS)} TD={{latency}}
-Rterminate delayed vss {_number(LINE_OHMS)}
-
-* output
-Bout drive vss V = v(delayed,vss)
-Rout drive fdiv {_number(OUTPUT_OHMS)}
+{latency_lines}Rout drive fdiv {_number(OUTPUT_OHMS)}
 .ends {name}
 """
 

@@ -43,6 +43,8 @@ def accuracy_deck():
     ramp = 20e9 * 0.02 / 1e-6
     lines = ["behavioural oscillator and divider accuracy",
              vco_divider_text("vco_divider", FIT, N, 0.7, latency=LATENCY, phase0=PHASE0),
+             vco_divider_text("vco_divider_phase", FIT, N, 0.7, latency=LATENCY, phase0=PHASE0,
+                              delay_phase=True),
              "Vdd vdd 0 0.7",
              "Vheld held 0 0.36",
              "Vramp ramped 0 PWL(0 0.35 1u 0.37 2u 0.37)",
@@ -50,14 +52,20 @@ def accuracy_deck():
              "Xheld held fdiv_held vdd 0 vco_divider",
              "Xramp ramped fdiv_ramp vdd 0 vco_divider",
              "Xfast fast fdiv_fast vdd 0 vco_divider",
+             "Xphase ramped fdiv_phase vdd 0 vco_divider_phase",
+             "Xphase_fast fast fdiv_phase_fast vdd 0 vco_divider_phase",
              "Cheld fdiv_held 0 1f",
              "Cramp fdiv_ramp 0 1f",
              "Cfast fdiv_fast 0 1f",
+             "Cphase fdiv_phase 0 1f",
+             "Cphase_fast fdiv_phase_fast 0 1f",
              ".option method=trap",
              f".tran 1p {STOP:.6g} 0 1p"]
     lines += edge_lines("held", "fdiv_held", (1, 2, 256, 257), 7.2e9)
     lines += edge_lines("ramp", "fdiv_ramp", (1, 2, 250, 251), 7.0e9, ramp)
     lines += edge_lines("fast", "fdiv_fast", (1, 286), 8.0e9)
+    lines += edge_lines("phase", "fdiv_phase", (1, 2, 250, 251), 7.0e9, ramp)
+    lines += edge_lines("phase_fast", "fdiv_phase_fast", (1, 286), 8.0e9)
     lines += [f".meas tran held_period_error param='(held257 - held1)/256*1e12 - {N / 7.2e9 * 1e12:.12f}'",
               ".meas tran held_period param='(held257 - held1)/256*1e12'",
               ".meas tran fast_period param='(fast286 - fast1)/285*1e12'",
@@ -93,6 +101,18 @@ def test_higher_control_gives_shorter_period(accuracy):
     assert accuracy["fast_period"] < accuracy["held_period"]
     for cycle in (1, 286):
         assert abs(accuracy[f"fast_error{cycle}"]) < 0.5
+
+
+def test_delayed_phase_edges_follow_exact_integral(accuracy):
+    for cycle in (1, 2, 250, 251):
+        assert abs(accuracy[f"phase_error{cycle}"]) < 0.5
+    for cycle in (1, 286):
+        assert abs(accuracy[f"phase_fast_error{cycle}"]) < 0.5
+
+
+def test_delayed_phase_matches_delayed_edges(accuracy):
+    for cycle in (1, 2, 250, 251):
+        assert accuracy[f"phase{cycle}"] == pytest.approx(accuracy[f"ramp{cycle}"], abs=0.05e-12)
 
 
 # subcircuit text
