@@ -2,6 +2,8 @@
 
 import math
 import re
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,14 +28,27 @@ ENABLE_LEAD = REFERENCE / 4
 SETTLE_STOP = 1e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
-SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
 
 # The detector's latches regenerate with a 4.0 ps time constant at tt and 3.0 ps at ff_cold,
-# and Gear's Newton matrix goes singular at a step of 1.5 times that. ff takes 3.7 ps, the
-# margin tt has at 5 ps. Both are whole fractions of the reference cycle: with a step grid
-# that slid against the reference, the settled offset rippled by 0.4 ps over 12 cycles.
+# and Gear's Newton matrix goes singular at a step of 1.5 times that, or of once that at
+# first order. ff takes 3.7 ps, the margin tt has at 5 ps.
+SETTLE_FINE_STEP = 5e-12
 SETTLE_PROCESS_STEP = {"ff": REFERENCE / 1080}
+
+# Only the detector's events need the fine step, and the rising edges and the pump pulse
+# need half of it: at 5 ps through them single cycles were up to 1.3 ps off a run at 1 ps.
+# Between events the filter and the phase ramp move slowly, and steps of 20 to 200 ps there
+# moved the offsets by less than 0.05 ps. Spans count reference chain delays, 12.5 ps at
+# tt: the pump pulse ends 10 of them after the later rising edge and the reset recovers by 15.
+SETTLE_COARSE_STEP = 200e-12
+WINDOW_LEAD = 60e-12
+FEEDBACK_LEAD = 40e-12
+EDGE_LEAD = 20e-12
+EDGE_SPAN = 12
+RISE_SPAN = 17
+FALL_SPAN = 8
+ENABLE_SPAN = 30
 
 # transistor runs
 KICK = 0.1
@@ -154,7 +169,134 @@ def slope_at(fit, vctrl):
 
 # Settling run
 
-def settling_deck(ctx, fit, vctrl, latency):
+STEP_MODEL = """\
+`include "disciplines.vams"
+
+// Largest time step of the settling run: edge_step around rising edges and the pump
+// pulse, fine_step through the rest of the detector's events, coarse_step between them.
+// The reference's edges come from the time, the feedback's from the delayed phase.
+module settle_step(delayed, frequency);
+  input delayed, frequency;
+  electrical delayed, frequency;
+
+  parameter real edge_step = 2.5e-12;
+  parameter real fine_step = 5e-12;
+  parameter real coarse_step = 200e-12;
+  parameter real first = 5e-9;
+  parameter real period = 4e-9;
+  parameter real ratio = 28;
+  parameter real lead = 60e-12;
+  parameter real feedback_lead = 40e-12;
+  parameter real edge_lead = 20e-12;
+  parameter real edge_span = 150e-12;
+  parameter real rise_span = 200e-12;
+  parameter real fall_span = 100e-12;
+  parameter real enable_time = 4e-9;
+  parameter real enable_span = 400e-12;
+
+  real since, cycle, ahead, opens, bound;
+  integer fine, close;
+
+  analog begin
+    fine = 0;
+    close = 0;
+    ahead = coarse_step;
+
+    // reference
+    since = $abstime - first - period * floor(($abstime - first) / period);
+    if (since < rise_span || since > period - lead)
+      fine = 1;
+    if (since > period / 2 - lead && since < period / 2 + fall_span)
+      fine = 1;
+    if (since < edge_span || since > period - edge_lead)
+      close = 1;
+    if ($abstime > enable_time - lead && $abstime < enable_time + enable_span)
+      fine = 1;
+
+    // feedback
+    cycle = ratio / (max(V(frequency), 0.1) * 1e9);
+    since = (V(delayed) - floor(V(delayed))) * cycle;
+    if (since < rise_span || since > cycle - feedback_lead)
+      fine = 1;
+    if (since > cycle / 2 - feedback_lead && since < cycle / 2 + fall_span)
+      fine = 1;
+    if (since < edge_span || since > cycle - edge_lead)
+      close = 1;
+
+    // A feedback window that opens outside the reference's is met by steps that end on
+    // its start. Inside them the step is fine already, and ending steps there would only
+    // have them rejected.
+    if (since < cycle / 2 - feedback_lead)
+      ahead = cycle / 2 - feedback_lead - since;
+    else if (since < cycle - feedback_lead)
+      ahead = cycle - feedback_lead - since;
+    opens = $abstime + ahead - first - period * floor(($abstime + ahead - first) / period);
+    if (opens < rise_span || opens > period - lead
+        || (opens > period / 2 - lead && opens < period / 2 + fall_span))
+      ahead = coarse_step;
+
+    if (close)
+      bound = edge_step;
+    else if (fine)
+      bound = fine_step;
+    else
+      bound = max(fine_step, min(coarse_step, ahead));
+    $bound_step(bound);
+  end
+endmodule
+"""
+
+
+def step_model(folder):
+    """Compile the settling run's step model into folder; returns the OSDI file."""
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        raise LoopError("openvaf is not on the PATH; the settling run needs its step model")
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "settle_step.va"
+    source.write_text(STEP_MODEL)
+    target = folder / "settle_step.osdi"
+    done = subprocess.run([compiler, source.name, "-o", target.name], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise LoopError(f"openvaf failed on {source}: {done.stdout}{done.stderr}")
+    return target
+
+
+def settle_steps(ctx):
+    """Edge, fine and coarse steps and the window spans of the settling run, in seconds."""
+    fine = SETTLE_PROCESS_STEP.get(ctx.corner["process"], SETTLE_FINE_STEP)
+    delay = ctx.reference_delay
+    return {"edge_step": fine / 2, "fine_step": fine, "coarse_step": SETTLE_COARSE_STEP,
+            "lead": WINDOW_LEAD, "feedback_lead": FEEDBACK_LEAD, "edge_lead": EDGE_LEAD,
+            "edge_span": EDGE_SPAN * delay, "rise_span": RISE_SPAN * delay,
+            "fall_span": FALL_SPAN * delay, "enable_span": ENABLE_SPAN * delay}
+
+
+def window_marks(first, enable, steps):
+    """Breakpoints that open each reference window and the enable window.
+
+    A step cut by the bound at its own end is rejected and redone, so each window opens
+    on a breakpoint instead, which also cuts the step tenfold. Gear restarts at first
+    order there and must be back at second order before the latches move, so a first
+    breakpoint a fifth of the coarse step earlier makes the step after the second one
+    small enough to grow again.
+    """
+    opens = [enable - steps["lead"]]
+    edge = first - math.floor(first / REFERENCE) * REFERENCE
+    while edge < SETTLE_STOP + REFERENCE:
+        opens += [edge - steps["lead"], edge + REFERENCE / 2 - steps["lead"]]
+        edge += REFERENCE
+    times = sorted(time for start in opens for time in (start - steps["coarse_step"] / 5, start)
+                   if 0 < time < SETTLE_STOP)
+    points = [f"{_number(time)} {index % 2}m" for index, time in enumerate(times)]
+    lines = ["Vmarks step_marks 0 PWL(0 0"]
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    lines[-1] += ")"
+    return lines + ["Rmarks step_marks 0 1k"]
+
+
+def settling_deck(ctx, fit, vctrl, latency, model):
     r1, c1, c2 = filter_values()
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
@@ -162,11 +304,15 @@ def settling_deck(ctx, fit, vctrl, latency):
     # first divided-phase crossing lands PHASE_ERROR after the first reference edge
     phase0 = 1 - (first + EDGE / 2 + PHASE_ERROR - latency) * frequency / RATIO
     steps = int(SETTLE_STOP / REFERENCE)
-    step = SETTLE_PROCESS_STEP.get(ctx.corner["process"], SETTLE_MAX_STEP)
+    bounds = settle_steps(ctx)
+    enable = first + EDGE / 2 - ENABLE_LEAD
+    parameters = dict(bounds, first=first + EDGE / 2, period=REFERENCE, ratio=RATIO,
+                      enable_time=enable)
     return "\n".join([
         ctx.preamble("loop settling run: transistor detector, pump, filter and biases, "
                      "behavioural oscillator and dividers").rstrip("\n"),
-        behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0),
+        behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0,
+                                     delay_phase=True),
         "Vdd vdd 0 {vdd}",
         "Venable en 0 {vdd}",
         "Vicp1 icp1 0 {vdd}",
@@ -184,23 +330,62 @@ def settling_deck(ctx, fit, vctrl, latency):
         # the phase node needs its initial value in the operating point too
         f".ic v(vctrl)={_number(vctrl)} v(xlf.vc1)={_number(vctrl)} "
         f"v(xoscillator.phase)={_number(phase0)}",
+        "* largest step, from the time and the oscillator's delayed phase",
+        "Nstep xoscillator.delayed xoscillator.frequency settle_step",
+        ".model settle_step settle_step " + " ".join(f"{key}={_number(value)}"
+                                                     for key, value in parameters.items()),
+        *window_marks(first + EDGE / 2, enable, bounds),
         # Gear, because trap rang on the detector's supply and control nodes at steps
         # of a few picoseconds and stopped the run; Gear-2 still integrates the phase ramp exactly.
         ".option method=gear rshunt=1e12",
         ".control",
-        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(step)}",
-        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl)",
+        f"pre_osdi {model}",
+        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(bounds['coarse_step'])}",
+        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl) v(up) v(dn)",
         ".endc",
         ".end",
         f"* {steps} reference cycles",
         ""])
 
 
+def step_across(time, edges):
+    """The time step that spans each edge."""
+    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
+    return time[index] - time[index - 1]
+
+
+def check_steps(ctx, data, threshold):
+    """Every rising edge and pump pulse edge crossed at the edge step or less, every
+    falling input edge at the fine step or less; LoopError names the first that was not."""
+    bounds = settle_steps(ctx)
+    time = data["refn"][0]
+    demands = []
+    for name in ("refn", "fdivn"):
+        demands.append((name, False, bounds["edge_step"]))
+        demands.append((name, True, bounds["fine_step"]))
+    for name in ("up", "dn"):
+        demands += [(name, True, bounds["edge_step"]), (name, False, bounds["edge_step"])]
+    for name, rising, bound in demands:
+        edges = measure.edges(*data[name], threshold, rising=rising)
+        if name in ("refn", "fdivn") and edges.size < SETTLE_STOP / REFERENCE - 2:
+            raise LoopError(f"settling run: only {edges.size} edges on {name}")
+        # wrdata keeps nine digits of time, a few parts in a million of these steps
+        steps = step_across(time, edges)
+        wide = np.nonzero(steps > bound * 1.01)[0]
+        if wide.size:
+            first = wide[0]
+            raise LoopError(f"settling run: {name} {'rose' if rising else 'fell'} at "
+                            f"{edges[first] * 1e9:.4f} ns across a step of {steps[first] * 1e12:.2f} ps, "
+                            f"above {bound * 1e12:.2f} ps")
+
+
 def settling_run(ctx, fit, vctrl, latency):
     name = "loop_settle"
-    ctx.run(settling_deck(ctx, fit, vctrl, latency), name, SETTLE_STOP * 1e9)
-    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl"])
+    model = step_model(ctx.folder / name)
+    ctx.run(settling_deck(ctx, fit, vctrl, latency, model), name, SETTLE_STOP * 1e9)
+    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
     threshold = ctx.vdd / 2
+    check_steps(ctx, data, threshold)
     # the detector's input chains invert, so a rising input is a falling refn or fdivn
     reference = measure.edges(*data["refn"], threshold, rising=False)
     feedback = measure.edges(*data["fdivn"], threshold, rising=False)
