@@ -54,7 +54,13 @@ ENABLE_SPAN = 30
 KICK = 0.1
 RELEASE = 8e-9
 PROBE_STOP = 11e-9
-PROBE_STEP = 2e-3
+
+# The whole deck's ring ran 0.29 to 0.39 % below the oscillator bench's fit. The probe
+# goes where the fit, 0.35 % slower, gives the channel, and the fitted Kvco takes the
+# rest; at a miss of 0.05 % its 2 % error in Kvco is 4 uV. A miss beyond PROBE_MISS
+# gets a second probe.
+WHOLE_DECK_SLOWER = 0.0035
+PROBE_MISS = 1e-3
 FIRST_FEEDBACK_BOUND = 2e-9
 CYCLES = 10
 LAST_CYCLES = 5
@@ -634,29 +640,37 @@ def run(ctx):
 
     # The settling run and the whole deck's probe are independent, so they run side by side.
     ctx.reference_delay = reference_delay(ctx)
+    probe_vctrl = control_for(fit, CHANNEL_GHZ * 1e9 / (1 - WHOLE_DECK_SLOWER))
     with ThreadPoolExecutor(min(2, ctx.workers)) as pool:
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
-        probes = [pool.submit(probe_run, ctx, band, vctrl + index * PROBE_STEP, f"loop_probe_{index}")
-                  for index in (0, 1)]
+        probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
         settle = settling.result()
-        probed = [probe.result() for probe in probes]
+        probed, probe_drift = probe.result()
     settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
 
     # The whole deck runs a little off the oscillator bench's fit (it carries the real
-    # divider and buffers), so it starts where its own ring gives 7.0 GHz, interpolated
-    # between two probes.
-    (low, low_drift), (high, high_drift) = probed
-    if not high > low:
-        raise LoopError(f"whole deck: the ring does not speed up with vctrl ({low:.6g} then {high:.6g} Hz)")
-    whole_gain = (high - low) / PROBE_STEP
-    whole_vctrl = vctrl + (CHANNEL_GHZ * 1e9 - low) / whole_gain
-    print(f"  whole deck at the fitted vctrl {vctrl:.4f} V: ring at {low / 1e9:.4f} GHz "
-          f"({(low / (CHANNEL_GHZ * 1e9) - 1) * 100:+.3f} %), Kvco {whole_gain / 1e9:.2f} GHz/V, period drift "
-          f"{low_drift * 100:+.4f} % and {high_drift * 100:+.4f} % over the probes' last "
-          f"{STEADY_SPAN * 1e9:.0f} ns; started at {whole_vctrl:.4f} V")
+    # divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
+    # near that point and the fitted Kvco.
+    channel = CHANNEL_GHZ * 1e9
+    fitted = float(np.interp(probe_vctrl, *zip(*fit)))
+    print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+          f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
+          f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's last "
+          f"{STEADY_SPAN * 1e9:.0f} ns")
+    whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+    if abs(probed / channel - 1) > PROBE_MISS:
+        probe_vctrl = whole_vctrl
+        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
+        whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+        print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+              f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
+        if abs(probed / channel - 1) > PROBE_MISS:
+            raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
+                            f"off the channel after a second probe")
+    print(f"  whole deck started at {whole_vctrl:.5f} V")
 
     result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), settle["offset"])
     steady = abs(result["ring_drift"]) < STEADY_LIMIT
