@@ -44,7 +44,8 @@ SETTLE_PROCESS_STEP = {"ff": REFERENCE / 1080}
 SETTLE_COARSE_STEP = 200e-12
 WINDOW_LEAD = 60e-12
 FEEDBACK_LEAD = 40e-12
-EDGE_LEAD = 20e-12
+EDGE_LEAD = 25e-12
+FEEDBACK_EDGE_LEAD = 20e-12
 EDGE_SPAN = 12
 RISE_SPAN = 17
 FALL_SPAN = 8
@@ -193,7 +194,8 @@ module settle_step(delayed, frequency);
   parameter real ratio = 28;
   parameter real lead = 60e-12;
   parameter real feedback_lead = 40e-12;
-  parameter real edge_lead = 20e-12;
+  parameter real edge_lead = 25e-12;
+  parameter real feedback_edge_lead = 20e-12;
   parameter real edge_span = 150e-12;
   parameter real rise_span = 200e-12;
   parameter real fall_span = 100e-12;
@@ -226,7 +228,7 @@ module settle_step(delayed, frequency);
       fine = 1;
     if (since > cycle / 2 - feedback_lead && since < cycle / 2 + fall_span)
       fine = 1;
-    if (since < edge_span || since > cycle - edge_lead)
+    if (since < edge_span || since > cycle - feedback_edge_lead)
       close = 1;
 
     // A feedback window that opens outside the reference's is met by steps that end on
@@ -275,26 +277,32 @@ def settle_steps(ctx):
     delay = ctx.reference_delay
     return {"edge_step": fine / 2, "fine_step": fine, "coarse_step": SETTLE_COARSE_STEP,
             "lead": WINDOW_LEAD, "feedback_lead": FEEDBACK_LEAD, "edge_lead": EDGE_LEAD,
+            "feedback_edge_lead": FEEDBACK_EDGE_LEAD,
             "edge_span": EDGE_SPAN * delay, "rise_span": RISE_SPAN * delay,
             "fall_span": FALL_SPAN * delay, "enable_span": ENABLE_SPAN * delay}
 
 
 def window_marks(first, enable, steps):
-    """Breakpoints that open each reference window and the enable window.
+    """Breakpoints that open each reference window and the enable window, and the finest
+    steps before each rising reference edge.
 
     A step cut by the bound at its own end is rejected and redone, so each window opens
     on a breakpoint instead, which also cuts the step tenfold. Gear restarts at first
     order there and must be back at second order before the latches move, so a first
     breakpoint a fifth of the coarse step earlier makes the step after the second one
-    small enough to grow again.
+    small enough to grow again. The breakpoint before a rising edge puts the same step
+    grid on every edge; where the grid instead followed the feedback's edge, the offsets
+    of alternate cycles differed by 0.09 ps.
     """
     opens = [enable - steps["lead"]]
+    times = []
     edge = first - math.floor(first / REFERENCE) * REFERENCE
     while edge < SETTLE_STOP + REFERENCE:
         opens += [edge - steps["lead"], edge + REFERENCE / 2 - steps["lead"]]
+        times.append(edge - steps["edge_lead"])
         edge += REFERENCE
-    times = sorted(time for start in opens for time in (start - steps["coarse_step"] / 5, start)
-                   if 0 < time < SETTLE_STOP)
+    times += [time for start in opens for time in (start - steps["coarse_step"] / 5, start)]
+    times = sorted(time for time in times if 0 < time < SETTLE_STOP)
     points = [f"{_number(time)} {index % 2}m" for index, time in enumerate(times)]
     lines = ["Vmarks step_marks 0 PWL(0 0"]
     lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
