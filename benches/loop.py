@@ -2,6 +2,8 @@
 
 import math
 import re
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,20 +28,40 @@ ENABLE_LEAD = REFERENCE / 4
 SETTLE_STOP = 1e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
-SETTLE_MAX_STEP = 5e-12
 FIT_POINTS = 9
 
 # The detector's latches regenerate with a 4.0 ps time constant at tt and 3.0 ps at ff_cold,
-# and Gear's Newton matrix goes singular at a step of 1.5 times that. ff takes 3.7 ps, the
-# margin tt has at 5 ps. Both are whole fractions of the reference cycle: with a step grid
-# that slid against the reference, the settled offset rippled by 0.4 ps over 12 cycles.
+# and Gear's Newton matrix goes singular at a step of 1.5 times that, or of once that at
+# first order. ff takes 3.7 ps, the margin tt has at 5 ps.
+SETTLE_FINE_STEP = 5e-12
 SETTLE_PROCESS_STEP = {"ff": REFERENCE / 1080}
+
+# Only the detector's events need the fine step, and the rising edges and the pump pulse
+# need half of it: at 5 ps through them single cycles were up to 1.3 ps off a run at 1 ps.
+# Between events the filter and the phase ramp move slowly, and steps of 20 to 200 ps there
+# moved the offsets by less than 0.05 ps. Spans count reference chain delays, 12.5 ps at
+# tt: the pump pulse ends 10 of them after the later rising edge and the reset recovers by 15.
+SETTLE_COARSE_STEP = 200e-12
+WINDOW_LEAD = 60e-12
+FEEDBACK_LEAD = 40e-12
+EDGE_LEAD = 25e-12
+FEEDBACK_EDGE_LEAD = 20e-12
+EDGE_SPAN = 12
+RISE_SPAN = 17
+FALL_SPAN = 8
+ENABLE_SPAN = 30
 
 # transistor runs
 KICK = 0.1
 RELEASE = 8e-9
 PROBE_STOP = 11e-9
-PROBE_STEP = 2e-3
+
+# The whole deck's ring ran 0.29 to 0.39 % below the oscillator bench's fit. The probe
+# goes where the fit, 0.35 % slower, gives the channel, and the fitted Kvco takes the
+# rest; at a miss of 0.05 % its 2 % error in Kvco is 4 uV. A miss beyond PROBE_MISS
+# gets a second probe.
+WHOLE_DECK_SLOWER = 0.0035
+PROBE_MISS = 1e-3
 FIRST_FEEDBACK_BOUND = 2e-9
 CYCLES = 10
 LAST_CYCLES = 5
@@ -154,7 +176,141 @@ def slope_at(fit, vctrl):
 
 # Settling run
 
-def settling_deck(ctx, fit, vctrl, latency):
+STEP_MODEL = """\
+`include "disciplines.vams"
+
+// Largest time step of the settling run: edge_step around rising edges and the pump
+// pulse, fine_step through the rest of the detector's events, coarse_step between them.
+// The reference's edges come from the time, the feedback's from the delayed phase.
+module settle_step(delayed, frequency);
+  input delayed, frequency;
+  electrical delayed, frequency;
+
+  parameter real edge_step = 2.5e-12;
+  parameter real fine_step = 5e-12;
+  parameter real coarse_step = 200e-12;
+  parameter real first = 5e-9;
+  parameter real period = 4e-9;
+  parameter real ratio = 28;
+  parameter real lead = 60e-12;
+  parameter real feedback_lead = 40e-12;
+  parameter real edge_lead = 25e-12;
+  parameter real feedback_edge_lead = 20e-12;
+  parameter real edge_span = 150e-12;
+  parameter real rise_span = 200e-12;
+  parameter real fall_span = 100e-12;
+  parameter real enable_time = 4e-9;
+  parameter real enable_span = 400e-12;
+
+  real since, cycle, ahead, opens, bound;
+  integer fine, close;
+
+  analog begin
+    fine = 0;
+    close = 0;
+    ahead = coarse_step;
+
+    // reference
+    since = $abstime - first - period * floor(($abstime - first) / period);
+    if (since < rise_span || since > period - lead)
+      fine = 1;
+    if (since > period / 2 - lead && since < period / 2 + fall_span)
+      fine = 1;
+    if (since < edge_span || since > period - edge_lead)
+      close = 1;
+    if ($abstime > enable_time - lead && $abstime < enable_time + enable_span)
+      fine = 1;
+
+    // feedback
+    cycle = ratio / (max(V(frequency), 0.1) * 1e9);
+    since = (V(delayed) - floor(V(delayed))) * cycle;
+    if (since < rise_span || since > cycle - feedback_lead)
+      fine = 1;
+    if (since > cycle / 2 - feedback_lead && since < cycle / 2 + fall_span)
+      fine = 1;
+    if (since < edge_span || since > cycle - feedback_edge_lead)
+      close = 1;
+
+    // A feedback window that opens outside the reference's is met by steps that end on
+    // its start. Inside them the step is fine already, and ending steps there would only
+    // have them rejected.
+    if (since < cycle / 2 - feedback_lead)
+      ahead = cycle / 2 - feedback_lead - since;
+    else if (since < cycle - feedback_lead)
+      ahead = cycle - feedback_lead - since;
+    opens = $abstime + ahead - first - period * floor(($abstime + ahead - first) / period);
+    if (opens < rise_span || opens > period - lead
+        || (opens > period / 2 - lead && opens < period / 2 + fall_span))
+      ahead = coarse_step;
+
+    if (close)
+      bound = edge_step;
+    else if (fine)
+      bound = fine_step;
+    else
+      bound = max(fine_step, min(coarse_step, ahead));
+    $bound_step(bound);
+  end
+endmodule
+"""
+
+
+def step_model(folder):
+    """Compile the settling run's step model into folder; returns the OSDI file."""
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        raise LoopError("openvaf is not on the PATH; the settling run needs its step model")
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "settle_step.va"
+    source.write_text(STEP_MODEL)
+    target = folder / "settle_step.osdi"
+    done = subprocess.run([compiler, source.name, "-o", target.name], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise LoopError(f"openvaf failed on {source}: {done.stdout}{done.stderr}")
+    return target
+
+
+def settle_steps(ctx):
+    """Edge, fine and coarse steps and the window spans of the settling run, in seconds."""
+    fine = SETTLE_PROCESS_STEP.get(ctx.corner["process"], SETTLE_FINE_STEP)
+    delay = ctx.reference_delay
+    return {"edge_step": fine / 2, "fine_step": fine, "coarse_step": SETTLE_COARSE_STEP,
+            "lead": WINDOW_LEAD, "feedback_lead": FEEDBACK_LEAD, "edge_lead": EDGE_LEAD,
+            "feedback_edge_lead": FEEDBACK_EDGE_LEAD,
+            "edge_span": EDGE_SPAN * delay, "rise_span": RISE_SPAN * delay,
+            "fall_span": FALL_SPAN * delay, "enable_span": ENABLE_SPAN * delay}
+
+
+def window_marks(first, enable, steps):
+    """Breakpoints that open each reference window and the enable window, and the finest
+    steps before each rising reference edge.
+
+    A step cut by the bound at its own end is rejected and redone, so each window opens
+    on a breakpoint instead, which also cuts the step tenfold. Gear restarts at first
+    order there and must be back at second order before the latches move, so a first
+    breakpoint a fifth of the coarse step earlier makes the step after the second one
+    small enough to grow again. The breakpoint before a rising edge puts the same step
+    grid on every edge; where the grid instead followed the feedback's edge, the offsets
+    of alternate cycles differed by 0.09 ps.
+    """
+    opens = [enable - steps["lead"]]
+    times = []
+    edge = first - math.floor(first / REFERENCE) * REFERENCE
+    while edge < SETTLE_STOP + REFERENCE:
+        opens += [edge - steps["lead"], edge + REFERENCE / 2 - steps["lead"]]
+        times.append(edge - steps["edge_lead"])
+        edge += REFERENCE
+    times += [time for start in opens for time in (start - steps["coarse_step"] / 5, start)]
+    times = sorted(time for time in times if 0 < time < SETTLE_STOP)
+    points = [f"{_number(time)} {index % 2}m" for index, time in enumerate(times)]
+    lines = ["Vmarks step_marks 0 PWL(0 0"]
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    lines[-1] += ")"
+    return lines + ["Rmarks step_marks 0 1k"]
+
+
+def settling_deck(ctx, fit, vctrl, latency, model):
     r1, c1, c2 = filter_values()
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
@@ -162,11 +318,15 @@ def settling_deck(ctx, fit, vctrl, latency):
     # first divided-phase crossing lands PHASE_ERROR after the first reference edge
     phase0 = 1 - (first + EDGE / 2 + PHASE_ERROR - latency) * frequency / RATIO
     steps = int(SETTLE_STOP / REFERENCE)
-    step = SETTLE_PROCESS_STEP.get(ctx.corner["process"], SETTLE_MAX_STEP)
+    bounds = settle_steps(ctx)
+    enable = first + EDGE / 2 - ENABLE_LEAD
+    parameters = dict(bounds, first=first + EDGE / 2, period=REFERENCE, ratio=RATIO,
+                      enable_time=enable)
     return "\n".join([
         ctx.preamble("loop settling run: transistor detector, pump, filter and biases, "
                      "behavioural oscillator and dividers").rstrip("\n"),
-        behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0),
+        behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0,
+                                     delay_phase=True),
         "Vdd vdd 0 {vdd}",
         "Venable en 0 {vdd}",
         "Vicp1 icp1 0 {vdd}",
@@ -184,23 +344,62 @@ def settling_deck(ctx, fit, vctrl, latency):
         # the phase node needs its initial value in the operating point too
         f".ic v(vctrl)={_number(vctrl)} v(xlf.vc1)={_number(vctrl)} "
         f"v(xoscillator.phase)={_number(phase0)}",
+        "* largest step, from the time and the oscillator's delayed phase",
+        "Nstep xoscillator.delayed xoscillator.frequency settle_step",
+        ".model settle_step settle_step " + " ".join(f"{key}={_number(value)}"
+                                                     for key, value in parameters.items()),
+        *window_marks(first + EDGE / 2, enable, bounds),
         # Gear, because trap rang on the detector's supply and control nodes at steps
         # of a few picoseconds and stopped the run; Gear-2 still integrates the phase ramp exactly.
         ".option method=gear rshunt=1e12",
         ".control",
-        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(step)}",
-        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl)",
+        f"pre_osdi {model}",
+        f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(bounds['coarse_step'])}",
+        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl) v(up) v(dn)",
         ".endc",
         ".end",
         f"* {steps} reference cycles",
         ""])
 
 
+def step_across(time, edges):
+    """The time step that spans each edge."""
+    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
+    return time[index] - time[index - 1]
+
+
+def check_steps(ctx, data, threshold):
+    """Every rising edge and pump pulse edge crossed at the edge step or less, every
+    falling input edge at the fine step or less; LoopError names the first that was not."""
+    bounds = settle_steps(ctx)
+    time = data["refn"][0]
+    demands = []
+    for name in ("refn", "fdivn"):
+        demands.append((name, False, bounds["edge_step"]))
+        demands.append((name, True, bounds["fine_step"]))
+    for name in ("up", "dn"):
+        demands += [(name, True, bounds["edge_step"]), (name, False, bounds["edge_step"])]
+    for name, rising, bound in demands:
+        edges = measure.edges(*data[name], threshold, rising=rising)
+        if name in ("refn", "fdivn") and edges.size < SETTLE_STOP / REFERENCE - 2:
+            raise LoopError(f"settling run: only {edges.size} edges on {name}")
+        # wrdata keeps nine digits of time, a few parts in a million of these steps
+        steps = step_across(time, edges)
+        wide = np.nonzero(steps > bound * 1.01)[0]
+        if wide.size:
+            first = wide[0]
+            raise LoopError(f"settling run: {name} {'rose' if rising else 'fell'} at "
+                            f"{edges[first] * 1e9:.4f} ns across a step of {steps[first] * 1e12:.2f} ps, "
+                            f"above {bound * 1e12:.2f} ps")
+
+
 def settling_run(ctx, fit, vctrl, latency):
     name = "loop_settle"
-    ctx.run(settling_deck(ctx, fit, vctrl, latency), name, SETTLE_STOP * 1e9)
-    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl"])
+    model = step_model(ctx.folder / name)
+    ctx.run(settling_deck(ctx, fit, vctrl, latency, model), name, SETTLE_STOP * 1e9)
+    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
     threshold = ctx.vdd / 2
+    check_steps(ctx, data, threshold)
     # the detector's input chains invert, so a rising input is a falling refn or fdivn
     reference = measure.edges(*data["refn"], threshold, rising=False)
     feedback = measure.edges(*data["fdivn"], threshold, rising=False)
@@ -449,29 +648,37 @@ def run(ctx):
 
     # The settling run and the whole deck's probe are independent, so they run side by side.
     ctx.reference_delay = reference_delay(ctx)
+    probe_vctrl = control_for(fit, CHANNEL_GHZ * 1e9 / (1 - WHOLE_DECK_SLOWER))
     with ThreadPoolExecutor(min(2, ctx.workers)) as pool:
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
-        probes = [pool.submit(probe_run, ctx, band, vctrl + index * PROBE_STEP, f"loop_probe_{index}")
-                  for index in (0, 1)]
+        probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
         settle = settling.result()
-        probed = [probe.result() for probe in probes]
+        probed, probe_drift = probe.result()
     settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
 
     # The whole deck runs a little off the oscillator bench's fit (it carries the real
-    # divider and buffers), so it starts where its own ring gives 7.0 GHz, interpolated
-    # between two probes.
-    (low, low_drift), (high, high_drift) = probed
-    if not high > low:
-        raise LoopError(f"whole deck: the ring does not speed up with vctrl ({low:.6g} then {high:.6g} Hz)")
-    whole_gain = (high - low) / PROBE_STEP
-    whole_vctrl = vctrl + (CHANNEL_GHZ * 1e9 - low) / whole_gain
-    print(f"  whole deck at the fitted vctrl {vctrl:.4f} V: ring at {low / 1e9:.4f} GHz "
-          f"({(low / (CHANNEL_GHZ * 1e9) - 1) * 100:+.3f} %), Kvco {whole_gain / 1e9:.2f} GHz/V, period drift "
-          f"{low_drift * 100:+.4f} % and {high_drift * 100:+.4f} % over the probes' last "
-          f"{STEADY_SPAN * 1e9:.0f} ns; started at {whole_vctrl:.4f} V")
+    # divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
+    # near that point and the fitted Kvco.
+    channel = CHANNEL_GHZ * 1e9
+    fitted = float(np.interp(probe_vctrl, *zip(*fit)))
+    print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+          f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
+          f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's last "
+          f"{STEADY_SPAN * 1e9:.0f} ns")
+    whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+    if abs(probed / channel - 1) > PROBE_MISS:
+        probe_vctrl = whole_vctrl
+        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
+        whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+        print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+              f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
+        if abs(probed / channel - 1) > PROBE_MISS:
+            raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
+                            f"off the channel after a second probe")
+    print(f"  whole deck started at {whole_vctrl:.5f} V")
 
     result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), settle["offset"])
     steady = abs(result["ring_drift"]) < STEADY_LIMIT
