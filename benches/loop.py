@@ -9,9 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
+import model_bench
 import osc as oscillator
 import spice
 from model import measure
+from model.pll import step_response
 
 CHANNEL_GHZ = 7.0
 RATIO = 28
@@ -50,6 +52,11 @@ EDGE_SPAN = 12
 RISE_SPAN = 17
 FALL_SPAN = 8
 ENABLE_SPAN = 30
+
+# The bench has two independent branches (the settling run, and the whole deck's probe
+# with the model's measurements), and they run side by side. The other benches finish in
+# the first third of its run, so about eight simulations still run together on average.
+BRANCHES = 2
 
 # transistor runs
 KICK = 0.1
@@ -649,15 +656,18 @@ def run(ctx):
     # The settling run and the whole deck's probe are independent, so they run side by side.
     ctx.reference_delay = reference_delay(ctx)
     probe_vctrl = control_for(fit, CHANNEL_GHZ * 1e9 / (1 - WHOLE_DECK_SLOWER))
-    with ThreadPoolExecutor(min(2, ctx.workers)) as pool:
+    with ThreadPoolExecutor(BRANCHES) as pool:
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
         probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
+        measured = pool.submit(model_bench.measure, ctx)
         settle = settling.result()
         probed, probe_drift = probe.result()
+        parameters = measured.result()
     settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
+    model_error = model_comparison(parameters, band, settle)
 
     # The whole deck runs a little off the oscillator bench's fit (it carries the real
     # divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
@@ -703,7 +713,46 @@ def run(ctx):
           f"power from the transistor run: {result['power'] * 1e3:.2f} mW")
     return {"locked": 1.0 if locked else 0.0,
             "static_phase_error_ps": abs(static) * 1e12,
-            "power_mw": result["power"] * 1e3}
+            "power_mw": result["power"] * 1e3,
+            "model_error_pct": model_error}
+
+
+def counted_offsets(reference, offsets, first_edge):
+    """Offsets of the reference edges from first_edge on; the edges before it meet a
+    detector that is still held off."""
+    reference = np.asarray(reference, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if reference.shape != offsets.shape:
+        raise LoopError("one offset per reference edge is needed")
+    kept = offsets[reference > first_edge - REFERENCE / 2]
+    if kept.size == 0:
+        raise LoopError(f"no reference edge after {first_edge * 1e9:.2f} ns")
+    return kept
+
+
+def model_comparison(parameters, band, settle):
+    """Largest difference of the model's and the settling run's phase-step responses, as
+    a percentage of the step.
+
+    The model starts as the settling run does, in lock at the channel with the first
+    feedback edge PHASE_ERROR late. Each starts at the control voltage where its own
+    oscillator gives the channel, so a small misfit of either tuning does not show up as
+    a frequency step.
+    """
+    measured = counted_offsets(settle["reference"], settle["offsets"], SETTLE_FIRST_EDGE + EDGE / 2)
+    start = parameters.tuning.control_for(CHANNEL_GHZ * 1e9, band)
+    if start is None:
+        raise LoopError(f"the model's band {band} does not reach {CHANNEL_GHZ} GHz")
+    modelled = step_response(parameters, band, start, PHASE_ERROR, measured.size, p=RATIO // 2 - 8)
+    error = measure.response_difference(measured, modelled, PHASE_ERROR)
+    worst = int(np.argmax(np.abs(measured - modelled)))
+    print(f"  model from the settling run's start (band {band}, {start:.4f} V, "
+          f"{PHASE_ERROR * 1e12:.0f} ps late), parameters measured in this run:")
+    print("    cycle   settling run ps   model ps")
+    for cycle in list(range(0, 60, 5)) + [measured.size - 1]:
+        print(f"    {cycle:5d}   {measured[cycle] * 1e12:15.2f}   {modelled[cycle] * 1e12:8.2f}")
+    print(f"  largest difference {error:.2f} % of the step, at cycle {worst}")
+    return error
 
 
 def behavioural_latency():
