@@ -53,9 +53,9 @@ RISE_SPAN = 17
 FALL_SPAN = 8
 ENABLE_SPAN = 30
 
-# The bench has two independent branches (the settling run, and the whole deck's probe
-# with the model's measurements), and they run side by side. The other benches finish in
-# the first third of its run, so about eight simulations still run together on average.
+# The settling run, the model's measurements and the whole deck's probe are independent,
+# and run two at a time, the probe after the shorter of the other two. The other benches
+# finish in the first third of this one, so about eight simulations run together on average.
 BRANCHES = 2
 
 # transistor runs
@@ -653,13 +653,12 @@ def run(ctx):
     print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
           f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
 
-    # The settling run and the whole deck's probe are independent, so they run side by side.
     ctx.reference_delay = reference_delay(ctx)
     probe_vctrl = control_for(fit, CHANNEL_GHZ * 1e9 / (1 - WHOLE_DECK_SLOWER))
     with ThreadPoolExecutor(BRANCHES) as pool:
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
-        probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
         measured = pool.submit(model_bench.measure, ctx)
+        probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
         settle = settling.result()
         probed, probe_drift = probe.result()
         parameters = measured.result()

@@ -54,13 +54,18 @@ stand in `signoff/pending` with their reason.
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
 settling run (detector, pump, filter and biases as transistors, a behavioural
 oscillator and dividers fitted to the oscillator bench at the same corner)
-starts 100 ps from lock and runs 1 µs. The whole transistor deck then runs ten
-reference cycles in lock and an eleventh edge 20 ps early. Before it, two short
-probes of the whole deck find the control voltage where its own ring gives
-7.0 GHz, since at its 2.8 ps steps the whole deck runs 0.29 to 0.39 % slower
-than the oscillator bench's fit. Its detector is held off until the ring's period is steady, and
-the reference is placed from the first feedback edge so that the run starts at
-the settled offset.
+starts 100 ps from lock and runs 1 µs. Its step is fine only in short windows
+around the reference's and the feedback's edges and the pump's pulse, which a
+small Verilog-A element of the bench sets (compiled with openvaf), and coarse in
+between. The whole transistor deck then runs ten reference cycles in lock and an
+eleventh edge 20 ps early. Before it, a short probe of the whole deck finds the
+control voltage where its own ring gives 7.0 GHz, since at its 2.8 ps steps the
+whole deck runs about 0.35 % slower than the oscillator bench's fit. Its
+detector is held off until the ring's period is steady, and the reference is
+placed from the first feedback edge so that the run starts at the settled
+offset. Beside the settling run the bench measures the loop model's parameters
+afresh and runs the model from the settling run's start, which gives the model
+agreement row.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
