@@ -11,9 +11,9 @@ behavioural oscillator) stopped with "timestep too small" whenever the largest
 step was above about 5 ps. A single kit inverter driven from a pulse source
 stopped the same way at 10 to 25 ps. With trapezoidal integration the charge of
 the BSIM-CMG gates rang on nodes driven through a resistor or held by a voltage
-source, and Newton failed at the next breakpoint. The settling run now uses Gear
-integration with a 5 ps step limit. It costs about 570 CPU seconds for 1 µs at
-tt, which sets the loop bench's length.
+source, and Newton failed at the next breakpoint. The settling run uses Gear
+integration with a limited step. That limit is now fine only around the
+detector's events (see "Settling run's step grid" below).
 
 Operating point of the settling run
 -----------------------------------
@@ -77,12 +77,13 @@ an ordinary rising reference edge with the detector enabled, so the margin is
 short at every latch event of that corner, not only at the release. A tighter
 charge tolerance added as many time points as a shorter step, at tt as well.
 
-The settling run now takes a step limit of 3.7 ps (1080 steps a reference
-cycle) at the ff process and keeps 5 ps elsewhere. The limit must divide the
+The settling run then took a step limit of 3.7 ps (1080 steps a reference
+cycle) at the ff process and kept 5 ps elsewhere. The limit had to divide the
 reference cycle: a plain 3.7 ps step slid against the reference by 0.3 ps a
 cycle and made the settled offset ripple by 0.4 ps over 12 cycles. At ff_cold
-the run then locks at +1.43 ps and costs 1,050 to 1,160 CPU seconds, 1.2 to 1.4
-times the tt run.
+the run then locked at +1.43 ps and cost 1,050 to 1,160 CPU seconds. The ff
+limit stays as the fine step of the windows below, with half of it at the
+edges.
 
 Detector pulled the pump at start-up
 ------------------------------------
@@ -164,3 +165,39 @@ detuning, and a check back near trim 0 sits where A was counted. The check now
 runs three codes further from zero, and back towards zero only where going
 further would wrap (trim 5 to 7 and −6 to −7). The case then ends with cal_fail,
 and so does the case 15 % fast; the ±5 % tracking cases still lock.
+
+Settling run's step grid
+------------------------
+
+The 1 µs settling run took about 201,000 time points, and only about 2,000 of
+them were shorter than the 5 ps limit, so the limit, not accuracy, set the
+step and the run's cost (770 to 980 CPU seconds). A 20 ps limit stopped at the
+first reference edge, and Gear at first order stopped at 5.1 ns. The 5 ps grid
+was not accurate either: against a run at 1 ps around the edges, single cycles
+were off by up to 2.7 ps at tt (1.0 ps at ss_hot, 2.0 ps at ff_cold), and
+moving the detector's enable by 1.25 ps moved the settled offset from −0.96 to
+−1.65 ps. A small Verilog-A element of the bench now bounds the step (its
+``$bound_step``): 2.5 ps (1.85 ps at ff) from 25 ps before each rising
+reference or feedback edge through the pump's pulse, 5 ps (3.7 ps at ff)
+through the detector's other events, and 200 ps between them. Each window opens
+on two breakpoints, so Gear is back at second order before the latches move,
+and a breakpoint before each rising reference edge puts the same grid on every
+edge. After the run every edge is checked against its step. Against the 1 ps
+run single cycles are now within 0.25 ps, and the run takes 230 to 330 CPU
+seconds. A release of the whole deck at 4 ns instead of 8 ns also passed the
+steadiness check but moved its offsets to +7.4 ps, and was not kept.
+
+Loop bench over its CPU budget
+------------------------------
+
+The loop bench's share of the CI budget is 1,000 CPU seconds a corner, with the
+model's measurements inside it. Three changes were made and measured, each at
+all three corners. The settling run's step windows above cut it from 770 to
+980 CPU seconds to 230 to 330. One whole-deck probe sized from the fitted Kvco,
+with a second only when the first misses the channel by 0.1 %, replaced two
+(210 to 235 CPU seconds before, 80 to 145 after). The model's measurements and the probe run beside
+the settling run. The bench still takes more than 1,000 CPU seconds: the
+whole-deck locked run (54.5 ns of about 300 devices at 2.8 ps steps) alone takes
+440 to 730 CPU seconds with the machine's load, the model's measurements about
+250 to 330, and the band search and fit about 140. The CI run's figures are in
+the review table (R10).
