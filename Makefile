@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc loop block wires tuning plots clean
+.PHONY: setup signoff test osc model loop logic block wires tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -24,8 +24,11 @@ test:
 	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-osc loop:
+osc model loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic:
+	$(PYTHON) -u tb/logic_bench.py
 
 block:
 	$(PYTHON) benches/run_block.py $(B) $(CORNER)

@@ -183,7 +183,10 @@ Test, pytest and then the main job, `signoff run signoff/hurtleclk.toml`:
 `bash .ci/run` runs both as CI does, after installing the system packages it needs.
 
 One bench at one corner while designing: `make osc CORNER=tt`,
-`make loop CORNER=ss_hot`, or a block deck with `make block B=pfd CORNER=tt`.
+`make model CORNER=ff_cold`, `make loop CORNER=ss_hot`, the logic bench with
+`make logic`, or a block deck with `make block B=pfd CORNER=tt`. Besides ngspice,
+the benches need openvaf (the settling run's step element) and Icarus (the
+logic bench and the model bench's lock time); cocotb comes with `make setup`.
 `make wires` reruns every row with doubled wire loads.
 
 ## Layout of the repository
