@@ -53,9 +53,10 @@ RISE_SPAN = 17
 FALL_SPAN = 8
 ENABLE_SPAN = 30
 
-# The settling run, the model's measurements and the whole deck's probe are independent,
-# and run two at a time, the probe after the shorter of the other two. The other benches
-# finish in the first third of this one, so about eight simulations run together on average.
+# The whole deck (its probe and the locked run), the settling run and the model's
+# measurements are independent, and run two at a time: the whole deck on one branch, the
+# settling run and then the measurements on the other. The other benches finish in the
+# first third of this one, so about eight simulations run together on average.
 BRANCHES = 2
 
 # transistor runs
@@ -583,8 +584,8 @@ def captured_reference(ctx, offset):
 
 
 def locked_run(ctx, band, state, offset):
-    """The whole deck in lock at the settled offset: CYCLES counted reference cycles and
-    one more edge that leads by SIGN_OFFSET."""
+    """The whole deck in lock, its first feedback edge `offset` after its reference edge:
+    CYCLES counted reference cycles and one more edge that leads by SIGN_OFFSET."""
     threshold = ctx.vdd / 2
     name = "loop_locked"
     stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY
@@ -643,6 +644,37 @@ def reference_delay(ctx):
     return found["delay"]
 
 
+def whole_deck(ctx, fit, band):
+    """Probe the whole deck's ring, then run it in lock where its ring gives the channel.
+
+    The whole deck runs a little off the oscillator bench's fit (it carries the real
+    divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
+    near that point and the fitted Kvco. Returns the locked run's figures and the lines
+    to print.
+    """
+    channel = CHANNEL_GHZ * 1e9
+    probe_vctrl = control_for(fit, channel / (1 - WHOLE_DECK_SLOWER))
+    probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_0")
+    fitted = float(np.interp(probe_vctrl, *zip(*fit)))
+    lines = [f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+             f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
+             f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's last "
+             f"{STEADY_SPAN * 1e9:.0f} ns"]
+    whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+    if abs(probed / channel - 1) > PROBE_MISS:
+        probe_vctrl = whole_vctrl
+        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
+        whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
+        lines.append(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+                     f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
+        if abs(probed / channel - 1) > PROBE_MISS:
+            raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
+                            f"off the channel after a second probe")
+    lines.append(f"  whole deck started at {whole_vctrl:.5f} V, the first feedback edge on its reference edge")
+    result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), 0.0)
+    return result, lines
+
+
 def run(ctx):
     band, searched = select_band(ctx)
     for candidate, value in sorted(searched.items()):
@@ -654,42 +686,21 @@ def run(ctx):
           f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
 
     ctx.reference_delay = reference_delay(ctx)
-    probe_vctrl = control_for(fit, CHANNEL_GHZ * 1e9 / (1 - WHOLE_DECK_SLOWER))
     with ThreadPoolExecutor(BRANCHES) as pool:
+        whole = pool.submit(whole_deck, ctx, fit, band)
         settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
         measured = pool.submit(model_bench.measure, ctx)
-        probe = pool.submit(probe_run, ctx, band, probe_vctrl, "loop_probe_0")
         settle = settling.result()
-        probed, probe_drift = probe.result()
         parameters = measured.result()
+        result, lines = whole.result()
     settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
     print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
           f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
           f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
     model_error = model_comparison(parameters, band, settle)
 
-    # The whole deck runs a little off the oscillator bench's fit (it carries the real
-    # divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
-    # near that point and the fitted Kvco.
-    channel = CHANNEL_GHZ * 1e9
-    fitted = float(np.interp(probe_vctrl, *zip(*fit)))
-    print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
-          f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
-          f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's last "
-          f"{STEADY_SPAN * 1e9:.0f} ns")
-    whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
-    if abs(probed / channel - 1) > PROBE_MISS:
-        probe_vctrl = whole_vctrl
-        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
-        whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
-        print(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
-              f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
-        if abs(probed / channel - 1) > PROBE_MISS:
-            raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
-                            f"off the channel after a second probe")
-    print(f"  whole deck started at {whole_vctrl:.5f} V")
-
-    result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), settle["offset"])
+    for line in lines:
+        print(line)
     steady = abs(result["ring_drift"]) < STEADY_LIMIT
     print(f"  transistor run: ring period drift {result['ring_drift'] * 100:+.4f} % over the "
           f"{STEADY_SPAN * 1e9:.0f} ns before the first counted reference edge, with the detector off; "

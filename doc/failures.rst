@@ -201,3 +201,18 @@ whole-deck locked run (54.5 ns of about 300 devices at 2.8 ps steps) alone takes
 440 to 730 CPU seconds with the machine's load, the model's measurements about
 250 to 330, and the band search and fit about 140. The CI run's figures are in
 the review table (R10).
+
+CI over 30 minutes
+------------------
+
+The first CI run with the model and logic benches took 34.8 minutes. signoff
+starts at most eight bench-corner jobs at once, in the order of the
+configuration, so the loop bench at ff_cold (listed after the osc and model
+benches) started 7.3 minutes late, and the planted faults ran for 6 minutes
+after the last loop bench. Inside the loop bench the whole deck's locked run
+(about 600 CPU seconds) waited for the settling run, whose settled offset
+placed its reference. The loop bench is now listed first, and its whole deck
+(probe and locked run) runs beside the settling run and the model's
+measurements. The locked run therefore starts with its first feedback edge on
+the reference edge instead of at the settled offset, −0.89, −2.89 and +0.47 ps
+at tt, ss_hot and ff_cold in that run, against a 30 ps limit.

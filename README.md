@@ -62,10 +62,12 @@ eleventh edge 20 ps early. Before it, a short probe of the whole deck finds the
 control voltage where its own ring gives 7.0 GHz, since at its 2.8 ps steps the
 whole deck runs about 0.35 % slower than the oscillator bench's fit. Its
 detector is held off until the ring's period is steady, and the reference is
-placed from the first feedback edge so that the run starts at the settled
-offset. Beside the settling run the bench measures the loop model's parameters
-afresh and runs the model from the settling run's start, which gives the model
-agreement row.
+placed from the first feedback edge so that the run starts in lock, with that
+edge on the reference edge. The whole deck runs beside the settling run rather
+than after it, so it does not start at the settling run's offset (a few
+picoseconds). The bench also measures the loop model's parameters afresh and
+runs the model from the settling run's start, which gives the model agreement
+row.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
