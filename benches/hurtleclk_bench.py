@@ -13,6 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 
 
+MODEL_WORKERS = 2
+
+
 def context():
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
@@ -52,6 +55,10 @@ def osc(ctx):
 def model(ctx):
     import model_bench
 
+    # Two decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
+    # bench at its last corner waits for the first of them to finish, which is this one.
+    # A planted fault also reruns this bench alone at every corner.
+    ctx.workers = max(ctx.workers, MODEL_WORKERS)
     parameters = model_bench.measure(ctx)
     path = ctx.folder / "model_parameters.json"
     path.write_text(parameters.to_json())

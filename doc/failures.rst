@@ -207,12 +207,17 @@ CI over 30 minutes
 
 The first CI run with the model and logic benches took 34.8 minutes. signoff
 starts at most eight bench-corner jobs at once, in the order of the
-configuration, so the loop bench at ff_cold (listed after the osc and model
-benches) started 7.3 minutes late, and the planted faults ran for 6 minutes
+configuration's rows, so the loop bench at ff_cold started 7.3 minutes late,
+when the first model bench finished, and the planted faults ran for 6 minutes
 after the last loop bench. Inside the loop bench the whole deck's locked run
 (about 600 CPU seconds) waited for the settling run, whose settled offset
-placed its reference. The loop bench is now listed first, and its whole deck
-(probe and locked run) runs beside the settling run and the model's
-measurements. The locked run therefore starts with its first feedback edge on
+placed its reference. The model bench now runs two decks at a time, so it
+finishes sooner and its rerun under a planted fault is shorter, and the loop
+bench's whole deck (probe and locked run) runs beside the settling run and the
+model's measurements. The locked run therefore starts with its first feedback edge on
 the reference edge instead of at the settled offset, −0.89, −2.89 and +0.47 ps
-at tt, ss_hot and ff_cold in that run, against a 30 ps limit.
+at tt, ss_hot and ff_cold in that run, against a 30 ps limit. With the
+whole deck beside the settling run, a second CI run had the loop bench at tt
+and ss_hot done in 17 and 15 minutes, but the bench at ff_cold again started
+7.5 minutes late (listing the loop bench first in the configuration does not
+change the order).

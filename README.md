@@ -39,9 +39,10 @@ stand in `signoff/pending` with their reason.
 | range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.89 | 9.71 | 14.81 | osc bench |
 | band_overlap, osc.band_overlap_pct (≥ 5 %) | 135.9 | 111.1 | 149.0 | osc bench |
 | divider_margin (≥ 10 %) | pending | pending | pending | no divider bench yet |
-| bandwidth_low, bandwidth_high (8 to 16 MHz) | pending | pending | pending | no loop model yet |
-| phase_margin (≥ 55°) | pending | pending | pending | no loop model yet |
-| lock_time (≤ 3 µs) | pending | pending | pending | no loop model or logic yet |
+| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.59 | 9.53 | 12.18 | model bench, linear view |
+| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.94 | 14.83 | 12.52 | model bench, linear view |
+| phase_margin, model.pm_min_deg (≥ 55°) | 61.0 | 57.8 | 60.9 | model bench, linear view |
+| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.158 | 2.162 | model bench, logic around the model |
 | jitter (≤ 5 ps, stretch 4 ps) | pending | pending | pending | no .noise or ISF runs yet |
 | reference_spur (≤ −35 dBc) | pending | pending | pending | no pump bench yet |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
@@ -49,7 +50,10 @@ stand in `signoff/pending` with their reason.
 | static_phase_error (≤ 30 ps) | 1.84 ps | 2.99 ps | 2.20 ps | loop bench, worse of the two runs |
 | power at 7.0 GHz (≤ 20 mW) | 4.39 mW | | | loop bench, whole-deck run |
 | model_agreement (≤ 20 %) | pending | pending | pending | no loop model yet |
-| logic and flow rows | pending | | | no RTL yet |
+| logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
+| logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
+| logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
+| flow rows | pending | | | no flow script yet |
 
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
 settling run (detector, pump, filter and biases as transistors, a behavioural
