@@ -55,7 +55,7 @@ means no test or run of the project shows the case today.
      - serious
      - Half-width cells whose nodes carry the VCO node's full capacitance.
      - ``osc`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for bands
-       0, 15 and 31 at every corner (0.991 to 1.005 in the CI run). Every band
+       0, 15 and 31 at every corner (0.992 to 1.004 in the CI run). Every band
        at every corner waits for the divider bench.
    * - R6
      - The injector's DC current, fixed trim caps and coarse counts leave the
@@ -99,16 +99,18 @@ means no test or run of the project shows the case today.
      - The loop takes the two-run form; the divider bench trims from
        free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run the loop bench took 1,515 to 1,882 CPU
-       seconds a corner, over the 10 CPU-minutes of the plan (the 1 µs
-       settling run alone takes 830 to 1,160), and the osc bench about 650.
+       every corner. In the CI run of commit a166425 the loop bench took
+       1,384 to 1,416 CPU seconds a corner (its settling run 269 to 318, the
+       whole deck's locked run 542 to 599, the model's measurements inside it
+       about 350), over the 1,000 of the CI budget. The osc bench took 414 to
+       444, the model bench 347 to 370 and the logic bench 37.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
      - ``loop`` bench prints the static phase error at every corner, the worse
-       of the settling run's last 20 cycles and the whole deck's last 5 (1.8 ps
-       at tt, 3.0 ps at ss_hot, 2.2 ps at ff_cold), without mismatch and at the
+       of the settling run's last 20 cycles and the whole deck's last 5 (1.9 ps
+       at tt, 2.9 ps at ss_hot, 2.2 ps at ff_cold), without mismatch and at the
        nominal pump current. The lowest icp code and the mismatch seed are not
        covered yet. The pump's block deck measured 5.8 nA of leakage at ss_hot.
    * - S1

@@ -220,4 +220,6 @@ at tt, ss_hot and ff_cold in that run, against a 30 ps limit. With the
 whole deck beside the settling run, a second CI run had the loop bench at tt
 and ss_hot done in 17 and 15 minutes, but the bench at ff_cold again started
 7.5 minutes late (listing the loop bench first in the configuration does not
-change the order).
+change the order). With the model bench at two decks a time, the loop bench at
+ff_cold started 4.7 minutes in, the spec rows took 18.5 minutes and the faults
+2.8, and the whole CI run 23.0 minutes.

@@ -84,7 +84,7 @@ def tuning(path, out):
 
 
 def lock(folder, out, vdd):
-    data = measure.read_wrdata(folder / "loop_settle" / "settle.txt", ["refn", "fdivn", "vctrl"])
+    data = measure.read_wrdata(folder / "loop_settle" / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
     reference = measure.edges(*data["refn"], vdd / 2, rising=False)
     feedback = measure.edges(*data["fdivn"], vdd / 2, rising=False)
     offsets = measure.phase_offsets(reference, feedback)

@@ -30,7 +30,8 @@ bias.
 ## Results
 
 Figures come from the schematic (no layout is drawn), from `signoff run
-signoff/hurtleclk.toml` in CI, each bench at each corner. Rows without a bench
+signoff/hurtleclk.toml` in the CI run of commit a166425 on a clean clone, each
+bench at each corner. Rows without a bench
 stand in `signoff/pending` with their reason.
 
 | row (limit) | tt | ss_hot | ff_cold | run |
@@ -47,9 +48,9 @@ stand in `signoff/pending` with their reason.
 | reference_spur (≤ −35 dBc) | pending | pending | pending | no pump bench yet |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
-| static_phase_error (≤ 30 ps) | 1.84 ps | 2.99 ps | 2.20 ps | loop bench, worse of the two runs |
+| static_phase_error (≤ 30 ps) | 1.94 ps | 2.91 ps | 2.21 ps | loop bench, worse of the two runs |
 | power at 7.0 GHz (≤ 20 mW) | 4.39 mW | | | loop bench, whole-deck run |
-| model_agreement (≤ 20 %) | pending | pending | pending | no loop model yet |
+| model_agreement, loop.model_error_pct (≤ 20 %) | 1.62 | 4.05 | 1.90 | loop bench, model against the settling run |
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
@@ -76,13 +77,15 @@ row.
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, Kvco of the oscillator bench at 7.0 GHz (GHz/V) | 26, 19.75 | 30, 17.49 | 20, 18.63 |
-| settling run: settled offset, drift over the last 20 cycles (ps) | −0.96, 0.002 | −2.96, 0.024 | +1.43, 0.000 |
-| whole deck: ring against the fit at the fitted vctrl | −0.38 % | −0.39 % | −0.29 % |
-| whole deck: offsets of the ten cycles (ps) | −1.1 to +1.8 | −3.9 to −1.0 | +0.3 to +2.2 |
+| settling run: settled offset, drift over the last 20 cycles (ps) | −0.89, 0.003 | −2.89, 0.022 | +0.47, 0.000 |
+| model against the settling run, largest difference (% of 100 ps) | 1.62 | 4.05 | 1.90 |
+| whole deck: ring against the fit near 7.0 GHz | −0.38 % | −0.40 % | −0.29 % |
+| whole deck: offsets of the ten cycles (ps) | −0.1 to +1.9 | −1.0 to −0.6 | −2.1 to +2.2 |
 | whole deck: ring cycles per feedback cycle | 28 | 28 | 28 |
-| whole deck: extra vctrl step for a 20 ps lead (mV) | +0.289 | +0.213 | +0.380 |
+| whole deck: extra vctrl step for a 20 ps lead (mV) | +0.280 | +0.212 | +0.410 |
 | whole deck: supply power (mW) | 4.39 | 3.23 | 6.22 |
-| CPU seconds, whole bench | 1,605 | 1,515 | 1,882 |
+| CPU seconds: settling run, probe, locked run | 269, 125, 599 | 318, 121, 542 | 296, 131, 553 |
+| CPU seconds, whole bench | 1,416 | 1,393 | 1,384 |
 
 The whole-deck figures come from 2.8 ps steps, at which the ring reads about
 0.13 % slower than at 1 ps. The static phase error is judged without mismatch
@@ -90,20 +93,40 @@ and at the nominal pump current; both cases wait for the pump bench and the
 loop's mismatch seeds.
 
 The oscillator bench also prints 2·f_ILFD/f_VCO with the injection off at vdd/2
-for bands 0, 15 and 31: 1.003, 1.001 and 0.995 at tt, 0.998, 0.991 and 0.991 at
-ss_hot, 1.005, 1.005 and 1.002 at ff_cold. It took about 650 CPU seconds a
-corner, and the whole CI run 30 minutes on 8 cores. The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF with
-100 µA) was sized from the tt Kvco for a 6.6 MHz crossover; the linear view gives
-6.8 MHz, 59° and 12.2 MHz of bandwidth at tt. This view is not the model row,
-which waits for the loop model.
+for bands 0, 15 and 31: 1.002, 1.000 and 0.997 at tt, 0.999, 0.993 and 0.992 at
+ss_hot, 1.004, 1.004 and 1.003 at ff_cold. The two rings pull each other a
+little even with the injection off, so these ratios hold to about ±0.002.
+
+| model bench figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tuning law: fitted bands, largest residual | 8, 15, 21, 28; 0.74 % | 11, 18, 24, 30; 1.45 % | 1, 8, 15, 23; 0.57 % |
+| band left out of the fit, largest error | 18, 0.44 % | 21, 1.03 % | 11, 0.48 % |
+| pump up, down at vdd/2 (µA); leakage (nA) | 101.5, 101.5; −0.56 | 84.3, 84.3; −0.32 | 126.0, 126.0; −0.92 |
+| R1 (Ω), C1 (pF), C2 (pF) from the AC run | 630, 215.0, 7.12 | 724.5, 247.3, 8.19 | 535.5, 182.8, 6.06 |
+| detector reset pulse, edges together / fdiv 50 ps late (ps) | 72.7 / 77.9 | 105.9 / 113.4 | 50.9 / 54.9 |
+| replica bias −3 dB, vbn (MHz) | 434 | 334 | 557 |
+| divider latency (ps) | 49.7 | 68.8 | 35.8 |
+| ILFD ratio at the 7 GHz band, trim step | 0.996, 1.09 % | 0.991, 0.93 % | 1.003, 1.12 % |
+| least bandwidth, at N | 11.59 MHz, 28 | 9.53 MHz, 28 | 12.18 MHz, 28 |
+| largest bandwidth, at N | 12.94 MHz, 18 | 14.83 MHz, 16 | 12.52 MHz, 16 |
+| least phase margin, at N | 61.0°, 16 | 57.8°, 16 | 60.9°, 16 |
+| lock time, channels 0 to 6 (µs) | 2.03 to 2.16 | 2.03 to 2.16 | 2.03 to 2.16 |
+| CPU seconds, whole bench | 355 | 347 | 370 |
+
+The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF at 100 µA) was sized from the
+tt Kvco for a 6.6 MHz crossover. The ILFD's locking range in the model is the
+plan's 10 % until the divider bench measures it. The logic bench ran its 28 cases and the reset test in about
+40 CPU seconds, with every case passing. The oscillator bench took 414, 424 and
+444 CPU seconds at tt, ss_hot and ff_cold, and the whole CI run took 23.0
+minutes on 8 cores (the spec rows 18.5 minutes, the planted faults 2.8).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Settling run at tt](doc/lock_tt.png)
 
-The plots come from the osc and loop benches at tt (`make plots` on their run
-folders). The tuning plot comes from an earlier osc run; the oscillator's
-circuits have not changed since.
+The tuning plot comes from `make tuning` (every band at nine control voltages,
+tt, outside CI), and the settling-run plot from the loop bench at tt of the CI
+run above (`python3 doc/plots.py lock --loop FOLDER`).
 
 ## Logic
 
