@@ -98,17 +98,8 @@ def _number(value):
 
 def filter_values():
     """R1, C1, C2 of the top level's filter instance, in ohms and farads."""
-    match = re.search(r"^Xlf\s.*?r1=(\S+)\s+c1=(\S+)\s+c2=(\S+)", TOP.read_text(), re.MULTILINE)
-    if not match:
-        raise LoopError(f"no filter values on Xlf in {TOP}")
-    scale = {"k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9}
-    values = []
-    for text in match.groups():
-        number = re.fullmatch(r"([0-9.]+)([kpfn]?)", text)
-        if not number:
-            raise LoopError(f"filter value {text!r} not understood")
-        values.append(float(number.group(1)) * scale.get(number.group(2), 1.0))
-    return tuple(values)
+    values = model_bench.top_filter(TOP.read_text())
+    return values["r1"], values["c1"], values["c2"]
 
 
 def reference_source(first_edge, earlier=1):
@@ -370,7 +361,7 @@ def settling_deck(ctx, fit, vctrl, latency, model):
         ""])
 
 
-def step_across(time, edges):
+def steps_spanning(time, edges):
     """The time step that spans each edge."""
     index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
     return time[index] - time[index - 1]
@@ -392,7 +383,7 @@ def check_steps(ctx, data, threshold):
         if name in ("refn", "fdivn") and edges.size < SETTLE_STOP / REFERENCE - 2:
             raise LoopError(f"settling run: only {edges.size} edges on {name}")
         # wrdata keeps nine digits of time, a few parts in a million of these steps
-        steps = step_across(time, edges)
+        steps = steps_spanning(time, edges)
         wide = np.nonzero(steps > bound * 1.01)[0]
         if wide.size:
             first = wide[0]

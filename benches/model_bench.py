@@ -16,6 +16,7 @@ import spice
 
 sys.path.insert(0, str(spice.ROOT / "tb"))
 import lock_time as logic_lock_time  # noqa: E402
+from model.measure import edges
 from model.pll import (Filter, Ilfd, Parameters, Pump, channel_ratio, linear_view,
                        select_band)
 from model.tuning import fit_tuning
@@ -239,18 +240,6 @@ def corner_frequency(frequency, response):
     return 10 ** (left + fraction * (right - left))
 
 
-def crossings(time, value, threshold, rising=True):
-    """Times where value crosses threshold, interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - threshold
-    if time.shape != value.shape or time.ndim != 1:
-        raise ValueError("time and value differ in shape")
-    before, after = value[:-1], value[1:]
-    index = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
-    fraction = -before[index] / (after[index] - before[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def overlap_width(time, up, down, threshold, start, stop):
     """Width of the one span inside [start, stop] where both up and down are above threshold."""
     time = np.asarray(time, dtype=float)
@@ -263,8 +252,8 @@ def overlap_width(time, up, down, threshold, start, stop):
     window_time, window_both = time[inside], both[inside]
     if window_both[0] > threshold or window_both[-1] > threshold:
         raise ValueError("both outputs are on at an end of the window")
-    rises = crossings(window_time, window_both, threshold, rising=True)
-    falls = crossings(window_time, window_both, threshold, rising=False)
+    rises = edges(window_time, window_both, threshold, rising=True)
+    falls = edges(window_time, window_both, threshold, rising=False)
     if rises.size != 1 or falls.size != 1:
         raise ValueError(f"{rises.size} overlaps start and {falls.size} end in the window, not one")
     if not falls[0] > rises[0]:
@@ -597,8 +586,8 @@ def measure_detector(ctx):
     # fdiv late: up must rise first, by about the lateness
     start, stop = windows[1]
     inside = (time >= start) & (time <= stop)
-    up_rise = crossings(time[inside], up[inside], threshold)
-    down_rise = crossings(time[inside], down[inside], threshold)
+    up_rise = edges(time[inside], up[inside], threshold)
+    down_rise = edges(time[inside], down[inside], threshold)
     if up_rise.size != 1 or down_rise.size != 1:
         raise ModelBenchError(f"{name}: {up_rise.size} up and {down_rise.size} down pulses "
                               f"with fdiv late, not one each")
@@ -651,9 +640,9 @@ def divider_latency(time, drive, clock, divided, threshold, release, settled=LAT
     Returns the latency, the buffer's share and the flop's. The buffer's delays over the
     four clock edges before that fdiv edge must agree within settled.
     """
-    drive_rises = crossings(time, drive, 0.0)
-    clock_rises = crossings(time, clock, threshold)
-    fdiv_rises = crossings(time, divided, threshold)
+    drive_rises = edges(time, drive, 0.0)
+    clock_rises = edges(time, clock, threshold)
+    fdiv_rises = edges(time, divided, threshold)
     fdiv_rises = fdiv_rises[fdiv_rises > release]
     if fdiv_rises.size == 0:
         raise ModelBenchError("no fdiv edge after the release")
