@@ -151,7 +151,7 @@ def top_filter(text):
     missing = [key for key in ("r1", "c1", "c2") if key not in values]
     if missing:
         raise ValueError(f"Xlf lacks {', '.join(missing)}")
-    return {key: pump.spice_number(values[key]) for key in ("r1", "c1", "c2")}
+    return {key: spice.spice_number(values[key]) for key in ("r1", "c1", "c2")}
 
 
 # Fits and waveform figures

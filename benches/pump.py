@@ -1,25 +1,19 @@
 """Charge pump measurements: currents over the control range, leakage, up/down mismatch, ripple."""
 
 import math
-import random
 import re
 import statistics
+
+import mismatch as mismatch_draw
 
 # Bench ends of the control range, in volts from each rail
 RANGE_MARGIN = 0.15
 REFERENCE_HZ = 250e6
 
-# Threshold mismatch law for one device, sigma = 30 mV * sqrt(20 nm / (L * fins))
-SIGMA_VT_REFERENCE = 0.030
-SIGMA_AREA_REFERENCE = 20e-9
-
 # Load of the replica bias's reference input, standing in for that block
 REPLICA_BIAS_LOAD = "Nreplica_load iamp_rep iamp_rep 0 0 nmos_lvt nfin=2 l=84n"
 
 STATES = {"up": (1, 0), "down": (0, 1), "off": (0, 0), "both": (1, 1)}
-DEVICE = re.compile(r"^(N\S*)\s")
-SIZE = re.compile(r"\b(nfin|nf|m|l)\s*=\s*([0-9.eE+-]+[a-zA-Z]*)")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def control_points(vdd):
@@ -34,65 +28,6 @@ def code_levels(icp, vdd):
     if isinstance(icp, bool) or icp not in (0, 1, 2, 3):
         raise ValueError(f"icp code {icp!r} is not 0, 1, 2 or 3")
     return (vdd * (icp & 1), vdd * (icp >> 1))
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix ('250n', '2u', '1e-9')."""
-    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = 1e6 if match.group(2) == "meg" else SUFFIX.get(match.group(2), 1.0)
-    return float(match.group(1)) * scale
-
-
-def sigma_vt(length, fins):
-    """Threshold sigma of one device of the given channel length (m) and fin count."""
-    if not (length > 0 and fins > 0):
-        raise ValueError(f"device of length {length!r} and {fins!r} fins")
-    return SIGMA_VT_REFERENCE * math.sqrt(SIGMA_AREA_REFERENCE / (length * fins))
-
-
-def with_mismatch(subcircuit, seed, name=None):
-    """The subcircuit text with a drawn delvtrand on every device, renamed if asked.
-
-    Fins are nfin * nf * m and the length defaults to the model's 21 nm.
-    """
-    lines = subcircuit.splitlines()
-    if not lines or not lines[0].lower().startswith(".subckt"):
-        raise ValueError("text does not begin with .subckt")
-    draw = random.Random(seed)
-    out = []
-    devices = 0
-    for line in lines:
-        if DEVICE.match(line):
-            # the draw goes ahead of an end-of-line comment, which ngspice drops
-            body, comment = re.match(r"^(.*?)(\s+[$;].*)?$", line).groups()
-            sizes = {key: spice_number(value) for key, value in SIZE.findall(body)}
-            if "nfin" not in sizes:
-                raise ValueError(f"device without nfin: {line!r}")
-            fins = sizes["nfin"] * sizes.get("nf", 1) * sizes.get("m", 1)
-            sigma = sigma_vt(sizes.get("l", 21e-9), fins)
-            line = f"{body} delvtrand={draw.gauss(0.0, sigma):.4e}{comment or ''}"
-            devices += 1
-        out.append(line)
-    if devices == 0:
-        raise ValueError("no devices found in the subcircuit")
-    if name:
-        header = out[0].split()
-        out[0] = " ".join([header[0], name] + header[2:])
-        if out[-1].lower().startswith(".ends"):
-            out[-1] = ".ends"
-    return "\n".join(out) + "\n"
-
-
-def subcircuit_text(netlist_text, name):
-    """The .subckt NAME ... .ends block of a netlist."""
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$",
-                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    match = pattern.search(netlist_text)
-    if not match:
-        raise ValueError(f"subcircuit {name!r} not found")
-    return match.group(0)
 
 
 def _bench(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
@@ -195,12 +130,12 @@ def mismatch(ctx, icp=2, seeds=range(1, 21)):
     if len(seeds) < 2:
         raise ValueError("need at least two seeds for a sigma")
     with open(ctx.netlist) as handle:
-        pump = subcircuit_text(handle.read(), "cp")
+        pump = mismatch_draw.subcircuit_text(handle.read(), "cp")
 
     jobs = []
     for seed in seeds + [None]:
         name = "cp_nominal" if seed is None else f"cp_seed{seed}"
-        text = (with_mismatch(pump, seed, name) if seed is not None else
+        text = (mismatch_draw.with_mismatch(pump, seed, name) if seed is not None else
                 re.sub(r"^\.subckt\s+cp\b", f".subckt {name}", pump, flags=re.IGNORECASE))
         text = re.sub(r"^\.ends\b.*$", ".ends", text, flags=re.IGNORECASE | re.MULTILINE)
         state = "up" if seed is None else "both"

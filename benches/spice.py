@@ -26,6 +26,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix ('250n', '2u', '1e-9')."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = 1e6 if match.group(2) == "meg" else SUFFIX.get(match.group(2), 1.0)
+    return float(match.group(1)) * scale
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
