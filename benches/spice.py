@@ -45,11 +45,25 @@ def pdk_root():
     return Path(root)
 
 
+# Crossings that the specification's ranges allow beside the sign-off corners, run
+# outside CI by benches/crossings.py
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 0.665, "temp": -40,
+     "params": {"rscale": 1.0, "cscale": 1.0}},
+    {"name": "fast_hot_low", "process": "ff", "vdd": 0.665, "temp": 110,
+     "params": {"rscale": 1.0, "cscale": 1.0}},
+    {"name": "ss_passives_low", "process": "ss", "vdd": 0.665, "temp": 110,
+     "params": {"rscale": 0.85, "cscale": 0.85}},
+    {"name": "ff_passives_high", "process": "ff", "vdd": 0.735, "temp": -40,
+     "params": {"rscale": 1.15, "cscale": 1.15}},
+]
+
+
 def corner(name):
-    """The corner of the locked limits file, as a dict."""
+    """The corner of the locked limits file, or a crossing, as a dict."""
     with open(LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
-    for entry in corners:
+    for entry in corners + CROSSINGS:
         if entry["name"] == name:
             return entry
     raise SimulationError(f"unknown corner {name!r}")

@@ -1,11 +1,12 @@
 * Divide-by-2/3 cell of the modular chain, TSPC
+* Junction areas and perimeters written by benches/junctions.py
 .subckt div23 clk p min rstb mout out vdd vss
 
 * swallow request
-Npswallowm swallowb mout vdd vdd pmos_lvt nfin=2
-Npswallowp swallowb p vdd vdd pmos_lvt nfin=2
-Nnswallowm swallowb mout swallowstack vss nmos_lvt nfin=2
-Nnswallowp swallowstack p vss vss nmos_lvt nfin=2
+Npswallowm swallowb mout vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Npswallowp swallowb p vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Nnswallowm swallowb mout swallowstack vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Nnswallowp swallowstack p vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 
 * count flop
 * It toggles, and holds low one extra cycle when the modulus flop and p are both high.

@@ -1,4 +1,5 @@
 * Injection-locked divide-by-2, a ring of half-width delay cells on the oscillator's bias
+* Junction areas and perimeters written by benches/junctions.py
 .subckt ilfd inj vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en outp outn
 + vdd vss
 
@@ -25,42 +26,42 @@ Xstage2 ring2p ring2n outn outp tail2 tail0 vbn vbp band0 band1 band2 band3 band
 * slices switch at their gates, between vbn or vbp and the rail, so no switch carries
 * their current; the diode slices share one source switch a bit. trim3 has weight -8,
 * so its slice is in at trim3 = 0 and the cell is exactly half-width at code 0.
-Ntrim0_inv_n trimb0 trim0 vss vss nmos_lvt nfin=2
-Ntrim0_inv_p trimb0 trim0 vdd vdd pmos_lvt nfin=2
-Ntrim0_passn_n trimn0 trim0 vbn vss nmos_lvt nfin=2
-Ntrim0_passn_p trimn0 trimb0 vbn vdd pmos_lvt nfin=2
-Ntrim0_offn trimn0 trimb0 vss vss nmos_lvt nfin=2
-Ntrim0_passp_n trimp0 trim0 vbp vss nmos_lvt nfin=2
-Ntrim0_passp_p trimp0 trimb0 vbp vdd pmos_lvt nfin=2
-Ntrim0_offp trimp0 trim0 vdd vdd pmos_lvt nfin=2
-Ntrim0_diode_switch diodesource0 trimb0 vdd vdd pmos_lvt nfin=8
-Ntrim1_inv_n trimb1 trim1 vss vss nmos_lvt nfin=2
-Ntrim1_inv_p trimb1 trim1 vdd vdd pmos_lvt nfin=2
-Ntrim1_passn_n trimn1 trim1 vbn vss nmos_lvt nfin=2
-Ntrim1_passn_p trimn1 trimb1 vbn vdd pmos_lvt nfin=2
-Ntrim1_offn trimn1 trimb1 vss vss nmos_lvt nfin=2
-Ntrim1_passp_n trimp1 trim1 vbp vss nmos_lvt nfin=2
-Ntrim1_passp_p trimp1 trimb1 vbp vdd pmos_lvt nfin=2
-Ntrim1_offp trimp1 trim1 vdd vdd pmos_lvt nfin=2
-Ntrim1_diode_switch diodesource1 trimb1 vdd vdd pmos_lvt nfin=16
-Ntrim2_inv_n trimb2 trim2 vss vss nmos_lvt nfin=2
-Ntrim2_inv_p trimb2 trim2 vdd vdd pmos_lvt nfin=2
-Ntrim2_passn_n trimn2 trim2 vbn vss nmos_lvt nfin=2
-Ntrim2_passn_p trimn2 trimb2 vbn vdd pmos_lvt nfin=2
-Ntrim2_offn trimn2 trimb2 vss vss nmos_lvt nfin=2
-Ntrim2_passp_n trimp2 trim2 vbp vss nmos_lvt nfin=2
-Ntrim2_passp_p trimp2 trimb2 vbp vdd pmos_lvt nfin=2
-Ntrim2_offp trimp2 trim2 vdd vdd pmos_lvt nfin=2
-Ntrim2_diode_switch diodesource2 trimb2 vdd vdd pmos_lvt nfin=32
-Ntrim3_inv_n trimb3 trim3 vss vss nmos_lvt nfin=2
-Ntrim3_inv_p trimb3 trim3 vdd vdd pmos_lvt nfin=2
-Ntrim3_passn_n trimn3 trimb3 vbn vss nmos_lvt nfin=2
-Ntrim3_passn_p trimn3 trim3 vbn vdd pmos_lvt nfin=2
-Ntrim3_offn trimn3 trim3 vss vss nmos_lvt nfin=2
-Ntrim3_passp_n trimp3 trimb3 vbp vss nmos_lvt nfin=2
-Ntrim3_passp_p trimp3 trim3 vbp vdd pmos_lvt nfin=2
-Ntrim3_offp trimp3 trimb3 vdd vdd pmos_lvt nfin=2
-Ntrim3_diode_switch diodesource3 trim3 vdd vdd pmos_lvt nfin=64   $ eight fins a unit, about 2 mV drop at tt
+Ntrim0_inv_n trimb0 trim0 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_inv_p trimb0 trim0 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_passn_n trimn0 trim0 vbn vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_passn_p trimn0 trimb0 vbn vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_offn trimn0 trimb0 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_passp_n trimp0 trim0 vbp vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_passp_p trimp0 trimb0 vbp vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_offp trimp0 trim0 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim0_diode_switch diodesource0 trimb0 vdd vdd pmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Ntrim1_inv_n trimb1 trim1 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_inv_p trimb1 trim1 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_passn_n trimn1 trim1 vbn vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_passn_p trimn1 trimb1 vbn vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_offn trimn1 trimb1 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_passp_n trimp1 trim1 vbp vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_passp_p trimp1 trimb1 vbp vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_offp trimp1 trim1 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim1_diode_switch diodesource1 trimb1 vdd vdd pmos_lvt nfin=16 aseo=1.469e-14 adeo=1.469e-14 pseo=9.32e-07 pdeo=9.32e-07
+Ntrim2_inv_n trimb2 trim2 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_inv_p trimb2 trim2 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_passn_n trimn2 trim2 vbn vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_passn_p trimn2 trimb2 vbn vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_offn trimn2 trimb2 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_passp_n trimp2 trim2 vbp vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_passp_p trimp2 trimb2 vbp vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_offp trimp2 trim2 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim2_diode_switch diodesource2 trimb2 vdd vdd pmos_lvt nfin=32 aseo=2.938e-14 adeo=2.938e-14 pseo=1.796e-06 pdeo=1.796e-06
+Ntrim3_inv_n trimb3 trim3 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_inv_p trimb3 trim3 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_passn_n trimn3 trimb3 vbn vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_passn_p trimn3 trim3 vbn vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_offn trimn3 trim3 vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_passp_n trimp3 trimb3 vbp vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_passp_p trimp3 trim3 vbp vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_offp trimp3 trimb3 vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ntrim3_diode_switch diodesource3 trim3 vdd vdd pmos_lvt nfin=64 aseo=5.875e-14 adeo=5.875e-14 pseo=3.524e-06 pdeo=3.524e-06   $ eight fins a unit, about 2 mV drop at tt
 
 * injection
 * Ninject takes the oscillator's node through Cinject on a gate held at vbn, so its DC
@@ -69,14 +70,14 @@ Ntrim3_diode_switch diodesource3 trim3 vdd vdd pmos_lvt nfin=64   $ eight fins a
 * current in both states and the oscillator's node sees the same load.
 Cinject inj injgate {50f*cscale}   $ about 12 times the injector's gate
 Rinject vbn injgate {50k*rscale}   $ 64 MHz corner with 50 fF
-Ninject injdrain injgate vss vss nmos_lvt nfin=56 l=42n   $ 2f current about 0.5 of the stage's DC
-Nstandin standindrain vbn vss vss nmos_lvt nfin=56 l=42n
-Nsteer_inject tail0 inj_en injdrain vss nmos_lvt nfin=48   $ keeps the injector out of triode
-Nsteer_inject_off vdd inj_enb injdrain vss nmos_lvt nfin=48
-Nsteer_standin tail0 inj_enb standindrain vss nmos_lvt nfin=48
-Nsteer_standin_off vdd inj_en standindrain vss nmos_lvt nfin=48
-Ninj_en_inv_n inj_enb inj_en vss vss nmos_lvt nfin=2
-Ninj_en_inv_p inj_enb inj_en vdd vdd pmos_lvt nfin=2
+Ninject injdrain injgate vss vss nmos_lvt nfin=56 l=42n aseo=5.141e-14 adeo=5.141e-14 pseo=3.092e-06 pdeo=3.092e-06   $ 2f current about 0.5 of the stage's DC
+Nstandin standindrain vbn vss vss nmos_lvt nfin=56 l=42n aseo=5.141e-14 adeo=5.141e-14 pseo=3.092e-06 pdeo=3.092e-06
+Nsteer_inject tail0 inj_en injdrain vss nmos_lvt nfin=48 aseo=4.406e-14 adeo=4.406e-14 pseo=2.66e-06 pdeo=2.66e-06   $ keeps the injector out of triode
+Nsteer_inject_off vdd inj_enb injdrain vss nmos_lvt nfin=48 aseo=4.406e-14 adeo=4.406e-14 pseo=2.66e-06 pdeo=2.66e-06
+Nsteer_standin tail0 inj_enb standindrain vss nmos_lvt nfin=48 aseo=4.406e-14 adeo=4.406e-14 pseo=2.66e-06 pdeo=2.66e-06
+Nsteer_standin_off vdd inj_en standindrain vss nmos_lvt nfin=48 aseo=4.406e-14 adeo=4.406e-14 pseo=2.66e-06 pdeo=2.66e-06
+Ninj_en_inv_n inj_enb inj_en vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ninj_en_inv_p inj_enb inj_en vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 
 * wire load
 Cwinj inj vss {cwire*cscale}

@@ -1,4 +1,5 @@
 * Programmable divider by 8 + p[2:0], retimed to clk, with the counter tap
+* Junction areas and perimeters written by benches/junctions.py
 .subckt pdiv clk p0 p1 p2 div_rst fdiv cnt_tap vdd vss
 
 * reset synchroniser
@@ -8,8 +9,8 @@ Xsync1 clk div_rst vdd vdd resync resyncb vdd vss tspc_dff
 Xsync2 clk resync vdd vdd reset resetb vdd vss tspc_dff
 
 * reset buffer, 21 reset gates
-Npresetb rstb reset vdd vdd pmos_lvt nfin=3
-Nnresetb rstb reset vss vss nmos_lvt nfin=3
+Npresetb rstb reset vdd vdd pmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
+Nnresetb rstb reset vss vss nmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
 
 * 2/3 chain
 Xcell0 clk p0 mod1 rstb mod0 out0 vdd vss div23

@@ -37,3 +37,11 @@ def test_pool_of_a_config_without_benches_fails(tmp_path):
         spice.pool_size(8, write_config(tmp_path, 0))
     with pytest.raises(FileNotFoundError):
         spice.pool_size(8, tmp_path / "missing.toml")
+
+
+def test_crossings_are_corners_outside_the_locked_file():
+    slow_cold = spice.corner("slow_cold")
+    assert (slow_cold["process"], slow_cold["vdd"], slow_cold["temp"]) == ("ss", 0.665, -40)
+    assert spice.corner("ff_passives_high")["params"]["rscale"] == 1.15
+    with pytest.raises(spice.SimulationError):
+        spice.corner("nokit_corner")
