@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc model loop logic block wires tuning plots clean
+.PHONY: setup signoff test osc model loop logic block wires crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -37,6 +37,10 @@ block:
 wires:
 	mkdir -p build
 	HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) -u benches/crossings.py doc/crossings.json
 
 # nine points a band at tt for the tuning plot, about 18 CPU-minutes, kept out of CI
 tuning:

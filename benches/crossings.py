@@ -2,6 +2,7 @@
 
 python3 benches/crossings.py OUT.json [BENCH ...] runs the benches (osc, divider, pump, model
 by default) at every crossing of spice.CROSSINGS, eight at a time, and writes every figure.
+Runs of other benches already in OUT.json are kept.
 """
 
 import json
@@ -26,6 +27,12 @@ def leaf_cells():
             if path.stem not in spice.PARENTS]
 
 
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=spice.ROOT,
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
 def run_one(bench, crossing, root):
     """One bench at one crossing, in a folder of its own, as signoff would start it."""
     folder = root / f"{bench}_{crossing}"
@@ -44,7 +51,7 @@ def run_one(bench, crossing, root):
     except subprocess.TimeoutExpired:
         output, code = f"timed out after {BENCH_MINUTES} minutes", None
     (folder / "bench.log").write_text(output)
-    return {"bench": bench, "crossing": crossing, "exit": code,
+    return {"bench": bench, "crossing": crossing, "commit": commit(), "exit": code,
             "wall_s": round(time.time() - start), "figures": spice.figures(output),
             "last_line": output.strip().splitlines()[-1] if output.strip() else ""}
 
@@ -60,8 +67,13 @@ def main(argv):
     jobs = [(bench, crossing) for crossing in crossings for bench in benches]
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         results = list(pool.map(lambda job: run_one(*job, root), jobs))
+    kept = []
+    if out.exists():
+        done = {(row["bench"], row["crossing"]) for row in results}
+        kept = [row for row in json.loads(out.read_text())["runs"]
+                if (row["bench"], row["crossing"]) not in done]
     record = {"generated_by": "benches/crossings.py, schematic runs outside CI",
-              "crossings": spice.CROSSINGS, "runs": results}
+              "crossings": spice.CROSSINGS, "runs": kept + results}
     out.write_text(json.dumps(record, indent=1) + "\n")
     failed = [f"{row['bench']} at {row['crossing']}" for row in results if row["exit"] != 0]
     for row in results:
