@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc model loop logic block wires crossings tuning plots clean
+.PHONY: setup signoff test osc model loop pump logic block wires crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -24,7 +24,7 @@ test:
 	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-osc model loop:
+osc model loop pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:

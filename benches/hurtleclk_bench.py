@@ -1,4 +1,4 @@
-"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, model, loop)."""
+"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, model, loop, pump)."""
 
 import json
 import os
@@ -74,7 +74,13 @@ def loop(ctx):
     print_figures("loop", figures)
 
 
-MODES = {"osc": osc, "model": model, "loop": loop}
+def pump(ctx):
+    import pump as charge_pump
+
+    print_figures("pump", charge_pump.run(ctx))
+
+
+MODES = {"osc": osc, "model": model, "loop": loop, "pump": pump}
 
 
 def main(argv):
