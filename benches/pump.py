@@ -197,7 +197,7 @@ def spur_dbc(ripple_v, kvco_hz_per_v, reference_hz=REFERENCE_HZ):
 FIRST_EDGE = 2e-9
 INPUT_EDGE = 20e-12
 SOURCE_OHMS = 200
-LARGEST_LEAD = 750e-12
+LARGEST_LEAD = 900e-12
 
 # Cycles are counted from a quarter period before each fdiv edge, so the run ends a little
 # after the last of them, away from every edge.
@@ -711,23 +711,29 @@ def run(ctx):
         jobs = {icp: pool.submit(ripple, ctx, vctrl, icp, static["currents"][icp]["up_ua"][1] * 1e-6,
                                  filter_values, model)
                 for icp in (OPERATING_ICP, LOWEST_ICP)}
-        ripples = {icp: job.result() for icp, job in jobs.items()}
+        ripples = {OPERATING_ICP: jobs[OPERATING_ICP].result()}
+        # The lowest code has no row, so a lead it cannot reach is printed, not raised
+        try:
+            ripples[LOWEST_ICP] = jobs[LOWEST_ICP].result()
+        except PumpError as error:
+            ripples[LOWEST_ICP] = str(error)
 
     kvco = oscillator["kvco"]
-    spurs = {icp: sidebands(found["harmonics"], kvco) for icp, found in ripples.items()}
+    spurs = {icp: sidebands(found["harmonics"], kvco) for icp, found in ripples.items()
+             if not isinstance(found, str)}
     report(ctx, oscillator, static, ripples, spurs, filter_values)
 
     operating = static["currents"][OPERATING_ICP]
-    worst_spur, _ = worse_sideband(spurs[OPERATING_ICP])
-    lowest_spur, _ = worse_sideband(spurs[LOWEST_ICP])
     errors = phase_errors(static, ripples[OPERATING_ICP]["overlap"])
-    return {"ref_spur_dbc": worst_spur,
-            "ref_spur_icp0_dbc": lowest_spur,
-            "locked_lead_ps": ripples[OPERATING_ICP]["lead"] * 1e12,
-            "kvco_ghz_per_v": kvco / 1e9,
-            "leakage_na": operating["leak_worst_na"],
-            "mismatch_pct": static["mismatch"]["nominal_pct"],
-            "static_phase_error_ps": measure.worst_magnitude(list(errors.values())) * 1e12}
+    figures = {"ref_spur_dbc": worse_sideband(spurs[OPERATING_ICP])[0]}
+    if LOWEST_ICP in spurs:
+        figures["ref_spur_icp0_dbc"] = worse_sideband(spurs[LOWEST_ICP])[0]
+    figures.update({"locked_lead_ps": ripples[OPERATING_ICP]["lead"] * 1e12,
+                    "kvco_ghz_per_v": kvco / 1e9,
+                    "leakage_na": operating["leak_worst_na"],
+                    "mismatch_pct": static["mismatch"]["nominal_pct"],
+                    "static_phase_error_ps": measure.worst_magnitude(list(errors.values())) * 1e12})
+    return figures
 
 
 def phase_errors(static, overlap_s):
@@ -753,6 +759,9 @@ def report(ctx, oscillator, static, ripples, spurs, filter_values):
           + f"; 7.0 GHz at {oscillator['vctrl']:.4f} V, Kvco {oscillator['kvco'] / 1e9:.2f} GHz/V")
 
     for icp, found in ripples.items():
+        if isinstance(found, str):
+            print(f"  icp {icp}: no ripple run, {found}")
+            continue
         print(f"  icp {icp}: drift a cycle against lead: " + ", ".join(
             f"{lead * 1e12:+.2f} ps {drift * 1e6:+.4f} uV" for lead, drift in sorted(found["points"])))
         print(f"    zero-charge lead {found['lead'] * 1e12:+.3f} ps (ref ahead of fdiv); "

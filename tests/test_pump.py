@@ -218,7 +218,7 @@ UP = 100e-6
 SLOPE = UP / (FILTER[1] + FILTER[2])
 
 
-@pytest.mark.parametrize("zero", [-3e-12, 2.5e-12, 30e-12, -150e-12, 600e-12])
+@pytest.mark.parametrize("zero", [-3e-12, 2.5e-12, 30e-12, -150e-12, 800e-12])
 def test_zero_charge_lead_found_inside_and_beyond_the_first_pair(monkeypatch, zero):
     leads = fake_pump(monkeypatch, lambda lead: SLOPE * (lead - zero))
     lead, points = pump.zero_charge_lead(FakeContext(), 0.35, 2, UP, FILTER, None)
@@ -244,7 +244,7 @@ def test_zero_charge_lead_refuses_a_wrong_slope(monkeypatch, slope):
         pump.zero_charge_lead(FakeContext(), 0.35, 2, UP, FILTER, None)
 
 
-@pytest.mark.parametrize("zero", [700e-12, -2e-9])
+@pytest.mark.parametrize("zero", [850e-12, -2e-9])
 def test_zero_charge_lead_gives_up_beyond_its_range(monkeypatch, zero):
     # a drift that stops following the lead beyond 20 ps never reaches zero
     fake_pump(monkeypatch, lambda lead: SLOPE * (max(-20e-12, min(20e-12, lead)) - zero))
@@ -287,8 +287,8 @@ def test_locked_times_place_the_edges():
     assert times["enable"] == pytest.approx(1e-9 - 5e-12)
     assert times["stop"] > 10e-9 + 3 * PERIOD / 4
     assert pump.locked_times(-5e-12, 3)["enable"] == pytest.approx(1e-9)
-    assert pump.locked_times(700e-12, 3)["enable"] == pytest.approx(0.3e-9)
-    for lead, cycles in ((800e-12, 3), (-800e-12, 3), (float("nan"), 3), (0.0, 1)):
+    assert pump.locked_times(850e-12, 3)["enable"] == pytest.approx(0.15e-9)
+    for lead, cycles in ((950e-12, 3), (-950e-12, 3), (float("nan"), 3), (0.0, 1)):
         with pytest.raises(ValueError):
             pump.locked_times(lead, cycles)
 
