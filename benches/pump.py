@@ -204,9 +204,10 @@ LARGEST_LEAD = 900e-12
 STOP_MARGIN = 50e-12
 
 # Step bound of the locked runs, set by a Verilog-A element from the known edge times
-# The detector's latches need a few picoseconds through their events (2.5 ps holds at
-# every corner), and the pump's pulse needs 1 ps: at a plain 4 ps limit the fundamental
-# of the ripple read 16 % low and the net charge 21 % low against a 1 ps run at tt.
+# The pump's pulse needs 1 ps: under a plain 4 ps limit the fundamental of the ripple read
+# 16 % low and the net charge 21 % low against a 1 ps run at tt. With these windows the
+# drift and the fundamental came within 0.1 % of 1 ps runs at tt and ff_cold, for about
+# a seventh of the CPU.
 EDGE_STEP = 1e-12
 FINE_STEP = 2.5e-12
 COARSE_STEP = 100e-12
@@ -256,9 +257,8 @@ endmodule
 # Search for the zero-charge lead
 # Short runs first measure the drift on either side of zero lead; a pair that does not
 # bracket zero is extended along its secant, one run at a time. Then runs at the crossing
-# until one drifts by less than LEAD_TOLERANCE's worth: the drift bends where ref and fdiv
-# meet, and at tt the crossing of the first pair alone sat 0.15 ps off, which moved the
-# fundamental of the ripple by 8 %.
+# until one drifts by less than LEAD_TOLERANCE's worth. The drift bends where ref and fdiv
+# meet, and at tt the crossing of the first pair alone sat 0.15 ps off.
 SEARCH_LEADS = (-8e-12, 8e-12)
 SEARCH_CYCLES = 2
 SEARCH_RUNS = 6
