@@ -268,9 +268,11 @@ LEAD_TOLERANCE = 0.25e-12
 # The drift's slope against the lead must be Icp / (C1 + C2) within this share
 SLOPE_AGREEMENT = 0.3
 
-# Ripple run: its first cycles settle the pump's amplifiers after the release
-RIPPLE_CYCLES = 8
-MEASURED_CYCLES = 4
+# Ripple run: the first cycles after the release settle, and the fundamental of each of
+# the last ones must agree with their mean within STEADY_AGREEMENT
+RIPPLE_CYCLES = 6
+MEASURED_CYCLES = 3
+STEADY_AGREEMENT = 0.02
 HARMONICS = 10
 SAMPLES_PER_CYCLE = 16384
 
@@ -615,11 +617,21 @@ def ripple(ctx, vctrl, icp, up_current, filter_values, model):
     each = [abs(harmonics(data["time"], data["vctrl"], start + period * cycle, 1,
                           float(measured[cycle]), count=1)[0])
             for cycle in range(MEASURED_CYCLES)]
+    check_steady(each, name)
     window = (data["time"] >= start) & (data["time"] <= start + MEASURED_CYCLES * period)
     level = data["vctrl"][window] - drift * (data["time"][window] - start) / period
     return {"icp": icp, "lead": lead, "points": points, "drift": drift, "harmonics": found,
             "each_cycle": each, "peak_to_peak": float(level.max() - level.min()),
             "overlap": overlap(ctx, data, start), "run": name}
+
+
+def check_steady(values, name, agreement=STEADY_AGREEMENT):
+    """PumpError unless every value lies within agreement of their mean."""
+    values = np.asarray(values, dtype=float)
+    mean = float(np.mean(values))
+    if not (mean > 0 and np.all(np.abs(values - mean) <= agreement * mean)):
+        raise PumpError(f"{name}: the fundamental is not steady over the measured cycles: "
+                        + ", ".join(f"{value * 1e6:.3f}" for value in values) + " uV")
 
 
 def overlap(ctx, data, start):

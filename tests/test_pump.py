@@ -100,6 +100,17 @@ def test_narrow_pulses_give_their_fourier_series():
         assert amplitude == pytest.approx(expected, rel=0.01)
 
 
+@pytest.mark.parametrize("values", [[3.40e-6, 3.39e-6, 3.38e-6], [3.38e-6, 3.39e-6, 3.40e-6]])
+def test_steady_fundamental_passes(values):
+    pump.check_steady(values, "run")
+
+
+@pytest.mark.parametrize("values", [[3.6e-6, 3.4e-6, 3.3e-6], [3.3e-6, 3.4e-6, 3.6e-6], [0.0, 0.0, 0.0]])
+def test_settling_fundamental_fails(values):
+    with pytest.raises(pump.PumpError):
+        pump.check_steady(values, "run")
+
+
 # Sidebands
 
 def bessel(order, value):
