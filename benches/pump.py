@@ -256,9 +256,9 @@ endmodule
 
 # Search for the zero-charge lead
 # Short runs first measure the drift on either side of zero lead; a pair that does not
-# bracket zero is extended along its secant, one run at a time. Then runs at the crossing
-# until one drifts by less than LEAD_TOLERANCE's worth. The drift bends where ref and fdiv
-# meet, and at tt the crossing of the first pair alone sat 0.15 ps off.
+# bracket zero is extended along its secant, one run at a time, and runs at the crossing
+# follow until one drifts by less than LEAD_TOLERANCE's worth. The drift bends where ref
+# and fdiv meet, and at tt the crossing of the first pair alone sat 0.15 ps off.
 SEARCH_LEADS = (-8e-12, 8e-12)
 SEARCH_CYCLES = 2
 SEARCH_RUNS = 6
@@ -586,8 +586,8 @@ def zero_charge_lead(ctx, vctrl, icp, up_current, filter_values, model):
             lead = zero_crossing(points)
         except ValueError:
             lead = None
-        if lead is not None and min(abs(drift) for _, drift in points) <= LEAD_TOLERANCE * slope:
-            return lead, points
+        if min(abs(drift) for _, drift in points) <= LEAD_TOLERANCE * slope:
+            return (lead if lead is not None else secant_lead(points)), points
         if len(points) >= SEARCH_RUNS:
             if lead is not None:
                 return lead, points

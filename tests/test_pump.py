@@ -248,6 +248,17 @@ def test_zero_charge_lead_refines_a_bent_drift(monkeypatch):
     assert lead == pytest.approx(-0.8e-12, abs=0.01e-12)
 
 
+def test_zero_charge_lead_stops_near_zero_without_a_bracket(monkeypatch):
+    # beyond 20 ps the drift is 0.1 ps worth lower, so the secant lands just short of zero
+    def shifted(lead):
+        return SLOPE * (lead - 30e-12 - (0.1e-12 if lead > 20e-12 else 0.0))
+
+    leads = fake_pump(monkeypatch, shifted)
+    lead, points = pump.zero_charge_lead(FakeContext(), 0.35, 2, UP, FILTER, None)
+    assert len(leads) == 3
+    assert lead == pytest.approx(30.1e-12, abs=0.01e-12)
+
+
 @pytest.mark.parametrize("slope", [-SLOPE, 2 * SLOPE, SLOPE / 2, 0.0])
 def test_zero_charge_lead_refuses_a_wrong_slope(monkeypatch, slope):
     fake_pump(monkeypatch, lambda lead: slope * (lead - 1e-12))
