@@ -59,11 +59,14 @@ def model(ctx):
     # bench at its last corner waits for the first of them to finish, which is this one.
     # A planted fault also reruns this bench alone at every corner.
     ctx.workers = max(ctx.workers, MODEL_WORKERS)
-    parameters = model_bench.measure(ctx)
+    runs = {}
+    parameters = model_bench.measure(ctx, runs)
     path = ctx.folder / "model_parameters.json"
     path.write_text(parameters.to_json())
     figures = model_bench.rows(ctx, parameters)
     figures["lock_time_us"] = model_bench.lock_time(ctx, path)
+    figures["jitter_rms_ps"] = model_bench.jitter_rms(
+        ctx, parameters, runs, f"signoff sim signoff/hurtleclk.toml model --corner {ctx.name}")
     print_figures("model", figures)
 
 

@@ -1,5 +1,6 @@
 """Model bench: every parameter of the loop model measured at the bench's corner, and the model's rows."""
 
+import json
 import math
 import os
 import re
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import ilfd
+import jitter
 import osc
 import pump
 import spice
@@ -670,8 +672,12 @@ def measure_latency(ctx, frequency, swing):
 
 # Whole measurement
 
-def measure(ctx):
-    """Every parameter of the loop model at ctx's corner, schematic."""
+def measure(ctx, jitter_runs=None):
+    """Every parameter of the loop model at ctx's corner, schematic.
+
+    With a dict for jitter_runs, the jitter runs of the 7 GHz band go in the same pool and
+    their results into that dict.
+    """
     vdd = ctx.vdd
     middle = vdd / 2
     controls = control_points(vdd)
@@ -696,6 +702,8 @@ def measure(ctx):
                   for band, job in tuning_jobs.items() for vctrl, frequency in job.result()]
         law = fit_tuning(points, degree=TUNING_DEGREE, centre=middle, low=controls[0], band_degree=2,
                          high=controls[-1])
+        if jitter_runs is not None:
+            jitter_runs.update(jitter.start(ctx, pool, law))
 
         # divider at the 7 GHz band
         band = nearest_band(law, middle, TARGET_HZ)
@@ -711,6 +719,8 @@ def measure(ctx):
         detector = detector_job.result()
         trims = {trim: job.result() for trim, job in trim_jobs.items()}
         latency = latency_job.result()
+        if jitter_runs is not None:
+            jitter_runs.update(jitter.collect(jitter_runs))
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -810,6 +820,15 @@ def rows(ctx, parameters):
           f"least margin at N = {found['pm_min'][1]}")
     return {"bw_min_mhz": found["bw_min"][0] / 1e6, "bw_max_mhz": found["bw_max"][0] / 1e6,
             "pm_min_deg": found["pm_min"][0]}
+
+
+def jitter_rms(ctx, parameters, runs, plot_command):
+    """Random jitter estimate at 7.0 GHz (ps), printed with its sources; its spectra go to
+    phase_noise.json for the plot."""
+    result = jitter.estimate(ctx, parameters, runs, jitter.detector_delay(ctx))
+    data = jitter.plot_data(ctx, result, plot_command)
+    (ctx.folder / "phase_noise.json").write_text(json.dumps(data, indent=1) + "\n")
+    return jitter.report(ctx, result)
 
 
 def lock_time(ctx, parameters_path):

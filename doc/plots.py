@@ -1,8 +1,10 @@
 """Plots for the datasheet at one corner.
 
 doc/tuning_tt.png is drawn from doc/tuning_tt.json, which `make tuning` writes
-(benches/tuning_sweep.py), and doc/lock_tt.png from the loop bench's run folder:
-    python3 doc/plots.py [--loop LOOP_RUN_FOLDER] [tuning] [lock]
+(benches/tuning_sweep.py), doc/lock_tt.png from the loop bench's run folder, and
+doc/phase_noise_tt.png from doc/phase_noise_tt.json, the phase_noise.json that the model
+bench writes at tt (signoff sim signoff/hurtleclk.toml model --corner tt --out DIR):
+    python3 doc/plots.py [--loop LOOP_RUN_FOLDER] [tuning] [lock] [phase_noise]
 The loop folder defaults to that of `make loop CORNER=tt`.
 """
 
@@ -29,6 +31,10 @@ RUN_KEYS = ("bench", "tree", "ngspice", "cpu_s")
 
 
 class TuningError(ValueError):
+    pass
+
+
+class PhaseNoiseError(ValueError):
     pass
 
 
@@ -103,19 +109,79 @@ def lock(folder, out, vdd):
     figure.savefig(out)
 
 
+PHASE_NOISE_KEYS = ("generated", "corner", "carrier_hz", "band_hz", "frequency_hz", "ssb_dbc",
+                    "total_dbc", "ring_free_dbc", "jitter_ps", "total_ps")
+SOURCE_LABELS = {"vco": "ring", "replica": "replica bias", "r1": "filter R1", "pump": "charge pump",
+                 "reference": "reference path", "dividers": "dividers"}
+
+
+def read_phase_noise(path):
+    """The model bench's phase_noise.json, checked: every curve one finite value a frequency."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise PhaseNoiseError(f"{path}: {error}") from error
+    missing = [key for key in PHASE_NOISE_KEYS if key not in data]
+    if missing:
+        raise PhaseNoiseError(f"{path}: no {', '.join(missing)}")
+    frequency = data["frequency_hz"]
+    if len(frequency) < 10 or any(right <= left for left, right in zip(frequency, frequency[1:])):
+        raise PhaseNoiseError(f"{path}: frequencies must rise, ten or more")
+    curves = dict(data["ssb_dbc"], total=data["total_dbc"], free=data["ring_free_dbc"])
+    unknown = set(data["ssb_dbc"]) - set(SOURCE_LABELS)
+    if unknown:
+        raise PhaseNoiseError(f"{path}: unknown sources {', '.join(sorted(unknown))}")
+    for name, values in curves.items():
+        if len(values) != len(frequency) or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                for value in values):
+            raise PhaseNoiseError(f"{path}: curve {name} is not one finite value a frequency")
+    if set(data["jitter_ps"]) != set(data["ssb_dbc"]):
+        raise PhaseNoiseError(f"{path}: the jitter shares name other sources than the curves")
+    return data
+
+
+def phase_noise(path, out):
+    data = read_phase_noise(path)
+    frequency = np.array(data["frequency_hz"])
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    axes.semilogx(frequency, data["ring_free_dbc"], color="grey", linestyle=":", linewidth=1,
+                  label="ring free-running")
+    for name, values in sorted(data["ssb_dbc"].items(), key=lambda item: -data["jitter_ps"][item[0]]):
+        axes.semilogx(frequency, values, linewidth=1,
+                      label=f"{SOURCE_LABELS[name]} ({data['jitter_ps'][name]:.2f} ps)")
+    axes.semilogx(frequency, data["total_dbc"], color="black", linewidth=1.5,
+                  label=f"total ({data['total_ps']:.2f} ps rms)")
+    low, high = data["band_hz"]
+    axes.axvspan(low, high, color="tab:blue", alpha=0.05)
+    top = max(max(values) for values in [data["total_dbc"], data["ring_free_dbc"]])
+    axes.set_ylim(top - 90, top + 5)
+    axes.set_xlabel("offset from 7.0 GHz (Hz)")
+    axes.set_ylabel("L(f) at the output (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, schematic, {data['corner']} (estimate)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, loc="lower left")
+    figure.text(0.01, 0.01, "from .noise at bias points and the ISF, integrated over the shaded band",
+                fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet plots at tt")
-    parser.add_argument("plots", nargs="*", help="tuning, lock or both (default)")
+    parser.add_argument("plots", nargs="*", help="tuning, lock, phase_noise (default all)")
     parser.add_argument("--loop", type=Path, default=SIM / "hurtleclk.sim.loop" / "spec" / "loop" / "tt")
     arguments = parser.parse_args(argv[1:])
-    unknown = set(arguments.plots) - {"tuning", "lock"}
+    unknown = set(arguments.plots) - {"tuning", "lock", "phase_noise"}
     if unknown:
         parser.error(f"no plot {', '.join(sorted(unknown))}")
-    chosen = arguments.plots or ["tuning", "lock"]
+    chosen = arguments.plots or ["tuning", "lock", "phase_noise"]
     if "tuning" in chosen:
         tuning(ROOT / "doc" / "tuning_tt.json", ROOT / "doc" / "tuning_tt.png")
     if "lock" in chosen:
         lock(arguments.loop, ROOT / "doc" / "lock_tt.png", 0.7)
+    if "phase_noise" in chosen:
+        phase_noise(ROOT / "doc" / "phase_noise_tt.json", ROOT / "doc" / "phase_noise_tt.png")
 
 
 if __name__ == "__main__":
