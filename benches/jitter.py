@@ -1,7 +1,6 @@
 """Random jitter at 7.0 GHz: the ring's ISF by charge kicks, .noise of its devices around the
 cycle and of the loop's other sources, each shaped by the loop model at the bench's corner."""
 
-import json
 import math
 import re
 import threading
@@ -13,7 +12,6 @@ import osc
 import pump
 import spice
 from model import noise
-from model.linear import Loop
 from model.measure import edges
 from model.pll import REFERENCE_HZ, channel_ratio, linear_view, select_band
 
@@ -24,10 +22,11 @@ ICP = 2
 
 # Kicks
 # About 1 fC, 3 ps wide, into one ring node. A +q run and a -q run are read against each
-# other, so their difference is twice the odd part of the response and no unkicked run is
-# needed. Each kick lands 0.382 of a period later in the cycle than the one before, which
-# spreads the phases whatever the ring's exact period. After a kick the bias loop takes
-# about four periods to settle, so the shift is read from five periods on.
+# other, so half their difference is the odd part of the response and no unkicked run is
+# needed. Each kick lands 0.382 of a period later in the cycle than the one before, on
+# the ring's own period from a short run first: the tuning law can be a percent off, and
+# a step near a simple fraction would bunch the phases. After a kick the edge shift
+# overshoots and settles within about 2 % by five periods, where it is read.
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 3e-12
 KICK_EDGE = 1e-12
@@ -37,6 +36,9 @@ ISF_KICKS = 20
 CHECK_KICKS = 3
 CHECK_NODES = ("ph1", "ph3")
 SETTLE_PERIODS = 8
+PERIOD_RUN = 2.5e-9
+PERIOD_STEP = 2e-12
+PERIOD_FROM = 1.0e-9
 TAIL_PERIODS = 6
 ISF_STEP = 1e-12
 LARGEST_PHASE_GAP = 0.12
@@ -105,15 +107,29 @@ def _kick_line(name, node, centre, current):
     return f"{name} 0 {node} pwl(" + " ".join(f"{_number(t)} {_number(i)}" for t, i in points) + ")"
 
 
-def isf_deck(ctx, band, vctrl, sign, guess, attempt=0):
-    period = 1 / CARRIER_HZ
+def _ring_lines(ctx, band, vctrl):
+    lines = [line for line in osc._fixture(ctx, band) if not line.startswith(("Vctrl", "Xclkout", "Cclkout"))]
+    lines += [f"Vctrl vctrl 0 {_number(vctrl)}"] + BUFFER_LOAD
+    lines.append(osc.kick(ctx, band, "Istart", "ph3", "ph0"))
+    return lines
+
+
+def period_deck(ctx, band, vctrl, guess, attempt=0):
+    """The ring alone for a few periods, to place the kicks."""
+    lines = [ctx.preamble(f"jitter ring period, band {band}").rstrip("\n")] + _ring_lines(ctx, band, vctrl)
+    step = PERIOD_STEP * osc.RETRY_STEP ** attempt
+    lines += [""] + osc._options(attempt, guess)
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_number(step / 4)} {_number(PERIOD_RUN)} 0 {_number(step)}",
+              "let diff = v(ph0) - v(ph3)", "wrdata period.txt diff", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def isf_deck(ctx, band, vctrl, sign, guess, period, attempt=0):
     plan = kick_plan(period)
     lines = [ctx.preamble(f"jitter ISF, band {band}, kicks of {'+' if sign > 0 else '-'}"
                           f"{KICK_CHARGE * 1e15:g} fC").rstrip("\n")]
-    lines += [line for line in osc._fixture(ctx, band)
-              if not line.startswith(("Vctrl", "Xclkout", "Cclkout"))]
-    lines += [f"Vctrl vctrl 0 {_number(vctrl)}"] + BUFFER_LOAD
-    lines.append(osc.kick(ctx, band, "Istart", "ph3", "ph0"))
+    lines += _ring_lines(ctx, band, vctrl)
     current = sign * KICK_CHARGE / KICK_WIDTH
     lines += [_kick_line(f"Ikick{index}", node, centre, current)
               for index, (node, centre) in enumerate(plan)]
@@ -340,11 +356,6 @@ def replica_deck(ctx, vctrl):
                              "wrdata replica.txt inoise_spectrum", ".endc", ".end", ""])
 
 
-def read_input_spectrum(path):
-    """(frequency, V^2/Hz) of an inoise_spectrum file."""
-    return read_spectrum(path)
-
-
 # Whole estimate
 
 def gate_devices(vdd):
@@ -376,22 +387,46 @@ class Ledger:
             self.simulated_ns += simulated_ns
 
 
-def run_isf(ctx, ledger, band, vctrl, sign, guess):
-    """One ISF run, tried again with shorter steps after a numerical abort."""
-    name = f"jitter_isf_{'plus' if sign > 0 else 'minus'}"
+def _retried(ctx, ledger, name, make, simulated_ns):
+    """Run make(attempt) in its own folder, again with shorter steps after a numerical abort."""
     folder = ctx.folder / name
     for attempt in range(osc.ATTEMPTS):
-        deck, stop = isf_deck(ctx, band, vctrl, sign, guess, attempt)
         try:
-            _, cpu = spice.run(deck, folder, name)
+            _, cpu = spice.run(make(attempt), folder, name)
         except spice.SimulationError:
             log = folder / f"{name}.log"
             text = log.read_text(errors="replace") if log.exists() else ""
             if attempt + 1 < osc.ATTEMPTS and osc.NUMERICAL_ABORT.search(text):
                 continue
             raise
-        ledger.add(ctx, name, stop * 1e9, cpu)
-        return read_wave(folder / "wave.txt")
+        ledger.add(ctx, name, simulated_ns, cpu)
+        return folder
+
+
+def ring_period(ctx, ledger, band, vctrl, guess):
+    """The ring's period (s) on the band at vctrl, from rising crossings after PERIOD_FROM."""
+    folder = _retried(ctx, ledger, "jitter_period", lambda attempt: period_deck(ctx, band, vctrl, guess, attempt),
+                      PERIOD_RUN * 1e9)
+    import model_bench
+
+    columns = model_bench.read_columns(folder / "period.txt", ["diff"])
+    rises = edges(columns["time"], columns["diff"], 0.0)
+    rises = rises[rises > PERIOD_FROM]
+    if rises.size < 4:
+        raise JitterError(f"{rises.size} periods in the period run, too few")
+    period = float(np.mean(np.diff(rises)))
+    if abs(period * CARRIER_HZ - 1) > 0.05:
+        raise JitterError(f"the ring runs at {1e-9 / period:.3f} GHz, not near {CARRIER_HZ / 1e9:.1f}")
+    return period
+
+
+def run_isf(ctx, ledger, band, vctrl, sign, guess, period):
+    """One ISF run's waveforms."""
+    name = f"jitter_isf_{'plus' if sign > 0 else 'minus'}"
+    _, stop = isf_deck(ctx, band, vctrl, sign, guess, period)
+    folder = _retried(ctx, ledger, name, lambda attempt: isf_deck(ctx, band, vctrl, sign, guess, period, attempt)[0],
+                      stop * 1e9)
+    return read_wave(folder / "wave.txt")
 
 
 def start(ctx, pool, tuning):
@@ -403,9 +438,10 @@ def start(ctx, pool, tuning):
     ledger = Ledger()
     operating = osc._operating_points(ctx, [band], "jitter")
     guess = osc._guess(operating, band)
-    return {"band": band, "vctrl": vctrl, "ledger": ledger,
-            "plus": pool.submit(run_isf, ctx, ledger, band, vctrl, +1, guess),
-            "minus": pool.submit(run_isf, ctx, ledger, band, vctrl, -1, guess),
+    period = ring_period(ctx, ledger, band, vctrl, guess)
+    return {"band": band, "vctrl": vctrl, "ledger": ledger, "period": period,
+            "plus": pool.submit(run_isf, ctx, ledger, band, vctrl, +1, guess, period),
+            "minus": pool.submit(run_isf, ctx, ledger, band, vctrl, -1, guess, period),
             "pump": pool.submit(_run_spectrum, ctx, ledger, pump_deck(ctx, vctrl), "jitter_pump", "pump.txt"),
             "replica": pool.submit(_run_spectrum, ctx, ledger, replica_deck(ctx, vctrl), "jitter_replica",
                                    "replica.txt")}
@@ -494,7 +530,7 @@ def estimate(ctx, parameters, runs, detector_delay):
     """model.jitter_rms_ps and what it is made of, printed; the spectra go to phase_noise.json."""
     band, vctrl, ledger = runs["band"], runs["vctrl"], runs["ledger"]
     plus, minus = runs["plus"], runs["minus"]
-    isf = analyse_isf(plus, minus, 1 / CARRIER_HZ)
+    isf = analyse_isf(plus, minus, runs["period"])
     ring = ring_noise(ctx, ledger, isf, plus)
     frequency = ring["frequency"]
     loop = linear_view(parameters, RATIO, band)
