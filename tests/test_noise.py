@@ -329,3 +329,41 @@ def test_split_spectrum_takes_white_from_the_top_of_the_sweep():
     assert flicker[0] == pytest.approx(psd[0] - psd[-1])
     with pytest.raises(jitter.JitterError):
         jitter.split_spectrum(frequency[:4], psd[:4])
+
+
+# Plot input
+
+def phase_noise_data(points=12):
+    frequency = [1e4 * 10 ** (index / 2) for index in range(points)]
+    curve = [-80.0 - index for index in range(points)]
+    return {"generated": "test", "corner": "tt", "carrier_hz": 7e9, "band_hz": [1e5, 125e6],
+            "frequency_hz": frequency, "ssb_dbc": {"vco": curve, "r1": curve}, "total_dbc": curve,
+            "ring_free_dbc": curve, "jitter_ps": {"vco": 1.0, "r1": 0.5}, "total_ps": 1.12}
+
+
+def test_the_phase_noise_plot_reads_a_whole_file_and_refuses_a_garbled_one(tmp_path):
+    import json
+    sys.path.insert(0, str(ROOT / "doc"))
+    import plots
+
+    path = tmp_path / "phase_noise.json"
+    path.write_text(json.dumps(phase_noise_data()))
+    assert plots.read_phase_noise(path)["total_ps"] == pytest.approx(1.12)
+    plots.phase_noise(path, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 1000
+
+    for change in ({"total_dbc": [-80.0] * 11}, {"jitter_ps": {"vco": 1.0}},
+                   {"ssb_dbc": {"vco": [-80.0] * 11 + [float("nan")], "r1": [-80.0] * 12}}):
+        data = phase_noise_data()
+        data.update(change)
+        path.write_text(json.dumps(data))
+        with pytest.raises(plots.PhaseNoiseError):
+            plots.read_phase_noise(path)
+    data = phase_noise_data()
+    del data["carrier_hz"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(plots.PhaseNoiseError):
+        plots.read_phase_noise(path)
+    path.write_text("{not json")
+    with pytest.raises(plots.PhaseNoiseError):
+        plots.read_phase_noise(path)
