@@ -25,20 +25,21 @@ ICP = 2
 # other, so half their difference is the odd part of the response and no unkicked run is
 # needed. Each kick lands 0.382 of a period later in the cycle than the one before, on
 # the ring's own period from a short run first: the tuning law can be a percent off, and
-# a step near a simple fraction would bunch the phases. After a kick the edge shift
+# a step near a simple fraction would bunch the phases. That run steps as the kicked ones
+# do, since a coarser step alone moves the period by a few tenths of a percent, enough
+# to bunch 24 kicks. After a kick the edge shift
 # overshoots and settles within about 2 % by five periods, where it is read.
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 3e-12
 KICK_EDGE = 1e-12
 KICK_SPACING = 6.382
 KICK_SETTLED = 5.0
-ISF_KICKS = 20
-CHECK_KICKS = 3
+ISF_KICKS = 24
+CHECK_KICKS = 2
 CHECK_NODES = ("ph1", "ph3")
 SETTLE_PERIODS = 8
-PERIOD_RUN = 2.5e-9
-PERIOD_STEP = 2e-12
-PERIOD_FROM = 1.0e-9
+PERIOD_RUN = 3e-9
+PERIOD_FROM = 1.5e-9
 TAIL_PERIODS = 6
 ISF_STEP = 1e-12
 LARGEST_PHASE_GAP = 0.12
@@ -117,7 +118,7 @@ def _ring_lines(ctx, band, vctrl):
 def period_deck(ctx, band, vctrl, guess, attempt=0):
     """The ring alone for a few periods, to place the kicks."""
     lines = [ctx.preamble(f"jitter ring period, band {band}").rstrip("\n")] + _ring_lines(ctx, band, vctrl)
-    step = PERIOD_STEP * osc.RETRY_STEP ** attempt
+    step = ISF_STEP * osc.RETRY_STEP ** attempt
     lines += [""] + osc._options(attempt, guess)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 4)} {_number(PERIOD_RUN)} 0 {_number(step)}",
