@@ -27,21 +27,22 @@ ICP = 2
 # the ring's own period from a short run first: the tuning law can be a percent off, and
 # a step near a simple fraction would bunch the phases. That run steps as the kicked ones
 # do, since a coarser step alone moves the period by a few tenths of a percent, enough
-# to bunch 24 kicks. After a kick the edge shift
-# overshoots and settles within about 2 % by five periods, where it is read.
+# to bunch the kicks. After a kick the edge shift overshoots and then settles slowly: in
+# a run of one kick followed for 45 periods the shift five periods on was still 5 % above
+# its final value, so the ISF read here errs high by up to that.
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 3e-12
 KICK_EDGE = 1e-12
 KICK_SPACING = 6.382
 KICK_SETTLED = 5.0
-ISF_KICKS = 24
+ISF_KICKS = 20
 CHECK_KICKS = 2
 CHECK_NODES = ("ph1", "ph3")
 SETTLE_PERIODS = 8
-PERIOD_RUN = 3e-9
-PERIOD_FROM = 1.5e-9
+PERIOD_RUN = 2.5e-9
+PERIOD_FROM = 1.2e-9
 TAIL_PERIODS = 6
-ISF_STEP = 1e-12
+ISF_STEP = 1.2e-12
 LARGEST_PHASE_GAP = 0.12
 CHECK_AGREEMENT = 0.25
 
