@@ -144,14 +144,14 @@ def read_phase_noise(path):
 def phase_noise(path, out):
     data = read_phase_noise(path)
     frequency = np.array(data["frequency_hz"])
-    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=80)
+    axes.semilogx(frequency, data["total_dbc"], color="lightgrey", linewidth=5,
+                  label=f"total ({data['total_ps']:.2f} ps rms)")
     axes.semilogx(frequency, data["ring_free_dbc"], color="grey", linestyle=":", linewidth=1,
                   label="ring free-running")
     for name, values in sorted(data["ssb_dbc"].items(), key=lambda item: -data["jitter_ps"][item[0]]):
         axes.semilogx(frequency, values, linewidth=1,
                       label=f"{SOURCE_LABELS[name]} ({data['jitter_ps'][name]:.2f} ps)")
-    axes.semilogx(frequency, data["total_dbc"], color="black", linewidth=1.5,
-                  label=f"total ({data['total_ps']:.2f} ps rms)")
     low, high = data["band_hz"]
     axes.axvspan(low, high, color="tab:blue", alpha=0.05)
     top = max(max(values) for values in [data["total_dbc"], data["ring_free_dbc"]])
