@@ -333,9 +333,12 @@ def split_spectrum(frequency, psd):
 def pump_deck(ctx, vctrl):
     """Bias and pump at the locked state, both halves on, vctrl held through a silent 1 ohm."""
     base = pump._bench(ctx, "jitter pump noise, both halves on", ICP, hold_dummy=True)
-    base = base.replace(f"Vctrl vctrl 0 {ctx.vdd / 2}",
-                        f"Vctrl vctrl_source 0 {_number(vctrl)}\nRsense vctrl_source vctrl 1 noisy=0")
-    base = base.replace("Vdd vdd 0 ", "Vdd vdd 0 ac 0 dc ")
+    for old, new in ((f"Vctrl vctrl 0 {ctx.vdd / 2}\n",
+                      f"Vctrl vctrl_source 0 {_number(vctrl)}\nRsense vctrl_source vctrl 1 noisy=0\n"),
+                     ("Vdd vdd 0 ", "Vdd vdd 0 ac 0 dc ")):
+        if base.count(old) != 1:
+            raise JitterError(f"the pump bench's deck no longer holds {old.strip()!r} once")
+        base = base.replace(old, new)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                pump._set_state("both", ctx.vdd).rstrip(),
                f"noise v(vctrl, vctrl_source) vdd {NOISE_SWEEP}",
