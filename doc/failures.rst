@@ -223,3 +223,36 @@ and ss_hot done in 17 and 15 minutes, but the bench at ff_cold again started
 change the order). With the model bench at two decks a time, the loop bench at
 ff_cold started 4.7 minutes in, the spec rows took 18.5 minutes and the faults
 2.8, and the whole CI run 23.0 minutes.
+
+Jitter from the bias reference
+------------------------------
+
+The first jitter estimate (model bench, commit 0b38359) gave 20.78 ps at tt,
+21.52 ps at ss_hot and 17.46 ps at ff_cold against the specification's 5 ps.
+Of that, 98.5 to 99.2 % of the power was the replica bias term. The noise at
+vbp at tt, 1 MHz, was 20.8 nV/√Hz and white from 1 to 10 MHz. The bias
+reference chain gave about 89 % of its power (Nreference 8.9, the bias block's
+Nout_rep 8.5, Npass 8.1, Rbot 8.0, Rtop 6.6 and Rset 5.3 nV/√Hz), and the vbp
+diode and Noffset 4.7 and 4.5 nV/√Hz. Noffset copies the 10 µA reference 4.5
+times into the diode that sets the ring's current, so the reference's
+fractional noise, about 2e-7/√Hz, became the ring's fractional frequency
+noise. The ring's own devices gave 1.9 ps. The plan's budget had no line for
+the bias and gave the oscillator 0.6 ps on a figure of merit near −158 dBc/Hz.
+The ring measured −152 dBc/Hz.
+
+Attempts, each an estimate of the same bench with the circuit changed in a copy:
+
+1. An RC of 200 kΩ and 2 pF on Noffset's gate gave 8.66 ps at tt for the
+   replica term. With 4 and 8 times the current in the diode, Noffset and the
+   transconductors it gave 6.3 and 5.79 ps, and the filter resistor's own
+   noise then dominated (15.8 of 17.5 nV/√Hz at 1 MHz).
+2. An RC of 20 kΩ and 40 pF with 16 times the current gave a replica term of
+   1.99, 2.11 and 1.77 ps and totals of 2.83, 3.35 and 2.41 ps (tt, ss_hot,
+   ff_cold), for about 0.5 mW more.
+3. That filter broke start-up. The 40 pF gate charged from the 10 µA
+   reference took microseconds, and with a start-up helper the gate was still
+   13 mV low at 200 ns, which left vbp 10 mV high (about 12 % in f) and still
+   moving at 3 µs, against the sequencer's 0.1 µs of power-up.
+4. Sixteen times the current without a filter gave 19.64 ps.
+5. A loop bandwidth 1.31 times wider, in the model alone, gave 18.27, 18.65
+   and 15.51 ps, and put ff_cold's bandwidth over 16 MHz.
