@@ -1,4 +1,4 @@
-"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, model, loop, pump)."""
+"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, divider, model, loop, pump)."""
 
 import json
 import os
@@ -33,7 +33,6 @@ def print_figures(prefix, figures):
 
 def osc(ctx):
     import osc as oscillator
-    import ilfd
 
     result = oscillator.measure(ctx)
     table = {"corner": ctx.name, "controls": oscillator.control_points(ctx.vdd),
@@ -44,12 +43,18 @@ def osc(ctx):
         cells = " ".join(f"{value:7.3f}" for value in points)
         print(f"  band {band:2d}: {cells}   Kvco/f {result['kvco_per_v'][band]:5.2f} /V")
 
-    ratios = ilfd.ratio(ctx, bands=(0, 15, 31))
-    for band, value in sorted(ratios.items()):
-        print(f"  ilfd band {band:2d}: 2 f_ilfd / f_vco = {value:.3f} with inj_en = 0 at vdd/2")
-
     print_figures("osc", {"fmin_ghz": result["fmin_ghz"], "fmax_ghz": result["fmax_ghz"],
                           "band_overlap_pct": result["band_overlap_pct"]})
+
+
+def divider(ctx):
+    import divider as divider_bench
+
+    result = divider_bench.measure(ctx)
+    least, _ = divider_bench.report(ctx, result)
+    if result["failed"]:
+        raise divider_bench.DividerError(f"{len(result['failed'])} cases failed")
+    print_figures("divider", {"lock_margin_pct": least})
 
 
 def model(ctx):
@@ -83,7 +88,7 @@ def pump(ctx):
     print_figures("pump", charge_pump.run(ctx))
 
 
-MODES = {"osc": osc, "model": model, "loop": loop, "pump": pump}
+MODES = {"osc": osc, "divider": divider, "model": model, "loop": loop, "pump": pump}
 
 
 def main(argv):

@@ -1,0 +1,682 @@
+"""Divider bench: the ILFD's locking range at both ends of each band's control span, trimmed and with mismatch."""
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import ilfd
+import mismatch
+import osc
+import spice
+
+sys.path.insert(0, str(spice.ROOT))
+from model.measure import edges  # noqa: E402
+
+# Logic's counts
+# A calibration window counts cnt_tap (the ILFD's output divided by 2) over 32 reference
+# cycles of 4 ns. The gate's phase against cnt_tap is not known, so the count is taken as
+# the whole cnt_tap cycles in the gate, floor(128 ns * f_ilfd / 2).
+REFERENCE_HZ = 250e6
+WINDOW_CYCLES = 32
+TAP_DIVIDE = 2
+TRIM_BITS = 4
+BAND_BITS = 5
+END_REACH = 15
+LOWEST_CHANNEL_HZ, HIGHEST_CHANNEL_HZ = 4.0e9, 7.0e9
+
+CI_BANDS = (0, 31)
+PROBE_BAND = 16
+
+# Oscillator runs
+# The ring runs alone, as in the oscillator bench, at each control point. Its ph1
+# waveform (common mode and three harmonics) and its vbn and vbp are taken after
+# OSC_SETTLE and stand in for the ring in the divider's own runs.
+# Band 0 runs at about 1.45 GHz at vlo at ss_hot and each later point at least 1.5
+# times faster, so every window holds at least five periods.
+OSC_SETTLE = 2.0e-9
+OSC_WINDOWS = (3.5e-9, 2.0e-9, 1.5e-9)
+OSC_STEP = 3e-12
+HARMONICS = 3
+
+# Divider runs
+# The ILFD alone, its bias held at the ring's vbn and vbp, since at the top level the
+# ring's tail and load gates hold both nodes far more firmly than the replica bias alone.
+# Every span is a count of divider cycles at its own injection frequency, and the time
+# step is set from the oscillator's frequency at the span end.
+STEPS_PER_INJECTION = 28
+FREE_SETTLE = 4
+FREE_WINDOW = 5
+LOCK_SPAN = 6
+RELOCK_SPAN = 8
+STEP_SPAN = 4
+
+# Locking range
+# From lock at the oscillator's frequency the injection steps outwards, phase-continuous,
+# through OFFSETS (shares of that frequency), up first, then back to the oscillator's
+# frequency to lock again, then down. An edge lies between the last step that holds lock
+# and the first that loses it, and is taken at their midpoint. Lock is judged over the
+# last JUDGED divider cycles of a step (LOCK_JUDGED at the oscillator's frequency): each
+# must span exactly two injection cycles, and the divider's phase against the injection
+# must settle, moving by less than LOCK_DRIFT injection cycles in the last cycle or by
+# less than LOCK_DECAY of the cycle before. A step near an edge settles slowly and can
+# read as lost, which moves that edge inwards by at most one step.
+# Fixed-frequency runs put the tt, band 26 edges at +12 % and -13 % of the oscillator, so
+# the steps are fine near it, where a failing margin would lie, and coarser further out.
+# Far out the ILFD can lock to the injection at 5:2 or 7:3 instead, which reads as lost
+# 2:1 lock, as it should. Adler's law fitted to beats 15 to 30 % out gave edges that such
+# fractional locks spoil, so the bench does not use it.
+OFFSETS = (0.03, 0.06, 0.10, 0.15, 0.21, 0.29, 0.40)
+JUDGED = 2
+LOCK_JUDGED = 3
+LOCK_DRIFT = 0.005
+LOCK_DECAY = 0.6
+
+SPAN_ENDS = ("vlo", "vhi")
+WAVE = "divider_wave.txt"
+
+
+class DividerError(RuntimeError):
+    pass
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+# Counts and the logic's searches
+
+def count(f_ilfd, reference_hz=REFERENCE_HZ, window=WINDOW_CYCLES):
+    """cnt_tap count the logic reads over one window from an ILFD at f_ilfd."""
+    if not (isinstance(f_ilfd, (int, float)) and math.isfinite(f_ilfd) and f_ilfd > 0):
+        raise ValueError(f"bad ILFD frequency {f_ilfd!r}")
+    return math.floor(window / reference_hz * f_ilfd / TAP_DIVIDE + 1e-9)
+
+
+def trim_search(count_at, count_a):
+    """The sequencer's trim search: (trim, codes tried) from count_at(trim) and count A.
+
+    Offset binary from 1000 (trim 0), a bit cleared when the count exceeds A. An end
+    code (-8 or 7) is a saturated trim and raises.
+    """
+    code = 1 << (TRIM_BITS - 1)
+    tried = []
+    for step in range(TRIM_BITS - 1, -1, -1):
+        tried.append(code - 8)
+        result = code & ~(1 << step) if count_at(code - 8) > count_a else code
+        if step:
+            code = result | (1 << (step - 1))
+    if result in (0, (1 << TRIM_BITS) - 1):
+        raise DividerError(f"trim saturated at {result - 8}")
+    return result - 8, tried
+
+
+def band_search(count_at, target, reach=None):
+    """The sequencer's band search and neighbour window: the band it keeps.
+
+    count_at(band) is the locked count of a band; a bit is cleared when it exceeds the
+    target. An end band further than reach from the target raises.
+    """
+    code = 1 << (BAND_BITS - 1)
+    for step in range(BAND_BITS - 1, -1, -1):
+        tested, tested_count = code, count_at(code)
+        result = code & ~(1 << step) if tested_count > target else code
+        if step:
+            code = result | (1 << (step - 1))
+    low = 30 if result == 31 else result
+    neighbour = low + 1 if tested == low else low
+    neighbour_count = count_at(neighbour)
+    if abs(neighbour_count - target) < abs(tested_count - target):
+        kept, kept_count = neighbour, neighbour_count
+    else:
+        kept, kept_count = tested, tested_count
+    reach = (target * END_REACH) >> 8 if reach is None else reach
+    if kept in (0, 31) and abs(kept_count - target) > reach:
+        raise DividerError(f"band search ends on band {kept}, {kept_count} against {target}")
+    return kept
+
+
+def channel_target(frequency):
+    """The band search's target count, 8N, of a channel at frequency."""
+    return round(8 * frequency / REFERENCE_HZ)
+
+
+def tuning_curve(periods, bands=32):
+    """Oscillator period at vmid of every band, quadratic in the code through three probes."""
+    codes = sorted(periods)
+    if len(codes) != 3:
+        raise ValueError(f"need three probe bands, got {codes}")
+    coefficients = np.polyfit(codes, [periods[code] for code in codes], 2)
+    curve = np.polyval(coefficients, np.arange(bands))
+    if np.any(np.diff(curve) >= 0) or np.any(curve <= 0):
+        raise ValueError("the probe periods do not fall with the band code")
+    return {band: float(curve[band]) for band in range(bands)}
+
+
+def channel_bands(periods):
+    """Bands the search keeps for the lowest and highest channel, from vmid periods."""
+    curve = tuning_curve(periods)
+
+    def locked_count(band):
+        return count(0.5 / curve[band])
+
+    return [band_search(locked_count, channel_target(frequency))
+            for frequency in (LOWEST_CHANNEL_HZ, HIGHEST_CHANNEL_HZ)]
+
+
+# Waveform analysis
+
+def analyse(wave, spans):
+    """Free frequency (twice the divider's) of the first span and the lock of every later one.
+
+    wave holds time, divider (differential output) and cycles (the injection's phase in
+    cycles); spans come from schedule().
+    """
+    rises = edges(wave["time"], wave["divider"], 0.0)
+    injection = injection_phase(wave["time"], wave["cycles"], rises)
+    name, start, stop, _ = spans[0]
+    if name != "free":
+        raise ValueError("the first span must be the free-running one")
+    settle = start + (stop - start) * FREE_SETTLE / (FREE_SETTLE + FREE_WINDOW)
+    result = {"free": 2 * free_frequency(rises, settle, stop)}
+    for span, start, stop, _ in spans[1:]:
+        judged = LOCK_JUDGED if span in ("lock", "relock") else JUDGED
+        result[span] = lock_verdict(rises, injection, start, stop, judged)[0]
+    return result
+
+
+def injection_phase(phase_time, phase_cycles, times):
+    """Injection phase in cycles at the given times, from the piecewise-linear schedule."""
+    return np.interp(times, phase_time, phase_cycles)
+
+
+def free_frequency(rises, start, stop, least=3):
+    """Mean frequency of the rising crossings inside [start, stop]."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < least + 1:
+        raise DividerError(f"{inside.size} divider edges between {start:.3g} and {stop:.3g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def slips(rises, injection):
+    """Injection cycles per divider cycle less 2, for each divider cycle."""
+    return np.diff(injection) - 2
+
+
+def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
+    """(locked, last cycle's drift in injection cycles) over the last `judged` divider cycles.
+
+    The span [start, stop] must hold at least judged cycles at half the injection's
+    frequency. Locked needs every judged cycle to span exactly two injection cycles and the
+    phase to settle: the last cycle's drift below LOCK_DRIFT, or shrinking to less than
+    LOCK_DECAY of the cycle's before it with the same sign.
+    """
+    if not (stop > start and judged >= 2):
+        raise ValueError(f"span {start!r} to {stop!r} with {judged!r} cycles judged")
+    inside = (rises >= start) & (rises <= stop)
+    # a locked divider puts at least judged + 1 edges in a span of as many cycles
+    if inside.sum() < judged + 1:
+        return False, math.nan
+    phase = np.asarray(injection)[inside][-(judged + 1):]
+    drift = np.diff(phase) - 2
+    if not np.all(np.abs(drift) < 0.5):
+        return False, float(drift[-1])
+    last, before = drift[-1], drift[-2]
+    settling = last * before > 0 and abs(last) < LOCK_DECAY * abs(before)
+    return bool(abs(last) < LOCK_DRIFT or settling), float(last)
+
+
+def staircase_edge(verdicts, offsets, frequency):
+    """(edge, bracket) from the lock verdicts of the steps outwards from frequency.
+
+    verdicts[k] is the lock at frequency * (1 + offsets[k]); offsets grow in magnitude and
+    carry the side's sign. The edge is midway between the last locked step and the first
+    unlocked one, and the bracket is those two. With every step locked, the edge is the
+    last step and the bracket's outer end is None.
+    """
+    if len(verdicts) != len(offsets) or not offsets:
+        raise ValueError("one verdict a step is needed")
+    magnitudes = [abs(offset) for offset in offsets]
+    if any(later <= earlier for earlier, later in zip(magnitudes, magnitudes[1:])) or \
+            len({offset > 0 for offset in offsets}) != 1:
+        raise ValueError(f"offsets {offsets!r} must grow outwards on one side")
+    inner = 0.0
+    for offset, locked in zip(offsets, verdicts):
+        if not locked:
+            low, high = sorted((frequency * (1 + inner), frequency * (1 + offset)))
+            return (low + high) / 2, (low, high)
+        inner = offset
+    last = frequency * (1 + offsets[-1])
+    return last, (last, None)
+
+
+def margin_pct(frequency, lower, upper):
+    """(margin at the lower edge, at the upper edge) in % of the range's width.
+
+    Negative outside the range."""
+    if not (math.isfinite(lower) and math.isfinite(upper) and upper > lower):
+        raise ValueError(f"bad locking range {lower!r} to {upper!r}")
+    width = upper - lower
+    return 100 * (frequency - lower) / width, 100 * (upper - frequency) / width
+
+
+def least_margin(entries):
+    """The entry of least margin from {key: margin}; a tie keeps the first key in order."""
+    if not entries:
+        raise ValueError("no margins")
+    for key, value in entries.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"margin of {key} is {value!r}")
+    key = min(entries, key=lambda name: entries[name])
+    return key, entries[key]
+
+
+def harmonics(times, values, start, stop, count=HARMONICS):
+    """Mean, frequency and [(amplitude, phase)] of the first harmonics over whole periods.
+
+    A cosine series, v = mean + sum a_k cos(2 pi k f (t - t0) + phase_k), t0 the first
+    rising crossing of the mean inside [start, stop].
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    window = (times >= start) & (times <= stop)
+    middle = 0.5 * (values[window].max() + values[window].min())
+    rises = edges(times[window], values[window], middle)
+    if rises.size < 3:
+        raise DividerError(f"{rises.size} oscillator edges in the window")
+    first, last = rises[0], rises[-1]
+    period = (last - first) / (rises.size - 1)
+    inside = (times >= first) & (times <= last)
+    span_times, span_values = times[inside], values[inside]
+    mean = float(np.trapezoid(span_values, span_times) / (last - first))
+    terms = []
+    for order in range(1, count + 1):
+        rotor = np.exp(-2j * np.pi * order * (span_times - first) / period)
+        value = 2 * np.trapezoid(span_values * rotor, span_times) / (last - first)
+        terms.append((float(abs(value)), float(np.angle(value))))
+    return {"mean": mean, "frequency": 1 / period, "terms": terms}
+
+
+# Mismatched copies of the divider
+
+def _header(subcircuit):
+    """The .subckt line with its continuation lines."""
+    lines = subcircuit.splitlines()
+    block = [lines[0]]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        block.append(line)
+    return "\n".join(block)
+
+
+def mismatched_ilfd(seed, parent_text, cell_text):
+    """(subcircuit text, name) of the ILFD with its own draw in each stage and in itself.
+
+    Each stage instance gets a renamed copy of ilfd_cell with its tail sizes written in
+    (the mismatch law reads fins from the device line), and the parent copy calls them.
+    """
+    tag = re.sub(r"\W", "_", str(seed))
+    parent = mismatch.subcircuit_text(parent_text, "ilfd")
+    cell = mismatch.subcircuit_text(cell_text, "ilfd_cell")
+    defaults = dict(re.findall(r"\b(tail_nfin|tail_nf)=(\w+)", _header(cell)))
+    texts = []
+    lines = parent.splitlines()
+    index = 0
+    stage = 0
+    while index < len(lines):
+        line = lines[index]
+        if re.match(r"^X\w+", line, re.IGNORECASE):
+            block = [line]
+            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                index += 1
+                block.append(lines[index])
+            instance = "\n".join(block)
+            if not re.search(r"\bilfd_cell\b", instance):
+                raise DividerError(f"unexpected instance in ilfd: {line}")
+            sizes = dict(defaults)
+            sizes.update(re.findall(r"\b(tail_nfin|tail_nf)=(\w+)", instance))
+            body = cell
+            for key, value in sizes.items():
+                body = body.replace("{" + key + "}", value)
+            name = f"ilfd_cell_{tag}_{stage}"
+            texts.append(mismatch.with_mismatch(body, f"{seed}/stage{stage}", name))
+            instance = re.sub(r"\bilfd_cell\b", name, instance)
+            lines[index - len(block) + 1:index + 1] = instance.split("\n")
+            stage += 1
+        index += 1
+    if stage != 3:
+        raise DividerError(f"ilfd holds {stage} stages, expected 3")
+    name = f"ilfd_{tag}"
+    texts.append(mismatch.with_mismatch("\n".join(lines), f"{seed}/parent", name))
+    return "".join(texts), name
+
+
+# Decks
+
+def oscillator_deck(ctx, band, points, attempt=0, guess=None):
+    """The ring at each control point, its ph1, vbn and vbp written after OSC_SETTLE."""
+    lines = [ctx.preamble(f"divider oscillator band {band}").rstrip("\n")]
+    lines += osc._fixture(ctx, band)
+    lines.append(osc.kick(ctx, band, "Ikick", "ph3", "ph0"))
+    lines += [""] + osc._options(attempt, guess) + ["", ".control", "set wr_singlescale",
+                                                     "set wr_vecnames"]
+    step = OSC_STEP * osc.RETRY_STEP ** attempt
+    for index, (vctrl, window) in enumerate(zip(points, OSC_WINDOWS)):
+        lines += [f"alter vctrl = {_number(vctrl)}",
+                  f"tran {_number(step / 2)} {_number(OSC_SETTLE + window)} 0 {_number(step)}",
+                  "let ring = v(ph1)", "let bias_n = v(vbn)", "let bias_p = v(vbp)",
+                  "linearize ring bias_n bias_p",
+                  f"wrdata osc_{index}.txt ring bias_n bias_p"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def schedule(f_vco, free_only=False):
+    """[(name, start, stop, f_inj)] of one divider run."""
+    spans = [("free", FREE_SETTLE + FREE_WINDOW, f_vco)]
+    if not free_only:
+        spans.append(("lock", LOCK_SPAN, f_vco))
+        spans += [(f"up{index}", STEP_SPAN, f_vco * (1 + offset))
+                  for index, offset in enumerate(OFFSETS)]
+        spans.append(("relock", RELOCK_SPAN, f_vco))
+        spans += [(f"down{index}", STEP_SPAN, f_vco * (1 - offset))
+                  for index, offset in enumerate(OFFSETS)]
+    found, time = [], 0.0
+    for name, cycles, frequency in spans:
+        length = cycles * 2 / frequency
+        found.append((name, time, time + length, frequency))
+        time += length
+    return found
+
+
+def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
+    """The mismatched ILFD alone on the ring's bias, fed the ring's ph1 waveform."""
+    band = case["band"]
+    levels = {0: "0", 1: "{vdd}"}
+    stop = spans[-1][2]
+    lines = [ctx.preamble(f"divider band {band} seed {case['seed']} trim {trim}").rstrip("\n"),
+             library["text"].rstrip("\n"),
+             "Vilfd vdd_ilfd 0 {vdd}",
+             f"Vbn vbn 0 {ring['vbn']:.5f}", f"Vbp vbp 0 {ring['vbp']:.5f}",
+             f"Xilfd inj vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "
+             f"outp outn vdd_ilfd 0 {library['name']}",
+             "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
+             f"Cclock clock 0 {ilfd.DIVIDER_CLOCK}"]
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
+    lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
+              for bit, level in enumerate(_bits(trim & 15, 4))]
+
+    # injection: the ring's waveform on a phase-continuous frequency schedule
+    if len(spans) == 1:
+        lines.append("Vinj_en inj_en 0 0")
+    else:
+        rise = spans[1][1]
+        lines.append(f"Vinj_en inj_en 0 pwl(0 0 {rise - 5e-12:.6e} 0 {rise + 5e-12:.6e} {{vdd}})")
+    points, phase = ["0 0"], 0.0
+    for _, start, end, frequency in spans:
+        phase += frequency * (end - start)
+        points.append(f"{end:.6e} {phase:.9e}")
+    lines.append(f"Vphase phase 0 pwl({' '.join(points)})")
+    terms = " + ".join(f"{amplitude:.5f}*cos({order}*6.283185307*v(phase)+{angle:.4f})"
+                       for order, (amplitude, angle) in enumerate(ring["terms"], 1))
+    lines.append(f"Binj inj 0 V = {ring['mean']:.5f} + {terms}")
+    lines.append(osc.kick(ctx, band, "Ikick", "xilfd.ring1n", "xilfd.ring1p"))
+
+    step = osc.RETRY_STEP ** attempt / (spans[0][3] * STEPS_PER_INJECTION)
+    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
+              "let divider = v(outp) - v(outn)", "let cycles = v(phase)",
+              "linearize divider cycles", f"wrdata {WAVE} divider cycles", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Runs
+
+def _run(ctx, name, make, simulated_ns):
+    """One deck through the oscillator bench's runner, with its retries on a numerical abort."""
+    found, = osc._run_decks(_Single(ctx), [(name, make, simulated_ns)])
+    return found
+
+
+class _Single:
+    """ctx seen with one worker, so a run inside a pool thread starts no pool of its own."""
+
+    def __init__(self, ctx):
+        self._ctx = ctx
+        self.workers = 1
+        self.folder = ctx.folder
+
+    def count(self, *args):
+        self._ctx.count(*args)
+
+
+def read_wave(path, names):
+    columns = ilfd.read_wave(path)
+    missing = [name for name in ("time",) + tuple(names) if name not in columns]
+    if missing:
+        raise DividerError(f"{path}: no {', '.join(missing)}")
+    return {name: np.asarray(columns[name]) for name in ("time",) + tuple(names)}
+
+
+def ring_points(ctx, band, guesses):
+    """{point name: ring figures} of a band at vlo, vmid and vhi."""
+    controls = dict(zip(("vlo", "vmid", "vhi"), osc.control_points(ctx.vdd)))
+    name = f"divider_osc_{band}"
+    guess = guesses(band)
+    simulated = sum(OSC_SETTLE + window for window in OSC_WINDOWS) * 1e9
+    _run(ctx, name, lambda attempt: oscillator_deck(ctx, band, list(controls.values()), attempt,
+                                                    guess), simulated)
+    found = {}
+    for index, point in enumerate(controls):
+        wave = read_wave(ctx.folder / name / f"osc_{index}.txt", ("ring", "bias_n", "bias_p"))
+        window = wave["time"] >= OSC_SETTLE
+        figures = harmonics(wave["time"], wave["ring"], OSC_SETTLE, OSC_SETTLE + OSC_WINDOWS[index])
+        figures.update(vctrl=controls[point], vbn=float(wave["bias_n"][window].mean()),
+                       vbp=float(wave["bias_p"][window].mean()))
+        found[point] = figures
+    return found
+
+
+def divider_run(ctx, case, point, ring, trim, library, free_only=False):
+    """One divider run; its free frequency and, unless free_only, the lock of each span."""
+    spans = schedule(ring["frequency"], free_only)
+    tag = f"{case['band']}_{case['seed']}_{point}_{'m' if trim < 0 else 'p'}{abs(trim)}"
+    name = f"divider_{tag}" if free_only else f"divider_{tag}_range"
+    _run(ctx, name, lambda attempt: divider_deck(ctx, case, ring, trim, spans, library, attempt),
+         spans[-1][2] * 1e9)
+    result = analyse(read_wave(ctx.folder / name / WAVE, ("divider", "cycles")), spans)
+    result["run"] = name
+    return result
+
+
+def locking_range(ctx, case, point, ring, trim, library):
+    """Lock at the oscillator's frequency and the staircase's edges at one span end."""
+    result = divider_run(ctx, case, point, ring, trim, library)
+    frequency = ring["frequency"]
+    if not result["lock"]:
+        raise DividerError(f"{result['run']}: no lock at the oscillator's {frequency / 1e9:.3f} GHz")
+    if not result["relock"]:
+        raise DividerError(f"{result['run']}: no lock again after the upward steps")
+    upward = [result[f"up{index}"] for index in range(len(OFFSETS))]
+    downward = [result[f"down{index}"] for index in range(len(OFFSETS))]
+    result["upper"], result["upper_bracket"] = staircase_edge(upward, OFFSETS, frequency)
+    result["lower"], result["lower_bracket"] = staircase_edge(
+        downward, tuple(-offset for offset in OFFSETS), frequency)
+    return result
+
+
+def trim_case(ctx, case, ring, library):
+    """The trim the logic picks at vmid, and the free-running frequencies it read."""
+    middle = ring["vmid"]
+    count_a = count(middle["frequency"] / 2)
+    measured = {}
+
+    def measure(trim):
+        if trim not in measured:
+            measured[trim] = divider_run(ctx, case, "vmid", middle, trim, library,
+                                         free_only=True)["free"] / 2
+        return measured[trim]
+
+    # Trims 0 and +-4, the search's first two codes, are run. The two later codes take
+    # the frequency on the line through those two, since a trim unit is a fixed share of
+    # the cell (about 1 % of f); their counts then come from it as from a run.
+    measure(0)
+    second = -4 if count(measure(0)) > count_a else 4
+    measure(second)
+    slope = (measured[second] - measured[0]) / second
+
+    def count_at(trim):
+        return count(measured[trim] if trim in measured else measured[0] + slope * trim)
+
+    trim, tried = trim_search(count_at, count_a)
+    return {"trim": trim, "tried": tried, "count_a": count_a, "free": dict(measured),
+            "counts": {code: count_at(code) for code in tried}}
+
+
+def run_case(ctx, case, rings, library):
+    ring = rings[case["band"]]
+    trimmed = trim_case(ctx, case, ring, library)
+    case["trim"] = trimmed
+    case["ratio"] = 2 * trimmed["free"][0] / ring["vmid"]["frequency"]
+    case["ends"] = {}
+    for point in SPAN_ENDS:
+        found = locking_range(ctx, case, point, ring[point], trimmed["trim"], library)
+        frequency = ring[point]["frequency"]
+        lower_margin, upper_margin = margin_pct(frequency, found["lower"], found["upper"])
+        found.update(frequency=frequency, margins={"lower": lower_margin, "upper": upper_margin})
+        case["ends"][point] = found
+    return case
+
+
+def measure(ctx, bands=None, seeds=mismatch.SEEDS):
+    """Every (band, seed) case: the CI bands unless bands are given."""
+    parent_text = (spice.ROOT / "circuits" / "ilfd.sp").read_text()
+    cell_text = ctx.netlist.read_text()
+    libraries = {seed: dict(zip(("text", "name"), mismatched_ilfd(seed, parent_text, cell_text)))
+                 for seed in seeds}
+    operating = osc._operating_points(ctx, osc.ANCHOR_BANDS, "divider")
+
+    def guesses(band):
+        return osc._guess(operating, band)
+
+    pool = ThreadPoolExecutor(ctx.workers)
+    try:
+        rings = {}
+        first = sorted(set(CI_BANDS) | set(bands or ()))
+        jobs = {band: pool.submit(ring_points, ctx, band, guesses) for band in first}
+        chosen = None
+        if bands is None:
+            probe = pool.submit(_probe, ctx, guesses)
+            rings.update({band: job.result() for band, job in jobs.items()})
+            periods = {band: 1 / rings[band]["vmid"]["frequency"] for band in CI_BANDS}
+            periods[PROBE_BAND] = probe.result()
+            chosen = channel_bands(periods)
+            extra = [band for band in sorted(set(chosen)) if band not in rings]
+            jobs = {band: pool.submit(ring_points, ctx, band, guesses) for band in extra}
+            bands = sorted(set(CI_BANDS) | set(chosen))
+        rings.update({band: job.result() for band, job in jobs.items()})
+        cases = [{"band": band, "seed": seed} for band in bands for seed in seeds]
+        jobs = [pool.submit(run_case, ctx, case, rings, libraries[case["seed"]]) for case in cases]
+        done = []
+        failed = []
+        for case, job in zip(cases, jobs):
+            try:
+                done.append(job.result())
+            except (DividerError, spice.SimulationError, ValueError) as error:
+                case["error"] = str(error)
+                failed.append(case)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return {"rings": rings, "cases": done, "failed": failed, "channel_bands": chosen}
+
+
+def _probe(ctx, guesses):
+    """Oscillator period at vmid of the probe band."""
+    (_, frequency), = osc.tuning(ctx, PROBE_BAND, [ctx.vdd / 2])
+    return 1e-9 / frequency
+
+
+def figures(result):
+    """{(band, end, seed, edge): margin} of every case, and the least."""
+    entries = {}
+    for case in result["cases"]:
+        for point, found in case["ends"].items():
+            for edge, value in found["margins"].items():
+                entries[(case["band"], point, case["seed"], edge)] = value
+    return entries
+
+
+def report(ctx, result, out=print):
+    """The bench's table; returns the least margin and where it is."""
+    rings = result["rings"]
+    out(f"divider {ctx.name}: oscillator f in GHz at vlo, vmid, vhi; ring ph1 amplitude")
+    for band, ring in sorted(rings.items()):
+        cells = " ".join(f"{ring[point]['frequency'] / 1e9:7.3f}" for point in ("vlo", "vmid", "vhi"))
+        out(f"  band {band:2d}: {cells}   ph1 {ring['vmid']['terms'][0][0]:.3f} V")
+    if result["channel_bands"]:
+        out(f"  bands of the 4.0 and 7.0 GHz channels from the search: "
+            f"{result['channel_bands'][0]} and {result['channel_bands'][1]}")
+    out("  band seed  trim  count A  2 f_ilfd / f_vco at vmid (trim 0, inj_en 0)")
+    for case in result["cases"]:
+        trimmed = case["trim"]
+        out(f"  {case['band']:4d} {case['seed']:>4}  {trimmed['trim']:+4d}  {trimmed['count_a']:7d}  "
+            f"{case['ratio']:.4f}   (codes tried {', '.join(f'{code:+d}' for code in trimmed['tried'])})")
+    out("  band seed end  f_vco GHz  lower edge GHz (bracket)   upper edge GHz (bracket)   "
+        "width %  free/f  margin lower %  upper %")
+    for case in result["cases"]:
+        for point, found in case["ends"].items():
+            frequency = found["frequency"]
+            width = 100 * (found["upper"] - found["lower"]) / frequency
+            brackets = []
+            for edge in ("lower", "upper"):
+                low, high = found[f"{edge}_bracket"]
+                outer = "open" if high is None else f"{high / 1e9:.3f}"
+                brackets.append(f"{found[edge] / 1e9:6.3f} ({low / 1e9:.3f}, {outer})")
+            out(f"  {case['band']:4d} {case['seed']:>4} {point}  {frequency / 1e9:9.3f}  "
+                f"{brackets[0]:25s}  {brackets[1]:25s}  {width:7.2f}  "
+                f"{found['free'] / frequency:6.4f}  "
+                f"{found['margins']['lower']:14.1f}  {found['margins']['upper']:7.1f}")
+    for case in result["failed"]:
+        out(f"  band {case['band']} seed {case['seed']}: failed, {case['error']}")
+    entries = figures(result)
+    if not entries:
+        raise DividerError("no case measured")
+    where, least = least_margin(entries)
+    band, point, seed, edge = where
+    out(f"  least margin {least:.1f} % at band {band}, {point}, seed {seed}, {edge} edge")
+    return least, where
+
+
+# Sweep
+
+def sweep(corner, output, folder, workers=2):
+    """Every band and the five seeds at one corner into a text file."""
+    ctx = spice.Context.local(corner, folder)
+    ctx.workers = workers
+    seeds = mismatch.SEEDS + mismatch.EXTRA_SEEDS
+    result = measure(ctx, bands=list(range(32)), seeds=seeds)
+    lines = [f"# Generated by benches/divider.py sweep {corner} (make divider-sweep); do not edit.",
+             f"# Corner {corner}, schematic, every band, seeds {', '.join(seeds)}."]
+    try:
+        least, _ = report(ctx, result, out=lines.append)
+        lines.append(f"lock_margin_pct {least:.2f}")
+    except DividerError as error:
+        lines.append(f"no figure: {error}")
+    lines.append(f"# simulated {ctx.simulated_ns:.0f} ns, cpu {ctx.cpu_seconds:.0f} s")
+    Path(output).write_text("\n".join(lines) + "\n")
+    return 1 if result["failed"] else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5 or sys.argv[1] != "sweep":
+        print("usage: divider.py sweep CORNER OUTPUT FOLDER", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(sweep(sys.argv[2], sys.argv[3], sys.argv[4]))

@@ -1,0 +1,251 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+
+
+def adler_wave(f_vco, centre, half_width, step=0.5e-12):
+    """A divider run over the bench's schedule from Adler's law, with a known range.
+
+    Twice the divider's phase follows f_centre + half_width sin(2 pi (injection - twice
+    the divider)) once the injection is on, and runs free at the centre before.
+    """
+    spans = divider.schedule(f_vco)
+    stop = spans[-1][2]
+    times = np.arange(0.0, stop, step)
+    injection = np.empty_like(times)
+    twice = np.empty_like(times)
+    phase, doubled = 0.0, 0.3
+    for index, time in enumerate(times):
+        span = next(entry for entry in spans if entry[1] <= time < entry[2])
+        injection[index], twice[index] = phase, doubled
+        coupling = 0.0 if span[0] == "free" else half_width
+        doubled += step * (centre + coupling * math.sin(2 * math.pi * (phase - doubled)))
+        phase += step * span[3]
+    return {"time": times, "divider": np.sin(math.pi * twice), "cycles": injection}, spans
+
+
+def edges_of(f_vco, result):
+    upward = [result[f"up{index}"] for index in range(len(divider.OFFSETS))]
+    downward = [result[f"down{index}"] for index in range(len(divider.OFFSETS))]
+    upper = divider.staircase_edge(upward, divider.OFFSETS, f_vco)
+    lower = divider.staircase_edge(downward, tuple(-offset for offset in divider.OFFSETS), f_vco)
+    return lower, upper
+
+
+# Counts and the logic's searches
+
+def test_count_of_a_known_divider():
+    # 3.5 GHz divider, cnt_tap at 1.75 GHz over 128 ns
+    assert divider.count(3.5e9) == 224
+    assert divider.count(2.0e9) == 128
+    assert divider.count(2.0e9 - 1e6) == 127
+
+
+@pytest.mark.parametrize("value", [0, -1e9, math.nan, math.inf, "3e9", None])
+def test_bad_count_input_fails(value):
+    with pytest.raises(ValueError):
+        divider.count(value)
+
+
+def test_trim_search_ends_on_the_highest_code_not_fast():
+    def count_at(trim):
+        return 200 + 2 * trim
+
+    trim, tried = divider.trim_search(count_at, 205)
+    assert trim == 2
+    assert tried == [0, 4, 2, 3]
+    assert divider.trim_search(count_at, 194)[0] == -3
+
+
+def test_trim_search_fails_when_saturated():
+    with pytest.raises(divider.DividerError):
+        divider.trim_search(lambda trim: 300, 200)
+    with pytest.raises(divider.DividerError):
+        divider.trim_search(lambda trim: 100, 200)
+
+
+def test_band_search_keeps_the_nearer_of_the_pair():
+    # 128 lies between band 5 (125) and band 6 (130), nearer 6
+    assert divider.band_search(lambda band: 100 + 5 * band, 128) == 6
+    # and nearer 5 when 126
+    assert divider.band_search(lambda band: 100 + 5 * band, 126) == 5
+
+
+def test_band_search_fails_beyond_an_end_band():
+    with pytest.raises(divider.DividerError):
+        divider.band_search(lambda band: 300 + band, 128)
+    assert divider.band_search(lambda band: 130 + band, 128) == 0
+
+
+def test_channel_bands_from_three_probes():
+    periods = {0: 1 / 3.0e9, 16: 1 / 4.8e9, 31: 1 / 8.7e9}
+    low, high = divider.channel_bands(periods)
+    curve = divider.tuning_curve(periods)
+    nearest = [min(curve, key=lambda band: abs(1 / curve[band] - frequency))
+               for frequency in (4.0e9, 7.0e9)]
+    assert abs(low - nearest[0]) <= 1 and abs(high - nearest[1]) <= 1
+    assert low < high
+
+
+def test_tuning_curve_refuses_rising_periods():
+    with pytest.raises(ValueError):
+        divider.tuning_curve({0: 1e-10, 16: 2e-10, 31: 3e-10})
+    with pytest.raises(ValueError):
+        divider.tuning_curve({0: 1e-10, 31: 3e-10})
+
+
+# Locking range
+
+def test_staircase_edge_between_last_locked_and_first_lost():
+    offsets = (0.03, 0.06, 0.10, 0.15)
+    edge, bracket = divider.staircase_edge([True, True, False, False], offsets, 1e9)
+    assert edge == pytest.approx(1.08e9)
+    assert bracket == pytest.approx((1.06e9, 1.10e9))
+    edge, bracket = divider.staircase_edge([True, True, False, False],
+                                           tuple(-offset for offset in offsets), 1e9)
+    assert edge == pytest.approx(0.92e9)
+    assert bracket == pytest.approx((0.90e9, 0.94e9))
+    edge, bracket = divider.staircase_edge([False, False, False, False], offsets, 1e9)
+    assert bracket == pytest.approx((1.0e9, 1.03e9))
+    edge, bracket = divider.staircase_edge([True] * 4, offsets, 1e9)
+    assert edge == pytest.approx(1.15e9) and bracket[1] is None
+
+
+@pytest.mark.parametrize("verdicts, offsets", [
+    ([True, False], (0.03, 0.06, 0.10)),
+    ([True, False], (0.06, 0.03)),
+    ([True, False], (0.03, -0.06)),
+    ([], ()),
+])
+def test_staircase_edge_refuses_garbled_steps(verdicts, offsets):
+    with pytest.raises(ValueError):
+        divider.staircase_edge(verdicts, offsets, 1e9)
+
+
+def test_margin_and_least_in_both_orders():
+    assert divider.margin_pct(1.0, 0.8, 1.3) == pytest.approx((40.0, 60.0))
+    assert divider.margin_pct(1.4, 0.8, 1.3) == pytest.approx((120.0, -20.0))
+    assert divider.least_margin({"a": 40.0, "b": 60.0}) == ("a", 40.0)
+    assert divider.least_margin({"a": 60.0, "b": 40.0}) == ("b", 40.0)
+    with pytest.raises(ValueError):
+        divider.margin_pct(1.0, 1.3, 0.8)
+    with pytest.raises(ValueError):
+        divider.least_margin({})
+    with pytest.raises(ValueError):
+        divider.least_margin({"a": math.nan})
+
+
+def test_known_range_is_bracketed():
+    # 2 f_free at 7 GHz with a half-width of 8 %: edges at 6.44 and 7.56 GHz
+    f_vco = 7.0e9
+    wave, spans = adler_wave(f_vco, 7.0e9, 0.56e9)
+    result = divider.analyse(wave, spans)
+    assert result["free"] == pytest.approx(7.0e9, rel=1e-3)
+    assert result["lock"] and result["relock"]
+    (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
+    assert lower_bracket[0] < 6.44e9 < lower_bracket[1]
+    assert upper_bracket[0] < 7.56e9 < upper_bracket[1]
+    assert divider.margin_pct(f_vco, lower, upper) == pytest.approx((50.0, 50.0))
+
+
+def test_offset_range_gives_the_smaller_margin_below():
+    # centre 3 % above the oscillator: edges at -5 % and +11 %
+    f_vco = 7.0e9
+    wave, spans = adler_wave(f_vco, 7.21e9, 0.56e9)
+    result = divider.analyse(wave, spans)
+    (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
+    assert lower_bracket[0] < 6.65e9 < lower_bracket[1]
+    assert upper_bracket[0] < 7.77e9 < upper_bracket[1]
+    below, above = divider.margin_pct(f_vco, lower, upper)
+    assert below < 35 < 65 < above
+
+
+def test_divider_at_the_injection_frequency_is_not_locked():
+    times = np.arange(0.0, 4e-9, 0.5e-12)
+    injection = 7e9 * times
+    rises = divider.edges(times, np.sin(2 * np.pi * injection + 0.3), 0.0)
+    phase = divider.injection_phase(times, injection, rises)
+    locked, _ = divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)
+    assert not locked
+    rises = divider.edges(times, np.sin(np.pi * injection + 0.3), 0.0)
+    phase = divider.injection_phase(times, injection, rises)
+    assert divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+
+
+def test_slow_drift_is_not_lock():
+    # twice the divider 1 % slow: 0.02 cycles lost a cycle
+    times = np.arange(0.0, 4e-9, 0.5e-12)
+    injection = 7e9 * times
+    rises = divider.edges(times, np.sin(np.pi * 0.99 * injection), 0.0)
+    phase = divider.injection_phase(times, injection, rises)
+    assert not divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+
+
+def test_oscillator_harmonics_of_a_known_wave():
+    times = np.arange(0.0, 3e-9, 0.5e-12)
+    angle = 2 * np.pi * 5e9 * times
+    wave = 0.5 + 0.13 * np.cos(angle + 0.4) + 0.01 * np.cos(3 * angle)
+    found = divider.harmonics(times, wave, 0.5e-9, 3e-9)
+    assert found["frequency"] == pytest.approx(5e9, rel=1e-4)
+    assert found["mean"] == pytest.approx(0.5, abs=1e-3)
+    assert found["terms"][0][0] == pytest.approx(0.13, rel=1e-2)
+    assert found["terms"][1][0] == pytest.approx(0.0, abs=1e-3)
+    assert found["terms"][2][0] == pytest.approx(0.01, rel=5e-2)
+
+
+# Inputs
+
+def test_missing_or_garbled_wave_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        divider.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time divider cycles\n 0 0.1 0\n 1e-12 0.2\n")
+    with pytest.raises(divider.ilfd.IlfdError):
+        divider.read_wave(garbled, ("divider", "cycles"))
+    short = tmp_path / "short.txt"
+    short.write_text(" time divider\n 0 0.1\n 1e-12 0.2\n")
+    with pytest.raises(divider.DividerError):
+        divider.read_wave(short, ("divider", "cycles"))
+
+
+def test_schedule_needs_the_free_span_first():
+    wave, spans = adler_wave(7.0e9, 7.0e9, 0.56e9)
+    with pytest.raises(ValueError):
+        divider.analyse(wave, spans[1:])
+
+
+# Mismatch copies
+
+def library(seed):
+    parent = (ROOT / "circuits" / "ilfd.sp").read_text()
+    cell = (ROOT / "circuits" / "ilfd_cell.sp").read_text()
+    return divider.mismatched_ilfd(seed, parent, cell)
+
+
+def test_each_stage_has_its_own_draw():
+    text, name = library("mc1")
+    assert name == "ilfd_mc1"
+    subcircuits = re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE)
+    assert subcircuits == ["ilfd_cell_mc1_0", "ilfd_cell_mc1_1", "ilfd_cell_mc1_2", "ilfd_mc1"]
+    devices = [line for line in text.splitlines() if line.startswith("N")]
+    assert devices and all("delvtrand=" in line for line in devices)
+    assert "{tail_nfin}" not in text
+    tails = re.findall(r"^Ntail tail vbn vss vss nmos_lvt nfin=(\d+) nf=(\d+)", text, re.MULTILINE)
+    assert tails == [("24", "3"), ("16", "8"), ("16", "8")]
+    pairs = re.findall(r"^Npair_p .*delvtrand=(\S+)", text, re.MULTILINE)
+    assert len(set(pairs)) == 3
+    assert len(re.findall(r"\bilfd_cell_mc1_\d\b", text)) == 6
+
+
+def test_seeds_differ_and_repeat():
+    assert library("mc1") == library("mc1")
+    assert library("mc1")[0] != library("mc2")[0].replace("mc2", "mc1")
