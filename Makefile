@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc model loop pump logic block wires crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model loop pump logic block wires crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -24,8 +24,13 @@ test:
 	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
-osc model loop pump:
+osc divider model loop pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# every band and seeds mc1 to mc5 at one corner, about 12,000 CPU seconds, kept out of CI
+divider-sweep:
+	mkdir -p build
+	$(PYTHON) -u benches/divider.py sweep $(CORNER) doc/divider_sweep_$(CORNER).txt build/divider_sweep_$(CORNER)
 
 logic:
 	$(PYTHON) -u tb/logic_bench.py

@@ -630,7 +630,7 @@ def report(ctx, result, out=print):
         out(f"  {case['band']:4d} {case['seed']:>4}  {trimmed['trim']:+4d}  {trimmed['count_a']:7d}  "
             f"{case['ratio']:.4f}   (codes tried {', '.join(f'{code:+d}' for code in trimmed['tried'])})")
     out("  band seed end  f_vco GHz  lower edge GHz (bracket)   upper edge GHz (bracket)   "
-        "width %  free/f  margin lower %  upper %")
+        "width %  centre/f  free/f  margin lower %  upper %")
     for case in result["cases"]:
         for point, found in case["ends"].items():
             frequency = found["frequency"]
@@ -642,6 +642,7 @@ def report(ctx, result, out=print):
                 brackets.append(f"{found[edge] / 1e9:6.3f} ({low / 1e9:.3f}, {outer})")
             out(f"  {case['band']:4d} {case['seed']:>4} {point}  {frequency / 1e9:9.3f}  "
                 f"{brackets[0]:25s}  {brackets[1]:25s}  {width:7.2f}  "
+                f"{(found['upper'] + found['lower']) / 2 / frequency:8.4f}  "
                 f"{found['free'] / frequency:6.4f}  "
                 f"{found['margins']['lower']:14.1f}  {found['margins']['upper']:7.1f}")
     for case in result["failed"]:
