@@ -47,11 +47,11 @@ HARMONICS = 3
 # ring's tail and load gates hold both nodes far more firmly than the replica bias alone.
 # Every span is a count of divider cycles at its own injection frequency, and the time
 # step is set from the oscillator's frequency at the span end.
-STEPS_PER_INJECTION = 28
-FREE_SETTLE = 4
-FREE_WINDOW = 5
-LOCK_SPAN = 6
-RELOCK_SPAN = 8
+STEPS_PER_INJECTION = 22
+FREE_SETTLE = 3
+FREE_WINDOW = 4
+LOCK_SPAN = 5
+RELOCK_SPAN = 6
 STEP_SPAN = 4
 
 # Locking range
@@ -61,19 +61,20 @@ STEP_SPAN = 4
 # and the first that loses it, and is taken at their midpoint. Lock is judged over the
 # last JUDGED divider cycles of a step (LOCK_JUDGED at the oscillator's frequency): each
 # must span exactly two injection cycles, and the divider's phase against the injection
-# must settle, moving by less than LOCK_DRIFT injection cycles in the last cycle or by
-# less than LOCK_DECAY of the cycle before. A step near an edge settles slowly and can
+# must settle, moving by less than LOCK_DRIFT injection cycles in the last cycle, or by
+# less than LOCK_SETTLING and less than LOCK_DECAY of the cycle before. A step near an edge settles slowly and can
 # read as lost, which moves that edge inwards by at most one step.
 # Fixed-frequency runs put the tt, band 26 edges at +12 % and -13 % of the oscillator, so
 # the steps are fine near it, where a failing margin would lie, and coarser further out.
 # Far out the ILFD can lock to the injection at 5:2 or 7:3 instead, which reads as lost
 # 2:1 lock, as it should. Adler's law fitted to beats 15 to 30 % out gave edges that such
 # fractional locks spoil, so the bench does not use it.
-OFFSETS = (0.03, 0.06, 0.10, 0.15, 0.21, 0.29, 0.40)
+OFFSETS = (0.03, 0.06, 0.10, 0.15, 0.22, 0.34)
 JUDGED = 2
 LOCK_JUDGED = 3
 LOCK_DRIFT = 0.005
 LOCK_DECAY = 0.6
+LOCK_SETTLING = 0.03
 
 SPAN_ENDS = ("vlo", "vhi")
 WAVE = "divider_wave.txt"
@@ -215,8 +216,8 @@ def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
 
     The span [start, stop] must hold at least judged cycles at half the injection's
     frequency. Locked needs every judged cycle to span exactly two injection cycles and the
-    phase to settle: the last cycle's drift below LOCK_DRIFT, or shrinking to less than
-    LOCK_DECAY of the cycle's before it with the same sign.
+    phase to settle: the last cycle's drift below LOCK_DRIFT, or below LOCK_SETTLING and
+    shrinking to less than LOCK_DECAY of the cycle's before it with the same sign.
     """
     if not (stop > start and judged >= 2):
         raise ValueError(f"span {start!r} to {stop!r} with {judged!r} cycles judged")
@@ -229,7 +230,7 @@ def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
     if not np.all(np.abs(drift) < 0.5):
         return False, float(drift[-1])
     last, before = drift[-1], drift[-2]
-    settling = last * before > 0 and abs(last) < LOCK_DECAY * abs(before)
+    settling = last * before > 0 and abs(last) < min(LOCK_DECAY * abs(before), LOCK_SETTLING)
     return bool(abs(last) < LOCK_DRIFT or settling), float(last)
 
 

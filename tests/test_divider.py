@@ -145,28 +145,30 @@ def test_margin_and_least_in_both_orders():
 
 
 def test_known_range_is_bracketed():
-    # 2 f_free at 7 GHz with a half-width of 8 %: edges at 6.44 and 7.56 GHz
+    # 2 f_free at 7 GHz with a half-width of 12.5 %: edges at 6.125 and 7.875 GHz
     f_vco = 7.0e9
-    wave, spans = adler_wave(f_vco, 7.0e9, 0.56e9)
+    wave, spans = adler_wave(f_vco, 7.0e9, 0.875e9)
     result = divider.analyse(wave, spans)
     assert result["free"] == pytest.approx(7.0e9, rel=1e-3)
     assert result["lock"] and result["relock"]
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
-    assert lower_bracket[0] < 6.44e9 < lower_bracket[1]
-    assert upper_bracket[0] < 7.56e9 < upper_bracket[1]
+    assert lower_bracket[0] < 6.125e9 < lower_bracket[1]
+    assert upper_bracket[0] < 7.875e9 < upper_bracket[1]
     assert divider.margin_pct(f_vco, lower, upper) == pytest.approx((50.0, 50.0))
 
 
 def test_offset_range_gives_the_smaller_margin_below():
-    # centre 3 % above the oscillator: edges at -5 % and +11 %
+    # centre 2 % above the oscillator: edges at -12.5 % and +16.5 %
     f_vco = 7.0e9
-    wave, spans = adler_wave(f_vco, 7.21e9, 0.56e9)
+    wave, spans = adler_wave(f_vco, 7.14e9, 1.015e9)
     result = divider.analyse(wave, spans)
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
-    assert lower_bracket[0] < 6.65e9 < lower_bracket[1]
-    assert upper_bracket[0] < 7.77e9 < upper_bracket[1]
+    assert lower_bracket[0] < 6.125e9 < lower_bracket[1]
+    assert upper_bracket[0] < 8.155e9 < upper_bracket[1]
+    # 12.5 / 29 of the range below, within the steps' resolution
     below, above = divider.margin_pct(f_vco, lower, upper)
-    assert below < 35 < 65 < above
+    assert below == pytest.approx(43.1, abs=5)
+    assert below < 50 < above
 
 
 def test_divider_at_the_injection_frequency_is_not_locked():
@@ -218,7 +220,7 @@ def test_missing_or_garbled_wave_fails(tmp_path):
 
 
 def test_schedule_needs_the_free_span_first():
-    wave, spans = adler_wave(7.0e9, 7.0e9, 0.56e9)
+    wave, spans = adler_wave(7.0e9, 7.0e9, 0.875e9)
     with pytest.raises(ValueError):
         divider.analyse(wave, spans[1:])
 
