@@ -69,7 +69,7 @@ STEP_SPAN = 4
 # Far out the ILFD can lock to the injection at 5:2 or 7:3 instead, which reads as lost
 # 2:1 lock, as it should. Adler's law fitted to beats 15 to 30 % out gave edges that such
 # fractional locks spoil, so the bench does not use it.
-OFFSETS = (0.03, 0.06, 0.10, 0.15, 0.22, 0.34)
+OFFSETS = (0.025, 0.05, 0.08, 0.11, 0.15, 0.20, 0.27, 0.36)
 JUDGED = 2
 LOCK_JUDGED = 3
 LOCK_DRIFT = 0.005
@@ -431,8 +431,14 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
     lines.append(f"Binj inj 0 V = {ring['mean']:.5f} + {terms}")
     lines.append(osc.kick(ctx, band, "Ikick", "xilfd.ring1n", "xilfd.ring1p"))
 
-    step = osc.RETRY_STEP ** attempt / (spans[0][3] * STEPS_PER_INJECTION)
-    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+    # A retry after a numerical abort runs Gear with the step capped as in the oscillator
+    # bench, which carried band 0 at vlo past a 'timestep too small' on a ring node at tt.
+    step = 1 / (spans[0][3] * STEPS_PER_INJECTION)
+    method = "trap"
+    if attempt:
+        step = min(step, osc.LONGEST_STEP) * osc.RETRY_STEP ** (attempt - 1)
+        method = "gear"
+    lines += ["", f".option method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
               "let divider = v(outp) - v(outn)", "let cycles = v(phase)",
               "linearize divider cycles", f"wrdata {WAVE} divider cycles", ".endc", ".end", ""]
