@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -52,23 +53,22 @@ FREE_SETTLE = 3
 FREE_WINDOW = 4
 LOCK_SPAN = 5
 RELOCK_SPAN = 6
-STEP_SPAN = 4
+STEP_SPAN = 3.5
 
 # Locking range
-# From lock at the oscillator's frequency the injection steps outwards, phase-continuous,
-# through OFFSETS (shares of that frequency), up first, then back to the oscillator's
-# frequency to lock again, then down. An edge lies between the last step that holds lock
-# and the first that loses it, and is taken at their midpoint. Lock is judged over the
-# last JUDGED divider cycles of a step (LOCK_JUDGED at the oscillator's frequency): each
-# must span exactly two injection cycles, and the divider's phase against the injection
-# must settle, moving by less than LOCK_DRIFT injection cycles in the last cycle, or by
-# less than LOCK_SETTLING and less than LOCK_DECAY of the cycle before. A step near an edge settles slowly and can
-# read as lost, which moves that edge inwards by at most one step.
-# Fixed-frequency runs put the tt, band 26 edges at +12 % and -13 % of the oscillator, so
-# the steps are fine near it, where a failing margin would lie, and coarser further out.
-# Far out the ILFD can lock to the injection at 5:2 or 7:3 instead, which reads as lost
-# 2:1 lock, as it should. Adler's law fitted to beats 15 to 30 % out gave edges that such
-# fractional locks spoil, so the bench does not use it.
+# From lock at the oscillator's frequency the injection steps outwards through OFFSETS
+# (shares of that frequency), phase-continuous, up first, then back to lock again at the
+# oscillator's frequency, then down. An edge lies between the last step that holds lock
+# and the first that loses it, and is taken midway. Lock is judged over the last JUDGED
+# divider cycles of a step (LOCK_JUDGED at the oscillator's frequency). Each must span
+# exactly two injection cycles, and the divider's phase against the injection must move
+# by less than LOCK_DRIFT injection cycles in the last cycle, or by less than
+# LOCK_SETTLING and LOCK_DECAY of the cycle before. A step just inside an edge settles
+# slowly and can read as lost, which moves that edge in by at most one step.
+# Far out the ILFD can lock at 5:2 or 7:3 instead, and that reads as lost, as it should.
+# We tried Adler's law on the beat 15 to 30 % out, which needs one run and no steps, but
+# those fractional locks spoil it, and at tt, band 26, vmid it put the nominal ILFD's
+# lower edge 0.5 to 1.4 % of f inside the one that fixed-frequency runs bracketed.
 OFFSETS = (0.025, 0.05, 0.08, 0.11, 0.15, 0.20, 0.27, 0.36)
 JUDGED = 2
 LOCK_JUDGED = 3
@@ -76,6 +76,11 @@ LOCK_DRIFT = 0.005
 LOCK_DECAY = 0.6
 LOCK_SETTLING = 0.03
 
+# Span ends
+# A band is used over the pump's whole control range, vlo to vhi (0.15 V in from either
+# rail, as in the oscillator bench). The search leaves vctrl near vdd/2, but the loop
+# then follows temperature and supply on the band it has, and the logic searches again
+# only once lock is lost, so the ILFD must hold lock wherever the pump can put vctrl.
 SPAN_ENDS = ("vlo", "vhi")
 WAVE = "divider_wave.txt"
 
@@ -204,11 +209,6 @@ def free_frequency(rises, start, stop, least=3):
     if inside.size < least + 1:
         raise DividerError(f"{inside.size} divider edges between {start:.3g} and {stop:.3g} s")
     return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def slips(rises, injection):
-    """Injection cycles per divider cycle less 2, for each divider cycle."""
-    return np.diff(injection) - 2
 
 
 def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
@@ -448,21 +448,25 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
 # Runs
 
 def _run(ctx, name, make, simulated_ns):
-    """One deck through the oscillator bench's runner, with its retries on a numerical abort."""
-    found, = osc._run_decks(_Single(ctx), [(name, make, simulated_ns)])
-    return found
+    """One deck, run again after a numerical abort as the oscillator bench does.
 
-
-class _Single:
-    """ctx seen with one worker, so a run inside a pool thread starts no pool of its own."""
-
-    def __init__(self, ctx):
-        self._ctx = ctx
-        self.workers = 1
-        self.folder = ctx.folder
-
-    def count(self, *args):
-        self._ctx.count(*args)
+    ngspice gives no CPU figure for an aborted run, so each failed attempt is counted at
+    its wall time, which bounds the CPU of one thread.
+    """
+    folder = ctx.folder / name
+    for attempt in range(osc.ATTEMPTS):
+        start = time.monotonic()
+        try:
+            _, cpu = spice.run(make(attempt), folder, name)
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if attempt + 1 < osc.ATTEMPTS and osc.NUMERICAL_ABORT.search(text):
+                ctx.count(f"{name} (aborted, wall)", 0.0, time.monotonic() - start)
+                continue
+            raise
+        ctx.count(name, simulated_ns, cpu)
+        return
 
 
 def read_wave(path, names):
