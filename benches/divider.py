@@ -47,12 +47,14 @@ HARMONICS = 3
 # The ILFD alone, its bias held at the ring's vbn and vbp, since at the top level the
 # ring's tail and load gates hold both nodes far more firmly than the replica bias alone.
 # Every span is a count of divider cycles at its own injection frequency, and the time
-# step is set from the oscillator's frequency at the span end.
+# step is set from the oscillator's frequency at the span end. Near an edge the divider
+# can slip a cycle before it pulls in from free running (band 0 at ss_hot), so the first
+# lock gets LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
 STEPS_PER_INJECTION = 22
-FREE_SETTLE = 3
-FREE_WINDOW = 4
-LOCK_SPAN = 5
-RELOCK_SPAN = 6
+FREE_SETTLE = 4
+FREE_WINDOW = 5
+LOCK_SPAN = 10
+RELOCK_SPAN = 8
 STEP_SPAN = 3.5
 
 # Locking range
