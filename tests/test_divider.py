@@ -251,3 +251,21 @@ def test_each_stage_has_its_own_draw():
 def test_seeds_differ_and_repeat():
     assert library("mc1") == library("mc1")
     assert library("mc1")[0] != library("mc2")[0].replace("mc2", "mc1")
+
+
+def verdict_of(drifts):
+    """Lock verdict over divider edges whose injection phases step by 2 + each drift."""
+    phase = np.concatenate(([0.0], np.cumsum(2 + np.asarray(drifts))))
+    rises = np.arange(phase.size) * 1e-10
+    return divider.lock_verdict(rises, phase, -1e-11, rises[-1] + 1e-11, 2)[0]
+
+
+@pytest.mark.parametrize("drifts, locked", [
+    ((-0.035, -0.011, +0.006), True),     # ss_hot, band 0: overshoot while settling
+    ((0.02, 0.011, 0.006), True),          # settling on one side
+    ((0.017, 0.045, 0.039), False),        # ss_hot, band 13: through the bottleneck
+    ((0.068, 0.043, 0.034), False),        # tt, band 26: slow slip
+    ((0.3, 0.6, 0.45), False),             # 5:2
+])
+def test_settling_against_slipping(drifts, locked):
+    assert verdict_of(drifts) == locked
