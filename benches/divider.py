@@ -54,7 +54,7 @@ STEPS_PER_INJECTION = 22
 FREE_SETTLE = 4
 FREE_WINDOW = 5
 LOCK_SPAN = 10
-RELOCK_SPAN = 8
+RELOCK_SPAN = 10
 STEP_SPAN = 3.5
 
 # Locking range
@@ -66,8 +66,10 @@ STEP_SPAN = 3.5
 # exactly two injection cycles, and the divider's phase against the injection must move
 # by less than LOCK_DRIFT injection cycles over the last two, or by less than
 # LOCK_SETTLING and less than LOCK_DECAY of the cycle before in the last. At ss_hot the
-# phase settles with an overshoot, so the drifts may change sign. A step just inside an
-# edge settles slowly and can read as lost, which moves that edge in by at most a step.
+# phase rings for several cycles as it settles (band 13, vhi), so the drifts change sign
+# and only their sum is bounded. A step just inside an edge settles slowly and can read
+# as lost, which moves that edge in by at most a step. One just outside slips by at least
+# LOCK_DRIFT / 2 a cycle unless it lies within about 0.5 % of f of the edge.
 # Far out the ILFD can lock at 5:2 or 7:3 instead, and that reads as lost, as it should.
 # We tried Adler's law on the beat 15 to 30 % out, which needs one run and no steps, but
 # those fractional locks spoil it, and at tt, band 26, vmid it put the nominal ILFD's
@@ -75,7 +77,7 @@ STEP_SPAN = 3.5
 OFFSETS = (0.025, 0.05, 0.08, 0.11, 0.15, 0.20, 0.27, 0.36)
 JUDGED = 2
 LOCK_JUDGED = 3
-LOCK_DRIFT = 0.015
+LOCK_DRIFT = 0.02
 LOCK_DECAY = 0.6
 LOCK_SETTLING = 0.03
 

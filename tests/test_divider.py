@@ -263,6 +263,7 @@ def verdict_of(drifts):
 @pytest.mark.parametrize("drifts, locked", [
     ((-0.035, -0.011, +0.006), True),     # ss_hot, band 0: overshoot while settling
     ((0.02, 0.011, 0.006), True),          # settling on one side
+    ((-0.026, 0.004, 0.014), True),        # ss_hot, band 13: ringing
     ((0.017, 0.045, 0.039), False),        # ss_hot, band 13: through the bottleneck
     ((0.068, 0.043, 0.034), False),        # tt, band 26: slow slip
     ((0.3, 0.6, 0.45), False),             # 5:2
