@@ -2,7 +2,6 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import osc
 
@@ -185,32 +184,3 @@ def analyse(wave, start, stop):
     if not math.isfinite(result["ratio"]):
         raise IlfdError("ratio is not finite")
     return result
-
-
-# Measurements
-
-def oscillator_ghz(ctx, bands):
-    """{band: f_vco in GHz at vdd/2} from the oscillator bench's own fixture."""
-    def one(band):
-        (_, frequency), = osc.tuning(ctx, band, [ctx.vdd / 2])
-        return frequency
-
-    with ThreadPoolExecutor(ctx.workers) as pool:
-        return dict(zip(bands, pool.map(one, bands)))
-
-
-def free_running(ctx, bands=(0, 15, 31), trim=0):
-    """{band: analysis} with inj_en = 0 at vctrl = vdd/2."""
-    bands = list(bands)
-    vco_ghz = oscillator_ghz(ctx, bands)
-    stops = {band: SETTLE + timing(vco_ghz[band])[1] for band in bands}
-    jobs = [(deck(ctx, band, vco_ghz[band], trim, inj_en=False), f"ilfd_free_{band}", stops[band] * 1e9)
-            for band in bands]
-    ctx.run_many(jobs)
-    return {band: analyse(read_wave(ctx.folder / name / WAVE), SETTLE, stops[band])
-            for band, (_, name, _) in zip(bands, jobs)}
-
-
-def ratio(ctx, bands=(0, 15, 31)):
-    """{band: 2 f_ilfd / f_vco} free-running (inj_en = 0) at vctrl = vdd/2."""
-    return {band: result["ratio"] for band, result in free_running(ctx, bands).items()}
