@@ -48,20 +48,23 @@ HARMONICS = 3
 # ring's tail and load gates hold both nodes far more firmly than the replica bias alone.
 # Every span is a count of divider cycles at its own injection frequency, and the time
 # step is set from the oscillator's frequency at the span end. Near an edge the divider
-# can slip a cycle before it pulls in from free running (band 0 at ss_hot), so the first
-# lock gets LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
+# can slip a cycle before it pulls in from free running, and its phase then rings (band
+# 13, vhi, ss_hot settled within 0.01 cycles after 11 cycles in a 40-cycle run), so the
+# first lock gets LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
 STEPS_PER_INJECTION = 22
 FREE_SETTLE = 4
 FREE_WINDOW = 5
-LOCK_SPAN = 10
-RELOCK_SPAN = 10
+LOCK_SPAN = 16
+RELOCK_SPAN = 12
 STEP_SPAN = 3.5
 
 # Locking range
 # From lock at the oscillator's frequency the injection steps outwards through OFFSETS
 # (shares of that frequency), phase-continuous, up first, then back to lock again at the
-# oscillator's frequency, then down. An edge lies between the last step that holds lock
-# and the first that loses it, and is taken midway. Lock is judged over the last JUDGED
+# oscillator's frequency, then down. The upward steps go one further, since at vlo at
+# ff_cold the ILFD held lock at +36 % and the range's width was then unknown. An edge
+# lies between the last step that holds lock and the first that loses it, and is taken
+# midway. Lock is judged over the last JUDGED
 # divider cycles of a step (LOCK_JUDGED at the oscillator's frequency). Each must span
 # exactly two injection cycles, and the divider's phase against the injection must move
 # by less than LOCK_DRIFT injection cycles over the last two, or by less than
@@ -75,6 +78,7 @@ STEP_SPAN = 3.5
 # those fractional locks spoil it, and at tt, band 26, vmid it put the nominal ILFD's
 # lower edge 0.5 to 1.4 % of f inside the one that fixed-frequency runs bracketed.
 OFFSETS = (0.025, 0.05, 0.08, 0.11, 0.15, 0.20, 0.27, 0.36)
+UPPER_OFFSETS = OFFSETS + (0.48,)
 JUDGED = 2
 LOCK_JUDGED = 3
 LOCK_DRIFT = 0.02
@@ -391,7 +395,7 @@ def schedule(f_vco, free_only=False):
     if not free_only:
         spans.append(("lock", LOCK_SPAN, f_vco))
         spans += [(f"up{index}", STEP_SPAN, f_vco * (1 + offset))
-                  for index, offset in enumerate(OFFSETS)]
+                  for index, offset in enumerate(UPPER_OFFSETS)]
         spans.append(("relock", RELOCK_SPAN, f_vco))
         spans += [(f"down{index}", STEP_SPAN, f_vco * (1 - offset))
                   for index, offset in enumerate(OFFSETS)]
@@ -523,9 +527,9 @@ def locking_range(ctx, case, point, ring, trim, library):
     # which can only narrow the range.
     if not (result["lock"] or result["relock"]):
         raise DividerError(f"{result['run']}: no lock at the oscillator's {frequency / 1e9:.3f} GHz")
-    upward = [result[f"up{index}"] for index in range(len(OFFSETS))]
+    upward = [result[f"up{index}"] for index in range(len(UPPER_OFFSETS))]
     downward = [result[f"down{index}"] for index in range(len(OFFSETS))]
-    result["upper"], result["upper_bracket"] = staircase_edge(upward, OFFSETS, frequency)
+    result["upper"], result["upper_bracket"] = staircase_edge(upward, UPPER_OFFSETS, frequency)
     result["lower"], result["lower_bracket"] = staircase_edge(
         downward, tuple(-offset for offset in OFFSETS), frequency)
     return result

@@ -34,9 +34,9 @@ def adler_wave(f_vco, centre, half_width, step=0.5e-12):
 
 
 def edges_of(f_vco, result):
-    upward = [result[f"up{index}"] for index in range(len(divider.OFFSETS))]
+    upward = [result[f"up{index}"] for index in range(len(divider.UPPER_OFFSETS))]
     downward = [result[f"down{index}"] for index in range(len(divider.OFFSETS))]
-    upper = divider.staircase_edge(upward, divider.OFFSETS, f_vco)
+    upper = divider.staircase_edge(upward, divider.UPPER_OFFSETS, f_vco)
     lower = divider.staircase_edge(downward, tuple(-offset for offset in divider.OFFSETS), f_vco)
     return lower, upper
 
