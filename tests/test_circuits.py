@@ -172,7 +172,7 @@ def test_bench_cells_are_leaves_that_cover_their_parents():
         assert re.search(rf"^\.subckt {name}\s", path.read_text(), re.MULTILINE), name
     assert "ilfd_cell" in schematics and "ilfd" not in schematics
     parents = subcircuits("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in spice.PARENTS))
-    uses = {"osc": ["vco", "ilfd"], "model": ["hurtleclk"], "loop": ["hurtleclk"], "pump": ["vco"]}
+    uses = {"osc": ["vco", "ilfd"], "model": ["hurtleclk"], "loop": ["hurtleclk"], "pump": ["vco"], "divider": ["vco", "ilfd"]}
     for bench in config["bench"]:
         if "cell" not in bench:
             assert "no_corners" in bench, bench["name"]
