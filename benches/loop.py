@@ -1,5 +1,6 @@
-"""Loop bench: the settling run with a behavioural oscillator, then the whole deck on transistors."""
+"""Loop bench: settling runs with a behavioural oscillator over mismatch seeds, then the whole deck on transistors."""
 
+import copy
 import math
 import re
 import shutil
@@ -9,11 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
+import mismatch
 import model_bench
 import osc as oscillator
+import pump
 import spice
 from model import measure
-from model.pll import step_response
+from model.pll import Filter, Ilfd, Parameters, Pump, step_response
+from model.tuning import Tuning
 
 CHANNEL_GHZ = 7.0
 RATIO = 28
@@ -31,6 +35,7 @@ SETTLE_STOP = 1e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
 FIT_POINTS = 9
+SETTLED_CYCLES = 20
 
 # The detector's latches regenerate with a 4.0 ps time constant at tt and 3.0 ps at ff_cold,
 # and Gear's Newton matrix goes singular at a step of 1.5 times that, or of once that at
@@ -53,11 +58,20 @@ RISE_SPAN = 17
 FALL_SPAN = 8
 ENABLE_SPAN = 30
 
-# The whole deck (its probe and the locked run), the settling run and the model's
+# The whole deck (its probe and the locked run), the settling runs and the model's
 # measurements are independent, and run two at a time: the whole deck on one branch, the
-# settling run and then the measurements on the other. The other benches finish in the
+# settling runs and then the measurements on the other. The other benches finish in the
 # first third of this one, so about eight simulations run together on average.
 BRANCHES = 2
+
+# Settling runs, one a seed, with drawn thresholds on the detector and the pump (its
+# amplifiers included). The second runs at icp code 1 (75 %), the lowest the design
+# allows because of leakage, and it does so at every corner so that the bench stays one
+# bench; ss_hot is the corner that matters for it.
+MISMATCHED = ("pfd", "cp")
+RESET_CODE = 2
+LOWEST_CODE = 1
+SETTLING_CODES = dict(zip(mismatch.SEEDS, (RESET_CODE, LOWEST_CODE)))
 
 # transistor runs
 KICK = 0.1
@@ -309,8 +323,9 @@ def window_marks(first, enable, steps):
     return lines + ["Rmarks step_marks 0 1k"]
 
 
-def settling_deck(ctx, fit, vctrl, latency, model):
+def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
     r1, c1, c2 = filter_values()
+    icp0, icp1 = pump.code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
 
@@ -322,14 +337,14 @@ def settling_deck(ctx, fit, vctrl, latency, model):
     parameters = dict(bounds, first=first + EDGE / 2, period=REFERENCE, ratio=RATIO,
                       enable_time=enable)
     return "\n".join([
-        ctx.preamble("loop settling run: transistor detector, pump, filter and biases, "
-                     "behavioural oscillator and dividers").rstrip("\n"),
+        ctx.preamble(f"loop settling run at icp {code}: transistor detector, pump, filter and "
+                     "biases, behavioural oscillator and dividers").rstrip("\n"),
         behavioural.vco_divider_text("oscillator", fit, RATIO, ctx.vdd, latency, phase0,
                                      delay_phase=True),
         "Vdd vdd 0 {vdd}",
         "Venable en 0 {vdd}",
-        "Vicp1 icp1 0 {vdd}",
-        "Vicp0 icp0 0 0",
+        f"Vicp0 icp0 0 {_number(icp0)}",
+        f"Vicp1 icp1 0 {_number(icp1)}",
         "Vpreset preset 0 0",
         reference_source(first + EDGE / 2),
         f"Rref ref_source ref {SOURCE_OHMS}",
@@ -392,21 +407,22 @@ def check_steps(ctx, data, threshold):
                             f"above {bound * 1e12:.2f} ps")
 
 
-def settling_run(ctx, fit, vctrl, latency):
+def settling_run(ctx, fit, vctrl, latency, code=RESET_CODE):
     name = "loop_settle"
     model = step_model(ctx.folder / name)
-    ctx.run(settling_deck(ctx, fit, vctrl, latency, model), name, SETTLE_STOP * 1e9)
+    ctx.run(settling_deck(ctx, fit, vctrl, latency, model, code), name, SETTLE_STOP * 1e9)
     data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
     threshold = ctx.vdd / 2
     check_steps(ctx, data, threshold)
     # the detector's input chains invert, so a rising input is a falling refn or fdivn
     reference = measure.edges(*data["refn"], threshold, rising=False)
     feedback = measure.edges(*data["fdivn"], threshold, rising=False)
-    locked, offset, drift = measure.lock_state(reference, feedback)
+    locked, offset, drift = measure.lock_state(reference, feedback, last=SETTLED_CYCLES)
     time, control = data["vctrl"]
     final = float(np.mean(control[time > time[-1] - REFERENCE]))
     offsets = measure.phase_offsets(reference, feedback)
-    return {"locked": locked, "offset": offset, "drift": drift, "vctrl": final,
+    return {"locked": locked, "offset": offset, "drift": drift, "vctrl": final, "code": code,
+            "worst": measure.worst_magnitude(offsets[-SETTLED_CYCLES:]),
             "reference": reference, "offsets": offsets, "time": time, "control": control}
 
 
@@ -666,6 +682,120 @@ def whole_deck(ctx, fit, band):
     return result, lines
 
 
+# Mismatch seeds
+
+def seeded_netlist(text, seed):
+    """The cells with the detector and the pump drawn for one seed.
+
+    The drawn copies keep their names, so the pump's and the detector's measurement
+    decks run on them unchanged.
+    """
+    for name in MISMATCHED:
+        found = len(re.findall(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE))
+        if found != 1:
+            raise LoopError(f"the cells define subcircuit {name} {found} times, not once")
+        block = mismatch.subcircuit_text(text, name)
+        text = text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
+    return text
+
+
+def seeded_context(ctx, seed):
+    """A copy of ctx whose cells carry the seed's draw, with runs in a folder of the seed's
+    own and their CPU counted in ctx under the seed's name."""
+    folder = ctx.folder / f"loop_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(seeded_netlist(ctx.netlist.read_text(), seed))
+    seeded = copy.copy(ctx)
+    seeded.netlist = netlist
+    seeded.folder = folder
+    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
+    return seeded
+
+
+def combined(runs, seeds):
+    """Rows over the settling runs {seed: figures}: locked only if every run locked, the
+    static phase error of largest magnitude (sign kept) and the largest model error."""
+    missing = [seed for seed in seeds if seed not in runs]
+    if not seeds or missing:
+        raise LoopError(f"no figures from settling run {', '.join(missing) or 'at all'}")
+    for seed in seeds:
+        figures = runs[seed]
+        if not isinstance(figures.get("locked"), (bool, np.bool_)):
+            raise LoopError(f"settling run {seed}: no lock state")
+        for key in ("worst", "model_error"):
+            value = figures.get(key)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise LoopError(f"settling run {seed}: {key} is {value!r}")
+    static = measure.worst_magnitude([runs[seed]["worst"] for seed in seeds])
+    return {"locked": all(bool(runs[seed]["locked"]) for seed in seeds),
+            "worst": static,
+            "worst_seed": next(seed for seed in seeds if runs[seed]["worst"] == static),
+            "model_error": max(runs[seed]["model_error"] for seed in seeds)}
+
+
+# Model of a settling run
+
+def code_share(code):
+    """Pump current at an icp code as a share of code 2's."""
+    pump.code_levels(code, 1.0)
+    return 0.5 + 0.25 * code
+
+
+def band_tuning(fit, vdd):
+    """A tuning law of one band, the same at every band code, from the settling run's
+    (vctrl, f) points: the period cubic in vctrl, weighted by relative error as the
+    model bench fits it."""
+    controls = np.array([point[0] for point in fit], dtype=float)
+    frequencies = np.array([point[1] for point in fit], dtype=float)
+    degree = model_bench.TUNING_DEGREE
+    if controls.size < degree + 2 or np.any(np.diff(controls) <= 0) or np.any(frequencies <= 0):
+        raise LoopError(f"{controls.size} points with rising vctrl and positive f are needed, "
+                        f"at least {degree + 2}")
+    centre = vdd / 2
+    terms = np.polyfit(controls - centre, 1 / frequencies, degree, w=frequencies)[::-1]
+    return Tuning(offset=tuple(float(term) for term in terms), slope=(0.0,) * (degree + 1),
+                  centre=centre, low=float(controls[0]), high=float(controls[-1]))
+
+
+def settling_parameters(ctx, law, currents, filtered, replica, detector, latency):
+    """Model parameters for one settling run.
+
+    The oscillator and dividers are the run's own behavioural ones: the law comes from the
+    points they interpolate, the ILFD divides by exactly two, and the latency is theirs.
+    The pump's currents were measured at the run's icp code and are given at code 2, as
+    the model scales them by the code.
+    """
+    share = code_share(currents["icp"])
+    fit = filtered["fit"]
+    pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
+    return Parameters(
+        corner=ctx.name, vdd=ctx.vdd, tuning=law,
+        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_range=model_bench.LOCK_RANGE),
+        pump=Pump(up=currents["up_ua"][1] * 1e-6 / share, down=currents["down_ua"][1] * 1e-6 / share,
+                  leakage=currents["leak_na"][1] * 1e-9),
+        filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
+        reset_pulse=(detector["together"] + detector["late"]) / 2,
+        replica_pole=replica[f"{pole_node}_corner"],
+        divider_latency=latency,
+        sources={"tuning": "the settling run's oscillator points",
+                 "pump": f"pump currents at icp {currents['icp']}, vdd/2, the run's seed",
+                 "reset_pulse": f"{detector['run']}, the run's seed",
+                 "filter": filtered["run"], "replica_pole": replica["run"],
+                 "divider_latency": "the settling run's behavioural dividers"})
+
+
+# Whole bench
+
+def seed_branch(ctx, seed, code, fit, vctrl, latency):
+    """One seed's settling run, then its pump currents and detector reset pulse."""
+    seeded = seeded_context(ctx, seed)
+    settle = settling_run(seeded, fit, vctrl, latency, code)
+    settle["currents"] = pump.currents(seeded, code)
+    settle["detector"] = model_bench.measure_detector(seeded)
+    return settle
+
+
 def run(ctx):
     band, searched = select_band(ctx)
     for candidate, value in sorted(searched.items()):
@@ -676,19 +806,40 @@ def run(ctx):
     print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
           f"Kvco {gain / 1e9:.2f} GHz/V, Kvco/f {gain / (CHANNEL_GHZ * 1e9):.2f} /V (schematic)")
 
+    # The nominal settling run is not kept. Each seed's run is compared with the model
+    # given that seed's pump currents at the run's code and its detector's reset pulse,
+    # so each comparison is against a run the model describes, except the seeded
+    # detector's input skew, which the model lacks and which shows as a settled offset.
     ctx.reference_delay = reference_delay(ctx)
+    latency = behavioural_latency()
     with ThreadPoolExecutor(BRANCHES) as pool:
         whole = pool.submit(whole_deck, ctx, fit, band)
-        settling = pool.submit(settling_run, ctx, fit, vctrl, behavioural_latency())
-        measured = pool.submit(model_bench.measure, ctx)
-        settle = settling.result()
-        parameters = measured.result()
+        seeds = {seed: pool.submit(seed_branch, ctx, seed, code, fit, vctrl, latency)
+                 for seed, code in SETTLING_CODES.items()}
+        filtered = pool.submit(model_bench.measure_filter, ctx)
+        replica = pool.submit(model_bench.measure_replica, ctx)
+        runs = {seed: job.result() for seed, job in seeds.items()}
+        filtered, replica = filtered.result(), replica.result()
         result, lines = whole.result()
-    settle_worst = measure.worst_magnitude(settle["offsets"][-20:])
-    print(f"  settling run (behavioural oscillator and dividers, transistor detector, pump, "
-          f"filter and biases): locked {int(settle['locked'])}, offset {settle['offset'] * 1e12:.2f} ps, "
-          f"drift {settle['drift'] * 1e12:.3f} ps over the last 20 cycles, vctrl {settle['vctrl']:.4f} V")
-    model_error = model_comparison(parameters, band, settle)
+
+    law = band_tuning(fit, ctx.vdd)
+    residuals = [100 * (law.frequency(point, band) / value - 1) for point, value in fit]
+    print(f"  model tuning law from the settling runs' {len(fit)} oscillator points, "
+          f"largest residual {max(map(abs, residuals)):.2f} %; filter R1 {filtered['fit']['r1']:.1f} ohm, "
+          f"C1 {filtered['fit']['c1'] * 1e12:.2f} pF, C2 {filtered['fit']['c2'] * 1e12:.3f} pF")
+    for seed, settle in runs.items():
+        currents, detector = settle["currents"], settle["detector"]
+        print(f"  settling run {seed} at icp {settle['code']} (behavioural oscillator and dividers, "
+              f"transistor detector, pump, filter and biases): locked {int(settle['locked'])}, "
+              f"offset {settle['offset'] * 1e12:.2f} ps, worst of the last {SETTLED_CYCLES} cycles "
+              f"{settle['worst'] * 1e12:+.2f} ps, drift {settle['drift'] * 1e12:.3f} ps, "
+              f"vctrl {settle['vctrl']:.4f} V")
+        print(f"    pump at vdd/2: up {currents['up_ua'][1]:.2f} uA, down {currents['down_ua'][1]:.2f} uA, "
+              f"leakage {currents['leak_na'][1]:+.3f} nA; detector overlap {detector['together'] * 1e12:.1f} ps "
+              f"with edges together, {detector['late'] * 1e12:.1f} ps with fdiv 50 ps late")
+        parameters = settling_parameters(ctx, law, currents, filtered, replica, detector, latency)
+        settle["model_error"] = model_comparison(parameters, band, settle, f"settling run {seed}")
+    rows = combined(runs, list(SETTLING_CODES))
 
     for line in lines:
         print(line)
@@ -706,16 +857,17 @@ def run(ctx):
 
     counts_right = bool(np.all(result["cycles"] == RATIO)) and bool(np.all(result["feedback_per_cycle"] == 1))
     sign_right = result["correction"] > 0
-    locked = settle["locked"] and steady and counts_right and sign_right
+    locked = rows["locked"] and steady and counts_right and sign_right
     whole_worst = measure.worst_magnitude(result["offsets"][CYCLES - LAST_CYCLES:CYCLES])
-    static = measure.worst_magnitude([settle_worst, whole_worst])
-    print(f"  static phase error: {settle_worst * 1e12:+.2f} ps worst of the settling run's last 20 cycles, "
-          f"{whole_worst * 1e12:+.2f} ps worst of the transistor run's last {LAST_CYCLES}; "
-          f"power from the transistor run: {result['power'] * 1e3:.2f} mW")
+    static = measure.worst_magnitude([rows["worst"], whole_worst])
+    print(f"  static phase error: {rows['worst'] * 1e12:+.2f} ps worst of the settling runs' last "
+          f"{SETTLED_CYCLES} cycles (run {rows['worst_seed']}), {whole_worst * 1e12:+.2f} ps worst of the "
+          f"transistor run's last {LAST_CYCLES}; model error {rows['model_error']:.2f} % worst of the "
+          f"settling runs; power from the transistor run: {result['power'] * 1e3:.2f} mW")
     return {"locked": 1.0 if locked else 0.0,
             "static_phase_error_ps": abs(static) * 1e12,
             "power_mw": result["power"] * 1e3,
-            "model_error_pct": model_error}
+            "model_error_pct": rows["model_error"]}
 
 
 def counted_offsets(reference, offsets, first_edge):
@@ -731,24 +883,25 @@ def counted_offsets(reference, offsets, first_edge):
     return kept
 
 
-def model_comparison(parameters, band, settle):
-    """Largest difference of the model's and the settling run's phase-step responses, as
+def model_comparison(parameters, band, settle, label="settling run"):
+    """Largest difference of the model's and a settling run's phase-step responses, as
     a percentage of the step.
 
     The model starts as the settling run does, in lock at the channel with the first
-    feedback edge PHASE_ERROR late. Each starts at the control voltage where its own
-    oscillator gives the channel, so a small misfit of either tuning does not show up as
-    a frequency step.
+    feedback edge PHASE_ERROR late, at the run's icp code. Each starts at the control
+    voltage where its own oscillator gives the channel, so a small misfit of either
+    tuning does not show up as a frequency step.
     """
     measured = counted_offsets(settle["reference"], settle["offsets"], SETTLE_FIRST_EDGE + EDGE / 2)
     start = parameters.tuning.control_for(CHANNEL_GHZ * 1e9, band)
     if start is None:
         raise LoopError(f"the model's band {band} does not reach {CHANNEL_GHZ} GHz")
-    modelled = step_response(parameters, band, start, PHASE_ERROR, measured.size, p=RATIO // 2 - 8)
+    modelled = step_response(parameters, band, start, PHASE_ERROR, measured.size, icp=settle["code"],
+                             p=RATIO // 2 - 8)
     error = measure.response_difference(measured, modelled, PHASE_ERROR)
     worst = int(np.argmax(np.abs(measured - modelled)))
-    print(f"  model from the settling run's start (band {band}, {start:.4f} V, "
-          f"{PHASE_ERROR * 1e12:.0f} ps late), parameters measured in this run:")
+    print(f"  model against {label} (band {band}, icp {settle['code']}, {start:.4f} V, "
+          f"{PHASE_ERROR * 1e12:.0f} ps late):")
     print("    cycle   settling run ps   model ps")
     for cycle in list(range(0, 60, 5)) + [measured.size - 1]:
         print(f"    {cycle:5d}   {measured[cycle] * 1e12:15.2f}   {modelled[cycle] * 1e12:8.2f}")
