@@ -796,7 +796,36 @@ def seed_branch(ctx, seed, code, fit, vctrl, latency):
     return settle
 
 
+def cpu_parts(spent):
+    """CPU seconds of the runs [(name, cpu)] summed by part of the bench, in order of first run."""
+    parts = {}
+    for name, cpu in spent:
+        seed, _, run_name = name.rpartition("/")
+        if name.startswith("osc_tuning"):
+            part = "band search and fit"
+        elif name == "loop_locked":
+            part = "whole deck in lock"
+        elif name == "loop_reference_chain":
+            part = "reference chain"
+        elif name.startswith("loop_"):
+            part = "whole deck probes"
+        elif seed:
+            part = f"settling run {seed}" if run_name == "loop_settle" else f"{seed} pump and detector"
+        else:
+            part = "filter and replica bias"
+        parts[part] = parts.get(part, 0.0) + cpu
+    return parts
+
+
 def run(ctx):
+    spent = []
+    counted = ctx.count
+
+    def count(name, simulated_ns, cpu):
+        spent.append((name, cpu))
+        counted(name, simulated_ns, cpu)
+
+    ctx.count = count
     band, searched = select_band(ctx)
     for candidate, value in sorted(searched.items()):
         print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
@@ -839,7 +868,6 @@ def run(ctx):
               f"with edges together, {detector['late'] * 1e12:.1f} ps with fdiv 50 ps late")
         parameters = settling_parameters(ctx, law, currents, filtered, replica, detector, latency)
         settle["model_error"] = model_comparison(parameters, band, settle, f"settling run {seed}")
-    rows = combined(runs, list(SETTLING_CODES))
 
     for line in lines:
         print(line)
@@ -855,18 +883,34 @@ def run(ctx):
     print(f"  transistor run: across the leading edge vctrl steps {result['correction'] * 1e3:+.3f} mV "
           f"more than across the edge before it")
 
-    counts_right = bool(np.all(result["cycles"] == RATIO)) and bool(np.all(result["feedback_per_cycle"] == 1))
-    sign_right = result["correction"] > 0
-    locked = rows["locked"] and steady and counts_right and sign_right
+    result["steady"] = steady
+    figures = loop_figures(runs, list(SETTLING_CODES), result)
     whole_worst = measure.worst_magnitude(result["offsets"][CYCLES - LAST_CYCLES:CYCLES])
-    static = measure.worst_magnitude([rows["worst"], whole_worst])
+    rows = combined(runs, list(SETTLING_CODES))
     print(f"  static phase error: {rows['worst'] * 1e12:+.2f} ps worst of the settling runs' last "
           f"{SETTLED_CYCLES} cycles (run {rows['worst_seed']}), {whole_worst * 1e12:+.2f} ps worst of the "
           f"transistor run's last {LAST_CYCLES}; model error {rows['model_error']:.2f} % worst of the "
           f"settling runs; power from the transistor run: {result['power'] * 1e3:.2f} mW")
+    print("  cpu by part: " + ", ".join(f"{part} {cpu:.0f} s" for part, cpu in cpu_parts(spent).items()))
+    return figures
+
+
+def loop_figures(runs, seeds, whole):
+    """The bench's rows from the settling runs {seed: figures} and the whole deck's run.
+
+    Locked needs every settling run locked and the whole deck steady before release, with
+    RATIO ring cycles a feedback cycle, one feedback edge a reference edge and the right
+    sign of correction. The static phase error is the largest magnitude of the settling
+    runs' settled cycles and the whole deck's last LAST_CYCLES.
+    """
+    rows = combined(runs, seeds)
+    counts_right = bool(np.all(whole["cycles"] == RATIO)) and bool(np.all(whole["feedback_per_cycle"] == 1))
+    locked = rows["locked"] and bool(whole["steady"]) and counts_right and whole["correction"] > 0
+    whole_worst = measure.worst_magnitude(whole["offsets"][CYCLES - LAST_CYCLES:CYCLES])
+    static = measure.worst_magnitude([rows["worst"], whole_worst])
     return {"locked": 1.0 if locked else 0.0,
             "static_phase_error_ps": abs(static) * 1e12,
-            "power_mw": result["power"] * 1e3,
+            "power_mw": whole["power"] * 1e3,
             "model_error_pct": rows["model_error"]}
 
 

@@ -25,3 +25,176 @@ def test_counted_offsets_refuse_bad_input():
         loop.counted_offsets(reference, np.zeros(4), 0.0)
     with pytest.raises(loop.LoopError):
         loop.counted_offsets(reference, np.zeros(5), 30e-9)
+
+
+# Settling runs over the seeds
+
+SEEDS = ["mc1", "mc2"]
+
+
+def settled(locked=True, worst=-2e-12, model_error=3.0):
+    return {"locked": locked, "worst": worst, "model_error": model_error}
+
+
+def whole_run(worst=1e-12, steady=True, correction=2e-4):
+    offsets = np.zeros(loop.CYCLES + 1)
+    offsets[loop.CYCLES - 1] = worst
+    offsets[loop.CYCLES] = 20e-12
+    return {"cycles": np.full(loop.CYCLES, loop.RATIO), "feedback_per_cycle": np.ones(loop.CYCLES),
+            "correction": correction, "steady": steady, "offsets": offsets, "power": 4.4e-3}
+
+
+def test_worst_run_picked_in_both_orders():
+    first = {"mc1": settled(worst=-7e-12, model_error=2.0), "mc2": settled(worst=3e-12, model_error=6.5)}
+    second = {"mc1": settled(worst=3e-12, model_error=6.5), "mc2": settled(worst=-7e-12, model_error=2.0)}
+    for runs, seed in ((first, "mc1"), (second, "mc2")):
+        rows = loop.combined(runs, SEEDS)
+        assert rows["worst"] == pytest.approx(-7e-12)
+        assert rows["worst_seed"] == seed
+        assert rows["model_error"] == pytest.approx(6.5)
+        assert rows["locked"]
+
+
+def test_static_error_is_the_worst_of_runs_and_whole_deck():
+    runs = {"mc1": settled(worst=4e-12), "mc2": settled(worst=-2e-12)}
+    figures = loop.loop_figures(runs, SEEDS, whole_run(worst=-9e-12))
+    assert figures["static_phase_error_ps"] == pytest.approx(9.0)
+    assert figures["locked"] == 1.0
+    assert figures["power_mw"] == pytest.approx(4.4)
+    figures = loop.loop_figures(runs, SEEDS, whole_run(worst=1e-12))
+    assert figures["static_phase_error_ps"] == pytest.approx(4.0)
+    assert figures["model_error_pct"] == pytest.approx(3.0)
+
+
+def test_one_unlocked_run_makes_the_row_zero():
+    for seed in SEEDS:
+        runs = {name: settled(locked=name != seed) for name in SEEDS}
+        assert not loop.combined(runs, SEEDS)["locked"]
+        assert loop.loop_figures(runs, SEEDS, whole_run())["locked"] == 0.0
+    runs = {name: settled() for name in SEEDS}
+    assert loop.loop_figures(runs, SEEDS, whole_run(steady=False))["locked"] == 0.0
+    assert loop.loop_figures(runs, SEEDS, whole_run(correction=-1e-4))["locked"] == 0.0
+
+
+def test_missing_run_figures_fail():
+    with pytest.raises(loop.LoopError):
+        loop.combined({"mc1": settled()}, SEEDS)
+    with pytest.raises(loop.LoopError):
+        loop.combined({}, [])
+    for key, value in (("worst", None), ("worst", float("nan")), ("model_error", None), ("locked", None)):
+        broken = settled()
+        broken[key] = value
+        with pytest.raises(loop.LoopError):
+            loop.combined({"mc1": settled(), "mc2": broken}, SEEDS)
+
+
+def test_seeds_and_codes():
+    assert list(loop.SETTLING_CODES) == list(loop.mismatch.SEEDS)
+    assert sorted(loop.SETTLING_CODES.values()) == [1, 2]
+
+
+# Drawn cells
+
+CELLS = """.subckt bias a b vdd vss
+Nb a b vss vss nmos_lvt nfin=4 l=100n
+.ends bias
+.subckt pfd ref fdiv en up upb dn dnb vdd vss
+Nref1_n ref1 ref vss vss nmos_lvt nfin=2 l=21n   $ chain
+Nref1_p ref1 ref vdd vdd pmos_lvt nfin=1 l=21n
+Cw ref1 vss {cwire*cscale}
+.ends pfd
+.subckt cp up upb dn dnb icp0 icp1 icp_ref iamp vctrl vbuf vdd vss
+Nup_src usrc vbp vdd vdd pmos_lvt nfin=8 m=40 l=250n
+Nbn_in bnload vctrl bntail vss nmos_lvt nfin=8 m=12 l=42n
+.ends cp
+"""
+
+
+def draws(text, name):
+    block = loop.mismatch.subcircuit_text(text, name)
+    return [float(line.split("delvtrand=")[1].split()[0]) for line in block.splitlines() if "delvtrand=" in line]
+
+
+def test_seeded_cells_draw_detector_and_pump_only():
+    text = loop.seeded_netlist(CELLS, "mc1")
+    assert len(draws(text, "pfd")) == 2 and len(draws(text, "cp")) == 2
+    assert draws(text, "bias") == []
+    assert loop.mismatch.subcircuit_text(text, "bias") == loop.mismatch.subcircuit_text(CELLS, "bias")
+    assert ".subckt pfd ref fdiv" in text and ".subckt cp up upb" in text
+    assert "$ chain" in text
+    assert draws(loop.seeded_netlist(CELLS, "mc1"), "pfd") == draws(text, "pfd")
+    assert draws(loop.seeded_netlist(CELLS, "mc2"), "pfd") != draws(text, "pfd")
+
+
+def test_seeded_cells_refuse_missing_or_doubled_blocks():
+    with pytest.raises(loop.LoopError):
+        loop.seeded_netlist(CELLS.replace(".subckt cp ", ".subckt cq "), "mc1")
+    doubled = CELLS + CELLS[CELLS.index(".subckt pfd"):CELLS.index(".subckt cp")]
+    with pytest.raises(loop.LoopError):
+        loop.seeded_netlist(doubled, "mc1")
+
+
+# Model of a settling run
+
+def test_band_tuning_recovers_a_known_law():
+    def period(vctrl):
+        x = vctrl - 0.35
+        return 1.4e-10 - 2.0e-10 * x + 1.5e-10 * x ** 2 - 0.8e-10 * x ** 3
+
+    points = [(vctrl, 1 / period(vctrl)) for vctrl in np.linspace(0.15, 0.55, 9)]
+    law = loop.band_tuning(points, 0.7)
+    for band in (0, 26):
+        assert law.frequency(0.3, band) == pytest.approx(1 / period(0.3), rel=1e-9)
+    gain = (1 / period(0.301) - 1 / period(0.299)) / 0.002
+    assert law.gain(0.3, 26) == pytest.approx(gain, rel=1e-4)
+    assert law.frequency(0.7, 26) == pytest.approx(1 / period(0.55), rel=1e-9)
+
+
+def test_band_tuning_refuses_bad_points():
+    points = [(vctrl, 5e9 + 2e10 * vctrl) for vctrl in np.linspace(0.15, 0.55, 9)]
+    with pytest.raises(loop.LoopError):
+        loop.band_tuning(points[:4], 0.7)
+    with pytest.raises(loop.LoopError):
+        loop.band_tuning(points[::-1], 0.7)
+    with pytest.raises(loop.LoopError):
+        loop.band_tuning(points[:-1] + [(0.6, -1.0)], 0.7)
+
+
+class Corner:
+    name = "tt"
+    vdd = 0.7
+
+
+def parameters_at(code, up, down):
+    law = loop.band_tuning([(vctrl, 2e9 + 2e10 * vctrl) for vctrl in np.linspace(0.15, 0.55, 9)], 0.7)
+    currents = {"icp": code, "up_ua": [0.0, up, 0.0], "down_ua": [0.0, down, 0.0], "leak_na": [0.0, -0.5, 0.0]}
+    filtered = {"fit": {"r1": 630.0, "c1": 215e-12, "c2": 7.1e-12}, "run": "model_filter"}
+    replica = {"vbn_corner": 434e6, "vbp_corner": 578e6, "run": "model_replica_pole"}
+    detector = {"together": 70e-12, "late": 80e-12, "run": "model_detector_reset"}
+    return loop.settling_parameters(Corner, law, currents, filtered, replica, detector, 0.5e-9)
+
+
+def test_pump_currents_given_at_code_two():
+    assert [loop.code_share(code) for code in (0, 1, 2, 3)] == pytest.approx([0.5, 0.75, 1.0, 1.25])
+    with pytest.raises(ValueError):
+        loop.code_share(4)
+    lowest = parameters_at(1, 75.0, 81.0)
+    assert lowest.pump.up == pytest.approx(100e-6)
+    assert lowest.pump.down == pytest.approx(108e-6)
+    assert lowest.pump.leakage == pytest.approx(-0.5e-9)
+    reset = parameters_at(2, 75.0, 81.0)
+    assert reset.pump.up == pytest.approx(75e-6)
+    assert reset.reset_pulse == pytest.approx(75e-12)
+    assert reset.replica_pole == pytest.approx(434e6)
+    assert reset.divider_latency == pytest.approx(0.5e-9)
+    assert reset.ilfd.ratio == 1.0
+
+
+def test_model_comparison_takes_the_run_code():
+    parameters = parameters_at(1, 75.0, 75.0)
+    start = parameters.tuning.control_for(loop.CHANNEL_GHZ * 1e9, 26)
+    offsets = loop.step_response(parameters, 26, start, loop.PHASE_ERROR, 80, icp=1, p=loop.RATIO // 2 - 8)
+    reference = loop.SETTLE_FIRST_EDGE + loop.EDGE / 2 + loop.REFERENCE * np.arange(80)
+    run = {"reference": reference, "offsets": offsets, "code": 1}
+    assert loop.model_comparison(parameters, 26, run) == pytest.approx(0.0, abs=1e-9)
+    assert loop.model_comparison(parameters, 26, dict(run, code=2)) > 1.0
