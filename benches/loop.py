@@ -31,7 +31,9 @@ EDGE = 20e-12
 ENABLE_LEAD = REFERENCE / 4
 
 # settling run
-SETTLE_STOP = 1e-6
+# The loop's slowest tail (about R1 C1) has 0.05 ps left at 900 ns: the last 20 cycles
+# read 0.05 ps more than at 1 us at ss_hot, 0.01 ps at tt and none at ff_cold.
+SETTLE_STOP = 0.9e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
 FIT_POINTS = 9
