@@ -820,6 +820,7 @@ def cpu_parts(spent):
 
 
 def run(ctx):
+    # every run's CPU, for the sums by part
     spent = []
     counted = ctx.count
 
@@ -887,8 +888,8 @@ def run(ctx):
 
     result["steady"] = steady
     figures = loop_figures(runs, list(SETTLING_CODES), result)
-    whole_worst = measure.worst_magnitude(result["offsets"][CYCLES - LAST_CYCLES:CYCLES])
     rows = combined(runs, list(SETTLING_CODES))
+    whole_worst = measure.worst_magnitude(result["offsets"][CYCLES - LAST_CYCLES:CYCLES])
     print(f"  static phase error: {rows['worst'] * 1e12:+.2f} ps worst of the settling runs' last "
           f"{SETTLED_CYCLES} cycles (run {rows['worst_seed']}), {whole_worst * 1e12:+.2f} ps worst of the "
           f"transistor run's last {LAST_CYCLES}; model error {rows['model_error']:.2f} % worst of the "
