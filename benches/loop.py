@@ -371,7 +371,7 @@ def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
         ".control",
         f"pre_osdi {model}",
         f"tran {_number(STEP)} {_number(SETTLE_STOP)} 0 {_number(bounds['coarse_step'])}",
-        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl) v(up) v(dn)",
+        "wrdata settle.txt v(xpfd.refn) v(xpfd.fdivn) v(vctrl) v(up) v(dn) v(ref) v(fdiv)",
         ".endc",
         ".end",
         f"* {steps} reference cycles",
@@ -409,22 +409,38 @@ def check_steps(ctx, data, threshold):
                             f"above {bound * 1e12:.2f} ps")
 
 
+SETTLE_WAVES = ["refn", "fdivn", "vctrl", "up", "dn", "ref", "fdiv"]
+
+
 def settling_run(ctx, fit, vctrl, latency, code=RESET_CODE):
     name = "loop_settle"
     model = step_model(ctx.folder / name)
     ctx.run(settling_deck(ctx, fit, vctrl, latency, model, code), name, SETTLE_STOP * 1e9)
-    data = measure.read_wrdata(ctx.folder / name / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
-    threshold = ctx.vdd / 2
-    check_steps(ctx, data, threshold)
-    # the detector's input chains invert, so a rising input is a falling refn or fdivn
-    reference = measure.edges(*data["refn"], threshold, rising=False)
-    feedback = measure.edges(*data["fdivn"], threshold, rising=False)
+    data = measure.read_wrdata(ctx.folder / name / "settle.txt", SETTLE_WAVES)
+    check_steps(ctx, data, ctx.vdd / 2)
+    return dict(settled_figures(data, ctx.vdd / 2), code=code)
+
+
+def settled_figures(data, threshold):
+    """Lock, offsets and settled offsets of a settling run's waves.
+
+    Offsets are taken at the detector's inputs, so that a seed's skew through the two
+    input chains counts in the static phase error; the offsets after the chains are
+    kept beside them.
+    """
+    reference = measure.edges(*data["ref"], threshold)
+    feedback = measure.edges(*data["fdiv"], threshold)
     locked, offset, drift = measure.lock_state(reference, feedback, last=SETTLED_CYCLES)
+    offsets = measure.phase_offsets(reference, feedback)
+
+    # the input chains invert, so a rising input is a falling refn or fdivn
+    chained = measure.phase_offsets(measure.edges(*data["refn"], threshold, rising=False),
+                                    measure.edges(*data["fdivn"], threshold, rising=False))
     time, control = data["vctrl"]
     final = float(np.mean(control[time > time[-1] - REFERENCE]))
-    offsets = measure.phase_offsets(reference, feedback)
-    return {"locked": locked, "offset": offset, "drift": drift, "vctrl": final, "code": code,
+    return {"locked": locked, "offset": offset, "drift": drift, "vctrl": final,
             "worst": measure.worst_magnitude(offsets[-SETTLED_CYCLES:]),
+            "chained_worst": measure.worst_magnitude(chained[-SETTLED_CYCLES:]),
             "reference": reference, "offsets": offsets, "time": time, "control": control}
 
 
@@ -864,8 +880,9 @@ def run(ctx):
         print(f"  settling run {seed} at icp {settle['code']} (behavioural oscillator and dividers, "
               f"transistor detector, pump, filter and biases): locked {int(settle['locked'])}, "
               f"offset {settle['offset'] * 1e12:.2f} ps, worst of the last {SETTLED_CYCLES} cycles "
-              f"{settle['worst'] * 1e12:+.2f} ps, drift {settle['drift'] * 1e12:.3f} ps, "
-              f"vctrl {settle['vctrl']:.4f} V")
+              f"{settle['worst'] * 1e12:+.2f} ps at the detector's inputs and "
+              f"{settle['chained_worst'] * 1e12:+.2f} ps after its input chains, drift "
+              f"{settle['drift'] * 1e12:.3f} ps, vctrl {settle['vctrl']:.4f} V")
         print(f"    pump at vdd/2: up {currents['up_ua'][1]:.2f} uA, down {currents['down_ua'][1]:.2f} uA, "
               f"leakage {currents['leak_na'][1]:+.3f} nA; detector overlap {detector['together'] * 1e12:.1f} ps "
               f"with edges together, {detector['late'] * 1e12:.1f} ps with fdiv 50 ps late")

@@ -198,3 +198,46 @@ def test_model_comparison_takes_the_run_code():
     run = {"reference": reference, "offsets": offsets, "code": 1}
     assert loop.model_comparison(parameters, 26, run) == pytest.approx(0.0, abs=1e-9)
     assert loop.model_comparison(parameters, 26, dict(run, code=2)) > 1.0
+
+
+# Settled offsets of a settling run
+
+def square(rises, width=20e-12, high=0.7, invert=False, stop=120e-9):
+    """Samples of a clock with 50 % duty that rises at `rises` (falls there if invert)."""
+    low, top = (high, 0.0) if invert else (0.0, high)
+    points = [(0.0, low)]
+    for rise in rises:
+        fall = rise + loop.REFERENCE / 2
+        points += [(rise - width / 2, low), (rise + width / 2, top), (fall - width / 2, top), (fall + width / 2, low)]
+    points.append((stop, low))
+    time, value = np.array(points).T
+    return time, value
+
+
+def waves(lag, chain_skew):
+    rises = 5.01e-9 + loop.REFERENCE * np.arange(26)
+    return {"ref": square(rises), "fdiv": square(rises + lag),
+            "refn": square(rises + 12e-12, invert=True),
+            "fdivn": square(rises + lag + 12e-12 + chain_skew, invert=True),
+            "vctrl": (np.array([0.0, 120e-9]), np.array([0.34, 0.34])),
+            "up": (np.array([0.0, 120e-9]), np.zeros(2)), "dn": (np.array([0.0, 120e-9]), np.zeros(2))}
+
+
+def test_settled_offsets_at_the_detector_inputs():
+    for lag, skew in ((2e-12, 1.5e-12), (-3e-12, -0.5e-12)):
+        figures = loop.settled_figures(waves(lag, skew), 0.35)
+        assert figures["locked"]
+        assert figures["worst"] == pytest.approx(lag, abs=1e-15)
+        assert figures["chained_worst"] == pytest.approx(lag + skew, abs=1e-15)
+        assert figures["offsets"].size == 26
+
+
+def test_settled_offsets_refuse_a_missing_wave():
+    data = waves(2e-12, 0.0)
+    del data["fdiv"]
+    with pytest.raises(KeyError):
+        loop.settled_figures(data, 0.35)
+    data = waves(2e-12, 0.0)
+    data["ref"] = (data["ref"][0][:10], data["ref"][1][:10])
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.settled_figures(data, 0.35)
