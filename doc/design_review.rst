@@ -23,7 +23,9 @@ means no test or run of the project shows the case today.
      - 5-bit binary band caps in the VCO and the ILFD.
      - ``osc`` bench at tt, ss_hot and ff_cold: every band at 0.15 V, vdd/2
        and vdd − 0.15 V, rows range_low, range_high and band_overlap. The
-       slow-cold crossing run is not covered yet.
+       crossing runs (``make crossings``, outside CI) repeat the osc bench at
+       slow-cold, fast-hot at low supply and both passive crossings; the
+       datasheet's crossing table gives their figures.
    * - R2
      - A plain successive approximation on fdiv counts stops up to 10 % from
        the channel, beyond a band's reach.
@@ -54,15 +56,19 @@ means no test or run of the project shows the case today.
      - A half-current ILFD cell runs 75 to 130 % fast and never locks.
      - serious
      - Half-width cells whose nodes carry the VCO node's full capacitance.
-     - ``osc`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for bands
-       0, 15 and 31 at every corner (0.992 to 1.004 in the CI run). Every band
-       at every corner waits for the divider bench.
+     - ``divider`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for
+       every band it measures (bands 0 and 31 and the bands of the 4.0 and
+       7.0 GHz channels) at every corner and seed. Every band at every corner
+       is the ``divider-sweep`` make target, which has not been run.
    * - R6
      - The injector's DC current, fixed trim caps and coarse counts leave the
        ILFD about 4 % off its locked centre.
      - serious
      - inj_en removes only the AC drive; trim by cell width; count cnt_tap.
-     - Not covered yet (divider bench).
+     - ``divider`` bench at every corner: the trim chosen by the logic's rule
+       from free-running counts, the locking range found at both ends of each
+       band's control span on seeds mc1 and mc2, and the free-running
+       frequency printed beside the range's centre (row divider_margin).
    * - R7
      - div_rst held through calibration leaves nothing to count.
      - serious
@@ -150,9 +156,13 @@ means no test or run of the project shows the case today.
      - Static phase error is judged on perfectly matched devices; pump
        mismatch can add 28 ps.
      - serious
-     - Not built yet: fixed delvtrand seeds on the detector, pump and pump
-       amplifier at every corner, worst settled offset reported.
-     - Not covered yet.
+     - Fixed delvtrand seeds (mc1, mc2) on every device of the detector and
+       the pump, its amplifiers included, in the loop's settling runs at every
+       corner; the row is the worst settled offset, read at the detector's
+       inputs so that the seeded input chains' skew counts.
+     - ``loop`` bench, settling runs mc1 (icp code 2) and mc2 (icp code 1) at
+       tt, ss_hot and ff_cold (loop.static_phase_error_ps). The ``pump`` bench
+       prints the up/down mismatch of the nominal pump and of both seeds.
    * - S5
      - The trim check at trim + 3 wraps a 4-bit code on a part 5 % low.
      - serious
