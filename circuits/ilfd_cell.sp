@@ -17,15 +17,17 @@ Ncontrol_n outn vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n aseo=5.967e-14 adeo=4.77
 
 * node load
 * Half-width devices leave a node short of the cell's device capacitance. Ngate puts
-* it back as device capacitance, so it follows process and temperature: an idle NMOS
-* the size of the cell's pair on the next stage's tail, its drain left open so it
-* carries no current. Cmatch is the small remainder, set at tt for 2 f_ilfd / f_vco = 1.
+* part of it back as device capacitance, so it follows process and temperature: an idle
+* NMOS on the next stage's tail, its drain left open so it carries no current. Its gate
+* fills in faster with vbn than the cell's own devices do, so a gate the size of the
+* cell's pair made the divider run 6 % slow at vhi at ss_hot. It is 288 fins, and Cmatch
+* holds the rest, which keeps 2 f_ilfd / f_vco within 3 % from vlo to vhi.
 * Each bank has the cell's capacitor on half its switch, so the switch's RC phase at
 * half the frequency is the cell's, and an idle half-switch restores the cell's off
 * capacitance. The keeper has twice the cell's resistance for the same reason.
 Cfixed_p outp vss {42f*cscale}
-Cmatch_p outp vss {3f*cscale}
-Ngate_p gatedrain_p outp next_tail vss nmos_lvt nfin=16 nf=32 l=42n aseo=2.497e-13 adeo=2.35e-13 pseo=1.584e-05 pdeo=1.491e-05
+Cmatch_p outp vss {10f*cscale}
+Ngate_p gatedrain_p outp next_tail vss nmos_lvt nfin=16 nf=18 l=42n aseo=1.469e-13 adeo=1.322e-13 pseo=9.32e-06 pdeo=8.388e-06
 Cbank0_p outp plate0_p {5.6f*cscale}
 Nswitch0_p plate0_p band0 vdd vdd pmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
 Nidle0_p plate0_p vdd vdd vdd pmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
@@ -47,8 +49,8 @@ Nswitch4_p plate4_p band4 vdd vdd pmos_lvt nfin=12 nf=4 aseo=3.305e-14 adeo=2.20
 Nidle4_p plate4_p vdd vdd vdd pmos_lvt nfin=12 nf=4 aseo=3.305e-14 adeo=2.203e-14 pseo=2.148e-06 pdeo=1.432e-06
 Rkeep4_p plate4_p vss {400k*rscale}
 Cfixed_n outn vss {42f*cscale}
-Cmatch_n outn vss {3f*cscale}
-Ngate_n gatedrain_n outn next_tail vss nmos_lvt nfin=16 nf=32 l=42n aseo=2.497e-13 adeo=2.35e-13 pseo=1.584e-05 pdeo=1.491e-05
+Cmatch_n outn vss {10f*cscale}
+Ngate_n gatedrain_n outn next_tail vss nmos_lvt nfin=16 nf=18 l=42n aseo=1.469e-13 adeo=1.322e-13 pseo=9.32e-06 pdeo=8.388e-06
 Cbank0_n outn plate0_n {5.6f*cscale}
 Nswitch0_n plate0_n band0 vdd vdd pmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
 Nidle0_n plate0_n vdd vdd vdd pmos_lvt nfin=3 aseo=2.754e-15 adeo=2.754e-15 pseo=2.3e-07 pdeo=2.3e-07
