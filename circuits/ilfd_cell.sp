@@ -20,8 +20,9 @@ Ncontrol_n outn vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n aseo=5.967e-14 adeo=4.77
 * part of it back as device capacitance, so it follows process and temperature: an idle
 * NMOS on the next stage's tail, its drain left open so it carries no current. Its gate
 * fills in faster with vbn than the cell's own devices do, so a gate the size of the
-* cell's pair made the divider run 6 % slow at vhi at ss_hot. It is 288 fins, and Cmatch
-* holds the rest, which keeps 2 f_ilfd / f_vco within 3 % from vlo to vhi.
+* cell's pair left the divider 6 % slow at vhi at ss_hot. We use 288 fins and let
+* Cmatch carry the rest, which holds the fall of 2 f_ilfd / f_vco from vlo to vhi to
+* about 3 % at ss_hot.
 * Each bank has the cell's capacitor on half its switch, so the switch's RC phase at
 * half the frequency is the cell's, and an idle half-switch restores the cell's off
 * capacitance. The keeper has twice the cell's resistance for the same reason.
