@@ -18,9 +18,9 @@ Ncontrol_n outn vbp vdd vdd pmos_lvt nfin=13 nf=8 l=42n aseo=5.967e-14 adeo=4.77
 * node load
 * Half-width devices leave a node short of the cell's device capacitance. Ngate puts
 * part of it back as device capacitance, so it follows process and temperature: an idle
-* NMOS on the next stage's tail, its drain left open so it carries no current. Its gate
-* fills in faster with vbn than the cell's own devices do, so a gate the size of the
-* cell's pair left the divider 6 % slow at vhi at ss_hot. We use 288 fins and let
+* NMOS on the next stage's tail, its drain left open so it carries no current. Its
+* capacitance grows faster with vctrl than the cell's own devices do, so a gate the size
+* of the cell's pair left the divider 6 % slow at vhi at ss_hot. We use 288 fins and let
 * Cmatch carry the rest, which holds the fall of 2 f_ilfd / f_vco from vlo to vhi to
 * about 3 % at ss_hot.
 * Each bank has the cell's capacitor on half its switch, so the switch's RC phase at
