@@ -256,3 +256,24 @@ Attempts, each an estimate of the same bench with the circuit changed in a copy:
 4. Sixteen times the current without a filter gave 19.64 ps.
 5. A loop bandwidth 1.31 times wider, in the model alone, gave 18.27, 18.65
    and 15.51 ps, and put ff_cold's bandwidth over 16 MHz.
+
+ILFD slow at the top of the control span
+----------------------------------------
+
+The first divider bench run (schematic, seeds mc1 and mc2) gave
+divider.lock_margin_pct of 28.3 % at tt, 6.7 % at ss_hot and 22.4 % at
+ff_cold, against the specification's 10 %. At ss_hot, band 13, seed mc2, the
+free-running ILFD ran at 2·f_ILFD/f_VCO = 1.015 at vctrl = 0.15 V, 0.996 at
+vdd/2 and 0.940 at vdd − 0.15 V, so the oscillator sat 0.7 to 1.8 % under the
+locking range's upper edge at the top of the span. The ILFD's node swung about
+as the ring's ph1 did (0.078 V against 0.073 V), so its bias was not the cause.
+A sweep of the idle gate that stands in for the next stage's input showed the
+cause: with no idle gate the ratio rose from 1.110 to 1.527 across the span,
+with 256 fins from 1.060 to 1.146, with 384 fins it fell from 1.037 to 1.022,
+and with the full 512 fins from 1.015 to 0.940. Its capacitance grows with vbn
+faster than that of the devices it stands for. A larger fixed capacitor alone
+steepened the slope, and moving the diode/control split flattened it only while
+raising the ratio at vdd/2. The idle gate is now 288 fins with 10 fF of fixed
+load (ratio 1.000, 0.993 and 0.968 at ss_hot, band 13), and the divider bench
+gives 29.2 % at tt, 33.3 % at ss_hot and 23.6 % at ff_cold, with 2·f_ILFD/f_VCO
+at vdd/2 between 0.985 and 1.034 at every measured band, corner and seed.
