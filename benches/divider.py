@@ -3,7 +3,6 @@
 import math
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -462,20 +461,9 @@ def _run(ctx, name, make, simulated_ns):
     ngspice gives no CPU figure for an aborted run, so each failed attempt is counted at
     its wall time, which bounds the CPU of one thread.
     """
-    folder = ctx.folder / name
-    for attempt in range(osc.ATTEMPTS):
-        start = time.monotonic()
-        try:
-            _, cpu = spice.run(make(attempt), folder, name)
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if attempt + 1 < osc.ATTEMPTS and osc.NUMERICAL_ABORT.search(text):
-                ctx.count(f"{name} (aborted, wall)", 0.0, time.monotonic() - start)
-                continue
-            raise
-        ctx.count(name, simulated_ns, cpu)
-        return
+    _, cpu, _ = osc.run_retried(
+        ctx, name, make, aborted=lambda run, seconds: ctx.count(f"{run} (aborted, wall)", 0.0, seconds))
+    ctx.count(name, simulated_ns, cpu)
 
 
 def read_wave(path, names):

@@ -394,18 +394,9 @@ class Ledger:
 
 def _retried(ctx, ledger, name, make, simulated_ns):
     """Run make(attempt) in its own folder, again with shorter steps after a numerical abort."""
-    folder = ctx.folder / name
-    for attempt in range(osc.ATTEMPTS):
-        try:
-            _, cpu = spice.run(make(attempt), folder, name)
-        except spice.SimulationError:
-            log = folder / f"{name}.log"
-            text = log.read_text(errors="replace") if log.exists() else ""
-            if attempt + 1 < osc.ATTEMPTS and osc.NUMERICAL_ABORT.search(text):
-                continue
-            raise
-        ledger.add(ctx, name, simulated_ns, cpu)
-        return folder
+    _, cpu, folder = osc.run_retried(ctx, name, make)
+    ledger.add(ctx, name, simulated_ns, cpu)
+    return folder
 
 
 def ring_period(ctx, ledger, band, vctrl, guess):

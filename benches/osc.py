@@ -2,6 +2,7 @@
 
 import math
 import re
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import spice
@@ -301,6 +302,28 @@ def _points(found, band, count):
 
 # Running
 
+def run_retried(ctx, name, make, aborted=None):
+    """Run make(attempt) in its own folder; returns its figures, CPU seconds and folder.
+
+    A numerical abort is tried again, up to ATTEMPTS in all, and aborted(name, seconds)
+    is told the wall time of each aborted attempt; any other failure raises at once.
+    """
+    folder = ctx.folder / name
+    for attempt in range(ATTEMPTS):
+        start = time.monotonic()
+        try:
+            found, cpu = spice.run(make(attempt), folder, name)
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if attempt + 1 < ATTEMPTS and NUMERICAL_ABORT.search(text):
+                if aborted:
+                    aborted(name, time.monotonic() - start)
+                continue
+            raise
+        return found, cpu, folder
+
+
 def _run_decks(ctx, requests):
     """requests: [(name, make(attempt) -> deck, simulated ns)]; logs' figures in order.
 
@@ -309,18 +332,9 @@ def _run_decks(ctx, requests):
     """
     def one(request):
         name, make, simulated_ns = request
-        folder = ctx.folder / name
-        for attempt in range(ATTEMPTS):
-            try:
-                found, cpu = spice.run(make(attempt), folder, name)
-            except spice.SimulationError:
-                log = folder / f"{name}.log"
-                text = log.read_text(errors="replace") if log.exists() else ""
-                if attempt + 1 < ATTEMPTS and NUMERICAL_ABORT.search(text):
-                    continue
-                raise
-            ctx.count(name, simulated_ns, cpu)
-            return found
+        found, cpu, _ = run_retried(ctx, name, make)
+        ctx.count(name, simulated_ns, cpu)
+        return found
 
     with ThreadPoolExecutor(ctx.workers) as pool:
         futures = [pool.submit(one, request) for request in requests]
