@@ -66,7 +66,7 @@ def fixture(ctx, band, trim=0, inj_en=False):
                   "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
     else:
         lines.append("Ibias vdd_load ibias 10u")
-    lines += ["Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias",
+    lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
               "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
               "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f"]
 

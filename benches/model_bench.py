@@ -316,7 +316,7 @@ def filter_deck(ctx, values):
     lines = [ctx.preamble("model filter impedance at vctrl").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Venable en 0 {vdd}",
              "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
-             "Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
+             "Xreplica vctrl vbn vbp iamp_rep en preset vdd 0 replica_bias",
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
              f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
              "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
@@ -345,7 +345,7 @@ def replica_deck(ctx):
              "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
              "Vctrl vctrl 0 dc {vdd/2} ac 1"]
     lines += _bias_lines()
-    lines += ["Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
+    lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
               "Xvco vbn vbp 0 0 0 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
               "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f",
               "Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd ilfd_p ilfd_n vdd_load 0 ilfd",
@@ -427,7 +427,7 @@ def trim_deck(ctx, band, trim):
              "Vdd vdd 0 {vdd}", "Vilfd vdd_ilfd 0 {vdd}", "Vload vdd_load 0 {vdd}",
              "Venable en 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
     lines += _bias_lines()
-    lines += ["Xreplica vctrl vbn vbp iamp_rep en vdd 0 replica_bias",
+    lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
               "* the oscillator node, at its common mode",
               "Vinj inj 0 {vdd-0.13}",
               "Xilfd inj vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "

@@ -172,7 +172,7 @@ def _fixture(ctx, band):
     else:
         lines.append("Ibias vdd_load ibias 10u")
 
-    lines += ["Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias",
+    lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
               "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco"]
 
     # clkout buffer on ph0/ph3

@@ -6,7 +6,7 @@
 Xbias en icp_ref iamp_cp iamp_rep vdd vss bias
 
 * oscillator
-Xreplica vctrl vbn vbp iamp_rep en vdd vss replica_bias
+Xreplica vctrl vbn vbp iamp_rep en preset vdd vss replica_bias
 Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd vss vco
 Xclkout ph0 ph3 clkout vdd vss cml2cmos scale=4   $ 20 fF at 7 GHz
 

@@ -16,7 +16,7 @@ Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n
 Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n
 
 * oscillator and clkout
-Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias
+Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias
 Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco
 Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4
 Cclkout clkout 0 20f

@@ -12,7 +12,7 @@ Vctrl vctrl 0 {vdd/2}
 Xbias en icp_ref iamp_cp ibias vdd_load 0 bias
 Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n
 Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n
-Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias
+Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias
 
 * injection drive
 * inj_en is 0 throughout, so this stand-in for an oscillator node only loads the pin.

@@ -16,7 +16,7 @@ Vband2 band2 0 0
 Vband3 band3 0 {vdd}
 Vband4 band4 0 {vdd}
 
-Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias
+Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias
 Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco
 
 * clkout buffer on ph0/ph3

@@ -10,7 +10,7 @@ Ibias vdd ibias 10u
 Vctrl vctrl 0 dc {vdd/2} ac 1
 
 * ring and divider on band 16, trim 0, injection on
-Xreplica vctrl vbn vbp ibias en vdd 0 replica_bias
+Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias
 Xvco vbn vbp 0 0 0 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco
 Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd_divider ilfd_p ilfd_n vdd_divider 0 ilfd
 
