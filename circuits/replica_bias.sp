@@ -1,6 +1,6 @@
 * Replica bias of the ring: vctrl sets the load current, a replica half cell sets the tail
 * Junction areas and perimeters written by benches/junctions.py
-.subckt replica_bias vctrl vbn vbp ibias en vdd vss
+.subckt replica_bias vctrl vbn vbp ibias en preset vdd vss
 
 * enable
 Nenable_n enb en vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
@@ -10,23 +10,46 @@ Nenable_p enb en vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76
 Nreference ibias ibias vss vss nmos_lvt nfin=2 l=84n aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07   $ 10 uA
 Nreference_off ibias enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 
+* offset gate, low-passed
+* The reference's noise, copied into the vbp diode, would move f by the same fraction,
+* so the offset's gate is fed through an RC whose pole sits far below the loop's
+* bandwidth. The RC is driven by a diode of its own at 16 times the reference, so that
+* while preset is high the switch across the resistor lets the cap charge in some ns
+* without loading ibias. No DC current flows in the resistor, so the gate keeps its
+* level when preset falls, apart from its gate leakage times the resistor.
+* The filter's diode has 31 fins against the copy's 32 because the copy's drain sits
+* below the reference's; that puts filter_ref on ibias at tt.
+Ncopy copy_mirror ibias vss vss nmos_lvt nfin=2 l=84n m=16 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Ncopy_diode copy_mirror copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Ncopy_out filter_ref copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Nfilter_ref filter_ref filter_ref vss vss nmos_lvt nfin=31 l=84n aseo=2.846e-14 adeo=2.846e-14 pseo=1.742e-06 pdeo=1.742e-06
+Nfilter_ref_off filter_ref enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Rfilter filter_ref offset_gate {5meg*rscale}
+Cfilter offset_gate vss {2p*cscale}
+Nbypass_n filter_ref preset offset_gate vss nmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Nbypass_p filter_ref presetb offset_gate vdd pmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Npresetb_n presetb preset vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+Npresetb_p presetb preset vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+
 * load gate
-* vbp is the gate of a diode whose current the cells' loads copy 28 times over, so
+* vbp is the gate of a diode whose current the cells' loads copy 3.5 times over, so
 * the ring's current follows the diode's and f rises with it. At the low end of the
 * swing both load devices of a side sit at vbp, which is what the replica below keeps.
-Nvbp_diode vbp vbp vdd vdd pmos_lvt nfin=16 l=42n aseo=1.469e-14 adeo=1.469e-14 pseo=9.32e-07 pdeo=9.32e-07   $ 43 uA at vmid, tt
+* The diode and the devices that feed it run at 8 times the current the loads need,
+* because their noise, as a fraction of the ring's current, moves f directly.
+Nvbp_diode vbp vbp vdd vdd pmos_lvt nfin=16 l=42n m=8 aseo=1.469e-14 adeo=1.469e-14 pseo=9.32e-07 pdeo=9.32e-07   $ 344 uA at vmid, tt
 Nvbp_off vbp en vdd vdd pmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 
 * control transconductors
 * An offset current holds vmid; the NMOS adds current above vmid and the PMOS, whose
 * current is taken away from the diode, removes it below, so both are on around vmid
 * and the gain there is set mostly by the two resistors.
-Noffset vbp ibias vss vss nmos_lvt nfin=9 l=84n aseo=8.262e-15 adeo=8.262e-15 pseo=5.54e-07 pdeo=5.54e-07   $ 4.5 x ibias, 45 uA
-Nrise vbp vctrl rise_source vss nmos_lvt nfin=16 nf=2 l=84n aseo=2.938e-14 adeo=1.469e-14 pseo=1.864e-06 pdeo=9.32e-07   $ long for flicker
-Rrise rise_source rise_switch {10k*rscale}
-Nrise_switch rise_switch en vss vss nmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
-Nfall vbp vctrl fall_source vdd pmos_lvt nfin=16 nf=3 l=84n aseo=2.938e-14 adeo=2.938e-14 pseo=1.864e-06 pdeo=1.864e-06   $ long for flicker
-Rfall fall_source vdd {10k*rscale}
+Noffset vbp offset_gate vss vss nmos_lvt nfin=9 l=84n m=8 aseo=8.262e-15 adeo=8.262e-15 pseo=5.54e-07 pdeo=5.54e-07   $ 36 x ibias, 360 uA
+Nrise vbp vctrl rise_source vss nmos_lvt nfin=16 nf=2 l=84n m=8 aseo=2.938e-14 adeo=1.469e-14 pseo=1.864e-06 pdeo=9.32e-07   $ long for flicker
+Rrise rise_source rise_switch {1.25k*rscale}
+Nrise_switch rise_switch en vss vss nmos_lvt nfin=4 m=8 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nfall vbp vctrl fall_source vdd pmos_lvt nfin=16 nf=3 l=84n m=8 aseo=2.938e-14 adeo=2.938e-14 pseo=1.864e-06 pdeo=1.864e-06   $ long for flicker
+Rfall fall_source vdd {1.25k*rscale}
 
 * replica half cell, a quarter of a delay cell with its input high
 Nreplica_diode replica replica vdd vdd pmos_lvt nfin=14 nf=4 l=42n aseo=3.856e-14 adeo=2.57e-14 pseo=2.472e-06 pdeo=1.648e-06
@@ -55,6 +78,11 @@ Cw_vbn vbn vss {cwire*cscale}
 Cw_vbp vbp vss {cwire*cscale}
 Cw_ibias ibias vss {cwire*cscale}
 Cw_en en vss {cwire*cscale}
+Cw_preset preset vss {cwire*cscale}
+Cw_offset_gate offset_gate vss {cwire*cscale}
+Cw_copy_mirror copy_mirror vss {cwire*cscale}
+Cw_filter_ref filter_ref vss {cwire*cscale}
+Cw_presetb presetb vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_rise_source rise_source vss {cwire*cscale}
 Cw_rise_switch rise_switch vss {cwire*cscale}
