@@ -277,3 +277,38 @@ raising the ratio at vdd/2. The idle gate is now 288 fins with 10 fF of fixed
 load (ratio 1.000, 0.993 and 0.968 at ss_hot, band 13), and the divider bench
 gives 29.2 % at tt, 33.3 % at ss_hot and 23.6 % at ff_cold, with 2·f_ILFD/f_VCO
 at vdd/2 between 0.985 and 1.034 at every measured band, corner and seed.
+
+Filter on the replica bias's reference
+--------------------------------------
+
+The mend of the bias-reference jitter filters the gate of Noffset, the last
+point before the ring's current, through 5 MΩ and 2 pF, and runs Noffset, the
+vbp diode and the control transconductors at eight times their current. While
+preset is high a CMOS switch shorts the resistor, so the capacitor charges
+during power-up and calibration, and it keeps its level when preset falls
+because no DC current flows in the resistor. The first tries to charge the
+filter straight from the 10 µA reference diode left the gate 72 mV low at
+100 ns with 2 pF and 9 mV low with 1 pF (tt): 10 µA slews about 41 ns a
+picofarad and the diode's gm at ss_hot is about 50 µS. A helper diode fed from
+a resistor sat 14.7 mV below ibias at ss_hot, and a separate diode on a ten
+times copy had a static error of −2.9 mV at tt and −5.3 mV at ss_hot. The
+filter is now driven by its own diode on a sixteen times copy of the
+reference, 31 fins against the copy's 32, which sits −2.1, 0 and +1.4 mV from
+ibias at ss_hot, tt and ff_cold, the same before and after release. Current
+factors of 6 and 7 gave 4.16 and 4.00 ps at ss_hot, so 8 is the least that
+passes the stretch row. An 8 MΩ, 1.5 pF filter moved the gate by −186 µV at
+ss_hot through Noffset's gate leakage, so the filter took 5 MΩ and 2 pF.
+
+The model bench's estimate is now 3.38 ps at tt, 3.74 ps at ss_hot and
+2.81 ps at ff_cold, with the replica term 56 to 70 % of the power and the
+ring's devices 26 to 39 %. The start-up deck (``benches/blocks/vco_startup.sp``,
+en at 5 ns, preset released at 1.0 µs) moved the ring by −0.004, −0.003 and
++0.013 % across the release, with a switch injection of 1 to 7 µV and a
+leakage shift of −52 to −116 µV at the gate. Its own check that the ring is
+within 0.1 % of its settled frequency at 100 ns is missed at ss_hot, where it
+is 0.45 % low. Half of that is the bias block's own settling (ibias 0.39 mV
+low at 100 ns) and half the filter capacitor lagging it. The trim compares
+the ILFD's free-running count with a count taken with the ILFD locked to the
+ring, on one bias, so a common drift of that size moves both. The deck was
+not run on the circuit before the filter, and the logic around a drifting
+bias has not been simulated.
