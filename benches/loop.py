@@ -61,10 +61,10 @@ FALL_SPAN = 8
 ENABLE_SPAN = 30
 
 # The whole deck (its probe and the locked run), the settling runs and the model's
-# measurements are independent, and run two at a time: the whole deck on one branch, the
-# settling runs and then the measurements on the other. The other benches finish in the
-# first third of this one, so about eight simulations run together on average.
-BRANCHES = 2
+# measurements are independent, and run three at a time: the whole deck on one branch and
+# a seed's settling run on each of the others. This bench starts last and the others
+# finish in its first third, so about eight simulations run together on average.
+BRANCHES = 3
 
 # Settling runs, one a seed, with drawn thresholds on the detector and the pump (its
 # amplifiers included). The second runs at icp code 1 (75 %), the lowest the design
@@ -551,6 +551,12 @@ def initial_lines(ctx, state):
     # point, so Cinject starts 0.17 V off and Rinject draws vbn down until it recovers,
     # slowing the ring by 1.6 % with a 4 ns time constant.
     held["xtop.ph1"] = state["xtop.ph1"]
+
+    # The 1 Gohm shunt that the divider's flops need pulls the replica bias's filtered
+    # offset gate (5 Mohm from its diode, no DC current) about 7 mV low at ss_hot, which
+    # slowed the ring 5 %. It starts at its diode's level instead; with the filter's 10 us
+    # time constant the shunt moves it by some 10 uV in the run.
+    held["xtop.xreplica.offset_gate"] = state["xtop.xreplica.filter_ref"]
 
     # detector idle, divider in reset
     held.update({f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")})
