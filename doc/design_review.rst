@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second reading of the
-plan added five cases (S1 to S5). Each row gives the failing case, its severity,
+plan added five cases (S1 to S5). The review of the first loop added the
+jitter budget (J1). Each row gives the failing case, its severity,
 what was done about it and the test or run that covers it now. "Not covered yet"
 means no test or run of the project shows the case today.
 
@@ -102,23 +103,28 @@ means no test or run of the project shows the case today.
    * - R10
      - The whole-deck settle and the divider bench are far over the CI budget.
      - serious
-     - The loop takes the two-run form; the divider bench trims from
-       free-running periods.
+     - The loop takes the two-run form; the divider bench plays the ring's
+       measured waveform into the ILFD and finds the locking range on a
+       frequency staircase, with the trim computed from free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run of commit a166425 the loop bench took
-       1,384 to 1,416 CPU seconds a corner (its settling run 269 to 318, the
-       whole deck's locked run 542 to 599, the model's measurements inside it
-       about 350), over the 1,000 of the CI budget. The osc bench took 414 to
-       444, the model bench 347 to 370 and the logic bench 37.
+       every corner. In the CI run of commit 34460d6, CPU seconds at tt,
+       ss_hot and ff_cold: osc 301, 305, 307 (plan 300); divider 1,038, 745,
+       798 (2,700 for two seeds in the plan, 1,200 in CI's own figure); model
+       545, 535, 537 (plan 600); pump 144, 140, 136 (plan 120); logic 37 once
+       (plan 120). The loop bench on commit c5f1b50 took 1,387, 1,432 and
+       1,478 (its whole deck in lock 511, 481 and 549, each settling run 286
+       to 333), over the plan's 600 and CI's own 1,000 at every corner.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
-     - ``loop`` bench prints the static phase error at every corner, the worse
-       of the settling run's last 20 cycles and the whole deck's last 5 (1.9 ps
-       at tt, 2.9 ps at ss_hot, 2.2 ps at ff_cold), without mismatch and at the
-       nominal pump current. The lowest icp code and the mismatch seed are not
-       covered yet. The pump's block deck measured 5.8 nA of leakage at ss_hot.
+     - ``loop`` bench at every corner: settling runs with seed mc1 at icp code
+       2 and seed mc2 at code 1 (75 %), the row the worst of both and the
+       whole deck (4.53, 1.74 and 5.31 ps at tt, ss_hot and ff_cold, loop
+       bench on commit c5f1b50). ``pump`` bench:
+       leakage into vctrl with the pump idle, worst over the control range,
+       −3.2, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
+       error it implies, at most 1.9 ps, on the nominal pump and both seeds.
    * - S1
      - At ss_hot, channel 6, a band that reaches 7.0 GHz only above vdd/2
        reads 217 counts against 224 at the end code and calibration fails.
@@ -173,3 +179,18 @@ means no test or run of the project shows the case today.
      - ``logic`` bench cases ``s5_tracking_plus_5_percent`` (trim −4, check
        at −7) and ``s5_tracking_minus_5_percent`` (trim +5, check at +2), both
        locked.
+   * - J1
+     - The jitter budget gave the oscillator 0.6 ps on a ring figure of merit
+       near −158 dBc/Hz and had no line for the bias; the first estimate was
+       20.8 ps at tt, almost all of it the bias reference's noise copied into
+       the ring's current.
+     - serious
+     - The replica bias's offset gate is filtered (5 MΩ, 2 pF, bypassed while
+       preset is high) and its offset, diode and transconductors run at eight
+       times the current.
+     - ``model`` bench jitter estimate at every corner, by source. Against the
+       budget at tt: the ring's devices 1.94 ps (budget 0.6 ps, figure of merit
+       −151 dBc/Hz), the replica bias 2.66 ps (no budget line), pump,
+       detector and reference path 0.19 ps (0.5 ps), R1 0.73 ps (0.45 ps),
+       dividers 0.08 ps (0.2 ps); rms sum 3.38 ps against the budget's 1.0 ps
+       and the specification's 5 ps, in the CI run of commit 34460d6.

@@ -29,104 +29,65 @@ bias.
 
 ## Results
 
-Figures come from the schematic (no layout is drawn), from `signoff run
-signoff/hurtleclk.toml` in the CI run of commit a166425 on a clean clone, each
-bench at each corner. Rows without a bench
-stand in `signoff/pending` with their reason.
+Figures come from the schematic (no layout is drawn). The oscillator, divider,
+model, pump and logic rows are from the CI run of commit 34460d6 on a clean
+clone, and the loop rows from the loop bench at each corner on commit c5f1b50,
+whose circuits are those of 34460d6. `doc/datasheet.rst` gives every row with
+its margin, the jitter by source, the crossings, the mismatch law and the
+junction-area rule. Rows without a bench stand in `signoff/pending` with their
+reason.
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| range_low, osc.fmin_ghz (≤ 4.0 GHz) | 1.547 | 1.448 | 1.903 | osc bench |
-| range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.89 | 9.71 | 14.81 | osc bench |
-| band_overlap, osc.band_overlap_pct (≥ 5 %) | 135.9 | 111.1 | 149.0 | osc bench |
-| divider_margin (≥ 10 %) | pending | pending | pending | no divider bench yet |
-| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.59 | 9.53 | 12.18 | model bench, linear view |
-| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.94 | 14.83 | 12.52 | model bench, linear view |
-| phase_margin, model.pm_min_deg (≥ 55°) | 61.0 | 57.8 | 60.9 | model bench, linear view |
-| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.158 | 2.162 | model bench, logic around the model |
-| jitter (≤ 5 ps, stretch 4 ps) | pending | pending | pending | no .noise or ISF runs yet |
-| reference_spur (≤ −35 dBc) | pending | pending | pending | no pump bench yet |
+| range_low, osc.fmin_ghz (≤ 4.0 GHz) | 1.545 | 1.405 | 1.962 | osc bench |
+| range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.95 | 9.654 | 15.05 | osc bench |
+| band_overlap, osc.band_overlap_pct (≥ 5 %) | 137.1 | 115.3 | 145.7 | osc bench |
+| divider_margin, divider.lock_margin_pct (≥ 10 %) | 29.2 | 33.3 | 29.2 | divider bench, seeds mc1 and mc2 |
+| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.42 | 9.06 | 11.60 | model bench, linear view |
+| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.80 | 14.87 | 12.33 | model bench, linear view |
+| phase_margin, model.pm_min_deg (≥ 55°) | 61.5 | 58.2 | 61.4 | model bench, linear view |
+| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.158 | 2.158 | model bench, logic around the model |
+| jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 3.38 | 3.74 | 2.81 | model bench, estimate from the ISF and .noise |
+| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −77.5 | −73.1 | −81.1 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
-| static_phase_error (≤ 30 ps) | 1.94 ps | 2.91 ps | 2.21 ps | loop bench, worse of the two runs |
-| power at 7.0 GHz (≤ 20 mW) | 4.39 mW | | | loop bench, whole-deck run |
-| model_agreement, loop.model_error_pct (≤ 20 %) | 1.62 | 4.05 | 1.90 | loop bench, model against the settling run |
+| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.53 ps | 1.74 ps | 5.31 ps | loop bench, worst of the seeded settling runs and the whole deck |
+| power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 4.86 mW | | | loop bench, whole-deck run |
+| model_agreement, loop.model_error_pct (≤ 20 %) | 2.85 | 2.51 | 4.16 | loop bench, model against each settling run |
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
 | flow rows | pending | | | no flow script yet |
 
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
-settling run (detector, pump, filter and biases as transistors, a behavioural
-oscillator and dividers fitted to the oscillator bench at the same corner)
-starts 100 ps from lock and runs 1 µs. Its step is fine only in short windows
-around the reference's and the feedback's edges and the pump's pulse, which a
-small Verilog-A element of the bench sets (compiled with openvaf), and coarse in
-between. The whole transistor deck then runs ten reference cycles in lock and an
-eleventh edge 20 ps early. Before it, a short probe of the whole deck finds the
-control voltage where its own ring gives 7.0 GHz, since at its 2.8 ps steps the
-whole deck runs about 0.35 % slower than the oscillator bench's fit. Its
-detector is held off until the ring's period is steady, and the reference is
-placed from the first feedback edge so that the run starts in lock, with that
-edge on the reference edge. The whole deck runs beside the settling run rather
-than after it, so it does not start at the settling run's offset (a few
-picoseconds). The bench also measures the loop model's parameters afresh and
-runs the model from the settling run's start, which gives the model agreement
-row.
+settling runs (detector, pump, filter and biases as transistors, a behavioural
+oscillator and dividers fitted to the oscillator at the same corner) start
+100 ps from lock and run 900 ns, one with threshold seed mc1 on every device of
+the detector and the pump at icp code 2, one with seed mc2 at code 1 (75 %).
+Each is compared with the model given that seed's pump currents and reset
+pulse. The whole transistor deck runs ten reference cycles in lock and an
+eleventh edge 20 ps early, after a short probe finds where its own ring gives
+7.0 GHz.
 
-| loop bench figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, Kvco of the oscillator bench at 7.0 GHz (GHz/V) | 26, 19.75 | 30, 17.49 | 20, 18.63 |
-| settling run: settled offset, drift over the last 20 cycles (ps) | −0.89, 0.003 | −2.89, 0.022 | +0.47, 0.000 |
-| model against the settling run, largest difference (% of 100 ps) | 1.62 | 4.05 | 1.90 |
-| whole deck: ring against the fit near 7.0 GHz | −0.38 % | −0.40 % | −0.29 % |
-| whole deck: offsets of the ten cycles (ps) | −0.1 to +1.9 | −1.0 to −0.6 | −2.1 to +2.2 |
-| whole deck: ring cycles per feedback cycle | 28 | 28 | 28 |
-| whole deck: extra vctrl step for a 20 ps lead (mV) | +0.280 | +0.212 | +0.410 |
-| whole deck: supply power (mW) | 4.39 | 3.23 | 6.22 |
-| CPU seconds: settling run, probe, locked run | 269, 125, 599 | 318, 121, 542 | 296, 131, 553 |
-| CPU seconds, whole bench | 1,416 | 1,393 | 1,384 |
-
-The whole-deck figures come from 2.8 ps steps, at which the ring reads about
-0.13 % slower than at 1 ps. The static phase error is judged without mismatch
-and at the nominal pump current; both cases wait for the pump bench and the
-loop's mismatch seeds.
-
-The oscillator bench also prints 2·f_ILFD/f_VCO with the injection off at vdd/2
-for bands 0, 15 and 31: 1.002, 1.000 and 0.997 at tt, 0.999, 0.993 and 0.992 at
-ss_hot, 1.004, 1.004 and 1.003 at ff_cold. The two rings pull each other a
-little even with the injection off, so these ratios hold to about ±0.002.
-
-| model bench figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| tuning law: fitted bands, largest residual | 8, 15, 21, 28; 0.74 % | 11, 18, 24, 30; 1.45 % | 1, 8, 15, 23; 0.57 % |
-| band left out of the fit, largest error | 18, 0.44 % | 21, 1.03 % | 11, 0.48 % |
-| pump up, down at vdd/2 (µA); leakage (nA) | 101.5, 101.5; −0.56 | 84.3, 84.3; −0.32 | 126.0, 126.0; −0.92 |
-| R1 (Ω), C1 (pF), C2 (pF) from the AC run | 630, 215.0, 7.12 | 724.5, 247.3, 8.19 | 535.5, 182.8, 6.06 |
-| detector reset pulse, edges together / fdiv 50 ps late (ps) | 72.7 / 77.9 | 105.9 / 113.4 | 50.9 / 54.9 |
-| replica bias −3 dB, vbn (MHz) | 434 | 334 | 557 |
-| divider latency (ps) | 49.7 | 68.8 | 35.8 |
-| ILFD ratio at the 7 GHz band, trim step | 0.996, 1.09 % | 0.991, 0.93 % | 1.003, 1.12 % |
-| least bandwidth, at N | 11.59 MHz, 28 | 9.53 MHz, 28 | 12.18 MHz, 28 |
-| largest bandwidth, at N | 12.94 MHz, 18 | 14.83 MHz, 16 | 12.52 MHz, 16 |
-| least phase margin, at N | 61.0°, 16 | 57.8°, 16 | 60.9°, 16 |
-| lock time, channels 0 to 6 (µs) | 2.03 to 2.16 | 2.03 to 2.16 | 2.03 to 2.16 |
-| CPU seconds, whole bench | 355 | 347 | 370 |
-
-The filter (R1 = 630 Ω, C1 = 215 pF, C2 = 7.1 pF at 100 µA) was sized from the
-tt Kvco for a 6.6 MHz crossover. The ILFD's locking range in the model is the
-plan's 10 % until the divider bench measures it. The logic bench ran its 28 cases and the reset test in about
-40 CPU seconds, with every case passing. The oscillator bench took 414, 424 and
-444 CPU seconds at tt, ss_hot and ff_cold, and the whole CI run took 23.0
-minutes on 8 cores (the spec rows 18.5 minutes, the planted faults 2.8).
+| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold) |
+|---|---|---|
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V | 301, 305, 307 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 1,038, 745, 798 |
+| model | block measurements, linear view over N, lock time through the RTL, jitter estimate | 545, 535, 537 |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 144, 140, 136 |
+| loop | two seeded settling runs and the whole deck | 1,387, 1,432, 1,478 |
+| logic | 28 cocotb cases around the model and the reset test, once | 37 |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ![Settling run at tt](doc/lock_tt.png)
 
 The tuning plot comes from `make tuning` (every band at nine control voltages,
-tt, outside CI), and the settling-run plot from the loop bench at tt of the CI
-run above (`python3 doc/plots.py lock --loop FOLDER`).
+tt, outside CI), the phase-noise plot from the model bench at tt, and the
+settling-run plot from an earlier loop bench at tt (`python3 doc/plots.py lock
+--loop FOLDER`), before the seeds were drawn.
 
 ## Logic
 
@@ -188,7 +149,8 @@ tuning of four bands at five control voltages (and a fifth band left out to chec
 the law), the pump's currents and leakage at vdd/2, R1, C1 and C2 from an AC run
 of the filter, the detector's reset pulse, the replica bias's −3 dB point, the
 divider's latency, and the ILFD's free-running ratio and trim step. The ILFD's
-locking range is the plan's 10 % until the divider bench measures it. The
+locking range in the model is still the plan's 10 %; the divider bench
+measures the real one but does not feed the model. The
 bench then gives bandwidth and phase margin from the linear view at every N on
 the band that the logic's search picks, and the lock time of every channel from
 reset through the RTL itself (cocotb on Icarus, with this corner's model).
@@ -212,11 +174,14 @@ Test, pytest and then the main job, `signoff run signoff/hurtleclk.toml`:
 `bash .ci/run` runs both as CI does, after installing the system packages it needs.
 
 One bench at one corner while designing: `make osc CORNER=tt`,
-`make model CORNER=ff_cold`, `make loop CORNER=ss_hot`, the logic bench with
+`make model CORNER=ff_cold`, `make loop CORNER=ss_hot`, `make divider`,
+`make pump`, the logic bench with
 `make logic`, or a block deck with `make block B=pfd CORNER=tt`. Besides ngspice,
 the benches need openvaf (the settling run's step element) and Icarus (the
 logic bench and the model bench's lock time); cocotb comes with `make setup`.
-`make wires` reruns every row with doubled wire loads.
+`make wires` reruns every row with doubled wire loads, `make crossings` runs the
+osc, divider, pump and model benches at the four crossings outside the sign-off
+corners, and `make divider-sweep CORNER=tt` runs every band and five seeds.
 
 ## Layout of the repository
 
