@@ -113,7 +113,10 @@ means no test or run of the project shows the case today.
        545, 535, 537 (plan 600); pump 144, 140, 136 (plan 120); logic 37 once
        (plan 120). The loop bench on commit c5f1b50 took 1,387, 1,432 and
        1,478 (its whole deck in lock 511, 481 and 549, each settling run 286
-       to 333), over the plan's 600 and CI's own 1,000 at every corner.
+       to 333), over the plan's 600 and CI's own 1,000 at every corner. The
+       whole CI run of commit b7b24a7 took 32.4 minutes on 8 cores (spec 20.2,
+       faults 10.4), over its 30 minutes; its loop bench took 1,195, 1,132 and
+       1,204 CPU seconds.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious

@@ -78,6 +78,13 @@ eleventh edge 20 ps early, after a short probe finds where its own ring gives
 | loop | two seeded settling runs and the whole deck | 1,387, 1,432, 1,478 |
 | logic | 28 cocotb cases around the model and the reset test, once | 37 |
 
+The whole CI run of commit b7b24a7 (`bash .ci/run` on a clean clone, empty
+HOME) ended SIGNOFF OPEN with exit 0 in 32.4 minutes on 8 cores: the spec rows
+20.2 minutes, the three planted faults 10.4 and set-up with pytest the rest.
+That is over the 30 minutes that CI must fit. The loop bench starts last, 5 to 7
+minutes in, and the faults rerun the model bench (with its jitter runs) and the
+pump bench at every corner.
+
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
