@@ -14,7 +14,7 @@ import osc
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
-from model.measure import edges  # noqa: E402
+from model.measure import edges, frequency as mean_frequency  # noqa: E402
 
 # Logic's counts
 # A calibration window counts cnt_tap (the ILFD's output divided by 2) over 32 reference
@@ -216,7 +216,7 @@ def free_frequency(rises, start, stop, least=3):
     inside = rises[(rises >= start) & (rises <= stop)]
     if inside.size < least + 1:
         raise DividerError(f"{inside.size} divider edges between {start:.3g} and {stop:.3g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    return mean_frequency(inside)
 
 
 def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
