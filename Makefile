@@ -7,7 +7,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc divider divider-sweep model loop pump logic block wires crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -26,6 +26,11 @@ test:
 
 osc divider model loop pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The jitter bench has no sign-off row of its own (the model bench prints the locked one),
+# so it runs outside signoff in a folder of its own.
+jitter:
+	$(PYTHON) -u benches/hurtleclk_bench.py jitter $(CORNER) build/jitter/$(CORNER)
 
 # every band and seeds mc1 to mc5 at one corner, about 12,000 CPU seconds, kept out of CI
 divider-sweep:

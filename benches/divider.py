@@ -8,19 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-import ilfd
+import measurements
 import mismatch
-import osc
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
 from model.measure import edges, frequency as mean_frequency  # noqa: E402
+from model.pll import REFERENCE_HZ  # noqa: E402
 
 # Logic's counts
 # A calibration window counts cnt_tap (the ILFD's output divided by 2) over 32 reference
 # cycles of 4 ns. The gate's phase against cnt_tap is not known, so the count is taken as
 # the whole cnt_tap cycles in the gate, floor(128 ns * f_ilfd / 2).
-REFERENCE_HZ = 250e6
 WINDOW_CYCLES = 32
 TAP_DIVIDE = 2
 TRIM_BITS = 4
@@ -373,11 +372,11 @@ def mismatched_ilfd(seed, parent_text, cell_text):
 def oscillator_deck(ctx, band, points, attempt=0, guess=None):
     """The ring at each control point, its ph1, vbn and vbp written after OSC_SETTLE."""
     lines = [ctx.preamble(f"divider oscillator band {band}").rstrip("\n")]
-    lines += osc._fixture(ctx, band)
-    lines.append(osc.kick(ctx, band, "Ikick", "ph3", "ph0"))
-    lines += [""] + osc._options(attempt, guess) + ["", ".control", "set wr_singlescale",
-                                                     "set wr_vecnames"]
-    step = OSC_STEP * osc.RETRY_STEP ** attempt
+    lines += measurements.ring_fixture(ctx, band)
+    lines.append(measurements.kick(ctx, band, "Ikick", "ph3", "ph0"))
+    lines += [""] + measurements.operating_options(attempt, guess) + ["", ".control", "set wr_singlescale",
+                                                                      "set wr_vecnames"]
+    step = OSC_STEP * measurements.RETRY_STEP ** attempt
     for index, (vctrl, window) in enumerate(zip(points, OSC_WINDOWS)):
         lines += [f"alter vctrl = {_number(vctrl)}",
                   f"tran {_number(step / 2)} {_number(OSC_SETTLE + window)} 0 {_number(step)}",
@@ -418,7 +417,7 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
              f"Xilfd inj vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "
              f"outp outn vdd_ilfd 0 {library['name']}",
              "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
-             f"Cclock clock 0 {ilfd.DIVIDER_CLOCK}"]
+             f"Cclock clock 0 {measurements.DIVIDER_CLOCK}"]
     lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
     lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
               for bit, level in enumerate(_bits(trim & 15, 4))]
@@ -437,14 +436,14 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
     terms = " + ".join(f"{amplitude:.5f}*cos({order}*6.283185307*v(phase)+{angle:.4f})"
                        for order, (amplitude, angle) in enumerate(ring["terms"], 1))
     lines.append(f"Binj inj 0 V = {ring['mean']:.5f} + {terms}")
-    lines.append(osc.kick(ctx, band, "Ikick", "xilfd.ring1n", "xilfd.ring1p"))
+    lines.append(measurements.kick(ctx, band, "Ikick", "xilfd.ring1n", "xilfd.ring1p"))
 
     # A retry after a numerical abort runs Gear with the step capped as in the oscillator
     # bench, which carried band 0 at vlo past a 'timestep too small' on a ring node at tt.
     step = 1 / (spans[0][3] * STEPS_PER_INJECTION)
     method = "trap"
     if attempt:
-        step = min(step, osc.LONGEST_STEP) * osc.RETRY_STEP ** (attempt - 1)
+        step = min(step, measurements.LONGEST_STEP) * measurements.RETRY_STEP ** (attempt - 1)
         method = "gear"
     lines += ["", f".option method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
@@ -461,13 +460,13 @@ def _run(ctx, name, make, simulated_ns):
     ngspice gives no CPU figure for an aborted run, so each failed attempt is counted at
     its wall time, which bounds the CPU of one thread.
     """
-    _, cpu, _ = osc.run_retried(
+    _, cpu, _ = measurements.run_retried(
         ctx, name, make, aborted=lambda run, seconds: ctx.count(f"{run} (aborted, wall)", 0.0, seconds))
     ctx.count(name, simulated_ns, cpu)
 
 
 def read_wave(path, names):
-    columns = ilfd.read_wave(path)
+    columns = measurements.ilfd_read_wave(path)
     missing = [name for name in ("time",) + tuple(names) if name not in columns]
     if missing:
         raise DividerError(f"{path}: no {', '.join(missing)}")
@@ -476,7 +475,7 @@ def read_wave(path, names):
 
 def ring_points(ctx, band, guesses):
     """{point name: ring figures} of a band at vlo, vmid and vhi."""
-    controls = dict(zip(("vlo", "vmid", "vhi"), osc.control_points(ctx.vdd)))
+    controls = dict(zip(("vlo", "vmid", "vhi"), measurements.control_points(ctx.vdd)))
     name = f"divider_osc_{band}"
     guess = guesses(band)
     simulated = sum(OSC_SETTLE + window for window in OSC_WINDOWS) * 1e9
@@ -572,10 +571,10 @@ def measure(ctx, bands=None, seeds=mismatch.SEEDS):
     cell_text = ctx.netlist.read_text()
     libraries = {seed: dict(zip(("text", "name"), mismatched_ilfd(seed, parent_text, cell_text)))
                  for seed in seeds}
-    operating = osc._operating_points(ctx, osc.ANCHOR_BANDS, "divider")
+    operating = measurements.operating_points(ctx, measurements.ANCHOR_BANDS, "divider")
 
     def guesses(band):
-        return osc._guess(operating, band)
+        return measurements.operating_guess(operating, band)
 
     pool = ThreadPoolExecutor(ctx.workers)
     try:
@@ -610,7 +609,7 @@ def measure(ctx, bands=None, seeds=mismatch.SEEDS):
 
 def _probe(ctx, guesses):
     """Oscillator period at vmid of the probe band."""
-    (_, frequency), = osc.tuning(ctx, PROBE_BAND, [ctx.vdd / 2])
+    (_, frequency), = measurements.tuning(ctx, PROBE_BAND, [ctx.vdd / 2])
     return 1e-9 / frequency
 
 

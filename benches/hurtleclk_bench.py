@@ -1,4 +1,4 @@
-"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE (osc, divider, model, loop, pump)."""
+"""hurtleclk benches: python3 benches/hurtleclk_bench.py MODE [CORNER FOLDER], MODE one of MODES below."""
 
 import json
 import os
@@ -16,7 +16,10 @@ import spice  # noqa: E402
 MODEL_WORKERS = 2
 
 
-def context():
+def context(local=None):
+    """The corner as signoff sets it up, or (corner, folder) set up alike outside signoff."""
+    if local:
+        return spice.Context.local(*local)
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
     if missing:
@@ -32,10 +35,11 @@ def print_figures(prefix, figures):
 
 
 def osc(ctx):
+    import measurements
     import osc as oscillator
 
     result = oscillator.measure(ctx)
-    table = {"corner": ctx.name, "controls": oscillator.control_points(ctx.vdd),
+    table = {"corner": ctx.name, "controls": measurements.control_points(ctx.vdd),
              "table": result["table"], "kvco_per_v": result["kvco_per_v"]}
     (ctx.folder / "osc_table.json").write_text(json.dumps(table, indent=1))
     print(f"osc {ctx.name}: f in GHz at vctrl = 0.15 V, vdd/2, vdd-0.15 V; Kvco/f at vdd/2 (schematic)")
@@ -57,22 +61,44 @@ def divider(ctx):
     print_figures("divider", {"lock_margin_pct": least})
 
 
-def model(ctx):
-    import model_bench
+def loop_parameters(ctx):
+    """The loop parameters with the jitter bench's runs in their pool, and those runs."""
+    import jitter as jitter_bench
+    import measurements
 
     # Two decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
     # bench at its last corner waits for the first of them to finish, which is this one.
     # A planted fault also reruns this bench alone at every corner.
     ctx.workers = max(ctx.workers, MODEL_WORKERS)
-    runs = {}
-    parameters = model_bench.measure(ctx, runs)
+    start, runs = jitter_bench.pooled(ctx)
+    return measurements.loop_parameters(ctx, start), runs
+
+
+def model(ctx):
+    import jitter as jitter_bench
+    import model_bench
+
+    # The locked row model.jitter_rms_ps is read from this bench, so the jitter estimate
+    # runs here too, on the same parameters.
+    parameters, runs = loop_parameters(ctx)
     path = ctx.folder / "model_parameters.json"
     path.write_text(parameters.to_json())
     figures = model_bench.rows(ctx, parameters)
     figures["lock_time_us"] = model_bench.lock_time(ctx, path)
-    figures["jitter_rms_ps"] = model_bench.jitter_rms(
+    figures["jitter_rms_ps"] = jitter_bench.jitter_rms(
         ctx, parameters, runs, f"signoff sim signoff/hurtleclk.toml model --corner {ctx.name}")
+    jitter_cpu = runs["ledger"].cpu_seconds
+    print(f"model {ctx.name}: cpu of the block measurements, rows and lock time "
+          f"{ctx.cpu_seconds - jitter_cpu:.0f} s, cpu of the jitter estimate {jitter_cpu:.0f} s")
     print_figures("model", figures)
+
+
+def jitter(ctx):
+    import jitter as jitter_bench
+
+    parameters, runs = loop_parameters(ctx)
+    value = jitter_bench.jitter_rms(ctx, parameters, runs, f"make jitter CORNER={ctx.name}")
+    print_figures("jitter", {"jitter_rms_ps": value})
 
 
 def loop(ctx):
@@ -88,17 +114,17 @@ def pump(ctx):
     print_figures("pump", charge_pump.run(ctx))
 
 
-MODES = {"osc": osc, "divider": divider, "model": model, "loop": loop, "pump": pump}
+MODES = {"osc": osc, "divider": divider, "model": model, "jitter": jitter, "loop": loop, "pump": pump}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in MODES:
-        print(f"usage: hurtleclk_bench.py {'|'.join(MODES)}", file=sys.stderr)
+    if len(argv) not in (2, 4) or argv[1] not in MODES:
+        print(f"usage: hurtleclk_bench.py {'|'.join(MODES)} [CORNER FOLDER]", file=sys.stderr)
         return 2
     mode = argv[1]
     start = time.time()
     try:
-        ctx = context()
+        ctx = context(argv[2:])
         MODES[mode](ctx)
     except Exception:
         traceback.print_exc()

@@ -1,6 +1,9 @@
-"""Random jitter at 7.0 GHz: the ring's ISF by charge kicks, .noise of its devices around the
-cycle and of the loop's other sources, each shaped by the loop model at the bench's corner."""
+"""Jitter bench: random jitter at 7.0 GHz from the ring's ISF by charge kicks, .noise of its
+devices around the cycle and of the loop's other sources, each shaped by the loop model at the
+bench's corner."""
 
+import copy
+import json
 import math
 import re
 import threading
@@ -8,8 +11,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-import osc
-import pump
+import measurements
 import spice
 from model import noise
 from model.measure import edges
@@ -110,17 +112,18 @@ def _kick_line(name, node, centre, current):
 
 
 def _ring_lines(ctx, band, vctrl):
-    lines = [line for line in osc._fixture(ctx, band) if not line.startswith(("Vctrl", "Xclkout", "Cclkout"))]
+    lines = [line for line in measurements.ring_fixture(ctx, band)
+             if not line.startswith(("Vctrl", "Xclkout", "Cclkout"))]
     lines += [f"Vctrl vctrl 0 {_number(vctrl)}"] + BUFFER_LOAD
-    lines.append(osc.kick(ctx, band, "Istart", "ph3", "ph0"))
+    lines.append(measurements.kick(ctx, band, "Istart", "ph3", "ph0"))
     return lines
 
 
 def period_deck(ctx, band, vctrl, guess, attempt=0):
     """The ring alone for a few periods, to place the kicks."""
     lines = [ctx.preamble(f"jitter ring period, band {band}").rstrip("\n")] + _ring_lines(ctx, band, vctrl)
-    step = ISF_STEP * osc.RETRY_STEP ** attempt
-    lines += [""] + osc._options(attempt, guess)
+    step = ISF_STEP * measurements.RETRY_STEP ** attempt
+    lines += [""] + measurements.operating_options(attempt, guess)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 4)} {_number(PERIOD_RUN)} 0 {_number(step)}",
               "let diff = v(ph0) - v(ph3)", "wrdata period.txt diff", ".endc", ".end", ""]
@@ -136,9 +139,9 @@ def isf_deck(ctx, band, vctrl, sign, guess, period, attempt=0):
     lines += [_kick_line(f"Ikick{index}", node, centre, current)
               for index, (node, centre) in enumerate(plan)]
     stop = plan[-1][1] + TAIL_PERIODS * period
-    step = ISF_STEP * osc.RETRY_STEP ** attempt
+    step = ISF_STEP * measurements.RETRY_STEP ** attempt
     probes = " ".join(f"v({node})" for node in STAGE_NODES.values())
-    lines += [""] + osc._options(attempt, guess)
+    lines += [""] + measurements.operating_options(attempt, guess)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}",
               "let diff = v(ph0) - v(ph3)", "let supply = -i(vdd)",
@@ -330,27 +333,25 @@ def split_spectrum(frequency, psd):
 
 # Other sources' decks
 
-def pump_deck(ctx, vctrl):
+def pump_noise_deck(ctx, vctrl):
     """Bias and pump at the locked state, both halves on, vctrl held through a silent 1 ohm."""
-    base = pump._bench(ctx, "jitter pump noise, both halves on", ICP, hold_dummy=True)
+    base = measurements.pump_deck(ctx, "jitter pump noise, both halves on", ICP, hold_dummy=True)
     for old, new in ((f"Vctrl vctrl 0 {ctx.vdd / 2}\n",
                       f"Vctrl vctrl_source 0 {_number(vctrl)}\nRsense vctrl_source vctrl 1 noisy=0\n"),
                      ("Vdd vdd 0 ", "Vdd vdd 0 ac 0 dc ")):
         if base.count(old) != 1:
-            raise JitterError(f"the pump bench's deck no longer holds {old.strip()!r} once")
+            raise JitterError(f"the pump deck no longer holds {old.strip()!r} once")
         base = base.replace(old, new)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               pump._set_state("both", ctx.vdd).rstrip(),
+               measurements.pump_state("both", ctx.vdd).rstrip(),
                f"noise v(vctrl, vctrl_source) vdd {NOISE_SWEEP}",
                "setplot noise1", "wrdata pump.txt onoise_spectrum", ".endc", ".end", ""]
     return base + "\n".join(control)
 
 
-def replica_deck(ctx, vctrl):
-    """The model bench's replica deck at the locked vctrl, its vbp noise referred to vctrl."""
-    import model_bench
-
-    deck = model_bench.replica_deck(ctx)
+def replica_noise_deck(ctx, vctrl):
+    """The replica pole's deck at the locked vctrl, its vbp noise referred to vctrl."""
+    deck = measurements.replica_deck(ctx)
     original = "Vctrl vctrl 0 dc {vdd/2} ac 1"
     if original not in deck:
         raise JitterError("the replica deck's vctrl source has changed")
@@ -373,7 +374,7 @@ def gate_devices(vdd):
 
 
 class Ledger:
-    """CPU seconds and simulated ns of the jitter runs alone, which share the model bench's pool."""
+    """CPU seconds and simulated ns of the jitter runs alone, which share the loop parameters' pool."""
 
     def __init__(self):
         self.cpu_seconds = 0.0
@@ -391,10 +392,16 @@ class Ledger:
             self.cpu_seconds += cpu
             self.simulated_ns += simulated_ns
 
+    def counting(self, ctx):
+        """A copy of ctx whose runs are counted here as well."""
+        counted = copy.copy(ctx)
+        counted.count = lambda name, simulated_ns, cpu: self.add(ctx, name, simulated_ns, cpu)
+        return counted
+
 
 def _retried(ctx, ledger, name, make, simulated_ns):
     """Run make(attempt) in its own folder, again with shorter steps after a numerical abort."""
-    _, cpu, folder = osc.run_retried(ctx, name, make)
+    _, cpu, folder = measurements.run_retried(ctx, name, make)
     ledger.add(ctx, name, simulated_ns, cpu)
     return folder
 
@@ -403,9 +410,7 @@ def ring_period(ctx, ledger, band, vctrl, guess):
     """The ring's period (s) on the band at vctrl, from rising crossings after PERIOD_FROM."""
     folder = _retried(ctx, ledger, "jitter_period", lambda attempt: period_deck(ctx, band, vctrl, guess, attempt),
                       PERIOD_RUN * 1e9)
-    import model_bench
-
-    columns = model_bench.read_columns(folder / "period.txt", ["diff"])
+    columns = measurements.read_columns(folder / "period.txt", ["diff"])
     rises = edges(columns["time"], columns["diff"], 0.0)
     rises = rises[rises > PERIOD_FROM]
     if rises.size < 4:
@@ -432,20 +437,32 @@ def start(ctx, pool, tuning):
     """
     band, vctrl = operating_point(tuning, ctx.vdd)
     ledger = Ledger()
-    operating = osc._operating_points(ctx, [band], "jitter")
-    guess = osc._guess(operating, band)
+    operating = measurements.operating_points(ledger.counting(ctx), [band], "jitter")
+    guess = measurements.operating_guess(operating, band)
     period = ring_period(ctx, ledger, band, vctrl, guess)
     return {"band": band, "vctrl": vctrl, "ledger": ledger, "period": period,
             "plus": pool.submit(run_isf, ctx, ledger, band, vctrl, +1, guess, period),
             "minus": pool.submit(run_isf, ctx, ledger, band, vctrl, -1, guess, period),
-            "pump": pool.submit(_run_spectrum, ctx, ledger, pump_deck(ctx, vctrl), "jitter_pump", "pump.txt"),
-            "replica": pool.submit(_run_spectrum, ctx, ledger, replica_deck(ctx, vctrl), "jitter_replica",
+            "pump": pool.submit(_run_spectrum, ctx, ledger, pump_noise_deck(ctx, vctrl), "jitter_pump",
+                                "pump.txt"),
+            "replica": pool.submit(_run_spectrum, ctx, ledger, replica_noise_deck(ctx, vctrl), "jitter_replica",
                                    "replica.txt")}
 
 
 def collect(runs):
     """The runs' results in place of their futures."""
     return {key: value.result() if hasattr(value, "result") else value for key, value in runs.items()}
+
+
+def pooled(ctx):
+    """A jitter_start for measurements.loop_parameters, and the dict that then holds the runs."""
+    runs = {}
+
+    def start_in(pool, law):
+        runs.update(start(ctx, pool, law))
+        return lambda: runs.update(collect(runs))
+
+    return start_in, runs
 
 
 def _run_spectrum(ctx, ledger, deck, name, file):
@@ -506,11 +523,9 @@ def ring_noise(ctx, ledger, isf, wave):
 
 
 def detector_delay(ctx, run="model_detector_reset"):
-    """ref edge to up rising in the model bench's detector run, edges together."""
-    import model_bench
-
-    columns = model_bench.read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
-    reference, _, windows = model_bench.detector_times()
+    """ref edge to up rising in the loop parameters' detector run, edges together."""
+    columns = measurements.read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
+    reference, _, windows = measurements.detector_times()
     start, stop = windows[0]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)
     rises = edges(columns["time"][inside], columns["up_v"][inside], ctx.vdd / 2)
@@ -584,7 +599,7 @@ NAMES = {"vco": "ring (devices of its cells)", "replica": "replica bias, referre
 def report(ctx, result):
     """Print the estimate and its sources; returns the figure in ps."""
     isf, loop = result["isf"], result["loop"]
-    print(f"model {ctx.name}: random jitter estimate at {CARRIER_HZ / 1e9:.1f} GHz, N = {RATIO}, "
+    print(f"jitter {ctx.name}: random jitter estimate at {CARRIER_HZ / 1e9:.1f} GHz, N = {RATIO}, "
           f"band {result['band']}, vctrl {result['vctrl']:.3f} V, integrated "
           f"{BAND_LOW / 1e3:.0f} kHz to {BAND_HIGH / 1e6:.0f} MHz")
     print("  ngspice has no periodic noise analysis and its devices are silent in a transient, so "
@@ -601,8 +616,8 @@ def report(ctx, result):
         print(f"    {NAMES[name]:40s} {rms * 1e12:8.3f}  {share:8.2f}")
     print(f"    {'rms sum (random jitter estimate)':40s} {result['total'] * 1e12:8.3f}")
     ledger = result["ledger"]
-    print(f"jitter {ctx.name}: simulated {ledger.simulated_ns:.0f} ns, cpu {ledger.cpu_seconds:.0f} s "
-          f"(within the model bench)")
+    print(f"jitter {ctx.name}: its own runs simulated {ledger.simulated_ns:.0f} ns, "
+          f"cpu {ledger.cpu_seconds:.0f} s")
     return result["total"] * 1e12
 
 
@@ -616,7 +631,7 @@ def plot_data(ctx, result, command):
               for name, values in result["output"].items()}
     total = noise.ssb_dbc(noise.on_grid(GRID, sum(result["output"].values()), grid), CARRIER_HZ)
     free = noise.ssb_dbc(noise.on_grid(GRID, result["vco_free"], grid), CARRIER_HZ)
-    return {"generated": f"written by benches/jitter.py in the model bench ({command}); "
+    return {"generated": f"written by benches/jitter.py ({command}); "
                          "an estimate from .noise and the ISF, not a periodic noise analysis",
             "corner": ctx.name, "carrier_hz": CARRIER_HZ, "band_hz": [BAND_LOW, BAND_HIGH],
             "frequency_hz": [float(f"{value:.5g}") for value in grid],
@@ -625,3 +640,12 @@ def plot_data(ctx, result, command):
             "ring_free_dbc": [round(float(value), 2) for value in free],
             "jitter_ps": {name: round(rms * 1e12, 4) for name, (rms, _) in result["parts"].items()},
             "total_ps": round(result["total"] * 1e12, 4)}
+
+
+def jitter_rms(ctx, parameters, runs, plot_command):
+    """Random jitter estimate at 7.0 GHz (ps), printed with its sources; its spectra go to
+    phase_noise.json for the plot."""
+    result = estimate(ctx, parameters, runs, detector_delay(ctx))
+    data = plot_data(ctx, result, plot_command)
+    (ctx.folder / "phase_noise.json").write_text(json.dumps(data, indent=1) + "\n")
+    return report(ctx, result)

@@ -10,11 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
+import measurements
 import mismatch
-import model_bench
-import osc as oscillator
-import pump
-import spice
 from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
 from model.tuning import Tuning
@@ -101,21 +98,12 @@ WHOLE_STEP = 2.8e-12
 STEADY_SPAN = 2e-9
 STEADY_LIMIT = 5e-4
 
-TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
-
-
 class LoopError(RuntimeError):
     pass
 
 
 def _number(value):
     return f"{value:.9g}"
-
-
-def filter_values():
-    """R1, C1, C2 of the top level's filter instance, in ohms and farads."""
-    values = model_bench.top_filter(TOP.read_text())
-    return values["r1"], values["c1"], values["c2"]
 
 
 def reference_source(first_edge, earlier=1):
@@ -144,30 +132,10 @@ def detector_enable(first_edge):
 
 # Band and fit
 
-def select_band(ctx):
-    """Successive approximation of the band at vmid against the channel, then the nearer neighbour."""
-    middle = ctx.vdd / 2
-    cache = {}
-
-    def frequency(band):
-        if band not in cache:
-            cache[band] = oscillator.tuning(ctx, band, [middle])[0][1]
-        return cache[band]
-
-    band = 0
-    for bit in range(4, -1, -1):
-        trial = band | (1 << bit)
-        if frequency(trial) <= CHANNEL_GHZ:
-            band = trial
-    neighbours = [candidate for candidate in (band, band + 1) if candidate < oscillator.BANDS]
-    best = min(neighbours, key=lambda candidate: abs(frequency(candidate) - CHANNEL_GHZ))
-    return best, cache
-
-
 def fitted_tuning(ctx, band):
-    low, _, high = oscillator.control_points(ctx.vdd)
+    low, _, high = measurements.control_points(ctx.vdd)
     points = list(np.linspace(low, high, FIT_POINTS))
-    fit = oscillator.tuning(ctx, band, points)
+    fit = measurements.tuning(ctx, band, points)
     frequencies = [value for _, value in fit]
     if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
         raise LoopError(f"band {band} does not rise monotonically with vctrl: {frequencies}")
@@ -326,8 +294,8 @@ def window_marks(first, enable, steps):
 
 
 def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
-    r1, c1, c2 = filter_values()
-    icp0, icp1 = pump.code_levels(code, ctx.vdd)
+    r1, c1, c2 = measurements.filter_values()
+    icp0, icp1 = measurements.code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
 
@@ -378,12 +346,6 @@ def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
         ""])
 
 
-def steps_spanning(time, edges):
-    """The time step that spans each edge."""
-    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
-    return time[index] - time[index - 1]
-
-
 def check_steps(ctx, data, threshold):
     """Every rising edge and pump pulse edge crossed at the edge step or less, every
     falling input edge at the fine step or less; LoopError names the first that was not."""
@@ -400,7 +362,7 @@ def check_steps(ctx, data, threshold):
         if name in ("refn", "fdivn") and edges.size < SETTLE_STOP / REFERENCE - 2:
             raise LoopError(f"settling run: only {edges.size} edges on {name}")
         # wrdata keeps nine digits of time, a few parts in a million of these steps
-        steps = steps_spanning(time, edges)
+        steps = measure.steps_spanning(time, edges)
         wide = np.nonzero(steps > bound * 1.01)[0]
         if wide.size:
             first = wide[0]
@@ -498,7 +460,7 @@ def analog_state(ctx, band, vctrl, name="loop_operating_point"):
     levels.update({f"trim{bit}": 0 for bit in range(4)})
     levels.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1,
                    "up": 0, "upb": 1, "dn": 0, "dnb": 1})
-    r1, c1, c2 = filter_values()
+    r1, c1, c2 = measurements.filter_values()
     deck = "\n".join([
         ctx.preamble("analog operating point of the whole deck").rstrip("\n"),
         "Vdd vdd 0 {vdd}",
@@ -762,7 +724,7 @@ def combined(runs, seeds):
 
 def code_share(code):
     """Pump current at an icp code as a share of code 2's."""
-    pump.code_levels(code, 1.0)
+    measurements.code_levels(code, 1.0)
     return 0.5 + 0.25 * code
 
 
@@ -772,7 +734,7 @@ def band_tuning(fit, vdd):
     model bench fits it."""
     controls = np.array([point[0] for point in fit], dtype=float)
     frequencies = np.array([point[1] for point in fit], dtype=float)
-    degree = model_bench.TUNING_DEGREE
+    degree = measurements.TUNING_DEGREE
     if controls.size < degree + 2 or np.any(np.diff(controls) <= 0) or np.any(frequencies <= 0):
         raise LoopError(f"{controls.size} points with rising vctrl and positive f are needed, "
                         f"at least {degree + 2}")
@@ -795,7 +757,7 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
     pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
     return Parameters(
         corner=ctx.name, vdd=ctx.vdd, tuning=law,
-        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_range=model_bench.LOCK_RANGE),
+        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_range=measurements.LOCK_RANGE),
         pump=Pump(up=currents["up_ua"][1] * 1e-6 / share, down=currents["down_ua"][1] * 1e-6 / share,
                   leakage=currents["leak_na"][1] * 1e-9),
         filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
@@ -815,8 +777,8 @@ def seed_branch(ctx, seed, code, fit, vctrl, latency):
     """One seed's settling run, then its pump currents and detector reset pulse."""
     seeded = seeded_context(ctx, seed)
     settle = settling_run(seeded, fit, vctrl, latency, code)
-    settle["currents"] = pump.currents(seeded, code)
-    settle["detector"] = model_bench.measure_detector(seeded)
+    settle["currents"] = measurements.pump_currents(seeded, code)
+    settle["detector"] = measurements.measure_detector(seeded)
     return settle
 
 
@@ -851,7 +813,7 @@ def run(ctx):
         counted(name, simulated_ns, cpu)
 
     ctx.count = count
-    band, searched = select_band(ctx)
+    band, searched = measurements.select_band(ctx, CHANNEL_GHZ)
     for candidate, value in sorted(searched.items()):
         print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
     fit = fitted_tuning(ctx, band)
@@ -870,8 +832,8 @@ def run(ctx):
         whole = pool.submit(whole_deck, ctx, fit, band)
         seeds = {seed: pool.submit(seed_branch, ctx, seed, code, fit, vctrl, latency)
                  for seed, code in SETTLING_CODES.items()}
-        filtered = pool.submit(model_bench.measure_filter, ctx)
-        replica = pool.submit(model_bench.measure_replica, ctx)
+        filtered = pool.submit(measurements.measure_filter, ctx)
+        replica = pool.submit(measurements.measure_replica, ctx)
         runs = {seed: job.result() for seed, job in seeds.items()}
         filtered, replica = filtered.result(), replica.result()
         result, lines = whole.result()

@@ -1,4 +1,4 @@
-"""Charge pump measurements: currents, leakage, up/down mismatch, and the locked ripple and its spur."""
+"""Pump bench: up/down mismatch, and the locked ripple and its spur, beside the currents and leakage."""
 
 import math
 import re
@@ -11,123 +11,10 @@ from pathlib import Path
 import numpy as np
 
 import mismatch as mismatch_draw
+from measurements import (KVCO_STEP, REPLICA_BIAS_LOAD, TOP, code_levels, control_points, overlap_width,
+                          pump_currents, pump_deck, pump_state, select_band, top_filter, tuning)
 from model import measure
-
-# Bench ends of the control range, in volts from each rail
-RANGE_MARGIN = 0.15
-REFERENCE_HZ = 250e6
-
-# Load of the replica bias's reference input, standing in for that block
-REPLICA_BIAS_LOAD = "Nreplica_load iamp_rep iamp_rep 0 0 nmos_lvt nfin=2 l=84n"
-
-STATES = {"up": (1, 0), "down": (0, 1), "off": (0, 0), "both": (1, 1)}
-
-
-def control_points(vdd):
-    """vctrl at the bottom, middle and top of the pump's range."""
-    if not (math.isfinite(vdd) and vdd > 2 * RANGE_MARGIN):
-        raise ValueError(f"supply {vdd!r} leaves no control range")
-    return (RANGE_MARGIN, vdd / 2, vdd - RANGE_MARGIN)
-
-
-def code_levels(icp, vdd):
-    """Levels of icp0 and icp1 for a code 0 to 3."""
-    if isinstance(icp, bool) or icp not in (0, 1, 2, 3):
-        raise ValueError(f"icp code {icp!r} is not 0, 1, 2 or 3")
-    return (vdd * (icp & 1), vdd * (icp >> 1))
-
-
-def _bench(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
-    """Bias and pump with vctrl forced by a source, switches set by alter.
-
-    loop_filter adds the filter with preset low. hold_dummy holds the dummy node at
-    vctrl, as the buffer and its capacitor do through a short pulse; without it a
-    switch held on drains the dummy node to a rail.
-    """
-    vdd = ctx.vdd
-    icp0, icp1 = code_levels(icp, vdd)
-    filter_lines = "Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf\n" if loop_filter else ""
-    if hold_dummy:
-        filter_lines += "Ehold vbuf 0 vctrl 0 1\n"
-    return f"""{ctx.preamble(title)}
-Vdd vdd 0 {vdd}
-Xbias vdd icp_ref iamp iamp_rep vdd 0 bias
-{REPLICA_BIAS_LOAD}
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vicp0 icp0 0 {icp0}
-Vicp1 icp1 0 {icp1}
-Vctrl vctrl 0 {vdd / 2}
-Xcp up upb dn dnb icp0 icp1 icp_ref iamp vctrl vbuf vdd 0 {pump}
-{filter_lines}
-* The shunt and the tighter reltol help the operating points converge at -40 C
-.option rshunt=1e12 reltol=1e-4
-"""
-
-
-def _set_state(state, vdd):
-    up, down = STATES[state]
-    return (f"alter vup dc = {up * vdd}\nalter vupb dc = {(1 - up) * vdd}\n"
-            f"alter vdn dc = {down * vdd}\nalter vdnb dc = {(1 - down) * vdd}\n")
-
-
-def currents(ctx, icp=2):
-    """Up and down currents at vctrl = 0.15 V, vdd/2 and vdd - 0.15 V, switches held on,
-    and the leakage into vctrl with both off, with the bias feeding the pump at the corner.
-
-    Currents are positive out of the pump: the up current flows into vctrl and the
-    down current out of it. Leakage is signed, positive into vctrl, and includes the
-    filter's preset switches.
-    """
-    points = control_points(ctx.vdd)
-    found = {}
-    for loop_filter, states in ((False, ("up", "down")), (True, ("off",))):
-        lines = [".control"]
-        for index, vctrl in enumerate(points):
-            lines.append(f"alter vctrl dc = {vctrl}")
-            for state in states:
-                lines.append(_set_state(state, ctx.vdd).rstrip())
-                lines.append("op")
-                lines.append(f"let pump_{state}_{index} = i(vctrl)")
-                lines.append(f"print pump_{state}_{index}")
-        lines += [".endc", ".end"]
-        name = f"pump_{'leakage' if loop_filter else 'currents'}_icp{icp}"
-        deck = (_bench(ctx, f"pump {name}", icp, loop_filter=loop_filter,
-                       hold_dummy=not loop_filter) + "\n".join(lines) + "\n")
-        found.update(ctx.run(deck, name))
-
-    def value(state, index):
-        key = f"pump_{state}_{index}"
-        if key not in found:
-            raise RuntimeError(f"pump currents: {key} missing from the log")
-        return found[key]
-
-    up = [value("up", index) * 1e6 for index in range(3)]
-    down = [-value("down", index) * 1e6 for index in range(3)]
-    leak = [value("off", index) * 1e9 for index in range(3)]
-    for current in up + down:
-        if current <= 0:
-            raise RuntimeError(f"pump currents: a held-on switch gave {current:.3g} uA")
-    return {
-        "corner": ctx.name,
-        "icp": icp,
-        "vctrl_v": points,
-        "up_ua": up,
-        "down_ua": down,
-        "mismatch_pct": [100 * (a - b) / ((a + b) / 2) for a, b in zip(up, down)],
-        "leak_na": leak,
-        "leak_worst_na": worst(leak),
-    }
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values")
-    return max(values, key=abs)
+from model.pll import REFERENCE_HZ
 
 
 def mismatch(ctx, icp=2, seeds=mismatch_draw.SEEDS):
@@ -147,10 +34,10 @@ def mismatch(ctx, icp=2, seeds=mismatch_draw.SEEDS):
         text = (mismatch_draw.with_mismatch(pump, seed, name) if seed is not None else
                 re.sub(r"^\.subckt\s+cp\b", f".subckt {name}", pump, flags=re.IGNORECASE))
         text = re.sub(r"^\.ends\b.*$", ".ends", text, flags=re.IGNORECASE | re.MULTILINE)
-        deck = (_bench(ctx, f"pump mismatch, {name}", icp, pump=name, hold_dummy=True)
+        deck = (pump_deck(ctx, f"pump mismatch, {name}", icp, pump=name, hold_dummy=True)
                 + text + "\n.control\n"
-                + _set_state("up", ctx.vdd) + "op\nlet pump_up = i(vctrl)\nprint pump_up\n"
-                + _set_state("both", ctx.vdd) + "op\nlet pump_net = i(vctrl)\nprint pump_net\n"
+                + pump_state("up", ctx.vdd) + "op\nlet pump_up = i(vctrl)\nprint pump_up\n"
+                + pump_state("both", ctx.vdd) + "op\nlet pump_net = i(vctrl)\nprint pump_net\n"
                 + ".endc\n.end\n")
         jobs.append((deck, f"pump_mismatch_icp{icp}_{name}", 0.0))
     results = ctx.run_many(jobs)
@@ -543,8 +430,6 @@ def locked_run(ctx, lead, vctrl, icp, cycles, filter_values, model, name):
 
 def check_steps(data, threshold, cycles, name):
     """Every edge of up and dn crossed at the edge step; PumpError names the first that was not."""
-    from loop import steps_spanning
-
     for vector in ("up", "down"):
         for rising in (True, False):
             found = measure.edges(data["time"], data[vector], threshold, rising=rising)
@@ -552,7 +437,7 @@ def check_steps(data, threshold, cycles, name):
                 raise PumpError(f"{name}: {found.size} {'rising' if rising else 'falling'} edges "
                                 f"of {vector}, not {cycles}")
             # wrdata keeps nine digits of time, a few parts in a million of this step
-            wide = np.nonzero(steps_spanning(data["time"], found) > EDGE_STEP * 1.01)[0]
+            wide = np.nonzero(measure.steps_spanning(data["time"], found) > EDGE_STEP * 1.01)[0]
             if wide.size:
                 raise PumpError(f"{name}: {vector} crossed {threshold:.3f} V at "
                                 f"{found[wide[0]] * 1e9:.4f} ns across a step above {EDGE_STEP * 1e12:.1f} ps")
@@ -636,8 +521,6 @@ def check_steady(values, name, agreement=STEADY_AGREEMENT):
 
 def overlap(ctx, data, start):
     """Mean time that up and dn are both on, over the measured cycles."""
-    from model_bench import overlap_width
-
     period = 1 / REFERENCE_HZ
     widths = [overlap_width(data["time"], data["up"], data["down"], ctx.vdd / 2,
                             start + cycle * period, start + (cycle + 1) * period)
@@ -670,17 +553,14 @@ def channel_point(points, channel_hz=CHANNEL_HZ):
 
 def oscillator_gain(ctx):
     """The band the search picks for 7.0 GHz, the vctrl there and Kvco from two points around it."""
-    import loop
-    import osc
-
-    band, searched = loop.select_band(ctx)
+    band, searched = select_band(ctx, CHANNEL_HZ / 1e9)
     middle = ctx.vdd / 2
     centre = middle + (CHANNEL_HZ / 1e9 / searched[band] - 1) / GUESS_KVCO_PER_V
     for attempt in range(2):
-        controls = [centre - osc.KVCO_STEP, centre + osc.KVCO_STEP]
-        points = [(vctrl, frequency * 1e9) for vctrl, frequency in osc.tuning(ctx, band, controls)]
+        controls = [centre - KVCO_STEP, centre + KVCO_STEP]
+        points = [(vctrl, frequency * 1e9) for vctrl, frequency in tuning(ctx, band, controls)]
         vctrl, kvco = channel_point(points)
-        if controls[0] - osc.KVCO_STEP / 2 <= vctrl <= controls[1] + osc.KVCO_STEP / 2:
+        if controls[0] - KVCO_STEP / 2 <= vctrl <= controls[1] + KVCO_STEP / 2:
             break
         centre = vctrl
     else:
@@ -700,18 +580,16 @@ BRANCHES = 2
 
 
 def _static(ctx):
-    return {"currents": {icp: currents(ctx, icp) for icp in (OPERATING_ICP, LOWEST_ICP)},
+    return {"currents": {icp: pump_currents(ctx, icp) for icp in (OPERATING_ICP, LOWEST_ICP)},
             "mismatch": mismatch(ctx, OPERATING_ICP)}
 
 
 def run(ctx):
     """Every figure of the pump bench at ctx's corner; prints the tables, returns the figures."""
-    import model_bench
-
     # Two branches of one run at a time each: the oscillator beside the static pump
     # measurements, then the two icp codes side by side.
     ctx.workers = 1
-    drawn = model_bench.top_filter(model_bench.TOP.read_text())
+    drawn = top_filter(TOP.read_text())
     filter_values = (drawn["r1"], drawn["c1"], drawn["c2"])
     model = step_model(ctx.folder / "pump_step")
     with ThreadPoolExecutor(BRANCHES) as pool:

@@ -2,7 +2,7 @@
 
     python3 benches/tuning_sweep.py [CORNER] [JSON]
 
-Runs osc.tuning on each band with two ngspice runs at a time and writes the
+Runs measurements.tuning on each band with two ngspice runs at a time and writes the
 frequencies, with the tree and the cost of the run, to JSON (default
 doc/tuning_CORNER.json). At tt it took 18 CPU-minutes; it is not part of CI.
 """
@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import osc  # noqa: E402
+import measurements  # noqa: E402
 import spice  # noqa: E402
 
 POINTS = 9
@@ -28,7 +28,7 @@ def sweep_points(vdd, count=POINTS):
     """count control voltages evenly from vlo to vhi, vdd/2 among them for an odd count."""
     if count < 2:
         raise ValueError(f"{count} points cannot span the control range")
-    low, _, high = osc.control_points(vdd)
+    low, _, high = measurements.control_points(vdd)
     return [round(low + (high - low) * index / (count - 1), 6) for index in range(count)]
 
 
@@ -57,13 +57,13 @@ def sweep(corner, folder, workers=WORKERS):
 
     # one band a thread; tuning() runs its own decks one at a time
     def one(band):
-        return band, [frequency for _, frequency in osc.tuning(ctx, band, points)]
+        return band, [frequency for _, frequency in measurements.tuning(ctx, band, points)]
 
     started = time.time()
     with ThreadPoolExecutor(workers) as pool:
-        bands = dict(pool.map(one, range(osc.BANDS)))
+        bands = dict(pool.map(one, range(measurements.BANDS)))
     return {"corner": corner,
-            "run": {"bench": "osc.tuning", "tree": tree(), "ngspice": ngspice_version(),
+            "run": {"bench": "measurements.tuning", "tree": tree(), "ngspice": ngspice_version(),
                     "date": time.strftime("%Y-%m-%d", time.gmtime()),
                     "cpu_s": round(ctx.cpu_seconds), "wall_s": round(time.time() - started),
                     "simulated_ns": round(ctx.simulated_ns)},

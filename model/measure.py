@@ -60,6 +60,15 @@ def edges(time, value, threshold, rising=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def steps_spanning(time, edges):
+    """The time step that spans each edge."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("a time scale needs at least two strictly rising points")
+    index = np.clip(np.searchsorted(time, edges), 1, len(time) - 1)
+    return time[index] - time[index - 1]
+
+
 def period(edge_times):
     """Mean period of an edge train, from its first and last edge."""
     edge_times = np.asarray(edge_times, dtype=float)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
+import measurements  # noqa: E402
 
 
 def adler_wave(f_vco, centre, half_width, step=0.5e-12):
@@ -211,7 +212,7 @@ def test_missing_or_garbled_wave_fails(tmp_path):
         divider.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" time divider cycles\n 0 0.1 0\n 1e-12 0.2\n")
-    with pytest.raises(divider.ilfd.IlfdError):
+    with pytest.raises(measurements.IlfdError):
         divider.read_wave(garbled, ("divider", "cycles"))
     short = tmp_path / "short.txt"
     short.write_text(" time divider\n 0 0.1\n 1e-12 0.2\n")

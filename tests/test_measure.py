@@ -38,6 +38,18 @@ def test_period_of_250_mhz():
     assert measure.period(measure.edges(time, value, 0.35)) == pytest.approx(4e-9, rel=1e-6)
 
 
+def test_steps_spanning_each_edge_in_any_order():
+    time = np.array([0.0, 1e-12, 3e-12, 7e-12, 8e-12])
+    assert measure.steps_spanning(time, [0.5e-12, 5e-12, 7.5e-12]) == pytest.approx([1e-12, 4e-12, 1e-12])
+    assert measure.steps_spanning(time, [5e-12, 2e-12]) == pytest.approx([4e-12, 2e-12])
+
+
+@pytest.mark.parametrize("time", [[0.0], [0.0, 2e-12, 1e-12], [[0.0, 1e-12], [2e-12, 3e-12]]])
+def test_steps_spanning_needs_a_rising_time_scale(time):
+    with pytest.raises(MeasurementError):
+        measure.steps_spanning(time, [0.5e-12])
+
+
 def test_garbled_waveforms_fail():
     with pytest.raises(MeasurementError):
         measure.edges([0, 1, 1], [0, 1, 0], 0.5)

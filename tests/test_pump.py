@@ -364,11 +364,6 @@ class LogContext:
         return [dict(self.found) for _ in jobs]
 
 
-def test_currents_fail_on_a_log_without_figures():
-    with pytest.raises(RuntimeError):
-        pump.currents(LogContext({}), 2)
-
-
 def test_mismatch_reads_each_case_and_fails_on_a_missing_figure():
     found = pump.mismatch(LogContext({"pump_up": 100e-6, "pump_net": 1e-6}), 2, ["mc1", "mc2"])
     assert found["nominal_pct"] == pytest.approx(1.0)

@@ -1,0 +1,1407 @@
+"""Block measurements and their decks, shared by the benches."""
+
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import spice
+
+sys.path.insert(0, str(spice.ROOT))
+from model.measure import edges, worst_magnitude  # noqa: E402
+from model.pll import Filter, Ilfd, Parameters, Pump  # noqa: E402
+from model.tuning import fit_tuning  # noqa: E402
+
+# Ring fixture
+
+CONTROL_MARGIN = 0.15
+KVCO_STEP = 0.025
+BANDS = 32
+ANCHOR_BANDS = (0, BANDS - 1)
+
+# Crossings of ph0 - ph3 that bound the averaged periods; the first and the last period
+# must agree, which shows that the start-up has died away
+FIRST_RISE = 5
+LAST_RISE = 8
+STEPS_PER_PERIOD = 26
+
+# Largest step whatever the period: over a longer step the clkout buffer's CMOS edges
+# into 20 fF leave Newton without a solution and the run aborts
+LONGEST_STEP = 10e-12
+
+# Estimated period to simulated time, with room for a ring 8 % slower
+STOP_PERIODS = (LAST_RISE + 1) * 1.08
+
+# tuning() waits this long before its three periods instead, and steps finer, so its
+# points carry no start-up or step error; the oscillator bench reads up to 1 % low
+# against it, and its Kvco/f within 1 %.
+TUNING_SETTLE = 2.5e-9
+TUNING_STEPS_PER_PERIOD = 50
+TUNING_BLIND_SPAN = 4.5e-9
+
+# The first point of a band whose frequency is not yet known is its slowest, between
+# 1 and 7.5 GHz at every corner and crossing; each later one may be faster by
+# exp(FASTEST_GAIN * step). tuning() needs only four crossings after its wait.
+BLIND_STEP = 3e-12
+BLIND_STOP = 9.5e-9
+FASTEST_GAIN = 3.5
+
+# Checks of a measured point
+# After the kick the bias loop and, at ss_hot near vhi, the ring's own amplitude take
+# about a nanosecond to settle, so the first and last periods may still differ by up to
+# 2 % while the average of three stays within 0.5 % of the settled value.
+# The swing check (half the peak-to-peak of ph0 - ph3) catches a ring that barely
+# oscillates; at ss_hot near vhi the cell's gain falls and the swing drops to about
+# 0.15 V, which the clkout buffer still turns into full CMOS edges.
+LEAST_SWING = 0.1
+PERIOD_AGREEMENT = 0.025
+
+# Operating points
+# From zero volts Newton fails on the current-fed bias nodes and gmin stepping, with or
+# without a first direct try, fails at some corner, band and vctrl. So each corner
+# first finds the operating point of the anchor bands at vmid, retrying with the other
+# option when one fails, and every deck then starts its Newton from that guess.
+OPERATING_OPTIONS = ("method=trap", "method=trap noopiter")
+
+# A deck that fails on a numerical abort (a time point or an operating point that
+# Newton cannot solve, with every node at rest) runs again with the other operating
+# point option and shorter steps; the third failure is reported.
+ATTEMPTS = 3
+RETRY_STEP = 0.8
+NUMERICAL_ABORT = re.compile(r"timestep too small|could not be simulated", re.IGNORECASE)
+
+# The divider loads ph1 through its injection input alone: a coupling capacitor into
+# the injector's gate, held at vbn by a resistor. The fixture copies that input (values
+# of circuits/ilfd.sp) rather than the whole divider, whose 150-odd devices would more than
+# double the run time; the divider's gates on vbn and vbp are in the bias bench.
+INJECTION_LOAD = ["Cinjection ph1 injection_gate {50f*cscale}",
+                  "Rinjection vbn injection_gate {50k*rscale}",
+                  "Ninjection vdd_load injection_gate 0 0 nmos_lvt nfin=56 l=42n",
+                  "Cw_injection_gate injection_gate 0 {cwire*cscale}"]
+
+# Kick that starts the ring near full swing: about 0.3 V on a node of the band's load,
+# taken as the fixed part plus one unit for each idle code step
+KICK_WIDTH = 40e-12
+KICK_VOLTS = 0.3
+NODE_FIXED = 80e-15
+NODE_UNIT = 5.6e-15
+
+# Nodes of the guess: sources and measurement vectors are left out, and a bank's plate
+# is taken from the anchor whose bit agrees (near vss while idle, at vdd in use)
+FIXED_NODES = {"vdd", "vdd_load", "en", "vctrl", "band0", "band1", "band2", "band3", "band4"}
+MEASURED = re.compile(r"^[a-z]+_\d+$")
+PLATE = re.compile(r"\.plate(\d)_[pn]$")
+
+
+class OscillatorError(RuntimeError):
+    pass
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def control_points(vdd):
+    """vlo, vmid, vhi of the pump's control range."""
+    if not (math.isfinite(vdd) and vdd > 2 * CONTROL_MARGIN):
+        raise ValueError(f"supply {vdd!r} leaves no control range")
+    return [CONTROL_MARGIN, vdd / 2, vdd - CONTROL_MARGIN]
+
+
+def _band_level(vdd, band, bit):
+    return vdd if (band >> bit) & 1 else 0.0
+
+
+def _has_subckt(netlist_text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist_text,
+                     re.IGNORECASE | re.MULTILINE) is not None
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def ring_fixture(ctx, band):
+    """Supply, bias, ring on one band and its loads as at the top level."""
+    netlist = ctx.netlist.read_text()
+
+    # The ring and its replica bias draw from vdd alone, so its current is their power.
+    lines = ["Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
+             "Vctrl vctrl 0 {vdd/2}"]
+    lines += [f"Vband{bit} band{bit} 0 {_number(_band_level(ctx.vdd, band, bit))}"
+              for bit in range(5)]
+
+    # bias block when it exists, else the 10 uA it would give
+    if _has_subckt(netlist, "bias"):
+        lines += ["Xbias en icp_ref iamp_cp ibias vdd_load 0 bias",
+                  "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
+                  "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
+    else:
+        lines.append("Ibias vdd_load ibias 10u")
+
+    lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
+              "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco"]
+
+    # clkout buffer on ph0/ph3
+    lines += ["Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f"]
+
+    # divider's injection on ph1; ph4 is left as at the top level
+    lines += INJECTION_LOAD
+    return lines
+
+
+def kick(ctx, band, name, source, sink):
+    """Current pulse from source into sink that starts a ring of the band near full swing."""
+    cscale = float(ctx.corner.get("params", {}).get("cscale", 1.0))
+    charge = KICK_VOLTS * (NODE_FIXED + NODE_UNIT * (BANDS - 1 - band)) * cscale
+    return f"{name} {source} {sink} pulse(0 {_number(charge / KICK_WIDTH)} 0 5p 5p {_number(KICK_WIDTH)})"
+
+
+def operating_options(attempt, guess):
+    lines = [".option " + OPERATING_OPTIONS[attempt % len(OPERATING_OPTIONS)]]
+    if guess:
+        lines.insert(0, ".nodeset " + " ".join(f"v({node})={value:.4f}"
+                                               for node, value in guess.items()))
+    return lines
+
+
+def operating_deck(ctx, band, attempt=0):
+    """One band's operating point at vmid, every node voltage printed."""
+    lines = [ctx.preamble(f"osc operating point band {band}").rstrip("\n")]
+    lines += ring_fixture(ctx, band)
+    lines += [""] + operating_options(attempt, None)
+    lines += ["", ".control", f"alter vctrl = {_number(ctx.vdd / 2)}", "op", "print all",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=None):
+    """One band, one transient per control point.
+
+    periods holds an estimated period (s) for each point; without it the first
+    point runs blind and each later one is sized from the one before, so the
+    points must then rise. A later attempt shortens every largest step and swaps the
+    operating point option. guess holds node voltages {node: V} that start each
+    operating point. With settle (s) the periods are taken after that time rather
+    than after a count of them.
+    """
+    lines = [ctx.preamble(f"osc band {band}").rstrip("\n")]
+    lines += ring_fixture(ctx, band)
+
+    lines.append(kick(ctx, band, "Ikick", "ph3", "ph0"))
+    lines += [""] + operating_options(attempt, guess) + ["", ".control"]
+
+    scale = RETRY_STEP ** attempt
+    count = LAST_RISE - FIRST_RISE
+    stop_periods = STOP_PERIODS if settle is None else (count + 2) * 1.08
+    wait = 0.0 if settle is None else settle
+    density = STEPS_PER_PERIOD if settle is None else TUNING_STEPS_PER_PERIOD
+    for index, vctrl in enumerate(points):
+        lines.append(f"alter vctrl = {_number(vctrl)}")
+        if periods is not None:
+            step = min(periods[index] / density, LONGEST_STEP) * scale
+            stop = wait + periods[index] * stop_periods
+            lines.append(f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}")
+        elif index == 0:
+            step = BLIND_STEP * scale
+            span = BLIND_STOP if settle is None else TUNING_BLIND_SPAN
+            lines.append(f"tran {_number(step / 4)} {_number(wait + span)} 0 {_number(step)}")
+        else:
+            # the previous period bounds this one from above
+            growth = math.exp(FASTEST_GAIN * (vctrl - points[index - 1]))
+            lines += [f"let step = period_{index - 1} * {_number(scale / (density * growth))}",
+                      f"if step > {_number(LONGEST_STEP * scale)}",
+                      f"  let step = {_number(LONGEST_STEP * scale)}",
+                      "end",
+                      f"let stop = {_number(wait)} + period_{index - 1} * {_number(stop_periods)}",
+                      "let first = step / 4",
+                      "tran $&first $&stop 0 $&step"]
+        lines += _measure_lines(index, settle)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _measure_lines(index, settle=None):
+    first, last, delay = FIRST_RISE, LAST_RISE, ""
+    if settle is not None:
+        first, last, delay = 1, 1 + LAST_RISE - FIRST_RISE, f" td={_number(settle)}"
+    return [
+        "let diff = v(ph0) - v(ph3)",
+        f"meas tran first_{index} when diff=0 rise={first}{delay}",
+        f"meas tran second_{index} when diff=0 rise={first + 1}{delay}",
+        f"meas tran before_{index} when diff=0 rise={last - 1}{delay}",
+        f"meas tran last_{index} when diff=0 rise={last}{delay}",
+        f"meas tran high_{index} max diff from=$&first_{index} to=$&last_{index}",
+        f"meas tran low_{index} min diff from=$&first_{index} to=$&last_{index}",
+        f"let period_{index} = (last_{index} - first_{index}) / {last - first}",
+        f"let early_{index} = second_{index} - first_{index}",
+        f"let late_{index} = last_{index} - before_{index}",
+        f"let swing_{index} = (high_{index} - low_{index}) / 2",
+        f"let supply_{index} = -i(vdd)",
+        f"meas tran current_{index} avg supply_{index} from=$&first_{index} to=$&last_{index}",
+        f"meas tran clock_high_{index} max v(clkout) from=$&first_{index} to=$&last_{index}",
+        f"meas tran clock_low_{index} min v(clkout) from=$&first_{index} to=$&last_{index}",
+        f"let clock_{index} = clock_high_{index} - clock_low_{index}",
+        f"print period_{index} early_{index} late_{index} swing_{index} current_{index} clock_{index}",
+    ]
+
+
+def period_points(found, band, count):
+    """Measured (period in s, supply current in A, clkout swing in V) of each point, checked."""
+    result = []
+    for index in range(count):
+        keys = [f"{name}_{index}" for name in ("period", "early", "late", "swing", "current", "clock")]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise OscillatorError(f"band {band}: no {', '.join(missing)} in the log")
+        period, early, late, swing, current, clock = (found[key] for key in keys)
+        if not (math.isfinite(period) and period > 0):
+            raise OscillatorError(f"band {band}, point {index}: no oscillation")
+        if swing < LEAST_SWING:
+            raise OscillatorError(f"band {band}, point {index}: swing {swing:.3f} V is too small")
+        if abs(early - late) > PERIOD_AGREEMENT * period:
+            raise OscillatorError(f"band {band}, point {index}: period not settled "
+                                  f"({early * 1e12:.2f} ps then {late * 1e12:.2f} ps)")
+        result.append((period, current, clock))
+    return result
+
+
+# Running
+
+def run_retried(ctx, name, make, aborted=None):
+    """Run make(attempt) in its own folder; returns its figures, CPU seconds and folder.
+
+    A numerical abort is tried again, up to ATTEMPTS in all, and aborted(name, seconds)
+    is told the wall time of each aborted attempt; any other failure raises at once.
+    """
+    folder = ctx.folder / name
+    for attempt in range(ATTEMPTS):
+        start = time.monotonic()
+        try:
+            found, cpu = spice.run(make(attempt), folder, name)
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if attempt + 1 < ATTEMPTS and NUMERICAL_ABORT.search(text):
+                if aborted:
+                    aborted(name, time.monotonic() - start)
+                continue
+            raise
+        return found, cpu, folder
+
+
+def run_decks(ctx, requests):
+    """requests: [(name, make(attempt) -> deck, simulated ns)]; logs' figures in order.
+
+    Decks run in parallel, one ngspice thread each. A numerical abort is tried again
+    up to ATTEMPTS in all; any other failure raises at once.
+    """
+    def one(request):
+        name, make, simulated_ns = request
+        found, cpu, _ = run_retried(ctx, name, make)
+        ctx.count(name, simulated_ns, cpu)
+        return found
+
+    with ThreadPoolExecutor(ctx.workers) as pool:
+        futures = [pool.submit(one, request) for request in requests]
+        return [future.result() for future in futures]
+
+
+def operating_points(ctx, bands, prefix):
+    """{band: node voltages at vmid} of the given bands."""
+    requests = [(f"{prefix}_operating_{band}",
+                 lambda attempt, band=band: operating_deck(ctx, band, attempt), 0.0)
+                for band in bands]
+    found = {}
+    for band, figures in zip(bands, run_decks(ctx, requests)):
+        nodes = {node: value for node, value in figures.items()
+                 if not MEASURED.match(node) and node not in FIXED_NODES}
+        if "vbp" not in nodes or "vbn" not in nodes:
+            raise OscillatorError(f"band {band}: no operating point in the log")
+        found[band] = nodes
+    return found
+
+
+def operating_guess(operating, band):
+    """Operating point guess for a band from the anchors' node voltages."""
+    if band in operating:
+        return dict(operating[band])
+    low, high = (operating[anchor] for anchor in ANCHOR_BANDS)
+    guess = {}
+    for node, value in low.items():
+        if node not in high:
+            continue
+        plate = PLATE.search(node)
+        if plate and (band >> int(plate.group(1))) & 1:
+            value = high[node]
+        guess[node] = value
+    return guess
+
+
+def interpolated_periods(anchors, band):
+    """Periods of a band from the anchor bands, linear in the code (load capacitance)."""
+    codes = sorted(anchors)
+    for left, right in zip(codes, codes[1:]):
+        if left <= band <= right:
+            weight = (band - left) / (right - left)
+            return [(1 - weight) * low[0] + weight * high[0]
+                    for low, high in zip(anchors[left], anchors[right])]
+    raise ValueError(f"band {band} lies outside the anchors {codes}")
+
+
+def tuning(ctx, band, points):
+    """[(vctrl, f in GHz)] of one band at the given control voltages."""
+    if not points:
+        raise ValueError("no control points")
+    order = sorted(range(len(points)), key=lambda index: points[index])
+    rising = [points[index] for index in order]
+    guess = operating_guess(operating_points(ctx, [band], "osc_tuning"), band)
+    name = f"osc_tuning_{band}"
+    request = (name, lambda attempt: ring_deck(ctx, band, rising, None, attempt, guess, TUNING_SETTLE),
+               (TUNING_SETTLE + TUNING_BLIND_SPAN) * 1e9 * len(rising))
+    found, = run_decks(ctx, [request])
+    measured = period_points(found, band, len(rising))
+    frequency = {index: 1e-9 / point[0] for index, point in zip(order, measured)}
+    return [(points[index], frequency[index]) for index in range(len(points))]
+
+
+# Band selection
+
+# The law is fitted over the bands that a corner's channels use (about 20 of the 32),
+# so each corner first finds them from three probes at vmid and fits four bands across
+# them, cubic in v and quadratic in the band.
+PROBE_BANDS = (0, 16, 31)
+FITTED_BANDS = 4
+SPAN_MARGIN = 2
+CONTROL_POINTS = 5
+TUNING_DEGREE = 3
+LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
+
+
+def select_band(ctx, channel_ghz=7.0):
+    """Successive approximation of the band at vmid against the channel, then the nearer neighbour.
+
+    Returns the band and {band: GHz at vmid} of every band tried.
+    """
+    middle = ctx.vdd / 2
+    cache = {}
+
+    def frequency(band):
+        if band not in cache:
+            cache[band] = tuning(ctx, band, [middle])[0][1]
+        return cache[band]
+
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | (1 << bit)
+        if frequency(trial) <= channel_ghz:
+            band = trial
+    neighbours = [candidate for candidate in (band, band + 1) if candidate < BANDS]
+    best = min(neighbours, key=lambda candidate: abs(frequency(candidate) - channel_ghz))
+    return best, cache
+
+
+def tuning_controls(vdd, count=CONTROL_POINTS):
+    """Evenly spaced control voltages over the pump's range."""
+    low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
+    if not (count >= 2 and high > low):
+        raise ValueError(f"no control range at {vdd!r} V with {count!r} points")
+    return [low + index * (high - low) / (count - 1) for index in range(count)]
+
+
+def band_span(periods, low_hz=LOWEST_HZ, high_hz=HIGHEST_HZ, margin=SPAN_MARGIN, bands=32):
+    """Lowest and highest band the channels use at vmid, from three probes {band: period in s}.
+
+    The period is taken as quadratic in the band code through the probes and must fall
+    as the code rises; the span is widened by margin and held to the codes there are.
+    """
+    codes = sorted(periods)
+    if len(codes) != 3:
+        raise ValueError(f"need three probe bands, got {codes}")
+    values = [periods[code] for code in codes]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"bad probe periods {periods!r}")
+    coefficients = np.polyfit(codes, values, 2)
+    grid = np.linspace(0, bands - 1, 10 * (bands - 1) + 1)
+    curve = np.polyval(coefficients, grid)
+    if np.any(np.diff(curve) >= 0):
+        raise ValueError("the probe periods do not fall with the band code")
+
+    def band_for(frequency):
+        return float(grid[np.argmin(np.abs(curve - 1 / frequency))])
+
+    ends = sorted((band_for(low_hz), band_for(high_hz)))
+    low = max(0, math.floor(ends[0]) - margin)
+    high = min(bands - 1, math.ceil(ends[1]) + margin)
+    return low, high
+
+
+def fitted_bands(low, high, count=FITTED_BANDS, avoid=PROBE_BANDS):
+    """count bands spread evenly over [low, high], none of them in avoid.
+
+    The probes' runs bear the same names as the fitted bands' runs, so a band that
+    would repeat a probe moves one code inwards.
+    """
+    if not (0 <= low and high - low >= 2 * count):
+        raise ValueError(f"span {low} to {high} is too narrow for {count} bands")
+    chosen = []
+    for index in range(count):
+        band = round(low + index * (high - low) / (count - 1))
+        inward = 1 if index < count / 2 else -1
+        while band in avoid or band in chosen:
+            band += inward
+        chosen.append(band)
+    return tuple(chosen)
+
+
+def check_band(bands, avoid=PROBE_BANDS):
+    """A band midway between the two middle fitted bands, itself neither fitted nor a probe."""
+    ordered = sorted(bands)
+    middle = len(ordered) // 2
+    band = (ordered[middle - 1] + ordered[middle]) // 2
+    while band in avoid or band in ordered:
+        band += 1
+    if band >= ordered[middle]:
+        raise ValueError(f"no free band between {ordered[middle - 1]} and {ordered[middle]}")
+    return band
+
+
+def nearest_band(law, vctrl, frequency, bands=range(32)):
+    """The band whose law gives frequency nearest at vctrl."""
+    return min(bands, key=lambda band: abs(law.frequency(vctrl, band) - frequency))
+
+
+def tuning_residuals(law, points):
+    """100 (f_law / f - 1) of each (band, vctrl, f) point."""
+    return [100 * (law.frequency(vctrl, band) / frequency - 1) for band, vctrl, frequency in points]
+
+
+# Column reader
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays.
+
+    The header must name the scale and then exactly `names`; every row must hold one
+    finite number a column.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BlockError(f"{path}: no data")
+    header = lines[0].split()
+    if header[1:] != list(names) or header[0] not in ("time", "frequency"):
+        raise BlockError(f"{path}: columns {header}, expected a scale and {list(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.split()
+        if len(cells) != len(header):
+            raise BlockError(f"{path}:{number}: {len(cells)} columns, expected {len(header)}")
+        try:
+            rows.append([float(cell) for cell in cells])
+        except ValueError as error:
+            raise BlockError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockError(f"{path}: the scale does not rise")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+# Filter
+
+TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
+ICP = 2
+
+# Small-signal sweeps
+FILTER_START, FILTER_STOP = 1e4, 1e9
+FILTER_FIT_ERROR = 0.02
+REPLICA_START, REPLICA_STOP = 1e5, 1e11
+POINTS_PER_DECADE = 20
+
+
+def top_filter(text):
+    """r1, c1 and c2 of the filter's instance in the top, in ohms and farads."""
+    match = re.search(r"^\s*Xlf\s+([^$\n]*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ValueError("no Xlf instance in the top")
+    values = dict(re.findall(r"\b(r1|c1|c2)\s*=\s*(\S+)", match.group(1), re.IGNORECASE))
+    values = {key.lower(): value for key, value in values.items()}
+    missing = [key for key in ("r1", "c1", "c2") if key not in values]
+    if missing:
+        raise ValueError(f"Xlf lacks {', '.join(missing)}")
+    return {key: spice.spice_number(values[key]) for key in ("r1", "c1", "c2")}
+
+
+def filter_values():
+    """R1, C1, C2 of the top level's filter instance, in ohms and farads."""
+    values = top_filter(TOP.read_text())
+    return values["r1"], values["c1"], values["c2"]
+
+
+def filter_impedance(frequency, r1, c1, c2):
+    """R1 in series with C1, C2 shunt."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def fit_filter(frequency, impedance):
+    """R1, C1 and C2 of the R1-C1 || C2 network nearest a measured impedance.
+
+    Z s (C1 + C2) (1 + s tp) = 1 + s tz is linear in C1 + C2, (C1 + C2) tp and tz, which
+    gives the start; Gauss-Newton on the relative error of Z then refines it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 6:
+        raise ValueError("need at least six (frequency, impedance) points of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))
+            and np.all(frequency > 0)):
+        raise ValueError("frequencies must be positive and values finite")
+    s = 2j * np.pi * frequency
+
+    # linear start, each row scaled to order one
+    weight = 1 / np.abs(impedance * s)
+    matrix = np.column_stack([impedance * s, impedance * s * s, -s]) * weight[:, None]
+    target = weight.astype(complex)
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+    total, product, zero_time = solution
+    if not (total > 0 and product > 0 and zero_time > 0):
+        raise ValueError("impedance does not look like R1-C1 || C2")
+    c2 = total * (product / total) / zero_time
+    c1 = total - c2
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError("impedance does not look like R1-C1 || C2")
+    guess = np.log([zero_time / c1, c1, c2])
+
+    def residual(logs):
+        model = filter_impedance(frequency, *np.exp(logs))
+        error = model / impedance - 1
+        return np.concatenate([error.real, error.imag])
+
+    for _ in range(50):
+        base = residual(guess)
+        jacobian = np.empty((base.size, 3))
+        for index in range(3):
+            shifted = guess.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        step, *_ = np.linalg.lstsq(jacobian, -base, rcond=None)
+        guess = guess + step
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    r1, c1, c2 = np.exp(guess)
+    error = np.max(np.abs(filter_impedance(frequency, r1, c1, c2) / impedance - 1))
+    return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "largest_error": float(error)}
+
+
+def _wires(nets):
+    return [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
+
+
+def filter_deck(ctx, values):
+    """Filter as instanced in the top, preset low, with the pump off and the replica bias
+    on vctrl; a 1 A AC current into vctrl reads its impedance."""
+    icp0, icp1 = code_levels(ICP, ctx.vdd)
+    lines = [ctx.preamble("model filter impedance at vctrl").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Venable en 0 {vdd}",
+             "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
+             "Xreplica vctrl vbn vbp iamp_rep en preset vdd 0 replica_bias",
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
+             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
+             "Vpreset preset 0 0",
+             f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(values['r1'])} "
+             f"c1={_number(values['c1'])} c2={_number(values['c2'])}"]
+    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "up", "upb",
+                     "dn", "dnb", "vbuf"])
+    lines += ["",
+              "* Only leakage sets vctrl's DC level, so 1 MH holds it at vdd/2; at 10 kHz that",
+              "* is 6e10 ohm, six decades above the filter.",
+              "Vhold hold 0 {vdd/2}", "Lhold hold vctrl 1e6",
+              "Iprobe 0 vctrl dc 0 ac 1",
+              ".option rshunt=1e12 reltol=1e-4",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac dec {POINTS_PER_DECADE} {_number(FILTER_START)} {_number(FILTER_STOP)}",
+              "let resistance = real(v(vctrl))", "let reactance = imag(v(vctrl))",
+              "wrdata filter.txt resistance reactance",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_filter(ctx):
+    values = top_filter(TOP.read_text())
+    name = "model_filter"
+    ctx.run(filter_deck(ctx, values), name)
+    columns = read_columns(ctx.folder / name / "filter.txt", ["resistance", "reactance"])
+    fit = fit_filter(columns["frequency"], columns["resistance"] + 1j * columns["reactance"])
+    if fit["largest_error"] > FILTER_FIT_ERROR:
+        raise BlockError(f"{name}: R1-C1 || C2 misses the impedance by up to "
+                         f"{100 * fit['largest_error']:.1f} %")
+    return {"drawn": values, "fit": fit, "run": name}
+
+
+# Pump
+
+# Load of the replica bias's reference input, standing in for that block
+REPLICA_BIAS_LOAD = "Nreplica_load iamp_rep iamp_rep 0 0 nmos_lvt nfin=2 l=84n"
+
+STATES = {"up": (1, 0), "down": (0, 1), "off": (0, 0), "both": (1, 1)}
+
+
+def code_levels(icp, vdd):
+    """Levels of icp0 and icp1 for a code 0 to 3."""
+    if isinstance(icp, bool) or icp not in (0, 1, 2, 3):
+        raise ValueError(f"icp code {icp!r} is not 0, 1, 2 or 3")
+    return (vdd * (icp & 1), vdd * (icp >> 1))
+
+
+def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
+    """Bias and pump with vctrl forced by a source, switches set by alter.
+
+    loop_filter adds the filter with preset low. hold_dummy holds the dummy node at
+    vctrl, as the buffer and its capacitor do through a short pulse; without it a
+    switch held on drains the dummy node to a rail.
+    """
+    vdd = ctx.vdd
+    icp0, icp1 = code_levels(icp, vdd)
+    filter_lines = "Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf\n" if loop_filter else ""
+    if hold_dummy:
+        filter_lines += "Ehold vbuf 0 vctrl 0 1\n"
+    return f"""{ctx.preamble(title)}
+Vdd vdd 0 {vdd}
+Xbias vdd icp_ref iamp iamp_rep vdd 0 bias
+{REPLICA_BIAS_LOAD}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vicp0 icp0 0 {icp0}
+Vicp1 icp1 0 {icp1}
+Vctrl vctrl 0 {vdd / 2}
+Xcp up upb dn dnb icp0 icp1 icp_ref iamp vctrl vbuf vdd 0 {pump}
+{filter_lines}
+* The shunt and the tighter reltol help the operating points converge at -40 C
+.option rshunt=1e12 reltol=1e-4
+"""
+
+
+def pump_state(state, vdd):
+    up, down = STATES[state]
+    return (f"alter vup dc = {up * vdd}\nalter vupb dc = {(1 - up) * vdd}\n"
+            f"alter vdn dc = {down * vdd}\nalter vdnb dc = {(1 - down) * vdd}\n")
+
+
+def pump_currents(ctx, icp=2):
+    """Up and down currents at vctrl = 0.15 V, vdd/2 and vdd - 0.15 V, switches held on,
+    and the leakage into vctrl with both off, with the bias feeding the pump at the corner.
+
+    Currents are positive out of the pump: the up current flows into vctrl and the
+    down current out of it. Leakage is signed, positive into vctrl, and includes the
+    filter's preset switches.
+    """
+    points = control_points(ctx.vdd)
+    found = {}
+    for loop_filter, states in ((False, ("up", "down")), (True, ("off",))):
+        lines = [".control"]
+        for index, vctrl in enumerate(points):
+            lines.append(f"alter vctrl dc = {vctrl}")
+            for state in states:
+                lines.append(pump_state(state, ctx.vdd).rstrip())
+                lines.append("op")
+                lines.append(f"let pump_{state}_{index} = i(vctrl)")
+                lines.append(f"print pump_{state}_{index}")
+        lines += [".endc", ".end"]
+        name = f"pump_{'leakage' if loop_filter else 'currents'}_icp{icp}"
+        deck = (pump_deck(ctx, f"pump {name}", icp, loop_filter=loop_filter,
+                          hold_dummy=not loop_filter) + "\n".join(lines) + "\n")
+        found.update(ctx.run(deck, name))
+
+    def value(state, index):
+        key = f"pump_{state}_{index}"
+        if key not in found:
+            raise RuntimeError(f"pump currents: {key} missing from the log")
+        return found[key]
+
+    up = [value("up", index) * 1e6 for index in range(3)]
+    down = [-value("down", index) * 1e6 for index in range(3)]
+    leak = [value("off", index) * 1e9 for index in range(3)]
+    for current in up + down:
+        if current <= 0:
+            raise RuntimeError(f"pump currents: a held-on switch gave {current:.3g} uA")
+    return {
+        "corner": ctx.name,
+        "icp": icp,
+        "vctrl_v": points,
+        "up_ua": up,
+        "down_ua": down,
+        "mismatch_pct": [100 * (a - b) / ((a + b) / 2) for a, b in zip(up, down)],
+        "leak_na": leak,
+        "leak_worst_na": worst_magnitude(leak),
+    }
+
+
+# Detector reset pulse
+
+# Edges 20 ps wide through 200 ohm, 1.5 ns cycles. The first edges come while the
+# detector is held off, and the enable is released while both inputs are high.
+DETECTOR_PERIOD = 1.5e-9
+DETECTOR_EDGE = 20e-12
+DETECTOR_SOURCE_OHMS = 200
+DETECTOR_LATE = 50e-12
+DETECTOR_FIRST = 0.4e-9
+DETECTOR_RELEASE = 0.75e-9
+
+
+def _clock_pwl(rises, period, edge):
+    points = ["0 0"]
+    for time in rises:
+        start = time - edge / 2
+        fall = start + period / 2
+        points.append(f"{start:.6e} 0 {start + edge:.6e} {{vdd}} {fall:.6e} {{vdd}} "
+                      f"{fall + edge:.6e} 0")
+    return " ".join(points)
+
+
+def detector_times():
+    """Rising edges of ref and fdiv, the enable's release and the two measured windows."""
+    first, period = DETECTOR_FIRST, DETECTOR_PERIOD
+    ref = [first, first + period, first + 2 * period]
+    fdiv = [first, first + period, first + 2 * period + DETECTOR_LATE]
+    windows = [(ref[1] - period / 4, ref[1] + period / 4),
+               (ref[2] - period / 4, ref[2] + period / 4)]
+    return ref, fdiv, windows
+
+
+def detector_deck(ctx):
+    """Detector driving the pump at icp 2, edges together and then fdiv 50 ps late."""
+    ref, fdiv, windows = detector_times()
+    icp0, icp1 = code_levels(ICP, ctx.vdd)
+    release = DETECTOR_RELEASE
+    stop = windows[-1][1]
+    ohms = DETECTOR_SOURCE_OHMS
+    lines = [ctx.preamble("model detector reset pulse").rstrip("\n"),
+             "Vdd vdd 0 {vdd}",
+             f"Vref ref_source 0 pwl({_clock_pwl(ref, DETECTOR_PERIOD, DETECTOR_EDGE)})",
+             f"Rref ref_source ref {ohms}",
+             f"Vfdiv fdiv_source 0 pwl({_clock_pwl(fdiv, DETECTOR_PERIOD, DETECTOR_EDGE)})",
+             f"Rfdiv fdiv_source fdiv {ohms}",
+             f"Ven en_source 0 pwl(0 0 {release - 10e-12:.6e} 0 {release + 10e-12:.6e} {{vdd}})",
+             f"Ren en_source pfd_en {ohms}",
+             "Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd",
+             "Xbias vdd icp_ref iamp_cp iamp_rep vdd 0 bias",
+             REPLICA_BIAS_LOAD,
+             f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
+             "Vctrl vctrl 0 {vdd/2}",
+             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
+    lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
+                     "vbuf"])
+    lines += ["",
+              "* The detector's latches give more than one operating point with both inputs",
+              "* low; at -40 C Newton wanders between them unless every node has a 1 Tohm shunt",
+              ".option method=trap rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 1p",
+              "let up_v = v(up)", "let down_v = v(dn)",
+              "linearize up_v down_v",
+              "wrdata detector.txt up_v down_v",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def overlap_width(time, up, down, threshold, start, stop):
+    """Width of the one span inside [start, stop] where both up and down are above threshold."""
+    time = np.asarray(time, dtype=float)
+    if not stop > start:
+        raise ValueError("the window must end after it starts")
+    both = np.minimum(np.asarray(up, dtype=float), np.asarray(down, dtype=float))
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise ValueError("no samples in the window")
+    window_time, window_both = time[inside], both[inside]
+    if window_both[0] > threshold or window_both[-1] > threshold:
+        raise ValueError("both outputs are on at an end of the window")
+    rises = edges(window_time, window_both, threshold, rising=True)
+    falls = edges(window_time, window_both, threshold, rising=False)
+    if rises.size != 1 or falls.size != 1:
+        raise ValueError(f"{rises.size} overlaps start and {falls.size} end in the window, not one")
+    if not falls[0] > rises[0]:
+        raise ValueError("the overlap ends before it starts")
+    return float(falls[0] - rises[0])
+
+
+def measure_detector(ctx):
+    name = "model_detector_reset"
+    _, _, windows = detector_times()
+    stop = windows[-1][1]
+    ctx.run(detector_deck(ctx), name, simulated_ns=stop * 1e9)
+    columns = read_columns(ctx.folder / name / "detector.txt", ["up_v", "down_v"])
+    time, up, down = columns["time"], columns["up_v"], columns["down_v"]
+    threshold = ctx.vdd / 2
+    widths = [overlap_width(time, up, down, threshold, *window) for window in windows]
+
+    # fdiv late: up must rise first, by about the lateness
+    start, stop = windows[1]
+    inside = (time >= start) & (time <= stop)
+    up_rise = edges(time[inside], up[inside], threshold)
+    down_rise = edges(time[inside], down[inside], threshold)
+    if up_rise.size != 1 or down_rise.size != 1:
+        raise BlockError(f"{name}: {up_rise.size} up and {down_rise.size} down pulses "
+                         f"with fdiv late, not one each")
+    lead = float(down_rise[0] - up_rise[0])
+    if not 0.5 * DETECTOR_LATE < lead < 1.5 * DETECTOR_LATE:
+        raise BlockError(f"{name}: up leads down by {lead * 1e12:.1f} ps with fdiv "
+                         f"{DETECTOR_LATE * 1e12:.0f} ps late")
+    return {"together": widths[0], "late": widths[1], "lead": lead, "run": name}
+
+
+# Replica pole
+
+def _bias_lines():
+    """Bias block as at the top level, its two other outputs into their loads."""
+    return ["Xbias en icp_ref iamp_cp iamp_rep vdd_load 0 bias",
+            "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
+            "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
+
+
+def replica_deck(ctx):
+    """Replica bias with the ring and the divider on vbn and vbp as in the top, AC on vctrl."""
+    lines = [ctx.preamble("model replica bias response, vctrl to vbn and vbp").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
+             "Vctrl vctrl 0 dc {vdd/2} ac 1"]
+    lines += _bias_lines()
+    lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
+              "Xvco vbn vbp 0 0 0 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
+              "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f",
+              "Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd ilfd_p ilfd_n vdd_load 0 ilfd",
+              "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd_load 0 cml2cmos scale=1",
+              f"Cilfd_clk ilfd_clk 0 {DIVIDER_CLOCK}"]
+    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "ph0", "ph1",
+                     "ph2", "ph3", "ph4", "ph5", "clkout", "ilfd_p", "ilfd_n", "ilfd_clk"])
+    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac dec {POINTS_PER_DECADE} {_number(REPLICA_START)} {_number(REPLICA_STOP)}",
+              "let vbn_real = real(v(vbn))", "let vbn_imag = imag(v(vbn))",
+              "let vbp_real = real(v(vbp))", "let vbp_imag = imag(v(vbp))",
+              "wrdata replica.txt vbn_real vbn_imag vbp_real vbp_imag",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def corner_frequency(frequency, response):
+    """Where |response| first falls 3 dB below its value at the lowest frequency.
+
+    Interpolated in log frequency and dB. The sweep must start well below the corner.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 3:
+        raise ValueError("need at least three (frequency, response) points of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))
+            and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise ValueError("frequencies must rise and values be finite")
+    if magnitude[0] <= 0:
+        raise ValueError("no response at the lowest frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    if level[1] < -0.1:
+        raise ValueError("the sweep starts too close to the corner")
+    below = np.nonzero(level <= -20 * math.log10(math.sqrt(2)))[0]
+    if below.size == 0:
+        raise ValueError("the response does not fall 3 dB within the sweep")
+    index = below[0]
+    target = -20 * math.log10(math.sqrt(2))
+    left, right = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    fraction = (target - level[index - 1]) / (level[index] - level[index - 1])
+    return 10 ** (left + fraction * (right - left))
+
+
+def measure_replica(ctx):
+    name = "model_replica_pole"
+    ctx.run(replica_deck(ctx), name)
+    columns = read_columns(ctx.folder / name / "replica.txt",
+                           ["vbn_real", "vbn_imag", "vbp_real", "vbp_imag"])
+    frequency = columns["frequency"]
+    result = {"run": name}
+    for node in ("vbn", "vbp"):
+        response = columns[f"{node}_real"] + 1j * columns[f"{node}_imag"]
+        result[f"{node}_gain"] = float(np.abs(response[0]))
+        result[f"{node}_corner"] = corner_frequency(frequency, response)
+    return result
+
+
+# Divider latency
+
+# The supply ramps and the run skips the operating point, since the TSPC nodes have no
+# DC solution at ff_cold. The buffer's coupling capacitors then start away from their
+# bias and settle with 100 kohm and 10 fF, so div_rst is released only after LATENCY_RELEASE
+# and the first fdiv edge after it is timed. By then the buffer's delay moves by less than
+# 0.4 ps a nanosecond at every corner.
+LATENCY_RELEASE = 3e-9
+LATENCY_PERIODS_AFTER = 6
+LATENCY_P_CODE = 6
+LATENCY_SETTLED = 1e-12
+
+
+def _bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def latency_times(frequency):
+    period = 1 / frequency
+    release = LATENCY_RELEASE
+    stop = release + (LATENCY_PERIODS_AFTER) * period
+    return period, release, stop
+
+
+def latency_deck(ctx, frequency, swing):
+    """ILFD outputs as a differential sine into its buffer and the divider at P = 14,
+    fdiv loaded by the detector's input."""
+    period, release, stop = latency_times(frequency)
+    amplitude = swing / 2
+    bits = _bits(LATENCY_P_CODE, 3)
+    levels = {0: "0", 1: "{vdd}"}
+    lines = [ctx.preamble("model divider latency, ILFD edge to fdiv edge").rstrip("\n"),
+             "Vdd vdd 0 pwl(0 0 50p {vdd})",
+             f"Vilfd_p ilfd_p 0 sin({{vdd-{_number(amplitude)}}} {_number(amplitude)} "
+             f"{_number(frequency)} 100p)",
+             f"Vilfd_n ilfd_n 0 sin({{vdd-{_number(amplitude)}}} {_number(-amplitude)} "
+             f"{_number(frequency)} 100p)",
+             "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd 0 cml2cmos scale=1",
+             "Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd 0 pdiv"]
+    lines += [f"Vp{bit} p{bit} 0 {levels[level]}" for bit, level in enumerate(bits)]
+    lines += [f"Vreset div_rst 0 pwl(0 0 50p {{vdd}} {release - 10e-12:.6e} {{vdd}} "
+              f"{release + 10e-12:.6e} 0)",
+              "* fdiv's load, the detector's first input inverter",
+              "Nfdiv_load_n fdiv_load fdiv 0 0 nmos_lvt nfin=2 l=21n",
+              "Nfdiv_load_p fdiv_load fdiv vdd vdd pmos_lvt nfin=1 l=21n"]
+    lines += _wires(["ilfd_p", "ilfd_n", "ilfd_clk", "fdiv", "cnt_tap", "fdiv_load", "p0", "p1",
+                     "p2", "div_rst"])
+    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 1p uic",
+              "let drive = v(ilfd_p) - v(ilfd_n)", "let clock = v(ilfd_clk)",
+              "let divided = v(fdiv)",
+              "linearize drive clock divided",
+              "wrdata latency.txt drive clock divided", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_delays(causes, effects):
+    """For each effect edge, its delay from the latest cause edge before it."""
+    causes = np.sort(np.asarray(causes, dtype=float))
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0 or effects.size == 0:
+        raise ValueError("need edges on both sides")
+    index = np.searchsorted(causes, effects) - 1
+    if np.any(index < 0):
+        raise ValueError("an effect edge comes before every cause edge")
+    return effects - causes[index]
+
+
+def divider_latency(time, drive, clock, divided, threshold, release, settled=LATENCY_SETTLED):
+    """ILFD crossing to fdiv edge for the first fdiv edge after release.
+
+    Returns the latency, the buffer's share and the flop's. The buffer's delays over the
+    four clock edges before that fdiv edge must agree within settled.
+    """
+    drive_rises = edges(time, drive, 0.0)
+    clock_rises = edges(time, clock, threshold)
+    fdiv_rises = edges(time, divided, threshold)
+    fdiv_rises = fdiv_rises[fdiv_rises > release]
+    if fdiv_rises.size == 0:
+        raise BlockError("no fdiv edge after the release")
+    edge = fdiv_rises[0]
+    launching = clock_rises[clock_rises < edge]
+    if launching.size < 4:
+        raise BlockError("fewer than four clock edges before the fdiv edge")
+    buffer = edge_delays(drive_rises, launching[-4:])
+    if np.ptp(buffer) > settled:
+        raise BlockError(f"buffer delay not settled: {buffer * 1e12} ps")
+    flop = float(edge - launching[-1])
+    return {"latency": float(buffer[-1]) + flop, "buffer": float(buffer[-1]), "flop": flop}
+
+
+def measure_latency(ctx, frequency, swing):
+    name = "model_divider_latency"
+    _, release, stop = latency_times(frequency)
+    ctx.run(latency_deck(ctx, frequency, swing), name, simulated_ns=stop * 1e9)
+    columns = read_columns(ctx.folder / name / "latency.txt", ["drive", "clock", "divided"])
+    result = divider_latency(columns["time"], columns["drive"], columns["clock"],
+                             columns["divided"], ctx.vdd / 2, release)
+    result["run"] = name
+    return result
+
+
+# ILFD
+
+# Both rings start from the balanced operating point with a kick each, as in the
+# oscillator bench, and settle for ILFD_SETTLE. A start from .ic leaves the idle bank plates
+# charged by up to 0.15 V, which their keepers bleed over tens of nanoseconds, so the
+# frequencies were still drifting 14 ns after such a start. After the kicks the plates
+# start near their level, and after 2 ns only the pulling below moves the ratio.
+ILFD_SETTLE = 2.5e-9
+
+# Both frequencies are then averaged over ILFD_WINDOW_CYCLES divider cycles at half the
+# oscillator's frequency, with ILFD_STEPS_PER_PERIOD steps an oscillator period, at least as
+# fine as the earlier fixed 1 ps at the fastest band (92 steps at ff_cold, band 31). The
+# oscillator bench's tuning of the band at vdd/2 sizes both.
+# With inj_en = 0 the rings still pull each other a little: at band 31, tt, the ratio
+# moved by up to 0.2 % over 20 ns, up or down with the relative phase the kicks set.
+ILFD_WINDOW_CYCLES = 12
+ILFD_STEPS_PER_PERIOD = 100
+
+# Checks of a measured case
+ILFD_LEAST_CYCLES = 6
+ILFD_LEAST_SWING = 0.1
+ILFD_SETTLED = 0.003
+ILFD_DRIFT = 0.02
+
+# The divider's clock input, as the cml2cmos deck measures it at tt
+DIVIDER_CLOCK = "3.6f"
+
+ILFD_WAVE = "ilfd_wave.txt"
+
+
+class IlfdError(RuntimeError):
+    pass
+
+
+def ilfd_fixture(ctx, band, trim=0, inj_en=False):
+    """Oscillator, replica bias, divider and both buffers as at the top level."""
+    if not 0 <= band <= 31:
+        raise ValueError(f"band {band} is not a 5-bit code")
+    if not -8 <= trim <= 7:
+        raise ValueError(f"trim {trim} is not a 4-bit two's complement code")
+    netlist = ctx.netlist.read_text()
+
+    # The divider and its buffer have their own supply, so its current is their power.
+    lines = ["Vdd vdd 0 {vdd}", "Vilfd vdd_ilfd 0 {vdd}", "Vload vdd_load 0 {vdd}",
+             "Venable en 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
+    if _has_subckt(netlist, "bias"):
+        lines += ["Xbias en icp_ref iamp_cp ibias vdd_load 0 bias",
+                  "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
+                  "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
+    else:
+        lines.append("Ibias vdd_load ibias 10u")
+    lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
+              "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
+              "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f"]
+
+    lines += ["Xilfd ph1 vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "
+              "outp outn vdd_ilfd 0 ilfd",
+              "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
+              f"Cclock clock 0 {DIVIDER_CLOCK}"]
+
+    levels = {0: "0", 1: "{vdd}"}
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
+    lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(trim & 15, 4))]
+    lines.append(f"Vinj_en inj_en 0 {levels[1 if inj_en else 0]}")
+    return lines
+
+
+def ilfd_timing(vco_ghz):
+    """(step, window) in s for an oscillator at vco_ghz."""
+    if isinstance(vco_ghz, bool) or not isinstance(vco_ghz, (int, float)) \
+            or not math.isfinite(vco_ghz) or vco_ghz <= 0:
+        raise ValueError(f"bad oscillator frequency {vco_ghz!r} GHz")
+    period = 1e-9 / vco_ghz
+    return period / ILFD_STEPS_PER_PERIOD, 2 * ILFD_WINDOW_CYCLES * period
+
+
+def ilfd_deck(ctx, band, vco_ghz, trim=0, inj_en=False):
+    """One transient that writes both rings' differential outputs and the divider's current."""
+    step, window = ilfd_timing(vco_ghz)
+    stop = ILFD_SETTLE + window
+    lines = [ctx.preamble(f"ilfd band {band} trim {trim} inj_en {int(inj_en)}").rstrip("\n")]
+    lines += ilfd_fixture(ctx, band, trim, inj_en)
+
+    # a divider node carries the load of an oscillator node, so both take the same kick
+    lines += [kick(ctx, band, "Ikick", "ph3", "ph0"),
+              kick(ctx, band, "Ikick_ilfd", "xilfd.ring1n", "xilfd.ring1p"),
+              ".option method=trap", "", ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              f"tran {_number(step)} {_number(stop)} 0 {_number(step)}",
+              "let vco = v(ph0) - v(ph3)",
+              "let divider = v(outp) - v(outn)",
+              "let current = -i(vilfd)",
+              "linearize vco divider current",
+              f"wrdata {ILFD_WAVE} vco divider current",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ilfd_read_wave(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    text = path.read_text().split("\n")
+    names = text[0].split()
+    rows = [[float(cell) for cell in line.split()] for line in text[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise IlfdError(f"{path}: malformed wave file")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def window_frequency(crossings, start, stop):
+    """Mean frequency and cycle count over the crossings inside [start, stop]."""
+    inside = [time for time in crossings if start <= time <= stop]
+    if len(inside) < 2:
+        raise IlfdError(f"{len(inside)} crossings between {start:.3g} s and {stop:.3g} s")
+    return float((len(inside) - 1) / (inside[-1] - inside[0])), len(inside) - 1
+
+
+def ilfd_analyse(wave, start, stop):
+    """Frequencies, ratio, swing and current of one case.
+
+    Raises unless both rings oscillate over the window and the ratio of its two halves
+    agrees within ILFD_SETTLED. The rings themselves may still drift together by up to
+    ILFD_DRIFT while the replica bias settles.
+    """
+    times = wave["time"]
+    middle = (start + stop) / 2
+    result = {}
+    halves = {}
+    for name in ("vco", "divider"):
+        values = wave[name]
+        selected = [value for time, value in zip(times, values) if start <= time <= stop]
+        swing = (max(selected) - min(selected)) / 2 if selected else 0.0
+        if swing < ILFD_LEAST_SWING:
+            raise IlfdError(f"{name} does not oscillate (swing {swing:.3f} V)")
+        crossings = edges(times, values, 0.0)
+        mean, cycles = window_frequency(crossings, start, stop)
+        if cycles < ILFD_LEAST_CYCLES:
+            raise IlfdError(f"{name}: {cycles} cycles in the window, fewer than {ILFD_LEAST_CYCLES}")
+        first, _ = window_frequency(crossings, start, middle)
+        second, _ = window_frequency(crossings, middle, stop)
+        if abs(first / second - 1) > ILFD_DRIFT:
+            raise IlfdError(f"{name} not settled: {first:.6g} Hz then {second:.6g} Hz")
+        halves[name] = (first, second)
+        result[f"f_{name}"] = mean
+        result[f"swing_{name}"] = swing
+    early = 2 * halves["divider"][0] / halves["vco"][0]
+    late = 2 * halves["divider"][1] / halves["vco"][1]
+    if abs(early / late - 1) > ILFD_SETTLED:
+        raise IlfdError(f"ratio not settled: {early:.5f} then {late:.5f}")
+    current = [value for time, value in zip(times, wave["current"]) if start <= time <= stop]
+    result["current"] = sum(current) / len(current)
+    result["ratio"] = 2 * result["f_divider"] / result["f_vco"]
+    if not math.isfinite(result["ratio"]):
+        raise IlfdError("ratio is not finite")
+    return result
+
+
+# The ratio comes from the ILFD's own deck above at the 7 GHz band. The locking range
+# waits for the divider bench.
+LOCK_RANGE = 0.10
+TRIMS = (-4, 4)
+
+# The trim decks hold the divider alone on the replica bias. With inj_en low the
+# oscillator only loads the injection pin, so a DC level at the ring's common mode
+# stands in for it; from the operating point the divider's period settles to 0.01 ps
+# within 1.5 ns at every corner.
+TRIM_SETTLE = 1.5e-9
+TRIM_WINDOW = 1.5e-9
+TRIM_STEP = 1e-12
+TRIM_AGREEMENT = 5e-4
+TRIM_LEAST_CYCLES = 4
+
+
+def trim_deck(ctx, band, trim):
+    """The divider free-running alone on the replica bias at vdd/2."""
+    if not -8 <= trim <= 7:
+        raise ValueError(f"trim {trim} is not a 4-bit two's complement code")
+    levels = {0: "0", 1: "{vdd}"}
+    lines = [ctx.preamble(f"model ilfd free-running alone, band {band}, trim {trim}").rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Vilfd vdd_ilfd 0 {vdd}", "Vload vdd_load 0 {vdd}",
+             "Venable en 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
+    lines += _bias_lines()
+    lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
+              "* the oscillator node, at its common mode",
+              "Vinj inj 0 {vdd-0.13}",
+              "Xilfd inj vbn vbp band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 inj_en "
+              "outp outn vdd_ilfd 0 ilfd",
+              "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
+              f"Cclock clock 0 {DIVIDER_CLOCK}",
+              "Vinj_en inj_en 0 0"]
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
+    lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
+              for bit, level in enumerate(_bits(trim & 15, 4))]
+    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "outp", "outn",
+                     "clock"])
+    stop = TRIM_SETTLE + TRIM_WINDOW
+    lines += ["", ".ic v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6", ".option method=trap",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_number(TRIM_STEP)} {_number(stop)} 0 {_number(TRIM_STEP)}",
+              "let divider = v(outp) - v(outn)", "linearize divider",
+              "wrdata trim.txt divider", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trim_step(frequencies):
+    """Fractional step a trim count from free-running frequencies {trim: f}.
+
+    Least squares of f = f0 (1 + step * trim) over at least two trims.
+    """
+    if len(frequencies) < 2:
+        raise ValueError("need at least two trims")
+    trims = np.array(sorted(frequencies), dtype=float)
+    values = np.array([frequencies[int(trim)] for trim in trims], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise ValueError(f"bad frequencies {frequencies!r}")
+    slope, intercept = np.polyfit(trims, values, 1)
+    return float(slope / intercept)
+
+
+def free_frequency(time, divider, start, stop, agreement=TRIM_AGREEMENT):
+    """Mean frequency of rising zero crossings in [start, stop]; both halves must agree."""
+    found = edges(time, divider, 0.0)
+    frequency, cycles = window_frequency(found, start, stop)
+    if cycles < TRIM_LEAST_CYCLES:
+        raise BlockError(f"{cycles} divider cycles in the window, fewer than {TRIM_LEAST_CYCLES}")
+    middle = (start + stop) / 2
+    first, _ = window_frequency(found, start, middle)
+    second, _ = window_frequency(found, middle, stop)
+    if abs(first / second - 1) > agreement:
+        raise BlockError(f"divider not settled: {first:.6g} Hz then {second:.6g} Hz")
+    return frequency
+
+
+def measure_ratio(ctx, band, vco_ghz):
+    """The ILFD's free-running deck at one band, sized from the law's f at vdd/2."""
+    name = f"model_ilfd_free_{band}"
+    stop = ILFD_SETTLE + ilfd_timing(vco_ghz)[1]
+    ctx.run(ilfd_deck(ctx, band, vco_ghz), name, simulated_ns=stop * 1e9)
+    result = ilfd_analyse(ilfd_read_wave(ctx.folder / name / ILFD_WAVE), ILFD_SETTLE, stop)
+    result["run"] = name
+    return result
+
+
+def trim_name(trim):
+    return f"model_ilfd_trim_{'m' if trim < 0 else 'p'}{abs(trim)}"
+
+
+def measure_trim(ctx, band, trim):
+    name = trim_name(trim)
+    stop = TRIM_SETTLE + TRIM_WINDOW
+    ctx.run(trim_deck(ctx, band, trim), name, simulated_ns=stop * 1e9)
+    columns = read_columns(ctx.folder / name / "trim.txt", ["divider"])
+    return free_frequency(columns["time"], columns["divider"], TRIM_SETTLE, stop)
+
+
+# Loop parameters
+
+TARGET_HZ = 7.0e9
+
+
+def loop_parameters(ctx, jitter_start=None):
+    """Every parameter of the loop model at ctx's corner, schematic.
+
+    jitter_start(pool, law), when given, puts the jitter runs of the 7 GHz band in the same
+    pool once the tuning law is known, and returns a collector that is called once the
+    blocks are done.
+    """
+    vdd = ctx.vdd
+    middle = vdd / 2
+    controls = tuning_controls(vdd)
+    pool = ThreadPoolExecutor(ctx.workers)
+    try:
+        # band probes first, the blocks meanwhile
+        probes = {band: pool.submit(tuning, ctx, band, [middle]) for band in PROBE_BANDS}
+        pump_job = pool.submit(pump_currents, ctx, ICP)
+        filter_job = pool.submit(measure_filter, ctx)
+        replica_job = pool.submit(measure_replica, ctx)
+        detector_job = pool.submit(measure_detector, ctx)
+
+        periods = {band: 1e-9 / job.result()[0][1] for band, job in probes.items()}
+        low, high = band_span(periods)
+        bands = fitted_bands(low, high)
+        check = check_band(bands)
+        tuning_jobs = {band: pool.submit(tuning, ctx, band, controls) for band in bands}
+        check_controls = [controls[0], middle, controls[-1]]
+        check_job = pool.submit(tuning, ctx, check, check_controls)
+
+        points = [(band, vctrl, 1e9 * frequency)
+                  for band, job in tuning_jobs.items() for vctrl, frequency in job.result()]
+        law = fit_tuning(points, degree=TUNING_DEGREE, centre=middle, low=controls[0], band_degree=2,
+                         high=controls[-1])
+        collect = jitter_start(pool, law) if jitter_start is not None else None
+
+        # divider at the 7 GHz band
+        band = nearest_band(law, middle, TARGET_HZ)
+        ratio_job = pool.submit(measure_ratio, ctx, band, law.frequency(middle, band) / 1e9)
+        trim_jobs = {trim: pool.submit(measure_trim, ctx, band, trim) for trim in TRIMS}
+        free = ratio_job.result()
+        latency_job = pool.submit(measure_latency, ctx, free["f_divider"], free["swing_divider"])
+
+        check_points = [(check, vctrl, 1e9 * frequency) for vctrl, frequency in check_job.result()]
+        currents = pump_job.result()
+        filtered = filter_job.result()
+        replica = replica_job.result()
+        detector = detector_job.result()
+        trims = {trim: job.result() for trim, job in trim_jobs.items()}
+        latency = latency_job.result()
+        if collect is not None:
+            collect()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    fit = filtered["fit"]
+    pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
+    parameters = Parameters(
+        corner=ctx.name, vdd=vdd, tuning=law,
+        ilfd=Ilfd(ratio=free["ratio"], trim_step=trim_step(trims), lock_range=LOCK_RANGE),
+        pump=Pump(up=currents["up_ua"][1] * 1e-6, down=currents["down_ua"][1] * 1e-6,
+                  leakage=currents["leak_na"][1] * 1e-9),
+        filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
+        reset_pulse=(detector["together"] + detector["late"]) / 2,
+        replica_pole=replica[f"{pole_node}_corner"],
+        divider_latency=latency["latency"],
+        sources={
+            "corner": f"{ctx.name}, schematic, cwire {ctx.cwire}",
+            "tuning": ", ".join(f"osc_tuning_{band}" for band in bands)
+                      + f" ({len(controls)} control voltages each, degree {TUNING_DEGREE} in v, 2 in the band)",
+            "tuning_check": f"osc_tuning_{check} (not fitted)",
+            "tuning_bands": ", ".join(f"osc_tuning_{band}" for band in PROBE_BANDS)
+                            + " at vdd/2, span of the channels' bands",
+            "ilfd.ratio": f"{free['run']} (band {band}, inj_en 0, vdd/2)",
+            "ilfd.trim_step": ", ".join(trim_name(trim) for trim in TRIMS)
+                              + " (divider alone on the replica bias)",
+            "ilfd.lock_range": "plan figure, not measured",
+            "pump": "pump_currents_icp2 (up, down), pump_leakage_icp2 (leakage), at vdd/2",
+            "filter": filtered["run"],
+            "reset_pulse": f"{detector['run']} (mean of edges together and fdiv 50 ps late)",
+            "replica_pole": f"{replica['run']} (-3 dB of vctrl to {pole_node}, the lower)",
+            "divider_latency": f"{latency['run']} (ILFD buffer and pdiv retiming)",
+        })
+
+    # what the fits and checks gave
+    residuals = tuning_residuals(law, points)
+    check_residuals = tuning_residuals(law, check_points)
+    print(f"model {ctx.name}: tuning law on bands {', '.join(map(str, bands))} "
+          f"(span {low} to {high} from probes at vdd/2)")
+    print(f"  largest residual of the fit {max(map(abs, residuals)):.2f} %")
+    print(f"  band {check}, not fitted: " + ", ".join(
+        f"{vctrl:.3f} V {frequency / 1e9:.3f} GHz ({residual:+.2f} %)"
+        for (_, vctrl, frequency), residual in zip(check_points, check_residuals)))
+    print(f"  band {band} at vdd/2: law {law.frequency(middle, band) / 1e9:.3f} GHz, "
+          f"ilfd run's oscillator {free['f_vco'] / 1e9:.3f} GHz")
+    print(f"  ilfd: ratio {free['ratio']:.4f}, trim step {100 * parameters.ilfd.trim_step:.3f} % "
+          f"(f at trim " + ", ".join(f"{trim:+d} {value / 1e9:.4f}" for trim, value in sorted(trims.items()))
+          + f" GHz), lock range {LOCK_RANGE} (plan figure, not measured)")
+    print(f"  pump at vdd/2: up {currents['up_ua'][1]:.2f} uA, down {currents['down_ua'][1]:.2f} uA, "
+          f"leakage {currents['leak_na'][1]:+.3f} nA")
+    drawn = filtered["drawn"]
+    print(f"  filter: R1 {fit['r1']:.1f} ohm, C1 {fit['c1'] * 1e12:.2f} pF, C2 {fit['c2'] * 1e12:.3f} pF "
+          f"(drawn {drawn['r1']:.0f} ohm, {drawn['c1'] * 1e12:.0f} pF, {drawn['c2'] * 1e12:.1f} pF "
+          f"before scaling); largest error of the fit {100 * fit['largest_error']:.2f} %")
+    print(f"  detector overlap: {detector['together'] * 1e12:.1f} ps with edges together, "
+          f"{detector['late'] * 1e12:.1f} ps with fdiv 50 ps late (up leading by "
+          f"{detector['lead'] * 1e12:.1f} ps)")
+    print(f"  replica bias -3 dB: vbn {replica['vbn_corner'] / 1e6:.0f} MHz (gain {replica['vbn_gain']:.3f}), "
+          f"vbp {replica['vbp_corner'] / 1e6:.0f} MHz (gain {replica['vbp_gain']:.3f})")
+    print(f"  divider latency {latency['latency'] * 1e12:.1f} ps: buffer {latency['buffer'] * 1e12:.1f} ps, "
+          f"retiming flop {latency['flop'] * 1e12:.1f} ps")
+    return parameters

@@ -1,0 +1,340 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import measurements  # noqa: E402
+
+
+# Readers
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_columns_known_file(tmp_path):
+    path = write(tmp_path / "wave.txt", " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n")
+    columns = measurements.read_columns(path, ["up_v", "down_v"])
+    assert list(columns) == ["time", "up_v", "down_v"]
+    assert columns["time"][1] == pytest.approx(1e-12)
+    assert columns["up_v"][2] == pytest.approx(0.2)
+    assert columns["down_v"][0] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("text", [
+    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 x\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1\n 2e-12 0.2 0.5\n",
+    " time down_v up_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 2e-12 0.1 0.6\n 1e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n 1e-12 nan 0.6\n 2e-12 0.2 0.5\n",
+    " time up_v down_v\n 0 0 0.7\n",
+    "",
+])
+def test_read_columns_garbled_fails(tmp_path, text):
+    with pytest.raises(measurements.BlockError):
+        measurements.read_columns(write(tmp_path / "wave.txt", text), ["up_v", "down_v"])
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(measurements.BlockError):
+        measurements.read_columns(tmp_path / "none.txt", ["up_v"])
+
+
+def test_top_filter_reads_the_top():
+    values = measurements.top_filter(measurements.TOP.read_text())
+    assert values == pytest.approx({"r1": 630.0, "c1": 215e-12, "c2": 7.1e-12})
+
+
+def test_top_filter_ignores_the_comment():
+    text = "Xlf vctrl vbuf preset vdd vss lf r1=1k c1=20p c2=1p   $ c2=9p\n"
+    assert measurements.top_filter(text) == pytest.approx({"r1": 1e3, "c1": 20e-12, "c2": 1e-12})
+
+
+@pytest.mark.parametrize("text", [
+    "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd vss cp\n",
+    "Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p\n",
+    "Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p c2=seven\n",
+])
+def test_top_filter_garbled_fails(text):
+    with pytest.raises(ValueError):
+        measurements.top_filter(text)
+
+
+# Filter fit
+
+FREQUENCIES = np.logspace(4, 9, 101)
+
+
+@pytest.mark.parametrize("r1, c1, c2", [(630.0, 215e-12, 7.1e-12), (2.4e3, 55e-12, 1.85e-12)])
+def test_fit_filter_known_answer(r1, c1, c2):
+    fit = measurements.fit_filter(FREQUENCIES, measurements.filter_impedance(FREQUENCIES, r1, c1, c2))
+    assert fit["r1"] == pytest.approx(r1, rel=1e-6)
+    assert fit["c1"] == pytest.approx(c1, rel=1e-6)
+    assert fit["c2"] == pytest.approx(c2, rel=1e-6)
+    assert fit["largest_error"] < 1e-6
+
+
+def test_fit_filter_tells_c1_from_c2():
+    impedance = measurements.filter_impedance(FREQUENCIES, 630.0, 7.1e-12, 215e-12)
+    fit = measurements.fit_filter(FREQUENCIES, impedance)
+    assert fit["c1"] == pytest.approx(7.1e-12, rel=1e-6)
+    assert fit["c2"] == pytest.approx(215e-12, rel=1e-6)
+
+
+def test_fit_filter_reports_a_poor_fit():
+    impedance = measurements.filter_impedance(FREQUENCIES, 630.0, 215e-12, 7.1e-12)
+    impedance = impedance * (1 + 0.05 * np.sin(np.log(FREQUENCIES)))
+    assert measurements.fit_filter(FREQUENCIES, impedance)["largest_error"] > 0.02
+
+
+@pytest.mark.parametrize("frequency, impedance", [
+    (FREQUENCIES[:5], measurements.filter_impedance(FREQUENCIES[:5], 630.0, 215e-12, 7.1e-12)),
+    (FREQUENCIES, np.full(FREQUENCIES.size, 1e3 + 0j)),
+    (FREQUENCIES, np.where(FREQUENCIES > 1e6, np.nan, 1.0) + 0j),
+    (FREQUENCIES[:50], measurements.filter_impedance(FREQUENCIES, 630.0, 215e-12, 7.1e-12)),
+])
+def test_fit_filter_garbled_fails(frequency, impedance):
+    with pytest.raises(ValueError):
+        measurements.fit_filter(frequency, impedance)
+
+
+# Replica response
+
+def test_corner_frequency_single_pole():
+    frequency = np.logspace(5, 11, 121)
+    response = -0.235 / (1 + 1j * frequency / 434e6)
+    assert measurements.corner_frequency(frequency, response) == pytest.approx(434e6, rel=5e-3)
+
+
+def test_corner_frequency_two_poles():
+    frequency = np.logspace(5, 11, 121)
+    first, second = 300e6, 900e6
+    response = 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    # |H|^2 = 1/2: (1 + x^2)(1 + x^2 r^2) = 2 with x = f/first, r = first/second
+    ratio = first / second
+    x = math.sqrt((-(1 + ratio ** 2) + math.sqrt((1 + ratio ** 2) ** 2 + 4 * ratio ** 2)) / (2 * ratio ** 2))
+    assert measurements.corner_frequency(frequency, response) == pytest.approx(x * first, rel=5e-3)
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (np.logspace(5, 11, 121), np.ones(121) + 0j),
+    (np.logspace(9, 11, 41), 1 / (1 + 1j * np.logspace(9, 11, 41) / 434e6)),
+    (np.logspace(11, 5, 121), 1 / (1 + 1j * np.logspace(11, 5, 121) / 434e6)),
+    (np.logspace(5, 11, 121), np.zeros(121) + 0j),
+])
+def test_corner_frequency_garbled_fails(frequency, response):
+    with pytest.raises(ValueError):
+        measurements.corner_frequency(frequency, response)
+
+
+# Detector overlap
+
+def pulse(time, rise, fall, edge=10e-12, high=0.7):
+    return high * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
+
+
+TIME = np.arange(0, 3e-9, 1e-12)
+
+
+def test_overlap_width_known_answer():
+    up = pulse(TIME, 1.00e-9, 1.13e-9)
+    down = pulse(TIME, 1.05e-9, 1.12e-9)
+    assert measurements.overlap_width(TIME, up, down, 0.35, 0.5e-9, 1.5e-9) == pytest.approx(70e-12, abs=0.1e-12)
+    assert measurements.overlap_width(TIME, down, up, 0.35, 0.5e-9, 1.5e-9) == pytest.approx(70e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("up, down, window", [
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.2e-9, 1.3e-9), (0.5e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9) + pulse(TIME, 1.3e-9, 1.4e-9),
+     pulse(TIME, 1.0e-9, 1.1e-9) + pulse(TIME, 1.3e-9, 1.4e-9), (0.5e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.0e-9, 1.1e-9), (1.05e-9, 1.5e-9)),
+    (pulse(TIME, 1.0e-9, 1.1e-9), pulse(TIME, 1.0e-9, 1.1e-9), (1.5e-9, 0.5e-9)),
+])
+def test_overlap_width_garbled_fails(up, down, window):
+    with pytest.raises(ValueError):
+        measurements.overlap_width(TIME, up, down, 0.35, *window)
+
+
+def test_detector_times_fdiv_late_on_the_last_edge():
+    ref, fdiv, windows = measurements.detector_times()
+    assert fdiv[1] - ref[1] == 0
+    assert fdiv[2] - ref[2] == pytest.approx(50e-12)
+    assert ref[0] < measurements.DETECTOR_RELEASE < ref[0] + measurements.DETECTOR_PERIOD / 2
+    for (start, stop), edge in zip(windows, ref[1:]):
+        assert start < edge < stop
+
+
+# Divider latency
+
+def test_edge_delays_known_answer():
+    assert measurements.edge_delays([0.0, 1.0, 2.0], [0.3, 2.5]) == pytest.approx([0.3, 0.5])
+    with pytest.raises(ValueError):
+        measurements.edge_delays([1.0, 2.0], [0.5])
+    with pytest.raises(ValueError):
+        measurements.edge_delays([], [0.5])
+
+
+def latency_waves(buffer, flop, release, fdiv_after=True):
+    frequency = 3.5e9
+    period = 1 / frequency
+    time = np.arange(0, 3e-9, 0.25e-12)
+    drive = 0.13 * np.sin(2 * np.pi * frequency * time)
+    clock_edges = np.arange(0, 3e-9, period) + buffer
+    clock = sum(pulse(time, edge, edge + period / 2) for edge in clock_edges)
+    launching = clock_edges[clock_edges > release][3]
+    divided = pulse(time, launching + flop, 3e-9 + 1e-9) if fdiv_after else np.zeros_like(time)
+    return time, drive, clock, divided
+
+
+def test_divider_latency_known_answer():
+    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9)
+    result = measurements.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
+    assert result["buffer"] == pytest.approx(35e-12, abs=0.1e-12)
+    assert result["flop"] == pytest.approx(15e-12, abs=0.1e-12)
+    assert result["latency"] == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_divider_latency_without_an_fdiv_edge_fails():
+    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9, fdiv_after=False)
+    with pytest.raises(measurements.BlockError):
+        measurements.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
+
+
+# ILFD
+
+def test_free_frequency_known_answer():
+    time = np.arange(0, 4e-9, 1e-12)
+    divider = 0.27 * np.sin(2 * np.pi * 3.5e9 * time)
+    assert measurements.free_frequency(time, divider, 2e-9, 4e-9) == pytest.approx(3.5e9, rel=1e-4)
+
+
+def test_free_frequency_drifting_fails():
+    time = np.arange(0, 4e-9, 1e-12)
+    divider = np.sin(2 * np.pi * 3.5e9 * time * (1 + 0.02 * time / 4e-9))
+    with pytest.raises(measurements.BlockError):
+        measurements.free_frequency(time, divider, 2e-9, 4e-9)
+
+
+def test_trim_step_known_answer():
+    f0, step = 3.54e9, 0.011
+    values = {-4: f0 * (1 - 4 * step), 4: f0 * (1 + 4 * step)}
+    assert measurements.trim_step(values) == pytest.approx(step, rel=1e-9)
+    reversed_order = {4: values[4], -4: values[-4]}
+    assert measurements.trim_step(reversed_order) == pytest.approx(step, rel=1e-9)
+    falling = {-4: values[4], 4: values[-4]}
+    assert measurements.trim_step(falling) == pytest.approx(-step, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [{4: 3.5e9}, {-4: 3.4e9, 4: -3.6e9}, {-4: 3.4e9, 4: math.nan}])
+def test_trim_step_garbled_fails(values):
+    with pytest.raises(ValueError):
+        measurements.trim_step(values)
+
+
+# Band choice
+
+def test_band_span_known_answer():
+    # period 329 ps at band 0 falling to 114 ps at 31; 250 ps at 10, 143 ps at 25
+    def period(band):
+        return (329 - 7.9 * band + 0.0326 * band ** 2) * 1e-12
+    low, high = measurements.band_span({band: period(band) for band in (0, 16, 31)})
+    exact = sorted(np.roots([0.0326, -7.9, 329 - target]).min() for target in (250, 1e12 / 7e9))
+    assert low == math.floor(exact[0]) - measurements.SPAN_MARGIN
+    assert high == math.ceil(exact[1]) + measurements.SPAN_MARGIN
+
+
+def test_band_span_held_to_the_codes():
+    low, high = measurements.band_span({0: 200e-12, 16: 170e-12, 31: 145e-12})
+    assert (low, high) == (0, 31)
+
+
+@pytest.mark.parametrize("periods", [
+    {0: 300e-12, 31: 100e-12},
+    {0: 100e-12, 16: 200e-12, 31: 300e-12},
+    {0: 300e-12, 16: math.nan, 31: 100e-12},
+])
+def test_band_span_garbled_fails(periods):
+    with pytest.raises(ValueError):
+        measurements.band_span(periods)
+
+
+def test_fitted_bands_spread_and_off_the_probes():
+    assert measurements.fitted_bands(8, 28) == (8, 15, 21, 28)
+    assert measurements.fitted_bands(0, 31) == (1, 10, 21, 30)
+    chosen = measurements.fitted_bands(4, 31)
+    assert not set(chosen) & set(measurements.PROBE_BANDS)
+    assert len(set(chosen)) == 4
+    with pytest.raises(ValueError):
+        measurements.fitted_bands(10, 14)
+
+
+def test_check_band_between_the_middle_bands():
+    assert measurements.check_band((8, 15, 21, 28)) == 18
+    assert measurements.check_band((28, 8, 21, 15)) == 18
+    assert measurements.check_band((2, 12, 20, 30)) == 17
+    with pytest.raises(ValueError):
+        measurements.check_band((4, 15, 17, 28))
+
+
+def test_tuning_controls():
+    assert measurements.tuning_controls(0.7) == pytest.approx([0.15, 0.25, 0.35, 0.45, 0.55])
+    with pytest.raises(ValueError):
+        measurements.tuning_controls(0.25)
+
+
+# Pump currents
+
+class LogContext:
+    """Stands in for a corner whose runs print what found holds."""
+    name = "tt"
+    vdd = 0.7
+    netlist = ROOT / "circuits" / "cp.sp"
+
+    def __init__(self, found):
+        self.found = found
+
+    def preamble(self, title):
+        return f"{title}\n"
+
+    def run(self, deck, name, simulated_ns=0.0):
+        return dict(self.found)
+
+
+def test_currents_fail_on_a_log_without_figures():
+    with pytest.raises(RuntimeError):
+        measurements.pump_currents(LogContext({}), 2)
+
+
+# Generated cases
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_case_file_reads_back_with_its_sources(corner):
+    from model.pll import Parameters
+
+    parameters = Parameters.from_json((ROOT / "tests" / "cases" / f"model_{corner}.json").read_text())
+    assert parameters.corner == corner
+    assert f"benches/make_cases.py {corner}" in parameters.sources["generated_by"]
+    for name in ("tuning", "ilfd.ratio", "ilfd.trim_step", "pump", "filter", "reset_pulse",
+                 "replica_pole", "divider_latency"):
+        assert parameters.sources[name]
+    assert parameters.ilfd.lock_range == measurements.LOCK_RANGE
+    assert "not measured" in parameters.sources["ilfd.lock_range"]
+
+    # figures in their units, within a factor of about 2 of the design
+    assert 50e-6 < parameters.pump.up < 200e-6 and 50e-6 < parameters.pump.down < 200e-6
+    assert abs(parameters.pump.leakage) < 1e-6
+    assert 300 < parameters.filter.r1 < 1200 and 100e-12 < parameters.filter.c1 < 400e-12
+    assert 3e-12 < parameters.filter.c2 < 15e-12
+    assert 30e-12 < parameters.reset_pulse < 200e-12
+    assert 100e6 < parameters.replica_pole < 5e9
+    assert 10e-12 < parameters.divider_latency < 300e-12
+    assert 0.9 < parameters.ilfd.ratio < 1.1
+    assert 0.004 < parameters.ilfd.trim_step < 0.03
+    assert 3.5e9 < parameters.tuning.frequency(parameters.vdd / 2, 31)

@@ -195,7 +195,7 @@ corners, and `make divider-sweep CORNER=tt` runs every band and five seeds.
 | folder | holds |
 |---|---|
 | circuits/ | one subcircuit a file |
-| benches/ | the bench script (`hurtleclk_bench.py`), its modes and the block decks in `blocks/` |
+| benches/ | the bench script (`hurtleclk_bench.py`), its modes, the block measurements they share (`measurements.py`) and the block decks in `blocks/` |
 | model/ | the loop model, its tuning law, the linear loop view and the measurements |
 | rtl/ | the calibration and lock logic, one module a file |
 | tb/ | the logic bench (cocotb around the loop model), the reset test and the lock-time run |
