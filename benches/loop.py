@@ -647,22 +647,26 @@ def whole_deck(ctx, fit, band):
     """
     channel = CHANNEL_GHZ * 1e9
     probe_vctrl = control_for(fit, channel / (1 - WHOLE_DECK_SLOWER))
-    probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_0")
-    fitted = float(np.interp(probe_vctrl, *zip(*fit)))
-    lines = [f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
-             f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
-             f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's last "
-             f"{STEADY_SPAN * 1e9:.0f} ns"]
-    whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
-    if abs(probed / channel - 1) > PROBE_MISS:
-        probe_vctrl = whole_vctrl
-        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
+    lines = []
+    for index in range(2):
+        probed, probe_drift = probe_run(ctx, band, probe_vctrl, f"loop_probe_{index}")
         whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
-        lines.append(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
-                     f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
-        if abs(probed / channel - 1) > PROBE_MISS:
-            raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
-                            f"off the channel after a second probe")
+        miss = probed / channel - 1
+        if index == 0:
+            fitted = float(np.interp(probe_vctrl, *zip(*fit)))
+            lines.append(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+                         f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {miss * 100:+.3f} % "
+                         f"against the channel), period drift {probe_drift * 100:+.4f} % over the probe's "
+                         f"last {STEADY_SPAN * 1e9:.0f} ns")
+        else:
+            lines.append(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
+                         f"({miss * 100:+.3f} % against the channel)")
+        if abs(miss) <= PROBE_MISS:
+            break
+        probe_vctrl = whole_vctrl
+    else:
+        raise LoopError(f"whole deck: the ring still runs {miss * 100:+.3f} % "
+                        f"off the channel after a second probe")
     lines.append(f"  whole deck started at {whole_vctrl:.5f} V, the first feedback edge on its reference edge")
     result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), 0.0)
     return result, lines
