@@ -19,7 +19,8 @@ MODEL_WORKERS = 2
 def context(local=None):
     """The corner as signoff sets it up, or (corner, folder) set up alike outside signoff."""
     if local:
-        return spice.Context.local(*local)
+        corner, folder = local
+        return spice.Context.local(corner, Path(folder).resolve())
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
     if missing:
