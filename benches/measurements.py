@@ -1039,17 +1039,17 @@ def measure_latency(ctx, frequency, swing):
 
 # ILFD
 
-# Both rings start from the balanced operating point with a kick each, as in the
-# oscillator bench, and settle for ILFD_SETTLE. A start from .ic leaves the idle bank plates
+# Both rings start from the balanced operating point with a kick each, as the ring's
+# decks do, and settle for ILFD_SETTLE. A start from .ic leaves the idle bank plates
 # charged by up to 0.15 V, which their keepers bleed over tens of nanoseconds, so the
 # frequencies were still drifting 14 ns after such a start. After the kicks the plates
 # start near their level, and after 2 ns only the pulling below moves the ratio.
 ILFD_SETTLE = 2.5e-9
 
 # Both frequencies are then averaged over ILFD_WINDOW_CYCLES divider cycles at half the
-# oscillator's frequency, with ILFD_STEPS_PER_PERIOD steps an oscillator period, at least as
-# fine as the earlier fixed 1 ps at the fastest band (92 steps at ff_cold, band 31). The
-# oscillator bench's tuning of the band at vdd/2 sizes both.
+# oscillator's frequency, with ILFD_STEPS_PER_PERIOD steps an oscillator period, at least
+# as fine as the earlier fixed 1 ps at the fastest band (92 steps at ff_cold, band 31).
+# The band's frequency at vdd/2 from the tuning law sizes both.
 # With inj_en = 0 the rings still pull each other a little: at band 31, tt, the ratio
 # moved by up to 0.2 % over 20 ns, up or down with the relative phase the kicks set.
 ILFD_WINDOW_CYCLES = 12
