@@ -41,7 +41,7 @@ logic:
 	$(PYTHON) -u tb/logic_bench.py
 
 block:
-	$(PYTHON) benches/run_block.py $(B) $(CORNER)
+	$(PYTHON) benches/run_block.py "$(B)" $(CORNER)
 
 # every row again with doubled wire loads, standing in for layout
 wires:

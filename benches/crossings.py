@@ -56,12 +56,13 @@ def run_one(bench, crossing, root):
             "last_line": output.strip().splitlines()[-1] if output.strip() else ""}
 
 
+@spice.answered
 def main(argv):
     if len(argv) < 2:
         print(__doc__, file=sys.stderr)
         return 2
     out = Path(argv[1])
-    benches = argv[2:] or list(BENCHES)
+    benches = [spice.choose("bench", bench, BENCHES) for bench in argv[2:]] or list(BENCHES)
     root = Path(os.environ.get("CROSSINGS_DIR", spice.ROOT / "build" / "crossings"))
     crossings = [entry["name"] for entry in spice.CROSSINGS]
     jobs = [(bench, crossing) for crossing in crossings for bench in benches]

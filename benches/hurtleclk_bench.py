@@ -24,7 +24,7 @@ def context(local=None):
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
                if not os.environ.get(name)]
     if missing:
-        raise spice.SimulationError("not set: " + ", ".join(missing))
+        raise spice.InputError("not set: " + ", ".join(missing) + "; outside signoff give CORNER FOLDER")
     return spice.Context(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_HEADER"],
                          os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
 
@@ -118,15 +118,18 @@ def pump(ctx):
 MODES = {"osc": osc, "divider": divider, "model": model, "jitter": jitter, "loop": loop, "pump": pump}
 
 
+@spice.answered
 def main(argv):
-    if len(argv) not in (2, 4) or argv[1] not in MODES:
-        print(f"usage: hurtleclk_bench.py {'|'.join(MODES)} [CORNER FOLDER]", file=sys.stderr)
-        return 2
-    mode = argv[1]
+    if len(argv) not in (2, 4):
+        raise spice.InputError(f"usage: hurtleclk_bench.py {'|'.join(MODES)} [CORNER FOLDER]")
+    mode = spice.choose("mode", argv[1], MODES)
     start = time.time()
+    ctx = context(argv[2:])
+    spice.pdk_root()
     try:
-        ctx = context(argv[2:])
         MODES[mode](ctx)
+    except spice.InputError:
+        raise
     except Exception:
         traceback.print_exc()
         print(f"{mode}: failed", file=sys.stderr)

@@ -15,6 +15,7 @@ import spice  # noqa: E402
 CASES = spice.ROOT / "tests" / "cases"
 
 
+@spice.answered
 def main(argv):
     parser = argparse.ArgumentParser(description="Measure the model's parameters at one corner "
                                                  "and write tests/cases/model_CORNER.json.")
@@ -22,6 +23,7 @@ def main(argv):
     parser.add_argument("--folder", type=Path, help="run folder (default build/cases/CORNER)")
     parser.add_argument("--workers", type=int, help="ngspice runs at once")
     args = parser.parse_args(argv[1:])
+    spice.corner(args.corner)
 
     folder = args.folder or spice.ROOT / "build" / "cases" / args.corner
     ctx = spice.Context.local(args.corner, folder)

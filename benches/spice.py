@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 import tomllib
 from pathlib import Path
@@ -26,6 +27,29 @@ class SimulationError(RuntimeError):
     pass
 
 
+class InputError(SimulationError):
+    """A wrong name or a missing setting on the command line, answered in one line."""
+
+
+def choose(kind, value, choices):
+    """value if it is one of choices; otherwise InputError naming them."""
+    choices = [str(choice) for choice in choices]
+    if value not in choices:
+        raise InputError(f"no {kind} {value!r}; the {kind}s are {', '.join(choices)}")
+    return value
+
+
+def answered(main):
+    """main(argv), with an InputError printed as one line on stderr and exit status 2."""
+    def run(argv):
+        try:
+            return main(argv)
+        except InputError as error:
+            print(f"{Path(argv[0]).name}: {error}", file=sys.stderr)
+            return 2
+    return run
+
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -41,7 +65,7 @@ def spice_number(text):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SimulationError("PDK_ROOT is not set")
+        raise InputError("PDK_ROOT is not set; it must name the folder that holds the asap7 kit")
     return Path(root)
 
 
@@ -63,10 +87,8 @@ def corner(name):
     """The corner of the locked limits file, or a crossing, as a dict."""
     with open(LIMITS, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
-    for entry in corners + CROSSINGS:
-        if entry["name"] == name:
-            return entry
-    raise SimulationError(f"unknown corner {name!r}")
+    entries = {entry["name"]: entry for entry in corners + CROSSINGS}
+    return entries[choose("corner", name, entries)]
 
 
 def pool_size(cpus=None, config=CONFIG, limits=LIMITS):
@@ -113,7 +135,7 @@ def write_spiceinit(folder, devices=True):
         return
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.exists():
-        raise SimulationError(f"missing {osdi}")
+        raise InputError(f"missing {osdi}; PDK_ROOT must name the folder that holds the asap7 kit")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 

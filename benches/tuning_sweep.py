@@ -71,12 +71,15 @@ def sweep(corner, folder, workers=WORKERS):
             "f_ghz": {str(band): [round(value, 5) for value in bands[band]] for band in sorted(bands)}}
 
 
+@spice.answered
 def main(argv):
     parser = argparse.ArgumentParser(description="nine-point tuning of every band")
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("json", nargs="?", type=Path)
     parser.add_argument("--folder", type=Path, help="run folder (default build/tuning/CORNER)")
     arguments = parser.parse_args(argv[1:])
+    spice.corner(arguments.corner)
+    spice.pdk_root()
     out = arguments.json or spice.ROOT / "doc" / f"tuning_{arguments.corner}.json"
     folder = arguments.folder or spice.ROOT / "build" / "tuning" / arguments.corner
     result = sweep(arguments.corner, folder)
