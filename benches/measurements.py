@@ -42,13 +42,18 @@ STOP_PERIODS = (LAST_RISE + 1) * 1.08
 TUNING_SETTLE = 2.5e-9
 TUNING_STEPS_PER_PERIOD = 50
 TUNING_BLIND_SPAN = 4.5e-9
+TUNING_STOP_PERIODS = (LAST_RISE - FIRST_RISE + 2) * 1.08
 
 # The first point of a band whose frequency is not yet known is its slowest, between
 # 1 and 7.5 GHz at every corner and crossing; each later one may be faster by
 # exp(FASTEST_GAIN * step). tuning() needs only four crossings after its wait.
+# When the first point's period can be estimated, its span is the usual count of
+# periods of that estimate at the same blind step, so the run is the same up to where
+# it now ends. A run whose crossings fall beyond that end runs again blind.
 BLIND_STEP = 3e-12
 BLIND_STOP = 9.5e-9
 FASTEST_GAIN = 3.5
+SHORT_SPAN = re.compile(r"measure\s+\w+_0\s+when\(WHEN\)\s*:\s*out of interval", re.IGNORECASE)
 
 # Checks of a measured point
 # After the kick the bias loop and, at ss_hot near vhi, the ring's own amplitude take
@@ -179,7 +184,23 @@ def operating_deck(ctx, band, attempt=0):
     return "\n".join(lines)
 
 
-def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=None):
+def first_span(settle=None, first_period=None):
+    """Simulated time after the wait of a band's first point when no periods are given.
+
+    Blind without first_period, else that estimated period (s) times the stop's count
+    of periods, never longer than blind.
+    """
+    span = BLIND_STOP if settle is None else TUNING_BLIND_SPAN
+    if first_period is None:
+        return span
+    if isinstance(first_period, bool) or not isinstance(first_period, (int, float)) \
+            or not math.isfinite(first_period) or first_period <= 0:
+        raise ValueError(f"bad estimated period {first_period!r}")
+    stop_periods = STOP_PERIODS if settle is None else TUNING_STOP_PERIODS
+    return min(span, first_period * stop_periods)
+
+
+def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=None, first_period=None):
     """One band, one transient per control point.
 
     periods holds an estimated period (s) for each point; without it the first
@@ -187,7 +208,8 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
     points must then rise. A later attempt shortens every largest step and swaps the
     operating point option. guess holds node voltages {node: V} that start each
     operating point. With settle (s) the periods are taken after that time rather
-    than after a count of them.
+    than after a count of them. first_period, an estimate of the first point's period
+    (s), sizes that point's span without periods; its step stays the blind one.
     """
     lines = [ctx.preamble(f"osc band {band}").rstrip("\n")]
     lines += ring_fixture(ctx, band)
@@ -196,8 +218,7 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
     lines += [""] + operating_options(attempt, guess) + ["", ".control"]
 
     scale = RETRY_STEP ** attempt
-    count = LAST_RISE - FIRST_RISE
-    stop_periods = STOP_PERIODS if settle is None else (count + 2) * 1.08
+    stop_periods = STOP_PERIODS if settle is None else TUNING_STOP_PERIODS
     wait = 0.0 if settle is None else settle
     density = STEPS_PER_PERIOD if settle is None else TUNING_STEPS_PER_PERIOD
     for index, vctrl in enumerate(points):
@@ -208,7 +229,7 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
             lines.append(f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}")
         elif index == 0:
             step = BLIND_STEP * scale
-            span = BLIND_STOP if settle is None else TUNING_BLIND_SPAN
+            span = first_span(settle, first_period)
             lines.append(f"tran {_number(step / 4)} {_number(wait + span)} 0 {_number(step)}")
         else:
             # the previous period bounds this one from above
@@ -353,17 +374,35 @@ def interpolated_periods(anchors, band):
     raise ValueError(f"band {band} lies outside the anchors {codes}")
 
 
-def tuning(ctx, band, points):
-    """[(vctrl, f in GHz)] of one band at the given control voltages."""
+def tuning(ctx, band, points, slowest=None):
+    """[(vctrl, f in GHz)] of one band at the given control voltages.
+
+    slowest, an estimate of the period at the lowest point (s), sizes that point's
+    span in place of the blind one.
+    """
     if not points:
         raise ValueError("no control points")
     order = sorted(range(len(points)), key=lambda index: points[index])
     rising = [points[index] for index in order]
     guess = operating_guess(operating_points(ctx, [band], "osc_tuning"), band)
     name = f"osc_tuning_{band}"
-    request = (name, lambda attempt: ring_deck(ctx, band, rising, None, attempt, guess, TUNING_SETTLE),
-               (TUNING_SETTLE + TUNING_BLIND_SPAN) * 1e9 * len(rising))
-    found, = run_decks(ctx, [request])
+
+    def request(first_period):
+        span = first_span(TUNING_SETTLE, first_period)
+        return (name, lambda attempt: ring_deck(ctx, band, rising, None, attempt, guess, TUNING_SETTLE,
+                                                first_period),
+                (TUNING_SETTLE * len(rising) + span + TUNING_BLIND_SPAN * (len(rising) - 1)) * 1e9)
+
+    try:
+        found, = run_decks(ctx, [request(slowest)])
+    except spice.SimulationError:
+        log = ctx.folder / name / f"{name}.log"
+        if slowest is None or not (log.exists() and SHORT_SPAN.search(log.read_text(errors="replace"))):
+            raise
+        print(f"  run {name}: the first point's crossings fall beyond "
+              f"{(TUNING_SETTLE + first_span(TUNING_SETTLE, slowest)) * 1e9:.2f} ns, so it runs again blind",
+              flush=True)
+        found, = run_decks(ctx, [request(None)])
     measured = period_points(found, band, len(rising))
     frequency = {index: 1e-9 / point[0] for index, point in zip(order, measured)}
     return [(points[index], frequency[index]) for index in range(len(points))]
@@ -438,6 +477,26 @@ def band_span(periods, low_hz=LOWEST_HZ, high_hz=HIGHEST_HZ, margin=SPAN_MARGIN,
     low = max(0, math.floor(ends[0]) - margin)
     high = min(bands - 1, math.ceil(ends[1]) + margin)
     return low, high
+
+
+def slowest_period(periods, band, vctrl, middle):
+    """Estimated period (s) of a band at vctrl, from the probes' periods at vmid {band: s}.
+
+    The period is quadratic in the band code through the probes, as band_span takes it,
+    and longer by exp(FASTEST_GAIN * (middle - vctrl)) at vctrl.
+    """
+    codes = sorted(periods)
+    if len(codes) != 3:
+        raise ValueError(f"need three probe bands, got {codes}")
+    values = [periods[code] for code in codes]
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"bad probe periods {periods!r}")
+    if not (math.isfinite(vctrl) and math.isfinite(middle)):
+        raise ValueError(f"bad control voltages {vctrl!r}, {middle!r}")
+    period = float(np.polyval(np.polyfit(codes, values, 2), band))
+    if not period > 0:
+        raise ValueError(f"the probes give band {band} no period")
+    return period * math.exp(FASTEST_GAIN * (middle - vctrl))
 
 
 def fitted_bands(low, high, count=FITTED_BANDS, avoid=PROBE_BANDS):
@@ -1308,20 +1367,28 @@ def loop_parameters(ctx, jitter_start=None):
     controls = tuning_controls(vdd)
     pool = ThreadPoolExecutor(ctx.workers)
     try:
-        # band probes first, the blocks meanwhile
-        probes = {band: pool.submit(tuning, ctx, band, [middle]) for band in PROBE_BANDS}
+        # The lowest probe band is the slowest at vmid, so it runs first, blind, and sizes
+        # the other two. The blocks run meanwhile.
+        slowest_probe, *other_probes = sorted(PROBE_BANDS)
+        probes = {slowest_probe: pool.submit(tuning, ctx, slowest_probe, [middle])}
+        detector_job = pool.submit(measure_detector, ctx)
         pump_job = pool.submit(pump_currents, ctx, ICP)
         filter_job = pool.submit(measure_filter, ctx)
         replica_job = pool.submit(measure_replica, ctx)
-        detector_job = pool.submit(measure_detector, ctx)
+        longest = 1e-9 / probes[slowest_probe].result()[0][1]
+        probes.update({band: pool.submit(tuning, ctx, band, [middle], longest) for band in other_probes})
 
+        # each band's first point sized from the probes
         periods = {band: 1e-9 / job.result()[0][1] for band, job in probes.items()}
         low, high = band_span(periods)
         bands = fitted_bands(low, high)
         check = check_band(bands)
-        tuning_jobs = {band: pool.submit(tuning, ctx, band, controls) for band in bands}
+        tuning_jobs = {band: pool.submit(tuning, ctx, band, controls,
+                                         slowest_period(periods, band, controls[0], middle))
+                       for band in bands}
         check_controls = [controls[0], middle, controls[-1]]
-        check_job = pool.submit(tuning, ctx, check, check_controls)
+        check_job = pool.submit(tuning, ctx, check, check_controls,
+                                slowest_period(periods, check, check_controls[0], middle))
 
         points = [(band, vctrl, 1e9 * frequency)
                   for band, job in tuning_jobs.items() for vctrl, frequency in job.result()]

@@ -265,6 +265,28 @@ def test_band_span_garbled_fails(periods):
         measurements.band_span(periods)
 
 
+def test_slowest_period_from_the_probes_and_the_gain():
+    def period(band):
+        return (329 - 7.9 * band + 0.0326 * band ** 2) * 1e-12
+    probes = {band: period(band) for band in (31, 0, 16)}
+    assert measurements.slowest_period(probes, 8, 0.35, 0.35) == pytest.approx(period(8))
+    longer = math.exp(measurements.FASTEST_GAIN * 0.2)
+    assert measurements.slowest_period(probes, 22, 0.15, 0.35) == pytest.approx(period(22) * longer)
+    assert measurements.slowest_period(probes, 22, 0.55, 0.35) == pytest.approx(period(22) / longer)
+
+
+@pytest.mark.parametrize("periods", [
+    {0: 300e-12, 31: 100e-12},
+    {0: 300e-12, 16: -200e-12, 31: 100e-12},
+    {0: 300e-12, 16: math.nan, 31: 100e-12},
+])
+def test_slowest_period_garbled_fails(periods):
+    with pytest.raises(ValueError):
+        measurements.slowest_period(periods, 8, 0.15, 0.35)
+    with pytest.raises(ValueError):
+        measurements.slowest_period({0: 300e-12, 16: 200e-12, 31: 100e-12}, 8, math.nan, 0.35)
+
+
 def test_fitted_bands_spread_and_off_the_probes():
     assert measurements.fitted_bands(8, 28) == (8, 15, 21, 28)
     assert measurements.fitted_bands(0, 31) == (1, 10, 21, 30)
@@ -287,6 +309,92 @@ def test_tuning_controls():
     assert measurements.tuning_controls(0.7) == pytest.approx([0.15, 0.25, 0.35, 0.45, 0.55])
     with pytest.raises(ValueError):
         measurements.tuning_controls(0.25)
+
+
+# Ring decks
+
+def test_first_span_blind_or_from_the_period():
+    settle = measurements.TUNING_SETTLE
+    assert measurements.first_span(settle) == measurements.TUNING_BLIND_SPAN
+    assert measurements.first_span() == measurements.BLIND_STOP
+    assert measurements.first_span(settle, 200e-12) == pytest.approx(200e-12 * 5 * 1.08)
+    assert measurements.first_span(None, 200e-12) == pytest.approx(200e-12 * measurements.STOP_PERIODS)
+    assert measurements.first_span(settle, 2e-9) == measurements.TUNING_BLIND_SPAN
+    for bad in (0.0, -1e-10, math.nan, math.inf, True):
+        with pytest.raises(ValueError):
+            measurements.first_span(settle, bad)
+
+
+class DeckContext:
+    """A corner whose decks are written but never run."""
+    name = "tt"
+    vdd = 0.7
+    corner = {"params": {"cscale": 1.0}}
+    netlist = ROOT / "circuits" / "vco.sp"
+
+    def preamble(self, title):
+        return f"{title}\n"
+
+
+def tran_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("tran")]
+
+
+def test_ring_deck_sizes_only_the_first_span():
+    points = [0.15, 0.25, 0.35]
+    settle = measurements.TUNING_SETTLE
+    blind = measurements.ring_deck(DeckContext(), 8, points, settle=settle)
+    sized = measurements.ring_deck(DeckContext(), 8, points, settle=settle, first_period=500e-12)
+    assert tran_lines(blind)[0] == "tran 7.5e-13 7e-09 0 3e-12"
+    assert tran_lines(sized)[0] == "tran 7.5e-13 5.2e-09 0 3e-12"
+    assert blind.replace(tran_lines(blind)[0], "") == sized.replace(tran_lines(sized)[0], "")
+
+
+class TuningContext(DeckContext):
+    folder = None
+
+
+def test_tuning_runs_a_short_first_span_again_blind(tmp_path, monkeypatch):
+    ctx = TuningContext()
+    ctx.folder = tmp_path
+    monkeypatch.setattr(measurements, "operating_points", lambda ctx, bands, prefix: {8: {}})
+    spans = []
+
+    def run_decks(ctx, requests):
+        (name, make, _), = requests
+        deck = make(0)
+        spans.append(tran_lines(deck)[0].split()[2])
+        if len(spans) == 1:
+            (tmp_path / name).mkdir()
+            (tmp_path / name / f"{name}.log").write_text(
+                "Error: measure  last_0  when(WHEN) : out of interval\n")
+            raise measurements.spice.SimulationError("measure failed")
+        return [{f"{key}_0": value for key, value in
+                 (("period", 200e-12), ("early", 200e-12), ("late", 200e-12), ("swing", 0.2),
+                  ("current", 1e-3), ("clock", 0.7))}]
+
+    monkeypatch.setattr(measurements, "run_decks", run_decks)
+    assert measurements.tuning(ctx, 8, [0.35], 100e-12) == [(0.35, pytest.approx(5.0))]
+    assert spans == ["3.04e-09", "7e-09"]
+
+
+def test_tuning_raises_any_other_failure(tmp_path, monkeypatch):
+    ctx = TuningContext()
+    ctx.folder = tmp_path
+    monkeypatch.setattr(measurements, "operating_points", lambda ctx, bands, prefix: {8: {}})
+    calls = []
+
+    def run_decks(ctx, requests):
+        (name, _, _), = requests
+        calls.append(name)
+        (tmp_path / name).mkdir(exist_ok=True)
+        (tmp_path / name / f"{name}.log").write_text("Error: unknown subckt vco\n")
+        raise measurements.spice.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(measurements, "run_decks", run_decks)
+    with pytest.raises(measurements.spice.SimulationError):
+        measurements.tuning(ctx, 8, [0.35], 100e-12)
+    assert calls == ["osc_tuning_8"]
 
 
 # Pump currents
