@@ -1338,6 +1338,12 @@ def measure_ratio(ctx, band, vco_ghz):
     return result
 
 
+def measure_divider(ctx, band, vco_ghz):
+    """The ILFD's free-running run, then the divider latency at its frequency and swing."""
+    free = measure_ratio(ctx, band, vco_ghz)
+    return free, measure_latency(ctx, free["f_divider"], free["swing_divider"])
+
+
 def trim_name(trim):
     return f"model_ilfd_trim_{'m' if trim < 0 else 'p'}{abs(trim)}"
 
@@ -1394,22 +1400,21 @@ def loop_parameters(ctx, jitter_start=None):
                   for band, job in tuning_jobs.items() for vctrl, frequency in job.result()]
         law = fit_tuning(points, degree=TUNING_DEGREE, centre=middle, low=controls[0], band_degree=2,
                          high=controls[-1])
-        collect = jitter_start(pool, law) if jitter_start is not None else None
 
-        # divider at the 7 GHz band
+        # The divider at the 7 GHz band goes first, since starting the jitter runs holds
+        # this thread for their period run.
         band = nearest_band(law, middle, TARGET_HZ)
-        ratio_job = pool.submit(measure_ratio, ctx, band, law.frequency(middle, band) / 1e9)
+        divider_job = pool.submit(measure_divider, ctx, band, law.frequency(middle, band) / 1e9)
+        collect = jitter_start(pool, law) if jitter_start is not None else None
         trim_jobs = {trim: pool.submit(measure_trim, ctx, band, trim) for trim in TRIMS}
-        free = ratio_job.result()
-        latency_job = pool.submit(measure_latency, ctx, free["f_divider"], free["swing_divider"])
 
         check_points = [(check, vctrl, 1e9 * frequency) for vctrl, frequency in check_job.result()]
         currents = pump_job.result()
         filtered = filter_job.result()
         replica = replica_job.result()
         detector = detector_job.result()
+        free, latency = divider_job.result()
         trims = {trim: job.result() for trim, job in trim_jobs.items()}
-        latency = latency_job.result()
         if collect is not None:
             collect()
     finally:

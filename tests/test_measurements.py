@@ -397,6 +397,19 @@ def test_tuning_raises_any_other_failure(tmp_path, monkeypatch):
     assert calls == ["osc_tuning_8"]
 
 
+# Divider
+
+def test_measure_divider_sizes_the_latency_from_the_free_run(monkeypatch):
+    free = {"f_divider": 3.5e9, "swing_divider": 0.27, "ratio": 1.001}
+    seen = []
+    monkeypatch.setattr(measurements, "measure_ratio", lambda ctx, band, ghz: seen.append((band, ghz)) or free)
+    monkeypatch.setattr(measurements, "measure_latency",
+                        lambda ctx, frequency, swing: {"latency": 50e-12, "frequency": frequency, "swing": swing})
+    result, latency = measurements.measure_divider(None, 26, 7.04)
+    assert seen == [(26, 7.04)] and result is free
+    assert latency == {"latency": 50e-12, "frequency": 3.5e9, "swing": 0.27}
+
+
 # Pump currents
 
 class LogContext:
