@@ -1262,9 +1262,10 @@ TRIMS = (-4, 4)
 
 # The trim decks hold the divider alone on the replica bias. With inj_en low the
 # oscillator only loads the injection pin, so a DC level at the ring's common mode
-# stands in for it; from the operating point the divider's period settles to 0.01 ps
-# within 1.5 ns at every corner.
-TRIM_SETTLE = 1.5e-9
+# stands in for it. From the operating point the divider's period comes within 0.025 ps
+# of its value at 3 ns by 0.75 ns at every corner, and then shortens by about 0.003 ps
+# a cycle, so a window's frequency moves by a few parts in 1e5 with where it sits.
+TRIM_SETTLE = 0.75e-9
 TRIM_WINDOW = 1.5e-9
 TRIM_STEP = 1e-12
 TRIM_AGREEMENT = 5e-4
