@@ -7,6 +7,7 @@ import json
 import math
 import re
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
 import numpy as np
@@ -271,7 +272,7 @@ def _one_device(label, device, voltages, ac_source=False):
 
 
 def device_deck(ctx, devices, gates):
-    """Every ring device at every phase, and the logic gate devices, each with its own .noise.
+    """Ring devices at their phases and logic gate devices, each with its own .noise.
 
     devices: {label: (device, voltages)}; gates likewise. The pair devices' sources carry
     an AC volt, so one AC run gives their source conductances.
@@ -290,7 +291,8 @@ def device_deck(ctx, devices, gates):
                   f"setplot noise{plot}", f"wrdata noise_{label}.txt onoise_spectrum"]
         plot += 2
     pairs = [label for label in devices if label.startswith("Npair")]
-    lines += [f"ac lin 1 {_number(SOURCE_PROBE_HZ)} {_number(SOURCE_PROBE_HZ)}"]
+    if pairs:
+        lines += [f"ac lin 1 {_number(SOURCE_PROBE_HZ)} {_number(SOURCE_PROBE_HZ)}"]
     for label in pairs:
         lines += [f"let source_{label} = real(v(d_{label}) - v(d_{label}_source))", f"print source_{label}"]
     lines += [".endc", ".end", ""]
@@ -476,20 +478,33 @@ def ring_noise(ctx, ledger, isf, wave):
     rises = isf["settled_rises"]
     voltages = stage_voltages(wave, rises[-2:], period, ctx.vdd)
     cell = cell_devices((spice.ROOT / "circuits" / "vco_cell.sp").read_text())
-    devices = {}
-    for name, device in cell.items():
-        for index in range(NOISE_PHASES):
-            devices[f"{name}_{index}"] = (device, {port: values[index] for port, values in voltages.items()})
     gates = gate_devices(ctx.vdd)
-    name = "jitter_devices"
-    found = {key.lower(): value for key, value in ledger.run(ctx, device_deck(ctx, devices, gates), name).items()}
-    folder = ctx.folder / name
+
+    # One deck a cell device and one for the gates: each .noise evaluates every device of
+    # its deck, so one deck of them all would cost the square of their count.
+    groups = {}
+    for name, device in cell.items():
+        groups[f"jitter_devices_{name.lower()}"] = (
+            {f"{name}_{index}": (device, {port: values[index] for port, values in voltages.items()})
+             for index in range(NOISE_PHASES)}, {})
+    groups["jitter_devices_gates"] = ({}, gates)
+    devices = {label: value for members, _ in groups.values() for label, value in members.items()}
+
+    def run(run_name):
+        members, logic = groups[run_name]
+        found = ledger.run(ctx, device_deck(ctx, members, logic), run_name)
+        return {label: ctx.folder / run_name for label in {**members, **logic}}, found
+
+    with ThreadPoolExecutor(ctx.workers) as pool:
+        results = list(pool.map(run, groups))
+    folders = {label: folder for where, _ in results for label, folder in where.items()}
+    found = {key.lower(): value for _, printed_values in results for key, value in printed_values.items()}
 
     labels = list(devices) + list(gates)
     currents = printed(found, "current", labels)
     pairs = [label for label in devices if label.startswith("Npair")]
     sources = printed(found, "source", pairs)
-    spectra = {label: read_spectrum(folder / f"noise_{label}.txt") for label in labels}
+    spectra = {label: read_spectrum(folders[label] / f"noise_{label}.txt") for label in labels}
     frequency = spectra[labels[0]][0]
 
     # ISF of stage 0's nodes on the noise phases

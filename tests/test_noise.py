@@ -294,6 +294,23 @@ def test_cell_devices_reads_the_ring_cell_and_fails_on_a_missing_device():
         jitter.cell_devices(text.replace("Ntail ", "Xtail "))
 
 
+class DeckContext:
+    def preamble(self, title):
+        return f"{title}\n"
+
+
+def test_a_device_deck_probes_sources_only_when_it_holds_a_pair():
+    voltages = {"outn": 0.5, "inp": 0.45, "tail": 0.2, "vss": 0.0}
+    pair = ("outn", "inp", "tail", "vss", "nmos_lvt", "nfin=4")
+    with_pair = jitter.device_deck(DeckContext(), {"Npair_p_0": (pair, voltages)}, {})
+    gates_only = jitter.device_deck(DeckContext(), {}, jitter.gate_devices(0.7))
+    assert with_pair.count("\nac lin 1 ") == 1 and "print source_Npair_p_0" in with_pair
+    assert "Vs_Npair_p_0 s_Npair_p_0 0 dc 0.2 ac 1" in with_pair
+    assert "ac lin" not in gates_only and "source_" not in gates_only
+    assert gates_only.count("\nnoise v(d_") == 2
+    assert "setplot noise1\n" in gates_only and "setplot noise3\n" in gates_only
+
+
 def test_a_spectrum_file_must_be_whole(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(" frequency onoise_spectrum\n" + "".join(f" {10 ** k:e} 1e-12\n" for k in range(4, 11)))
