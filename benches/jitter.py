@@ -480,7 +480,7 @@ def ring_noise(ctx, ledger, isf, wave):
     cell = cell_devices((spice.ROOT / "circuits" / "vco_cell.sp").read_text())
     gates = gate_devices(ctx.vdd)
 
-    # One deck a cell device and one for the gates: each .noise evaluates every device of
+    # One deck a cell device and one for the gates. Each .noise evaluates every device of
     # its deck, so one deck of them all would cost the square of their count.
     groups = {}
     for name, device in cell.items():

@@ -1003,8 +1003,8 @@ def measure_replica(ctx):
 # DC solution at ff_cold. The buffer's coupling capacitors then start away from their
 # bias and settle with 100 kohm and 10 fF, so div_rst is released only after LATENCY_RELEASE
 # and the first fdiv edge after it is timed. By then the buffer's delay moves by less than
-# 0.4 ps a nanosecond at every corner. That edge comes 3.8 to 4.1 periods of the drive
-# after the release at every corner, so the run ends a period after the latest.
+# 0.4 ps a nanosecond at every corner. That edge came 3.8 to 4.1 periods of the drive
+# after the release at tt, ss_hot and ff_cold, so the run ends five periods after it.
 LATENCY_RELEASE = 3e-9
 LATENCY_PERIODS_AFTER = 5
 LATENCY_P_CODE = 6
