@@ -36,8 +36,14 @@ ENABLE_LEAD = REFERENCE / 4
 SETTLE_STOP = 0.9e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
-FIT_POINTS = 9
 SETTLED_CYCLES = 20
+
+# The band chosen at vdd/2 gives the channel within 9 mV of it at every corner, and the
+# settling runs' vctrl stays within 2 mV of the channel's, so the fit spans vdd/2 +- 30 mV.
+# Points 15 mV apart keep the behavioural oscillator's segments close to the band's own
+# Kvco there.
+FIT_POINTS = 5
+FIT_SPAN = 0.06
 
 # The detector's latches regenerate with a 4.0 ps time constant at tt and 3.0 ps at ff_cold,
 # and Gear's Newton matrix goes singular at a step of 1.5 times that, or of once that at
@@ -77,14 +83,20 @@ SETTLING_CODES = dict(zip(mismatch.SEEDS, (RESET_CODE, LOWEST_CODE)))
 
 # transistor runs
 KICK = 0.1
-RELEASE = 8e-9
+PROBE_RELEASE = 8e-9
 PROBE_STOP = 11e-9
 
-# The whole deck's ring ran 0.29 to 0.39 % below the oscillator bench's fit. The probe
-# goes where the fit, 0.35 % slower, gives the channel, and the fitted Kvco takes the
-# rest; at a miss of 0.05 % its 2 % error in Kvco is 4 uV. A miss beyond PROBE_MISS
-# gets a second probe.
-WHOLE_DECK_SLOWER = 0.0035
+# The locked run carries on from the probe's last state, so the divider needs only a short
+# reset. From the operating point the ring slows for tens of ns as the ILFD's injection
+# gate and the idle band plates settle (1.4 MHz from 11 to 32 ns at tt), and a release at
+# 4 ns instead of 8 ns moved the offsets to +7.4 ps.
+RELEASE = 1e-9
+
+# The whole deck's ring ran below the oscillator bench's fit by 0.48 % at ss_hot and
+# 0.52 % at tt with 4.2 ps steps, and by 0.29 % at ff_cold with 2.8 ps. The probe goes where
+# the fit, that much slower, gives the channel, and the fitted Kvco takes the rest; at a
+# miss of 0.05 % its 2 % error in Kvco is 4 uV. A miss beyond PROBE_MISS gets a second probe.
+WHOLE_DECK_SLOWER = {"tt": 0.0052, "ss": 0.0047, "ff": 0.0030}
 PROBE_MISS = 1e-3
 FIRST_FEEDBACK_BOUND = 2e-9
 CYCLES = 10
@@ -93,9 +105,13 @@ SIGN_OFFSET = 20e-12
 KICK_DELAY = 0.25e-9
 STEP = 1e-12
 
-# 50 steps a ring cycle. The ring reads about 0.13 % slower than at 1 ps, but the probes
-# and the locked run share the step, so the run still starts in lock.
-WHOLE_STEP = 2.8e-12
+# 34 steps a ring cycle, and 50 at ff. The ring reads about 0.3 % slower than at 1 ps,
+# but the probes and the locked run share the step, so the run still starts in lock. At
+# ff and 4.2 ps the detector's input chains undershot by 50 mV and the run stopped on
+# fdivn at a falling reference edge, with trap, with trtol=1 and with Gear. They undershoot
+# by 28 mV at ff and 2.8 ps, 26 mV at tt and 14 mV at ss_hot with 4.2 ps.
+WHOLE_STEP = 4.2e-12
+WHOLE_PROCESS_STEP = {"ff": 2.8e-12}
 
 # ring steady before the first counted reference edge
 STEADY_SPAN = 2e-9
@@ -144,29 +160,62 @@ def detector_enable(first_edge):
 
 # Band and fit
 
-def select_band(ctx):
-    """Successive approximation of the band at vmid against the channel, then the nearer neighbour."""
+# The channel's band lies between 20 and 30 at the corners
+SEARCH_ANCHORS = (16, 24, 31)
+
+
+def select_band(ctx, channel_ghz=CHANNEL_GHZ):
+    """The band nearest the channel at vmid, and {band: f in GHz} of the bands measured.
+
+    The anchor bands run together, then the two bands around the channel that a period
+    quadratic in the band code predicts, then single steps until two neighbouring bands
+    bracket the channel. The nearer of the two is taken.
+    """
     middle = ctx.vdd / 2
     cache = {}
 
-    def frequency(band):
-        if band not in cache:
-            cache[band] = oscillator.tuning(ctx, band, [middle])[0][1]
-        return cache[band]
+    def measure_bands(bands):
+        bands = [band for band in dict.fromkeys(bands) if band not in cache]
+        if not bands:
+            return
+        with ThreadPoolExecutor(len(bands)) as pool:
+            found = pool.map(lambda band: oscillator.tuning(ctx, band, [middle])[0][1], bands)
+            cache.update(zip(bands, found))
 
-    band = 0
-    for bit in range(4, -1, -1):
-        trial = band | (1 << bit)
-        if frequency(trial) <= CHANNEL_GHZ:
-            band = trial
-    neighbours = [candidate for candidate in (band, band + 1) if candidate < oscillator.BANDS]
-    best = min(neighbours, key=lambda candidate: abs(frequency(candidate) - CHANNEL_GHZ))
+    measure_bands(SEARCH_ANCHORS)
+    low = predicted_band(cache, channel_ghz, oscillator.BANDS)
+    while True:
+        measure_bands([low, low + 1])
+        if cache[low] > channel_ghz and low > 0:
+            low -= 1
+        elif cache[low + 1] <= channel_ghz and low + 2 < oscillator.BANDS:
+            low += 1
+        else:
+            break
+    best = min((low, low + 1), key=lambda band: abs(cache[band] - channel_ghz))
     return best, cache
 
 
+def predicted_band(measured, channel_ghz, bands):
+    """The band just below the channel by a period quadratic in the band code through the
+    measured {band: f in GHz}, kept between 0 and bands - 2."""
+    codes = np.array(sorted(measured), dtype=float)
+    periods = np.array([1 / measured[band] for band in sorted(measured)])
+    if codes.size < 3 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise LoopError(f"the band search needs three measured bands with positive f, not {measured}")
+    law = np.polyfit(codes, periods, 2)
+    grid = np.linspace(0, bands - 1, 64 * (bands - 1) + 1)
+    crossing = grid[int(np.argmin(np.abs(np.polyval(law, grid) - 1 / channel_ghz)))]
+    return int(min(max(math.floor(crossing), 0), bands - 2))
+
+
+def fit_points(vdd):
+    """Control voltages of the fit, FIT_POINTS over FIT_SPAN centred on vdd/2."""
+    return [vdd / 2 + offset for offset in np.linspace(-FIT_SPAN / 2, FIT_SPAN / 2, FIT_POINTS)]
+
+
 def fitted_tuning(ctx, band):
-    low, _, high = oscillator.control_points(ctx.vdd)
-    points = list(np.linspace(low, high, FIT_POINTS))
+    points = fit_points(ctx.vdd)
     fit = oscillator.tuning(ctx, band, points)
     frequencies = [value for _, value in fit]
     if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
@@ -444,16 +493,18 @@ def settled_figures(data, threshold):
             "reference": reference, "offsets": offsets, "time": time, "control": control}
 
 
-def main_deck(ctx, band, state, reference, stop, title):
-    """The whole transistor deck at 7.0 GHz, N = 28, from the analog state at one control
-    voltage. reference holds the lines that drive ref_source and pfd_en; without them the
-    reference stays low and the detector off."""
+def main_deck(ctx, band, initial, reference, stop, title, release=RELEASE, saved=()):
+    """The whole transistor deck at 7.0 GHz, N = 28, from the initial lines given, with the
+    divider held in reset until release. reference holds the lines that drive ref_source
+    and pfd_en; without them the reference stays low and the detector off. The nodes in
+    saved print their last values as state_0, state_1 and so on."""
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     bits.update({f"trim{bit}": 0 for bit in range(4)})
     code = RATIO // 2 - 8
     bits.update({f"p{bit}": (code >> bit) & 1 for bit in range(3)})
     bits.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1})
     sources = [f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in bits.items()]
+    step = WHOLE_PROCESS_STEP.get(ctx.corner["process"], WHOLE_STEP)
 
     if reference is None:
         reference = ["Vref ref_source 0 0", "Vpfd_en pfd_en 0 0"]
@@ -465,21 +516,41 @@ def main_deck(ctx, band, state, reference, stop, title):
         *sources,
         *reference,
         f"Rref ref_source ref {SOURCE_OHMS}",
-        f"Vreset reset_source 0 PWL(0 {{vdd}} {_number(RELEASE)} {{vdd}} {_number(RELEASE + EDGE)} 0)",
+        f"Vreset reset_source 0 PWL(0 {{vdd}} {_number(release)} {{vdd}} {_number(release + EDGE)} 0)",
         f"Rreset reset_source div_rst {SOURCE_OHMS}",
         f"Xtop {ports} hurtleclk",
         "Cclkout clkout 0 20f",
-        *initial_lines(ctx, state),
+        *initial,
         # A shunt of 1 Gohm on every node lets the divider's dynamic nodes settle in the
         # operating point; it leaks 0.35 nA, 0.01 ps of phase error against the pump.
         ".option method=trap rshunt=1e9",
         ".control",
-        f"tran {_number(WHOLE_STEP / 4)} {_number(stop)} 0 {_number(WHOLE_STEP)}",
+        f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
         "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
+        *final_lines(saved),
         ".endc",
         ".end",
         ""])
+
+
+def final_lines(names):
+    """Control lines that print the last value of each node as state_0, state_1 and so on."""
+    if not names:
+        return []
+    lines = ["set numdgt=9", "let last = length(time) - 1"]
+    lines += [f"let state_{index} = v({name})[last]" for index, name in enumerate(names)]
+    labels = [f"state_{index}" for index in range(len(names))]
+    return lines + ["print " + " ".join(labels[k:k + 8]) for k in range(0, len(labels), 8)]
+
+
+def final_state(found, names, run):
+    """{node: last value} from a run's printed state_0, state_1 and so on."""
+    missing = [name for index, name in enumerate(names) if f"state_{index}" not in found]
+    if missing:
+        raise LoopError(f"{run} printed no last value of {', '.join(missing[:4])}"
+                        f"{' and more' if len(missing) > 4 else ''}")
+    return {name: found[f"state_{index}"] for index, name in enumerate(names)}
 
 
 CONTROLS = ("en", "band0", "band1", "band2", "band3", "band4", "trim0", "trim1", "trim2",
@@ -558,14 +629,31 @@ def initial_lines(ctx, state):
     # time constant the shunt moves it by some 10 uV in the run.
     held["xtop.xreplica.offset_gate"] = state["xtop.xreplica.filter_ref"]
 
-    # detector idle, divider in reset
-    held.update({f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")})
+    held.update(logic_idle(ctx))
+    guesses = {name: value for name, value in sorted(state.items()) if name not in held}
+    return _continued(".nodeset", guesses) + _continued(".ic", held)
+
+
+def logic_idle(ctx):
+    """Detector idle and divider in reset, one state of every latch."""
+    held = {f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")}
     held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
     held.update({"xtop.xpdiv.resync": ctx.vdd, "xtop.xpdiv.reset": ctx.vdd, "fdiv": 0.0, "cnt_tap": 0.0})
     held.update({f"xtop.xpdiv.{node}": 0.0 for node in ("out0", "out1", "out2", "mod0", "mod1", "mod2")})
+    return held
 
-    guesses = {name: value for name, value in sorted(state.items()) if name not in held}
-    return _continued(".nodeset", guesses) + _continued(".ic", held)
+
+def continued_lines(ctx, final, vctrl):
+    """Initial conditions that carry on from a probe's last state at a new control voltage.
+
+    Every analog node starts where the probe left it, the ring and the ILFD mid-swing, and
+    only the filter moves to vctrl. The detector and the divider start idle and in reset
+    as in a fresh start.
+    """
+    held = dict(final)
+    held.update({"xtop.vctrl": vctrl, "xtop.xlf.vc1": vctrl})
+    held.update(logic_idle(ctx))
+    return _continued(".ic", dict(sorted(held.items())))
 
 
 WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
@@ -573,14 +661,17 @@ WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
 
 def probe_run(ctx, band, vctrl, name):
     """The whole deck with the detector off: the ring's frequency at vctrl, from the last
-    STEADY_SPAN of the run, and its period drift there."""
+    STEADY_SPAN of the run, its period drift there, and the analog nodes' last values."""
     state = analog_state(ctx, band, vctrl, f"{name}_operating_point")
-    ctx.run(main_deck(ctx, band, state, None, PROBE_STOP, f"loop whole deck, ring frequency at {vctrl:.4f} V"),
-            name, PROBE_STOP * 1e9)
+    saved = sorted(state) + ["clkout"]
+    deck = main_deck(ctx, band, initial_lines(ctx, state), None, PROBE_STOP,
+                     f"loop whole deck, ring frequency at {vctrl:.4f} V", PROBE_RELEASE, saved)
+    final = final_state(ctx.run(deck, name, PROBE_STOP * 1e9), saved, name)
     data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
     ring = measure.edges(*data["ring"], 0.0)
     window = ring[ring >= PROBE_STOP - STEADY_SPAN]
-    return measure.frequency(window), measure.period_drift(ring, PROBE_STOP - STEADY_SPAN, PROBE_STOP)
+    return (measure.frequency(window), measure.period_drift(ring, PROBE_STOP - STEADY_SPAN, PROBE_STOP),
+            final)
 
 
 def captured_reference(ctx, offset):
@@ -614,13 +705,14 @@ def captured_reference(ctx, offset):
         ".ic v(seen)=0 v(elapsed)=0"]
 
 
-def locked_run(ctx, band, state, offset):
-    """The whole deck in lock, its first feedback edge `offset` after its reference edge:
-    CYCLES counted reference cycles and one more edge that leads by SIGN_OFFSET."""
+def locked_run(ctx, band, initial, offset):
+    """The whole deck in lock from the initial lines given, its first feedback edge `offset`
+    after its reference edge: CYCLES counted reference cycles and one more edge that leads
+    by SIGN_OFFSET."""
     threshold = ctx.vdd / 2
     name = "loop_locked"
     stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY
-    deck = main_deck(ctx, band, state, captured_reference(ctx, offset), stop, "loop whole deck, in lock")
+    deck = main_deck(ctx, band, initial, captured_reference(ctx, offset), stop, "loop whole deck, in lock")
     ctx.run(deck, name, stop * 1e9)
     data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
 
@@ -680,12 +772,12 @@ def whole_deck(ctx, fit, band):
 
     The whole deck runs a little off the oscillator bench's fit (it carries the real
     divider and buffers), so it starts where its own ring gives 7.0 GHz, from a probe
-    near that point and the fitted Kvco. Returns the locked run's figures and the lines
-    to print.
+    near that point and the fitted Kvco, and carries on from the probe's last state.
+    Returns the locked run's figures and the lines to print.
     """
     channel = CHANNEL_GHZ * 1e9
-    probe_vctrl = control_for(fit, channel / (1 - WHOLE_DECK_SLOWER))
-    probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_0")
+    probe_vctrl = control_for(fit, channel / (1 - WHOLE_DECK_SLOWER[ctx.corner["process"]]))
+    probed, probe_drift, final = probe_run(ctx, band, probe_vctrl, "loop_probe_0")
     fitted = float(np.interp(probe_vctrl, *zip(*fit)))
     lines = [f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
              f"({(probed / fitted - 1) * 100:+.3f} % against the fit, {(probed / channel - 1) * 100:+.3f} % "
@@ -694,15 +786,16 @@ def whole_deck(ctx, fit, band):
     whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
     if abs(probed / channel - 1) > PROBE_MISS:
         probe_vctrl = whole_vctrl
-        probed, probe_drift = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
+        probed, probe_drift, final = probe_run(ctx, band, probe_vctrl, "loop_probe_1")
         whole_vctrl = probe_vctrl + (channel - probed) / slope_at(fit, probe_vctrl)
         lines.append(f"  whole deck at {probe_vctrl:.4f} V: ring at {probed / 1e9:.4f} GHz "
                      f"({(probed / channel - 1) * 100:+.3f} % against the channel)")
         if abs(probed / channel - 1) > PROBE_MISS:
             raise LoopError(f"whole deck: the ring still runs {(probed / channel - 1) * 100:+.3f} % "
                             f"off the channel after a second probe")
-    lines.append(f"  whole deck started at {whole_vctrl:.5f} V, the first feedback edge on its reference edge")
-    result = locked_run(ctx, band, analog_state(ctx, band, whole_vctrl), 0.0)
+    lines.append(f"  whole deck started at {whole_vctrl:.5f} V from the probe's last state, "
+                 "the first feedback edge on its reference edge")
+    result = locked_run(ctx, band, continued_lines(ctx, final, whole_vctrl), 0.0)
     return result, lines
 
 
@@ -854,7 +947,12 @@ def run(ctx):
     band, searched = select_band(ctx)
     for candidate, value in sorted(searched.items()):
         print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
-    fit = fitted_tuning(ctx, band)
+
+    # the detector's reference chain beside the fit
+    with ThreadPoolExecutor(1) as pool:
+        delay = pool.submit(reference_delay, ctx)
+        fit = fitted_tuning(ctx, band)
+        ctx.reference_delay = delay.result()
     vctrl = control_for(fit, CHANNEL_GHZ * 1e9)
     gain = slope_at(fit, vctrl)
     print(f"  band {band}: {CHANNEL_GHZ} GHz at vctrl = {vctrl:.4f} V, "
@@ -864,7 +962,6 @@ def run(ctx):
     # given that seed's pump currents at the run's code and its detector's reset pulse,
     # so each comparison is against a run the model describes, except the seeded
     # detector's input skew, which the model lacks and which shows as a settled offset.
-    ctx.reference_delay = reference_delay(ctx)
     latency = behavioural_latency()
     with ThreadPoolExecutor(BRANCHES) as pool:
         whole = pool.submit(whole_deck, ctx, fit, band)

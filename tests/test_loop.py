@@ -163,6 +163,7 @@ def test_band_tuning_refuses_bad_points():
 class Corner:
     name = "tt"
     vdd = 0.7
+    corner = {"process": "tt"}
 
 
 def parameters_at(code, up, down):
@@ -241,3 +242,154 @@ def test_settled_offsets_refuse_a_missing_wave():
     data["ref"] = (data["ref"][0][:10], data["ref"][1][:10])
     with pytest.raises(loop.measure.MeasurementError):
         loop.settled_figures(data, 0.35)
+
+
+# Fit and whole deck
+
+def test_fit_points_centre_on_half_the_supply():
+    assert loop.fit_points(0.7) == pytest.approx([0.32, 0.335, 0.35, 0.365, 0.38])
+    assert loop.fit_points(0.665) == pytest.approx([0.3025, 0.3175, 0.3325, 0.3475, 0.3625])
+
+
+LAST_VALUES = """last values
+V1 in 0 1
+R1 in out 1k
+C1 out 0 1p
+X1 in 0 divider
+.subckt divider top bottom
+Rtop top mid 1k
+Rbottom mid bottom 3k
+.ends divider
+.ic v(out)=0
+.control
+tran 1p 3n
+{final}
+.endc
+.end
+"""
+
+
+def test_final_state_reads_each_node_last_value(tmp_path):
+    names = ["out", "x1.mid", "in"]
+    deck = LAST_VALUES.format(final="\n".join(loop.final_lines(names)))
+    found, _ = loop.spice.run(deck, tmp_path, "last", devices=False)
+    final = loop.final_state(found, names, "last")
+    assert final["out"] == pytest.approx(1 - np.exp(-3.0), rel=1e-4)
+    assert final["x1.mid"] == pytest.approx(0.75, rel=1e-6)
+    assert final["in"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_final_state_refuses_a_missing_value():
+    names = ["xtop.ph0", "xtop.ph3"]
+    assert loop.final_state({"state_0": 0.61, "state_1": 0.39}, names, "probe") == {"xtop.ph0": 0.61, "xtop.ph3": 0.39}
+    with pytest.raises(loop.LoopError):
+        loop.final_state({"state_0": 0.61}, names, "probe")
+    with pytest.raises(loop.LoopError):
+        loop.final_state({}, names, "probe")
+    assert loop.final_lines([]) == []
+
+
+def initial_values(lines):
+    values = {}
+    for line in lines:
+        assert line.startswith((".ic ", "+ "))
+        for item in line.split()[1:]:
+            name, value = item.split("=")
+            values[name[2:-1]] = float(value)
+    return values
+
+
+def test_continued_state_moves_only_the_filter_and_resets_the_logic():
+    final = {"xtop.vctrl": 0.3452, "xtop.xlf.vc1": 0.3451, "xtop.ph0": 0.6123, "xtop.ph3": 0.4011,
+             "xtop.xpdiv.out0": 0.7, "xtop.xpfd.ulatch": 0.0, "clkout": 0.05}
+    values = initial_values(loop.continued_lines(Corner, final, 0.3461))
+    assert values["xtop.vctrl"] == pytest.approx(0.3461)
+    assert values["xtop.xlf.vc1"] == pytest.approx(0.3461)
+    assert values["xtop.ph0"] == pytest.approx(0.6123) and values["xtop.ph3"] == pytest.approx(0.4011)
+    assert values["clkout"] == pytest.approx(0.05)
+    assert values["xtop.xpdiv.out0"] == 0.0 and values["xtop.xpdiv.reset"] == pytest.approx(0.7)
+    assert values["xtop.xpfd.ulatch"] == pytest.approx(0.7) and values["xtop.xpfd.ulatchb"] == 0.0
+
+
+class Deck(Corner):
+    def preamble(self, title):
+        return f"{title}\n"
+
+
+def test_main_deck_releases_the_divider_and_prints_the_saved_nodes():
+    deck = loop.main_deck(Deck(), 26, [".ic v(xtop.ph0)=0.6"], None, 5e-9, "probe", 2e-9, ["xtop.ph0", "clkout"])
+    assert "PWL(0 {vdd} 2e-09 {vdd} 2.02e-09 0)" in deck
+    assert "let state_0 = v(xtop.ph0)[last]" in deck and "let state_1 = v(clkout)[last]" in deck
+    assert "print state_0 state_1" in deck
+    assert deck.index(".ic v(xtop.ph0)=0.6") < deck.index(".control")
+    plain = loop.main_deck(Deck(), 26, [], None, 5e-9, "locked")
+    assert f"PWL(0 {{vdd}} {loop.RELEASE:.9g} {{vdd}}" in plain and "state_0" not in plain
+
+
+class FastDeck(Deck):
+    corner = {"process": "ff"}
+
+
+def test_main_deck_steps_finer_at_ff():
+    assert "tran 1.05e-12 5e-09 0 4.2e-12" in loop.main_deck(Deck(), 26, [], None, 5e-9, "locked")
+    assert "tran 7e-13 5e-09 0 2.8e-12" in loop.main_deck(FastDeck(), 26, [], None, 5e-9, "locked")
+
+
+# Band search
+
+def band_law(channel_band, step=0.04, cube=0.0):
+    """f in GHz at vmid of each band: the channel 7 GHz at the fractional band
+    channel_band, each band `step` faster, the period bent by `cube` per band cubed."""
+    def frequency(band):
+        offset = band - channel_band
+        return 7.0 / (1 - step * offset + cube * offset ** 3)
+    return frequency
+
+
+def searched(monkeypatch, law, channel_ghz=7.0):
+    runs = []
+
+    def tuning(ctx, band, points):
+        assert points == [0.35]
+        runs.append(band)
+        return [(0.35, law(band))]
+
+    monkeypatch.setattr(loop.oscillator, "tuning", tuning)
+    best, measured = loop.select_band(Corner, channel_ghz)
+    assert sorted(runs) == sorted(set(runs)) == sorted(measured)
+    return best, measured
+
+
+def test_band_search_takes_the_nearer_of_the_bracketing_bands(monkeypatch):
+    for channel_band, best in ((25.4, 25), (25.6, 26), (20.2, 20), (29.7, 30), (18.9, 19)):
+        found, measured = searched(monkeypatch, band_law(channel_band))
+        assert found == best
+        assert measured[int(channel_band)] <= 7.0 < measured[int(channel_band) + 1]
+        assert len(measured) == 5
+
+
+def test_band_search_steps_past_a_poor_prediction(monkeypatch):
+    for cube, predicted in ((2e-4, 17), (-2e-4, 19)):
+        law = band_law(18.3, cube=cube)
+        assert loop.predicted_band({band: law(band) for band in loop.SEARCH_ANCHORS}, 7.0, 32) == predicted
+        found, measured = searched(monkeypatch, law)
+        assert found == 18
+        assert law(18) <= 7.0 < law(19)
+        assert {18, 19} <= set(measured) and len(measured) == 6
+
+
+def test_band_search_ends_at_the_range(monkeypatch):
+    assert searched(monkeypatch, band_law(33.0))[0] == 31
+    assert searched(monkeypatch, band_law(-3.0, step=0.01))[0] == 0
+
+
+def test_predicted_band_follows_a_quadratic_period():
+    measured = {band: 7.0 / (1 - 0.04 * (band - 25.5) + 0.001 * (band - 25.5) ** 2) for band in (16, 24, 31)}
+    assert loop.predicted_band(measured, 7.0, 32) == 25
+    assert loop.predicted_band(measured, 7.0 * 1.0401, 32) == 26
+    assert loop.predicted_band(measured, 100.0, 32) == 30
+    assert loop.predicted_band(measured, 0.1, 32) == 0
+    with pytest.raises(loop.LoopError):
+        loop.predicted_band({16: 5.0, 24: 6.5}, 7.0, 32)
+    with pytest.raises(loop.LoopError):
+        loop.predicted_band({16: 5.0, 24: 6.5, 31: float("nan")}, 7.0, 32)
