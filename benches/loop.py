@@ -109,7 +109,7 @@ STEP = 1e-12
 # but the probes and the locked run share the step, so the run still starts in lock. At
 # ff and 4.2 ps the detector's input chains undershot by 50 mV and the run stopped on
 # fdivn at a falling reference edge, with trap, with trtol=1 and with Gear. They undershoot
-# by 28 mV at ff and 2.8 ps, 26 mV at tt and 14 mV at ss_hot with 4.2 ps.
+# by 31 mV at ff and 2.8 ps, 27 mV at tt and 15 mV at ss_hot with 4.2 ps.
 WHOLE_STEP = 4.2e-12
 WHOLE_PROCESS_STEP = {"ff": 2.8e-12}
 

@@ -78,9 +78,10 @@ means no test or run of the project shows the case today.
        N = 28, with the model's divider honouring div_rst; div_rst changes only
        on reference edges, no fdiv edge comes while it is set, and the loop
        locks. The reset test holds fdiv and cnt_tap at 0. The ``loop`` bench's
-       whole deck still releases div_rst at 8 ns with the reference idle,
-       because the reference is placed from the first feedback edge so that
-       the run starts in lock.
+       whole deck still releases div_rst with the reference idle (at 8 ns in
+       its probe and 1 ns into the locked run, which carries on from the
+       probe's last state), because the reference is placed from the first
+       feedback edge so that the run starts in lock.
    * - R8
      - A loop railed 0.5 % off reads the right count in 92 % of windows.
      - serious

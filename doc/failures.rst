@@ -202,6 +202,63 @@ whole-deck locked run (54.5 ns of about 300 devices at 2.8 ps steps) alone takes
 250 to 330, and the band search and fit about 140. The CI run's figures are in
 the review table (R10).
 
+Loop bench's whole deck restarted from the operating point
+----------------------------------------------------------
+
+The whole deck's probe and its locked run each started from the analog
+operating point, and the locked run spent 8 ns in start-up before the divider's
+release. The ring was still slowing when the probe read it: at tt and 2.8 ps
+steps it ran 7.0102 GHz at 1 ns, 7.0006 GHz at 10 ns and settled near
+6.9990 GHz after 16 ns of the locked run, so the locked run's offsets grew by
+about 0.5 ps a cycle (−0.6 to 4.5 ps). A run carried on from the probe's last
+state showed the cause in the slow nodes. The ILFD's injection gate sat up to
+5 mV above vbn and drew current into it through Rinject, and the idle band
+plates of bits 3 and 4 (200 kΩ with 45 and 90 fF) still moved by about 60 mV
+over the 21 ns after the probe (from −90 to −26 mV on one). Over that span the
+ring lost another 1.4 MHz. A kick of 10 mV instead of 100 mV, and a kick of
+20 mV with ph2, ph4, ph5 and the ILFD's inner nodes held at their DC, slowed
+the ring by 8.5 and 9.5 MHz from 2 to 10 ns against 7.0 MHz (4.2 ps steps), and
+a bleed of the idle plates to vss for the first 3 ns sped the ring to
+7.48 GHz while it was on and left the same course after it.
+
+The locked run now carries on from the probe's last state. Every analog node
+starts where the probe ended and the filter at the new control voltage, with
+the divider in reset and the detector idle, and the divider is released after
+1 ns.
+The course after the probe is the same as before, so its offsets read as they
+did (−1.7 to 4.8 ps at tt and 2.8 ps) and the run is 47.5 ns instead of
+54.5 ns. The whole deck now steps at 4.2 ps at tt and ss_hot, with its own
+calibration of where the probe goes, 0.52 and 0.48 % below the oscillator
+bench's fit. At ff_cold and 4.2 ps the run stopped at the third or fourth
+falling reference edge on fdivn with a vanishing step, with trap, with
+trtol=1 and with Gear, and at 5.6 ps the probe stopped on ref at 0.25 ns, so
+ff_cold keeps 2.8 ps. The detector's input chains undershoot by 28 to 31 mV
+at ff_cold and 2.8 ps, 25 to 27 mV at tt and 14 to 15 mV at ss_hot with
+4.2 ps, and 50 to 54 mV at ff_cold with 4.2 ps. The offsets scatter about
+their smooth course by up to 0.9 ps at tt and 0.3 ps at ss_hot with 4.2 ps,
+against 0.2 and 0.1 ps with 2.8 ps, and by 1.3 ps at tt with 5.6 ps.
+
+The fit for the behavioural oscillator takes five points over vdd/2 ± 30 mV
+instead of nine over the control range, since the settling runs' vctrl stays
+within 2 mV of the channel's. The model's tuning law then puts the channel
+where the run's oscillator has it (0.3354 V at ss_hot against 0.3384 V from
+the nine points), and the model error moved from 2.85, 2.51 and 4.16 % to
+3.04, 1.15 and 4.19 % at tt, ss_hot and ff_cold. The band search runs bands
+16, 24 and 31 together, then the two bands around the channel by a period
+quadratic in the band code, then single steps, in two or three rounds of
+four to six decks instead of five decks one after another.
+
+With these the loop bench took 1,037, 1,074 and 1,390 CPU seconds at tt,
+ss_hot and ff_cold on a machine shared with other runs, against 1,399 (tt, on
+the same machine) and 1,344 and 1,392 (ss_hot and ff_cold, CI run of
+a991f9f). The same settling run took 224 to 284 CPU seconds between runs, so
+the time points say more: the locked run has 11,326 of them at tt and ss_hot
+and 16,980 at ff_cold against 19,480, and the probe 2,636 at tt and ss_hot
+against 3,944. The chain of runs one after another (band search, fit, probe
+and locked run) is now about 490 CPU seconds at tt against about 860. The
+settling runs (two of 224 to 311 CPU seconds) were not changed, so the bench
+stays above 1,000 CPU seconds a corner.
+
 CI over 30 minutes
 ------------------
 

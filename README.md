@@ -66,8 +66,8 @@ oscillator and dividers fitted to the oscillator at the same corner) start
 the detector and the pump at icp code 2, one with seed mc2 at code 1 (75 %).
 Each is compared with the model given that seed's pump currents and reset
 pulse. The whole transistor deck runs ten reference cycles in lock and an
-eleventh edge 20 ps early, after a short probe finds where its own ring gives
-7.0 GHz.
+eleventh edge 20 ps early. It carries on from the last state of a short probe
+that finds where its own ring gives 7.0 GHz.
 
 | bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold) |
 |---|---|---|
