@@ -421,27 +421,53 @@ TUNING_DEGREE = 3
 LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
 
 
-def select_band(ctx, channel_ghz=7.0):
-    """Successive approximation of the band at vmid against the channel, then the nearer neighbour.
+# The 7.0 GHz channel's band lies between 20 and 30 at the corners
+SEARCH_ANCHORS = (16, 24, 31)
 
-    Returns the band and {band: GHz at vmid} of every band tried.
+
+def select_band(ctx, channel_ghz=7.0):
+    """The band nearest the channel at vmid, and {band: f in GHz} of the bands measured.
+
+    The anchor bands run together, then the two bands around the channel that a period
+    quadratic in the band code predicts, then single steps until two neighbouring bands
+    bracket the channel. The nearer of the two is taken, as the logic's search would.
     """
     middle = ctx.vdd / 2
     cache = {}
 
-    def frequency(band):
-        if band not in cache:
-            cache[band] = tuning(ctx, band, [middle])[0][1]
-        return cache[band]
+    def measure_bands(bands):
+        bands = [band for band in dict.fromkeys(bands) if band not in cache]
+        if not bands:
+            return
+        with ThreadPoolExecutor(len(bands)) as pool:
+            found = pool.map(lambda band: tuning(ctx, band, [middle])[0][1], bands)
+            cache.update(zip(bands, found))
 
-    band = 0
-    for bit in range(4, -1, -1):
-        trial = band | (1 << bit)
-        if frequency(trial) <= channel_ghz:
-            band = trial
-    neighbours = [candidate for candidate in (band, band + 1) if candidate < BANDS]
-    best = min(neighbours, key=lambda candidate: abs(frequency(candidate) - channel_ghz))
+    measure_bands(SEARCH_ANCHORS)
+    low = predicted_band(cache, channel_ghz, BANDS)
+    while True:
+        measure_bands([low, low + 1])
+        if cache[low] > channel_ghz and low > 0:
+            low -= 1
+        elif cache[low + 1] <= channel_ghz and low + 2 < BANDS:
+            low += 1
+        else:
+            break
+    best = min((low, low + 1), key=lambda band: abs(cache[band] - channel_ghz))
     return best, cache
+
+
+def predicted_band(measured, channel_ghz, bands):
+    """The band just below the channel by a period quadratic in the band code through the
+    measured {band: f in GHz}, kept between 0 and bands - 2."""
+    codes = np.array(sorted(measured), dtype=float)
+    periods = np.array([1 / measured[band] for band in sorted(measured)])
+    if codes.size < 3 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise BlockError(f"the band search needs three measured bands with positive f, not {measured}")
+    law = np.polyfit(codes, periods, 2)
+    grid = np.linspace(0, bands - 1, 64 * (bands - 1) + 1)
+    crossing = grid[int(np.argmin(np.abs(np.polyval(law, grid) - 1 / channel_ghz)))]
+    return int(min(max(math.floor(crossing), 0), bands - 2))
 
 
 def tuning_controls(vdd, count=CONTROL_POINTS):

@@ -459,3 +459,67 @@ def test_case_file_reads_back_with_its_sources(corner):
     assert 0.9 < parameters.ilfd.ratio < 1.1
     assert 0.004 < parameters.ilfd.trim_step < 0.03
     assert 3.5e9 < parameters.tuning.frequency(parameters.vdd / 2, 31)
+
+
+# Band search
+
+class SearchCorner:
+    vdd = 0.7
+
+
+def band_law(channel_band, step=0.04, cube=0.0):
+    """f in GHz at vmid of each band: the channel 7 GHz at the fractional band
+    channel_band, each band `step` faster, the period bent by `cube` per band cubed."""
+    def frequency(band):
+        offset = band - channel_band
+        return 7.0 / (1 - step * offset + cube * offset ** 3)
+    return frequency
+
+
+def searched(monkeypatch, law, channel_ghz=7.0):
+    runs = []
+
+    def tuning(ctx, band, points):
+        assert points == [0.35]
+        runs.append(band)
+        return [(0.35, law(band))]
+
+    monkeypatch.setattr(measurements, "tuning", tuning)
+    best, measured = measurements.select_band(SearchCorner, channel_ghz)
+    assert sorted(runs) == sorted(set(runs)) == sorted(measured)
+    return best, measured
+
+
+def test_band_search_takes_the_nearer_of_the_bracketing_bands(monkeypatch):
+    for channel_band, best in ((25.4, 25), (25.6, 26), (20.2, 20), (29.7, 30), (18.9, 19)):
+        found, measured = searched(monkeypatch, band_law(channel_band))
+        assert found == best
+        assert measured[int(channel_band)] <= 7.0 < measured[int(channel_band) + 1]
+        assert len(measured) == 5
+
+
+def test_band_search_steps_past_a_poor_prediction(monkeypatch):
+    for cube, predicted in ((2e-4, 17), (-2e-4, 19)):
+        law = band_law(18.3, cube=cube)
+        assert measurements.predicted_band({band: law(band) for band in measurements.SEARCH_ANCHORS}, 7.0, 32) == predicted
+        found, measured = searched(monkeypatch, law)
+        assert found == 18
+        assert law(18) <= 7.0 < law(19)
+        assert {18, 19} <= set(measured) and len(measured) == 6
+
+
+def test_band_search_ends_at_the_range(monkeypatch):
+    assert searched(monkeypatch, band_law(33.0))[0] == 31
+    assert searched(monkeypatch, band_law(-3.0, step=0.01))[0] == 0
+
+
+def test_predicted_band_follows_a_quadratic_period():
+    measured = {band: 7.0 / (1 - 0.04 * (band - 25.5) + 0.001 * (band - 25.5) ** 2) for band in (16, 24, 31)}
+    assert measurements.predicted_band(measured, 7.0, 32) == 25
+    assert measurements.predicted_band(measured, 7.0 * 1.0401, 32) == 26
+    assert measurements.predicted_band(measured, 100.0, 32) == 30
+    assert measurements.predicted_band(measured, 0.1, 32) == 0
+    with pytest.raises(measurements.BlockError):
+        measurements.predicted_band({16: 5.0, 24: 6.5}, 7.0, 32)
+    with pytest.raises(measurements.BlockError):
+        measurements.predicted_band({16: 5.0, 24: 6.5, 31: float("nan")}, 7.0, 32)
