@@ -28,9 +28,10 @@ EDGE = 20e-12
 ENABLE_LEAD = REFERENCE / 4
 
 # settling run
-# The loop's slowest tail (about R1 C1) has 0.05 ps left at 900 ns: the last 20 cycles
-# read 0.05 ps more than at 1 us at ss_hot, 0.01 ps at tt and none at ff_cold.
-SETTLE_STOP = 0.9e-6
+# The loop's slowest tail (about R1 C1, 180 ns at ss_hot) leaves the last 20 cycles at
+# 600 ns within 0.6 ps of a 900 ns run at ss_hot, 0.2 ps at tt and 0.01 ps at ff_cold,
+# and drifting by 0.42 ps at most, against the 2 ps that lock allows.
+SETTLE_STOP = 0.6e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
 SETTLED_CYCLES = 20
@@ -153,9 +154,10 @@ def fit_points(vdd):
     return [vdd / 2 + offset for offset in np.linspace(-FIT_SPAN / 2, FIT_SPAN / 2, FIT_POINTS)]
 
 
-def fitted_tuning(ctx, band):
+def fitted_tuning(ctx, band, middle_ghz):
     points = fit_points(ctx.vdd)
-    fit = measurements.tuning(ctx, band, points)
+    slowest = measurements.period_bound(middle_ghz, points[0], ctx.vdd / 2)
+    fit = measurements.tuning(ctx, band, points, slowest)
     frequencies = [value for _, value in fit]
     if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
         raise LoopError(f"band {band} does not rise monotonically with vctrl: {frequencies}")
@@ -888,7 +890,7 @@ def run(ctx):
     # the detector's reference chain beside the fit
     with ThreadPoolExecutor(1) as pool:
         delay = pool.submit(reference_delay, ctx)
-        fit = fitted_tuning(ctx, band)
+        fit = fitted_tuning(ctx, band, searched[band])
         ctx.reference_delay = delay.result()
     vctrl = control_for(fit, CHANNEL_GHZ * 1e9)
     gain = slope_at(fit, vctrl)

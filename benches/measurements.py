@@ -421,8 +421,11 @@ TUNING_DEGREE = 3
 LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
 
 
-# The 7.0 GHz channel's band lies between 20 and 30 at the corners
+# The 7.0 GHz channel's band lies between 20 and 30 at the corners. After the anchors
+# each band's first point is sized from the anchors' quadratic period with 15 % to spare,
+# and a span that still falls short runs again blind.
 SEARCH_ANCHORS = (16, 24, 31)
+SEARCH_SPARE = 1.15
 
 
 def select_band(ctx, channel_ghz=7.0):
@@ -435,18 +438,25 @@ def select_band(ctx, channel_ghz=7.0):
     middle = ctx.vdd / 2
     cache = {}
 
-    def measure_bands(bands):
+    def measure_bands(bands, anchors=None):
         bands = [band for band in dict.fromkeys(bands) if band not in cache]
         if not bands:
             return
+
+        def one(band):
+            slowest = None
+            if anchors:
+                slowest = SEARCH_SPARE * slowest_period(anchors, band, middle, middle)
+            return tuning(ctx, band, [middle], slowest)[0][1]
+
         with ThreadPoolExecutor(len(bands)) as pool:
-            found = pool.map(lambda band: tuning(ctx, band, [middle])[0][1], bands)
-            cache.update(zip(bands, found))
+            cache.update(zip(bands, pool.map(one, bands)))
 
     measure_bands(SEARCH_ANCHORS)
+    anchors = {band: 1e-9 / cache[band] for band in SEARCH_ANCHORS}
     low = predicted_band(cache, channel_ghz, BANDS)
     while True:
-        measure_bands([low, low + 1])
+        measure_bands([low, low + 1], anchors)
         if cache[low] > channel_ghz and low > 0:
             low -= 1
         elif cache[low + 1] <= channel_ghz and low + 2 < BANDS:
@@ -503,6 +513,13 @@ def band_span(periods, low_hz=LOWEST_HZ, high_hz=HIGHEST_HZ, margin=SPAN_MARGIN,
     low = max(0, math.floor(ends[0]) - margin)
     high = min(bands - 1, math.ceil(ends[1]) + margin)
     return low, high
+
+
+def period_bound(frequency_ghz, vctrl, middle):
+    """Longest period (s) a band can have at vctrl, from its frequency at vmid (GHz)."""
+    if not (isinstance(frequency_ghz, float) and math.isfinite(frequency_ghz) and frequency_ghz > 0):
+        raise ValueError(f"bad frequency {frequency_ghz!r}")
+    return 1e-9 / frequency_ghz * math.exp(FASTEST_GAIN * max(0.0, middle - vctrl))
 
 
 def slowest_period(periods, band, vctrl, middle):

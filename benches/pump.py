@@ -12,7 +12,8 @@ import numpy as np
 
 import mismatch as mismatch_draw
 from measurements import (KVCO_STEP, REPLICA_BIAS_LOAD, TOP, code_levels, control_points, overlap_width,
-                          pump_currents, pump_deck, pump_state, select_band, top_filter, tuning)
+                          period_bound, pump_currents, pump_deck, pump_state, select_band, top_filter,
+                          tuning)
 from model import measure
 from model.pll import REFERENCE_HZ
 
@@ -558,7 +559,8 @@ def oscillator_gain(ctx):
     centre = middle + (CHANNEL_HZ / 1e9 / searched[band] - 1) / GUESS_KVCO_PER_V
     for attempt in range(2):
         controls = [centre - KVCO_STEP, centre + KVCO_STEP]
-        points = [(vctrl, frequency * 1e9) for vctrl, frequency in tuning(ctx, band, controls)]
+        slowest = period_bound(searched[band], controls[0], middle)
+        points = [(vctrl, frequency * 1e9) for vctrl, frequency in tuning(ctx, band, controls, slowest)]
         vctrl, kvco = channel_point(points)
         if controls[0] - KVCO_STEP / 2 <= vctrl <= controls[1] + KVCO_STEP / 2:
             break

@@ -476,11 +476,14 @@ def band_law(channel_band, step=0.04, cube=0.0):
     return frequency
 
 
-def searched(monkeypatch, law, channel_ghz=7.0):
+def searched(monkeypatch, law, channel_ghz=7.0, spans=None):
     runs = []
 
-    def tuning(ctx, band, points):
+    def tuning(ctx, band, points, slowest=None):
         assert points == [0.35]
+        assert (slowest is None) == (band in measurements.SEARCH_ANCHORS)
+        if spans is not None:
+            spans[band] = slowest
         runs.append(band)
         return [(0.35, law(band))]
 
@@ -523,3 +526,24 @@ def test_predicted_band_follows_a_quadratic_period():
         measurements.predicted_band({16: 5.0, 24: 6.5}, 7.0, 32)
     with pytest.raises(measurements.BlockError):
         measurements.predicted_band({16: 5.0, 24: 6.5, 31: float("nan")}, 7.0, 32)
+
+
+def test_band_search_sizes_later_bands_with_room_to_spare(monkeypatch):
+    spans = {}
+    law = band_law(25.4, cube=2e-4)
+    searched(monkeypatch, law, spans=spans)
+    for band, slowest in spans.items():
+        if slowest is not None:
+            assert 1.05 < slowest * law(band) * 1e9 < 1.3
+
+
+def test_period_bound_allows_the_fastest_gain_below_vmid_only():
+    middle = 0.35
+    assert measurements.period_bound(5.0, middle + 0.1, middle) == pytest.approx(0.2e-9)
+    below = measurements.period_bound(5.0, middle - 0.2, middle)
+    assert below == pytest.approx(0.2e-9 * math.exp(measurements.FASTEST_GAIN * 0.2))
+    assert below > measurements.period_bound(10.0, middle - 0.2, middle) * 1.9
+    for bad in (0.0, -5.0, float("nan"), 5):
+        with pytest.raises(ValueError):
+            measurements.period_bound(bad, middle, middle)
+
