@@ -37,9 +37,10 @@ LONGEST_STEP = 10e-12
 STOP_PERIODS = (LAST_RISE + 1) * 1.08
 
 # tuning() waits this long before its three periods instead, and steps finer, so its
-# points carry no start-up or step error; the oscillator bench reads up to 1 % low
-# against it, and its Kvco/f within 1 %.
-TUNING_SETTLE = 2.5e-9
+# points carry little start-up or step error; the oscillator bench reads up to 1 % low
+# against it, and its Kvco/f within 1 %. At 1.5 ns bands 8 and 29 at tt and ss_hot read
+# at most 0.05 % above a 2.5 ns wait, for a fifth less CPU.
+TUNING_SETTLE = 1.5e-9
 TUNING_STEPS_PER_PERIOD = 50
 TUNING_BLIND_SPAN = 4.5e-9
 TUNING_STOP_PERIODS = (LAST_RISE - FIRST_RISE + 2) * 1.08
