@@ -345,8 +345,8 @@ def test_ring_deck_sizes_only_the_first_span():
     settle = measurements.TUNING_SETTLE
     blind = measurements.ring_deck(DeckContext(), 8, points, settle=settle)
     sized = measurements.ring_deck(DeckContext(), 8, points, settle=settle, first_period=500e-12)
-    assert tran_lines(blind)[0] == "tran 7.5e-13 7e-09 0 3e-12"
-    assert tran_lines(sized)[0] == "tran 7.5e-13 5.2e-09 0 3e-12"
+    assert tran_lines(blind)[0] == "tran 7.5e-13 6e-09 0 3e-12"
+    assert tran_lines(sized)[0] == "tran 7.5e-13 4.2e-09 0 3e-12"
     assert blind.replace(tran_lines(blind)[0], "") == sized.replace(tran_lines(sized)[0], "")
 
 
@@ -375,7 +375,7 @@ def test_tuning_runs_a_short_first_span_again_blind(tmp_path, monkeypatch):
 
     monkeypatch.setattr(measurements, "run_decks", run_decks)
     assert measurements.tuning(ctx, 8, [0.35], 100e-12) == [(0.35, pytest.approx(5.0))]
-    assert spans == ["3.04e-09", "7e-09"]
+    assert spans == ["2.04e-09", "6e-09"]
 
 
 def test_tuning_raises_any_other_failure(tmp_path, monkeypatch):
