@@ -48,13 +48,27 @@ HARMONICS = 3
 # step is set from the oscillator's frequency at the span end. Near an edge the divider
 # can slip a cycle before it pulls in from free running, and its phase then rings (band
 # 13, vhi, ss_hot settled within 0.01 cycles after 11 cycles in a 40-cycle run), so the
-# first lock gets LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
+# first lock gets up to LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
+# After the kick only the first free-running period stands out (0.1 to 0.7 % long at tt),
+# and each later one lies within 0.05 % of the mean, so the mean starts at FREE_SETTLE.
 STEPS_PER_INJECTION = 22
-FREE_SETTLE = 4
+FREE_SETTLE = 2
 FREE_WINDOW = 5
 LOCK_SPAN = 16
 RELOCK_SPAN = 12
 STEP_SPAN = 3.5
+
+# Spans that end early
+# The run pauses at the end of each span and reads the divider's phase against the
+# injection there. A lock or relock span ends at the first whole cycle from LOCK_LEAST on
+# at which each of the last LOCK_JUDGED drifts is below LOCK_QUIET, which at tt comes
+# after five or six cycles and at ss_hot, vhi after up to thirteen. A side of the
+# staircase ends after its first step whose drifts exceed the lock rule's bounds by
+# DECISION_MARGIN, since the edge is never read beyond that step. Both decisions are
+# stricter than the rule applied to the wave afterwards, which stays the verdict.
+LOCK_LEAST = 5
+LOCK_QUIET = 0.005
+DECISION_MARGIN = 0.005
 
 # Locking range
 # From lock at the oscillator's frequency the injection steps outwards through OFFSETS
@@ -241,6 +255,20 @@ def lock_verdict(rises, injection, start, stop, judged=LOCK_JUDGED):
     return bool(abs(last + before) < LOCK_DRIFT or settling), float(last)
 
 
+def side_verdicts(result, side, count):
+    """Lock verdicts of one side's count steps, those the run left out read as lost.
+
+    The run leaves out the steps after one it judged lost, and that step must read as
+    lost here too, or the edge is unknown.
+    """
+    verdicts = [result[f"{side}{index}"] for index in range(count) if f"{side}{index}" in result]
+    if any(f"{side}{index}" in result for index in range(len(verdicts), count)):
+        raise DividerError(f"the {side} steps that ran are not the first {len(verdicts)}")
+    if len(verdicts) < count and all(verdicts):
+        raise DividerError(f"the run left out {side} steps after {len(verdicts)} locked ones")
+    return verdicts + [False] * (count - len(verdicts))
+
+
 def staircase_edge(verdicts, offsets, frequency):
     """(edge, bracket) from the lock verdicts of the steps outwards from frequency.
 
@@ -406,10 +434,13 @@ def schedule(f_vco, free_only=False):
 
 
 def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
-    """The mismatched ILFD alone on the ring's bias, fed the ring's ph1 waveform."""
+    """The mismatched ILFD alone on the ring's bias, fed the ring's ph1 waveform.
+
+    spans is the whole schedule; a run with more than the free span pauses at the end of
+    each span and may end a lock span or a side of the staircase early.
+    """
     band = case["band"]
     levels = {0: "0", 1: "{vdd}"}
-    stop = spans[-1][2]
     lines = [ctx.preamble(f"divider band {band} seed {case['seed']} trim {trim}").rstrip("\n"),
              library["text"].rstrip("\n"),
              "Vilfd vdd_ilfd 0 {vdd}",
@@ -422,47 +453,179 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
     lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
               for bit, level in enumerate(_bits(trim & 15, 4))]
 
-    # injection: the ring's waveform on a phase-continuous frequency schedule
+    # injection: the ring's waveform on the integral of a frequency the run sets span by span
     if len(spans) == 1:
         lines.append("Vinj_en inj_en 0 0")
     else:
         rise = spans[1][1]
         lines.append(f"Vinj_en inj_en 0 pwl(0 0 {rise - 5e-12:.6e} 0 {rise + 5e-12:.6e} {{vdd}})")
-    points, phase = ["0 0"], 0.0
-    for _, start, end, frequency in spans:
-        phase += frequency * (end - start)
-        points.append(f"{end:.6e} {phase:.9e}")
-    lines.append(f"Vphase phase 0 pwl({' '.join(points)})")
+    lines += phase_lines(spans[0][3])
     terms = " + ".join(f"{amplitude:.5f}*cos({order}*6.283185307*v(phase)+{angle:.4f})"
                        for order, (amplitude, angle) in enumerate(ring["terms"], 1))
     lines.append(f"Binj inj 0 V = {ring['mean']:.5f} + {terms}")
     lines.append(measurements.kick(ctx, band, "Ikick", "xilfd.ring1n", "xilfd.ring1p"))
 
-    # A retry after a numerical abort runs Gear with the step capped as in the oscillator
-    # bench, which carried band 0 at vlo past a 'timestep too small' on a ring node at tt.
-    step = 1 / (spans[0][3] * STEPS_PER_INJECTION)
+    # The step is capped as in the oscillator bench. Without the cap 9 of the 12 runs whose
+    # step exceeded it (vlo of the lower bands) stopped with 'timestep too small' where trap
+    # stepped across the buffer's CMOS edges, at ff_cold even at 13 ps. A retry after a
+    # numerical abort runs Gear.
+    step = min(1 / (spans[0][3] * STEPS_PER_INJECTION), measurements.LONGEST_STEP)
     method = "trap"
     if attempt:
-        step = min(step, measurements.LONGEST_STEP) * measurements.RETRY_STEP ** (attempt - 1)
+        step *= measurements.RETRY_STEP ** (attempt - 1)
         method = "gear"
     lines += ["", f".option method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
-              "let divider = v(outp) - v(outn)", "let cycles = v(phase)",
-              "linearize divider cycles", f"wrdata {WAVE} divider cycles", ".endc", ".end", ""]
+              "set numdgt=12"]
+    lines += run_control(spans, step)
+    lines += ["let divider = v(outp) - v(outn)", "let cycles = v(phase)",
+              f"wrdata {WAVE} divider cycles", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _gigahertz(frequency):
+    return f"{frequency / 1e9:.9f}"
+
+
+def phase_lines(frequency):
+    """Node phase, the injection's phase in cycles, at a frequency the run can alter."""
+    # The phase starts at zero after the operating point, so its current waits for time
+    # to pass zero. An .ic on it would be applied again at every resume, and that jolt
+    # stopped runs with 'timestep too small' at ff_cold.
+    return [f"Vfrequency frequency 0 {_gigahertz(frequency)}",
+            "Bphase 0 phase I = v(frequency) * u(time - 1e-18)", "Cphase phase 0 1n",
+            "Rphase phase 0 1e12"]
+
+
+def run_control(spans, step):
+    """Control lines that run the spans, print where each ended and leave the run paused.
+
+    The free span runs whole. Each later span sets the injection's frequency, runs to its
+    planned length and is judged from the rises so far; a lock span may end early once
+    quiet and a side of the staircase ends after its first clearly lost step.
+    """
+    if spans[0][0] != "free":
+        raise ValueError("the first span must be the free-running one")
+    # room for each pause to land a step late
+    stop = spans[-1][2] + 2 * step * len(spans)
+    lines = [f"stop when time > {spans[0][2]:.9e}",
+             f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
+             "let span_now = time[length(time) - 1]", "let span_free = span_now", "print span_free"]
+    for name, start, end, frequency in spans[1:]:
+        cycles = round((end - start) * frequency / 2, 6)
+        period = 2 / frequency
+        lines.append(f"alter vfrequency dc = {_gigahertz(frequency)}")
+        if name in ("lock", "relock"):
+            lines += ["let span_start = span_now", "let settled = 0"]
+            for count in range(min(LOCK_LEAST, int(cycles)), int(cycles) + 1):
+                lines += ["if settled = 0"] + _pause(f"span_start + {count * period:.9e}")
+                lines += _rises(LOCK_JUDGED + 1) + _quiet("settled") + ["end"]
+            lines += [f"let span_{name} = span_now", f"print span_{name}", "let stepping = 1"]
+        else:
+            lines[-1:] = ["if stepping = 1", lines[-1], "let span_start = span_now"]
+            lines += _pause(f"span_start + {cycles * period:.9e}")
+            lines += _rises(JUDGED + 1) + _lost("stepping")
+            lines += [f"let span_{name} = span_now", f"print span_{name}", "end"]
+    return lines
+
+
+def _pause(until):
+    return ["delete all", f"let span_until = {until}", "stop when time > $&span_until", "resume",
+            "let span_now = time[length(time) - 1]"]
+
+
+def _rises(count):
+    """Lines that leave the injection's phase at the last count rises after span_start.
+
+    rise_phase1 is the last; rise_count says how many there are. Whole-vector operations
+    keep it quick, since the interpreter takes about a millisecond a line.
+    """
+    lines = ["let rise_wave = v(outp) - v(outn)", "let rise_injection = v(phase)",
+             "let rise_last = length(time) - 1", "let rise_before = rise_last - 1",
+             "let rise_after = rise_wave[1,$&rise_last]", "let rise_prior = rise_wave[0,$&rise_before]",
+             "let rise_up = (rise_after gt 0) * (rise_prior le 0)",
+             "let rise_share = rise_up * rise_after / (rise_after - rise_prior + 1 - rise_up)",
+             "let rise_time = time[1,$&rise_last] - rise_share * "
+             "(time[1,$&rise_last] - time[0,$&rise_before])",
+             "let rise_at = rise_injection[1,$&rise_last] - rise_share * "
+             "(rise_injection[1,$&rise_last] - rise_injection[0,$&rise_before])",
+             "let rise_kept = rise_up * (rise_time ge span_start)",
+             "let rise_count = nint(mean(rise_kept) * length(rise_kept))",
+             "let rise_order = nint(avg(rise_kept) * (vector(length(rise_kept)) + 1))"]
+    lines += [f"let rise_phase{index} = mean(rise_kept * (rise_order eq (rise_count - {index - 1})) "
+              "* rise_at) * length(rise_kept)" for index in range(1, count + 1)]
+    return lines
+
+
+def _drifts(count):
+    return [f"let drift{index} = rise_phase{index} - rise_phase{index + 1} - 2"
+            for index in range(1, count + 1)]
+
+
+def _quiet(flag):
+    """Lines that set flag when the last LOCK_JUDGED drifts are each below LOCK_QUIET."""
+    lines = [f"if rise_count > {LOCK_JUDGED}"] + _drifts(LOCK_JUDGED) + [f"let {flag} = 1"]
+    for index in range(1, LOCK_JUDGED + 1):
+        lines += [f"if abs(drift{index}) >= {LOCK_QUIET}", f"let {flag} = 0", "end"]
+    return lines + ["end"]
+
+
+def _lost(flag):
+    """Lines that clear flag when the last JUDGED drifts are lost by DECISION_MARGIN.
+
+    drift1 is the last and drift2 the one before, as in lock_verdict.
+    """
+    margin = DECISION_MARGIN
+    lines = [f"if rise_count < {JUDGED + 1}", f"let {flag} = 0", "else"] + _drifts(JUDGED)
+    for index in range(1, JUDGED + 1):
+        lines += [f"if abs(drift{index}) >= {0.5 + margin}", f"let {flag} = 0", "end"]
+    lines += [f"if abs(drift1 + drift2) >= {LOCK_DRIFT + margin}",
+              f"if abs(drift1) >= {LOCK_SETTLING + margin}", f"let {flag} = 0", "end",
+              f"if abs(drift1) >= {LOCK_DECAY} * abs(drift2) + {margin}", f"let {flag} = 0", "end",
+              "end", "end"]
+    return lines
+
+
+def run_spans(found, spans):
+    """[(name, start, stop, f_inj)] of the spans a run went through, from the ends it printed.
+
+    spans is the whole schedule. The free, lock and relock spans must all have run, and
+    each side of the staircase from its first step without a gap.
+    """
+    ran, start, missing = [], 0.0, set()
+    for name, _, _, frequency in spans:
+        key = f"span_{name}"
+        side = name.rstrip("0123456789")
+        if key not in found:
+            if side not in ("up", "down"):
+                raise DividerError(f"the run printed no end of its {name} span")
+            missing.add(side)
+            continue
+        if side in missing:
+            raise DividerError(f"the run went on to {name} after it had left that side")
+        stop = found[key]
+        if not (math.isfinite(stop) and stop > start):
+            raise DividerError(f"the {name} span ends at {stop!r}, after {start!r}")
+        ran.append((name, start, stop, frequency))
+        start = stop
+    return ran
 
 
 # Runs
 
-def _run(ctx, name, make, simulated_ns):
-    """One deck, run again after a numerical abort as the oscillator bench does.
+def _run(ctx, name, make, simulated_ns=None):
+    """One deck, run again after a numerical abort as the oscillator bench does; its figures.
 
     ngspice gives no CPU figure for an aborted run, so each failed attempt is counted at
-    its wall time, which bounds the CPU of one thread.
+    its wall time, which bounds the CPU of one thread. Without simulated_ns the run's
+    length is the end of the last span it printed.
     """
-    _, cpu, _ = measurements.run_retried(
+    found, cpu, _ = measurements.run_retried(
         ctx, name, make, aborted=lambda run, seconds: ctx.count(f"{run} (aborted, wall)", 0.0, seconds))
+    if simulated_ns is None:
+        simulated_ns = 1e9 * max((value for key, value in found.items() if key.startswith("span_")),
+                                 default=0.0)
     ctx.count(name, simulated_ns, cpu)
+    return found
 
 
 def read_wave(path, names):
@@ -497,9 +660,10 @@ def divider_run(ctx, case, point, ring, trim, library, free_only=False):
     spans = schedule(ring["frequency"], free_only)
     tag = f"{case['band']}_{case['seed']}_{point}_{'m' if trim < 0 else 'p'}{abs(trim)}"
     name = f"divider_{tag}" if free_only else f"divider_{tag}_range"
-    _run(ctx, name, lambda attempt: divider_deck(ctx, case, ring, trim, spans, library, attempt),
-         spans[-1][2] * 1e9)
-    result = analyse(read_wave(ctx.folder / name / WAVE, ("divider", "cycles")), spans)
+    found = _run(ctx, name, lambda attempt: divider_deck(ctx, case, ring, trim, spans, library,
+                                                         attempt))
+    ran = run_spans(found, spans)
+    result = analyse(read_wave(ctx.folder / name / WAVE, ("divider", "cycles")), ran)
     result["run"] = name
     return result
 
@@ -514,8 +678,8 @@ def locking_range(ctx, case, point, ring, trim, library):
     # which can only narrow the range.
     if not (result["lock"] or result["relock"]):
         raise DividerError(f"{result['run']}: no lock at the oscillator's {frequency / 1e9:.3f} GHz")
-    upward = [result[f"up{index}"] for index in range(len(UPPER_OFFSETS))]
-    downward = [result[f"down{index}"] for index in range(len(OFFSETS))]
+    upward = side_verdicts(result, "up", len(UPPER_OFFSETS))
+    downward = side_verdicts(result, "down", len(OFFSETS))
     result["upper"], result["upper_bracket"] = staircase_edge(upward, UPPER_OFFSETS, frequency)
     result["lower"], result["lower_bracket"] = staircase_edge(
         downward, tuple(-offset for offset in OFFSETS), frequency)

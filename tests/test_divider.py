@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
 import measurements  # noqa: E402
+import spice  # noqa: E402
 
 
 def adler_wave(f_vco, centre, half_width, step=0.5e-12):
@@ -271,3 +272,98 @@ def verdict_of(drifts):
 ])
 def test_settling_against_slipping(drifts, locked):
     assert verdict_of(drifts) == locked
+
+
+# Spans that end early
+
+def printed(names, length=1e-9):
+    return {f"span_{name}": length * (index + 1) for index, name in enumerate(names)}
+
+
+def test_spans_that_ran_keep_their_order_and_frequency():
+    spans = divider.schedule(1e9)
+    ran = divider.run_spans(printed(["free", "lock", "up0", "up1", "relock", "down0"]), spans)
+    assert [span[0] for span in ran] == ["free", "lock", "up0", "up1", "relock", "down0"]
+    assert ran[2][1:] == pytest.approx((2e-9, 3e-9, 1.025e9))
+    assert ran[5][1:] == pytest.approx((5e-9, 6e-9, 0.975e9))
+
+
+@pytest.mark.parametrize("names", [
+    ["free", "up0", "relock", "down0"],
+    ["free", "lock", "up0", "down0"],
+    ["free", "lock", "up1", "relock", "down0"],
+    ["free", "lock", "up0", "relock", "down0", "down2"],
+])
+def test_spans_with_a_gap_fail(names):
+    with pytest.raises(divider.DividerError):
+        divider.run_spans(printed(names), divider.schedule(1e9))
+
+
+def test_spans_that_do_not_advance_fail():
+    found = printed(["free", "lock", "up0", "relock", "down0"])
+    found["span_up0"] = found["span_lock"]
+    with pytest.raises(divider.DividerError):
+        divider.run_spans(found, divider.schedule(1e9))
+
+
+def test_steps_left_out_read_as_lost_only_after_a_lost_one():
+    result = {"up0": True, "up1": False, "down0": False}
+    assert divider.side_verdicts(result, "up", 4) == [True, False, False, False]
+    assert divider.side_verdicts(result, "down", 3) == [False, False, False]
+    with pytest.raises(divider.DividerError):
+        divider.side_verdicts({"up0": True, "up1": True}, "up", 4)
+    with pytest.raises(divider.DividerError):
+        divider.side_verdicts({"up0": True, "up2": False}, "up", 4)
+
+
+def behavioural_run(folder, low, high, slip=0.0):
+    """A divider locked while the injection lies within (low, high) shares of f_vco.
+
+    Outside, it runs free at f_vco / 2, or with slip it follows the injection but loses
+    slip cycles of its own each cycle.
+    """
+    f_vco = 1e9
+    spans = divider.schedule(f_vco)
+    step = 1 / (f_vco * divider.STEPS_PER_INJECTION)
+    share = "(v(frequency) - 1)"
+    outside = (f"sin(3.141592654 * {1 - slip / 2} * v(phase))" if slip
+               else f"sin(3.141592654 * {f_vco} * time)")
+    lines = ["behavioural divider"] + divider.phase_lines(f_vco)
+    lines += [f"Bdivider outp 0 V = ({share} > {low}) && ({share} < {high}) ? "
+              f"sin(3.141592654 * v(phase)) : {outside}",
+              "Voutn outn 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += divider.run_control(spans, step)
+    lines += ["let divider = v(outp) - v(outn)", "let cycles = v(phase)",
+              f"wrdata {divider.WAVE} divider cycles", ".endc", ".end", ""]
+    found, _ = spice.run("\n".join(lines), folder, "control", devices=False)
+    ran = divider.run_spans(found, spans)
+    result = divider.analyse(divider.read_wave(folder / divider.WAVE, ("divider", "cycles")), ran)
+    upper = divider.staircase_edge(divider.side_verdicts(result, "up", len(divider.UPPER_OFFSETS)),
+                                   divider.UPPER_OFFSETS, f_vco)
+    lower = divider.staircase_edge(divider.side_verdicts(result, "down", len(divider.OFFSETS)),
+                                   tuple(-offset for offset in divider.OFFSETS), f_vco)
+    return [span[0] for span in ran], {span[0]: span for span in ran}, result, lower, upper
+
+
+def test_run_ends_each_side_after_its_first_lost_step(tmp_path):
+    names, spans, result, lower, upper = behavioural_run(tmp_path, -0.13, 0.06)
+    assert names == ["free", "lock", "up0", "up1", "up2", "relock",
+                     "down0", "down1", "down2", "down3", "down4"]
+    assert result["free"] == pytest.approx(1e9, rel=1e-3)
+    assert result["lock"] and result["relock"]
+    assert upper[1] == pytest.approx((1.05e9, 1.08e9))
+    assert lower[1] == pytest.approx((0.85e9, 0.89e9))
+    # a quiet lock ends at its first check
+    _, start, stop, frequency = spans["lock"]
+    assert (stop - start) * frequency / 2 == pytest.approx(divider.LOCK_LEAST, abs=0.05)
+    _, start, stop, frequency = spans["up1"]
+    assert (stop - start) * frequency / 2 == pytest.approx(divider.STEP_SPAN, abs=0.05)
+
+
+def test_run_goes_on_past_a_step_lost_by_less_than_the_margin(tmp_path):
+    # 0.012 cycles a cycle fails the lock rule by less than the margin
+    names, _, result, lower, upper = behavioural_run(tmp_path, -0.13, 0.06, slip=0.012)
+    assert names[-1] == "down7" and "up8" in names
+    assert not result["up2"] and not result["down4"]
+    assert upper[1] == pytest.approx((1.05e9, 1.08e9))
+    assert lower[1] == pytest.approx((0.85e9, 0.89e9))
