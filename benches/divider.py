@@ -49,10 +49,13 @@ HARMONICS = 3
 # can slip a cycle before it pulls in from free running, and its phase then rings (band
 # 13, vhi, ss_hot settled within 0.01 cycles after 11 cycles in a 40-cycle run), so the
 # first lock gets up to LOCK_SPAN cycles, while a step from lock settles within STEP_SPAN.
-# After the kick only the first free-running period stands out (0.1 to 0.7 % long at tt),
-# and each later one lies within 0.05 % of the mean, so the mean starts at FREE_SETTLE.
+# The runs the trim reads take STEPS_PER_INJECTION steps an injection cycle, the range
+# runs RANGE_STEPS_PER_INJECTION. Trap's phase error then slows the divider by about
+# 0.15 % more, far inside the staircase's steps, and four runs at tt whose edges lie near
+# a step kept their brackets.
 STEPS_PER_INJECTION = 22
-FREE_SETTLE = 2
+RANGE_STEPS_PER_INJECTION = 16
+FREE_SETTLE = 4
 FREE_WINDOW = 5
 LOCK_SPAN = 16
 RELOCK_SPAN = 12
@@ -61,12 +64,12 @@ STEP_SPAN = 3.5
 # Spans that end early
 # The run pauses at the end of each span and reads the divider's phase against the
 # injection there. A lock or relock span ends at the first whole cycle from LOCK_LEAST on
-# at which each of the last LOCK_JUDGED drifts is below LOCK_QUIET, which at tt comes
-# after five or six cycles and at ss_hot, vhi after up to thirteen. A side of the
+# at which each of the last JUDGED drifts is below LOCK_QUIET, which at tt came after
+# four to seven cycles and at ss_hot, vhi after up to twelve. A side of the
 # staircase ends after its first step whose drifts exceed the lock rule's bounds by
 # DECISION_MARGIN, since the edge is never read beyond that step. Both decisions are
 # stricter than the rule applied to the wave afterwards, which stays the verdict.
-LOCK_LEAST = 5
+LOCK_LEAST = 4
 LOCK_QUIET = 0.005
 DECISION_MARGIN = 0.005
 
@@ -469,7 +472,8 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
     # step exceeded it (vlo of the lower bands) stopped with 'timestep too small' where trap
     # stepped across the buffer's CMOS edges, at ff_cold even at 13 ps. A retry after a
     # numerical abort runs Gear.
-    step = min(1 / (spans[0][3] * STEPS_PER_INJECTION), measurements.LONGEST_STEP)
+    steps = STEPS_PER_INJECTION if len(spans) == 1 else RANGE_STEPS_PER_INJECTION
+    step = min(1 / (spans[0][3] * steps), measurements.LONGEST_STEP)
     method = "trap"
     if attempt:
         step *= measurements.RETRY_STEP ** (attempt - 1)
@@ -562,10 +566,14 @@ def _drifts(count):
 
 
 def _quiet(flag):
-    """Lines that set flag when the last LOCK_JUDGED drifts are each below LOCK_QUIET."""
+    """Lines that set flag when the last JUDGED drifts are each below LOCK_QUIET.
+
+    The earlier ones the lock rule reads must also lie a margin inside half a cycle.
+    """
     lines = [f"if rise_count > {LOCK_JUDGED}"] + _drifts(LOCK_JUDGED) + [f"let {flag} = 1"]
     for index in range(1, LOCK_JUDGED + 1):
-        lines += [f"if abs(drift{index}) >= {LOCK_QUIET}", f"let {flag} = 0", "end"]
+        bound = LOCK_QUIET if index <= JUDGED else 0.5 - DECISION_MARGIN
+        lines += [f"if abs(drift{index}) >= {bound}", f"let {flag} = 0", "end"]
     return lines + ["end"]
 
 
