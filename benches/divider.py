@@ -541,7 +541,7 @@ def _rises(count):
     """Lines that leave the injection's phase at the last count rises after span_start.
 
     rise_phase1 is the last; rise_count says how many there are. Whole-vector operations
-    keep it quick, since the interpreter takes about a millisecond a line.
+    keep it quick, where a loop over the points cost about 2 s of a 28 s run at tt.
     """
     lines = ["let rise_wave = v(outp) - v(outn)", "let rise_injection = v(phase)",
              "let rise_last = length(time) - 1", "let rise_before = rise_last - 1",
