@@ -1,4 +1,6 @@
 CORNER ?= tt
+WORKERS ?= 2
+SEEDS ?= mc1 mc2 mc3 mc4 mc5
 CONFIG := signoff/hurtleclk.toml
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
@@ -32,10 +34,11 @@ osc divider model loop pump:
 jitter:
 	$(PYTHON) -u benches/hurtleclk_bench.py jitter $(CORNER) build/jitter/$(CORNER)
 
-# every band and seeds mc1 to mc5 at one corner, about 12,000 CPU seconds, kept out of CI
+# every band and seeds mc1 to mc5 (or SEEDS) at one corner, WORKERS runs at once, kept out of CI
 divider-sweep:
 	mkdir -p build
-	$(PYTHON) -u benches/divider.py sweep $(CORNER) doc/divider_sweep_$(CORNER).txt build/divider_sweep_$(CORNER)
+	$(PYTHON) -u benches/divider.py sweep $(CORNER) doc/divider_sweep_$(CORNER).txt build/divider_sweep_$(CORNER) \
+		$(WORKERS) $(SEEDS)
 
 logic:
 	$(PYTHON) -u tb/logic_bench.py

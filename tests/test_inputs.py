@@ -77,3 +77,11 @@ def test_make_block_answers_without_a_traceback(variables):
     assert done.returncode != 0
     assert "Traceback" not in done.stderr + done.stdout
     assert "run_block.py: no " in done.stderr
+
+
+def test_wrong_seed_and_worker_count_of_the_divider_sweep(tmp_path):
+    sweep = [BENCHES / "divider.py", "sweep", "tt", tmp_path / "out.txt", tmp_path / "run"]
+    one_line(sweep + ["2", "mc1", "mc9"], "'mc9'", "mc1", "mc5")
+    one_line(sweep + ["two"], "'two'")
+    one_line(sweep[:2] + ["nocorner"] + sweep[3:] + ["2"], "'nocorner'", "tt")
+    assert not (tmp_path / "out.txt").exists()
