@@ -82,10 +82,8 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification at each corner, with its limit and margin. The
-oscillator, divider, model and pump figures come from the CI run of commit
-34460d6 (``signoff run`` on a clean clone, schematic), and the loop figures
-from ``signoff sim`` of the loop bench at each corner on commit c5f1b50, whose
-circuits are those of 34460d6. The margin is the distance to the limit, as a
+figures come from the CI run of commit 737c237 (``signoff run`` on a clean
+clone, schematic). The margin is the distance to the limit, as a
 share of the limit. Power is a typical-corner row; the figures in parentheses
 are the other corners, given for information.
 
@@ -124,21 +122,21 @@ are the other corners, given for information.
      - ≥ 10 %
      - 29.2
      - 33.3
-     - 29.2
-     - 192 %
+     - 23.6
+     - 136 %
      - divider bench, schematic, seeds mc1 and mc2
    * - bandwidth_low (model.bw_min_mhz)
      - ≥ 8 MHz
      - 11.42
      - 9.06
-     - 11.60
+     - 11.61
      - 13 %
      - model bench, linear view of the fitted model
    * - bandwidth_high (model.bw_max_mhz)
      - ≤ 16 MHz
      - 12.80
      - 14.87
-     - 12.33
+     - 12.34
      - 7 %
      - model bench, linear view of the fitted model
    * - phase_margin (model.pm_min_deg)
@@ -157,7 +155,7 @@ are the other corners, given for information.
      - model bench, logic in Icarus around the fitted model
    * - jitter (model.jitter_rms_ps)
      - ≤ 5 ps (stretch 4 ps)
-     - 3.38
+     - 3.37
      - 3.74
      - 2.81
      - 25 % (6 % to the stretch)
@@ -166,7 +164,7 @@ are the other corners, given for information.
      - ≤ −35 dBc
      - −77.5
      - −73.1
-     - −81.1
+     - −81.2
      - 38 dB
      - pump bench, schematic, with the osc gain of the same run
    * - lock_typical, lock_corners (loop.locked)
@@ -178,23 +176,23 @@ are the other corners, given for information.
      - loop bench, both settling runs and the whole deck
    * - static_phase_error (loop.static_phase_error_ps)
      - ≤ 30 ps
-     - 4.53
-     - 1.74
-     - 5.31
-     - 82 %
+     - 4.70
+     - 1.93
+     - 5.68
+     - 81 %
      - loop bench, worst of the seeded settling runs and the whole deck
    * - power (loop.power_mw)
      - ≤ 20 mW
-     - 4.86
-     - (3.59)
+     - 4.87
+     - (3.60)
      - (6.85)
      - 76 %
      - loop bench, whole transistor deck in lock at 7.0 GHz
    * - model_agreement (loop.model_error_pct)
      - ≤ 20 %
-     - 2.85
-     - 2.51
-     - 4.16
+     - 3.07
+     - 1.15
+     - 4.17
      - 79 %
      - loop bench, model against each seeded settling run
    * - logic_bench, logic_calibration_failure, logic_reset
@@ -227,7 +225,7 @@ reference path, the replica bias, the dividers and R1 get .noise at their
 operating points. Every source is shaped by its closed-loop transfer from the
 model at that corner (N = 28, 7.0 GHz, on the band the search picks) and
 integrated from 100 kHz to 125 MHz. The table is from the model bench of the
-CI run of commit 34460d6.
+CI run of commit 737c237.
 
 .. list-table::
    :header-rows: 1
@@ -238,12 +236,12 @@ CI run of commit 34460d6.
      - ff_cold
    * - Replica bias, referred to vctrl
      - 2.66, 62.1 %
-     - 2.80, 55.9 %
+     - 2.80, 56.0 %
      - 2.34, 69.6 %
    * - Ring devices
-     - 1.94, 32.9 %
-     - 2.33, 38.8 %
-     - 1.43, 26.0 %
+     - 1.93, 32.8 %
+     - 2.33, 38.7 %
+     - 1.43, 25.9 %
    * - Filter R1
      - 0.73, 4.7 %
      - 0.83, 4.9 %
@@ -261,13 +259,13 @@ CI run of commit 34460d6.
      - 0.08
      - 0.04
    * - Rms sum
-     - 3.38
+     - 3.37
      - 3.74
      - 2.81
    * - Ring L(1 MHz) free-running, figure of merit
      - −79.3, −151.2 dBc/Hz
-     - −78.5, −152.0 dBc/Hz
-     - −81.6, −152.0 dBc/Hz
+     - −78.6, −152.0 dBc/Hz
+     - −81.6, −152.1 dBc/Hz
    * - ISF Γrms, Γdc
      - 0.412, +0.024
      - 0.373, +0.006

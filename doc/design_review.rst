@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second reading of the
 plan added five cases (S1 to S5). The review of the first loop added the
-jitter budget (J1). Each row gives the failing case, its severity,
+jitter budget (J1), and the review of the corners added C1, B1, J2, M1 and A1.
+Each row gives the failing case, its severity,
 what was done about it and the test or run that covers it now. "Not covered yet"
 means no test or run of the project shows the case today.
 
@@ -108,24 +109,20 @@ means no test or run of the project shows the case today.
        measured waveform into the ILFD and finds the locking range on a
        frequency staircase, with the trim computed from free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run of commit 34460d6, CPU seconds at tt,
-       ss_hot and ff_cold: osc 301, 305, 307 (plan 300); divider 1,038, 745,
-       798 (2,700 for two seeds in the plan, 1,200 in CI's own figure); model
-       545, 535, 537 (plan 600); pump 144, 140, 136 (plan 120); logic 37 once
-       (plan 120). The loop bench on commit c5f1b50 took 1,387, 1,432 and
-       1,478 (its whole deck in lock 511, 481 and 549, each settling run 286
-       to 333), over the plan's 600 and CI's own 1,000 at every corner. The
-       whole CI run of commit b7b24a7 took 32.4 minutes on 8 cores (spec 20.2,
-       faults 10.4), over its 30 minutes; its loop bench took 1,195, 1,132 and
-       1,204 CPU seconds.
+       every corner. In the CI run of commit 737c237, CPU seconds at tt,
+       ss_hot and ff_cold: osc 307, 317, 306 (plan 270); divider 662, 562, 522
+       (plan 480 for two seeds); model 404, 392, 455 with its jitter estimate
+       (plan 330 and 150); pump 147, 150, 161 (plan 150); loop 980, 1,005,
+       1,146 (plan 720), its whole deck in lock 357, 348 and 484 and each
+       settling run 193 to 230. Row C1 gives the whole run.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
      - ``loop`` bench at every corner: settling runs with seed mc1 at icp code
        2 and seed mc2 at code 1 (75 %), the row the worst of both and the
-       whole deck (4.53, 1.74 and 5.31 ps at tt, ss_hot and ff_cold, loop
-       bench on commit c5f1b50). ``pump`` bench:
+       whole deck (4.70, 1.93 and 5.68 ps at tt, ss_hot and ff_cold, CI run
+       of commit 737c237). ``pump`` bench:
        leakage into vctrl with the pump idle, worst over the control range,
        −3.2, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
        error it implies, at most 1.9 ps, on the nominal pump and both seeds.
@@ -198,3 +195,63 @@ means no test or run of the project shows the case today.
        detector and reference path 0.19 ps (0.5 ps), R1 0.73 ps (0.45 ps),
        dividers 0.08 ps (0.2 ps); rms sum 3.38 ps against the budget's 1.0 ps
        and the specification's 5 ps, in the CI run of commit 34460d6.
+   * - C1
+     - A clean-clone CI took 36.0 minutes and 205 CPU-minutes on 8 cores; on a
+       2-core machine that is about 105 minutes before the flow is added,
+       against the 120 in which CI must finish there.
+     - serious
+     - CI is held to 25 minutes on 8 cores and 140 CPU-minutes, faults and
+       pytest included, with every row, seed, corner and fault kept. The
+       jitter estimate is a bench of its own (``make jitter``), but the locked
+       row reads ``model.jitter_rms_ps``, so the sign-off model bench still
+       runs it and the model-row fault reruns it. Done so far: the loop
+       bench's locked run carries on from its probe at 4.2 ps steps (2.8 ps at
+       ff_cold), its fit takes five points near vdd/2, its band search starts
+       from three anchor bands, and its settling runs stop at 600 ns; the
+       divider bench's runs end each span once the phase is quiet and each side
+       of the staircase after its first lost step; tuning points wait 1.5 ns
+       and size their first span from frequencies already measured; the ISF
+       runs step at 2 ps; the bench time-outs allow a 2-core machine. Not met
+       yet: the CI run of commit 737c237 took 30.7 minutes and 162.1
+       CPU-minutes.
+     - ``.ci/run`` ends with the shell's ``times``, and each bench prints its
+       CPU at each corner (the README's table). CI run of commit 737c237 on a
+       clean clone with HOME empty: SIGNOFF OPEN, exit 0, 161.0 user and 1.1
+       system CPU-minutes, 30.7 minutes.
+   * - B1
+     - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
+       pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at
+       ss_hot and N = 16 by a linear loop.
+     - serious
+     - An accurate pump reference, and an icp code by channel if needed.
+     - Not covered yet: the model bench takes the nominal pump only.
+   * - J2
+     - The replica bias's 5 MΩ, 2 pF offset filter passes its resistor's noise,
+       which is most of the 3.38 ps estimate at tt and puts fast_hot_low and
+       ss_passives_low over the 4 ps stretch figure.
+     - serious
+     - More filter capacitance or a degenerated offset device, keeping the
+       start-up bypass and the level at release.
+     - Not covered yet: the jitter bench prints the replica term at every
+       corner (2.66 ps at tt), but the filter is not mended.
+   * - M1
+     - The model takes the plan's 10 % ILFD locking range, not a figure
+       simulated at the corner.
+     - serious
+     - The model bench measures the range at the 7.0 GHz channel's band.
+     - Not covered yet: the model bench prints the range as a plan figure.
+   * - A1
+     - The jitter, loop, model and pump benches imported each other in a
+       circle, so a change to one block measurement moved figures in four
+       benches.
+     - minor
+     - The shared block measurements (ring fixture and tuning probes, band
+       search, pump currents and leakage, filter fit, detector reset pulse,
+       replica pole, divider latency, ILFD free-running ratio and trim, column
+       reader, the loop model's parameters) live in
+       ``benches/measurements.py`` below the benches, and the ILFD's zero
+       crossings come from ``model.measure.edges``.
+     - ``tests/test_bench_imports.py`` fails when a bench imports another
+       bench or the measurements import a bench. The model, pump and osc
+       benches at tt after the move wrote the same decks byte for byte and
+       printed the same figures as before it.

@@ -281,6 +281,57 @@ change the order). With the model bench at two decks a time, the loop bench at
 ff_cold started 4.7 minutes in, the spec rows took 18.5 minutes and the faults
 2.8, and the whole CI run 23.0 minutes.
 
+CI over its CPU budget on a small machine
+----------------------------------------
+
+CI may run on two cores and must finish there within 120 minutes, so the whole
+``.ci/run`` is held to 140 CPU-minutes and 25 minutes on 8 cores. A clean-clone
+run of commit a991f9f took 205 CPU-minutes and 36.0 minutes. The model bench
+counts six times, once a corner for the rows and once more under the planted
+pump fault, and its jitter runs go with it because the locked row reads
+``model.jitter_rms_ps``. Three rounds of cuts were made and measured.
+
+The first kept every figure. The block measurements moved into one module,
+which left the model, pump and osc benches' decks at tt the same byte for byte.
+The model bench's first tuning span, detector, trim and latency runs and its
+device-noise decks were then cut to what their waves need, which left its rows
+the same at all three corners (the trim runs' frequencies moved in the fourth
+decimal) with about 7 % fewer time points.
+
+The second changed how the two longest benches run. The loop bench's locked
+run carries on from the probe's last state at 4.2 ps steps (2.8 ps at
+ff_cold), its fit takes five points near vdd/2 and its band search starts from
+three anchor bands. The divider bench's runs pause at each span's end, end a
+lock once its phase is quiet and end each side of the staircase after its
+first lost step, with the step capped at 10 ps. The loop bench fell from 1,399
+to 1,037 CPU seconds at tt and the divider bench's simulated time by a third.
+
+The third shortened runs whose tails the waves show to be settled. The settling
+runs stop at 600 ns, where the slow tail leaves the last 20 cycles within
+0.6 ps of a 900 ns run at ss_hot. Tuning points wait 1.5 ns after the kick,
+which reads them at most 0.05 % high. The ISF runs step at 2 ps, which moved
+the estimate by 0.05 %. The band search's later bands, the pump's gain points
+and the loop's fit size their first span from frequencies already measured.
+
+The CI run of commit 737c237 then took 162.1 CPU-minutes and 30.7 minutes, with
+the spec rows 21.4 minutes and the faults 7.2. The rest sits in the loop bench
+(its whole deck in lock 348 to 484 CPU seconds, its settling runs 193 to 230
+each), the divider bench (522 to 662) and the model bench's six runs (380 to
+455 each). The loop bench at ff_cold starts about nine minutes in and its
+locked run at 2.8 ps is the last run of the spec rows.
+
+Divider's upper edge at ff_cold read from a Gear rerun
+------------------------------------------------------
+
+In the CI run of commit a991f9f the divider bench at ff_cold gave 29.2 %,
+least at band 0, vlo, seed mc2. That range run had aborted in trap and been run
+again with Gear, which read the +36 % step as lost (phase drifts 0.041 and
+0.026 cycles). With the step capped at the oscillator bench's 10 ps the run no
+longer aborts, and in trap the same step holds (drifts 0.038 and 0.018), so the
+upper edge moved out one staircase step. The wider range makes the lower edge's
+spare range a smaller share of it, and the figure is now 23.6 % at the same
+band, end and seed, against a 10 % limit.
+
 Jitter from the bias reference
 ------------------------------
 

@@ -29,11 +29,9 @@ bias.
 
 ## Results
 
-Figures come from the schematic (no layout is drawn). The oscillator, divider,
-model, pump and logic rows are from the CI run of commit 34460d6 on a clean
-clone, and the loop rows from the loop bench at each corner on commit c5f1b50,
-whose circuits are those of 34460d6. `doc/datasheet.rst` gives every row with
-its margin, the jitter by source, the crossings, the mismatch law and the
+Figures come from the schematic (no layout is drawn), from the CI run of
+commit 737c237 on a clean clone. `doc/datasheet.rst` gives every row with its
+margin, the jitter by source, the crossings, the mismatch law and the
 junction-area rule. Rows without a bench stand in `signoff/pending` with their
 reason.
 
@@ -42,18 +40,18 @@ reason.
 | range_low, osc.fmin_ghz (≤ 4.0 GHz) | 1.545 | 1.405 | 1.962 | osc bench |
 | range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.95 | 9.654 | 15.05 | osc bench |
 | band_overlap, osc.band_overlap_pct (≥ 5 %) | 137.1 | 115.3 | 145.7 | osc bench |
-| divider_margin, divider.lock_margin_pct (≥ 10 %) | 29.2 | 33.3 | 29.2 | divider bench, seeds mc1 and mc2 |
-| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.42 | 9.06 | 11.60 | model bench, linear view |
-| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.80 | 14.87 | 12.33 | model bench, linear view |
+| divider_margin, divider.lock_margin_pct (≥ 10 %) | 29.2 | 33.3 | 23.6 | divider bench, seeds mc1 and mc2 |
+| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.42 | 9.06 | 11.61 | model bench, linear view |
+| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.80 | 14.87 | 12.34 | model bench, linear view |
 | phase_margin, model.pm_min_deg (≥ 55°) | 61.5 | 58.2 | 61.4 | model bench, linear view |
 | lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.158 | 2.158 | model bench, logic around the model |
-| jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 3.38 | 3.74 | 2.81 | model bench, estimate from the ISF and .noise |
-| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −77.5 | −73.1 | −81.1 | pump bench with the osc gain |
+| jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 3.37 | 3.74 | 2.81 | model bench, estimate from the ISF and .noise |
+| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −77.5 | −73.1 | −81.2 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
-| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.53 ps | 1.74 ps | 5.31 ps | loop bench, worst of the seeded settling runs and the whole deck |
-| power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 4.86 mW | | | loop bench, whole-deck run |
-| model_agreement, loop.model_error_pct (≤ 20 %) | 2.85 | 2.51 | 4.16 | loop bench, model against each settling run |
+| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.70 ps | 1.93 ps | 5.68 ps | loop bench, worst of the seeded settling runs and the whole deck |
+| power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 4.87 mW | | | loop bench, whole-deck run |
+| model_agreement, loop.model_error_pct (≤ 20 %) | 3.07 | 1.15 | 4.17 | loop bench, model against each settling run |
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
@@ -62,7 +60,7 @@ reason.
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
 settling runs (detector, pump, filter and biases as transistors, a behavioural
 oscillator and dividers fitted to the oscillator at the same corner) start
-100 ps from lock and run 900 ns, one with threshold seed mc1 on every device of
+100 ps from lock and run 600 ns, one with threshold seed mc1 on every device of
 the detector and the pump at icp code 2, one with seed mc2 at code 1 (75 %).
 Each is compared with the model given that seed's pump currents and reset
 pulse. The whole transistor deck runs ten reference cycles in lock and an
@@ -71,19 +69,26 @@ that finds where its own ring gives 7.0 GHz.
 
 | bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold) |
 |---|---|---|
-| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V | 301, 305, 307 |
-| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 1,038, 745, 798 |
-| model | block measurements, linear view over N, lock time through the RTL, jitter estimate | 545, 535, 537 |
-| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 144, 140, 136 |
-| loop | two seeded settling runs and the whole deck | 1,387, 1,432, 1,478 |
-| logic | 28 cocotb cases around the model and the reset test, once | 37 |
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 307, 317, 306 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 662, 562, 522 |
+| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 289 + 115, 287 + 105, 328 + 126 |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 147, 150, 161 |
+| loop | two seeded settling runs and the whole deck | 980, 1,005, 1,146 |
+| logic | 28 cocotb cases around the model and the reset test, once | about 40 |
 
-The whole CI run of commit b7b24a7 (`bash .ci/run` on a clean clone, empty
-HOME) ended SIGNOFF OPEN with exit 0 in 32.4 minutes on 8 cores: the spec rows
-20.2 minutes, the three planted faults 10.4 and set-up with pytest the rest.
-That is over the 30 minutes that CI must fit. The loop bench starts last, 5 to 7
-minutes in, and the faults rerun the model bench (with its jitter runs) and the
-pump bench at every corner.
+The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
+model bench runs the jitter bench's estimate after its own rows on the same
+parameters; `make jitter` runs the jitter bench alone. The three planted faults
+rerun the model bench (392, 380 and 408 s), the pump bench with its faulty
+buffer (248, 243 and 262 s) and the logic bench.
+
+The whole CI run of commit 737c237 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 30.7 minutes, the spec rows
+taking 21.4 and the faults 7.2, and its `times` gave 161.0 user and 1.1 system
+CPU-minutes. That is over the 25 minutes and 140 CPU-minutes that CI must fit,
+and the gap stands in `signoff/pending`. The loop bench at ff_cold starts about
+nine minutes in, when the eighth job slot frees, and its whole deck in lock,
+stepped at 2.8 ps, is the last run of the spec rows.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -181,14 +186,17 @@ Test, pytest and then the main job, `signoff run signoff/hurtleclk.toml`:
 `bash .ci/run` runs both as CI does, after installing the system packages it needs.
 
 One bench at one corner while designing: `make osc CORNER=tt`,
-`make model CORNER=ff_cold`, `make loop CORNER=ss_hot`, `make divider`,
-`make pump`, the logic bench with
+`make model CORNER=ff_cold`, `make jitter CORNER=tt`, `make loop CORNER=ss_hot`,
+`make divider`, `make pump`, the logic bench with
 `make logic`, or a block deck with `make block B=pfd CORNER=tt`. Besides ngspice,
 the benches need openvaf (the settling run's step element) and Icarus (the
 logic bench and the model bench's lock time); cocotb comes with `make setup`.
 `make wires` reruns every row with doubled wire loads, `make crossings` runs the
 osc, divider, pump and model benches at the four crossings outside the sign-off
-corners, and `make divider-sweep CORNER=tt` runs every band and five seeds.
+corners, and `make divider-sweep CORNER=tt WORKERS=8` runs every band and
+seeds mc1 to mc5 (or those named in `SEEDS`). A wrong block, corner, mode, seed
+or bench name, or a missing `PDK_ROOT`, is answered with one line that names
+the choices.
 
 ## Layout of the repository
 
