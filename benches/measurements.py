@@ -131,6 +131,16 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def replica_reference(netlist):
+    """The replica bias's reference: the bias block with its other outputs into their loads
+    when the cells hold it, else the 10 uA it would give."""
+    if _has_subckt(netlist, "bias"):
+        return ["Xbias en icp_ref iamp_cp ibias vdd_load 0 bias",
+                "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
+                "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
+    return ["Ibias vdd_load ibias 10u"]
+
+
 def ring_fixture(ctx, band):
     """Supply, bias, ring on one band and its loads as at the top level."""
     netlist = ctx.netlist.read_text()
@@ -141,13 +151,7 @@ def ring_fixture(ctx, band):
     lines += [f"Vband{bit} band{bit} 0 {_number(_band_level(ctx.vdd, band, bit))}"
               for bit in range(5)]
 
-    # bias block when it exists, else the 10 uA it would give
-    if _has_subckt(netlist, "bias"):
-        lines += ["Xbias en icp_ref iamp_cp ibias vdd_load 0 bias",
-                  "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
-                  "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
-    else:
-        lines.append("Ibias vdd_load ibias 10u")
+    lines += replica_reference(netlist)
 
     lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
               "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco"]
@@ -1189,12 +1193,7 @@ def ilfd_fixture(ctx, band, trim=0, inj_en=False):
     # The divider and its buffer have their own supply, so its current is their power.
     lines = ["Vdd vdd 0 {vdd}", "Vilfd vdd_ilfd 0 {vdd}", "Vload vdd_load 0 {vdd}",
              "Venable en 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
-    if _has_subckt(netlist, "bias"):
-        lines += ["Xbias en icp_ref iamp_cp ibias vdd_load 0 bias",
-                  "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
-                  "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
-    else:
-        lines.append("Ibias vdd_load ibias 10u")
+    lines += replica_reference(netlist)
     lines += ["Xreplica vctrl vbn vbp ibias en 0 vdd 0 replica_bias",
               "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
               "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f"]

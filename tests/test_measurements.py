@@ -427,6 +427,9 @@ class LogContext:
     def run(self, deck, name, simulated_ns=0.0):
         return dict(self.found)
 
+    def run_many(self, jobs):
+        return [dict(self.found) for _ in jobs]
+
 
 def test_currents_fail_on_a_log_without_figures():
     with pytest.raises(RuntimeError):

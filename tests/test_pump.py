@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import pump  # noqa: E402
+from test_measurements import LogContext  # noqa: E402
 
 PERIOD = 1 / pump.REFERENCE_HZ
 OMEGA = 2 * math.pi / PERIOD
@@ -344,21 +345,6 @@ def test_read_locked_missing_fails(tmp_path):
     with pytest.raises(pump.PumpError):
         pump.read_locked(tmp_path / "locked.txt")
 
-
-class LogContext:
-    """Stands in for a corner whose runs print what found holds."""
-    name = "tt"
-    vdd = 0.7
-    netlist = ROOT / "circuits" / "cp.sp"
-
-    def __init__(self, found):
-        self.found = found
-
-    def preamble(self, title):
-        return f"{title}\n"
-
-    def run(self, deck, name, simulated_ns=0.0):
-        return dict(self.found)
 
     def run_many(self, jobs):
         return [dict(self.found) for _ in jobs]
