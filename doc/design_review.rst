@@ -60,8 +60,11 @@ means no test or run of the project shows the case today.
      - Half-width cells whose nodes carry the VCO node's full capacitance.
      - ``divider`` bench prints 2·f_ILFD/f_VCO with inj_en = 0 at vdd/2 for
        every band it measures (bands 0 and 31 and the bands of the 4.0 and
-       7.0 GHz channels) at every corner and seed. Every band at every corner
-       is the ``divider-sweep`` make target, which has not been run.
+       7.0 GHz channels) at every corner and seed. The ``divider-sweep``
+       make target at tt on commit 737c237 (every band, seeds mc1 to mc5,
+       11,901 CPU seconds, recorded in ``doc/divider_sweep_tt.txt``) gives
+       0.988 to 1.008 on all 160 cases and a least margin of 23.6 % (band 10,
+       vlo, mc5, lower edge); it has not been run at ss_hot or ff_cold.
    * - R6
      - The injector's DC current, fixed trim caps and coarse counts leave the
        ILFD about 4 % off its locked centre.

@@ -90,6 +90,11 @@ and the gap stands in `signoff/pending`. The loop bench at ff_cold starts about
 nine minutes in, when the eighth job slot frees, and its whole deck in lock,
 stepped at 2.8 ps, is the last run of the spec rows.
 
+`make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
+outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
+a least margin of 23.6 % (band 10, vlo, mc5, lower edge) and 2 f_ILFD/f_VCO
+from 0.988 to 1.008 at vdd/2; `doc/divider_sweep_tt.txt` holds every case.
+
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
