@@ -79,8 +79,8 @@ that finds where its own ring gives 7.0 GHz.
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
 parameters; `make jitter` runs the jitter bench alone. The three planted faults
-rerun the model bench (392, 380 and 408 s), the pump bench with its faulty
-buffer (248, 243 and 262 s) and the logic bench.
+rerun the model bench (408, 380 and 392 s at tt, ss_hot and ff_cold), the pump
+bench with its faulty buffer (248, 243 and 262 s) and the logic bench.
 
 The whole CI run of commit 737c237 (`bash .ci/run` on a clean clone, empty
 HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 30.7 minutes, the spec rows
