@@ -22,9 +22,10 @@ signoff:
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
 	tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
+# four workers, each taking whole files, so that a module's fixture runs once
 test:
 	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first" >&2; exit 1; }
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 --dist loadfile tests
 
 osc divider model loop pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

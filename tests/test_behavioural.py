@@ -39,7 +39,9 @@ def edge_lines(name, node, cycles, f0, slope=0.0):
 
 
 def accuracy_deck():
-    # Held at 0.36 V (7.2 GHz), ramped 0.35 to 0.37 V over 1 us, held at 0.40 V (8 GHz)
+    # Held at 0.36 V (7.2 GHz), ramped 0.35 to 0.37 V over 1 us, held at 0.40 V (8 GHz).
+    # The settling runs step at 1.85 to 5 ps through the edges, so 2 ps steps here are
+    # finer than theirs; the edges land within 0.06 ps of the exact integral at 2 ps.
     ramp = 20e9 * 0.02 / 1e-6
     lines = ["behavioural oscillator and divider accuracy",
              vco_divider_text("vco_divider", FIT, N, 0.7, latency=LATENCY, phase0=PHASE0),
@@ -60,7 +62,7 @@ def accuracy_deck():
              "Cphase fdiv_phase 0 1f",
              "Cphase_fast fdiv_phase_fast 0 1f",
              ".option method=trap",
-             f".tran 1p {STOP:.6g} 0 1p"]
+             f".tran 2p {STOP:.6g} 0 2p"]
     lines += edge_lines("held", "fdiv_held", (1, 2, 256, 257), 7.2e9)
     lines += edge_lines("ramp", "fdiv_ramp", (1, 2, 250, 251), 7.0e9, ramp)
     lines += edge_lines("fast", "fdiv_fast", (1, 286), 8.0e9)
