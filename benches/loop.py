@@ -91,10 +91,10 @@ PROBE_STOP = 11e-9
 RELEASE = 1e-9
 
 # The whole deck's ring ran below the oscillator bench's fit by 0.48 % at ss_hot and
-# 0.52 % at tt with 4.2 ps steps, and by 0.29 % at ff_cold with 2.8 ps. The probe goes where
+# 0.52 % at tt with 4.2 ps steps, and by 0.46 % at ff_cold with 3.5 ps. The probe goes where
 # the fit, that much slower, gives the channel, and the fitted Kvco takes the rest; at a
 # miss of 0.05 % its 2 % error in Kvco is 4 uV. A miss beyond PROBE_MISS gets a second probe.
-WHOLE_DECK_SLOWER = {"tt": 0.0052, "ss": 0.0047, "ff": 0.0030}
+WHOLE_DECK_SLOWER = {"tt": 0.0052, "ss": 0.0047, "ff": 0.0046}
 PROBE_MISS = 1e-3
 FIRST_FEEDBACK_BOUND = 2e-9
 CYCLES = 10
@@ -103,13 +103,13 @@ SIGN_OFFSET = 20e-12
 KICK_DELAY = 0.25e-9
 STEP = 1e-12
 
-# 34 steps a ring cycle, and 50 at ff. The ring reads about 0.3 % slower than at 1 ps,
+# 34 steps a ring cycle, and 41 at ff. The ring reads about 0.3 % slower than at 1 ps,
 # but the probes and the locked run share the step, so the run still starts in lock. At
 # ff and 4.2 ps the detector's input chains undershot by 50 mV and the run stopped on
 # fdivn at a falling reference edge, with trap, with trtol=1 and with Gear. They undershoot
-# by 31 mV at ff and 2.8 ps, 27 mV at tt and 15 mV at ss_hot with 4.2 ps.
+# by 38 mV at ff and 3.5 ps (30 mV at 2.8 ps), 27 mV at tt and 15 mV at ss_hot with 4.2 ps.
 WHOLE_STEP = 4.2e-12
-WHOLE_PROCESS_STEP = {"ff": 2.8e-12}
+WHOLE_PROCESS_STEP = {"ff": 3.5e-12}
 
 # ring steady before the first counted reference edge
 STEADY_SPAN = 2e-9

@@ -333,4 +333,4 @@ class FastDeck(Deck):
 
 def test_main_deck_steps_finer_at_ff():
     assert "tran 1.05e-12 5e-09 0 4.2e-12" in loop.main_deck(Deck(), 26, [], None, 5e-9, "locked")
-    assert "tran 7e-13 5e-09 0 2.8e-12" in loop.main_deck(FastDeck(), 26, [], None, 5e-9, "locked")
+    assert "tran 8.75e-13 5e-09 0 3.5e-12" in loop.main_deck(FastDeck(), 26, [], None, 5e-9, "locked")
