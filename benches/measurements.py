@@ -432,6 +432,11 @@ LOWEST_HZ, HIGHEST_HZ = 4.0e9, 7.0e9
 SEARCH_ANCHORS = (16, 24, 31)
 SEARCH_SPARE = 1.15
 
+# The anchors run above 4.2 GHz at vdd/2 at the three corners (band 16 at ss_hot 4.28 GHz,
+# the slowest), so their first span is sized for a ring at 2.5 GHz instead of the blind
+# 1 GHz; one whose crossings still fall beyond it runs again blind.
+ANCHOR_SLOWEST = 1 / 2.5e9
+
 
 def select_band(ctx, channel_ghz=7.0):
     """The band nearest the channel at vmid, and {band: f in GHz} of the bands measured.
@@ -449,7 +454,7 @@ def select_band(ctx, channel_ghz=7.0):
             return
 
         def one(band):
-            slowest = None
+            slowest = ANCHOR_SLOWEST
             if anchors:
                 slowest = SEARCH_SPARE * slowest_period(anchors, band, middle, middle)
             return tuning(ctx, band, [middle], slowest)[0][1]

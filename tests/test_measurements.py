@@ -484,7 +484,8 @@ def searched(monkeypatch, law, channel_ghz=7.0, spans=None):
 
     def tuning(ctx, band, points, slowest=None):
         assert points == [0.35]
-        assert (slowest is None) == (band in measurements.SEARCH_ANCHORS)
+        if band in measurements.SEARCH_ANCHORS:
+            assert slowest == measurements.ANCHOR_SLOWEST
         if spans is not None:
             spans[band] = slowest
         runs.append(band)
@@ -536,7 +537,7 @@ def test_band_search_sizes_later_bands_with_room_to_spare(monkeypatch):
     law = band_law(25.4, cube=2e-4)
     searched(monkeypatch, law, spans=spans)
     for band, slowest in spans.items():
-        if slowest is not None:
+        if band not in measurements.SEARCH_ANCHORS:
             assert 1.05 < slowest * law(band) * 1e9 < 1.3
 
 
