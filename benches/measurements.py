@@ -45,6 +45,11 @@ TUNING_STEPS_PER_PERIOD = 50
 TUNING_BLIND_SPAN = 4.5e-9
 TUNING_STOP_PERIODS = (LAST_RISE - FIRST_RISE + 2) * 1.08
 
+# A later point's span is counted in the period of the point before it, which is longer,
+# so four of those periods reach the fourth crossing after the wait wherever the first
+# one falls. The run is the same up to where it now ends, and so are its crossings.
+TUNING_LATER_STOP_PERIODS = (LAST_RISE - FIRST_RISE + 1) * 1.08
+
 # The first point of a band whose frequency is not yet known is its slowest, between
 # 1 and 7.5 GHz at every corner and crossing; each later one may be faster by
 # exp(FASTEST_GAIN * step). tuning() needs only four crossings after its wait.
@@ -224,6 +229,7 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
 
     scale = RETRY_STEP ** attempt
     stop_periods = STOP_PERIODS if settle is None else TUNING_STOP_PERIODS
+    later_periods = STOP_PERIODS if settle is None else TUNING_LATER_STOP_PERIODS
     wait = 0.0 if settle is None else settle
     density = STEPS_PER_PERIOD if settle is None else TUNING_STEPS_PER_PERIOD
     for index, vctrl in enumerate(points):
@@ -243,7 +249,7 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
                       f"if step > {_number(LONGEST_STEP * scale)}",
                       f"  let step = {_number(LONGEST_STEP * scale)}",
                       "end",
-                      f"let stop = {_number(wait)} + period_{index - 1} * {_number(stop_periods)}",
+                      f"let stop = {_number(wait)} + period_{index - 1} * {_number(later_periods)}",
                       "let first = step / 4",
                       "tran $&first $&stop 0 $&step"]
         lines += _measure_lines(index, settle)

@@ -350,6 +350,22 @@ def test_ring_deck_sizes_only_the_first_span():
     assert blind.replace(tran_lines(blind)[0], "") == sized.replace(tran_lines(sized)[0], "")
 
 
+def stop_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("let stop")]
+
+
+def test_later_points_stop_four_periods_of_the_point_before_after_the_wait():
+    points = [0.15, 0.25, 0.35]
+    deck = measurements.ring_deck(DeckContext(), 8, points, settle=1.5e-9, first_period=500e-12)
+    assert stop_lines(deck) == ["let stop = 1.5e-09 + period_0 * 4.32", "let stop = 1.5e-09 + period_1 * 4.32"]
+    assert tran_lines(deck)[0] == "tran 7.5e-13 4.2e-09 0 3e-12"
+
+
+def test_later_points_without_a_wait_keep_the_whole_count():
+    deck = measurements.ring_deck(DeckContext(), 8, [0.15, 0.25])
+    assert stop_lines(deck) == ["let stop = 0 + period_0 * 9.72"]
+
+
 class TuningContext(DeckContext):
     folder = None
 
