@@ -1064,6 +1064,11 @@ LATENCY_PERIODS_AFTER = 5
 LATENCY_P_CODE = 6
 LATENCY_SETTLED = 1e-12
 
+# Steps of up to 2 ps, about 140 a drive period, on a written grid of 1 ps. At tt the
+# latency read 49.82 ps against 49.71 ps at 1 ps steps, for 40 % less CPU.
+LATENCY_STEP = 1e-12
+LATENCY_LONGEST_STEP = 2e-12
+
 
 def _bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
@@ -1100,7 +1105,7 @@ def latency_deck(ctx, frequency, swing):
     lines += _wires(["ilfd_p", "ilfd_n", "ilfd_clk", "fdiv", "cnt_tap", "fdiv_load", "p0", "p1",
                      "p2", "div_rst"])
     lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 1p uic",
+              f"tran {_number(LATENCY_STEP)} {stop:.6e} 0 {_number(LATENCY_LONGEST_STEP)} uic",
               "let drive = v(ilfd_p) - v(ilfd_n)", "let clock = v(ilfd_clk)",
               "let divided = v(fdiv)",
               "linearize drive clock divided",
@@ -1164,13 +1169,15 @@ def measure_latency(ctx, frequency, swing):
 ILFD_SETTLE = 2.5e-9
 
 # Both frequencies are then averaged over ILFD_WINDOW_CYCLES divider cycles at half the
-# oscillator's frequency, with ILFD_STEPS_PER_PERIOD steps an oscillator period, at least
-# as fine as the earlier fixed 1 ps at the fastest band (92 steps at ff_cold, band 31).
-# The band's frequency at vdd/2 from the tuning law sizes both.
+# oscillator's frequency, with ILFD_STEPS_PER_PERIOD steps an oscillator period, as the
+# jitter bench's ring runs take them. The band's frequency at vdd/2 from the tuning law
+# sizes both. At tt, band 26, 70 steps against 100 read the oscillator 0.04 % slower and
+# the divider 0.015 % slower, the trapezoidal step's own error, so the ratio rose by
+# 0.025 %, a tenth of what the pulling below moves it, for 40 % less CPU.
 # With inj_en = 0 the rings still pull each other a little: at band 31, tt, the ratio
 # moved by up to 0.2 % over 20 ns, up or down with the relative phase the kicks set.
 ILFD_WINDOW_CYCLES = 12
-ILFD_STEPS_PER_PERIOD = 100
+ILFD_STEPS_PER_PERIOD = 70
 
 # Checks of a measured case
 ILFD_LEAST_CYCLES = 6
@@ -1321,6 +1328,11 @@ TRIM_STEP = 1e-12
 TRIM_AGREEMENT = 5e-4
 TRIM_LEAST_CYCLES = 4
 
+# The solver's steps go up to twice the written grid, about 140 a divider period. At tt
+# both trims then read 0.013 % slower and the trim step 1.1627 % against 1.1630 %, for
+# 40 % less CPU. The step's error is common to both trims, so it drops out of the step.
+TRIM_LONGEST_STEP = 2e-12
+
 
 def trim_deck(ctx, band, trim):
     """The divider free-running alone on the replica bias at vdd/2."""
@@ -1347,7 +1359,7 @@ def trim_deck(ctx, band, trim):
     stop = TRIM_SETTLE + TRIM_WINDOW
     lines += ["", ".ic v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6", ".option method=trap",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(TRIM_STEP)} {_number(stop)} 0 {_number(TRIM_STEP)}",
+              f"tran {_number(TRIM_STEP)} {_number(stop)} 0 {_number(TRIM_LONGEST_STEP)}",
               "let divider = v(outp) - v(outn)", "linearize divider",
               "wrdata trim.txt divider", ".endc", ".end", ""]
     return "\n".join(lines)

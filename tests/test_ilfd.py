@@ -24,10 +24,10 @@ def wave(f_vco, f_divider, stop=12e-9, step=1e-12, chirp=0.0):
 
 def test_step_and_window_follow_the_oscillator():
     step, window = measurements.ilfd_timing(5.0)
-    assert step == pytest.approx(2e-12)
+    assert step == pytest.approx(200e-12 / 70)
     assert window == pytest.approx(4.8e-9)
     step, window = measurements.ilfd_timing(10.0)
-    assert step == pytest.approx(1e-12)
+    assert step == pytest.approx(100e-12 / 70)
     assert window == pytest.approx(2.4e-9)
 
 
@@ -86,6 +86,6 @@ def test_deck_kicks_both_rings_and_steps_from_the_band(tmp_path, monkeypatch):
     assert re.search(r"^Ikick ph3 ph0 pulse\(", text, re.MULTILINE)
     assert re.search(r"^Ikick_ilfd xilfd\.ring1n xilfd\.ring1p pulse\(", text, re.MULTILINE)
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.MULTILINE)
-    assert float(tran.group(1)) == pytest.approx(2e-12)
-    assert float(tran.group(3)) == pytest.approx(2e-12)
+    assert float(tran.group(1)) == pytest.approx(200e-12 / 70, rel=1e-5)
+    assert float(tran.group(3)) == pytest.approx(200e-12 / 70, rel=1e-5)
     assert float(tran.group(2)) == pytest.approx(measurements.ILFD_SETTLE + 4.8e-9)

@@ -566,3 +566,11 @@ def test_period_bound_allows_the_fastest_gain_below_vmid_only():
         with pytest.raises(ValueError):
             measurements.period_bound(bad, middle, middle)
 
+
+
+def test_trim_and_latency_decks_write_a_1_ps_grid_with_steps_up_to_2_ps():
+    trim = measurements.trim_deck(DeckContext(), 26, 4)
+    assert tran_lines(trim) == ["tran 1e-12 2.25e-09 0 2e-12"]
+    latency = measurements.latency_deck(DeckContext(), 3.5e9, 0.27)
+    _, _, stop = measurements.latency_times(3.5e9)
+    assert tran_lines(latency) == [f"tran 1e-12 {stop:.6e} 0 2e-12 uic"]
