@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 
 
-MODEL_WORKERS = 2
+MODEL_WORKERS = 3
 
 
 def context(local=None):
@@ -67,9 +67,10 @@ def loop_parameters(ctx):
     import jitter as jitter_bench
     import measurements
 
-    # Two decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
+    # Three decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
     # bench at its last corner waits for the first of them to finish, which is this one.
-    # A planted fault also reruns this bench alone at every corner.
+    # A planted fault also reruns this bench alone at every corner, where two decks at a
+    # time left two of the eight cores idle.
     ctx.workers = max(ctx.workers, MODEL_WORKERS)
     start, runs = jitter_bench.pooled(ctx)
     return measurements.loop_parameters(ctx, start), runs
