@@ -29,9 +29,10 @@ ENABLE_LEAD = REFERENCE / 4
 
 # settling run
 # The loop's slowest tail (about R1 C1, 180 ns at ss_hot) leaves the last 20 cycles at
-# 600 ns within 0.6 ps of a 900 ns run at ss_hot, 0.2 ps at tt and 0.01 ps at ff_cold,
-# and drifting by 0.42 ps at most, against the 2 ps that lock allows.
-SETTLE_STOP = 0.6e-6
+# 500 ns within 0.7 ps of a 600 ns run (ss_hot, mc1: -2.63 against -1.95 ps), either way,
+# and drifting by 0.85 ps at most, against the 2 ps that lock allows; at 600 ns they lay
+# within 0.6 ps of a 900 ns run.
+SETTLE_STOP = 0.5e-6
 SETTLE_FIRST_EDGE = 5e-9
 PHASE_ERROR = 100e-12
 SETTLED_CYCLES = 20
