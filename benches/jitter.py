@@ -46,10 +46,11 @@ PERIOD_RUN = 2.5e-9
 PERIOD_FROM = 1.2e-9
 TAIL_PERIODS = 6
 
-# 70 steps a ring cycle at 7 GHz. The kicks' pulse edges are breakpoints, so each kick
-# carries its whole charge; at tt the ISF's rms read 0.411 against 0.412 at 1.2 ps
-# and the estimate 3.373 ps against 3.375 ps, for a quarter less CPU.
-ISF_STEP = 2.0e-12
+# 57 steps a ring cycle at 7 GHz. The kicks' pulse edges are breakpoints, so each kick
+# carries its whole charge; at tt the ISF's rms read 0.410, against 0.411 to 0.412 at
+# 2 ps and 0.412 at 1.2 ps, and the estimate 3.371 ps against 3.374 ps at 2 ps, for a
+# tenth less CPU.
+ISF_STEP = 2.5e-12
 LARGEST_PHASE_GAP = 0.12
 CHECK_AGREEMENT = 0.25
 

@@ -1,11 +1,14 @@
 """Running ngspice decks in their own folders, and reading what they print."""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 import tomllib
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,6 +158,41 @@ def figures(text):
     return found
 
 
+# Runs at once on this machine
+# signoff starts eight bench jobs at once and each has a pool of its own, so up to a dozen
+# ngspice runs shared the eight cores. Sixteen copies of one deck took a fifth more CPU
+# all at once than eight at a time, and longer. Every run therefore holds one of as many
+# slots as there are CPUs, a lock file each, while ngspice runs.
+SLOTS = ROOT / "build" / "slots"
+SLOT_POLL = 0.2
+
+
+def cpu_count():
+    return len(os.sched_getaffinity(0)) or 1
+
+
+@contextmanager
+def slot(count=None, folder=SLOTS):
+    """Hold one of count run slots (lock files in folder), waiting until one is free."""
+    count = count or cpu_count()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def run(deck, folder, name="run", timeout=3600, devices=True):
     """Run one deck in folder with one thread; return (figures, cpu seconds).
 
@@ -167,7 +205,7 @@ def run(deck, folder, name="run", timeout=3600, devices=True):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
+    with slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
                                    stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill)

@@ -45,3 +45,47 @@ def test_crossings_are_corners_outside_the_locked_file():
     assert spice.corner("ff_passives_high")["params"]["rscale"] == 1.15
     with pytest.raises(spice.SimulationError):
         spice.corner("nokit_corner")
+
+
+# Run slots
+
+def test_slots_are_distinct_and_a_third_run_waits_for_one(tmp_path, monkeypatch):
+    import threading
+    import time
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    release = threading.Event()
+    held, got = [], []
+
+    def hold():
+        with spice.slot(2, tmp_path) as index:
+            held.append(index)
+            release.wait(5)
+
+    holders = [threading.Thread(target=hold) for _ in range(2)]
+    for thread in holders:
+        thread.start()
+    while len(held) < 2:
+        time.sleep(0.01)
+    assert sorted(held) == [0, 1]
+
+    def third():
+        with spice.slot(2, tmp_path) as index:
+            got.append(index)
+
+    waiting = threading.Thread(target=third)
+    waiting.start()
+    time.sleep(0.2)
+    assert got == []
+    release.set()
+    waiting.join(5)
+    for thread in holders:
+        thread.join(5)
+    assert len(got) == 1 and got[0] in (0, 1)
+
+
+def test_a_slot_is_free_again_after_an_error(tmp_path):
+    with pytest.raises(RuntimeError):
+        with spice.slot(1, tmp_path):
+            raise RuntimeError("run failed")
+    with spice.slot(1, tmp_path) as index:
+        assert index == 0
