@@ -2,9 +2,10 @@
 
 import math
 
-from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, control_points,
-                          interpolated_periods, operating_guess, operating_points, period_points,
-                          ring_deck, run_decks)
+import spice
+from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, SHORT_SPAN, STOP_PERIODS,
+                          control_points, first_span, interpolated_periods, operating_guess,
+                          operating_points, period_points, ring_deck, run_decks)
 
 
 # Band figures
@@ -54,6 +55,33 @@ def band_figures(table):
 
 # Oscillator bench
 
+def anchor(ctx, band, points, operating, first_period=None):
+    """Measured points of an anchor band, its first span sized from first_period if given.
+
+    The fastest band at vlo has run faster than the slowest at vhi at every corner (by
+    1.2 % at ff_cold), so that period sizes its first span. A run whose crossings fall
+    beyond it runs again blind.
+    """
+    name = f"osc_band_{band}"
+    guess = operating_guess(operating, band)
+
+    def request(period):
+        simulated = (first_span(None, period) + BLIND_STOP * (len(points) - 1)) * 1e9
+        return (name, lambda attempt: ring_deck(ctx, band, points, None, attempt, guess,
+                                                first_period=period), simulated)
+
+    try:
+        found, = run_decks(ctx, [request(first_period)])
+    except spice.SimulationError:
+        log = ctx.folder / name / f"{name}.log"
+        if first_period is None or not (log.exists() and SHORT_SPAN.search(log.read_text(errors="replace"))):
+            raise
+        print(f"  run {name}: the first point's crossings fall beyond "
+              f"{first_span(None, first_period) * 1e9:.2f} ns, so it runs again blind", flush=True)
+        found, = run_decks(ctx, [request(None)])
+    return period_points(found, band, len(points))
+
+
 def measure(ctx):
     """Every band at vlo, vmid - step, vmid, vmid + step and vhi.
 
@@ -66,14 +94,10 @@ def measure(ctx):
     points = [low, middle - KVCO_STEP, middle, middle + KVCO_STEP, high]
     operating = operating_points(ctx, ANCHOR_BANDS, "osc")
 
-    # anchor bands blind, then the rest sized from them
-    requests = [(f"osc_band_{band}",
-                 lambda attempt, band=band: ring_deck(ctx, band, points, None, attempt,
-                                                      operating_guess(operating, band)),
-                 BLIND_STOP * 1e9 * len(points))
-                for band in ANCHOR_BANDS]
-    measured = {band: period_points(found, band, len(points))
-                for band, found in zip(ANCHOR_BANDS, run_decks(ctx, requests))}
+    # anchor bands, then the rest sized from them
+    slowest, fastest = ANCHOR_BANDS
+    measured = {slowest: anchor(ctx, slowest, points, operating)}
+    measured[fastest] = anchor(ctx, fastest, points, operating, measured[slowest][-1][0])
 
     others = [band for band in range(BANDS) if band not in measured]
     requests = []
