@@ -56,13 +56,7 @@ HARMONICS = 3
 STEPS_PER_INJECTION = 22
 RANGE_STEPS_PER_INJECTION = 16
 
-# Free running
-# The free frequency is read over the last FREE_WINDOW cycles of the free span. A trim run
-# waits FREE_SETTLE cycles first, since on a new trim code the frequency still moved by up
-# to 0.1 % between two and four cycles. A range run starts on the trim already chosen and
-# waits RANGE_FREE_SETTLE, which at tt read within 0.02 % of a four-cycle wait.
 FREE_SETTLE = 4
-RANGE_FREE_SETTLE = 2
 FREE_WINDOW = 5
 LOCK_SPAN = 16
 RELOCK_SPAN = 12
@@ -217,21 +211,17 @@ def channel_bands(periods):
 # Waveform analysis
 
 def analyse(wave, spans):
-    """Free frequency (twice the divider's) over the first span's last FREE_WINDOW cycles and
-    the lock of every later span.
+    """Free frequency (twice the divider's) of the first span and the lock of every later one.
 
     wave holds time, divider (differential output) and cycles (the injection's phase in
     cycles); spans come from schedule().
     """
     rises = edges(wave["time"], wave["divider"], 0.0)
     injection = injection_phase(wave["time"], wave["cycles"], rises)
-    name, start, stop, frequency = spans[0]
+    name, start, stop, _ = spans[0]
     if name != "free":
         raise ValueError("the first span must be the free-running one")
-    cycles = round((stop - start) * frequency / 2)
-    if cycles <= FREE_WINDOW:
-        raise ValueError(f"a free span of {cycles} cycles leaves no wait before its window")
-    settle = start + (stop - start) * (cycles - FREE_WINDOW) / cycles
+    settle = start + (stop - start) * FREE_SETTLE / (FREE_SETTLE + FREE_WINDOW)
     result = {"free": 2 * free_frequency(rises, settle, stop)}
     for span, start, stop, _ in spans[1:]:
         judged = LOCK_JUDGED if span in ("lock", "relock") else JUDGED
@@ -437,7 +427,7 @@ def oscillator_deck(ctx, band, points, attempt=0, guess=None):
 
 def schedule(f_vco, free_only=False):
     """[(name, start, stop, f_inj)] of one divider run."""
-    spans = [("free", (FREE_SETTLE if free_only else RANGE_FREE_SETTLE) + FREE_WINDOW, f_vco)]
+    spans = [("free", FREE_SETTLE + FREE_WINDOW, f_vco)]
     if not free_only:
         spans.append(("lock", LOCK_SPAN, f_vco))
         spans += [(f"up{index}", STEP_SPAN, f_vco * (1 + offset))

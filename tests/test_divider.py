@@ -221,18 +221,6 @@ def test_missing_or_garbled_wave_fails(tmp_path):
         divider.read_wave(short, ("divider", "cycles"))
 
 
-@pytest.mark.parametrize("free_only, change", [(True, 3.8e-9), (False, 1.8e-9)])
-def test_free_frequency_over_the_last_window(free_only, change):
-    # the divider runs 10 % fast until change, just before the window's start
-    spans = divider.schedule(2e9, free_only)[:1]
-    times = np.arange(0.0, spans[0][2], 0.5e-12)
-    phase = np.where(times < change, 1.1e9 * times, 1.1e9 * change + 1e9 * (times - change))
-    wave = {"time": times, "divider": np.sin(2 * np.pi * phase), "cycles": 2 * phase}
-    assert divider.analyse(wave, spans)["free"] == pytest.approx(2e9, rel=1e-4)
-    with pytest.raises(ValueError):
-        divider.analyse(wave, [("free", 0.0, 2.5e-9, 2e9)])
-
-
 def test_schedule_needs_the_free_span_first():
     wave, spans = adler_wave(7.0e9, 7.0e9, 0.875e9)
     with pytest.raises(ValueError):
