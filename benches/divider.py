@@ -55,7 +55,6 @@ HARMONICS = 3
 # a step kept their brackets.
 STEPS_PER_INJECTION = 22
 RANGE_STEPS_PER_INJECTION = 16
-
 FREE_SETTLE = 4
 FREE_WINDOW = 5
 LOCK_SPAN = 16
@@ -68,17 +67,11 @@ STEP_SPAN = 3.5
 # at which each of the last JUDGED drifts is below LOCK_QUIET, which at tt came after
 # four to seven cycles and at ss_hot, vhi after up to twelve. A side of the
 # staircase ends after its first step whose drifts exceed the lock rule's bounds by
-# DECISION_MARGIN, since the edge is never read beyond that step. A step also pauses at
-# each of STEP_CHECKS cycles and ends there once it holds lock plainly: its last drift
-# below LOCK_QUIET and its last two within LOCK_DRIFT less DECISION_MARGIN. Three rises
-# take two cycles after the first one, so one of the two checks follows the third. At tt
-# a step settled within two cycles wherever it lay well inside the range, and a step near
-# an edge still drifts at the checks and runs its whole span. All these decisions are
+# DECISION_MARGIN, since the edge is never read beyond that step. Both decisions are
 # stricter than the rule applied to the wave afterwards, which stays the verdict.
 LOCK_LEAST = 4
 LOCK_QUIET = 0.005
 DECISION_MARGIN = 0.005
-STEP_CHECKS = (2.5, 3.0)
 
 # Locking range
 # From lock at the oscillator's frequency the injection steps outwards through OFFSETS
@@ -447,7 +440,7 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
     """The mismatched ILFD alone on the ring's bias, fed the ring's ph1 waveform.
 
     spans is the whole schedule; a run with more than the free span pauses at the end of
-    each span and may end a lock span, a step or a side of the staircase early.
+    each span and may end a lock span or a side of the staircase early.
     """
     band = case["band"]
     levels = {0: "0", 1: "{vdd}"}
@@ -512,8 +505,7 @@ def run_control(spans, step):
 
     The free span runs whole. Each later span sets the injection's frequency, runs to its
     planned length and is judged from the rises so far; a lock span may end early once
-    quiet, a step once it plainly holds lock, and a side of the staircase ends after its
-    first clearly lost step.
+    quiet and a side of the staircase ends after its first clearly lost step.
     """
     if spans[0][0] != "free":
         raise ValueError("the first span must be the free-running one")
@@ -533,12 +525,9 @@ def run_control(spans, step):
                 lines += _rises(LOCK_JUDGED + 1) + _quiet("settled") + ["end"]
             lines += [f"let span_{name} = span_now", f"print span_{name}", "let stepping = 1"]
         else:
-            lines[-1:] = ["if stepping = 1", lines[-1], "let span_start = span_now", "let held = 0"]
-            for check in (check for check in STEP_CHECKS if check < cycles):
-                lines += ["if held = 0"] + _pause(f"span_start + {check * period:.9e}")
-                lines += _rises(JUDGED + 1) + _held("held") + ["end"]
-            lines += ["if held = 0"] + _pause(f"span_start + {cycles * period:.9e}")
-            lines += _rises(JUDGED + 1) + _lost("stepping") + ["end"]
+            lines[-1:] = ["if stepping = 1", lines[-1], "let span_start = span_now"]
+            lines += _pause(f"span_start + {cycles * period:.9e}")
+            lines += _rises(JUDGED + 1) + _lost("stepping")
             lines += [f"let span_{name} = span_now", f"print span_{name}", "end"]
     return lines
 
@@ -585,17 +574,6 @@ def _quiet(flag):
     for index in range(1, LOCK_JUDGED + 1):
         bound = LOCK_QUIET if index <= JUDGED else 0.5 - DECISION_MARGIN
         lines += [f"if abs(drift{index}) >= {bound}", f"let {flag} = 0", "end"]
-    return lines + ["end"]
-
-
-def _held(flag):
-    """Lines that set flag when a step plainly holds lock: the last drift below LOCK_QUIET and
-    the last two together DECISION_MARGIN inside LOCK_DRIFT.
-    """
-    lines = [f"if rise_count > {JUDGED}"] + _drifts(JUDGED) + [f"let {flag} = 1"]
-    lines += [f"if abs(drift1) >= {LOCK_QUIET}", f"let {flag} = 0", "end",
-              f"if abs(drift1 + drift2) >= {_number(LOCK_DRIFT - DECISION_MARGIN)}",
-              f"let {flag} = 0", "end"]
     return lines + ["end"]
 
 

@@ -316,11 +316,11 @@ def test_steps_left_out_read_as_lost_only_after_a_lost_one():
         divider.side_verdicts({"up0": True, "up2": False}, "up", 4)
 
 
-def behavioural_run(folder, low, high, slip=0.0, creep=0.0):
+def behavioural_run(folder, low, high, slip=0.0):
     """A divider locked while the injection lies within (low, high) shares of f_vco.
 
     Outside, it runs free at f_vco / 2, or with slip it follows the injection but loses
-    slip cycles of its own each cycle. Inside, it loses creep cycles each cycle.
+    slip cycles of its own each cycle.
     """
     f_vco = 1e9
     spans = divider.schedule(f_vco)
@@ -330,7 +330,7 @@ def behavioural_run(folder, low, high, slip=0.0, creep=0.0):
                else f"sin(3.141592654 * {f_vco} * time)")
     lines = ["behavioural divider"] + divider.phase_lines(f_vco)
     lines += [f"Bdivider outp 0 V = ({share} > {low}) && ({share} < {high}) ? "
-              f"sin(3.141592654 * {1 - creep / 2} * v(phase)) : {outside}",
+              f"sin(3.141592654 * v(phase)) : {outside}",
               "Voutn outn 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += divider.run_control(spans, step)
     lines += ["let divider = v(outp) - v(outn)", "let cycles = v(phase)",
@@ -353,26 +353,11 @@ def test_run_ends_each_side_after_its_first_lost_step(tmp_path):
     assert result["lock"] and result["relock"]
     assert upper[1] == pytest.approx((1.05e9, 1.08e9))
     assert lower[1] == pytest.approx((0.85e9, 0.89e9))
-    # a quiet lock ends at its first check, a held step at a check, a lost one runs whole
-    assert held_cycles(spans["lock"]) == pytest.approx(divider.LOCK_LEAST, abs=0.05)
-    assert min(abs(held_cycles(spans["up1"]) - check) for check in divider.STEP_CHECKS) < 0.05
-    assert held_cycles(spans["up2"]) == pytest.approx(divider.STEP_SPAN, abs=0.05)
-
-
-def held_cycles(span):
-    _, start, stop, frequency = span
-    return (stop - start) * frequency / 2
-
-
-@pytest.mark.parametrize("creep, early", [(0.003, True), (0.007, False)])
-def test_step_ends_early_only_while_plainly_held(tmp_path, creep, early):
-    # 0.007 a cycle is locked by the rule but not quiet enough to end a step
-    names, spans, result, lower, upper = behavioural_run(tmp_path, -0.13, 0.06, creep=creep)
-    assert result["up0"] and result["up1"] and not result["up2"]
-    for name in ("up0", "up1", "down0", "down1", "down2", "down3"):
-        assert (held_cycles(spans[name]) < divider.STEP_SPAN - 0.25) == early
-    assert upper[1] == pytest.approx((1.05e9, 1.08e9))
-    assert lower[1] == pytest.approx((0.85e9, 0.89e9))
+    # a quiet lock ends at its first check
+    _, start, stop, frequency = spans["lock"]
+    assert (stop - start) * frequency / 2 == pytest.approx(divider.LOCK_LEAST, abs=0.05)
+    _, start, stop, frequency = spans["up1"]
+    assert (stop - start) * frequency / 2 == pytest.approx(divider.STEP_SPAN, abs=0.05)
 
 
 def test_run_goes_on_past_a_step_lost_by_less_than_the_margin(tmp_path):
