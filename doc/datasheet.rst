@@ -82,7 +82,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification at each corner, with its limit and margin. The
-figures come from the CI run of commit 737c237 (``signoff run`` on a clean
+figures come from the CI run of commit b6b6907 (``signoff run`` on a clean
 clone, schematic). The margin is the distance to the limit, as a
 share of the limit. Power is a typical-corner row; the figures in parentheses
 are the other corners, given for information.
@@ -149,7 +149,7 @@ are the other corners, given for information.
    * - lock_time (model.lock_time_us)
      - ≤ 3 µs
      - 2.158
-     - 2.158
+     - 2.162
      - 2.158
      - 28 %
      - model bench, logic in Icarus around the fitted model
@@ -177,9 +177,9 @@ are the other corners, given for information.
    * - static_phase_error (loop.static_phase_error_ps)
      - ≤ 30 ps
      - 4.70
-     - 1.93
-     - 5.68
-     - 81 %
+     - 2.59
+     - 5.34
+     - 82 %
      - loop bench, worst of the seeded settling runs and the whole deck
    * - power (loop.power_mw)
      - ≤ 20 mW
@@ -225,7 +225,7 @@ reference path, the replica bias, the dividers and R1 get .noise at their
 operating points. Every source is shaped by its closed-loop transfer from the
 model at that corner (N = 28, 7.0 GHz, on the band the search picks) and
 integrated from 100 kHz to 125 MHz. The table is from the model bench of the
-CI run of commit 737c237.
+CI run of commit b6b6907.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +235,12 @@ CI run of commit 737c237.
      - ss_hot
      - ff_cold
    * - Replica bias, referred to vctrl
-     - 2.66, 62.1 %
+     - 2.66, 62.2 %
      - 2.80, 56.0 %
-     - 2.34, 69.6 %
+     - 2.34, 69.7 %
    * - Ring devices
-     - 1.93, 32.8 %
-     - 2.33, 38.7 %
+     - 1.93, 32.7 %
+     - 2.32, 38.7 %
      - 1.43, 25.9 %
    * - Filter R1
      - 0.73, 4.7 %
@@ -249,7 +249,7 @@ CI run of commit 737c237.
    * - Charge pump
      - 0.18, 0.3 %
      - 0.22, 0.4 %
-     - 0.14, 0.3 %
+     - 0.14, 0.2 %
    * - ILFD, its buffer and the retiming flop
      - 0.08
      - 0.10
@@ -267,9 +267,9 @@ CI run of commit 737c237.
      - −78.6, −152.0 dBc/Hz
      - −81.6, −152.1 dBc/Hz
    * - ISF Γrms, Γdc
-     - 0.412, +0.024
-     - 0.373, +0.006
-     - 0.400, +0.020
+     - 0.410, +0.025
+     - 0.372, +0.006
+     - 0.398, +0.020
 
 .. image:: phase_noise_tt.png
 

@@ -112,20 +112,20 @@ means no test or run of the project shows the case today.
        measured waveform into the ILFD and finds the locking range on a
        frequency staircase, with the trim computed from free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run of commit 737c237, CPU seconds at tt,
-       ss_hot and ff_cold: osc 307, 317, 306 (plan 270); divider 662, 562, 522
-       (plan 480 for two seeds); model 404, 392, 455 with its jitter estimate
-       (plan 330 and 150); pump 147, 150, 161 (plan 150); loop 980, 1,005,
-       1,146 (plan 720), its whole deck in lock 357, 348 and 484 and each
-       settling run 193 to 230. Row C1 gives the whole run.
+       every corner. In the CI run of commit b6b6907, CPU seconds at tt,
+       ss_hot and ff_cold: osc 271, 273, 251 (plan 270); divider 579, 476, 440
+       (plan 480 for two seeds); model 340, 316, 279 with its jitter estimate
+       (plan 330 and 150); pump 119, 81, 105 (plan 150); loop 739, 816, 708
+       (plan 720), its whole deck in lock 287, 292 and 274 and each settling
+       run 120 to 179. Row C1 gives the whole run.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
      - ``loop`` bench at every corner: settling runs with seed mc1 at icp code
        2 and seed mc2 at code 1 (75 %), the row the worst of both and the
-       whole deck (4.70, 1.93 and 5.68 ps at tt, ss_hot and ff_cold, CI run
-       of commit 737c237). ``pump`` bench:
+       whole deck (4.70, 2.59 and 5.34 ps at tt, ss_hot and ff_cold, CI run
+       of commit b6b6907). ``pump`` bench:
        leakage into vctrl with the pump idle, worst over the control range,
        −3.2, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
        error it implies, at most 1.9 ps, on the nominal pump and both seeds.
@@ -207,20 +207,23 @@ means no test or run of the project shows the case today.
        pytest included, with every row, seed, corner and fault kept. The
        jitter estimate is a bench of its own (``make jitter``), but the locked
        row reads ``model.jitter_rms_ps``, so the sign-off model bench still
-       runs it and the model-row fault reruns it. Done so far: the loop
-       bench's locked run carries on from its probe at 4.2 ps steps (2.8 ps at
-       ff_cold), its fit takes five points near vdd/2, its band search starts
-       from three anchor bands, and its settling runs stop at 600 ns; the
-       divider bench's runs end each span once the phase is quiet and each side
-       of the staircase after its first lost step; tuning points wait 1.5 ns
-       and size their first span from frequencies already measured; the ISF
-       runs step at 2 ps; the bench time-outs allow a 2-core machine. Not met
-       yet: the CI run of commit 737c237 took 30.7 minutes and 162.1
-       CPU-minutes.
+       runs it and the model-row fault reruns it. Every ngspice run holds one
+       of as many slots as the machine has CPUs, so the benches' pools
+       together never run more decks than cores. The loop bench's locked run
+       carries on from its probe at 4.2 ps steps (3.5 ps at ff_cold), its fit
+       takes five points near vdd/2, its band search starts from three anchor
+       bands with spans sized for a 2.5 GHz ring, and its settling runs stop
+       at 500 ns; the divider bench's runs end each span once the phase is
+       quiet and each side of the staircase after its first lost step; tuning
+       points wait 1.5 ns and size their spans from periods already measured;
+       the ILFD, trim and latency runs step as their waves need; the ISF runs
+       step at 2.5 ps; the model bench runs three decks at a time; pytest runs
+       in four workers; the bench time-outs allow a 2-core machine.
      - ``.ci/run`` ends with the shell's ``times``, and each bench prints its
-       CPU at each corner (the README's table). CI run of commit 737c237 on a
-       clean clone with HOME empty: SIGNOFF OPEN, exit 0, 161.0 user and 1.1
-       system CPU-minutes, 30.7 minutes.
+       CPU at each corner (the README's table). CI run of commit b6b6907 on a
+       clean clone with HOME empty: SIGNOFF OPEN, exit 0, 120.8 user and 0.9
+       system CPU-minutes, 20.6 minutes (spec rows 914 s, faults 241 s).
+       Before: 161.7 CPU-minutes and 31.5 minutes on commit 5242444.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at

@@ -289,7 +289,7 @@ CI may run on two cores and must finish there within 120 minutes, so the whole
 run of commit a991f9f took 205 CPU-minutes and 36.0 minutes. The model bench
 counts six times, once a corner for the rows and once more under the planted
 pump fault, and its jitter runs go with it because the locked row reads
-``model.jitter_rms_ps``. Three rounds of cuts were made and measured.
+``model.jitter_rms_ps``. Four rounds of cuts were made and measured.
 
 The first kept every figure. The block measurements moved into one module,
 which left the model, pump and osc benches' decks at tt the same byte for byte.
@@ -319,6 +319,61 @@ the spec rows 21.4 minutes and the faults 7.2. The rest sits in the loop bench
 each), the divider bench (522 to 662) and the model bench's six runs (380 to
 455 each). The loop bench at ff_cold starts about nine minutes in and its
 locked run at 2.8 ps is the last run of the spec rows.
+
+The fourth found that the CPU seconds themselves grew with the load. signoff
+starts eight bench jobs and each had its own pool, so by the pools' sizes ten
+or more ngspice runs shared the eight cores for the first half of the spec rows
+(787,000 involuntary context switches in the CI run of commit 5242444). Sixteen copies of a 20 ns
+settling deck took 169 CPU seconds all at once and 141 eight at a time, and
+finished sooner eight at a time; one copy alone took 5.9. Every ngspice run now
+holds one of as many slots as the machine has CPUs (lock files in
+``build/slots``), and the model bench runs three decks at a time, so its rerun
+under the planted fault fills the machine. The runs were also cut where their
+waves allow: the whole deck at ff_cold steps at 3.5 ps (the detector's input
+chains undershoot by 38 mV against 30 mV at 2.8 ps and 50 mV at 4.2 ps, where
+the run stopped), the settling runs stop at 500 ns, the band search's anchors
+size their span for a 2.5 GHz ring, the ILFD, trim and latency runs and the
+tuning decks' later points step and stop as their waves need, the ISF runs step
+at 2.5 ps and pytest runs in four workers with the behavioural accuracy deck
+at 2 ps. Two more cuts were tried and not taken: the whole deck at 4.9 ps at tt
+ran through with 14 % fewer points, but its offsets scattered by about 1 ps
+(3.2 then 1.9 ps in cycles 7 and 8), and settling runs without the fine
+windows at the falling edges stopped at the reference's first falling edge
+(3.0 ns) at all three corners. The CI run of commit b6b6907 then took 121.7 CPU-minutes and 20.6
+minutes (spec rows 914 s, faults 241 s, 199,000 involuntary context switches).
+Its figures moved only where named: static_phase_error at ss_hot from 1.93 to
+2.59 ps (seed mc1's tail at 500 ns against 600 ns) and at ff_cold from 5.68 to
+5.34 ps (the whole deck's probe now lands 0.002 % off the channel instead of
+0.071 %, so its offsets ramp less), lock_time at ss_hot from 2.158 to 2.162 µs
+(the ILFD run at 70 steps a period reads the ratio 0.04 % higher, and three
+channels take one more lock-detect window), the jitter by 0.02 to 0.07 % (ISF
+step) and the bandwidths and margins in the fifth digit (latency 0.1 ps
+longer).
+
+Divider and oscillator benches' steps
+-------------------------------------
+
+The divider bench took 664, 551 and 506 CPU seconds and the oscillator bench
+305, 316 and 310 at tt, ss_hot and ff_cold in the CI run of commit 5242444. The
+divider's range run at band 0, vlo holds about 67 divider cycles: 9 free, 5 to
+lock, 8 steps up, 4 to relock and 6 down, at 3.5 cycles a step. Its step stays
+at the 10 ps cap throughout, 8,623 points in 85 ns, 65 an injection cycle. With
+a cap of 20 or 40 ps, with Gear at 20 ps, and with trap at 20 ps and itl4=50,
+it stopped with 'timestep too small' at the ILFD's ring node; a 14 ps cap with
+itl4=50 ran through at tt, but 13 ps had stopped at ff_cold before, so the cap
+stays.
+
+Ending a step once it plainly held lock cut the range runs' points by 6 % at
+tt with every figure unchanged. At ss_hot, though, band 31, seed mc1, vhi read
+its lower edge one step in: the pauses alone had moved the 0.08 step's last
+drift from 0.0130 to 0.0137 cycles against a bound of 0.0130. A two-cycle free
+wait moved the free frequency at ss_hot, vhi by up to 1.6 %. Both were
+withdrawn. Starting each oscillator-bench point at the fourth crossing instead
+of the fifth read fmax 0.1 to 0.25 % higher, from the start-up's residue, and
+was not taken.
+
+The oscillator bench now sizes band 31's first point from band 0 at vhi, which
+halves that run's CPU with the same figures.
 
 Divider's upper edge at ff_cold read from a Gear rerun
 ------------------------------------------------------

@@ -30,7 +30,7 @@ bias.
 ## Results
 
 Figures come from the schematic (no layout is drawn), from the CI run of
-commit 737c237 on a clean clone. `doc/datasheet.rst` gives every row with its
+commit b6b6907 on a clean clone. `doc/datasheet.rst` gives every row with its
 margin, the jitter by source, the crossings, the mismatch law and the
 junction-area rule. Rows without a bench stand in `signoff/pending` with their
 reason.
@@ -44,12 +44,12 @@ reason.
 | bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.42 | 9.06 | 11.61 | model bench, linear view |
 | bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.80 | 14.87 | 12.34 | model bench, linear view |
 | phase_margin, model.pm_min_deg (≥ 55°) | 61.5 | 58.2 | 61.4 | model bench, linear view |
-| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.158 | 2.158 | model bench, logic around the model |
+| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.162 | 2.158 | model bench, logic around the model |
 | jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 3.37 | 3.74 | 2.81 | model bench, estimate from the ISF and .noise |
 | reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −77.5 | −73.1 | −81.2 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
-| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.70 ps | 1.93 ps | 5.68 ps | loop bench, worst of the seeded settling runs and the whole deck |
+| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.70 ps | 2.59 ps | 5.34 ps | loop bench, worst of the seeded settling runs and the whole deck |
 | power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 4.87 mW | | | loop bench, whole-deck run |
 | model_agreement, loop.model_error_pct (≤ 20 %) | 3.07 | 1.15 | 4.17 | loop bench, model against each settling run |
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
@@ -60,35 +60,38 @@ reason.
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
 settling runs (detector, pump, filter and biases as transistors, a behavioural
 oscillator and dividers fitted to the oscillator at the same corner) start
-100 ps from lock and run 600 ns, one with threshold seed mc1 on every device of
+100 ps from lock and run 500 ns, one with threshold seed mc1 on every device of
 the detector and the pump at icp code 2, one with seed mc2 at code 1 (75 %).
 Each is compared with the model given that seed's pump currents and reset
 pulse. The whole transistor deck runs ten reference cycles in lock and an
 eleventh edge 20 ps early. It carries on from the last state of a short probe
 that finds where its own ring gives 7.0 GHz.
 
-| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold) |
+| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit b6b6907 |
 |---|---|---|
-| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 307, 317, 306 |
-| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 662, 562, 522 |
-| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 289 + 115, 287 + 105, 328 + 126 |
-| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 147, 150, 161 |
-| loop | two seeded settling runs and the whole deck | 980, 1,005, 1,146 |
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 271, 273, 251 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 579, 476, 440 |
+| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 246 + 93, 236 + 80, 217 + 62 |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 119, 81, 105 |
+| loop | two seeded settling runs and the whole deck | 739, 816, 708 |
 | logic | 28 cocotb cases around the model and the reset test, once | about 40 |
 
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
 parameters; `make jitter` runs the jitter bench alone. The three planted faults
-rerun the model bench (408, 380 and 392 s at tt, ss_hot and ff_cold), the pump
-bench with its faulty buffer (248, 243 and 262 s) and the logic bench.
+rerun the model bench (216, 203 and 317 s at tt, ss_hot and ff_cold), the pump
+bench with its faulty buffer (147, 145 and 239 s) and the logic bench.
 
-The whole CI run of commit 737c237 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 30.7 minutes, the spec rows
-taking 21.4 and the faults 7.2, and its `times` gave 161.0 user and 1.1 system
-CPU-minutes. That is over the 25 minutes and 140 CPU-minutes that CI must fit,
-and the gap stands in `signoff/pending`. The loop bench at ff_cold starts about
-nine minutes in, when the eighth job slot frees, and its whole deck in lock,
-stepped at 2.8 ps, is the last run of the spec rows.
+The whole CI run of commit b6b6907 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 20.6 minutes, the spec rows
+taking 914 s and the faults 241 s, and its `times` gave 120.8 user and 0.9
+system CPU-minutes, inside the 25 minutes and 140 CPU-minutes that CI must fit.
+Every ngspice run holds one of as many slots (lock files in `build/slots`) as
+the machine has CPUs, so the benches' pools together never run more decks than
+cores: CPU seconds depend on the load, and sixteen copies of one deck at once
+took a fifth more CPU than eight at a time. The loop bench at ff_cold starts
+about six minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
+last run of the spec rows.
 
 `make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
 outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
