@@ -223,7 +223,11 @@ means no test or run of the project shows the case today.
        CPU at each corner (the README's table). CI run of commit b6b6907 on a
        clean clone with HOME empty: SIGNOFF OPEN, exit 0, 120.8 user and 0.9
        system CPU-minutes, 20.6 minutes (spec rows 914 s, faults 241 s).
-       Before: 161.7 CPU-minutes and 31.5 minutes on commit 5242444.
+       Before: 161.7 CPU-minutes and 31.5 minutes on commit 5242444. Not met
+       in every run: the CI run of commit cd8f8d7, the same benches with the
+       same figures, took 149.5 CPU-minutes and 27.0 minutes (spec rows
+       1,223 s, faults 314 s) while the machine ran one deck alone 1.3 to 1.7
+       times slower than earlier that day.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at

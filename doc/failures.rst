@@ -350,6 +350,14 @@ channels take one more lock-detect window), the jitter by 0.02 to 0.07 % (ISF
 step) and the bandwidths and margins in the fifth digit (latency 0.1 ps
 longer).
 
+The next CI run, of commit cd8f8d7 with the same benches, gave the same figures
+to the last digit but took 149.5 CPU-minutes and 27.0 minutes (spec rows
+1,223 s, faults 314 s): the benches took 0 to 67 % more CPU seconds, the
+loop bench at ff_cold 998 against 708. Afterwards the 20 ns settling deck alone
+took 7.6 to 10.2 CPU seconds on the idle machine, against 5.9 seconds before
+the first of the two runs, so the machine itself ran slower. The budget holds
+with the machine at its faster speed and is missed at its slower one.
+
 Divider and oscillator benches' steps
 -------------------------------------
 

@@ -86,6 +86,12 @@ The whole CI run of commit b6b6907 (`bash .ci/run` on a clean clone, empty
 HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 20.6 minutes, the spec rows
 taking 914 s and the faults 241 s, and its `times` gave 120.8 user and 0.9
 system CPU-minutes, inside the 25 minutes and 140 CPU-minutes that CI must fit.
+The next CI run, of commit cd8f8d7 (the same benches, which gave the same
+figures), took 27.0 minutes and 148.4 user and 1.1 system CPU-minutes, over
+both: the benches took 0 to 67 % more CPU seconds, and afterwards one 20 ns
+settling deck alone took 7.6 to 10.2 CPU seconds on the idle machine against
+5.9 earlier that day. The budget therefore holds only while the machine runs at
+its faster speed, and the gap stands in `signoff/pending`.
 Every ngspice run holds one of as many slots (lock files in `build/slots`) as
 the machine has CPUs, so the benches' pools together never run more decks than
 cores: CPU seconds depend on the load, and sixteen copies of one deck at once
