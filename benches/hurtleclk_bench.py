@@ -14,6 +14,7 @@ import spice  # noqa: E402
 
 
 MODEL_WORKERS = 3
+OSC_WORKERS = 2
 
 
 def context(local=None):
@@ -39,6 +40,10 @@ def osc(ctx):
     import measurements
     import osc as oscillator
 
+    # Two decks at a time: this bench is among the first eight jobs, and the loop bench
+    # at its last corner waits for one of them to end. The runs' slots keep the pools
+    # together within the cores.
+    ctx.workers = max(ctx.workers, OSC_WORKERS)
     result = oscillator.measure(ctx)
     table = {"corner": ctx.name, "controls": measurements.control_points(ctx.vdd),
              "table": result["table"], "kvco_per_v": result["kvco_per_v"]}
