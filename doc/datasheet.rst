@@ -82,7 +82,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification at each corner, with its limit and margin. The
-figures come from the CI run of commit b6b6907 (``signoff run`` on a clean
+figures come from the CI run of commit 3cfeed9 (``signoff run`` on a clean
 clone, schematic). The margin is the distance to the limit, as a
 share of the limit. Power is a typical-corner row; the figures in parentheses
 are the other corners, given for information.
@@ -225,7 +225,7 @@ reference path, the replica bias, the dividers and R1 get .noise at their
 operating points. Every source is shaped by its closed-loop transfer from the
 model at that corner (N = 28, 7.0 GHz, on the band the search picks) and
 integrated from 100 kHz to 125 MHz. The table is from the model bench of the
-CI run of commit b6b6907.
+CI run of commit 3cfeed9.
 
 .. list-table::
    :header-rows: 1

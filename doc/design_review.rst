@@ -112,12 +112,12 @@ means no test or run of the project shows the case today.
        measured waveform into the ILFD and finds the locking range on a
        frequency staircase, with the trim computed from free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run of commit b6b6907, CPU seconds at tt,
-       ss_hot and ff_cold: osc 271, 273, 251 (plan 270); divider 579, 476, 440
-       (plan 480 for two seeds); model 340, 316, 279 with its jitter estimate
-       (plan 330 and 150); pump 119, 81, 105 (plan 150); loop 739, 816, 708
-       (plan 720), its whole deck in lock 287, 292 and 274 and each settling
-       run 120 to 179. Row C1 gives the whole run.
+       every corner. In the CI run of commit 3cfeed9, CPU seconds at tt,
+       ss_hot and ff_cold: osc 252, 254, 265 (plan 270); divider 614, 498, 474
+       (plan 480 for two seeds); model 319, 279, 330 with its jitter estimate
+       (plan 330 and 150); pump 126, 124, 133 (plan 150); loop 792, 856, 877
+       (plan 720), its whole deck in lock 320, 349 and 383 and each settling
+       run 142 to 172. Row C1 gives the whole run and how it varies.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
@@ -125,7 +125,7 @@ means no test or run of the project shows the case today.
      - ``loop`` bench at every corner: settling runs with seed mc1 at icp code
        2 and seed mc2 at code 1 (75 %), the row the worst of both and the
        whole deck (4.70, 2.59 and 5.34 ps at tt, ss_hot and ff_cold, CI run
-       of commit b6b6907). ``pump`` bench:
+       of commit 3cfeed9). ``pump`` bench:
        leakage into vctrl with the pump idle, worst over the control range,
        −3.2, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
        error it implies, at most 1.9 ps, on the nominal pump and both seeds.
@@ -222,12 +222,13 @@ means no test or run of the project shows the case today.
      - ``.ci/run`` ends with the shell's ``times``, and each bench prints its
        CPU at each corner (the README's table). CI run of commit b6b6907 on a
        clean clone with HOME empty: SIGNOFF OPEN, exit 0, 120.8 user and 0.9
-       system CPU-minutes, 20.6 minutes (spec rows 914 s, faults 241 s).
-       Before: 161.7 CPU-minutes and 31.5 minutes on commit 5242444. Not met
-       in every run: the CI run of commit cd8f8d7, the same benches with the
-       same figures, took 149.5 CPU-minutes and 27.0 minutes (spec rows
-       1,223 s, faults 314 s) while the machine ran one deck alone 1.3 to 1.7
-       times slower than earlier that day.
+       system CPU-minutes, 20.6 minutes (spec rows 914 s, faults 241 s); of
+       commit 3cfeed9: 131.5 CPU-minutes, 22.3 minutes. Before: 161.7
+       CPU-minutes and 31.5 minutes on commit 5242444. Not met in every run:
+       the CI run of commit cd8f8d7, the same benches with the same figures,
+       took 149.5 CPU-minutes and 27.0 minutes (spec rows 1,223 s, faults
+       314 s) while the machine ran one deck alone 1.3 to 1.7 times slower
+       than earlier that day; af56a51 took 134.4 and 24.3.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at

@@ -30,7 +30,7 @@ bias.
 ## Results
 
 Figures come from the schematic (no layout is drawn), from the CI run of
-commit b6b6907 on a clean clone. `doc/datasheet.rst` gives every row with its
+commit 3cfeed9 on a clean clone. `doc/datasheet.rst` gives every row with its
 margin, the jitter by source, the crossings, the mismatch law and the
 junction-area rule. Rows without a bench stand in `signoff/pending` with their
 reason.
@@ -67,37 +67,40 @@ pulse. The whole transistor deck runs ten reference cycles in lock and an
 eleventh edge 20 ps early. It carries on from the last state of a short probe
 that finds where its own ring gives 7.0 GHz.
 
-| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit b6b6907 |
+| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit 3cfeed9 |
 |---|---|---|
-| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 271, 273, 251 |
-| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 579, 476, 440 |
-| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 246 + 93, 236 + 80, 217 + 62 |
-| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 119, 81, 105 |
-| loop | two seeded settling runs and the whole deck | 739, 816, 708 |
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 252, 254, 265 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 614, 498, 474 |
+| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 224 + 95, 196 + 82, 241 + 89 |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 126, 124, 133 |
+| loop | two seeded settling runs and the whole deck | 792, 856, 877 |
 | logic | 28 cocotb cases around the model and the reset test, once | about 40 |
 
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
 parameters; `make jitter` runs the jitter bench alone. The three planted faults
-rerun the model bench (216, 203 and 317 s at tt, ss_hot and ff_cold), the pump
-bench with its faulty buffer (147, 145 and 239 s) and the logic bench.
+rerun the model bench (277, 268 and 290 s at tt, ss_hot and ff_cold), the pump
+bench with its faulty buffer (193, 177 and 245 s) and the logic bench.
 
-The whole CI run of commit b6b6907 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 20.6 minutes, the spec rows
-taking 914 s and the faults 241 s, and its `times` gave 120.8 user and 0.9
+The whole CI run of commit 3cfeed9 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 22.3 minutes, the spec rows
+taking 996 s and the faults 270 s, and its `times` gave 130.6 user and 0.9
 system CPU-minutes, inside the 25 minutes and 140 CPU-minutes that CI must fit.
-The next CI run, of commit cd8f8d7 (the same benches, which gave the same
-figures), took 27.0 minutes and 148.4 user and 1.1 system CPU-minutes, over
-both: the benches took 0 to 67 % more CPU seconds, and afterwards one 20 ns
-settling deck alone took 7.6 to 10.2 CPU seconds on the idle machine against
-5.9 earlier that day. The budget therefore holds only while the machine runs at
-its faster speed, and the gap stands in `signoff/pending`.
 Every ngspice run holds one of as many slots (lock files in `build/slots`) as
 the machine has CPUs, so the benches' pools together never run more decks than
 cores: CPU seconds depend on the load, and sixteen copies of one deck at once
 took a fifth more CPU than eight at a time. The loop bench at ff_cold starts
-about six minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
+about seven minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
 last run of the spec rows.
+
+The CPU of the same benches moves with the machine's own speed. Four clean-clone
+runs that gave the same figures to the last digit took 121.7 CPU-minutes and
+20.6 minutes (commit b6b6907), 149.5 and 27.0 (cd8f8d7), 134.4 and 24.3
+(af56a51) and 131.5 and 22.3 (3cfeed9; the later commits changed only docs, and
+3cfeed9 the oscillator bench's pool). After the second, one 20 ns settling deck
+alone took 7.6 to 10.2 CPU seconds on the idle machine against 5.9 before the
+first. One run in four missed the budget, and the gap stands in
+`signoff/pending`.
 
 `make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
 outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
