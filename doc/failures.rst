@@ -355,7 +355,9 @@ to the last digit but took 149.5 CPU-minutes and 27.0 minutes (spec rows
 1,223 s, faults 314 s): the benches took 0 to 67 % more CPU seconds, the
 loop bench at ff_cold 998 against 708. Afterwards the 20 ns settling deck alone
 took 7.6 to 10.2 CPU seconds on the idle machine, against 5.9 seconds before
-the first of the two runs, so the machine itself ran slower. Two more runs
+the first of the two runs, so the machine's own speed varies; the same deck
+also took 10.4 seconds just before a run that met the budget, so one deck's
+time does not predict a run's. Two more runs
 took 134.4 CPU-minutes and 24.3 minutes (af56a51) and 131.5 and 22.3 (3cfeed9,
 with the oscillator bench at two decks a time so that it ends sooner among the
 first jobs), so one run in four missed the budget.

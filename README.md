@@ -99,8 +99,8 @@ runs that gave the same figures to the last digit took 121.7 CPU-minutes and
 (af56a51) and 131.5 and 22.3 (3cfeed9; the later commits changed only docs, and
 3cfeed9 the oscillator bench's pool). After the second, one 20 ns settling deck
 alone took 7.6 to 10.2 CPU seconds on the idle machine against 5.9 before the
-first. One run in four missed the budget, and the gap stands in
-`signoff/pending`.
+first, and 10.4 just before the fourth. One run in four missed the budget, and
+the gap stands in `signoff/pending`.
 
 `make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
 outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
