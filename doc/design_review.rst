@@ -227,8 +227,8 @@ means no test or run of the project shows the case today.
        CPU-minutes and 31.5 minutes on commit 5242444. Not met in every run:
        the CI run of commit cd8f8d7, the same benches with the same figures,
        took 149.5 CPU-minutes and 27.0 minutes (spec rows 1,223 s, faults
-       314 s) while the machine ran one deck alone 1.3 to 1.7 times slower
-       than earlier that day; af56a51 took 134.4 and 24.3.
+       314 s), the same decks taking 0 to 67 % more CPU seconds;
+       af56a51 took 134.4 and 24.3.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at
