@@ -343,6 +343,23 @@ def run_decks(ctx, requests):
         return [future.result() for future in futures]
 
 
+def run_sized(ctx, request, first_period, settle=None):
+    """Figures of request(first_period), a deck whose first span is sized from that
+    period, run again blind with request(None) when its crossings fall beyond that span."""
+    name = request(first_period)[0]
+    try:
+        found, = run_decks(ctx, [request(first_period)])
+    except spice.SimulationError:
+        log = ctx.folder / name / f"{name}.log"
+        if first_period is None or not (log.exists() and SHORT_SPAN.search(log.read_text(errors="replace"))):
+            raise
+        print(f"  run {name}: the first point's crossings fall beyond "
+              f"{((settle or 0.0) + first_span(settle, first_period)) * 1e9:.2f} ns, so it runs again blind",
+              flush=True)
+        found, = run_decks(ctx, [request(None)])
+    return found
+
+
 def operating_points(ctx, bands, prefix):
     """{band: node voltages at vmid} of the given bands."""
     requests = [(f"{prefix}_operating_{band}",
@@ -404,16 +421,7 @@ def tuning(ctx, band, points, slowest=None):
                                                 first_period),
                 (TUNING_SETTLE * len(rising) + span + TUNING_BLIND_SPAN * (len(rising) - 1)) * 1e9)
 
-    try:
-        found, = run_decks(ctx, [request(slowest)])
-    except spice.SimulationError:
-        log = ctx.folder / name / f"{name}.log"
-        if slowest is None or not (log.exists() and SHORT_SPAN.search(log.read_text(errors="replace"))):
-            raise
-        print(f"  run {name}: the first point's crossings fall beyond "
-              f"{(TUNING_SETTLE + first_span(TUNING_SETTLE, slowest)) * 1e9:.2f} ns, so it runs again blind",
-              flush=True)
-        found, = run_decks(ctx, [request(None)])
+    found = run_sized(ctx, request, slowest, TUNING_SETTLE)
     measured = period_points(found, band, len(rising))
     frequency = {index: 1e-9 / point[0] for index, point in zip(order, measured)}
     return [(points[index], frequency[index]) for index in range(len(points))]

@@ -2,10 +2,9 @@
 
 import math
 
-import spice
-from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, SHORT_SPAN, STOP_PERIODS,
-                          control_points, first_span, interpolated_periods, operating_guess,
-                          operating_points, period_points, ring_deck, run_decks)
+from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, control_points,
+                          first_span, interpolated_periods, operating_guess, operating_points,
+                          period_points, ring_deck, run_decks, run_sized)
 
 
 # Band figures
@@ -70,16 +69,7 @@ def anchor(ctx, band, points, operating, first_period=None):
         return (name, lambda attempt: ring_deck(ctx, band, points, None, attempt, guess,
                                                 first_period=period), simulated)
 
-    try:
-        found, = run_decks(ctx, [request(first_period)])
-    except spice.SimulationError:
-        log = ctx.folder / name / f"{name}.log"
-        if first_period is None or not (log.exists() and SHORT_SPAN.search(log.read_text(errors="replace"))):
-            raise
-        print(f"  run {name}: the first point's crossings fall beyond "
-              f"{first_span(None, first_period) * 1e9:.2f} ns, so it runs again blind", flush=True)
-        found, = run_decks(ctx, [request(None)])
-    return period_points(found, band, len(points))
+    return period_points(run_sized(ctx, request, first_period), band, len(points))
 
 
 def measure(ctx):

@@ -94,6 +94,10 @@ def corner(name):
     return entries[choose("corner", name, entries)]
 
 
+def cpu_count():
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def pool_size(cpus=None, config=CONFIG, limits=LIMITS):
     """ngspice runs that one bench may start at once.
 
@@ -101,7 +105,7 @@ def pool_size(cpus=None, config=CONFIG, limits=LIMITS):
     once), so the CPUs are shared among all of those jobs, rounded up so that no bench
     is left to one run at a time while others finish.
     """
-    cpus = cpus or os.cpu_count() or 1
+    cpus = cpus or cpu_count()
     with open(config, "rb") as handle:
         benches = tomllib.load(handle).get("bench", [])
     with open(limits, "rb") as handle:
@@ -165,10 +169,6 @@ def figures(text):
 # slots as there are CPUs, a lock file each, while ngspice runs.
 SLOTS = ROOT / "build" / "slots"
 SLOT_POLL = 0.2
-
-
-def cpu_count():
-    return len(os.sched_getaffinity(0)) or 1
 
 
 @contextmanager

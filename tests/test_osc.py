@@ -7,7 +7,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import measurements  # noqa: E402
 import osc  # noqa: E402
+import spice  # noqa: E402
 
 
 class DeckContext:
@@ -48,10 +50,10 @@ def fake_runs(monkeypatch, tmp_path, log_text=None):
         if log_text is not None and len(stops) == 1:
             (tmp_path / name).mkdir()
             (tmp_path / name / f"{name}.log").write_text(log_text)
-            raise osc.spice.SimulationError("measure failed")
+            raise spice.SimulationError("measure failed")
         return [figures(200e-12)]
 
-    monkeypatch.setattr(osc, "run_decks", run_decks)
+    monkeypatch.setattr(measurements, "run_decks", run_decks)
     return stops
 
 
@@ -79,6 +81,6 @@ def test_anchor_raises_any_other_failure(tmp_path, monkeypatch, period):
     ctx = DeckContext()
     ctx.folder = tmp_path
     stops = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt vco\n")
-    with pytest.raises(osc.spice.SimulationError):
+    with pytest.raises(spice.SimulationError):
         osc.anchor(ctx, 31, POINTS, {0: {}, 31: {}}, period)
     assert len(stops) == 1
