@@ -823,12 +823,15 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
     The pump's currents were measured at the run's icp code and are given at code 2, as
     the model scales them by the code.
     """
+    # The behavioural ILFD has no locking range, so the planned one stands in on both
+    # sides. With ratio 1 it only lets the model's ILFD lock.
     share = code_share(currents["icp"])
     fit = filtered["fit"]
     pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
     return Parameters(
         corner=ctx.name, vdd=ctx.vdd, tuning=law,
-        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_range=measurements.LOCK_RANGE),
+        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_lower=measurements.LOCK_RANGE,
+                  lock_upper=measurements.LOCK_RANGE),
         pump=Pump(up=currents["up_ua"][1] * 1e-6 / share, down=currents["down_ua"][1] * 1e-6 / share,
                   leakage=currents["leak_na"][1] * 1e-9),
         filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
@@ -839,7 +842,9 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
                  "pump": f"pump currents at icp {currents['icp']}, vdd/2, the run's seed",
                  "reset_pulse": f"{detector['run']}, the run's seed",
                  "filter": filtered["run"], "replica_pole": replica["run"],
-                 "divider_latency": "the settling run's behavioural dividers"})
+                 "divider_latency": "the settling run's behavioural dividers",
+                 "ilfd": f"the settling run's behavioural divider by two; locking range the planned "
+                         f"{measurements.LOCK_RANGE:.0%} on either side, not simulated"})
 
 
 # Whole bench

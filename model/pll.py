@@ -24,14 +24,21 @@ class Ilfd:
     """Free-running ILFD: f_free = ratio * (1 + trim_step * trim) * f_vco / 2.
 
     ratio is 2 f_free / f_vco at trim 0 with inj_en = 0. With inj_en = 1 the ILFD locks
-    when |f_vco / 2 - f_free| <= lock_range * f_free; outside it the ILFD is pulled and
-    beats at f_vco / 2 + sign * sqrt(delta**2 - (lock_range * f_free)**2) (Adler), which
-    gives the wrong count. With inj_en = 0 it runs at f_free.
+    while -lock_lower * f_free <= f_vco / 2 - f_free <= lock_upper * f_free. Beyond an
+    edge it is pulled and beats at f_vco / 2 - sign * sqrt(delta**2 - reach**2) (Adler),
+    with delta = f_vco / 2 - f_free and reach that edge's width times f_free, which gives
+    the wrong count. With inj_en = 0 it runs at f_free.
     """
 
     ratio: float
     trim_step: float
-    lock_range: float
+    lock_lower: float
+    lock_upper: float
+
+    @property
+    def lock_half_width(self):
+        """Half the locking range's width, a fraction of f_free (Adler's locking rate)."""
+        return (self.lock_lower + self.lock_upper) / 2
 
 
 @dataclass(frozen=True)
@@ -142,9 +149,9 @@ def ilfd_rate(ilfd, controls, disturbance=None):
     if not controls.inj_en:
         return False, ratio / 2
 
-    # In units of f_vco / 2: detuning is f_vco / 2 - f_free, reach the locking range
+    # In units of f_vco / 2: detuning is f_vco / 2 - f_free, reach the range on its side
     detuning = 1 - ratio
-    reach = ilfd.lock_range * ratio
+    reach = (ilfd.lock_upper if detuning > 0 else ilfd.lock_lower) * ratio
     if abs(detuning) <= reach:
         return True, 0.5
     beat = math.sqrt(detuning ** 2 - reach ** 2)
@@ -620,7 +627,8 @@ def _check_parameters(parameters):
             raise ValueError(f"{name} must be a positive number, not {value!r}")
     for name, value in (("reset_pulse", parameters.reset_pulse),
                         ("divider_latency", parameters.divider_latency),
-                        ("ilfd.lock_range", parameters.ilfd.lock_range)):
+                        ("ilfd.lock_lower", parameters.ilfd.lock_lower),
+                        ("ilfd.lock_upper", parameters.ilfd.lock_upper)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must be zero or positive, not {value!r}")
     if not math.isfinite(parameters.pump.leakage) or not math.isfinite(parameters.ilfd.trim_step):
@@ -709,7 +717,7 @@ def select_band(parameters, ratio, disturbance=None):
 def linear_view(parameters, ratio, band, icp=2):
     """model.linear.Loop at the vctrl where `band` gives ratio * reference_hz, with
     Kvco from the tuning law there, the measured pump, filter, replica pole and divider
-    latency, and the ILFD's locking pole at lock_range * f_ilfd."""
+    latency, and the ILFD's locking pole at its range's half width times f_ilfd."""
     frequency = ratio * parameters.reference_hz
     vctrl = parameters.tuning.control_for(frequency, band)
     if vctrl is None:
@@ -721,5 +729,5 @@ def linear_view(parameters, ratio, band, icp=2):
                       sampling_delay=1 / (2 * parameters.reference_hz),
                       divider_latency=parameters.divider_latency,
                       replica_pole=parameters.replica_pole,
-                      ilfd_pole=parameters.ilfd.lock_range * frequency / 2,
+                      ilfd_pole=parameters.ilfd.lock_half_width * frequency / 2,
                       reference_hz=parameters.reference_hz)

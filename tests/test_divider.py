@@ -20,7 +20,7 @@ def adler_wave(f_vco, centre, half_width, step=0.5e-12):
     Twice the divider's phase follows f_centre + half_width sin(2 pi (injection - twice
     the divider)) once the injection is on, and runs free at the centre before.
     """
-    spans = divider.schedule(f_vco)
+    spans = measurements.schedule(f_vco)
     stop = spans[-1][2]
     times = np.arange(0.0, stop, step)
     injection = np.empty_like(times)
@@ -36,10 +36,10 @@ def adler_wave(f_vco, centre, half_width, step=0.5e-12):
 
 
 def edges_of(f_vco, result):
-    upward = [result[f"up{index}"] for index in range(len(divider.UPPER_OFFSETS))]
-    downward = [result[f"down{index}"] for index in range(len(divider.OFFSETS))]
-    upper = divider.staircase_edge(upward, divider.UPPER_OFFSETS, f_vco)
-    lower = divider.staircase_edge(downward, tuple(-offset for offset in divider.OFFSETS), f_vco)
+    upward = [result[f"up{index}"] for index in range(len(measurements.UPPER_OFFSETS))]
+    downward = [result[f"down{index}"] for index in range(len(measurements.OFFSETS))]
+    upper = measurements.staircase_edge(upward, measurements.UPPER_OFFSETS, f_vco)
+    lower = measurements.staircase_edge(downward, tuple(-offset for offset in measurements.OFFSETS), f_vco)
     return lower, upper
 
 
@@ -47,32 +47,32 @@ def edges_of(f_vco, result):
 
 def test_count_of_a_known_divider():
     # 3.5 GHz divider, cnt_tap at 1.75 GHz over 128 ns
-    assert divider.count(3.5e9) == 224
-    assert divider.count(2.0e9) == 128
-    assert divider.count(2.0e9 - 1e6) == 127
+    assert measurements.count(3.5e9) == 224
+    assert measurements.count(2.0e9) == 128
+    assert measurements.count(2.0e9 - 1e6) == 127
 
 
 @pytest.mark.parametrize("value", [0, -1e9, math.nan, math.inf, "3e9", None])
 def test_bad_count_input_fails(value):
     with pytest.raises(ValueError):
-        divider.count(value)
+        measurements.count(value)
 
 
 def test_trim_search_ends_on_the_highest_code_not_fast():
     def count_at(trim):
         return 200 + 2 * trim
 
-    trim, tried = divider.trim_search(count_at, 205)
+    trim, tried = measurements.trim_search(count_at, 205)
     assert trim == 2
     assert tried == [0, 4, 2, 3]
-    assert divider.trim_search(count_at, 194)[0] == -3
+    assert measurements.trim_search(count_at, 194)[0] == -3
 
 
 def test_trim_search_fails_when_saturated():
-    with pytest.raises(divider.DividerError):
-        divider.trim_search(lambda trim: 300, 200)
-    with pytest.raises(divider.DividerError):
-        divider.trim_search(lambda trim: 100, 200)
+    with pytest.raises(measurements.DividerError):
+        measurements.trim_search(lambda trim: 300, 200)
+    with pytest.raises(measurements.DividerError):
+        measurements.trim_search(lambda trim: 100, 200)
 
 
 def test_band_search_keeps_the_nearer_of_the_pair():
@@ -83,7 +83,7 @@ def test_band_search_keeps_the_nearer_of_the_pair():
 
 
 def test_band_search_fails_beyond_an_end_band():
-    with pytest.raises(divider.DividerError):
+    with pytest.raises(measurements.DividerError):
         divider.band_search(lambda band: 300 + band, 128)
     assert divider.band_search(lambda band: 130 + band, 128) == 0
 
@@ -109,16 +109,16 @@ def test_tuning_curve_refuses_rising_periods():
 
 def test_staircase_edge_between_last_locked_and_first_lost():
     offsets = (0.03, 0.06, 0.10, 0.15)
-    edge, bracket = divider.staircase_edge([True, True, False, False], offsets, 1e9)
+    edge, bracket = measurements.staircase_edge([True, True, False, False], offsets, 1e9)
     assert edge == pytest.approx(1.08e9)
     assert bracket == pytest.approx((1.06e9, 1.10e9))
-    edge, bracket = divider.staircase_edge([True, True, False, False],
+    edge, bracket = measurements.staircase_edge([True, True, False, False],
                                            tuple(-offset for offset in offsets), 1e9)
     assert edge == pytest.approx(0.92e9)
     assert bracket == pytest.approx((0.90e9, 0.94e9))
-    edge, bracket = divider.staircase_edge([False, False, False, False], offsets, 1e9)
+    edge, bracket = measurements.staircase_edge([False, False, False, False], offsets, 1e9)
     assert bracket == pytest.approx((1.0e9, 1.03e9))
-    edge, bracket = divider.staircase_edge([True] * 4, offsets, 1e9)
+    edge, bracket = measurements.staircase_edge([True] * 4, offsets, 1e9)
     assert edge == pytest.approx(1.15e9) and bracket[1] is None
 
 
@@ -130,7 +130,7 @@ def test_staircase_edge_between_last_locked_and_first_lost():
 ])
 def test_staircase_edge_refuses_garbled_steps(verdicts, offsets):
     with pytest.raises(ValueError):
-        divider.staircase_edge(verdicts, offsets, 1e9)
+        measurements.staircase_edge(verdicts, offsets, 1e9)
 
 
 def test_margin_and_least_in_both_orders():
@@ -150,7 +150,7 @@ def test_known_range_is_bracketed():
     # 2 f_free at 7 GHz with a half-width of 12.5 %: edges at 6.125 and 7.875 GHz
     f_vco = 7.0e9
     wave, spans = adler_wave(f_vco, 7.0e9, 0.875e9)
-    result = divider.analyse(wave, spans)
+    result = measurements.analyse(wave, spans)
     assert result["free"] == pytest.approx(7.0e9, rel=1e-3)
     assert result["lock"] and result["relock"]
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
@@ -163,7 +163,7 @@ def test_offset_range_gives_the_smaller_margin_below():
     # centre 2 % above the oscillator: edges at -12.5 % and +16.5 %
     f_vco = 7.0e9
     wave, spans = adler_wave(f_vco, 7.14e9, 1.015e9)
-    result = divider.analyse(wave, spans)
+    result = measurements.analyse(wave, spans)
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
     assert lower_bracket[0] < 6.125e9 < lower_bracket[1]
     assert upper_bracket[0] < 8.155e9 < upper_bracket[1]
@@ -176,29 +176,29 @@ def test_offset_range_gives_the_smaller_margin_below():
 def test_divider_at_the_injection_frequency_is_not_locked():
     times = np.arange(0.0, 4e-9, 0.5e-12)
     injection = 7e9 * times
-    rises = divider.edges(times, np.sin(2 * np.pi * injection + 0.3), 0.0)
-    phase = divider.injection_phase(times, injection, rises)
-    locked, _ = divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)
+    rises = measurements.edges(times, np.sin(2 * np.pi * injection + 0.3), 0.0)
+    phase = measurements.injection_phase(times, injection, rises)
+    locked, _ = measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)
     assert not locked
-    rises = divider.edges(times, np.sin(np.pi * injection + 0.3), 0.0)
-    phase = divider.injection_phase(times, injection, rises)
-    assert divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+    rises = measurements.edges(times, np.sin(np.pi * injection + 0.3), 0.0)
+    phase = measurements.injection_phase(times, injection, rises)
+    assert measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
 
 
 def test_slow_drift_is_not_lock():
     # twice the divider 1 % slow: 0.02 cycles lost a cycle
     times = np.arange(0.0, 4e-9, 0.5e-12)
     injection = 7e9 * times
-    rises = divider.edges(times, np.sin(np.pi * 0.99 * injection), 0.0)
-    phase = divider.injection_phase(times, injection, rises)
-    assert not divider.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+    rises = measurements.edges(times, np.sin(np.pi * 0.99 * injection), 0.0)
+    phase = measurements.injection_phase(times, injection, rises)
+    assert not measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
 
 
 def test_oscillator_harmonics_of_a_known_wave():
     times = np.arange(0.0, 3e-9, 0.5e-12)
     angle = 2 * np.pi * 5e9 * times
     wave = 0.5 + 0.13 * np.cos(angle + 0.4) + 0.01 * np.cos(3 * angle)
-    found = divider.harmonics(times, wave, 0.5e-9, 3e-9)
+    found = measurements.harmonics(times, wave, 0.5e-9, 3e-9)
     assert found["frequency"] == pytest.approx(5e9, rel=1e-4)
     assert found["mean"] == pytest.approx(0.5, abs=1e-3)
     assert found["terms"][0][0] == pytest.approx(0.13, rel=1e-2)
@@ -210,21 +210,21 @@ def test_oscillator_harmonics_of_a_known_wave():
 
 def test_missing_or_garbled_wave_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        divider.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
+        measurements.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" time divider cycles\n 0 0.1 0\n 1e-12 0.2\n")
     with pytest.raises(measurements.IlfdError):
-        divider.read_wave(garbled, ("divider", "cycles"))
+        measurements.read_wave(garbled, ("divider", "cycles"))
     short = tmp_path / "short.txt"
     short.write_text(" time divider\n 0 0.1\n 1e-12 0.2\n")
-    with pytest.raises(divider.DividerError):
-        divider.read_wave(short, ("divider", "cycles"))
+    with pytest.raises(measurements.DividerError):
+        measurements.read_wave(short, ("divider", "cycles"))
 
 
 def test_schedule_needs_the_free_span_first():
     wave, spans = adler_wave(7.0e9, 7.0e9, 0.875e9)
     with pytest.raises(ValueError):
-        divider.analyse(wave, spans[1:])
+        measurements.analyse(wave, spans[1:])
 
 
 # Mismatch copies
@@ -259,7 +259,7 @@ def verdict_of(drifts):
     """Lock verdict over divider edges whose injection phases step by 2 + each drift."""
     phase = np.concatenate(([0.0], np.cumsum(2 + np.asarray(drifts))))
     rises = np.arange(phase.size) * 1e-10
-    return divider.lock_verdict(rises, phase, -1e-11, rises[-1] + 1e-11, 2)[0]
+    return measurements.lock_verdict(rises, phase, -1e-11, rises[-1] + 1e-11, 2)[0]
 
 
 @pytest.mark.parametrize("drifts, locked", [
@@ -281,8 +281,8 @@ def printed(names, length=1e-9):
 
 
 def test_spans_that_ran_keep_their_order_and_frequency():
-    spans = divider.schedule(1e9)
-    ran = divider.run_spans(printed(["free", "lock", "up0", "up1", "relock", "down0"]), spans)
+    spans = measurements.schedule(1e9)
+    ran = measurements.run_spans(printed(["free", "lock", "up0", "up1", "relock", "down0"]), spans)
     assert [span[0] for span in ran] == ["free", "lock", "up0", "up1", "relock", "down0"]
     assert ran[2][1:] == pytest.approx((2e-9, 3e-9, 1.025e9))
     assert ran[5][1:] == pytest.approx((5e-9, 6e-9, 0.975e9))
@@ -295,25 +295,25 @@ def test_spans_that_ran_keep_their_order_and_frequency():
     ["free", "lock", "up0", "relock", "down0", "down2"],
 ])
 def test_spans_with_a_gap_fail(names):
-    with pytest.raises(divider.DividerError):
-        divider.run_spans(printed(names), divider.schedule(1e9))
+    with pytest.raises(measurements.DividerError):
+        measurements.run_spans(printed(names), measurements.schedule(1e9))
 
 
 def test_spans_that_do_not_advance_fail():
     found = printed(["free", "lock", "up0", "relock", "down0"])
     found["span_up0"] = found["span_lock"]
-    with pytest.raises(divider.DividerError):
-        divider.run_spans(found, divider.schedule(1e9))
+    with pytest.raises(measurements.DividerError):
+        measurements.run_spans(found, measurements.schedule(1e9))
 
 
 def test_steps_left_out_read_as_lost_only_after_a_lost_one():
     result = {"up0": True, "up1": False, "down0": False}
-    assert divider.side_verdicts(result, "up", 4) == [True, False, False, False]
-    assert divider.side_verdicts(result, "down", 3) == [False, False, False]
-    with pytest.raises(divider.DividerError):
-        divider.side_verdicts({"up0": True, "up1": True}, "up", 4)
-    with pytest.raises(divider.DividerError):
-        divider.side_verdicts({"up0": True, "up2": False}, "up", 4)
+    assert measurements.side_verdicts(result, "up", 4) == [True, False, False, False]
+    assert measurements.side_verdicts(result, "down", 3) == [False, False, False]
+    with pytest.raises(measurements.DividerError):
+        measurements.side_verdicts({"up0": True, "up1": True}, "up", 4)
+    with pytest.raises(measurements.DividerError):
+        measurements.side_verdicts({"up0": True, "up2": False}, "up", 4)
 
 
 def behavioural_run(folder, low, high, slip=0.0):
@@ -323,25 +323,25 @@ def behavioural_run(folder, low, high, slip=0.0):
     slip cycles of its own each cycle.
     """
     f_vco = 1e9
-    spans = divider.schedule(f_vco)
-    step = 1 / (f_vco * divider.STEPS_PER_INJECTION)
+    spans = measurements.schedule(f_vco)
+    step = 1 / (f_vco * measurements.STEPS_PER_INJECTION)
     share = "(v(frequency) - 1)"
     outside = (f"sin(3.141592654 * {1 - slip / 2} * v(phase))" if slip
                else f"sin(3.141592654 * {f_vco} * time)")
-    lines = ["behavioural divider"] + divider.phase_lines(f_vco)
+    lines = ["behavioural divider"] + measurements.phase_lines(f_vco)
     lines += [f"Bdivider outp 0 V = ({share} > {low}) && ({share} < {high}) ? "
               f"sin(3.141592654 * v(phase)) : {outside}",
               "Voutn outn 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    lines += divider.run_control(spans, step)
+    lines += measurements.run_control(spans, step)
     lines += ["let divider = v(outp) - v(outn)", "let cycles = v(phase)",
-              f"wrdata {divider.WAVE} divider cycles", ".endc", ".end", ""]
+              f"wrdata {measurements.DIVIDER_WAVE} divider cycles", ".endc", ".end", ""]
     found, _ = spice.run("\n".join(lines), folder, "control", devices=False)
-    ran = divider.run_spans(found, spans)
-    result = divider.analyse(divider.read_wave(folder / divider.WAVE, ("divider", "cycles")), ran)
-    upper = divider.staircase_edge(divider.side_verdicts(result, "up", len(divider.UPPER_OFFSETS)),
-                                   divider.UPPER_OFFSETS, f_vco)
-    lower = divider.staircase_edge(divider.side_verdicts(result, "down", len(divider.OFFSETS)),
-                                   tuple(-offset for offset in divider.OFFSETS), f_vco)
+    ran = measurements.run_spans(found, spans)
+    result = measurements.analyse(measurements.read_wave(folder / measurements.DIVIDER_WAVE, ("divider", "cycles")), ran)
+    upper = measurements.staircase_edge(measurements.side_verdicts(result, "up", len(measurements.UPPER_OFFSETS)),
+                                   measurements.UPPER_OFFSETS, f_vco)
+    lower = measurements.staircase_edge(measurements.side_verdicts(result, "down", len(measurements.OFFSETS)),
+                                   tuple(-offset for offset in measurements.OFFSETS), f_vco)
     return [span[0] for span in ran], {span[0]: span for span in ran}, result, lower, upper
 
 
@@ -355,9 +355,9 @@ def test_run_ends_each_side_after_its_first_lost_step(tmp_path):
     assert lower[1] == pytest.approx((0.85e9, 0.89e9))
     # a quiet lock ends at its first check
     _, start, stop, frequency = spans["lock"]
-    assert (stop - start) * frequency / 2 == pytest.approx(divider.LOCK_LEAST, abs=0.05)
+    assert (stop - start) * frequency / 2 == pytest.approx(measurements.LOCK_LEAST, abs=0.05)
     _, start, stop, frequency = spans["up1"]
-    assert (stop - start) * frequency / 2 == pytest.approx(divider.STEP_SPAN, abs=0.05)
+    assert (stop - start) * frequency / 2 == pytest.approx(measurements.STEP_SPAN, abs=0.05)
 
 
 def test_run_goes_on_past_a_step_lost_by_less_than_the_margin(tmp_path):

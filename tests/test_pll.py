@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from dataclasses import replace
@@ -22,7 +23,7 @@ def make(kvco_per_volt=3.0, crossover=6.6e6, up=100e-6, down=100e-6, leakage=0.0
     tuning = Tuning(offset=(263e-12, -kvco_per_volt * 263e-12), slope=(-4.2e-12, kvco_per_volt * 4.2e-12),
                     centre=0.35, low=0.1, high=0.6)
     r1, c1, c2 = size_filter(kvco_per_volt * 7e9, 100e-6, 28, crossover_hz=crossover)
-    figures = dict(corner="tt", vdd=0.7, tuning=tuning, ilfd=ilfd or Ilfd(1.0, 0.01, 0.1),
+    figures = dict(corner="tt", vdd=0.7, tuning=tuning, ilfd=ilfd or Ilfd(1.0, 0.01, 0.1, 0.1),
                    pump=Pump(up, down, leakage), filter=Filter(r1, c1, c2), reset_pulse=30e-12,
                    replica_pole=170e6, divider_latency=0.5e-9)
     figures.update(changes)
@@ -215,7 +216,7 @@ def tap_rate(parameters, controls):
 
 
 def test_locked_ilfd_runs_at_half_frequency():
-    parameters = make(ilfd=Ilfd(1.05, 0.01, 0.1))
+    parameters = make(ilfd=Ilfd(1.05, 0.01, 0.1, 0.1))
     rate, cycles = tap_rate(parameters, HELD)
     assert all(cycle.ilfd_locked for cycle in cycles)
     assert 2 * rate == pytest.approx(parameters.tuning.frequency(0.35, 29) / 2, rel=1e-12)
@@ -224,7 +225,7 @@ def test_locked_ilfd_runs_at_half_frequency():
 @pytest.mark.parametrize("offset, sign", [(1 / 1.15, -1), (1 / 0.85, 1)])
 def test_pulled_ilfd_beats_by_adler(offset, sign):
     # f_vco / 2 is 15 % from f_free with a 10 % range: sqrt(15^2 - 10^2) = 11.18 % of f_free
-    parameters = make(ilfd=Ilfd(offset, 0.01, 0.1))
+    parameters = make(ilfd=Ilfd(offset, 0.01, 0.1, 0.1))
     frequency = parameters.tuning.frequency(0.35, 29)
     free = offset * frequency / 2
     rate, cycles = tap_rate(parameters, HELD)
@@ -234,7 +235,7 @@ def test_pulled_ilfd_beats_by_adler(offset, sign):
 
 
 def test_ilfd_without_injection_runs_free_with_trim():
-    parameters = make(ilfd=Ilfd(1.05, 0.01, 0.1))
+    parameters = make(ilfd=Ilfd(1.05, 0.01, 0.1, 0.1))
     frequency = parameters.tuning.frequency(0.35, 29)
     rate, cycles = tap_rate(parameters, replace(HELD, inj_en=False, trim=-3))
     assert not any(cycle.ilfd_locked for cycle in cycles)
@@ -242,15 +243,43 @@ def test_ilfd_without_injection_runs_free_with_trim():
 
 
 def test_ilfd_offset_disturbance_unlocks():
-    ilfd = Ilfd(1.05, 0.01, 0.1)
+    ilfd = Ilfd(1.05, 0.01, 0.1, 0.1)
     assert ilfd_rate(ilfd, HELD, Disturbance()) == (True, 0.5)
     locked, _ = ilfd_rate(ilfd, HELD, Disturbance(ilfd_offset=0.2))
     assert not locked
 
 
+# Unequal edges, 20 % below and 30 % above the free-running f, so a swapped pair fails
+TWO_SIDED = Ilfd(1.0, 0.01, 0.2, 0.3)
+
+
+@pytest.mark.parametrize("share, locked", [(0.29, True), (0.31, False), (-0.19, True), (-0.21, False),
+                                           (0.25, True), (-0.25, False)])
+def test_two_sided_range_locks_inside_each_edge(share, locked):
+    # f_vco / 2 sits share * f_free above f_free
+    ilfd = replace(TWO_SIDED, ratio=1 / (1 + share))
+    assert ilfd_rate(ilfd, HELD)[0] is locked
+
+
+@pytest.mark.parametrize("share, edge", [(0.31, 0.3), (-0.21, 0.2), (0.4, 0.3), (-0.4, 0.2)])
+def test_pulled_beyond_an_edge_beats_by_adler_on_that_edge(share, edge):
+    ilfd = replace(TWO_SIDED, ratio=1 / (1 + share))
+    locked, rate = ilfd_rate(ilfd, HELD)
+    free = ilfd.ratio / 2
+    assert not locked
+    # pulled from f_vco / 2 towards f_free by Adler's beat, in units of f_free
+    assert (0.5 - rate) / free == pytest.approx(math.copysign(math.sqrt(share ** 2 - edge ** 2), share), rel=1e-9)
+
+
+def test_locking_pole_is_the_half_width():
+    parameters = make(ilfd=TWO_SIDED)
+    assert linear_view(parameters, 28, 29).ilfd_pole == pytest.approx(0.25 * 3.5e9)
+    assert TWO_SIDED.lock_half_width == pytest.approx(0.25)
+
+
 def test_centred_trim_picks_nearest_code():
-    assert centred_trim(Ilfd(1.05, 0.01, 0.1)) == -5
-    assert centred_trim(Ilfd(0.97, 0.01, 0.1)) == 3
+    assert centred_trim(Ilfd(1.05, 0.01, 0.1, 0.1)) == -5
+    assert centred_trim(Ilfd(0.97, 0.01, 0.1, 0.1)) == 3
 
 
 # detector and pump
@@ -386,7 +415,10 @@ def test_garbled_controls_raise(changes):
 
 @pytest.mark.parametrize("changes", [dict(filter=Filter(1e3, -1e-12, 1e-12)), dict(replica_pole=0.0),
                                      dict(reset_pulse=-1e-12), dict(vdd=float("nan")),
-                                     dict(pump=Pump(100e-6, 0.0, 0.0))])
+                                     dict(pump=Pump(100e-6, 0.0, 0.0)),
+                                     dict(ilfd=Ilfd(1.0, 0.01, -0.1, 0.2)),
+                                     dict(ilfd=Ilfd(1.0, 0.01, 0.1, float("nan"))),
+                                     dict(ilfd=Ilfd(1.0, 0.01, 0.1, None))])
 def test_garbled_parameters_raise(changes):
     with pytest.raises(ValueError):
         Loop(make(**changes))
@@ -404,5 +436,12 @@ def test_cycle_is_a_cycle():
 
 
 def test_parameters_survive_json():
-    parameters = make(up=100e-6, down=90e-6, leakage=-1e-9)
+    parameters = make(up=100e-6, down=90e-6, leakage=-1e-9, ilfd=TWO_SIDED)
     assert Parameters.from_json(parameters.to_json()) == parameters
+
+
+def test_a_one_sided_range_in_json_fails():
+    raw = json.loads(make().to_json())
+    raw["ilfd"] = {"ratio": 1.0, "trim_step": 0.01, "lock_range": 0.1}
+    with pytest.raises(TypeError):
+        Parameters.from_json(json.dumps(raw))

@@ -178,8 +178,10 @@ tuning of four bands at five control voltages (and a fifth band left out to chec
 the law), the pump's currents and leakage at vdd/2, R1, C1 and C2 from an AC run
 of the filter, the detector's reset pulse, the replica bias's −3 dB point, the
 divider's latency, and the ILFD's free-running ratio and trim step. The ILFD's
-locking range in the model is still the plan's 10 %; the divider bench
-measures the real one but does not feed the model. The
+locking range comes from the divider bench's staircase, run on the nominal ILFD
+on the 7.0 GHz channel's band at vdd/2 and at the trim the logic sets there. Its
+lower and upper edges are kept apart, as fractions of the free-running
+frequency, and half the range's width sets the linear view's ILFD pole. The
 bench then gives bandwidth and phase margin from the linear view at every N on
 the band that the logic's search picks, and the lock time of every channel from
 reset through the RTL itself (cocotb on Icarus, with this corner's model).
