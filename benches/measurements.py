@@ -1438,8 +1438,8 @@ def measure_trim(ctx, band, trim):
 
 
 # Divider's locking range
-# The divider bench runs these decks at both span ends of several bands, each with its
-# own mismatch, and the model's parameters at vdd/2 on the 7 GHz channel's band.
+# The divider bench runs these decks at both span ends of several bands, each seed with
+# its own mismatch, and the model bench runs them on the nominal ILFD at vdd/2.
 
 # Logic's counts
 # A calibration window counts cnt_tap (the ILFD's output divided by 2) over 32 reference

@@ -102,9 +102,14 @@ means no test or run of the project shows the case today.
        where that would wrap), because a check back near zero passed a pulled
        ILFD (S5 below).
      - ``logic`` bench cases ``r9_ilfd_slow_15_percent`` and
-       ``r9_ilfd_fast_15_percent`` end with cal_fail. The divider bench on a
-       seed with the trim offset is not built, and the model's locking range
-       is still the plan's 10 %, not a measurement.
+       ``r9_ilfd_fast_15_percent`` end with cal_fail, on the parameter sets
+       of commit e2c50a9 with the measured range. Neither reaches the trim
+       check now. At tt the fast case's ILFD is 13.2 % from its free-running
+       frequency against a 12.9 % edge and is pulled during count A, the
+       slow case's is 17.5 % out against a 17.6 % edge and locks, and both
+       trim searches end on an end code. With the plan's 10 % on the same
+       sets both ended at the check. The divider bench on a seed with the
+       trim offset is not built.
    * - R10
      - The whole-deck settle and the divider bench are far over the CI budget.
      - serious
@@ -249,8 +254,18 @@ means no test or run of the project shows the case today.
      - The model takes the plan's 10 % ILFD locking range, not a figure
        simulated at the corner.
      - serious
-     - The model bench measures the range at the 7.0 GHz channel's band.
-     - Not covered yet: the model bench prints the range as a plan figure.
+     - The model bench runs the divider bench's staircase on the nominal
+       ILFD at vdd/2, on the band the logic's search keeps for 7.0 GHz and at
+       the trim the logic sets there. The model keeps the lower and upper
+       edges apart, is pulled beyond either by Adler's law on that edge, and
+       takes half the range's width for the ILFD's pole.
+     - ``model`` bench at tt, ss_hot and ff_cold on commit e2c50a9
+       (schematic): edges 12.9 % below and 17.6 % above the free-running
+       frequency at tt (band 26), 9.6 % and 9.4 % at ss_hot (band 31) and
+       16.9 % and 24.4 % at ff_cold (band 20), each within half a staircase
+       step. ``tests/test_pll.py`` checks lock just inside and pull just
+       outside each edge. The divider bench at tt printed the same table
+       before and after its staircase moved into the shared measurements.
    * - A1
      - The jitter, loop, model and pump benches imported each other in a
        circle, so a change to one block measurement moved figures in four
