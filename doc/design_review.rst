@@ -108,7 +108,12 @@ means no test or run of the project shows the case today.
        frequency against a 12.9 % edge and is pulled during count A, the
        slow case's is 17.5 % out against a 17.6 % edge and locks, and both
        trim searches end on an end code. With the plan's 10 % on the same
-       sets both ended at the check. The divider bench on a seed with the
+       sets both ended at the check. A trim code moves the ILFD by 1.16 %
+       at tt (0.95 % at ss_hot, 1.20 % at ff_cold), so codes −8 to +7 reach
+       about −9 to +8 %, less than either measured edge at every corner: an
+       ILFD pulled during count A is out of the trim's reach and the search
+       ends on an end code, so the check is a second guard that no case of
+       these parameter sets reaches. The divider bench on a seed with the
        trim offset is not built.
    * - R10
      - The whole-deck settle and the divider bench are far over the CI budget.
