@@ -67,8 +67,9 @@ def divider(ctx):
     print_figures("divider", {"lock_margin_pct": least})
 
 
-def loop_parameters(ctx):
-    """The loop parameters with the jitter bench's runs in their pool, and those runs."""
+def loop_parameters(ctx, seeds=()):
+    """The loop parameters with the jitter bench's runs and each seed's pump currents in
+    their pool; those runs; the currents {seed: pump_currents result}."""
     import jitter as jitter_bench
     import measurements
 
@@ -77,20 +78,36 @@ def loop_parameters(ctx):
     # A planted fault also reruns this bench alone at every corner, where two decks at a
     # time left two of the eight cores idle.
     ctx.workers = max(ctx.workers, MODEL_WORKERS)
-    start, runs = jitter_bench.pooled(ctx)
-    return measurements.loop_parameters(ctx, start), runs
+    start_jitter, runs = jitter_bench.pooled(ctx)
+    seeded = {}
+
+    def start(pool, law):
+        seeded.update({seed: pool.submit(measurements.seeded_pump_currents, ctx, seed, measurements.ICP)
+                       for seed in seeds})
+        collect_jitter = start_jitter(pool, law)
+
+        def collect():
+            collect_jitter()
+            for job in seeded.values():
+                job.result()
+
+        return collect
+
+    parameters = measurements.loop_parameters(ctx, start)
+    return parameters, runs, {seed: job.result() for seed, job in seeded.items()}
 
 
 def model(ctx):
     import jitter as jitter_bench
+    import mismatch
     import model_bench
 
     # The locked row model.jitter_rms_ps is read from this bench, so the jitter estimate
     # runs here too, on the same parameters.
-    parameters, runs = loop_parameters(ctx)
+    parameters, runs, seeded = loop_parameters(ctx, mismatch.SEEDS)
     path = ctx.folder / "model_parameters.json"
     path.write_text(parameters.to_json())
-    figures = model_bench.rows(ctx, parameters)
+    figures = model_bench.rows(ctx, parameters, seeded)
     figures["lock_time_us"] = model_bench.lock_time(ctx, path)
     figures["jitter_rms_ps"] = jitter_bench.jitter_rms(
         ctx, parameters, runs, f"signoff sim signoff/hurtleclk.toml model --corner {ctx.name}")
@@ -103,7 +120,7 @@ def model(ctx):
 def jitter(ctx):
     import jitter as jitter_bench
 
-    parameters, runs = loop_parameters(ctx)
+    parameters, runs, _ = loop_parameters(ctx)
     value = jitter_bench.jitter_rms(ctx, parameters, runs, f"make jitter CORNER={ctx.name}")
     print_figures("jitter", {"jitter_rms_ps": value})
 

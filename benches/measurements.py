@@ -1,5 +1,6 @@
 """Block measurements and their decks, shared by the benches."""
 
+import copy
 import math
 import re
 import sys
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import mismatch
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
@@ -872,6 +874,29 @@ def pump_currents(ctx, icp=2):
         "leak_na": leak,
         "leak_worst_na": worst_magnitude(leak),
     }
+
+
+def seeded_pump_netlist(text, seed):
+    """The cells with the pump's thresholds drawn for one seed, as the loop bench draws them."""
+    found = len(re.findall(r"^\.subckt\s+cp\s", text, re.IGNORECASE | re.MULTILINE))
+    if found != 1:
+        raise ValueError(f"the cells define subcircuit cp {found} times, not once")
+    block = mismatch.subcircuit_text(text, "cp")
+    return text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
+
+
+def seeded_pump_currents(ctx, seed, icp=ICP):
+    """pump_currents with the seed's draw on the pump, in a folder of the seed's own, its
+    CPU counted in ctx under the seed's name."""
+    folder = ctx.folder / f"pump_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(seeded_pump_netlist(ctx.netlist.read_text(), seed))
+    seeded = copy.copy(ctx)
+    seeded.netlist = netlist
+    seeded.folder = folder
+    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
+    return pump_currents(seeded, icp)
 
 
 # Detector reset pulse

@@ -3,12 +3,14 @@
 import math
 import os
 import sys
+from dataclasses import replace
 
+import mismatch
 import spice
 
 sys.path.insert(0, str(spice.ROOT / "tb"))
 import lock_time as logic_lock_time  # noqa: E402
-from model.pll import channel_ratio, linear_view, select_band  # noqa: E402
+from model.pll import Pump, channel_ratio, linear_view, select_band  # noqa: E402
 
 # Divide ratios of the rows
 RATIOS = tuple(channel_ratio(channel) for channel in range(7))
@@ -32,9 +34,10 @@ def worst(table):
             "pm_min": (least[5], least[0])}
 
 
-def rows(ctx, parameters):
-    """Bandwidth and phase margin over the divide ratios, each on the band the logic picks."""
-    table = []
+def ratio_table(parameters):
+    """Rows (ratio, band, vctrl, kvco, bandwidth, margin) over the divide ratios, each on the
+    band the logic picks."""
+    found = []
     for ratio in RATIOS:
         band = select_band(parameters, ratio)
         vctrl = parameters.tuning.control_for(ratio * parameters.reference_hz, band)
@@ -43,18 +46,58 @@ def rows(ctx, parameters):
                                   f"{ratio * parameters.reference_hz / 1e9:.2f} GHz")
         kvco = parameters.tuning.gain(vctrl, band)
         view = linear_view(parameters, ratio, band)
-        table.append((ratio, band, vctrl, kvco, view.bandwidth(), view.phase_margin()))
+        found.append((ratio, band, vctrl, kvco, view.bandwidth(), view.phase_margin()))
+    return found
 
-    print(f"model {ctx.name}: linear view on the band that the search picks")
+
+def with_pump(parameters, currents):
+    """parameters with the pump of a pump_currents result: up, down and leakage at vdd/2."""
+    return replace(parameters, pump=Pump(up=currents["up_ua"][1] * 1e-6, down=currents["down_ua"][1] * 1e-6,
+                                         leakage=currents["leak_na"][1] * 1e-9))
+
+
+def worst_of(found, pumps):
+    """The worst of each figure over the pumps {name: worst(table)}, each with its ratio and pump.
+
+    Every pump in pumps must be there.
+    """
+    missing = [pump for pump in pumps if pump not in found]
+    if not pumps or missing:
+        raise ModelBenchError(f"no rows for pump {', '.join(missing) or '(none asked)'}")
+    pick = {"bw_min": min, "bw_max": max, "pm_min": min}
+    return {key: choose(((found[pump][key][0], found[pump][key][1], pump) for pump in pumps),
+                        key=lambda entry: entry[0])
+            for key, choose in pick.items()}
+
+
+def rows(ctx, parameters, seeded):
+    """Bandwidth and phase margin over the divide ratios, the worst of the nominal pump and
+    each seed's {seed: pump_currents result}."""
+    nominal = ratio_table(parameters)
+    print(f"model {ctx.name}: linear view on the band that the search picks, nominal pump")
     print("    N  band  vctrl V  Kvco GHz/V  bandwidth MHz  margin deg")
-    for ratio, band, vctrl, kvco, bandwidth, margin in table:
+    for ratio, band, vctrl, kvco, bandwidth, margin in nominal:
         print(f"  {ratio:3d}  {band:4d}  {vctrl:7.3f}  {kvco / 1e9:10.2f}  {bandwidth / 1e6:13.2f}  "
               f"{margin:10.1f}")
-    found = worst(table)
-    print(f"  least bandwidth at N = {found['bw_min'][1]}, largest at N = {found['bw_max'][1]}, "
-          f"least margin at N = {found['pm_min'][1]}")
-    return {"bw_min_mhz": found["bw_min"][0] / 1e6, "bw_max_mhz": found["bw_max"][0] / 1e6,
-            "pm_min_deg": found["pm_min"][0]}
+
+    pumps = {"nominal": parameters}
+    pumps.update({seed: with_pump(parameters, currents) for seed, currents in seeded.items()})
+    found = {"nominal": worst(nominal)}
+    found.update({seed: worst(ratio_table(pumps[seed])) for seed in seeded})
+    result = worst_of(found, ["nominal", *mismatch.SEEDS])
+
+    print(f"model {ctx.name}: by pump, icp code 2 at vdd/2 (seeds drawn on the pump alone)")
+    print("  pump      up uA  down uA  least bw MHz (N)  largest bw MHz (N)  least margin deg (N)")
+    for pump, figures in found.items():
+        cells = "  ".join(f"{figures[key][0] / scale:{width}.2f} ({figures[key][1]:2d})"
+                          for key, scale, width in (("bw_min", 1e6, 11), ("bw_max", 1e6, 13),
+                                                    ("pm_min", 1, 15)))
+        print(f"  {pump:8s} {pumps[pump].pump.up * 1e6:6.2f}  {pumps[pump].pump.down * 1e6:7.2f}  {cells}")
+    print(f"  least bandwidth from {result['bw_min'][2]} at N = {result['bw_min'][1]}, largest from "
+          f"{result['bw_max'][2]} at N = {result['bw_max'][1]}, least margin from "
+          f"{result['pm_min'][2]} at N = {result['pm_min'][1]}")
+    return {"bw_min_mhz": result["bw_min"][0] / 1e6, "bw_max_mhz": result["bw_max"][0] / 1e6,
+            "pm_min_deg": result["pm_min"][0]}
 
 
 def lock_time(ctx, parameters_path):

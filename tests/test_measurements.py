@@ -452,6 +452,63 @@ def test_currents_fail_on_a_log_without_figures():
         measurements.pump_currents(LogContext({}), 2)
 
 
+
+def cells_with_pump_and_detector():
+    import spice
+
+    return spice.cells_text(["cp", "pfd", "bias"])
+
+
+def test_seeded_pump_is_drawn_as_the_loop_bench_draws_it():
+    import loop
+    import mismatch
+
+    cells = cells_with_pump_and_detector()
+    drawn = measurements.seeded_pump_netlist(cells, "mc1")
+    pump = mismatch.subcircuit_text(drawn, "cp")
+    assert pump == mismatch.subcircuit_text(loop.seeded_netlist(cells, "mc1"), "cp")
+    assert pump.count("delvtrand=") == mismatch.subcircuit_text(cells, "cp").count("\nN")
+    assert mismatch.subcircuit_text(drawn, "pfd") == mismatch.subcircuit_text(cells, "pfd")
+    assert pump != mismatch.subcircuit_text(measurements.seeded_pump_netlist(cells, "mc2"), "cp")
+
+
+def test_seeded_pump_fails_without_the_pump():
+    cells = cells_with_pump_and_detector()
+    with pytest.raises(ValueError):
+        measurements.seeded_pump_netlist(cells.replace(".subckt cp ", ".subckt nocp "), "mc1")
+    with pytest.raises(ValueError):
+        measurements.seeded_pump_netlist(cells + cells, "mc1")
+
+
+class SeedContext(LogContext):
+    def __init__(self, found, folder):
+        super().__init__(found)
+        self.folder, self.counted, self.netlists = folder, [], []
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(cells_with_pump_and_detector())
+
+    def run(self, deck, name, simulated_ns=0.0):
+        self.netlists.append(self.netlist)
+        self.count(name, simulated_ns, 1.0)
+        return dict(self.found)
+
+    def count(self, name, simulated_ns, cpu):
+        self.counted.append(name)
+
+
+def test_seeded_currents_run_on_the_drawn_cells(tmp_path):
+    found = {f"pump_{state}_{index}": value for index in range(3)
+             for state, value in (("up", 120e-6), ("down", -118e-6), ("off", 1e-9))}
+    ctx = SeedContext(found, tmp_path)
+    currents = measurements.seeded_pump_currents(ctx, "mc1", 2)
+    assert currents["up_ua"][1] == pytest.approx(120) and currents["down_ua"][1] == pytest.approx(118)
+    assert ctx.counted == ["mc1/pump_currents_icp2", "mc1/pump_leakage_icp2"]
+    assert ctx.netlist == tmp_path / "cells.spice"
+    drawn = tmp_path / "pump_mc1" / "cells.spice"
+    assert ctx.netlists == [drawn, drawn]
+    assert "delvtrand=" in drawn.read_text() and "delvtrand=" not in ctx.netlist.read_text()
+
+
 # Generated cases
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
