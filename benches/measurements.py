@@ -796,13 +796,14 @@ def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
 
     loop_filter adds the filter with preset low. hold_dummy holds the dummy node at
     vctrl, as the buffer and its capacitor do through a short pulse; without it a
-    switch held on drains the dummy node to a rail.
+    switch held on drains the dummy node to a rail. The hold goes through Rhold, which
+    a deck can raise (alter rhold = 1e12) to release it.
     """
     vdd = ctx.vdd
     icp0, icp1 = code_levels(icp, vdd)
     filter_lines = "Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf\n" if loop_filter else ""
     if hold_dummy:
-        filter_lines += "Ehold vbuf 0 vctrl 0 1\n"
+        filter_lines += "Ehold hold 0 vctrl 0 1\nRhold hold vbuf 1 noisy=0\n"
     return f"""{ctx.preamble(title)}
 Vdd vdd 0 {vdd}
 Xbias vdd icp_ref iamp iamp_rep vdd 0 bias

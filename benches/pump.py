@@ -18,6 +18,12 @@ from model import measure
 from model.pll import REFERENCE_HZ
 
 
+# With both switches on neither drains the dummy node, so the buffer holds it. At
+# slow_cold Newton found no operating point with the buffer fighting an ideal hold,
+# though a transient into the same state settles.
+RELEASE_DUMMY = "alter rhold = 1e12\n"
+
+
 def mismatch(ctx, icp=2, seeds=mismatch_draw.SEEDS):
     """Net current with both switches on, as a share of the up current, at vdd/2, for the
     nominal pump and for each mismatch seed drawn on the pump and its amplifiers.
@@ -38,7 +44,8 @@ def mismatch(ctx, icp=2, seeds=mismatch_draw.SEEDS):
         deck = (pump_deck(ctx, f"pump mismatch, {name}", icp, pump=name, hold_dummy=True)
                 + text + "\n.control\n"
                 + pump_state("up", ctx.vdd) + "op\nlet pump_up = i(vctrl)\nprint pump_up\n"
-                + pump_state("both", ctx.vdd) + "op\nlet pump_net = i(vctrl)\nprint pump_net\n"
+                + pump_state("both", ctx.vdd) + RELEASE_DUMMY
+                + "op\nlet pump_net = i(vctrl)\nprint pump_net\n"
                 + ".endc\n.end\n")
         jobs.append((deck, f"pump_mismatch_icp{icp}_{name}", 0.0))
     results = ctx.run_many(jobs)

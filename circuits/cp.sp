@@ -6,31 +6,34 @@
 * Reference and code segments
 * The code scales the reference current, so the pump, its replica and
 * every device below run at one current density per code.
-Nref icp_ref icp_ref vss vss nmos_lvt nfin=4 m=4 l=100n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ 10 uA in, 0.6 uA a fin
-Nbase bsrc icp_ref vss vss nmos_lvt nfin=4 m=4 l=100n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ two units, 50 %
-Nseg0 s0src icp_ref vss vss nmos_lvt nfin=4 m=2 l=100n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ one unit, 25 %
-Nseg1 s1src icp_ref vss vss nmos_lvt nfin=4 m=4 l=100n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ two units, 50 %
+* The mirror runs at 2 um in moderate inversion, as far up as the bias
+* output's headroom at 0.665 V allows. At 100 nm in weak inversion each
+* device's threshold spread moved the pump's current by 6 to 9 %.
+Nref icp_ref icp_ref vss vss nmos_lvt nfin=4 m=24 l=2u aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ 10 uA in, 96 fins for 0.31 mV sigma, gm/Id 13 to 19
+Nbase bsrc icp_ref vss vss nmos_lvt nfin=4 m=24 l=2u aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ two units, 50 %
+Nseg0 s0src icp_ref vss vss nmos_lvt nfin=4 m=12 l=2u aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ one unit, 25 %
+Nseg1 s1src icp_ref vss vss nmos_lvt nfin=4 m=24 l=2u aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07   $ two units, 50 %
 Nbase_on vbp vdd bsrc vss nmos_lvt nfin=4 l=21n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 Nseg0_on vbp icp0 s0src vss nmos_lvt nfin=4 l=21n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 Nseg1_on vbp icp1 s1src vss nmos_lvt nfin=4 l=21n aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 
-* Up source bias, 1:5 to the pump
-Npdiode vbp vbp vdd vdd pmos_lvt nfin=8 m=8 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ 64 fins, 1:5 to the pump
+* Up source bias
+Npdiode vbp vbp vdd vdd pmos_lvt nfin=8 m=31 l=1u aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ one unit short of 1:5 makes up the bias output's loss at Nref's higher Vgs
 
 * Up source and its steering pair
-Nup_src usrc vbp vdd vdd pmos_lvt nfin=8 m=40 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ 320 fins at 250 nm for under 3 % sigma
+Nup_src usrc vbp vdd vdd pmos_lvt nfin=8 m=160 l=1u aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ fins and length four times 320 at 250 nm: the same Vov at a quarter of the sigma
 Nup_on vctrl upb usrc vdd pmos_lvt nfin=8 m=12 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ 2 x Lmin for leakage, 20 mV drop at the top of the range
 Nup_off vbuf up usrc vdd pmos_lvt nfin=8 m=12 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 
 * Down sink and its steering pair
-Ndn_src dsrc vbn vss vss nmos_lvt nfin=8 m=40 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ as the up source
+Ndn_src dsrc vbn vss vss nmos_lvt nfin=8 m=40 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ 1 % sigma; larger would load vbn, the amplifier's compensated node
 Ndn_on vctrl dn dsrc vss nmos_lvt nfin=8 m=8 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ NMOS conducts more a fin, so fewer fins
 Ndn_off vbuf dnb dsrc vss nmos_lvt nfin=8 m=8 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 
 * Replica of the pump, switches held on
 * Full size rather than scaled, so that its own mismatch adds no more than
 * the pump's to the up/down error.
-Nrep_src rusrc vbp vdd vdd pmos_lvt nfin=8 m=40 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Nrep_src rusrc vbp vdd vdd pmos_lvt nfin=8 m=160 l=1u aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Nrep_up replica vss rusrc vdd pmos_lvt nfin=8 m=12 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Nrep_dn replica vdd rdsrc vss nmos_lvt nfin=8 m=8 l=42n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Nrep_snk rdsrc vbn vss vss nmos_lvt nfin=8 m=40 l=250n aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07

@@ -358,3 +358,25 @@ def test_mismatch_reads_each_case_and_fails_on_a_missing_figure():
         pump.mismatch(LogContext({"pump_up": 100e-6}), 2, ["mc1", "mc2"])
     with pytest.raises(RuntimeError):
         pump.mismatch(LogContext({"pump_up": -1e-6, "pump_net": 1e-6}), 2, ["mc1"])
+
+
+class DeckContext(LogContext):
+    def __init__(self, found):
+        super().__init__(found)
+        self.decks = []
+
+    def run_many(self, jobs):
+        self.decks += [deck for deck, _, _ in jobs]
+        return super().run_many(jobs)
+
+
+def test_mismatch_releases_the_dummy_hold_for_both_on_only():
+    ctx = DeckContext({"pump_up": 100e-6, "pump_net": 1e-6})
+    pump.mismatch(ctx, 2, ["mc1"])
+    assert len(ctx.decks) == 2
+    for deck in ctx.decks:
+        assert "Rhold hold vbuf" in deck and deck.count(pump.RELEASE_DUMMY) == 1
+        control = deck.partition(".control")[2]
+        up_op, _, rest = control.partition("let pump_up")
+        both_op = rest.partition("let pump_net")[0]
+        assert pump.RELEASE_DUMMY not in up_op and pump.RELEASE_DUMMY in both_op
