@@ -234,8 +234,22 @@ means no test or run of the project shows the case today.
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at
        ss_hot and N = 16 by a linear loop.
      - serious
-     - An accurate pump reference, and an icp code by channel if needed.
-     - Not covered yet: the model bench takes the nominal pump only.
+     - The pump's reference diode and code segments run 96 fins at 2 µm in
+       moderate inversion and the up source's mirror four times the fins at
+       1 µm, for an up current sigma of 0.6 to 0.9 % by the threshold law
+       (8.0 to 11.5 % before). No icp code by channel was needed.
+     - ``model`` bench at tt, ss_hot and ff_cold: the bandwidth and margin
+       rows are the worst of the nominal pump and seeds mc1 and mc2, drawn on
+       the pump as the loop bench draws them. Schematic, commit ec9f943, at
+       tt, ss_hot and ff_cold: bw_min 11.46, 9.02 and 11.71 MHz (nominal
+       pump), bw_max 13.10, 14.98 and 12.73 MHz and pm_min 61.3, 58.1 and
+       61.3° (mc1); mc1's current at code 2 is +2.3, +1.9 and +2.9 % from
+       nominal. Before the mend (commit 340f73a) bw_max was 17.22 MHz at
+       ss_hot and mc1's current 121.22 µA at tt. The ``pump`` bench at tt,
+       ss_hot and ff_cold and the ``loop`` bench at tt, commit ec9f943: in
+       the loop bench's settling runs mc1 gives 104.17 µA up and 102.58 µA
+       down at code 2 and mc2 77.32 and 78.59 µA at code 1, with a model
+       error of 1.86 % and a static phase error of 2.95 ps.
    * - J2
      - The replica bias's 5 MΩ, 2 pF offset filter passes its resistor's noise,
        which is most of the 3.38 ps estimate at tt and puts fast_hot_low and

@@ -487,3 +487,147 @@ the ILFD's free-running count with a count taken with the ILFD locked to the
 ring, on one bias, so a common drift of that size moves both. The deck was
 not run on the circuit before the filter, and the logic around a drifting
 bias has not been simulated.
+
+Pump mirror in weak inversion
+-----------------------------
+
+The bandwidth and margin rows were taken with the matched pump, but the loop
+bench's seeded runs showed seed mc1 moving the pump's current at icp code 2 far
+from nominal: 121.2 against 101.5 µA at tt, 97.2 against 84.3 µA at ss_hot and
+156.5 against 126.0 µA at ff_cold. With the model bench taking the worst of the
+nominal pump and seeds mc1 and mc2 (model bench, commit 340f73a, schematic),
+bandwidth_high at ss_hot was 17.22 MHz from mc1 at N = 16, over the 16 MHz
+limit, and the least margin 55.7°.
+
+The operating point of the pump with the bias at the corner showed why. The
+reference diode Nref and the code segments ran 16 fins at 100 nm, about 0.6 µA
+a fin, at gm/Id of 19 to 27 /V (ss_hot to ff_cold), so a threshold sigma of
+3.35 mV gave 6 to 9 % of current a device. Seed mc1 lowers Nseg1's threshold
+by 7.9 mV (2.4 sigma) and raises the diode Npdiode's by 3.3 mV (3.1 sigma at 64
+fins and 250 nm), which alone account for about +9 % and +5 % at tt.
+
+The budget below takes each device's threshold sigma from 30 mV·√(20 nm / (L ·
+fins)) and its current sigma as gm/Id times that, with gm/Id from the operating
+point at ss_hot, tt, ff_cold and slow_cold. The segments carry half the current
+each at code 2. The down current is the replica's up current copied through
+Nrep_snk and Ndn_src, so its error against the up current is the sum of those
+four devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before: fins, L, sigma Vt, sigma I
+     - after: fins, L, sigma Vt, sigma I
+   * - Nref, Nbase, Nseg1 (each)
+     - 16, 100 nm, 3.35 mV, 6.4 to 9.2 %
+     - 96, 2 µm, 0.31 mV, 0.41 to 0.58 %
+   * - Npdiode
+     - 64, 250 nm, 1.06 mV, 1.4 to 2.2 %
+     - 248, 1 µm, 0.27 mV, 0.35 to 0.56 %
+   * - Nup_src, Nrep_src (each)
+     - 320, 250 nm, 0.47 mV, 0.6 to 1.0 %
+     - 1280, 1 µm, 0.12 mV, 0.15 to 0.25 %
+   * - Nrep_snk, Ndn_src (each)
+     - 320, 250 nm, 0.47 mV, 0.9 to 1.2 %
+     - unchanged
+   * - up current, sum
+     - 8.0 to 11.5 %
+     - 0.63 to 0.94 %
+   * - down against up, sum
+     - 1.5 to 2.2 %
+     - 1.2 to 1.8 %
+
+The mirror could not go to strong inversion. Nref at 1 µm with 16 fins sat at
+gm/Id 9 to 12 but put icp_ref at 0.44 V, which took the bias's output device
+out of saturation at ss_hot (0.22 V across it against a 0.27 V saturation
+voltage) and dropped the pump to 76.7 µA there. At 2 µm with 96 fins gm/Id is 13
+to 19 (moderate inversion), icp_ref sits at 0.346 V at ss_hot and 0.375 V at
+slow_cold, and the bias output keeps 0.32 V against 0.27 V and 0.29 V against
+0.19 V. The up source's mirror took four times the fins at four times the length,
+so its Vov and the headroom at the top of the control range are as before; the
+same mirror at 500 nm left mc1 at +3.0 to +4.8 %, against +1.9 to +2.9 % at 1
+µm. The higher Vgs of Nref costs about 2 % of the bias's output current, which
+the diode takes back by running 31 units against the source's 160. The sinks
+stay at 320 fins and 250 nm, since a larger device would load vbn, the replica
+amplifier's compensated node, and their 1.2 to 1.8 % only sets the up/down
+match, which gives under 2 ps of static phase error.
+
+The seeds' currents at code 2 and vdd/2, up and down, and the rows that the
+model bench now takes as the worst of the three pumps, are these (model bench,
+schematic, commit 340f73a before and ec9f943 after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal, µA
+     - mc1, µA
+     - mc2, µA
+     - bw_min, bw_max MHz, pm_min °
+   * - ss_hot before
+     - 84.25, 84.30
+     - 97.24, 95.72
+     - 86.12, 86.82
+     - 9.06, 17.22 (mc1), 55.7 (mc1)
+   * - ss_hot after
+     - 83.87, 83.92
+     - 85.43, 84.24
+     - 84.08, 85.17
+     - 9.02, 14.98 (mc1), 58.1 (mc1)
+   * - tt before
+     - 101.46, 101.49
+     - 121.22, 119.20
+     - 104.28, 105.19
+     - 11.42, 15.75 (mc1), 59.5 (mc1)
+   * - tt after
+     - 101.81, 101.84
+     - 104.17, 102.58
+     - 102.11, 103.64
+     - 11.46, 13.10 (mc1), 61.3 (mc1)
+   * - ff_cold before
+     - 125.99, 126.02
+     - 156.51, 153.61
+     - 130.29, 131.57
+     - 11.61, 15.91 (mc1), 60.0 (mc1)
+   * - ff_cold after
+     - 126.87, 126.90
+     - 130.51, 128.23
+     - 127.31, 129.57
+     - 11.71, 12.73 (mc1), 61.3 (mc1)
+
+The pump bench (commit ec9f943) gives a reference spur 0.8 to 1.5 dB higher
+than before, −72.3, −76.3 and −79.7 dBc at ss_hot, tt and ff_cold, and a
+zero-charge lead that moved from −2.8 to −7.0 ps at ss_hot; the cause of
+either was not looked into. The up/down mismatch is +1.40 to +1.74 % for mc1
+and −1.29 to −1.78 % for mc2.
+
+Pump's mismatch deck at slow_cold
+---------------------------------
+
+At slow_cold (ss, 0.665 V, −40 °C) the pump bench stopped in its mismatch deck:
+the operating point with both switches on failed in gmin stepping, source
+stepping and the transient start, while the one with the up switch alone
+converged (91.21 µA). That deck holds the dummy node at vctrl with an ideal
+source, since a switch held on would drain it. With the hold left out the same
+state converged (net +3.1 nA, vbuf 0.3324 V against vctrl 0.3325 V). A transient
+at slow_cold with the up switch on and the down switch turned on at 20 ns went
+to the same node voltages as the up state alone (vbn 0.3271 V, replica
+0.3326 V, net 0.00 µA at 400 ns) with the hold, and without it the buffer
+brought vbuf back to 0.3324 V both from 0.025 V, where the down switch's other
+half had drained it, and from 0.637 V, where the up switch's other half had
+lifted it. The buffer has no second state there, and the failure was Newton's
+with the buffer's pair fighting an ideal source.
+
+The hold now goes through a 1 Ω noiseless resistor, and the mismatch deck
+raises it to 1 TΩ before the state with both switches on, where neither switch
+drains the dummy node. With the pump as it was, the shares at tt were the same
+as with the ideal hold (nominal −0.026 %, mc1 +1.669 %, mc2 −0.875 %).
+
+With the mended pump (``benches/crossings.py``, pump bench, commit ec9f943,
+schematic) all four crossings run through. At slow_cold the pump gives 92.45 µA
+up and 92.44 µA down at code 2 and vdd/2, an idle leakage of −1.80 nA at
+vdd − 0.15 V, an up/down mismatch of +0.004 % (mc1 +1.58 %, mc2 −1.57 %), a
+zero-charge lead of −5.7 ps and a reference spur of −75.4 dBc (−80.0 dBc at
+code 0). The other crossings give −74.6 dBc at fast_hot_low, −66.4 dBc at
+ss_passives_low and −85.7 dBc at ff_passives_high.
