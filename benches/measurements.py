@@ -1,5 +1,6 @@
 """Block measurements and their decks, shared by the benches."""
 
+import copy
 import math
 import re
 import sys
@@ -10,6 +11,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
+import mismatch
 import spice
 
 sys.path.insert(0, str(spice.ROOT))
@@ -795,13 +797,14 @@ def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
 
     loop_filter adds the filter with preset low. hold_dummy holds the dummy node at
     vctrl, as the buffer and its capacitor do through a short pulse; without it a
-    switch held on drains the dummy node to a rail.
+    switch held on drains the dummy node to a rail. The hold goes through Rhold, which
+    a deck can raise (alter rhold = 1e12) to release it.
     """
     vdd = ctx.vdd
     icp0, icp1 = code_levels(icp, vdd)
     filter_lines = "Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf\n" if loop_filter else ""
     if hold_dummy:
-        filter_lines += "Ehold vbuf 0 vctrl 0 1\n"
+        filter_lines += "Ehold hold 0 vctrl 0 1\nRhold hold vbuf 1 noisy=0\n"
     return f"""{ctx.preamble(title)}
 Vdd vdd 0 {vdd}
 Xbias vdd icp_ref iamp iamp_rep vdd 0 bias
@@ -873,6 +876,29 @@ def pump_currents(ctx, icp=2):
         "leak_na": leak,
         "leak_worst_na": worst_magnitude(leak),
     }
+
+
+def seeded_pump_netlist(text, seed):
+    """The cells with the pump's thresholds drawn for one seed, as the loop bench draws them."""
+    found = len(re.findall(r"^\.subckt\s+cp\s", text, re.IGNORECASE | re.MULTILINE))
+    if found != 1:
+        raise ValueError(f"the cells define subcircuit cp {found} times, not once")
+    block = mismatch.subcircuit_text(text, "cp")
+    return text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
+
+
+def seeded_pump_currents(ctx, seed, icp=ICP):
+    """pump_currents with the seed's draw on the pump, in a folder of the seed's own, its
+    CPU counted in ctx under the seed's name."""
+    folder = ctx.folder / f"pump_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(seeded_pump_netlist(ctx.netlist.read_text(), seed))
+    seeded = copy.copy(ctx)
+    seeded.netlist = netlist
+    seeded.folder = folder
+    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
+    return pump_currents(seeded, icp)
 
 
 # Detector reset pulse
