@@ -14,22 +14,46 @@ Nreference_off ibias enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 p
 * The reference's noise, copied into the vbp diode, would move f by the same fraction,
 * so the offset's gate is fed through an RC whose pole sits far below the loop's
 * bandwidth. The RC is driven by a diode of its own at 16 times the reference, so that
-* while preset is high the switch across the resistor lets the cap charge in some ns
-* without loading ibias. No DC current flows in the resistor, so the gate keeps its
-* level when preset falls, apart from its gate leakage times the resistor.
+* while preset is high the switch across the resistor lets the cap charge without
+* loading ibias. No DC current flows in the resistor, so the gate keeps its level when
+* preset falls, apart from its gate leakage times the resistor.
 * The filter's diode has 31 fins against the copy's 32 because the copy's drain sits
 * below the reference's; that puts filter_ref on ibias at tt.
+* Above the 3.2 kHz pole the resistor's noise on the gate is sqrt(4kT/R)/(2 pi C f),
+* which the offset passes to vbp at about 0.8 V/V. At 2 pF it was 97 % of vbp's noise
+* at 100 kHz; at 10 pF it is 74 % there and 8 % at 1 MHz, where the offset's and the
+* vbp diode's own noise lead. More R would lower it only as 1/sqrt(R) and raise the
+* leakage's level error with it.
+* The cap must be a metal-finger capacitor: thin-oxide fins give about 0.16 fF each at
+* 84 nm (some 200 um2 of fins for 10 pF) but leak about 14 nA at 0.41 V, which across
+* the resistor would move the gate by tens of mV. At an assumed 2 to 5 fF/um2 of stacked
+* fingers it takes 2000 to 5000 um2.
 Ncopy copy_mirror ibias vss vss nmos_lvt nfin=2 l=84n m=16 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 Ncopy_diode copy_mirror copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Ncopy_out filter_ref copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Nfilter_ref filter_ref filter_ref vss vss nmos_lvt nfin=31 l=84n aseo=2.846e-14 adeo=2.846e-14 pseo=1.742e-06 pdeo=1.742e-06
 Nfilter_ref_off filter_ref enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 Rfilter filter_ref offset_gate {5meg*rscale}
-Cfilter offset_gate vss {2p*cscale}
-Nbypass_n filter_ref preset offset_gate vss nmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
-Nbypass_p filter_ref presetb offset_gate vdd pmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Cfilter offset_gate vss {10p*cscale}
+Nbypass_n filter_ref preset offset_gate vss nmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ small, its drain-gate tunnelling sets the gate's level error
+Nbypass_p filter_ref presetb offset_gate vdd pmos_lvt nfin=64 aseo=5.875e-14 adeo=5.875e-14 pseo=3.524e-06 pdeo=3.524e-06   $ wide, as Ron*C sets the charge's lag
 Npresetb_n presetb preset vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
 Npresetb_p presetb preset vdd vdd pmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
+
+* start-up boost, on while preset is high
+* Three more copies feed filter_ref and a diode three times the filter's takes their
+* current at the same density, so the level holds while the gm that charges the cap is
+* four times larger: 10 pF then tracks the reference's own start-up within 100 ns at
+* ss_hot as 2 pF did without it. Their gates are switched rather than their sources, so
+* that no switch carries the current and drops part of it.
+Ncopy_boost filter_ref boost_p vdd vdd pmos_lvt nfin=8 l=84n m=48 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
+Nfilter_boost filter_ref boost_n vss vss nmos_lvt nfin=93 l=84n aseo=8.537e-14 adeo=8.537e-14 pseo=5.09e-06 pdeo=5.09e-06
+Nboost_p_on copy_mirror presetb boost_p vdd pmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nboost_p_on_n copy_mirror preset boost_p vss nmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nboost_p_off boost_p preset vdd vdd pmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nboost_n_on filter_ref preset boost_n vss nmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nboost_n_on_p filter_ref presetb boost_n vdd pmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nboost_n_off boost_n presetb vss vss nmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 
 * load gate
 * vbp is the gate of a diode whose current the cells' loads copy 3.5 times over, so
@@ -83,6 +107,8 @@ Cw_offset_gate offset_gate vss {cwire*cscale}
 Cw_copy_mirror copy_mirror vss {cwire*cscale}
 Cw_filter_ref filter_ref vss {cwire*cscale}
 Cw_presetb presetb vss {cwire*cscale}
+Cw_boost_p boost_p vss {cwire*cscale}
+Cw_boost_n boost_n vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_rise_source rise_source vss {cwire*cscale}
 Cw_rise_switch rise_switch vss {cwire*cscale}
