@@ -19,11 +19,10 @@ Nreference_off ibias enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 p
 * preset falls, apart from its gate leakage times the resistor.
 * The filter's diode has 31 fins against the copy's 32 because the copy's drain sits
 * below the reference's; that puts filter_ref on ibias at tt.
-* Above the 3.2 kHz pole the resistor's noise on the gate is sqrt(4kT/R)/(2 pi C f),
-* which the offset passes to vbp at about 0.8 V/V. At 2 pF it was 97 % of vbp's noise
-* at 100 kHz; at 10 pF it is 74 % there and 8 % at 1 MHz, where the offset's and the
-* vbp diode's own noise lead. More R would lower it only as 1/sqrt(R) and raise the
-* leakage's level error with it.
+* Above the 6.4 kHz pole the resistor's noise on the gate is sqrt(4kT/R)/(2 pi C f),
+* which the offset passes to vbp at about 0.8 V/V, so C lowers it as 1/C and R only
+* as 1/sqrt(R). R is 2.5 Mohm because the offset's gate leakage, twice what it was
+* with 8 copies, moves the gate by that times R.
 * The cap must be a metal-finger capacitor: thin-oxide fins give about 0.16 fF each at
 * 84 nm (some 200 um2 of fins for 10 pF) but leak about 14 nA at 0.41 V, which across
 * the resistor would move the gate by tens of mV. At an assumed 2 to 5 fF/um2 of stacked
@@ -33,7 +32,7 @@ Ncopy_diode copy_mirror copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.34
 Ncopy_out filter_ref copy_mirror vdd vdd pmos_lvt nfin=8 l=84n m=16 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07
 Nfilter_ref filter_ref filter_ref vss vss nmos_lvt nfin=31 l=84n aseo=2.846e-14 adeo=2.846e-14 pseo=1.742e-06 pdeo=1.742e-06
 Nfilter_ref_off filter_ref enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 pseo=1.76e-07 pdeo=1.76e-07
-Rfilter filter_ref offset_gate {5meg*rscale}
+Rfilter filter_ref offset_gate {2.5meg*rscale}
 Cfilter offset_gate vss {10p*cscale}
 Nbypass_n filter_ref preset offset_gate vss nmos_lvt nfin=8 aseo=7.344e-15 adeo=7.344e-15 pseo=5e-07 pdeo=5e-07   $ small, its drain-gate tunnelling sets the gate's level error
 Nbypass_p filter_ref presetb offset_gate vdd pmos_lvt nfin=64 aseo=5.875e-14 adeo=5.875e-14 pseo=3.524e-06 pdeo=3.524e-06   $ wide, as Ron*C sets the charge's lag
@@ -59,21 +58,24 @@ Nboost_n_off boost_n presetb vss vss nmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-
 * vbp is the gate of a diode whose current the cells' loads copy 3.5 times over, so
 * the ring's current follows the diode's and f rises with it. At the low end of the
 * swing both load devices of a side sit at vbp, which is what the replica below keeps.
-* The diode and the devices that feed it run at 8 times the current the loads need,
-* because their noise, as a fraction of the ring's current, moves f directly.
-Nvbp_diode vbp vbp vdd vdd pmos_lvt nfin=16 l=42n m=8 aseo=1.469e-14 adeo=1.469e-14 pseo=9.32e-07 pdeo=9.32e-07   $ 344 uA at vmid, tt
+* The diode and the devices that feed it run at 16 times the current the loads need,
+* because their noise, as a fraction of the ring's current, moves f directly. Their
+* channel noise is white from a few MHz, where the loop lifts a source at vctrl the
+* most; referred to vctrl it falls as 1/sqrt(current) with gm and 1/R scaled alike,
+* while vbp and the gain from vctrl stay as they were.
+Nvbp_diode vbp vbp vdd vdd pmos_lvt nfin=16 l=42n m=16 aseo=1.469e-14 adeo=1.469e-14 pseo=9.32e-07 pdeo=9.32e-07   $ 682 uA at vmid, tt
 Nvbp_off vbp en vdd vdd pmos_lvt nfin=4 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
 
 * control transconductors
 * An offset current holds vmid; the NMOS adds current above vmid and the PMOS, whose
 * current is taken away from the diode, removes it below, so both are on around vmid
 * and the gain there is set mostly by the two resistors.
-Noffset vbp offset_gate vss vss nmos_lvt nfin=9 l=84n m=8 aseo=8.262e-15 adeo=8.262e-15 pseo=5.54e-07 pdeo=5.54e-07   $ 36 x ibias, 360 uA
-Nrise vbp vctrl rise_source vss nmos_lvt nfin=16 nf=2 l=84n m=8 aseo=2.938e-14 adeo=1.469e-14 pseo=1.864e-06 pdeo=9.32e-07   $ long for flicker
-Rrise rise_source rise_switch {1.25k*rscale}
-Nrise_switch rise_switch en vss vss nmos_lvt nfin=4 m=8 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
-Nfall vbp vctrl fall_source vdd pmos_lvt nfin=16 nf=3 l=84n m=8 aseo=2.938e-14 adeo=2.938e-14 pseo=1.864e-06 pdeo=1.864e-06   $ long for flicker
-Rfall fall_source vdd {1.25k*rscale}
+Noffset vbp offset_gate vss vss nmos_lvt nfin=9 l=84n m=16 aseo=8.262e-15 adeo=8.262e-15 pseo=5.54e-07 pdeo=5.54e-07   $ 72 x ibias, 720 uA
+Nrise vbp vctrl rise_source vss nmos_lvt nfin=16 nf=2 l=84n m=16 aseo=2.938e-14 adeo=1.469e-14 pseo=1.864e-06 pdeo=9.32e-07   $ long for flicker
+Rrise rise_source rise_switch {0.625k*rscale}
+Nrise_switch rise_switch en vss vss nmos_lvt nfin=4 m=16 aseo=3.672e-15 adeo=3.672e-15 pseo=2.84e-07 pdeo=2.84e-07
+Nfall vbp vctrl fall_source vdd pmos_lvt nfin=16 nf=3 l=84n m=16 aseo=2.938e-14 adeo=2.938e-14 pseo=1.864e-06 pdeo=1.864e-06   $ long for flicker
+Rfall fall_source vdd {0.625k*rscale}
 
 * replica half cell, a quarter of a delay cell with its input high
 Nreplica_diode replica replica vdd vdd pmos_lvt nfin=14 nf=4 l=42n aseo=3.856e-14 adeo=2.57e-14 pseo=2.472e-06 pdeo=1.648e-06
