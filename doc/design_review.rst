@@ -241,10 +241,19 @@ means no test or run of the project shows the case today.
        which is most of the 3.38 ps estimate at tt and puts fast_hot_low and
        ss_passives_low over the 4 ps stretch figure.
      - serious
-     - More filter capacitance or a degenerated offset device, keeping the
-       start-up bypass and the level at release.
-     - Not covered yet: the jitter bench prints the replica term at every
-       corner (2.66 ps at tt), but the filter is not mended.
+     - The filter is 2.5 MΩ and 10 pF, with a boost of its diode while preset
+       is high so that the cap still tracks the bias's start-up within 100 ns
+       at ss_hot. The filter alone left ss_passives_low at 4.18 ps, the rest of
+       the replica term being the white noise of the vbp diode and the offset,
+       so those devices and the control transconductors now run at 16 times
+       the loads' current. Degeneration gained 0.5 dB and was not kept.
+     - ``make jitter`` (schematic, commit c021b1f), estimate by source: 2.70 ps
+       at tt, 3.10 at ss_hot, 2.11 at ff_cold, 2.41 at slow_cold, 3.40 at
+       fast_hot_low, 3.75 at ss_passives_low and 2.39 at ff_passives_high, the
+       replica term 1.43 to 1.90 ps. ``make block B=replica_noise`` at tt
+       reads vbp's noise and its sources, and ``make block B=replica_startup``
+       at tt, ss_hot, ff_cold, slow_cold and ss_passives_low reads the gate
+       at 100 ns, at the release and with preset low. Neither is in CI.
    * - M1
      - The model takes the plan's 10 % ILFD locking range, not a figure
        simulated at the corner.

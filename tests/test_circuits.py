@@ -191,3 +191,74 @@ def test_local_cells_leave_parents_to_the_preamble(tmp_path, monkeypatch):
     assert {"ilfd_cell", "vco_cell"} <= defined
     assert not defined & set(spice.PARENTS)
     assert f".include {ROOT / 'circuits' / 'ilfd.sp'}\n" in ctx.preamble("title")
+
+
+# Replica bias
+
+def replica_devices(text=None):
+    """{name: (nets, parameters)} of the replica bias's devices; R and C keep their value text."""
+    text = text if text is not None else (ROOT / "circuits" / "replica_bias.sp").read_text()
+    _, _, lines = subcircuits(text)["replica_bias"]
+    devices = {}
+    for line in lines:
+        words = line.split()
+        count = {"n": 4, "c": 2, "r": 2}[words[0][0].lower()]
+        nets = [word.lower() for word in words[1:1 + count]]
+        rest = words[1 + count:]
+        parameters = dict(word.lower().split("=", 1) for word in rest if "=" in word)
+        if words[0][0].lower() in "rc":
+            parameters["value"] = rest[0]
+        devices[words[0].lower()] = (nets, parameters)
+    return devices
+
+
+def device(devices, name):
+    if name not in devices:
+        raise KeyError(f"the replica bias has no {name}")
+    return devices[name]
+
+
+def value(devices, name):
+    """A resistor's or capacitor's value before its corner scale."""
+    return spice.spice_number(device(devices, name)[1]["value"].strip("{}").split("*")[0])
+
+
+def test_replica_vbp_devices_and_resistors_scale_together():
+    devices = replica_devices()
+    names = ("nvbp_diode", "noffset", "nrise", "nrise_switch", "nfall")
+    copies = {int(device(devices, name)[1]["m"]) for name in names}
+    assert copies == {16}
+    for name in ("rrise", "rfall"):
+        assert value(devices, name) * 16 == pytest.approx(10e3)
+
+
+def test_replica_boost_keeps_the_filter_diode_density():
+    devices = replica_devices()
+    copy_nets, copy = device(devices, "ncopy_out")
+    boost_nets, boost = device(devices, "ncopy_boost")
+    assert (boost["nfin"], boost["l"]) == (copy["nfin"], copy["l"])
+    assert int(boost["m"]) == 3 * int(copy["m"])
+    diode_nets, diode = device(devices, "nfilter_ref")
+    boost_diode_nets, boost_diode = device(devices, "nfilter_boost")
+    assert boost_diode["l"] == diode["l"]
+    assert int(boost_diode["nfin"]) == 3 * int(diode["nfin"])
+    assert boost_nets[0] == boost_diode_nets[0] == diode_nets[0] == "filter_ref"
+
+    # gates switched to their mirrors, so no switch carries the boost's current
+    assert boost_nets[1] == "boost_p" and boost_diode_nets[1] == "boost_n"
+    assert {device(devices, "nboost_p_on")[0][0], device(devices, "nboost_p_on")[0][2]} == {copy_nets[1], "boost_p"}
+    assert {device(devices, "nboost_n_on")[0][0], device(devices, "nboost_n_on")[0][2]} == {"filter_ref", "boost_n"}
+
+
+def test_replica_filter_values():
+    devices = replica_devices()
+    assert value(devices, "rfilter") == pytest.approx(2.5e6)
+    assert value(devices, "cfilter") == pytest.approx(10e-12)
+
+
+def test_replica_reading_fails_on_a_missing_device_or_value():
+    text = (ROOT / "circuits" / "replica_bias.sp").read_text()
+    with pytest.raises(KeyError):
+        device(replica_devices(text.replace("Ncopy_boost ", "Ncopy_extra ")), "ncopy_boost")
+    with pytest.raises(ValueError):
+        value(replica_devices(text.replace("{2.5meg*rscale}", "{2.5x*rscale}")), "rfilter")

@@ -1,4 +1,4 @@
-replica_noise: vbp's noise with the ring and the divider as loads, at the locked vctrl
+replica_noise: vbp's noise with the ring and the divider as loads, at tt's locked vctrl
 .include header.spice
 .include cells.spice
 
@@ -19,12 +19,30 @@ Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd ilfd_p ilfd_n vdd_load 0 ilfd
 .control
 op
 print v(vbp) v(vbn) v(xreplica.offset_gate) v(xreplica.filter_ref)
+
+* vbp's noise and its three largest sources at 100 kHz, 1 MHz and 10 MHz (points
+* 20, 30 and 40 of the sweep), in nV/sqrt(Hz)
 noise v(vbp) vctrl dec 10 1e3 1e8 1
 setplot noise1
-set filetype=ascii
-write replica_noise.raw
-let vbp_100k_nv = 1e9 * onoise_spectrum[20]
-let vbp_1meg_nv = 1e9 * onoise_spectrum[30]
-print vbp_100k_nv vbp_1meg_nv
+let total = 1e9 * onoise_spectrum
+let rfilter = 1e9 * onoise_r.xreplica.rfilter
+let offset = 1e9 * onoise_n.xreplica.noffset
+let diode = 1e9 * onoise_n.xreplica.nvbp_diode
+let vbp_100k_nv = total[20]
+let vbp_1meg_nv = total[30]
+let vbp_10meg_nv = total[40]
+let rfilter_100k_nv = rfilter[20]
+let rfilter_1meg_nv = rfilter[30]
+let rfilter_10meg_nv = rfilter[40]
+let offset_100k_nv = offset[20]
+let offset_1meg_nv = offset[30]
+let offset_10meg_nv = offset[40]
+let diode_100k_nv = diode[20]
+let diode_1meg_nv = diode[30]
+let diode_10meg_nv = diode[40]
+print vbp_100k_nv vbp_1meg_nv vbp_10meg_nv
+print rfilter_100k_nv rfilter_1meg_nv rfilter_10meg_nv
+print offset_100k_nv offset_1meg_nv offset_10meg_nv
+print diode_100k_nv diode_1meg_nv diode_10meg_nv
 .endc
 .end
