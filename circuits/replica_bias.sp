@@ -21,8 +21,8 @@ Nreference_off ibias enb vss vss nmos_lvt nfin=2 aseo=1.836e-15 adeo=1.836e-15 p
 * below the reference's; that puts filter_ref on ibias at tt.
 * Above the 6.4 kHz pole the resistor's noise on the gate is sqrt(4kT/R)/(2 pi C f),
 * which the offset passes to vbp at about 0.8 V/V, so C lowers it as 1/C and R only
-* as 1/sqrt(R). R is 2.5 Mohm because the offset's gate leakage, twice what it was
-* with 8 copies, moves the gate by that times R.
+* as 1/sqrt(R). R stays at 2.5 Mohm because the gate leakage of the offset's 144 fins
+* times R is the gate's level error.
 * The cap must be a metal-finger capacitor: thin-oxide fins give about 0.16 fF each at
 * 84 nm (some 200 um2 of fins for 10 pF) but leak about 14 nA at 0.41 V, which across
 * the resistor would move the gate by tens of mV. At an assumed 2 to 5 fF/um2 of stacked
