@@ -253,7 +253,9 @@ means no test or run of the project shows the case today.
        replica term 1.43 to 1.90 ps. ``make block B=replica_noise`` at tt
        reads vbp's noise and its sources, and ``make block B=replica_startup``
        at tt, ss_hot, ff_cold, slow_cold and ss_passives_low reads the gate
-       at 100 ns, at the release and with preset low. Neither is in CI.
+       at 100 ns, at the release and with preset low; ``vco_startup`` at
+       ss_hot reads the ring (0.449 % low at 100 ns as before, 44 µV of
+       injection). None of the three is in CI.
    * - M1
      - The model takes the plan's 10 % ILFD locking range, not a figure
        simulated at the corner.

@@ -632,9 +632,12 @@ the ring's gates as capacitors) gives, against commit d374515:
      - −33
 
 At ss_hot the gate is 0.74 mV low at 100 ns, as it was with 2 pF, while the
-bias block's own output is still 0.4 mV from its final level. The larger step at the release is the charge of the wider PMOS
-switch and of the boost's gates; it stays under the 200 µV that the ring's
-start-up deck allows.
+bias block's own output is still 0.4 mV from its final level. The larger step
+at the release came with the wider PMOS switch and the boost's gate switches,
+which all turn on the same edge; their shares were not separated. The ring's start-up deck (``benches/blocks/vco_startup.sp``) at ss_hot
+on commit c021b1f put the ring 0.449 % low at 100 ns, the same miss of its
+0.1 % check as before, moved it by +0.033 % across the release and read 44 µV
+of injection and −95 µV of leakage shift, both under its 200 µV.
 
 The jitter bench on commit c021b1f (schematic, an estimate from the ISF and
 .noise) gives, in ps:
