@@ -255,7 +255,8 @@ means no test or run of the project shows the case today.
        at tt, ss_hot, ff_cold, slow_cold and ss_passives_low reads the gate
        at 100 ns, at the release and with preset low; ``vco_startup`` at
        ss_hot reads the ring (0.449 % low at 100 ns as before, 44 µV of
-       injection). None of the three is in CI.
+       injection). None of the three is in CI. ``loop`` at tt (84f4cac)
+       locked, 5.15 mW.
    * - M1
      - The model takes the plan's 10 % ILFD locking range, not a figure
        simulated at the corner.

@@ -637,7 +637,11 @@ at the release came with the wider PMOS switch and the boost's gate switches,
 which all turn on the same edge; their shares were not separated. The ring's start-up deck (``benches/blocks/vco_startup.sp``) at ss_hot
 on commit c021b1f put the ring 0.449 % low at 100 ns, the same miss of its
 0.1 % check as before, moved it by +0.033 % across the release and read 44 µV
-of injection and −95 µV of leakage shift, both under its 200 µV.
+of injection and −95 µV of leakage shift, both under its 200 µV. The loop
+bench at tt on commit 84f4cac locked with a static phase error of 2.74 ps, a
+model error of 3.06 % and 5.15 mW from its whole deck, against 4.70 ps, 3.07 %
+and 4.87 mW in the CI run of 3cfeed9; its whole deck started at vctrl
+0.3458 V from its probe.
 
 The jitter bench on commit c021b1f (schematic, an estimate from the ISF and
 .noise) gives, in ps:
