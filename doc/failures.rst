@@ -282,7 +282,7 @@ ff_cold started 4.7 minutes in, the spec rows took 18.5 minutes and the faults
 2.8, and the whole CI run 23.0 minutes.
 
 CI over its CPU budget on a small machine
-----------------------------------------
+-----------------------------------------
 
 CI may run on two cores and must finish there within 120 minutes, so the whole
 ``.ci/run`` is held to 140 CPU-minutes and 25 minutes on 8 cores. A clean-clone
@@ -513,30 +513,15 @@ each at code 2. The down current is the replica's up current copied through
 Nrep_snk and Ndn_src, so its error against the up current is the sum of those
 four devices.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Device", "Before: fins, L, σVt, σI", "After: fins, L, σVt, σI"
 
-   * - device
-     - before: fins, L, sigma Vt, sigma I
-     - after: fins, L, sigma Vt, sigma I
-   * - Nref, Nbase, Nseg1 (each)
-     - 16, 100 nm, 3.35 mV, 6.4 to 9.2 %
-     - 96, 2 µm, 0.31 mV, 0.41 to 0.58 %
-   * - Npdiode
-     - 64, 250 nm, 1.06 mV, 1.4 to 2.2 %
-     - 248, 1 µm, 0.27 mV, 0.35 to 0.56 %
-   * - Nup_src, Nrep_src (each)
-     - 320, 250 nm, 0.47 mV, 0.6 to 1.0 %
-     - 1280, 1 µm, 0.12 mV, 0.15 to 0.25 %
-   * - Nrep_snk, Ndn_src (each)
-     - 320, 250 nm, 0.47 mV, 0.9 to 1.2 %
-     - unchanged
-   * - up current, sum
-     - 8.0 to 11.5 %
-     - 0.63 to 0.94 %
-   * - down against up, sum
-     - 1.5 to 2.2 %
-     - 1.2 to 1.8 %
+   "Nref, Nbase, Nseg1 (each)", "16, 100 nm, 3.35 mV, 6.4 to 9.2 %", "96, 2 µm, 0.31 mV, 0.41 to 0.58 %"
+   "Npdiode", "64, 250 nm, 1.06 mV, 1.4 to 2.2 %", "248, 1 µm, 0.27 mV, 0.35 to 0.56 %"
+   "Nup_src, Nrep_src (each)", "320, 250 nm, 0.47 mV, 0.6 to 1.0 %", "1280, 1 µm, 0.12 mV, 0.15 to 0.25 %"
+   "Nrep_snk, Ndn_src (each)", "320, 250 nm, 0.47 mV, 0.9 to 1.2 %", "unchanged"
+   "up current, sum", "8.0 to 11.5 %", "0.63 to 0.94 %"
+   "down against up, sum", "1.5 to 2.2 %", "1.2 to 1.8 %"
 
 The mirror could not go to strong inversion. Nref at 1 µm with 16 fins sat at
 gm/Id 9 to 12 but put icp_ref at 0.44 V, which took the bias's output device
@@ -557,44 +542,15 @@ The seeds' currents at code 2 and vdd/2, up and down, and the rows that the
 model bench now takes as the worst of the three pumps, are these (model bench,
 schematic, commit 340f73a before and ec9f943 after):
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Corner", "Nominal µA, up and down", "mc1", "mc2", "bw_min, bw_max MHz, pm_min °"
 
-   * - corner
-     - nominal, µA
-     - mc1, µA
-     - mc2, µA
-     - bw_min, bw_max MHz, pm_min °
-   * - ss_hot before
-     - 84.25, 84.30
-     - 97.24, 95.72
-     - 86.12, 86.82
-     - 9.06, 17.22 (mc1), 55.7 (mc1)
-   * - ss_hot after
-     - 83.87, 83.92
-     - 85.43, 84.24
-     - 84.08, 85.17
-     - 9.02, 14.98 (mc1), 58.1 (mc1)
-   * - tt before
-     - 101.46, 101.49
-     - 121.22, 119.20
-     - 104.28, 105.19
-     - 11.42, 15.75 (mc1), 59.5 (mc1)
-   * - tt after
-     - 101.81, 101.84
-     - 104.17, 102.58
-     - 102.11, 103.64
-     - 11.46, 13.10 (mc1), 61.3 (mc1)
-   * - ff_cold before
-     - 125.99, 126.02
-     - 156.51, 153.61
-     - 130.29, 131.57
-     - 11.61, 15.91 (mc1), 60.0 (mc1)
-   * - ff_cold after
-     - 126.87, 126.90
-     - 130.51, 128.23
-     - 127.31, 129.57
-     - 11.71, 12.73 (mc1), 61.3 (mc1)
+   "ss_hot before", "84.25, 84.30", "97.24, 95.72", "86.12, 86.82", "9.06, 17.22 (mc1), 55.7 (mc1)"
+   "ss_hot after", "83.87, 83.92", "85.43, 84.24", "84.08, 85.17", "9.02, 14.98 (mc1), 58.1 (mc1)"
+   "tt before", "101.46, 101.49", "121.22, 119.20", "104.28, 105.19", "11.42, 15.75 (mc1), 59.5 (mc1)"
+   "tt after", "101.81, 101.84", "104.17, 102.58", "102.11, 103.64", "11.46, 13.10 (mc1), 61.3 (mc1)"
+   "ff_cold before", "125.99, 126.02", "156.51, 153.61", "130.29, 131.57", "11.61, 15.91 (mc1), 60.0 (mc1)"
+   "ff_cold after", "126.87, 126.90", "130.51, 128.23", "127.31, 129.57", "11.71, 12.73 (mc1), 61.3 (mc1)"
 
 The pump bench (commit ec9f943) gives a reference spur 0.8 to 1.5 dB higher
 than before, −72.3, −76.3 and −79.7 dBc at ss_hot, tt and ff_cold, and a
@@ -636,213 +592,76 @@ Replica filter noise
 --------------------
 
 The model bench on commit d374515 (schematic, tt) gave 3.37 ps of random
-jitter, 2.66 ps of it from the replica bias, and the model bench at the
-crossings on commit c5f1b50 (the same circuits) missed the 4 ps stretch figure
-at fast_hot_low (4.06 ps) and ss_passives_low (4.32 ps). A .noise run of the
-bias, the replica bias, the ring and the divider at tt with vctrl at 0.344 V
-(``benches/blocks/replica_noise.sp``, ``make block B=replica_noise``) gave
-35.6 nV/√Hz on vbp at 100 kHz and 4.35 nV/√Hz at 1 MHz. Its per-source summary
-gave the 5 MΩ filter resistor 97 % of that power at 100 kHz and 67 % at 1 MHz.
-At 10 MHz vbp's noise was 2.27 nV/√Hz and nearly white, the channel noise of
-the vbp diode (43 %) and of Noffset (40 %), which the filter does not reach.
+jitter, 2.66 ps of it from the replica bias, and the crossing runs of commit
+c5f1b50 missed the 4 ps stretch figure at fast_hot_low (4.06 ps) and
+ss_passives_low (4.32 ps). A .noise run of the bias, replica bias, ring and
+divider at tt with vctrl at 0.344 V (``make block B=replica_noise``) put 97 %
+of vbp's noise at 100 kHz and 67 % at 1 MHz on the 5 MΩ filter resistor, whose
+noise the 2 pF cap only rolls off above 16 kHz. At 10 MHz vbp's noise was
+2.27 nV/√Hz and white, the channel noise of the vbp diode (43 %) and of
+Noffset (40 %), which no filter reaches.
 
-Each candidate was read with the same deck at tt, in nV/√Hz on vbp. The gain
-from vctrl to vbp is 0.235 at tt in the model bench both before and after the
-change that was kept.
+Each candidate was read with the same deck at tt, in nV/√Hz on vbp:
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Candidate", "100 kHz", "1 MHz", "10 MHz", "Leading source at 1 MHz"
 
-   * - Candidate
-     - 100 kHz
-     - 1 MHz
-     - 10 MHz
-     - Leading source at 1 MHz
-   * - 5 MΩ, 2 pF, as it was
-     - 35.6
-     - 4.35
-     - 2.27
-     - filter resistor, 67 %
-   * - the same, resistor noiseless
-     - 5.59
-     - 2.50
-     - 2.24
-     - vbp diode, 44 %
-   * - 10 pF
-     - 8.32
-     - 2.58
-     - 2.27
-     - vbp diode, 42 %
-   * - 20 pF
-     - 5.52
-     - 2.51
-     - 2.24
-     - vbp diode, 44 %
-   * - 40 pF
-     - 4.55
-     - 2.49
-     - 2.24
-     - vbp diode, 45 %
-   * - 10 pF, Noffset degenerated by 100 Ω (its diodes alike)
-     - 6.49
-     - 2.43
-     - 2.19
-     - vbp diode, 48 %
-   * - 10 pF, Noffset degenerated by 200 Ω
-     - 5.50
-     - 2.35
-     - 2.14
-     - vbp diode, 52 %
-   * - 10 pF, Noffset and its diodes half as wide
-     - 6.53
-     - 2.54
-     - 2.16
-     - vbp diode, 43 %
-   * - 10 pF, 2.5 MΩ, vbp devices at 16 times (kept)
-     - 10.6
-     - 2.03
-     - 1.59
-     - vbp diode, 34 %
+   "5 MΩ, 2 pF, as it was", 35.6, 4.35, 2.27, "filter resistor, 67 %"
+   "the same, resistor noiseless", 5.59, 2.50, 2.24, "vbp diode, 44 %"
+   "10 pF", 8.32, 2.58, 2.27, "vbp diode, 42 %"
+   "20 pF", 5.52, 2.51, 2.24, "vbp diode, 44 %"
+   "40 pF", 4.55, 2.49, 2.24, "vbp diode, 45 %"
+   "10 pF, Noffset degenerated by 200 Ω", 5.50, 2.35, 2.14, "vbp diode, 52 %"
+   "10 pF, Noffset half as wide", 6.53, 2.54, 2.16, "vbp diode, 43 %"
+   "10 pF, 2.5 MΩ, vbp devices at 16 times (kept)", 10.6, 2.03, 1.59, "vbp diode, 34 %"
 
-Degeneration gains little: 200 Ω drops 72 mV at 360 µA and lifts the gate by
-64 mV, while the resistor's own noise replaces much of what it takes from
-Noffset, so the white part fell by 0.5 dB. Neither it nor the narrower offset
-was run through the jitter bench.
+Degeneration gained only 0.5 dB, because the resistor's own noise replaces
+much of what it takes from Noffset, and 200 Ω cost 72 mV of headroom.
 
-The filter capacitor first went from 2 to 10 pF on its own (commit 04629c5).
-Charging 10 pF through the old 8-fin switch from the sixteen-times copy left
-the gate 44 mV low at 100 ns at ss_hot (a deck of the bias and the replica
-bias alone, en at 5 ns), against 0.77 mV for 2 pF; the bias block's own
-reference is still 0.4 mV from its final level there. Doubling the copy and
-widening the switch to 32 fins left 2.1 mV. A boost on while preset is high
-(three more copies and a diode three times the filter's, switched at their
-gates) and a 64-fin transmission gate left 0.64 mV, but the 64-fin NMOS
-switch's drain-gate tunnelling moved the gate 316 µV (tt) and 357 µV (ss_hot)
-below its diode with preset low, against 71 and 117 µV before and the
-start-up deck's 200 µV check. An 8-fin NMOS and a 64-fin PMOS give 0.76 mV at
-100 ns and 67 and 109 µV of leakage shift. With 10 pF the jitter bench (``make jitter``, schematic, commit 04629c5) gave
-3.18 ps at tt, the replica term 2.66 to 2.41 ps, and 3.86 ps at fast_hot_low,
-but 4.18 ps at ss_passives_low. The same run there with the filter resistor
-noiseless gave 4.18 ps again (replica 2.65 against 2.66 ps), so no filter
-could have met the stretch figure: the rest of the replica term is the white
-noise of the vbp diode and Noffset around the loop's bandwidth, where the loop
-lifts a source at vctrl the most.
+The first attempt took the cap from 2 to 10 pF alone (commit 04629c5). Through
+the old 8-fin bypass the gate was then 44 mV low 100 ns after enable at ss_hot,
+so the filter's diode now gets a boost of three more copies while preset is
+high, with an 8-fin NMOS and a 64-fin PMOS bypass (a 64-fin NMOS leaked 316 µV
+through its gate, over the start-up deck's 200 µV check). The jitter bench gave
+3.18 ps at tt but still 4.18 ps at ss_passives_low, and the same run with the
+filter resistor noiseless gave 4.18 ps again: the rest of the replica term is
+the white noise of the vbp diode and Noffset near the loop's bandwidth, where
+the loop lifts a source at vctrl the most.
 
-Referred to vctrl that noise is the devices' noise current over the control
-transconductance. The vbp diode, Noffset and both control transconductors now
-run at 16 times the loads' current with Rrise and Rfall halved, so every
-conductance at vbp doubles, vbp and its gain from vctrl stay (0.3411 V at vmid,
-tt) and the noise power referred to vctrl halves. The ring and the replica bias
-draw 3.42 mW at tt against 3.14 mW (model bench). The doubled offset doubles the
-gate leakage that flows through the filter resistor, so the resistor went to
-2.5 MΩ: the gate sits 51 µV (tt) and 95 µV (ss_hot) below its diode with
-preset low. The boost's off devices leak into the filter's diode at 110 °C and
-lift the gate by 0.18 mV at ss_hot (none at tt), which raised the ring's
-frequencies at ss_hot by 0.03 to 0.44 % in the oscillator bench (Kvco/f
-within 0.01 /V). The boost's diode leaves filter_ref 0.21 mV lower while preset is high than after, so the
-gate moves by that with the filter's time constant (25 µs at tt) after the
-release.
+The second attempt, kept (commit c021b1f), runs the vbp diode, Noffset and both
+control transconductors at 16 times the loads' current with Rrise and Rfall
+halved. Every conductance at vbp doubles, so vbp and its gain from vctrl stay
+(0.3411 V at vmid, tt) and the noise power referred to vctrl halves. The ring
+and replica bias draw 3.42 mW at tt against 3.14 mW. The doubled offset doubles
+the gate leakage through the filter resistor, which went to 2.5 MΩ, so the gate
+sits 51 µV (tt) and 95 µV (ss_hot) below its diode with preset low. At 110 °C the
+boost's off devices leak into the filter's diode and lift the gate by 0.18 mV,
+which raised the ring at ss_hot by 0.03 to 0.44 % in the oscillator bench.
 
-The start-up deck of the bias and the replica bias alone
-(``benches/blocks/replica_startup.sp``, en at 5 ns, preset falling at 400 ns,
-the ring's gates as capacitors) gives, against commit d374515:
+The start-up deck of the bias and the replica bias (``make block
+B=replica_startup``, en at 5 ns, preset falling at 400 ns) reads the gate
+0.74 mV low at 100 ns at ss_hot, as with 2 pF, while the bias block itself is
+still 0.4 mV from its level. The step at the release grew from 4 to 6 µV to 40
+to 75 µV over tt, ss_hot, ff_cold, slow_cold and ss_passives_low, from the
+wider PMOS switch and the boost's switches together. The ring's start-up deck
+at ss_hot (``vco_startup``, commit c021b1f) still misses its own 0.1 % check at
+100 ns by the same 0.449 % as before. The loop bench at tt (commit 84f4cac)
+locked with 2.74 ps of static phase error and 5.15 mW.
 
-.. list-table::
-   :header-rows: 1
+The jitter bench (``make jitter``, schematic, commit c021b1f, an estimate from
+the ISF and .noise) gives, in ps:
 
-   * - Corner
-     - Gate at 100 ns, mV
-     - Gate 200 ns after the release, µV
-     - Leakage shift with preset low, µV
-   * - tt
-     - 0.000 (0.000 before)
-     - +56 (+4)
-     - −51 (−71)
-   * - ss_hot
-     - −0.741 (−0.747)
-     - +40 (+6)
-     - −95 (−116)
-   * - slow_cold
-     - −0.001 (−0.005)
-     - +45 (+5)
-     - −34 (−49)
-   * - ss_passives_low
-     - −0.049
-     - +50
-     - −88
-   * - ff_cold
-     - 0.000
-     - +75
-     - −33
+.. csv-table::
+   :header: "Corner", "Before", "10 pF only", "Now", "Replica term", "Ring term"
 
-At ss_hot the gate is 0.74 mV low at 100 ns, as it was with 2 pF, while the
-bias block's own output is still 0.4 mV from its final level. The larger step
-at the release came with the wider PMOS switch and the boost's gate switches,
-which all turn on the same edge; their shares were not separated. The ring's start-up deck (``benches/blocks/vco_startup.sp``) at ss_hot
-on commit c021b1f put the ring 0.449 % low at 100 ns, the same miss of its
-0.1 % check as before, moved it by +0.033 % across the release and read 44 µV
-of injection and −95 µV of leakage shift, both under its 200 µV. The loop
-bench at tt on commit 84f4cac locked with a static phase error of 2.74 ps, a
-model error of 3.06 % and 5.15 mW from its whole deck, against 4.70 ps, 3.07 %
-and 4.87 mW in the CI run of 3cfeed9; its whole deck started at vctrl
-0.3458 V from its probe.
+   tt, 3.37, 3.18, 2.70, 1.73, 1.93
+   ss_hot, 3.74, 3.59, 3.10, 1.85, 2.33
+   ff_cold, 2.81, 2.52, 2.11, 1.43, 1.44
+   slow_cold, 3.10, 2.89, 2.41, 1.62, 1.65
+   fast_hot_low, 4.06, 3.86, 3.40, 1.88, 2.70
+   ss_passives_low, 4.32, 4.18, 3.75, 1.90, 3.09
+   ff_passives_high, 3.13, 2.90, 2.39, 1.56, 1.69
 
-The jitter bench on commit c021b1f (schematic, an estimate from the ISF and
-.noise) gives, in ps:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Before
-     - 10 pF only
-     - Now
-     - Replica term now
-     - Ring term now
-   * - tt
-     - 3.37
-     - 3.18
-     - 2.70
-     - 1.73
-     - 1.93
-   * - ss_hot
-     - 3.74
-     - 3.59
-     - 3.10
-     - 1.85
-     - 2.33
-   * - ff_cold
-     - 2.81
-     - 2.52
-     - 2.11
-     - 1.43
-     - 1.44
-   * - slow_cold
-     - 3.10
-     - 2.89
-     - 2.41
-     - 1.62
-     - 1.65
-   * - fast_hot_low
-     - 4.06
-     - 3.86
-     - 3.40
-     - 1.88
-     - 2.70
-   * - ss_passives_low
-     - 4.32
-     - 4.18
-     - 3.75
-     - 1.90
-     - 3.09
-   * - ff_passives_high
-     - 3.13
-     - 2.90
-     - 2.39
-     - 1.56
-     - 1.69
-
-The "before" column is the model bench on d374515 at tt, the CI run of
-3cfeed9 at ss_hot and ff_cold, and the crossing runs of c5f1b50. The ring's
-devices are now the larger term at every corner and crossing (at ff_cold by
-0.01 ps), and at ss_passives_low they alone give 3.09 ps.
+"Before" is the model bench on d374515 at tt, the CI run of 3cfeed9 at ss_hot
+and ff_cold and the crossing runs of c5f1b50. The ring's devices are now the
+larger term at every corner and crossing.
