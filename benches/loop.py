@@ -560,9 +560,10 @@ def initial_lines(ctx, state):
     held["xtop.ph1"] = state["xtop.ph1"]
 
     # The 1 Gohm shunt that the divider's flops need pulls the replica bias's filtered
-    # offset gate (5 Mohm from its diode, no DC current) about 7 mV low at ss_hot, which
-    # slowed the ring 5 %. It starts at its diode's level instead; with the filter's 10 us
-    # time constant the shunt moves it by some 10 uV in the run.
+    # offset gate (2.5 Mohm from its diode, no DC current) low in the operating point,
+    # which slows the ring (7 mV and 5 % at ss_hot with the earlier 5 Mohm). It starts at
+    # its diode's level instead, and the filter's 25 us time constant keeps the shunt from
+    # moving it much in a run of some hundred ns.
     held["xtop.xreplica.offset_gate"] = state["xtop.xreplica.filter_ref"]
 
     held.update(logic_idle(ctx))

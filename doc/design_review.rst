@@ -199,9 +199,9 @@ means no test or run of the project shows the case today.
        20.8 ps at tt, almost all of it the bias reference's noise copied into
        the ring's current.
      - serious
-     - The replica bias's offset gate is filtered (5 MΩ, 2 pF, bypassed while
-       preset is high) and its offset, diode and transconductors run at eight
-       times the current.
+     - The replica bias's offset gate is filtered (2.5 MΩ, 10 pF, bypassed
+       while preset is high) and its offset, diode and transconductors run at
+       sixteen times the loads' current (J2 below).
      - ``model`` bench jitter estimate at every corner, by source. Against the
        budget at tt: the ring's devices 1.94 ps (budget 0.6 ps, figure of merit
        −151 dBc/Hz), the replica bias 2.66 ps (no budget line), pump,
