@@ -1,6 +1,5 @@
 """Loop bench: settling runs with a behavioural oscillator over mismatch seeds, then the whole deck on transistors."""
 
-import copy
 import math
 import re
 import shutil
@@ -760,15 +759,7 @@ def seeded_netlist(text, seed):
 def seeded_context(ctx, seed):
     """A copy of ctx whose cells carry the seed's draw, with runs in a folder of the seed's
     own and their CPU counted in ctx under the seed's name."""
-    folder = ctx.folder / f"loop_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(seeded_netlist(ctx.netlist.read_text(), seed))
-    seeded = copy.copy(ctx)
-    seeded.netlist = netlist
-    seeded.folder = folder
-    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
-    return seeded
+    return measurements.seeded_context(ctx, seed, seeded_netlist(ctx.netlist.read_text(), seed), "loop")
 
 
 def combined(runs, seeds):

@@ -887,18 +887,24 @@ def seeded_pump_netlist(text, seed):
     return text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
 
 
-def seeded_pump_currents(ctx, seed, icp=ICP):
-    """pump_currents with the seed's draw on the pump, in a folder of the seed's own, its
-    CPU counted in ctx under the seed's name."""
-    folder = ctx.folder / f"pump_{seed}"
+def seeded_context(ctx, seed, cells, prefix):
+    """A copy of ctx whose cells are the text cells, with runs in the folder PREFIX_SEED
+    of their own and their CPU counted in ctx under the seed's name."""
+    folder = ctx.folder / f"{prefix}_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
-    netlist.write_text(seeded_pump_netlist(ctx.netlist.read_text(), seed))
+    netlist.write_text(cells)
     seeded = copy.copy(ctx)
     seeded.netlist = netlist
     seeded.folder = folder
     seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
-    return pump_currents(seeded, icp)
+    return seeded
+
+
+def seeded_pump_currents(ctx, seed, icp=ICP):
+    """pump_currents with the seed's draw on the pump."""
+    cells = seeded_pump_netlist(ctx.netlist.read_text(), seed)
+    return pump_currents(seeded_context(ctx, seed, cells, "pump"), icp)
 
 
 # Detector reset pulse
