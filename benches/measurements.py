@@ -792,7 +792,14 @@ def code_levels(icp, vdd):
     return (vdd * (icp & 1), vdd * (icp >> 1))
 
 
-def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False):
+# The shunt and the tighter reltol help the operating points converge at -40 C, but with
+# seed mc1 drawn on a pump whose base segment had half its units, ff_cold's leakage deck
+# found no operating point at vdd/2 at 1e-4 and did at the default 1e-3. A deck that
+# finds none is therefore run once more at the default.
+PUMP_RELTOLS = (1e-4, 1e-3)
+
+
+def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False, reltol=PUMP_RELTOLS[0]):
     """Bias and pump with vctrl forced by a source, switches set by alter.
 
     loop_filter adds the filter with preset low. hold_dummy holds the dummy node at
@@ -818,8 +825,7 @@ Vicp1 icp1 0 {icp1}
 Vctrl vctrl 0 {vdd / 2}
 Xcp up upb dn dnb icp0 icp1 icp_ref iamp vctrl vbuf vdd 0 {pump}
 {filter_lines}
-* The shunt and the tighter reltol help the operating points converge at -40 C
-.option rshunt=1e12 reltol=1e-4
+.option rshunt=1e12 reltol={reltol:g}
 """
 
 
@@ -850,9 +856,19 @@ def pump_currents(ctx, icp=2):
                 lines.append(f"print pump_{state}_{index}")
         lines += [".endc", ".end"]
         name = f"pump_{'leakage' if loop_filter else 'currents'}_icp{icp}"
-        deck = (pump_deck(ctx, f"pump {name}", icp, loop_filter=loop_filter,
-                          hold_dummy=not loop_filter) + "\n".join(lines) + "\n")
-        found.update(ctx.run(deck, name))
+        for attempt, reltol in enumerate(PUMP_RELTOLS):
+            deck = (pump_deck(ctx, f"pump {name}", icp, loop_filter=loop_filter,
+                              hold_dummy=not loop_filter, reltol=reltol) + "\n".join(lines) + "\n")
+            try:
+                found.update(ctx.run(deck, name))
+                break
+            except spice.SimulationError:
+                log = ctx.folder / name / f"{name}.log"
+                if attempt + 1 == len(PUMP_RELTOLS) or not (
+                        log.exists() and NUMERICAL_ABORT.search(log.read_text(errors="replace"))):
+                    raise
+                print(f"  run {name}: no operating point at reltol {reltol:g}, "
+                      f"again at {PUMP_RELTOLS[attempt + 1]:g}", flush=True)
 
     def value(state, index):
         key = f"pump_{state}_{index}"

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import measurements  # noqa: E402
+import spice  # noqa: E402
 
 
 # Readers
@@ -454,8 +455,6 @@ def test_currents_fail_on_a_log_without_figures():
 
 
 def cells_with_pump_and_detector():
-    import spice
-
     return spice.cells_text(["cp", "pfd", "bias"])
 
 
@@ -478,6 +477,49 @@ def test_seeded_pump_fails_without_the_pump():
         measurements.seeded_pump_netlist(cells.replace(".subckt cp ", ".subckt nocp "), "mc1")
     with pytest.raises(ValueError):
         measurements.seeded_pump_netlist(cells + cells, "mc1")
+
+
+class FlakyContext(LogContext):
+    """A corner whose runs abort with log_text while the deck's reltol is in failing."""
+
+    def __init__(self, found, folder, failing, log_text):
+        super().__init__(found)
+        self.folder, self.failing, self.log_text, self.decks = folder, failing, log_text, []
+
+    def run(self, deck, name, simulated_ns=0.0):
+        self.decks.append((name, deck))
+        if any(f"reltol={reltol:g}" in deck for reltol in self.failing):
+            (self.folder / name).mkdir(parents=True, exist_ok=True)
+            (self.folder / name / f"{name}.log").write_text(self.log_text)
+            raise spice.SimulationError(f"{name}: {self.log_text}")
+        return dict(self.found)
+
+
+PUMP_FOUND = {f"pump_{state}_{index}": value for index in range(3)
+              for state, value in (("up", 100e-6), ("down", -100e-6), ("off", -1e-9))}
+
+
+def test_pump_deck_without_an_operating_point_runs_again_at_the_default_reltol(tmp_path):
+    ctx = FlakyContext(PUMP_FOUND, tmp_path, [1e-4], "Error: The operating point could not be simulated")
+    currents = measurements.pump_currents(ctx, 2)
+    assert currents["leak_na"][1] == pytest.approx(-1.0)
+    tried = [(name, "reltol=0.0001" in deck) for name, deck in ctx.decks]
+    assert tried == [("pump_currents_icp2", True), ("pump_currents_icp2", False),
+                     ("pump_leakage_icp2", True), ("pump_leakage_icp2", False)]
+
+
+def test_pump_deck_failing_at_every_reltol_fails(tmp_path):
+    ctx = FlakyContext(PUMP_FOUND, tmp_path, [1e-4, 1e-3], "doAnalyses: OP:  Timestep too small")
+    with pytest.raises(spice.SimulationError):
+        measurements.pump_currents(ctx, 2)
+    assert len(ctx.decks) == 2
+
+
+def test_pump_deck_other_failure_is_not_run_again(tmp_path):
+    ctx = FlakyContext(PUMP_FOUND, tmp_path, [1e-4], "Error on line 12: unknown subckt")
+    with pytest.raises(spice.SimulationError):
+        measurements.pump_currents(ctx, 2)
+    assert len(ctx.decks) == 1
 
 
 class SeedContext(LogContext):
