@@ -71,7 +71,7 @@ matters, drawn from a normal law with
 with L the device's drawn length (21 nm where none is given). The draw is
 written into a copy of the netlist as the BSIM-CMG instance parameter
 ``delvtrand`` by ``benches/mismatch.py``. In this build of the model a positive
-``delvtrand`` lowers |Vth| of either device type (nmos_lvt, 4 fins, tt: Vth
+``delvtrand`` lowers the magnitude of Vth of either device type (nmos_lvt, 4 fins, tt: Vth
 290 mV at 0 and 260 mV at +30 mV; pmos_lvt −260 and −230 mV), so the drawn
 offset enters with its sign reversed. Seeds are named: ``mc1`` and ``mc2``
 run in CI, and ``mc3`` to ``mc5`` are added by the make targets that sweep
@@ -82,7 +82,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification at each corner, with its limit and margin. The
-figures come from the CI run of commit 3cfeed9 (``signoff run`` on a clean
+figures come from the CI run of commit bf27115 (``signoff run`` on a clean
 clone, schematic). The margin is the distance to the limit, as a
 share of the limit. Power is a typical-corner row; the figures in parentheses
 are the other corners, given for information.
@@ -99,24 +99,24 @@ are the other corners, given for information.
      - Run
    * - range_low (osc.fmin_ghz)
      - ≤ 4.0 GHz
-     - 1.545
-     - 1.405
-     - 1.962
+     - 1.546
+     - 1.409
+     - 1.963
      - 51 %
      - osc bench, schematic
    * - range_high (osc.fmax_ghz)
      - ≥ 7.0 GHz
-     - 11.95
-     - 9.654
-     - 15.05
+     - 11.98
+     - 9.657
+     - 15.10
      - 38 %
      - osc bench, schematic
    * - band_overlap (osc.band_overlap_pct)
      - ≥ 5 %
-     - 137.1
-     - 115.3
-     - 145.7
-     - 2,206 %
+     - 137.4
+     - 114.8
+     - 146.4
+     - 2,196 %
      - osc bench, schematic
    * - divider_margin (divider.lock_margin_pct)
      - ≥ 10 %
@@ -127,25 +127,25 @@ are the other corners, given for information.
      - divider bench, schematic, seeds mc1 and mc2
    * - bandwidth_low (model.bw_min_mhz)
      - ≥ 8 MHz
-     - 11.42
-     - 9.06
-     - 11.61
+     - 11.35
+     - 9.01
+     - 11.53
      - 13 %
-     - model bench, linear view of the fitted model
+     - model bench, linear view of the fitted model, worst of the nominal pump and seeds mc1 and mc2
    * - bandwidth_high (model.bw_max_mhz)
      - ≤ 16 MHz
-     - 12.80
-     - 14.87
-     - 12.34
+     - 12.89
+     - 14.94
+     - 12.42
      - 7 %
-     - model bench, linear view of the fitted model
+     - model bench, linear view of the fitted model, worst of the nominal pump and seeds mc1 and mc2
    * - phase_margin (model.pm_min_deg)
      - ≥ 55°
-     - 61.5
-     - 58.2
-     - 61.4
+     - 62.0
+     - 58.1
+     - 62.4
      - 6 %
-     - model bench, linear view of the fitted model
+     - model bench, linear view of the fitted model, worst of the nominal pump and seeds mc1 and mc2
    * - lock_time (model.lock_time_us)
      - ≤ 3 µs
      - 2.158
@@ -155,17 +155,17 @@ are the other corners, given for information.
      - model bench, logic in Icarus around the fitted model
    * - jitter (model.jitter_rms_ps)
      - ≤ 5 ps (stretch 4 ps)
-     - 3.37
-     - 3.74
-     - 2.81
-     - 25 % (6 % to the stretch)
+     - 2.69
+     - 3.10
+     - 2.09
+     - 38 % (22 % to the stretch)
      - model bench, estimate from the ISF and .noise
    * - reference_spur (pump.ref_spur_dbc)
      - ≤ −35 dBc
-     - −77.5
-     - −73.1
-     - −81.2
-     - 38 dB
+     - −76.3
+     - −72.4
+     - −79.7
+     - 37 dB
      - pump bench, schematic, with the osc gain of the same run
    * - lock_typical, lock_corners (loop.locked)
      - = 1
@@ -176,23 +176,23 @@ are the other corners, given for information.
      - loop bench, both settling runs and the whole deck
    * - static_phase_error (loop.static_phase_error_ps)
      - ≤ 30 ps
-     - 4.70
-     - 2.59
-     - 5.34
-     - 82 %
+     - 2.67
+     - 6.55
+     - 2.41
+     - 78 %
      - loop bench, worst of the seeded settling runs and the whole deck
    * - power (loop.power_mw)
      - ≤ 20 mW
-     - 4.87
-     - (3.60)
-     - (6.85)
-     - 76 %
+     - 5.15
+     - (3.82)
+     - (7.24)
+     - 74 %
      - loop bench, whole transistor deck in lock at 7.0 GHz
    * - model_agreement (loop.model_error_pct)
      - ≤ 20 %
-     - 3.07
-     - 1.15
-     - 4.17
+     - 1.89
+     - 4.16
+     - 1.99
      - 79 %
      - loop bench, model against each seeded settling run
    * - logic_bench, logic_calibration_failure, logic_reset
@@ -210,6 +210,28 @@ are the other corners, given for information.
      - 
      - no flow script yet
 
+The bandwidth and margin rows take the pump's currents measured on the nominal
+pump and on seeds mc1 and mc2 drawn on the pump, at icp code 2 and vdd/2:
+
+.. csv-table::
+   :header: "Corner", "Nominal up, down µA", "mc1", "mc2", "Rows set by"
+
+   tt, "101.81, 101.84", "104.17, 102.58", "102.11, 103.64", "bw_min nominal (N = 28), bw_max and pm mc1 (N = 18, 16)"
+   ss_hot, "83.87, 83.92", "85.43, 84.24", "84.08, 85.17", "bw_min nominal (N = 28), bw_max and pm mc1 (N = 16)"
+   ff_cold, "126.87, 126.90", "130.51, 128.23", "127.31, 129.57", "bw_min nominal (N = 28), bw_max and pm mc1 (N = 18, 16)"
+
+The model's ILFD locking range is measured by the model bench at each corner
+with the divider bench's staircase on the nominal ILFD, on the band the logic
+keeps for 7.0 GHz, at vdd/2 and at the trim the logic sets there. Each edge is
+the middle of its bracket, so it is known to within half a staircase step.
+
+.. csv-table::
+   :header: "Corner", "Band, trim", "Lower edge", "Upper edge"
+
+   tt, "26, +0", "12.9 %", "17.6 %"
+   ss_hot, "31, +1", "8.8 %", "10.3 %"
+   ff_cold, "20, −2", "16.9 %", "24.4 %"
+
 Random jitter
 -------------
 
@@ -225,59 +247,31 @@ reference path, the replica bias, the dividers and R1 get .noise at their
 operating points. Every source is shaped by its closed-loop transfer from the
 model at that corner (N = 28, 7.0 GHz, on the band the search picks) and
 integrated from 100 kHz to 125 MHz. The table is from the model bench of the
-CI run of commit 3cfeed9.
+CI run of commit bf27115.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Source (rms ps, share of the power)", "tt", "ss_hot", "ff_cold"
 
-   * - Source (rms ps, share of the power)
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Replica bias, referred to vctrl
-     - 2.66, 62.2 %
-     - 2.80, 56.0 %
-     - 2.34, 69.7 %
-   * - Ring devices
-     - 1.93, 32.7 %
-     - 2.32, 38.7 %
-     - 1.43, 25.9 %
-   * - Filter R1
-     - 0.73, 4.7 %
-     - 0.83, 4.9 %
-     - 0.57, 4.1 %
-   * - Charge pump
-     - 0.18, 0.3 %
-     - 0.22, 0.4 %
-     - 0.14, 0.2 %
-   * - ILFD, its buffer and the retiming flop
-     - 0.08
-     - 0.10
-     - 0.06
-   * - Reference path to up
-     - 0.06
-     - 0.08
-     - 0.04
-   * - Rms sum
-     - 3.37
-     - 3.74
-     - 2.81
-   * - Ring L(1 MHz) free-running, figure of merit
-     - −79.3, −151.2 dBc/Hz
-     - −78.6, −152.0 dBc/Hz
-     - −81.6, −152.1 dBc/Hz
-   * - ISF Γrms, Γdc
-     - 0.410, +0.025
-     - 0.372, +0.006
-     - 0.398, +0.020
+   "Ring devices", "1.92, 51.3 %", "2.33, 56.4 %", "1.42, 45.7 %"
+   "Replica bias, referred to vctrl", "1.72, 40.9 %", "1.86, 35.8 %", "1.43, 46.5 %"
+   "Filter R1", "0.72, 7.3 %", "0.83, 7.1 %", "0.57, 7.3 %"
+   "Charge pump", "0.18, 0.5 %", "0.23, 0.5 %", "0.14, 0.4 %"
+   "ILFD, its buffer and the retiming flop", "0.07", "0.10", "0.04"
+   "Reference path to up", "0.06", "0.08", "0.04"
+   "Rms sum", "2.69", "3.10", "2.09"
+   "Ring L(1 MHz) free-running, figure of merit", "−79.3, −150.8 dBc/Hz", "−78.6, −151.6 dBc/Hz", "−81.6, −151.7 dBc/Hz"
+   "Ring and replica bias power", "3.42 mW", "2.43 mW", "4.80 mW"
+   "ISF Γrms, Γdc", "0.411, +0.026", "0.372, +0.006", "0.398, +0.019"
 
 .. image:: phase_noise_tt.png
 
-The replica bias's term is the noise of its offset device, its diode and its
-control transconductors after the 5 MΩ, 2 pF filter on the offset gate, which
-keeps the bias reference's own noise out of the ring's current (see the
-failure notes). The plot comes from the model bench at tt
-(``python3 doc/plots.py phase_noise``).
+The replica bias's term is the white noise of its vbp diode, its offset device
+and its control transconductors, which run at sixteen times the loads' current
+so that their noise referred to vctrl is half the power it was at eight times.
+The offset's gate is fed through a 2.5 MΩ, 10 pF filter that keeps the bias
+reference's own noise out of the ring's current, and with 10 pF the filter
+resistor's noise no longer leads above 1 MHz (see the failure notes). The plot
+comes from the model bench at tt (``python3 doc/plots.py phase_noise``).
 
 Crossings
 ---------
@@ -285,7 +279,9 @@ Crossings
 Each block's shortest bench was run once, outside CI, at the crossings that
 the specification's ranges allow beside the sign-off corners, by
 ``make crossings`` (``benches/crossings.py``, which writes
-``doc/crossings.json``) on commit c5f1b50 with the schematic.
+``doc/crossings.json``) with the schematic. The runs are of commit 5ffe20c;
+the record marks it dirty because a comment in the loop bench, which the
+crossings do not run, and review text were not yet committed.
 
 .. list-table::
    :header-rows: 1
@@ -310,60 +306,96 @@ the specification's ranges allow beside the sign-off corners, by
      - ss_passives_low
      - ff_passives_high
    * - osc.fmin_ghz (≤ 4.0)
-     - 1.260
-     - 2.194
-     - 1.984
-     - 1.191
+     - 1.261
+     - 2.200
+     - 1.989
+     - 1.192
    * - osc.fmax_ghz (≥ 7.0)
-     - 9.782
-     - 12.84
-     - 12.75
-     - 10.60
+     - 9.784
+     - 12.86
+     - 12.76
+     - 10.59
    * - osc.band_overlap_pct (≥ 5)
      - 126.7
-     - 96.3
-     - 121.2
-     - 154.2
+     - 96.2
+     - 121.0
+     - 153.7
    * - divider.lock_margin_pct (≥ 10)
      - 33.3
-     - 35.2
+     - 35.6
      - 28.3
-     - 23.6
+     - 29.4
    * - model.bw_min_mhz (≥ 8)
-     - 9.35
-     - 10.89
-     - 12.84
-     - 11.42
+     - 9.45
+     - 10.70
+     - 12.69
+     - 11.36
    * - model.bw_max_mhz (≤ 16)
-     - 11.77
-     - 11.83
-     - 14.26
-     - 12.68
+     - 12.08
+     - 11.76
+     - 14.21
+     - 12.83
    * - model.pm_min_deg (≥ 55)
-     - 61.8
-     - 61.9
-     - 60.5
-     - 60.6
+     - 62.0
+     - 62.4
+     - 60.9
+     - 61.3
    * - model.lock_time_us (≤ 3)
      - 2.158
      - 2.158
-     - 2.158
+     - 2.030
      - 2.162
    * - model.jitter_rms_ps (≤ 5, stretch 4)
-     - 3.10
-     - 4.06
-     - 4.32
-     - 3.13
+     - 2.39
+     - 3.40
+     - 3.74
+     - 2.37
    * - pump.ref_spur_dbc (≤ −35)
-     - no figure
-     - −75.2
-     - −67.5
-     - −87.6
+     - −75.4
+     - −74.7
+     - −66.4
+     - −85.7
+   * - ILFD locking range, lower and upper edge (model bench)
+     - 12.4 %, 13.7 %
+     - 12.8 %, 13.3 %
+     - 13.1 %, 12.9 %
+     - 17.2 %, 24.0 %
 
-Every block works and meets its rows at every crossing but one. At slow_cold
-the pump bench stops before its spur: the operating point of its mismatch
-deck with both switches on does not converge (dynamic gmin, true gmin and
-source stepping all fail at ss, 0.665 V, −40 °C), so that crossing has no spur
-figure and stands in the pending list. The jitter estimate is over the 4 ps
-stretch figure, which gates nothing, at fast_hot_low and ss_passives_low, and
-within the 5 ps limit everywhere.
+Every block works and meets its rows at every crossing, and the jitter
+estimate is within the 4 ps stretch figure at each. The bandwidth and margin
+rows are the worst of the nominal pump and seeds mc1 and mc2. The jitter
+estimate by source at the crossings, in ps rms, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - slow_cold
+     - fast_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Ring devices
+     - 1.60
+     - 2.70
+     - 3.09
+     - 1.55
+   * - Replica bias, referred to vctrl
+     - 1.64
+     - 1.88
+     - 1.90
+     - 1.68
+   * - Filter R1
+     - 0.65
+     - 0.81
+     - 0.88
+     - 0.63
+   * - Charge pump
+     - 0.17
+     - 0.20
+     - 0.22
+     - 0.16
+   * - Rms sum
+     - 2.39
+     - 3.40
+     - 3.74
+     - 2.37

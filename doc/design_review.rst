@@ -122,23 +122,23 @@ means no test or run of the project shows the case today.
        measured waveform into the ILFD and finds the locking range on a
        frequency staircase, with the trim computed from free-running periods.
      - CI prints simulated ns and CPU seconds of every run and every bench at
-       every corner. In the CI run of commit 3cfeed9, CPU seconds at tt,
-       ss_hot and ff_cold: osc 252, 254, 265 (plan 270); divider 614, 498, 474
-       (plan 480 for two seeds); model 319, 279, 330 with its jitter estimate
-       (plan 330 and 150); pump 126, 124, 133 (plan 150); loop 792, 856, 877
-       (plan 720), its whole deck in lock 320, 349 and 383 and each settling
-       run 142 to 172. Row C1 gives the whole run and how it varies.
+       every corner. In the CI run of commit bf27115, CPU seconds at tt,
+       ss_hot and ff_cold: osc 170, 166, 190 (plan 270); divider 346, 365, 267
+       (plan 480 for two seeds); model 230, 202, 237 with its jitter estimate
+       (plan 330 and 150); pump 79, 70, 68 (plan 150); loop 463, 514, 594
+       (plan 720). Row C1 gives the whole run and how it varies.
    * - R11
      - Leakage and pump mismatch break the 15 ps static phase error budget.
      - serious
      - Leakage at most 0.15 µA, T-switch preset, icp never below 75 %.
      - ``loop`` bench at every corner: settling runs with seed mc1 at icp code
        2 and seed mc2 at code 1 (75 %), the row the worst of both and the
-       whole deck (4.70, 2.59 and 5.34 ps at tt, ss_hot and ff_cold, CI run
-       of commit 3cfeed9). ``pump`` bench:
+       whole deck (2.67, 6.55 and 2.41 ps at tt, ss_hot and ff_cold, CI run
+       of commit bf27115). ``pump`` bench:
        leakage into vctrl with the pump idle, worst over the control range,
-       −3.2, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
-       error it implies, at most 1.9 ps, on the nominal pump and both seeds.
+       −3.3, +5.0 and −5.5 nA, and the up/down mismatch with the static phase
+       error it implies, at most 1.7 ps, on the nominal pump and both seeds
+       (the same run).
    * - S1
      - At ss_hot, channel 6, a band that reaches 7.0 GHz only above vdd/2
        reads 217 counts against 224 at the end code and calibration fails.
@@ -203,11 +203,11 @@ means no test or run of the project shows the case today.
        while preset is high) and its offset, diode and transconductors run at
        sixteen times the loads' current (J2 below).
      - ``model`` bench jitter estimate at every corner, by source. Against the
-       budget at tt: the ring's devices 1.94 ps (budget 0.6 ps, figure of merit
-       −151 dBc/Hz), the replica bias 2.66 ps (no budget line), pump,
-       detector and reference path 0.19 ps (0.5 ps), R1 0.73 ps (0.45 ps),
-       dividers 0.08 ps (0.2 ps); rms sum 3.38 ps against the budget's 1.0 ps
-       and the specification's 5 ps, in the CI run of commit 34460d6.
+       budget at tt: the ring's devices 1.92 ps (budget 0.6 ps, figure of merit
+       −151 dBc/Hz), the replica bias 1.72 ps (no budget line), pump,
+       detector and reference path 0.19 ps (0.5 ps), R1 0.72 ps (0.45 ps),
+       dividers 0.07 ps (0.2 ps); rms sum 2.69 ps against the budget's 1.0 ps
+       and the specification's 5 ps, in the CI run of commit bf27115.
    * - C1
      - A clean-clone CI took 36.0 minutes and 205 CPU-minutes on 8 cores; on a
        2-core machine that is about 105 minutes before the flow is added,
@@ -238,7 +238,10 @@ means no test or run of the project shows the case today.
        the CI run of commit cd8f8d7, the same benches with the same figures,
        took 149.5 CPU-minutes and 27.0 minutes (spec rows 1,223 s, faults
        314 s), the same decks taking 0 to 67 % more CPU seconds;
-       af56a51 took 134.4 and 24.3.
+       af56a51 took 134.4 and 24.3. Of commit bf27115, with the model bench's
+       locking range and seeded pump added: 85.4 CPU-minutes and 14.9 minutes
+       (spec rows 689 s, faults 172 s), on a machine that ran the oscillator
+       bench at tt in 170 CPU seconds against 227 to 252 in the earlier runs.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at
@@ -259,7 +262,11 @@ means no test or run of the project shows the case today.
        ss_hot and ff_cold and the ``loop`` bench at tt, commit ec9f943: in
        the loop bench's settling runs mc1 gives 104.17 µA up and 102.58 µA
        down at code 2 and mc2 77.32 and 78.59 µA at code 1, with a model
-       error of 1.86 % and a static phase error of 2.95 ps.
+       error of 1.86 % and a static phase error of 2.95 ps. In the CI run of
+       commit bf27115 the rows are 11.35, 9.01 and 11.53 MHz (nominal pump),
+       12.89, 14.94 and 12.42 MHz and 62.0, 58.1 and 62.4° (mc1), and in the
+       crossing runs (commit 5ffe20c) 9.45 to 12.69 MHz and 11.76 to
+       14.21 MHz with at least 60.9°.
    * - J2
      - The replica bias's 5 MΩ, 2 pF offset filter passes its resistor's noise,
        which is most of the 3.38 ps estimate at tt and puts fast_hot_low and
@@ -280,7 +287,11 @@ means no test or run of the project shows the case today.
        at 100 ns, at the release and with preset low; ``vco_startup`` at
        ss_hot reads the ring (0.449 % low at 100 ns as before, 44 µV of
        injection). None of the three is in CI. ``loop`` at tt (84f4cac)
-       locked, 5.15 mW.
+       locked, 5.15 mW. In the CI run of commit bf27115 the model bench gives
+       2.69, 3.10 and 2.09 ps at tt, ss_hot and ff_cold, the replica term
+       1.72, 1.86 and 1.43 ps, and the crossing runs (``make crossings``,
+       commit 5ffe20c) 2.39, 3.40, 3.74 and 2.37 ps at slow_cold,
+       fast_hot_low, ss_passives_low and ff_passives_high.
    * - M1
      - The model takes the plan's 10 % ILFD locking range, not a figure
        simulated at the corner.
@@ -296,7 +307,11 @@ means no test or run of the project shows the case today.
        16.9 % and 24.4 % at ff_cold (band 20), each within half a staircase
        step. ``tests/test_pll.py`` checks lock just inside and pull just
        outside each edge. The divider bench at tt printed the same table
-       before and after its staircase moved into the shared measurements.
+       before and after its staircase moved into the shared measurements. In
+       the CI run of commit bf27115, after the replica bias's change, ss_hot
+       reads 8.8 % and 10.3 % (band 31, trim +1) and tt and ff_cold as above;
+       the crossing runs (commit 5ffe20c) read 12.4 to 17.2 % below and 12.9
+       to 24.0 % above.
    * - A1
      - The jitter, loop, model and pump benches imported each other in a
        circle, so a change to one block measurement moved figures in four

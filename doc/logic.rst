@@ -68,6 +68,13 @@ would wrap the 4-bit code (trim 5, 6 or 7 checks at 2, 3 or 4, trim −6, −7 c
 at −3, −4). It must read A ± 1. An ILFD that was only pulled during count A
 moves the count here, and calibration fails.
 
+With the locking ranges that the model bench measures (12.9 % below and 17.6 %
+above the free-running frequency at tt, 8.8 % and 10.3 % at ss_hot), the
+trim's reach of about −9 to +8 % is narrower than the range, so an ILFD pulled
+during count A is also out of the trim's reach and the search ends on an end
+code before the check. The two 15 % cases end that way with the parameter sets
+in ``tests/cases``, and the check stays as a second guard.
+
 The check first ran towards zero, which never wraps either, but a pulled ILFD
 then passed. Its count follows its distance from trim 0, where A was taken, so a
 check back near zero reads A again. With the tt parameter set and the ILFD 15 %

@@ -30,28 +30,28 @@ bias.
 ## Results
 
 Figures come from the schematic (no layout is drawn), from the CI run of
-commit 3cfeed9 on a clean clone. `doc/datasheet.rst` gives every row with its
+commit bf27115 on a clean clone. `doc/datasheet.rst` gives every row with its
 margin, the jitter by source, the crossings, the mismatch law and the
 junction-area rule. Rows without a bench stand in `signoff/pending` with their
 reason.
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| range_low, osc.fmin_ghz (≤ 4.0 GHz) | 1.545 | 1.405 | 1.962 | osc bench |
-| range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.95 | 9.654 | 15.05 | osc bench |
-| band_overlap, osc.band_overlap_pct (≥ 5 %) | 137.1 | 115.3 | 145.7 | osc bench |
+| range_low, osc.fmin_ghz (≤ 4.0 GHz) | 1.546 | 1.409 | 1.963 | osc bench |
+| range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.98 | 9.657 | 15.10 | osc bench |
+| band_overlap, osc.band_overlap_pct (≥ 5 %) | 137.4 | 114.8 | 146.4 | osc bench |
 | divider_margin, divider.lock_margin_pct (≥ 10 %) | 29.2 | 33.3 | 23.6 | divider bench, seeds mc1 and mc2 |
-| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.42 | 9.06 | 11.61 | model bench, linear view |
-| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.80 | 14.87 | 12.34 | model bench, linear view |
-| phase_margin, model.pm_min_deg (≥ 55°) | 61.5 | 58.2 | 61.4 | model bench, linear view |
+| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.35 | 9.01 | 11.53 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
+| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.89 | 14.94 | 12.42 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
+| phase_margin, model.pm_min_deg (≥ 55°) | 62.0 | 58.1 | 62.4 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.162 | 2.158 | model bench, logic around the model |
-| jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 3.37 | 3.74 | 2.81 | model bench, estimate from the ISF and .noise |
-| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −77.5 | −73.1 | −81.2 | pump bench with the osc gain |
+| jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 2.69 | 3.10 | 2.09 | model bench, estimate from the ISF and .noise |
+| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −76.3 | −72.4 | −79.7 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
-| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 4.70 ps | 2.59 ps | 5.34 ps | loop bench, worst of the seeded settling runs and the whole deck |
-| power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 4.87 mW | | | loop bench, whole-deck run |
-| model_agreement, loop.model_error_pct (≤ 20 %) | 3.07 | 1.15 | 4.17 | loop bench, model against each settling run |
+| static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 2.67 ps | 6.55 ps | 2.41 ps | loop bench, worst of the seeded settling runs and the whole deck |
+| power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 5.15 mW | | | loop bench, whole-deck run |
+| model_agreement, loop.model_error_pct (≤ 20 %) | 1.89 | 4.16 | 1.99 | loop bench, model against each settling run |
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
@@ -67,40 +67,42 @@ pulse. The whole transistor deck runs ten reference cycles in lock and an
 eleventh edge 20 ps early. It carries on from the last state of a short probe
 that finds where its own ring gives 7.0 GHz.
 
-| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit 3cfeed9 |
+| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit bf27115 |
 |---|---|---|
-| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 252, 254, 265 |
-| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 614, 498, 474 |
-| model | block measurements, linear view over N, lock time through the RTL; then the jitter estimate | 224 + 95, 196 + 82, 241 + 89 |
-| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 126, 124, 133 |
-| loop | two seeded settling runs and the whole deck | 792, 856, 877 |
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 170, 166, 190 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 346, 365, 267 |
+| model | block measurements (the ILFD's locking range and the seeds' pump currents among them), linear view over N, lock time through the RTL; then the jitter estimate | 165 + 65, 147 + 55, 180 + 58 |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 79, 70, 68 |
+| loop | two seeded settling runs and the whole deck | 463, 514, 594 |
 | logic | 28 cocotb cases around the model and the reset test, once | about 40 |
 
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
 parameters; `make jitter` runs the jitter bench alone. The three planted faults
-rerun the model bench (277, 268 and 290 s at tt, ss_hot and ff_cold), the pump
-bench with its faulty buffer (193, 177 and 245 s) and the logic bench.
+rerun the model bench (210, 186 and 210 s at tt, ss_hot and ff_cold), the pump
+bench with its faulty buffer (133, 126 and 127 s) and the logic bench.
 
-The whole CI run of commit 3cfeed9 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 22.3 minutes, the spec rows
-taking 996 s and the faults 270 s, and its `times` gave 130.6 user and 0.9
+The whole CI run of commit bf27115 (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 14.9 minutes, the spec rows
+taking 689 s and the faults 172 s, and its `times` gave 84.7 user and 0.7
 system CPU-minutes, inside the 25 minutes and 140 CPU-minutes that CI must fit.
 Every ngspice run holds one of as many slots (lock files in `build/slots`) as
 the machine has CPUs, so the benches' pools together never run more decks than
 cores: CPU seconds depend on the load, and sixteen copies of one deck at once
 took a fifth more CPU than eight at a time. The loop bench at ff_cold starts
-about seven minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
+some minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
 last run of the spec rows.
 
 The CPU of the same benches moves with the machine's own speed. Four clean-clone
-runs that gave the same figures to the last digit took 121.7 CPU-minutes and
-20.6 minutes (commit b6b6907), 149.5 and 27.0 (cd8f8d7), 134.4 and 24.3
-(af56a51) and 131.5 and 22.3 (3cfeed9; the later commits changed only docs, and
-3cfeed9 the oscillator bench's pool). After the second, one 20 ns settling deck
-alone took 7.6 to 10.2 CPU seconds on the idle machine against 5.9 before the
-first, and 10.4 just before the fourth. One run in four missed the budget, and
-the gap stands in `signoff/pending`.
+runs of commits b6b6907 to 3cfeed9, which gave the same figures to the last
+digit, took 121.7 to 149.5 CPU-minutes and 20.6 to 27.0 minutes, and one of the
+four was over the budget. The run of commit f6d4d67, with the circuits of
+bf27115, took 87.3 CPU-minutes and 15.4 minutes for more work than those (it
+ended SIGNOFF FAIL because a planted fault's leakage deck found no operating
+point, which bf27115 mends). The oscillator bench at tt took 157 and 170 CPU
+seconds in these two runs against 227 to 252 in the earlier four, with slightly
+more to simulate, so the machine ran faster this time, and at the earlier speed
+the same CI would take about 45 % more CPU.
 
 `make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
 outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
@@ -183,7 +185,8 @@ on the 7.0 GHz channel's band at vdd/2 and at the trim the logic sets there. Its
 lower and upper edges are kept apart, as fractions of the free-running
 frequency, and half the range's width sets the linear view's ILFD pole. The
 bench then gives bandwidth and phase margin from the linear view at every N on
-the band that the logic's search picks, and the lock time of every channel from
+the band that the logic's search picks, each the worst of the nominal pump and
+the pump drawn with seeds mc1 and mc2 as the loop bench draws it, and the lock time of every channel from
 reset through the RTL itself (cocotb on Icarus, with this corner's model).
 
 ## Running
