@@ -1,7 +1,6 @@
 """Loop bench: settling runs with a behavioural oscillator over mismatch seeds, then the whole deck on transistors."""
 
 import math
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -747,13 +746,10 @@ def seeded_netlist(text, seed):
     The drawn copies keep their names, so the pump's and the detector's measurement
     decks run on them unchanged.
     """
-    for name in MISMATCHED:
-        found = len(re.findall(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE))
-        if found != 1:
-            raise LoopError(f"the cells define subcircuit {name} {found} times, not once")
-        block = mismatch.subcircuit_text(text, name)
-        text = text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
-    return text
+    try:
+        return measurements.seeded_cells(text, seed, MISMATCHED)
+    except ValueError as error:
+        raise LoopError(str(error)) from error
 
 
 def seeded_context(ctx, seed):

@@ -894,13 +894,30 @@ def pump_currents(ctx, icp=2):
     }
 
 
+def measured_pump(currents):
+    """The model's pump from a pump_currents result: up, down and leakage at vdd/2."""
+    return Pump(up=currents["up_ua"][1] * 1e-6, down=currents["down_ua"][1] * 1e-6,
+                leakage=currents["leak_na"][1] * 1e-9)
+
+
+def seeded_cells(text, seed, names):
+    """The cells with the thresholds of each subcircuit in names drawn for one seed.
+
+    The drawn copies keep their names, so the blocks' measurement decks run on them
+    unchanged.
+    """
+    for name in names:
+        found = len(re.findall(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE))
+        if found != 1:
+            raise ValueError(f"the cells define subcircuit {name} {found} times, not once")
+        block = mismatch.subcircuit_text(text, name)
+        text = text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
+    return text
+
+
 def seeded_pump_netlist(text, seed):
     """The cells with the pump's thresholds drawn for one seed, as the loop bench draws them."""
-    found = len(re.findall(r"^\.subckt\s+cp\s", text, re.IGNORECASE | re.MULTILINE))
-    if found != 1:
-        raise ValueError(f"the cells define subcircuit cp {found} times, not once")
-    block = mismatch.subcircuit_text(text, "cp")
-    return text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
+    return seeded_cells(text, seed, ["cp"])
 
 
 def seeded_context(ctx, seed, cells, prefix):
@@ -2206,8 +2223,7 @@ def loop_parameters(ctx, jitter_start=None):
         corner=ctx.name, vdd=vdd, tuning=law,
         ilfd=Ilfd(ratio=free["ratio"], trim_step=trim_step(trims), lock_lower=locking["lower_fraction"],
                   lock_upper=locking["upper_fraction"]),
-        pump=Pump(up=currents["up_ua"][1] * 1e-6, down=currents["down_ua"][1] * 1e-6,
-                  leakage=currents["leak_na"][1] * 1e-9),
+        pump=measured_pump(currents),
         filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
         reset_pulse=(detector["together"] + detector["late"]) / 2,
         replica_pole=replica[f"{pole_node}_corner"],

@@ -7,10 +7,11 @@ from dataclasses import replace
 
 import mismatch
 import spice
+from measurements import measured_pump
 
 sys.path.insert(0, str(spice.ROOT / "tb"))
 import lock_time as logic_lock_time  # noqa: E402
-from model.pll import Pump, channel_ratio, linear_view, select_band  # noqa: E402
+from model.pll import channel_ratio, linear_view, select_band  # noqa: E402
 
 # Divide ratios of the rows
 RATIOS = tuple(channel_ratio(channel) for channel in range(7))
@@ -52,8 +53,7 @@ def ratio_table(parameters):
 
 def with_pump(parameters, currents):
     """parameters with the pump of a pump_currents result: up, down and leakage at vdd/2."""
-    return replace(parameters, pump=Pump(up=currents["up_ua"][1] * 1e-6, down=currents["down_ua"][1] * 1e-6,
-                                         leakage=currents["leak_na"][1] * 1e-9))
+    return replace(parameters, pump=measured_pump(currents))
 
 
 def worst_of(found, pumps):
