@@ -8,6 +8,176 @@ transistor level on the ASAP7 low-threshold FinFETs at 0.7 V ±5 % and −40 to
 loop model fitted to the schematic at the same corner, or the logic around that
 model. Each figure names the run that made it.
 
+Features
+--------
+
+* 4.0 to 7.0 GHz in 500 MHz steps from a 250 MHz reference, N = 16 to 28
+  (even), one 3-bit channel register.
+* Three-stage replica-biased differential ring oscillator at the output
+  frequency, with a 5-bit bank of switched load capacitors (32 bands).
+* Injection-locked ring divider by 2 built from half-width copies of the
+  oscillator's cells on the same bias and band code, so its free-running
+  frequency tracks half the oscillator's over bands, supply and temperature,
+  with a 4-bit trim for what remains.
+* TSPC divider by P = 8 to 14, tri-state NAND phase-frequency detector with an
+  enable, current-steering charge pump with a unity-gain dummy hold, passive
+  second-order filter.
+* Self-calibration from reset: divider trim, band search against a count of
+  f_out/4, release and lock detection, in about 2.2 µs.
+* CML-to-CMOS output buffer for 20 fF, 0.7 V ±5 %, −40 to 110 °C.
+* APB3 register port in the reference's clock domain, with an interrupt on
+  loss of lock or failed calibration.
+
+Block diagram
+-------------
+
+::
+
+   ref ──► refbuf ──► PFD ──up/dn──► CP ──► LF ──vctrl──► replica bias ──vbn,vbp──┐
+                       ▲                                                           ▼
+                       │                                        3-stage ring VCO, band[4:0]
+                       │                                           │ ph1          │ ph0/ph3
+                fdiv   │                                           ▼              ▼
+                       └── TSPC ÷P ◄── CML-to-CMOS ◄── ILFD ÷2          CML-to-CMOS ──► clkout (20 fF)
+                    cnt_tap ◄── TSPC ÷2 ◄──┘       (trim[3:0], inj_en)
+
+   ref_clk, fdiv, cnt_tap ──► hurtleclk_ctrl (sequencer, counter, lock detect, APB3 registers)
+                                  └──► en, band, trim, p, icp, inj_en, preset, div_rst, pfd_en
+
+The analog core is the subcircuit ``hurtleclk`` (``circuits/hurtleclk.sp``).
+The logic ``hurtleclk_ctrl`` runs on the reference and drives every control
+of the core. They meet only through the ports below, so the core's controls
+are static CMOS levels except ``div_rst`` and ``pfd_en``, which the logic
+changes on a reference edge.
+
+Ports of the analog core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 250 MHz reference, CMOS levels
+   * - clkout
+     - out
+     - output clock, 4.0 to 7.0 GHz, rail to rail into 20 fF
+   * - fdiv
+     - out
+     - divider output, ref frequency in lock, to the logic
+   * - cnt_tap
+     - out
+     - f_out/4, free running, to the logic's counter
+   * - en
+     - in
+     - enables the bias, the replica bias and the ring
+   * - band[4:0]
+     - in
+     - oscillator and ILFD band, binary
+   * - trim[3:0]
+     - in
+     - ILFD trim, two's complement, −8 to 7
+   * - p[2:0]
+     - in
+     - divider setting, P = 8 + p
+   * - icp[1:0]
+     - in
+     - pump current, 50 + 25·k % of 100 µA
+   * - inj_en
+     - in
+     - ILFD injection (the injector's DC current flows either way)
+   * - preset
+     - in
+     - holds vctrl at vdd/2
+   * - div_rst
+     - in
+     - holds fdiv low
+   * - pfd_en
+     - in
+     - detector enable, both pump outputs off while low
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5 %
+
+Ports of the logic
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk
+     - in
+     - 250 MHz reference, clocks the logic and the APB port
+   * - rst_n
+     - in
+     - reset, active low, asynchronous
+   * - fdiv, cnt_tap
+     - in
+     - from the analog core
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB3 request
+   * - prdata[31:0], pready, pslverr
+     - out
+     - APB3 response, no wait states
+   * - irq
+     - out
+     - interrupt, active high
+   * - en, band[4:0], trim[3:0], p[2:0], icp[1:0], inj_en, preset, div_rst, pfd_en
+     - out
+     - to the analog core's ports of the same names
+   * - locked, cal_fail
+     - out
+     - status
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Address
+     - Register
+     - Fields
+   * - 0x00
+     - CTRL
+     - [0] enable, [1] start (reads 0), [4:2] channel = N/2 − 8, [5]
+       auto_relock, [7:6] icp (2 after reset)
+   * - 0x04
+     - STATUS
+     - [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6]
+       cal_fail, [7] channel_error (sticky, write 1 to clear)
+   * - 0x08
+     - BAND
+     - [4:0] value, [8] override, [9] force, [20:16] band in use (read only)
+   * - 0x0C
+     - TRIM
+     - [3:0] value, [8] override, [9] force, [19:16] trim in use (read only)
+   * - 0x10
+     - COUNT
+     - [9:0] count of the last calibration window, [15:10] fdiv count of the
+       last lock window, [23:16] window length (32), [31:24] settle cycles
+       (2), read only
+   * - 0x14
+     - INT
+     - [0] lock_lost enable (1 after reset), [1] cal_fail enable
+
+To start the PLL, write CTRL with enable, start and the channel. The logic
+trims the divider, searches the band, releases the loop and sets locked. A
+CTRL write with a channel above 6 is refused: CTRL keeps its value, the access
+ends with PSLVERR and STATUS.channel_error is set. An unmapped address ends
+with PSLVERR and reads 0. The sequence and its rules are in the calibration
+and lock logic's description, section "Start-up sequence".
+
 Operating conditions
 --------------------
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second reading of the
 plan added five cases (S1 to S5). The review of the first loop added the
-jitter budget (J1), and the review of the corners added C1, B1, J2, M1 and A1.
+jitter budget (J1), the review of the corners added C1, B1, J2, M1 and A1, and
+the review of the pump, replica-bias and model repairs added R12 and R13.
 Each row gives the failing case, its severity,
 what was done about it and the test or run that covers it now. "Not covered yet"
 means no test or run of the project shows the case today.
@@ -327,3 +328,24 @@ means no test or run of the project shows the case today.
        bench or the measurements import a bench. The model, pump and osc
        benches at tt after the move wrote the same decks byte for byte and
        printed the same figures as before it.
+   * - R12
+     - The logic around the model at ss_hot with the oscillator 10 % slower
+       than its fitted law ends channel 6 in cal_fail on band 31, which still
+       reaches 7.0 GHz at about 0.42 V. The band search credits an end band
+       with a fixed 5.9 % of the target, and the trim search fails on an end
+       code before its locked-ILFD check, so an ILFD 5 % below its measured
+       ratio at ss_hot fails channels 1 to 5.
+     - serious
+     - Not mended yet. The end band's reach and the end trim code are still
+       judged by the fixed rules, and the rows calibration_reach and
+       trim_reach have no bench yet, so both stand in the pending list.
+     - Not covered yet.
+   * - R13
+     - The logic around the model at tt, channel 6, with the oscillator held
+       0.3 to 3 % off its channel from the release, raises locked for 64 to
+       544 reference cycles before lost. At 5 % or 10 % off the sequencer
+       waits in ACQUIRE with locked, lost and cal_fail all low.
+     - serious
+     - Not mended yet. The lock detector still judges the fdiv count alone
+       and ACQUIRE has no time-out.
+     - Not covered yet.
