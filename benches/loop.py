@@ -1,6 +1,7 @@
 """Loop bench: settling runs with a behavioural oscillator over mismatch seeds, then the whole deck on transistors."""
 
 import math
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -113,6 +114,16 @@ WHOLE_PROCESS_STEP = {"ff": 3.5e-12}
 # ring steady before the first counted reference edge
 STEADY_SPAN = 2e-9
 STEADY_LIMIT = 5e-4
+
+# supply by block
+TOP = measurements.TOP
+TOP_NAME = "hurtleclk"
+SPLIT_TOP = "hurtleclk_split.sp"
+
+# The blocks' sum and i(vdd) differ by the 1 Gohm shunt on vdd (0.7 nA, 0.1 ppm of the
+# total) and by wrdata's nine digits. A current that reached vdd around the block sources
+# or a misread column would show far above 1e-4 of the total.
+SPLIT_TOLERANCE = 1e-4
 
 class LoopError(RuntimeError):
     pass
@@ -444,8 +455,9 @@ def main_deck(ctx, band, initial, reference, stop, title, release=RELEASE, saved
         reference = ["Vref ref_source 0 0", "Vpfd_en pfd_en 0 0"]
     ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
              "p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd 0")
+    currents = " ".join(f"i(v.xtop.vdd_{block})" for block in supply_blocks())
     return "\n".join([
-        ctx.preamble(title).rstrip("\n"),
+        ctx.preamble(title, {TOP_NAME: split_top(ctx)}).rstrip("\n"),
         "Vdd vdd 0 {vdd}",
         *sources,
         *reference,
@@ -461,11 +473,112 @@ def main_deck(ctx, band, initial, reference, stop, title, release=RELEASE, saved
         ".control",
         f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
-        "v(xtop.ph0)-v(xtop.ph3) i(vdd)",
+        f"v(xtop.ph0)-v(xtop.ph3) i(vdd) {currents}",
         *final_lines(saved),
         ".endc",
         ".end",
         ""])
+
+
+def _statements(lines, start, end):
+    """Line indices of each statement in lines[start:end], a '+' line continuing the
+    statement before it; comment and blank lines are left out."""
+    statements = []
+    for index in range(start, end):
+        stripped = lines[index].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statements:
+            statements[-1].append(index)
+        else:
+            statements.append([index])
+    return statements
+
+
+SUPPLY_PORT = re.compile(r"(?<!\S)vdd(?!\S)", re.IGNORECASE)
+
+
+def _code(line):
+    return line.split("$", 1)[0]
+
+
+def split_supply(text, name=TOP_NAME):
+    """The top subcircuit with each block instance's vdd port on a node of its own, fed
+    from vdd through a 0 V source, and the blocks in the order of the top.
+
+    Instance Xbias gets node vdd_bias and source Vdd_bias; every other line stays as it is.
+    """
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.IGNORECASE)), None)
+    if start is None:
+        raise LoopError(f"no subcircuit {name} in the top")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise LoopError(f"subcircuit {name} has no .ends")
+    statements = _statements(lines, start, end)
+    if not any(SUPPLY_PORT.search(_code(lines[index])) for index in statements[0]):
+        raise LoopError(f"subcircuit {name} has no vdd port")
+
+    blocks = []
+    for statement in statements[1:]:
+        instance = lines[statement[0]].split()[0]
+        if instance[0].lower() != "x":
+            continue
+        block = instance[1:].lower()
+        if not block or block in blocks:
+            raise LoopError(f"instance {instance} has no name of its own")
+        ports = [(index, match) for index in statement
+                 for match in SUPPLY_PORT.finditer(_code(lines[index]))]
+        if len(ports) != 1:
+            raise LoopError(f"instance {instance} has {len(ports)} vdd ports, not one")
+        if re.search(rf"(?<!\S)vdd_{re.escape(block)}(?!\S)", text, re.IGNORECASE):
+            raise LoopError(f"node vdd_{block} is in the top already")
+        index, match = ports[0]
+        lines[index] = f"{lines[index][:match.start()]}vdd_{block}{lines[index][match.end():]}"
+        blocks.append(block)
+    if not blocks:
+        raise LoopError(f"subcircuit {name} has no instances")
+
+    lines[end:end] = ["* supply by block", *(f"Vdd_{block} vdd_{block} vdd 0" for block in blocks)]
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else ""), blocks
+
+
+def supply_blocks():
+    return split_supply(TOP.read_text())[1]
+
+
+def split_top(ctx):
+    """Write the top with its supply split by block into ctx's folder; returns its path."""
+    text, _ = split_supply(TOP.read_text())
+    ctx.folder.mkdir(parents=True, exist_ok=True)
+    path = ctx.folder / SPLIT_TOP
+    path.write_text(f"* written by the loop bench from {TOP}, supply split by block\n{text}")
+    return path
+
+
+def whole_waves():
+    """Names of the whole deck's wrdata columns, the blocks' supply currents last."""
+    return WHOLE + [f"supply_{block}" for block in supply_blocks()]
+
+
+def block_power(data, blocks, vdd, start, stop, total):
+    """{block: mean power over [start, stop]} from each block's supply current in data
+    (under supply_<block>), checked against the total power drawn from vdd."""
+    missing = [block for block in blocks if f"supply_{block}" not in data]
+    if not blocks or missing:
+        raise LoopError(f"no supply current of block {', '.join(missing) or 'at all'}")
+    try:
+        power = {block: measure.supply_power(*data[f"supply_{block}"], vdd, start, stop)
+                 for block in blocks}
+    except measure.MeasurementError as error:
+        raise LoopError(f"power by block: {error}") from error
+    rest = total - sum(power.values())
+    if not abs(rest) <= SPLIT_TOLERANCE * abs(total):
+        raise LoopError(f"the blocks draw {sum(power.values()) * 1e3:.4f} mW, the supply "
+                        f"{total * 1e3:.4f} mW; more than {SPLIT_TOLERANCE:.0e} of it apart")
+    return power
 
 
 def final_lines(names):
@@ -602,7 +715,7 @@ def probe_run(ctx, band, vctrl, name):
     deck = main_deck(ctx, band, initial_lines(ctx, state), None, PROBE_STOP,
                      f"loop whole deck, ring frequency at {vctrl:.4f} V", PROBE_RELEASE, saved)
     final = final_state(ctx.run(deck, name, PROBE_STOP * 1e9), saved, name)
-    data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
+    data = measure.read_wrdata(ctx.folder / name / "whole.txt", whole_waves())
     ring = measure.edges(*data["ring"], 0.0)
     window = ring[ring >= PROBE_STOP - STEADY_SPAN]
     return (measure.frequency(window), measure.period_drift(ring, PROBE_STOP - STEADY_SPAN, PROBE_STOP),
@@ -649,7 +762,7 @@ def locked_run(ctx, band, initial, offset):
     stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY
     deck = main_deck(ctx, band, initial, captured_reference(ctx, offset), stop, "loop whole deck, in lock")
     ctx.run(deck, name, stop * 1e9)
-    data = measure.read_wrdata(ctx.folder / name / "whole.txt", WHOLE)
+    data = measure.read_wrdata(ctx.folder / name / "whole.txt", whole_waves())
 
     # edges before the detector's release are the chains' start-up, not cycles
     reference = measure.edges(*data["refn"], threshold, rising=False)
@@ -669,13 +782,16 @@ def locked_run(ctx, band, initial, offset):
         return float(np.interp(edge + KICK_DELAY, time, control) - np.interp(edge - KICK_DELAY, time, control))
 
     cycled = feedback[feedback < counted[-1] + REFERENCE / 2]
+    window = (counted[-LAST_CYCLES - 1], counted[-1])
+    power = measure.supply_power(*data["supply"], ctx.vdd, *window)
     return {"offsets": measure.phase_offsets(reference, feedback),
             "cycles": measure.edges_per_interval(cycled, ring),
             "feedback_per_cycle": measure.edges_per_reference(counted, feedback),
             "ring_drift": measure.period_drift(ring, counted[0] - STEADY_SPAN, counted[0]),
             "correction": step_across(lead_edge) - step_across(counted[-1]),
             "held_drift": float(np.interp(counted[0] - ENABLE_LEAD, time, control) - control[0]),
-            "power": measure.supply_power(*data["supply"], ctx.vdd, counted[-LAST_CYCLES - 1], counted[-1])}
+            "power": power,
+            "block_power": block_power(data, supply_blocks(), ctx.vdd, *window, power)}
 
 
 def reference_delay(ctx):
@@ -948,6 +1064,9 @@ def run(ctx):
           f"transistor run's last {LAST_CYCLES}; model error {rows['model_error']:.2f} % worst of the "
           f"settling runs; power from the transistor run: {result['power'] * 1e3:.2f} mW")
     print("  cpu by part: " + ", ".join(f"{part} {cpu:.0f} s" for part, cpu in cpu_parts(spent).items()))
+    print(f"  power by block from the transistor run over its last {LAST_CYCLES} cycles (mW): "
+          + ", ".join(f"{block} {value * 1e3:.3f}" for block, value in result["block_power"].items())
+          + f"; total {result['power'] * 1e3:.3f}")
     return figures
 
 

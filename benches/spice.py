@@ -256,13 +256,19 @@ class Context:
         (folder / "cells.spice").write_text(cells_text(leaves))
         return cls(corner_name, folder / "header.spice", folder / "cells.spice", folder)
 
-    def preamble(self, title):
+    def preamble(self, title, replaced=None):
         """Title line and includes for a deck of this corner.
 
-        The netlist holds the leaf cells; the parents are read from circuits/.
+        The netlist holds the leaf cells; the parents are read from circuits/, except those
+        in replaced {name: path}, which are read from their path.
         """
-        parents = "".join(f".include {ROOT / 'circuits' / name}.sp\n" for name in PARENTS
-                          if (ROOT / "circuits" / f"{name}.sp").exists())
+        replaced = dict(replaced or {})
+        unknown = sorted(set(replaced) - set(PARENTS))
+        if unknown:
+            raise SimulationError(f"no parent {', '.join(unknown)} to replace")
+        paths = [replaced.get(name, ROOT / "circuits" / f"{name}.sp") for name in PARENTS
+                 if name in replaced or (ROOT / "circuits" / f"{name}.sp").exists()]
+        parents = "".join(f".include {path}\n" for path in paths)
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{parents}"
                 f".param cwire={self.cwire}\n")
 
