@@ -122,7 +122,8 @@ SPLIT_TOP = "hurtleclk_split.sp"
 
 # The blocks' sum and i(vdd) differ by the 1 Gohm shunt on vdd (0.7 nA, 0.1 ppm of the
 # total) and by wrdata's nine digits. A current that reached vdd around the block sources
-# or a misread column would show far above 1e-4 of the total.
+# or a misread column would show far above 1e-4 of the total. The block nodes carry shunts
+# of their own, which add about 7 nA to the supply, a ppm of it.
 SPLIT_TOLERANCE = 1e-4
 
 class LoopError(RuntimeError):
@@ -506,7 +507,7 @@ def split_supply(text, name=TOP_NAME):
     """The top subcircuit with each block instance's vdd port on a node of its own, fed
     from vdd through a 0 V source, and the blocks in the order of the top.
 
-    Instance Xbias gets node vdd_bias and source Vdd_bias; every other line stays as it is.
+    Instance Xbias gets node vdd_bias and source Vdd_bias. Every other line stays as it is.
     """
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines)

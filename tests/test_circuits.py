@@ -193,6 +193,18 @@ def test_local_cells_leave_parents_to_the_preamble(tmp_path, monkeypatch):
     assert f".include {ROOT / 'circuits' / 'ilfd.sp'}\n" in ctx.preamble("title")
 
 
+def test_a_replaced_parent_is_read_from_its_own_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    ctx = spice.Context.local("tt", tmp_path)
+    preamble = ctx.preamble("title", {"hurtleclk": tmp_path / "split.sp"})
+    assert f".include {tmp_path / 'split.sp'}\n" in preamble
+    assert str(ROOT / "circuits" / "hurtleclk.sp") not in preamble
+    assert f".include {ROOT / 'circuits' / 'vco.sp'}\n" in preamble
+    assert preamble.index("vco.sp") < preamble.index("split.sp")
+    with pytest.raises(spice.SimulationError):
+        ctx.preamble("title", {"cp": tmp_path / "split.sp"})
+
+
 # Replica bias
 
 def replica_devices(text=None):

@@ -313,17 +313,20 @@ def test_continued_state_moves_only_the_filter_and_resets_the_logic():
 
 
 class Deck(Corner):
-    def preamble(self, title):
-        return f"{title}\n"
+    def __init__(self, folder):
+        self.folder = folder
+
+    def preamble(self, title, replaced=None):
+        return f"{title}\n" + "".join(f".include {path}\n" for path in (replaced or {}).values())
 
 
-def test_main_deck_releases_the_divider_and_prints_the_saved_nodes():
-    deck = loop.main_deck(Deck(), 26, [".ic v(xtop.ph0)=0.6"], None, 5e-9, "probe", 2e-9, ["xtop.ph0", "clkout"])
+def test_main_deck_releases_the_divider_and_prints_the_saved_nodes(tmp_path):
+    deck = loop.main_deck(Deck(tmp_path), 26, [".ic v(xtop.ph0)=0.6"], None, 5e-9, "probe", 2e-9, ["xtop.ph0", "clkout"])
     assert "PWL(0 {vdd} 2e-09 {vdd} 2.02e-09 0)" in deck
     assert "let state_0 = v(xtop.ph0)[last]" in deck and "let state_1 = v(clkout)[last]" in deck
     assert "print state_0 state_1" in deck
     assert deck.index(".ic v(xtop.ph0)=0.6") < deck.index(".control")
-    plain = loop.main_deck(Deck(), 26, [], None, 5e-9, "locked")
+    plain = loop.main_deck(Deck(tmp_path), 26, [], None, 5e-9, "locked")
     assert f"PWL(0 {{vdd}} {loop.RELEASE:.9g} {{vdd}}" in plain and "state_0" not in plain
 
 
@@ -331,6 +334,115 @@ class FastDeck(Deck):
     corner = {"process": "ff"}
 
 
-def test_main_deck_steps_finer_at_ff():
-    assert "tran 1.05e-12 5e-09 0 4.2e-12" in loop.main_deck(Deck(), 26, [], None, 5e-9, "locked")
-    assert "tran 8.75e-13 5e-09 0 3.5e-12" in loop.main_deck(FastDeck(), 26, [], None, 5e-9, "locked")
+def test_main_deck_steps_finer_at_ff(tmp_path):
+    assert "tran 1.05e-12 5e-09 0 4.2e-12" in loop.main_deck(Deck(tmp_path), 26, [], None, 5e-9, "locked")
+    assert "tran 8.75e-13 5e-09 0 3.5e-12" in loop.main_deck(FastDeck(tmp_path), 26, [], None, 5e-9, "locked")
+
+
+# Supply by block
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def split_case():
+    return (CASES / "split_top.sp").read_text()
+
+
+def test_split_feeds_each_instance_through_its_own_source():
+    text, blocks = loop.split_supply(split_case())
+    assert blocks == ["first", "second"]
+    assert text == (CASES / "split_top_expected.sp").read_text()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xfirst in mid vdd vss", "Xfirst in mid vss vss"),
+    ("Xfirst in mid vdd vss", "Xfirst in vdd vdd vss"),
+    ("+ vdd vss", "+ vss"),
+    (".ends hurtleclk", ""),
+    ("Xsecond mid", "Xfirst mid"),
+    ("Cw_mid mid", "Cw_mid vdd_first"),
+])
+def test_split_refuses_a_top_it_cannot_read(old, new):
+    text = split_case()
+    assert old in text
+    with pytest.raises(loop.LoopError):
+        loop.split_supply(text.replace(old, new))
+
+
+def test_split_refuses_text_without_the_top():
+    with pytest.raises(loop.LoopError):
+        loop.split_supply("Xfirst in mid vdd vss buffer\n.end\n")
+    with pytest.raises(loop.LoopError):
+        loop.split_supply(split_case().replace("hurtleclk", "other"))
+    with pytest.raises(loop.LoopError):
+        loop.split_supply(".subckt hurtleclk in out vdd vss\nRleak out vdd 1meg\n.ends\n")
+
+
+def test_the_top_splits_into_its_ten_blocks():
+    assert loop.supply_blocks() == ["bias", "replica", "vco", "clkout", "ilfd", "ilfd_buffer",
+                                    "pdiv", "pfd", "cp", "lf"]
+
+
+def test_main_deck_includes_the_split_top_and_writes_each_current(tmp_path):
+    deck = loop.main_deck(Deck(tmp_path), 26, [], None, 5e-9, "locked")
+    assert f".include {tmp_path / loop.SPLIT_TOP}" in deck
+    assert "i(vdd) i(v.xtop.vdd_bias) i(v.xtop.vdd_replica)" in deck
+    assert deck.count("i(v.xtop.vdd_") == 10
+    written = (tmp_path / loop.SPLIT_TOP).read_text()
+    assert "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd_vco vss vco" in written
+    assert "Vdd_lf vdd_lf vdd 0" in written
+
+
+def supply_waves(currents, total=None):
+    """Constant supply currents {block: A, negative while drawn} over 0 to 20 ns, and i(vdd)."""
+    time = np.linspace(0.0, 20e-9, 201)
+    data = {f"supply_{block}": (time, np.full(time.size, value)) for block, value in currents.items()}
+    data["supply"] = (time, np.full(time.size, sum(currents.values()) if total is None else total))
+    return data
+
+
+def test_block_power_is_each_current_times_vdd():
+    currents = {"vco": -4e-3, "pfd": -2e-3, "lf": 0.0}
+    data = supply_waves(currents)
+    total = loop.measure.supply_power(*data["supply"], 0.7, 4e-9, 16e-9)
+    power = loop.block_power(data, list(currents), 0.7, 4e-9, 16e-9, total)
+    assert total == pytest.approx(4.2e-3)
+    assert power["vco"] == pytest.approx(2.8e-3)
+    assert power["pfd"] == pytest.approx(1.4e-3)
+    assert power["lf"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_block_power_takes_only_the_window():
+    data = supply_waves({"vco": -4e-3})
+    time = data["supply_vco"][0]
+    current = np.where(time < 10e-9, -4e-3, -2e-3)
+    data["supply_vco"] = data["supply"] = (time, current)
+    assert loop.block_power(data, ["vco"], 0.7, 12e-9, 18e-9, 1.4e-3)["vco"] == pytest.approx(1.4e-3)
+    with pytest.raises(loop.LoopError):
+        loop.block_power(data, ["vco"], 0.7, 12e-9, 18e-9, 2.8e-3)
+
+
+def test_block_power_refuses_a_missing_current():
+    data = supply_waves({"vco": -4e-3, "pfd": -2e-3})
+    del data["supply_pfd"]
+    with pytest.raises(loop.LoopError, match="pfd"):
+        loop.block_power(data, ["vco", "pfd"], 0.7, 4e-9, 16e-9, 4.2e-3)
+    with pytest.raises(loop.LoopError):
+        loop.block_power(data, [], 0.7, 4e-9, 16e-9, 4.2e-3)
+
+
+def test_block_power_refuses_a_sum_off_the_total():
+    currents = {"vco": -4e-3, "pfd": -2e-3}
+    for total in (-6.01e-3, -5.99e-3):
+        data = supply_waves(currents, total)
+        with pytest.raises(loop.LoopError):
+            loop.block_power(data, list(currents), 0.7, 4e-9, 16e-9, -0.7 * total)
+    data = supply_waves(currents, -6.0002e-3)
+    assert sum(loop.block_power(data, list(currents), 0.7, 4e-9, 16e-9, 0.7 * 6.0002e-3).values()) \
+        == pytest.approx(4.2e-3)
+
+
+def test_block_power_refuses_a_window_outside_the_wave():
+    data = supply_waves({"vco": -4e-3})
+    with pytest.raises(loop.LoopError):
+        loop.block_power(data, ["vco"], 0.7, 4e-9, 30e-9, 2.8e-3)
