@@ -2,6 +2,9 @@ CORNER ?= tt
 WORKERS ?= 2
 SEEDS ?= mc1 mc2 mc3 mc4 mc5
 CONFIG := signoff/hurtleclk.toml
+SPEC := build/signoff/hurtleclk/spec
+BASE ?= build/signoff_base
+WIRES := build/wires
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python3
 SHELL := /bin/bash
@@ -9,7 +12,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires wires-base keep crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -20,6 +23,7 @@ setup:
 signoff:
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	$(MAKE) --no-print-directory keep KEEP=$(BASE)
 	tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # four workers, each taking whole files, so that a module's fixture runs once
@@ -47,10 +51,26 @@ logic:
 block:
 	$(PYTHON) benches/run_block.py "$(B)" $(CORNER)
 
-# every row again with doubled wire loads, standing in for layout
+# every row again with doubled wire loads, standing in for layout, against the base run's values
+# in BASE (make signoff or make wires-base leaves them there)
 wires:
 	mkdir -p build
-	HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
+	set -o pipefail; HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
+	$(MAKE) --no-print-directory keep KEEP=$(WIRES)
+	$(PYTHON) benches/wires.py $(BASE) $(WIRES) doc/wires.rst
+
+# the spec rows alone at the usual wire load, kept as the base of make wires
+wires-base:
+	mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) --only spec -v | tee build/wires_base.log
+	$(MAKE) --no-print-directory keep KEEP=$(BASE)
+
+# signoff empties its folder on every run, so a run's values are copied out with the commit
+keep:
+	rm -rf $(KEEP)
+	mkdir -p $(KEEP)
+	cp $(SPEC)/values.csv build/signoff/hurtleclk/report.json $(KEEP)/
+	git describe --always --dirty > $(KEEP)/commit
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings:
