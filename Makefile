@@ -12,7 +12,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires wires-base keep crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires wires-base wires-table keep crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -22,7 +22,7 @@ setup:
 # only PASS and OPEN land; OPEN means every miss is on signoff/pending
 signoff:
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CONFIG) | tee build/signoff.log; test $${PIPESTATUS[0]} -le 1
 	$(MAKE) --no-print-directory keep KEEP=$(BASE)
 	tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -51,19 +51,24 @@ logic:
 block:
 	$(PYTHON) benches/run_block.py "$(B)" $(CORNER)
 
-# every row again with doubled wire loads, standing in for layout, against the base run's values
-# in BASE (make signoff or make wires-base leaves them there)
+# Every row again with doubled wire loads, standing in for layout, against the base run's values
+# in BASE, which make signoff or make wires-base leaves there. A missed row or a failed bench ends
+# a run with FAIL (exit 1), and its values are kept all the same; a configuration that can't be
+# read (exit 2) stops it.
 wires:
 	mkdir -p build
-	set -o pipefail; HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log
+	HURTLECLK_CWIRE=0.30f signoff run $(CONFIG) --only spec -v | tee build/wires.log; test $${PIPESTATUS[0]} -le 1
 	$(MAKE) --no-print-directory keep KEEP=$(WIRES)
-	$(PYTHON) benches/wires.py $(BASE) $(WIRES) doc/wires.rst
+	$(MAKE) --no-print-directory wires-table
 
-# the spec rows alone at the usual wire load, kept as the base of make wires
+# the spec rows alone at the usual wire load
 wires-base:
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) --only spec -v | tee build/wires_base.log
+	signoff run $(CONFIG) --only spec -v | tee build/wires_base.log; test $${PIPESTATUS[0]} -le 1
 	$(MAKE) --no-print-directory keep KEEP=$(BASE)
+
+wires-table:
+	$(PYTHON) benches/wires.py $(BASE) $(WIRES) doc/wires.rst
 
 # signoff empties its folder on every run, so a run's values are copied out with the commit
 keep:
