@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +14,7 @@ LIMITS = ROOT / "signoff" / "hurtleclk.limits.toml"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 LOADS = ("0.15 fF", "0.30 fF")
 UNITS = {"us": "µs", "deg": "°"}
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (.*)$")
 
 
 class WiresError(Exception):
@@ -110,8 +112,19 @@ def read_report(folder):
     if not isinstance(items, list) or not all(isinstance(item, dict) and {"name", "status", "text"} <= item.keys()
                                               for item in items):
         raise WiresError(f"{path}: the spec check's items are not name, status and text")
+    notes = checks["spec"].get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise WiresError(f"{path}: the spec check's notes are not lines of text")
+
+    # A stretch row gates nothing, so signoff gives it a note in place of an item.
+    accounts = {item["name"]: item["text"] + (f". Pending: {item['pending']}." if item.get("pending") else "")
+                for item in items}
+    for note in notes:
+        match = STRETCH_NOTE.match(note)
+        if match:
+            accounts.setdefault(match.group(1), match.group(2))
     inputs = report.get("inputs", {})
-    return {"verdict": report["verdict"], "items": {item["name"]: item for item in items},
+    return {"verdict": report["verdict"], "accounts": accounts,
             "circuits": {name: digest for name, digest in inputs.items() if name.startswith("circuits/")}}
 
 
@@ -128,13 +141,12 @@ def same_circuits(reports):
 def every_row_reported(rows, reports, folders):
     for report, folder in zip(reports, folders):
         for row in rows:
-            if row["name"] not in report["items"]:
-                raise WiresError(f"{Path(folder) / 'report.json'}: no item for row {row['name']}")
+            if row["name"] not in report["accounts"]:
+                raise WiresError(f"{Path(folder) / 'report.json'}: no item or note for row {row['name']}")
 
 
 def reason(report, name):
-    item = report["items"][name]
-    return item["text"] + (f". Pending: {item['pending']}." if item.get("pending") else "")
+    return report["accounts"][name]
 
 
 # Margins
@@ -285,8 +297,10 @@ def document(entries, commits, reports):
              "Every net of hurtleclk carries a wire load of cwire · cscale, with cwire = 0.15 fF. "
              "Nothing analog is drawn on ASAP7, so the spec rows are run a second time with cwire "
              "doubled to 0.30 fF, which stands in for layout. Both runs are "
-             "``signoff run signoff/hurtleclk.toml --only spec`` on the schematic, the first at "
-             f"commit {commits[0]} and the second at commit {commits[1]} with HURTLECLK_CWIRE=0.30f. "
+             "``signoff run signoff/hurtleclk.toml --only spec`` on the schematic, "
+             + (f"both at commit {commits[0]}" if commits[0] == commits[1] else
+                f"the first at commit {commits[0]} and the second at commit {commits[1]}")
+             + ", the second with HURTLECLK_CWIRE=0.30f. "
              f"Their verdicts were {reports[0]['verdict']} and {reports[1]['verdict']}.", "",
              "Margins", "-------", "",
              "The margin is the distance to the limit as a share of the limit, or in dB for a row "

@@ -163,7 +163,8 @@ def test_runs_on_different_circuits_fail(runs, tmp_path, capsys):
     (lambda folder: (folder / "report.json").write_text(
         '{"verdict": "PARTIAL", "checks": {"spec": {"items": [{"name": "power"}]}}}'), "not name, status and text"),
     (lambda folder: (folder / "values.csv").write_text(""), "first line"),
-    (lambda folder: drop_item(folder, "flow_hold"), "no item for row flow_hold"),
+    (lambda folder: drop_item(folder, "flow_hold"), "no item or note for row flow_hold"),
+    (lambda folder: drop_notes(folder), "no item or note for row jitter_stretch"),
     (lambda folder: append(folder, "power,tt,6.0,mW\n"), "4 fields"),
     (lambda folder: append(folder, "power,tt,six,mW,configured\n"), "not a number"),
     (lambda folder: append(folder, "power,tt,nan,mW,configured\n"), "not finite"),
@@ -191,6 +192,12 @@ def drop_item(folder, name):
     report = json.loads((folder / "report.json").read_text())
     items = report["checks"]["spec"]["items"]
     report["checks"]["spec"]["items"] = [item for item in items if item["name"] != name]
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def drop_notes(folder):
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["notes"] = []
     (folder / "report.json").write_text(json.dumps(report))
 
 
