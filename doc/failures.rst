@@ -665,3 +665,26 @@ the ISF and .noise) gives, in ps:
 "Before" is the model bench on d374515 at tt, the CI run of 3cfeed9 at ss_hot
 and ff_cold and the crossing runs of c5f1b50. The ring's devices are now the
 larger term at every corner and crossing.
+
+Pump bench's locked run with doubled wire loads
+-----------------------------------------------
+
+With 0.30 fF of wire on every net, the pump bench at ss_hot stopped in its
+first locked run (lead −8 ps, icp code 2) with "timestep too small, trouble
+with node ref" at 2.3385 ns, and so did the run at code 0. The wave up to the
+stop shows ref flat at vdd through its 200 Ω source, 0.34 ns after its rising
+edge, while up and dn still move by tens of microvolts after the reset pulse.
+Once the step element lifts its 1 ps bound, the step doubles from 1 to 16 ps
+and the next one fails. The same deck ran at 0.15, 0.29 and 0.295 fF and
+stopped at every load from 0.30 to 0.60 fF, so the failure is numerical and
+sits just at the doubled load.
+
+Gear stopped at the same point, and trtol=1 or a step bound of 20 ps between
+the windows only moved the stop to the next cycle. A reltol of 1e-4 carried the
+ss_hot run through but lost the operating point at ff_cold, where the detector's
+latches already need the 1 TΩ shunts. A charge tolerance of 1e-16 C (chgtol,
+the default is 1e-14) keeps the step small while the detector's nodes move, and
+the pump bench then ran at tt, ss_hot and ff_cold at 0.15 and 0.30 fF (commit
+1c92c66, schematic). At 0.15 fF the spur moved from −76.27, −72.38 and
+−79.72 dBc to −76.27, −72.38 and −79.76 dBc, and each run took 18 to 21 CPU
+seconds as before.
