@@ -9,7 +9,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic block wires crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic flow flow-plot block wires crossings tuning plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -43,6 +43,15 @@ divider-sweep:
 
 logic:
 	$(PYTHON) -u tb/logic_bench.py
+
+# the logic through ORFS into build/flow, outside signoff
+flow:
+	$(PYTHON) -u flow/flow_bench.py build/flow
+
+# the routed logic from the last make flow, drawn by KLayout
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset: it names the Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) flow/plot_routed.py build/flow/orfs/results/asap7/hurtleclk_ctrl/base/6_final.gds doc/routed_logic.png
 
 block:
 	$(PYTHON) benches/run_block.py "$(B)" $(CORNER)
