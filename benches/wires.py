@@ -287,6 +287,10 @@ def table(entries):
     return lines
 
 
+def spoken(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def document(entries, commits, reports):
     missed = [entry for entry in entries if "values" in entry and entry["margins"][1] < 0]
     lopsided = [entry for entry in entries if "lacking" in entry]
@@ -328,8 +332,11 @@ def document(entries, commits, reports):
     if empty:
         lines.append("These rows have a figure in neither run, for the reason that the run at 0.15 fF gives.")
         lines.append("")
-        lines += [f"* {entry['row']['name']} ({entry['row']['figure']}) at {entry['corner']}: "
-                  f"{reason(reports[0], entry['row']['name'])}" for entry in empty]
+        corners = {}
+        for entry in empty:
+            corners.setdefault(entry["row"]["name"], (entry["row"], []))[1].append(entry["corner"])
+        lines += [f"* {row['name']} ({row['figure']}) at {spoken(names)}: {reason(reports[0], row['name'])}"
+                  for row, names in corners.values()]
     else:
         lines.append("Every row has a figure in at least one run.")
     return "\n".join(lines) + "\n"

@@ -204,3 +204,9 @@ def drop_notes(folder):
 def append(folder, line):
     with open(folder / "values.csv", "a") as handle:
         handle.write(line)
+
+
+def test_rows_without_a_figure_name_their_corners_once():
+    assert wires.spoken(["tt"]) == "tt"
+    assert wires.spoken(["tt", "ss_hot"]) == "tt and ss_hot"
+    assert wires.spoken(["tt", "ss_hot", "ff_cold"]) == "tt, ss_hot and ff_cold"
