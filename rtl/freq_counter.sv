@@ -32,18 +32,29 @@ module freq_counter #(
     assign tap_rst_n = release_sync[1];
 
     // gate synchroniser and counter
-    logic [2:0] gate_sync;
+    logic [2:0]       gate_sync;
+    logic [WIDTH-1:0] tally;
+    logic             full;
 
+    // We keep the saturation compare off the increment, the counter's longest path. The tally
+    // wraps freely, a sticky bit catches its first carry out, and the count reads all ones
+    // from then on.
     always_ff @(posedge cnt_tap or negedge tap_rst_n)
         if (!tap_rst_n) begin
             gate_sync <= 3'b000;
-            count     <= '0;
+            tally     <= '0;
+            full      <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[1:0], gate};
-            if (gate_sync[1] && !gate_sync[2])
-                count <= 1;
-            else if (gate_sync[1] && count != {WIDTH{1'b1}})
-                count <= count + 1'b1;
+            if (gate_sync[1] && !gate_sync[2]) begin
+                tally <= 1;
+                full  <= 1'b0;
+            end else if (gate_sync[1]) begin
+                tally <= tally + 1'b1;
+                if (&tally) full <= 1'b1;
+            end
         end
+
+    assign count = tally | {WIDTH{full}};
 
 endmodule

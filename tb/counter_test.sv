@@ -1,4 +1,4 @@
-// Known-answer test of freq_counter: one 32-cycle window on a cnt_tap of period +tap_ps
+// Known-answer test of freq_counter on a cnt_tap of period +tap_ps
 `timescale 1ps/1ps
 
 module counter_test;
@@ -9,6 +9,8 @@ module counter_test;
     logic       cnt_tap = 1'b0;
     logic [9:0] count;
     int         tap_ps;
+    int         window  = 32;
+    int         restart = 0;
 
     freq_counter counter (.ref_clk (ref_clk), .rst_n (rst_n), .active (active), .cnt_tap (cnt_tap),
                           .count (count));
@@ -21,17 +23,28 @@ module counter_test;
         forever #(tap_ps / 2) cnt_tap = ~cnt_tap;
     end
 
+    // active as the sequencer drives it: high for window cycles 0 to cycles - 1
+    task automatic measure(input int cycles);
+        active = 1'b1;
+        repeat (cycles) @(posedge ref_clk);
+        active = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        $display("count = %0d", count);
+        repeat (4) @(posedge ref_clk);
+        $display("held = %0d", count);
+    endtask
+
     initial begin
+        void'($value$plusargs("window=%d", window));
+        void'($value$plusargs("restart=%d", restart));
         repeat (2) @(posedge ref_clk);
         rst_n = 1'b1;
         repeat (4) @(posedge ref_clk);
 
-        // active as the sequencer drives it: high for window cycles 0 to 31
-        active = 1'b1;
-        repeat (32) @(posedge ref_clk);
-        active = 1'b0;
-        repeat (2) @(posedge ref_clk);
-        $display("count = %0d", count);
+        measure(window);
+        if (restart > 0) begin
+            measure(restart);
+        end
         $finish;
     end
 

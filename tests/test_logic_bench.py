@@ -117,11 +117,38 @@ def test_reset_test_on_the_rtl(tmp_path):
     assert parse_unknown_outputs(icarus(tmp_path, ROOT / "tb" / "reset_test.sv", *sources)) == 0
 
 
-@pytest.mark.parametrize("tap_ps", [571, 1000])
-def test_counter_counts_a_known_tap(tmp_path, tap_ps):
+def counts(tmp_path, tap_ps, *plusargs):
+    """Each window's count as the reference reads it, checked to be still four cycles later."""
     output = icarus(tmp_path, ROOT / "tb" / "counter_test.sv", ROOT / "rtl" / "freq_counter.sv",
-                    plusargs=[f"+tap_ps={tap_ps}"])
-    count = int(re.search(r"^count = (\d+)$", output, re.MULTILINE).group(1))
+                    plusargs=[f"+tap_ps={tap_ps}", *plusargs])
+    found = [int(value) for value in re.findall(r"^count = (\d+)$", output, re.MULTILINE)]
+    held = [int(value) for value in re.findall(r"^held = (\d+)$", output, re.MULTILINE)]
+    assert found, "counter test printed no count"
+    assert held == found
+    return found
+
+
+# 2170 ps is the slowest trial's tap, which must stop within the 1.5 cycles to the read
+@pytest.mark.parametrize("tap_ps", [440, 571, 1000, 2170])
+def test_counter_counts_a_known_tap(tmp_path, tap_ps):
     # the bench's half period is tap_ps // 2, so its period is that doubled
     expected = 32 * 4000 / (2 * (tap_ps // 2))
+    (count,) = counts(tmp_path, tap_ps)
     assert abs(count - expected) <= 1
+
+
+def test_counter_just_below_saturation(tmp_path):
+    (count,) = counts(tmp_path, 1000, "+window=255")
+    assert abs(count - 1020) <= 1
+
+
+@pytest.mark.parametrize("window", [256, 300, 520, 600])
+def test_counter_saturates(tmp_path, window):
+    # from 1024 edges to past the tally's second wrap at 2048
+    assert counts(tmp_path, 1000, f"+window={window}") == [1023]
+
+
+def test_counter_restarts_after_saturation(tmp_path):
+    first, second = counts(tmp_path, 1000, "+window=600", "+restart=32")
+    assert first == 1023
+    assert abs(second - 128) <= 1
