@@ -7,7 +7,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # The cnt_tap counter sets the pace, so ABC maps to its period, and its incrementer is
 # left to ABC rather than to the kit's half-adder chain, which ripples too slowly.
-export ABC_CLOCK_PERIOD_IN_PS = 571
+export ABC_CLOCK_PERIOD_IN_PS = 440
 export ADDER_MAP_FILE =
 
 # The CTS step unsets SDC_FILE, and the post-tree hook sources the constraints again.

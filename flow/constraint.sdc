@@ -2,10 +2,13 @@
 current_design hurtleclk_ctrl
 source /opt/signoff/sdc.tcl
 
-# clocks at their fastest: cnt_tap is f_out/4 at 7.0 GHz, fdiv the reference's rate in lock
+# clocks at their fastest, fdiv at the reference's rate in lock
 set ref_period 4000
-set tap_period 571
 set fdiv_period 4000
+
+# The band search's fastest trial, from the model's tuning laws at the preset control voltage
+# with the oscillator at 1.10 of its law, runs cnt_tap at 2.24 GHz (447 ps).
+set tap_period 440
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name cnt_tap -period $tap_period [get_ports cnt_tap]
