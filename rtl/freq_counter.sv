@@ -32,29 +32,46 @@ module freq_counter #(
     assign tap_rst_n = release_sync[1];
 
     // gate synchroniser and counter
-    logic [2:0]       gate_sync;
-    logic [WIDTH-1:0] tally;
-    logic             full;
+    localparam int LOW_WIDTH  = WIDTH / 2;
+    localparam int HIGH_WIDTH = WIDTH - LOW_WIDTH;
 
-    // We keep the saturation compare off the increment, the counter's longest path. The tally
-    // wraps freely, a sticky bit catches its first carry out, and the count reads all ones
-    // from then on.
+    logic [2:0]            gate_sync;
+    logic                  load;
+    logic [LOW_WIDTH-1:0]  low;
+    logic [HIGH_WIDTH-1:0] high;
+    logic                  low_full;
+    logic                  full;
+
+    assign load = gate_sync[1] && !gate_sync[2];
+
+    // The carry into the high half is registered a count ahead, so that no increment ripples
+    // through all ten bits at the fastest trial. low_full equals (low == all ones) after every
+    // edge, and a sticky bit catches the first carry out of the high half, so the count still
+    // reads all ones from then on.
     always_ff @(posedge cnt_tap or negedge tap_rst_n)
         if (!tap_rst_n) begin
             gate_sync <= 3'b000;
-            tally     <= '0;
+            low       <= '0;
+            high      <= '0;
+            low_full  <= 1'b0;
             full      <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[1:0], gate};
-            if (gate_sync[1] && !gate_sync[2]) begin
-                tally <= 1;
-                full  <= 1'b0;
+            if (load) begin
+                low      <= 1;
+                high     <= '0;
+                low_full <= 1'b0;
+                full     <= 1'b0;
             end else if (gate_sync[1]) begin
-                tally <= tally + 1'b1;
-                if (&tally) full <= 1'b1;
+                low      <= low + 1'b1;
+                low_full <= low == {{(LOW_WIDTH - 1){1'b1}}, 1'b0};
+                if (low_full) begin
+                    high <= high + 1'b1;
+                    if (&high) full <= 1'b1;
+                end
             end
         end
 
-    assign count = tally | {WIDTH{full}};
+    assign count = {high, low} | {WIDTH{full}};
 
 endmodule
