@@ -17,6 +17,13 @@ module counter_test;
 
     always #2000 ref_clk = ~ref_clk;
 
+    // cnt_tap edges while the gate is open, the count's known answer
+    logic window_gate = 1'b0;
+    int   edges;
+
+    always @(negedge ref_clk) window_gate <= active;
+    always @(posedge cnt_tap) if (window_gate) edges++;
+
     initial begin
         if (!$value$plusargs("tap_ps=%d", tap_ps)) $fatal(1, "no +tap_ps");
         #(tap_ps / 3);
@@ -25,11 +32,13 @@ module counter_test;
 
     // active as the sequencer drives it: high for window cycles 0 to cycles - 1
     task automatic measure(input int cycles);
+        edges  = 0;
         active = 1'b1;
         repeat (cycles) @(posedge ref_clk);
         active = 1'b0;
         repeat (2) @(posedge ref_clk);
         $display("count = %0d", count);
+        $display("edges = %0d", edges);
         repeat (4) @(posedge ref_clk);
         $display("held = %0d", count);
     endtask

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -117,14 +118,23 @@ def test_reset_test_on_the_rtl(tmp_path):
     assert parse_unknown_outputs(icarus(tmp_path, ROOT / "tb" / "reset_test.sv", *sources)) == 0
 
 
-def counts(tmp_path, tap_ps, *plusargs):
-    """Each window's count as the reference reads it, checked to be still four cycles later."""
-    output = icarus(tmp_path, ROOT / "tb" / "counter_test.sv", ROOT / "rtl" / "freq_counter.sv",
+def run_counter(tmp_path, tap_ps, *plusargs, source=ROOT / "rtl" / "freq_counter.sv"):
+    """Each window's count as the reference reads it, and the tap edges while the gate was open."""
+    output = icarus(tmp_path, ROOT / "tb" / "counter_test.sv", source,
                     plusargs=[f"+tap_ps={tap_ps}", *plusargs])
     found = [int(value) for value in re.findall(r"^count = (\d+)$", output, re.MULTILINE)]
+    edges = [int(value) for value in re.findall(r"^edges = (\d+)$", output, re.MULTILINE)]
     held = [int(value) for value in re.findall(r"^held = (\d+)$", output, re.MULTILINE)]
     assert found, "counter test printed no count"
-    assert held == found
+    assert len(edges) == len(found)
+    assert held == found, "count still moving four cycles after the read"
+    return found, edges
+
+
+def counts(tmp_path, tap_ps, *plusargs):
+    """Each window's count, checked against the bench's own edge tally."""
+    found, edges = run_counter(tmp_path, tap_ps, *plusargs)
+    assert found == [min(edge, 1023) for edge in edges]
     return found
 
 
@@ -137,6 +147,21 @@ def test_counter_counts_a_known_tap(tmp_path, tap_ps):
     assert abs(count - expected) <= 1
 
 
+# Taps near 1 ns put the count on each side of the low half's first two wraps, the high half's
+# last step and saturation. The edge tallies were read from the bench and agree with the gate's
+# length over the tap period to within one edge.
+EXACT = [(1030, 8, 31, 31), (1000, 8, 32, 32), (980, 8, 33, 33), (1002, 16, 63, 63),
+         (1000, 16, 64, 64), (980, 16, 65, 65), (1000, 248, 992, 992), (1000, 255, 1020, 1020),
+         (1002, 256, 1022, 1022), (1004, 257, 1023, 1023), (1000, 256, 1024, 1023),
+         (980, 251, 1025, 1023)]
+
+
+@pytest.mark.parametrize("tap_ps, window, edges, expected", EXACT)
+def test_counter_exact_count(tmp_path, tap_ps, window, edges, expected):
+    assert abs(edges - window * 4000 / (2 * (tap_ps // 2))) <= 1
+    assert run_counter(tmp_path, tap_ps, f"+window={window}") == ([expected], [edges])
+
+
 def test_counter_just_below_saturation(tmp_path):
     (count,) = counts(tmp_path, 1000, "+window=255")
     assert abs(count - 1020) <= 1
@@ -144,7 +169,7 @@ def test_counter_just_below_saturation(tmp_path):
 
 @pytest.mark.parametrize("window", [256, 300, 520, 600])
 def test_counter_saturates(tmp_path, window):
-    # from 1024 edges to past the tally's second wrap at 2048
+    # from 1024 edges to past the second wrap of both halves at 2048
     assert counts(tmp_path, 1000, f"+window={window}") == [1023]
 
 
@@ -152,3 +177,35 @@ def test_counter_restarts_after_saturation(tmp_path):
     first, second = counts(tmp_path, 1000, "+window=600", "+restart=32")
     assert first == 1023
     assert abs(second - 128) <= 1
+
+
+# planted counter bugs, each with a known answer it must spoil
+
+MUTANTS = {
+    "counter_carry_late": (1000, ["+window=8"], [32]),
+    "counter_full_never_set": (1000, ["+window=300"], [1023]),
+    "counter_full_kept_on_load": (1000, ["+window=600", "+restart=32"], [1023, 128]),
+    "counter_load_zero": (1030, ["+window=8"], [31]),
+}
+
+
+def mutant_source(tmp_path, name):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "freq_counter.sv", copy / "rtl")
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / f"{name}.patch")], cwd=copy,
+                   check=True, capture_output=True, text=True)
+    return copy / "rtl" / "freq_counter.sv"
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_counter_mutant_is_caught(tmp_path, name):
+    tap_ps, plusargs, expected = MUTANTS[name]
+    assert counts(tmp_path, tap_ps, *plusargs) == expected
+    found, _ = run_counter(tmp_path, tap_ps, *plusargs, source=mutant_source(tmp_path, name))
+    assert found != expected
+
+
+def test_counter_mutant_missing_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        mutant_source(tmp_path, "counter_absent")
