@@ -688,3 +688,24 @@ the pump bench then ran at tt, ss_hot and ff_cold at 0.15 and 0.30 fF (commit
 1c92c66, schematic). At 0.15 fF the spur moved from −76.27, −72.38 and
 −79.72 dBc to −76.27, −72.38 and −79.76 dBc, and each run took 18 to 21 CPU
 seconds as before.
+
+Calibration counter timed at the channel's rate
+-----------------------------------------------
+
+The logic's flow first timed cnt_tap at 571 ps, f_out/4 at the 7.0 GHz
+channel, and met it with 23.7 ps of setup slack at the slow Liberty corner. The
+band search's trial bands run the ring faster than that: with the tuning laws
+of the three parameter sets at vdd/2, channel 5 at ff_cold tries band 24 at
+8.13 GHz (cnt_tap 2.03 GHz), and with the oscillator at 1.10 of its law the
+fastest trial is 8.94 GHz (2.24 GHz). A count that misses setup on a trial can
+steer the search wrong, so cnt_tap is now timed at 440 ps.
+
+The plain saturating counter failed there by 81 ps at the slow corner, and no
+setting of the flow helped (ABC's target period at 440 or 300 ps left it the
+same, arithmetic swapping gained 26 ps). A free tally with a sticky overflow bit
+took the saturation compare off the increment and left −13.4 ps, the carry
+rippling through all ten bits. Splitting the tally into two halves, with the
+carry into the high half taken from a flop set a count ahead, gave +40.2 ps at
+the slow corner and +249.5 ps at the fast one, hold +24.5 and +17.5 ps and no
+routing violation (``make flow``, commit 6c6254d). The count after every edge
+is that of the plain counter, and the 28 logic cases give the same figures.

@@ -151,8 +151,22 @@ Clock domains
 
 The cnt_tap and fdiv domains reset asynchronously, and their reset release
 goes through two flops of their own clock. The count and the fdiv count cross
-back to the reference as buses that are still when read, so they are false
-paths for timing.
+back to the reference as buses that are still when read. The flow bounds every
+crossing by one period of the clock that receives it (a maximum delay that
+ignores clock latency, with hold cut) rather than cutting it, so the buses stay
+timed.
+
+The band search runs the ring faster than the channel on its trial bands. With
+the tuning laws of the three parameter sets at vdd/2, the fastest trial is
+8.13 GHz at ff_cold (channel 5 on band 24), so cnt_tap reaches 2.03 GHz, and
+2.24 GHz with the oscillator at 1.10 of its law. The counter is therefore timed
+at 440 ps, not at the 571 ps of the top channel. Its ten bits are two halves,
+and the carry into the high half comes from a flop that is set a count ahead
+(it always equals the low half being all ones), so no increment ripples through
+all ten bits. A sticky bit set by the high half's carry makes the count read
+1023 from the 1024th edge on. The value after every edge is the same as that of
+a plain saturating counter, so the count is still within two cnt_tap periods
+after the synchronised gate falls.
 
 Ports
 -----
@@ -357,7 +371,11 @@ samples every output bit three times a cycle for 64 cycles after reset.
 ``tb/lock_time.py`` gives the lock time of every channel with one parameter set
 for the model bench. ``tests/test_logic_bench.py`` checks the bench's own
 parsing, the reset test on a stub with an unreset output, and the counter on
-known cnt_tap periods. ``yosys -s tb/synth_check.ys`` (with TMPDIR=/tmp) fails
+known cnt_tap periods (440 ps to 2.17 ns), across the low half's wraps and
+saturation, against the testbench's own tally of gated edges. Four deliberate
+bugs in ``tests/faults/counter_*.patch`` (a carry one edge late, a sticky bit
+never set, a sticky bit kept over a restart, a restart that loads 0) are each
+applied to a copy, and the counter tests must fail on each. ``yosys -s tb/synth_check.ys`` (with TMPDIR=/tmp) fails
 on any latch.
 
 ``tests/faults/lock_detect_window_alone.patch`` is a deliberate bug that makes
@@ -375,5 +393,5 @@ slipped cycle. A loop railed 0.5 % off loses lock 1.25 µs after the rail (0.35
 µs at 2 %), and a stopped fdiv 0.24 µs after it stops. The bench takes about 30
 CPU seconds and ``tb/lock_time.py`` about 8 for the seven channels. All 28
 cases pass with the trim check described under Trim. The reset test finds no
-unknown output bit. Yosys maps the logic to 168 flip-flops and no
+unknown output bit. Yosys maps the logic to 170 flip-flops and no
 latch.
