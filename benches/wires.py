@@ -123,8 +123,10 @@ def read_report(folder):
         match = STRETCH_NOTE.match(note)
         if match:
             accounts.setdefault(match.group(1), match.group(2))
+    if not isinstance(report.get("not_run"), list):
+        raise WiresError(f"{path}: no list of the checks left out")
     inputs = report.get("inputs", {})
-    return {"verdict": report["verdict"], "accounts": accounts,
+    return {"verdict": report["verdict"], "not_run": report["not_run"], "accounts": accounts,
             "circuits": {name: digest for name, digest in inputs.items() if name.startswith("circuits/")}}
 
 
@@ -287,6 +289,11 @@ def table(entries):
     return lines
 
 
+def scope(report):
+    """How much of sign-off a run ran, from the checks its report leaves out."""
+    return "with --only spec" if report["not_run"] else "whole"
+
+
 def spoken(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
@@ -301,10 +308,11 @@ def document(entries, commits, reports):
              "Every net of hurtleclk carries a wire load of cwire · cscale, with cwire = 0.15 fF. "
              "Nothing analog is drawn on ASAP7, so the spec rows are run a second time with cwire "
              "doubled to 0.30 fF, which stands in for layout. Both runs are "
-             "``signoff run signoff/hurtleclk.toml --only spec`` on the schematic, "
+             "``signoff run signoff/hurtleclk.toml`` on the schematic, "
              + (f"both at commit {commits[0]}" if commits[0] == commits[1] else
                 f"the first at commit {commits[0]} and the second at commit {commits[1]}")
-             + ", the second with HURTLECLK_CWIRE=0.30f. "
+             + f", the first {scope(reports[0])}, the second {scope(reports[1])} and with "
+             "HURTLECLK_CWIRE=0.30f. "
              f"Their verdicts were {reports[0]['verdict']} and {reports[1]['verdict']}.", "",
              "Margins", "~~~~~~~", "",
              "The margin is the distance to the limit as a share of the limit, or in dB for a row "

@@ -209,50 +209,11 @@ capacitors are ideal and carry the passive spread through ``rscale`` and
      - −40 °C
      - 0.85
 
-Device models
--------------
-
-Junction areas
-~~~~~~~~~~~~~~
-
-The kit's BSIM-CMG cards give a drain no junction capacitance unless the
-instance has its source and drain areas and perimeters (``aseo``, ``adeo``,
-``pseo``, ``pdeo``). Every device in ``circuits/`` carries them, written by
-``benches/junctions.py`` from its fins and fingers by one rule, and a unit test
-fails when a device differs from it. A device of ``nfin`` fins and ``nf``
-fingers has ``nf + 1`` diffusion regions. The drain takes the inner ones,
-``floor((nf + 1)/2)`` of them, and the source the rest, ``floor(nf/2) + 1``,
-so an even ``nf`` puts both outer regions on the source. Each region is
-``nfin`` fin pitches wide (27 nm, the cards' ``fpitch``) and one gate spacing
-long (34 nm, the 54 nm gate pitch of the kit's standard-cell site less the
-20 nm gate). Its perimeter is the whole outline, ``2·(W + 34 nm)``, because the
-model takes the gate edges off itself (``fpitch·nfin·nf``). Areas and
-perimeters are totals over the fingers of one device, and ``m`` copies them.
-A 4-fin single-finger device gets 3.67e-15 m² and 284 nm on each side.
-
-Mismatch
-~~~~~~~~
-
-Mismatch is a threshold offset on every device of the blocks where matching
-matters, drawn from a normal law with
-
-    σ(ΔVth) = 30 mV · √(20 nm / (L · fins)),  fins = nfin · nf · m,
-
-with L the device's drawn length (21 nm where none is given). The draw is
-written into a copy of the netlist as the BSIM-CMG instance parameter
-``delvtrand`` by ``benches/mismatch.py``. In this build of the model a positive
-``delvtrand`` lowers the magnitude of Vth of either device type (nmos_lvt, 4 fins, tt: Vth
-290 mV at 0 and 260 mV at +30 mV; pmos_lvt −260 and −230 mV), so the drawn
-offset enters with its sign reversed. Seeds are named: ``mc1`` and ``mc2``
-run in CI, and ``mc3`` to ``mc5`` are added by the make targets that sweep
-seeds. A named seed starts the same draw on every machine (its CRC-32), and the
-devices are drawn in the order in which the subcircuit lists them.
-
 Electrical characteristics
 --------------------------
 
 Every row of the specification at each corner, with its limit and margin. The
-figures come from the CI run of commit bf27115 (``signoff run`` on a clean
+figures come from the CI run of commit 130c56d (``signoff run`` on a clean
 clone, schematic). The margin is the distance to the limit, as a
 share of the limit. Power is a typical-corner row; the figures in parentheses
 are the other corners, given for information.
@@ -334,7 +295,7 @@ are the other corners, given for information.
      - ≤ −35 dBc
      - −76.3
      - −72.4
-     - −79.7
+     - −79.8
      - 37 dB
      - pump bench, schematic, with the osc gain of the same run
    * - lock_typical, lock_corners (loop.locked)
@@ -372,13 +333,42 @@ are the other corners, given for information.
      - 
      - met
      - logic bench (28 cocotb cases) and the Icarus reset test
-   * - flow_setup, flow_hold, flow_routing
-     - ≥ 0 ns, ≥ 0 ns, 0
-     - not built
+   * - flow_setup, flow_hold (flow.setup_slack_ns, flow.hold_slack_ns)
+     - ≥ 0 ns
+     - 0.0402, 0.0175 ns
      - 
      - 
+     - met
+     - flow bench, the logic routed by the kit's stock ORFS flow, worst of the
+       slow and fast Liberty corners with a 5 % derate
+   * - flow_routing (flow.route_violations)
+     - = 0
+     - 0
      - 
-     - no flow script yet
+     - 
+     - met
+     - flow bench, after detailed routing
+   * - calibration_reach (model.reach_failures)
+     - = 0
+     - no figure
+     - no figure
+     - no figure
+     - not met
+     - model bench, not built yet (review finding R12)
+   * - trim_reach (model.trim_reach_failures)
+     - = 0
+     - no figure
+     - no figure
+     - no figure
+     - not met
+     - model bench, not built yet (review finding R12)
+
+The rows calibration_reach and trim_reach ask that every channel lock from
+reset within 3 µs with the oscillator at 0.80 and 1.10 of its fitted law and
+with the ILFD's free-running ratio 5 % either side of its measured value. The
+model bench does not run those cases yet, and the logic still credits an end
+band with a fixed reach and fails a trim search that ends on an end code, so
+both rows stand as open items with no figure.
 
 The bandwidth and margin rows take the pump's currents measured on the nominal
 pump and on seeds mc1 and mc2 drawn on the pump, at icp code 2 and vdd/2:
@@ -401,6 +391,90 @@ the middle of its bracket, so it is known to within half a staircase step.
    tt, "26, +0", "12.9 %", "17.6 %"
    ss_hot, "31, +1", "8.8 %", "10.3 %"
    ff_cold, "20, −2", "16.9 %", "24.4 %"
+
+Power by block
+--------------
+
+The loop bench's whole transistor deck feeds each block of the top through a
+0 V source of its own, and each block's power is its supply current times vdd
+over the same last five reference cycles in lock at 7.0 GHz as the power row.
+The figures are from the CI run of commit 130c56d (schematic), in mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - Share at tt
+     - ss_hot
+     - ff_cold
+   * - Oscillator (vco)
+     - 2.397
+     - 46.5 %
+     - 1.749
+     - 3.419
+   * - ILFD (ilfd)
+     - 1.390
+     - 27.0 %
+     - 1.003
+     - 2.009
+   * - Replica bias (replica)
+     - 1.001
+     - 19.4 %
+     - 0.765
+     - 1.355
+   * - Charge pump and its buffer (cp)
+     - 0.204
+     - 4.0 %
+     - 0.160
+     - 0.266
+   * - Output buffer, 20 fF (clkout)
+     - 0.096
+     - 1.9 %
+     - 0.086
+     - 0.109
+   * - Bias (bias)
+     - 0.033
+     - 0.6 %
+     - 0.026
+     - 0.044
+   * - TSPC divider and count tap (pdiv)
+     - 0.016
+     - 0.3 %
+     - 0.016
+     - 0.017
+   * - ILFD buffer (ilfd_buffer)
+     - 0.012
+     - 0.2 %
+     - 0.011
+     - 0.014
+   * - Detector (pfd)
+     - 0.004
+     - 0.1 %
+     - 0.004
+     - 0.005
+   * - Filter and its preset switch (lf)
+     - 0.000
+     - 0.0 %
+     - 0.003
+     - 0.000
+   * - Total (loop.power_mw)
+     - 5.154
+     - 100 %
+     - 3.821
+     - 7.237
+
+The oscillator, its replica bias and the ILFD take nine tenths of the power,
+as the ring's current is set by its noise and the ILFD's cells are half-width
+copies of the ring's. The clkout buffer drives its 20 fF at 7.0 GHz with about
+0.1 mW, near C·V²·f (69 µW at 0.7 V).
+
+Doubled wire loads
+------------------
+
+@@WIRESTEXT@@
+
+.. include:: wires.rst
 
 Random jitter
 -------------
@@ -569,3 +643,97 @@ estimate by source at the crossings, in ps rms, is:
      - 3.40
      - 3.74
      - 2.37
+
+Logic implementation
+--------------------
+
+The logic goes through the kit's stock ORFS asap7 flow by one script
+(``flow/flow_bench.py``, the flow bench, or ``make flow``): synthesis at the
+slow Liberty corner with the SystemVerilog read by slang, then floorplan at
+40 % utilisation, placement, clock tree, repair and detailed routing with both
+Liberty corners loaded, and a 5 % derate, early and late, on both. The SDC
+(``flow/constraint.sdc``, in ps and fF) gives ref_clk and fdiv 4 ns and cnt_tap
+440 ps, the fastest trial of the band search with the oscillator at 1.10 of its
+law (see the calibration and lock logic's description, section "Clock
+domains"), with 20 ps of setup and 10 ps of hold uncertainty. Every crossing
+between the three clocks is bounded by one period of the clock that receives
+it, and the ports have 1.2 ns of budget against the reference's mean arrival at
+the registers. The figures are from the flow bench of the CI run of commit
+130c56d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack
+     - Hold slack
+   * - slow
+     - 40.2 ps
+     - 24.5 ps
+   * - fast
+     - 249.5 ps
+     - 17.5 ps
+
+Detailed routing leaves no violation. The block holds 2089 cells without fill,
+170 of them registers, in 234.1 µm² of standard cells at 44.1 % core
+utilisation, and the flow took 467 CPU seconds. In the flow run of commit
+6c6254d (the same logic and SDC) the slowest path at the slow corner was the
+cnt_tap counter's high half, through its increment and back.
+
+.. image:: routed_logic.png
+
+The plot shows metals 2 to 6 of the routed block (``make flow-plot``, KLayout
+on the flow's final GDS). The flow's own ``make lvs`` fails as installed and is
+not run, and nothing of the logic's layout is extracted into the analog
+benches.
+
+Plots
+-----
+
+.. image:: tuning_tt.png
+
+The tuning curves are every band at nine control voltages at tt, from
+``make tuning`` (schematic, outside CI).
+
+.. image:: lock_tt.png
+
+@@LOCKTEXT@@
+
+Device models
+-------------
+
+Junction areas
+~~~~~~~~~~~~~~
+
+The kit's BSIM-CMG cards give a drain no junction capacitance unless the
+instance has its source and drain areas and perimeters (``aseo``, ``adeo``,
+``pseo``, ``pdeo``). Every device in ``circuits/`` carries them, written by
+``benches/junctions.py`` from its fins and fingers by one rule, and a unit test
+fails when a device differs from it. A device of ``nfin`` fins and ``nf``
+fingers has ``nf + 1`` diffusion regions. The drain takes the inner ones,
+``floor((nf + 1)/2)`` of them, and the source the rest, ``floor(nf/2) + 1``,
+so an even ``nf`` puts both outer regions on the source. Each region is
+``nfin`` fin pitches wide (27 nm, the cards' ``fpitch``) and one gate spacing
+long (34 nm, the 54 nm gate pitch of the kit's standard-cell site less the
+20 nm gate). Its perimeter is the whole outline, ``2·(W + 34 nm)``, because the
+model takes the gate edges off itself (``fpitch·nfin·nf``). Areas and
+perimeters are totals over the fingers of one device, and ``m`` copies them.
+A 4-fin single-finger device gets 3.67e-15 m² and 284 nm on each side.
+
+Mismatch
+~~~~~~~~
+
+Mismatch is a threshold offset on every device of the blocks where matching
+matters, drawn from a normal law with
+
+    σ(ΔVth) = 30 mV · √(20 nm / (L · fins)),  fins = nfin · nf · m,
+
+with L the device's drawn length (21 nm where none is given). The draw is
+written into a copy of the netlist as the BSIM-CMG instance parameter
+``delvtrand`` by ``benches/mismatch.py``. In this build of the model a positive
+``delvtrand`` lowers the magnitude of Vth of either device type (nmos_lvt, 4 fins, tt: Vth
+290 mV at 0 and 260 mV at +30 mV; pmos_lvt −260 and −230 mV), so the drawn
+offset enters with its sign reversed. Seeds are named: ``mc1`` and ``mc2``
+run in CI, and ``mc3`` to ``mc5`` are added by the make targets that sweep
+seeds. A named seed starts the same draw on every machine (its CRC-32), and the
+devices are drawn in the order in which the subcircuit lists them.

@@ -162,6 +162,8 @@ def test_runs_on_different_circuits_fail(runs, tmp_path, capsys):
     (lambda folder: (folder / "report.json").write_text('{"verdict": "PARTIAL", "checks": {}}'), "no spec check"),
     (lambda folder: (folder / "report.json").write_text(
         '{"verdict": "PARTIAL", "checks": {"spec": {"items": [{"name": "power"}]}}}'), "not name, status and text"),
+    (lambda folder: (folder / "report.json").write_text(
+        (folder / "report.json").read_text().replace('"not_run"', '"left_out"')), "no list of the checks left out"),
     (lambda folder: (folder / "values.csv").write_text(""), "first line"),
     (lambda folder: drop_item(folder, "flow_hold"), "no item or note for row flow_hold"),
     (lambda folder: drop_notes(folder), "no item or note for row jitter_stretch"),
@@ -210,3 +212,8 @@ def test_rows_without_a_figure_name_their_corners_once():
     assert wires.spoken(["tt"]) == "tt"
     assert wires.spoken(["tt", "ss_hot"]) == "tt and ss_hot"
     assert wires.spoken(["tt", "ss_hot", "ff_cold"]) == "tt, ss_hot and ff_cold"
+
+
+def test_a_run_says_whether_it_ran_the_rows_alone():
+    assert wires.scope({"verdict": "OPEN", "not_run": []}) == "whole"
+    assert wires.scope({"verdict": "PARTIAL", "not_run": ["faults"]}) == "with --only spec"

@@ -29,11 +29,12 @@ bias.
 
 ## Results
 
-Figures come from the schematic (no layout is drawn), from the CI run of
-commit bf27115 on a clean clone. `doc/datasheet.rst` gives every row with its
-margin, the jitter by source, the crossings, the mismatch law and the
-junction-area rule. Rows without a bench stand in `signoff/pending` with their
-reason.
+Figures come from the schematic (no analog layout is drawn), from the CI run
+of commit 130c56d on a clean clone; the flow rows come from the logic's routed
+layout. `doc/datasheet.rst` gives every row with its margin, power by block,
+every row again with doubled wire loads, the jitter by source, the crossings,
+the mismatch law and the junction-area rule. Rows without a bench stand in
+`signoff/pending` with their reason.
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -46,7 +47,7 @@ reason.
 | phase_margin, model.pm_min_deg (≥ 55°) | 62.0 | 58.1 | 62.4 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.162 | 2.158 | model bench, logic around the model |
 | jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 2.69 | 3.10 | 2.09 | model bench, estimate from the ISF and .noise |
-| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −76.3 | −72.4 | −79.7 | pump bench with the osc gain |
+| reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −76.3 | −72.4 | −79.8 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
 | lock_corners, loop.locked (= 1) | 1 | 1 | 1 | loop bench, both runs |
 | static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 2.67 ps | 6.55 ps | 2.41 ps | loop bench, worst of the seeded settling runs and the whole deck |
@@ -55,7 +56,15 @@ reason.
 | logic_bench, logic.failures (= 0) | 0 | | | logic bench, 28 cases |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
-| flow rows | pending | | | no flow script yet |
+| flow_setup, flow.setup_slack_ns (≥ 0 ns) | 0.0402 | | | flow bench, worst of the slow and fast Liberty corners, 5 % derate |
+| flow_hold, flow.hold_slack_ns (≥ 0 ns) | 0.0175 | | | flow bench, as above |
+| flow_routing, flow.route_violations (= 0) | 0 | | | flow bench, after detailed routing |
+| calibration_reach, model.reach_failures (= 0) | no figure | no figure | no figure | pending: the model bench does not run these cases yet |
+| trim_reach, model.trim_reach_failures (= 0) | no figure | no figure | no figure | pending: as above |
+
+With every net's wire load doubled to 0.30 fF (`make wires`, commit 130c56d)
+every row with a figure is still met; the datasheet gives each figure and the
+change of its margin.
 
 The loop bench runs the specification's two runs at 7.0 GHz, N = 28. The
 settling runs (detector, pump, filter and biases as transistors, a behavioural
@@ -67,42 +76,42 @@ pulse. The whole transistor deck runs ten reference cycles in lock and an
 eleventh edge 20 ps early. It carries on from the last state of a short probe
 that finds where its own ring gives 7.0 GHz.
 
-| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit bf27115 |
+| bench | what it runs | CPU seconds a corner (tt, ss_hot, ff_cold), CI run of commit 130c56d |
 |---|---|---|
-| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 170, 166, 190 |
-| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 346, 365, 267 |
-| model | block measurements (the ILFD's locking range and the seeds' pump currents among them), linear view over N, lock time through the RTL; then the jitter estimate | 165 + 65, 147 + 55, 180 + 58 |
-| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 79, 70, 68 |
-| loop | two seeded settling runs and the whole deck | 463, 514, 594 |
-| logic | 28 cocotb cases around the model and the reset test, once | about 40 |
+| osc | every band at 0.15 V, vdd/2 and vdd − 0.15 V, and 25 mV either side of vdd/2 | 38, 38, 44 |
+| divider | ILFD locking range at both span ends of bands 0, 31 and the end channels' bands, seeds mc1 and mc2 | 80, 83, 61 |
+| model | block measurements (the ILFD's locking range and the seeds' pump currents among them), linear view over N, lock time through the RTL; then the jitter estimate | 51, 48, 56 (11 of the 51 at tt for the jitter estimate) |
+| pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 22, 21, 24 |
+| loop | two seeded settling runs and the whole deck, with the supply split by block | 78, 79, 92 |
+| logic | 28 cocotb cases around the model and the reset test, once | about 15 |
+| flow | the logic through the stock ORFS asap7 flow, once | 467 |
 
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
-parameters; `make jitter` runs the jitter bench alone. The three planted faults
-rerun the model bench (210, 186 and 210 s at tt, ss_hot and ff_cold), the pump
-bench with its faulty buffer (133, 126 and 127 s) and the logic bench.
+parameters; `make jitter` runs the jitter bench alone. The four planted faults
+rerun the model bench with a slip in the pump's mirror, the pump bench with its
+faulty buffer, the logic bench with a lock detector that judges each window
+alone, and the flow bench with the cnt_tap period written in ns; each is
+caught, and together they took 306 s of the run.
 
-The whole CI run of commit bf27115 (`bash .ci/run` on a clean clone, empty
-HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 14.9 minutes, the spec rows
-taking 689 s and the faults 172 s, and its `times` gave 84.7 user and 0.7
-system CPU-minutes, inside the 25 minutes and 140 CPU-minutes that CI must fit.
-Every ngspice run holds one of as many slots (lock files in `build/slots`) as
-the machine has CPUs, so the benches' pools together never run more decks than
-cores: CPU seconds depend on the load, and sixteen copies of one deck at once
-took a fifth more CPU than eight at a time. The loop bench at ff_cold starts
-some minutes in, and its whole deck in lock, stepped at 3.5 ps, is the
-last run of the spec rows.
+The whole CI run of commit 130c56d (`bash .ci/run` on a clean clone, empty
+HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 11.9 minutes, the spec rows
+taking 380 s and the faults 306 s, and its `times` gave 34.3 user and 0.8
+system CPU-minutes, inside the 25 minutes and 150 CPU-minutes that CI must fit
+with the flow. The flow bench took 467 CPU seconds and its fault about as much,
+so the flow is now close to half of the run's CPU. Every ngspice run holds one
+of as many slots (lock files in `build/slots`) as the machine has CPUs, so the
+benches' pools together never run more decks than cores: CPU seconds depend on
+the load, and sixteen copies of one deck at once took a fifth more CPU than
+eight at a time.
 
-The CPU of the same benches moves with the machine's own speed. Four clean-clone
-runs of commits b6b6907 to 3cfeed9, which gave the same figures to the last
-digit, took 121.7 to 149.5 CPU-minutes and 20.6 to 27.0 minutes, and one of the
-four was over the budget. The run of commit f6d4d67, with the circuits of
-bf27115, took 87.3 CPU-minutes and 15.4 minutes for more work than those (it
-ended SIGNOFF FAIL because a planted fault's leakage deck found no operating
-point, which bf27115 mends). The oscillator bench at tt took 157 and 170 CPU
-seconds in these two runs against 227 to 252 in the earlier four, with slightly
-more to simulate, so the machine ran faster this time, and at the earlier speed
-the same CI would take about 45 % more CPU.
+The CPU of the same benches moves with the machine's own speed. The run of
+commit bf27115, with the same decks less the flow, took 84.7 user
+CPU-minutes, and its oscillator bench at tt 170 CPU seconds against 38 in the
+run of 130c56d. Four clean-clone runs of commits b6b6907 to 3cfeed9 took 121.7
+to 149.5 CPU-minutes. If the flow slowed by the benches' factor of about 4.4,
+the run of 130c56d would come near the 150 CPU-minutes at bf27115's speed; no
+run on a slower machine was made.
 
 `make divider-sweep` at tt on commit 737c237 (every band, seeds mc1 to mc5,
 outside CI, 11,901 CPU seconds) found the locking range of all 160 cases, with
@@ -115,10 +124,12 @@ from 0.988 to 1.008 at vdd/2; `doc/divider_sweep_tt.txt` holds every case.
 
 ![Settling run at tt](doc/lock_tt.png)
 
+![Routed logic](doc/routed_logic.png)
+
 The tuning plot comes from `make tuning` (every band at nine control voltages,
-tt, outside CI), the phase-noise plot from the model bench at tt, and the
-settling-run plot from an earlier loop bench at tt (`python3 doc/plots.py lock
---loop FOLDER`), before the seeds were drawn.
+tt, outside CI), the phase-noise plot from the model bench at tt, the
+settling-run plot from the loop bench at tt (`python3 doc/plots.py lock
+--loop FOLDER`) and the routed logic from `make flow-plot` after `make flow`.
 
 ## Logic
 
@@ -213,7 +224,12 @@ One bench at one corner while designing: `make osc CORNER=tt`,
 `make logic`, or a block deck with `make block B=pfd CORNER=tt`. Besides ngspice,
 the benches need openvaf (the settling run's step element) and Icarus (the
 logic bench and the model bench's lock time); cocotb comes with `make setup`.
-`make wires` reruns every row with doubled wire loads, `make crossings` runs the
+The flow bench needs OpenROAD, Yosys and ORFS under `FLOW_HOME`.
+`make flow` runs the logic through the kit's ORFS flow into `build/flow` and
+`make flow-plot` draws it. `make signoff` keeps its values in
+`build/signoff_base`, and `make wires` then reruns every row with doubled wire
+loads and writes `doc/wires.rst` from both runs (`make wires-base` gives the base
+run alone). `make crossings` runs the
 osc, divider, pump and model benches at the four crossings outside the sign-off
 corners, and `make divider-sweep CORNER=tt WORKERS=8` runs every band and
 seeds mc1 to mc5 (or those named in `SEEDS`). A wrong block, corner, mode, seed
@@ -228,6 +244,7 @@ the choices.
 | benches/ | the bench script (`hurtleclk_bench.py`), its modes, the block measurements they share (`measurements.py`) and the block decks in `blocks/` |
 | model/ | the loop model, its tuning law, the linear loop view and the measurements |
 | rtl/ | the calibration and lock logic, one module a file |
+| flow/ | the logic's ORFS configuration, its SDC and the flow bench |
 | tb/ | the logic bench (cocotb around the loop model), the reset test and the lock-time run |
 | tests/ | pytest, own inputs in `cases/`, planted faults in `faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
