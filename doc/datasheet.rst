@@ -464,15 +464,37 @@ The figures are from the CI run of commit 130c56d (schematic), in mW.
      - 3.821
      - 7.237
 
-The oscillator, its replica bias and the ILFD take nine tenths of the power,
-as the ring's current is set by its noise and the ILFD's cells are half-width
-copies of the ring's. The clkout buffer drives its 20 fF at 7.0 GHz with about
+The oscillator, its replica bias and the ILFD take nine tenths of the power.
+The replica bias runs its control devices at sixteen times the loads' current
+to keep its noise down (see Random jitter), and the ILFD, whose cells are
+half-width copies of the ring's, draws a little more than half the ring's
+power. The clkout buffer drives its 20 fF at 7.0 GHz with about
 0.1 mW, near C·V²·f (69 µW at 0.7 V).
 
 Doubled wire loads
 ------------------
 
-@@WIRESTEXT@@
+Nothing analog is drawn on ASAP7, so every row is run again with the wire
+load of every net doubled to 0.30 fF (``make wires``), which stands in for
+layout. Every row with a figure is met at both loads. The largest moves, as
+read from the two runs' bench logs, are these:
+
+* The ring loses 1.3 to 1.6 % of its top frequency (range_high), on band 31,
+  where no band capacitor is switched in and the wire is the largest share of
+  a node's load.
+* The detector's reset overlap widens by about a third (105 to 144 ps at
+  ss_hot, 72 to 94 ps at tt) and the divider's latency grows (69 to 92 ps at
+  ss_hot), so the static phase error grows by 1.4 ps at tt and 2.4 ps at
+  ss_hot, the model's agreement with the ss_hot settling run falls from 4.2 to
+  6.6 %, and the spur rises by 2.5 to 3.1 dB.
+* At ss_hot the band search keeps band 31 for 7.0 GHz instead of 30, which
+  gives a least divider margin of 28.3 % against 33.3 %, and at ff_cold it
+  keeps band 1 for 4.0 GHz instead of 0, so that corner's least margin rises
+  from 23.6 to 29.4 %.
+
+The table below is generated from the CI run of commit 130c56d and the run of
+the same commit with doubled loads.
+
 
 .. include:: wires.rst
 
@@ -523,9 +545,8 @@ Crossings
 Each block's shortest bench was run once, outside CI, at the crossings that
 the specification's ranges allow beside the sign-off corners, by
 ``make crossings`` (``benches/crossings.py``, which writes
-``doc/crossings.json``) with the schematic. The runs are of commit 5ffe20c;
-the record marks it dirty because a comment in the loop bench, which the
-crossings do not run, and review text were not yet committed.
+``doc/crossings.json``) with the schematic. The runs are of commit 4ece01d,
+with the pump bench's locked runs at their present charge tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +619,7 @@ crossings do not run, and review text were not yet committed.
      - −75.4
      - −74.7
      - −66.4
-     - −85.7
+     - −85.6
    * - ILFD locking range, lower and upper edge (model bench)
      - 12.4 %, 13.7 %
      - 12.8 %, 13.3 %
@@ -697,7 +718,13 @@ The tuning curves are every band at nine control voltages at tt, from
 
 .. image:: lock_tt.png
 
-@@LOCKTEXT@@
+The settling run at tt with seed mc1 (loop bench, commit 9a6f17f, the same
+bench and circuits as the CI run of 130c56d, whose figures it repeats) starts
+100 ps from lock with the detector, pump, filter and biases as transistors and
+the behavioural oscillator and dividers. The phase error falls through zero in
+about 50 ns, undershoots by 15 ps and settles to the −2.7 ps of the static
+phase error row, while vctrl carries the pump's ripple at 250 MHz
+(``python3 doc/plots.py --loop FOLDER/loop_mc1 lock``).
 
 Device models
 -------------

@@ -243,6 +243,9 @@ means no test or run of the project shows the case today.
        locking range and seeded pump added: 85.4 CPU-minutes and 14.9 minutes
        (spec rows 689 s, faults 172 s), on a machine that ran the oscillator
        bench at tt in 170 CPU seconds against 227 to 252 in the earlier runs.
+       Of commit 130c56d, with the logic's flow and its fault added: 35.1
+       CPU-minutes and 11.9 minutes (spec rows 380 s, faults 306 s), the
+       oscillator bench at tt taking 38 CPU seconds and the flow bench 467.
    * - B1
      - The bandwidth and margin rows use a matched pump, but seed mc1 moves the
        pump's current by +15 to +24 % at code 2, which gives 16.7 MHz at

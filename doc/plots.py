@@ -89,8 +89,12 @@ def tuning(path, out):
     figure.savefig(out)
 
 
+# the settling run's columns, as the loop bench writes them
+SETTLE_WAVES = ["refn", "fdivn", "vctrl", "up", "dn", "ref", "fdiv"]
+
+
 def lock(folder, out, vdd):
-    data = measure.read_wrdata(folder / "loop_settle" / "settle.txt", ["refn", "fdivn", "vctrl", "up", "dn"])
+    data = measure.read_wrdata(folder / "loop_settle" / "settle.txt", SETTLE_WAVES)
     reference = measure.edges(*data["refn"], vdd / 2, rising=False)
     feedback = measure.edges(*data["fdivn"], vdd / 2, rising=False)
     offsets = measure.phase_offsets(reference, feedback)

@@ -76,3 +76,33 @@ def test_truncated_file_fails(tmp_path):
         plots.read_tuning(path)
     with pytest.raises(FileNotFoundError):
         plots.read_tuning(tmp_path / "missing.json")
+
+
+def settle_file(tmp_path, waves):
+    """A settling run's settle.txt: falling edges of ref and fdiv every 4 ns, fdiv 10 ps late."""
+    time = [index * 0.25e-9 for index in range(161)]
+    def square(delay):
+        return [0.7 if ((moment - delay) % 4e-9) < 2e-9 else 0.0 for moment in time]
+    columns = {"refn": square(0.0), "fdivn": square(10e-12)}
+    folder = tmp_path / "loop_mc1" / "loop_settle"
+    folder.mkdir(parents=True)
+    lines = []
+    for index, moment in enumerate(time):
+        fields = []
+        for name in waves:
+            fields += [moment, columns.get(name, [0.35] * len(time))[index]]
+        lines.append(" ".join(f"{value:.9e}" for value in fields))
+    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+    return folder.parent
+
+
+def test_the_settling_plot_reads_the_loop_bench_columns(tmp_path):
+    folder = settle_file(tmp_path, plots.SETTLE_WAVES)
+    plots.lock(folder, tmp_path / "lock.png", 0.7)
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_a_settling_run_with_other_columns_fails(tmp_path):
+    folder = settle_file(tmp_path, plots.SETTLE_WAVES[:5])
+    with pytest.raises(Exception, match="columns"):
+        plots.lock(folder, tmp_path / "lock.png", 0.7)
