@@ -77,6 +77,10 @@ class Parameters:
     replica_pole: float         # Hz, vctrl to the ring's bias
     divider_latency: float      # s, ILFD edge to fdiv edge
     reference_hz: float = REFERENCE_HZ
+    # s, the lag (up) and lead (down) of fdiv beyond which the lock window samples its output set;
+    # None where the run measured no window
+    window_up: float | None = None
+    window_down: float | None = None
     sources: dict = field(default_factory=dict)
 
     @property
