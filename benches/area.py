@@ -278,7 +278,8 @@ def largest(blocks, key):
 
 NAMES = {"bias": "bias", "replica": "replica bias", "vco": "oscillator", "clkout": "output buffer",
          "ilfd": "ILFD", "ilfd_buffer": "ILFD buffer", "pdiv": "TSPC divider and count tap",
-         "pfd": "detector", "cp": "charge pump and its buffer", "lf": "filter and its preset switch"}
+         "pfd": "detector", "cp": "charge pump and its buffer", "lf": "filter and its preset switch",
+         "window": "lock window"}
 
 COLUMNS = [("Block", None), ("Devices", "{:d}"), ("Fins", "{:.0f}"), ("Active (µm²)", "{:.1f}"),
            ("With allowance (µm²)", "{:.1f}"), ("As gate stacks (µm²)", "{:.1f}"),

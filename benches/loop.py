@@ -115,6 +115,12 @@ WHOLE_PROCESS_STEP = {"ff": 3.5e-12}
 STEADY_SPAN = 2e-9
 STEADY_LIMIT = 5e-4
 
+# The lock window's flops are read a quarter cycle after each reference edge, long after the
+# detector's event has clocked them (0.25 ns at ss_hot), with each output within a tenth of
+# the supply of a rail.
+WINDOW_READ = REFERENCE / 4
+WINDOW_SETTLED = 0.1
+
 # supply by block
 TOP = measurements.TOP
 TOP_NAME = "hurtleclk"
@@ -454,8 +460,8 @@ def main_deck(ctx, band, initial, reference, stop, title, release=RELEASE, saved
 
     if reference is None:
         reference = ["Vref ref_source 0 0", "Vpfd_en pfd_en 0 0"]
-    ports = ("ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 "
-             "p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd 0")
+    ports = ("ref clkout fdiv cnt_tap win_up win_dn en band0 band1 band2 band3 band4 trim0 trim1 "
+             "trim2 trim3 p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd 0")
     currents = " ".join(f"i(v.xtop.vdd_{block})" for block in supply_blocks())
     return "\n".join([
         ctx.preamble(title, {TOP_NAME: split_top(ctx)}).rstrip("\n"),
@@ -474,7 +480,7 @@ def main_deck(ctx, band, initial, reference, stop, title, release=RELEASE, saved
         ".control",
         f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}",
         "wrdata whole.txt v(xtop.xpfd.refn) v(xtop.xpfd.fdivn) v(xtop.vctrl) "
-        f"v(xtop.ph0)-v(xtop.ph3) i(vdd) {currents}",
+        f"v(xtop.ph0)-v(xtop.ph3) v(win_up) v(win_dn) i(vdd) {currents}",
         *final_lines(saved),
         ".endc",
         ".end",
@@ -684,11 +690,13 @@ def initial_lines(ctx, state):
 
 
 def logic_idle(ctx):
-    """Detector idle and divider in reset, one state of every latch."""
+    """Detector idle, divider in reset and lock window at rest, one state of every latch."""
     held = {f"xtop.xpfd.{node}": ctx.vdd for node in ("upx", "dnx", "ulatch", "dlatch")}
     held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
     held.update({"xtop.xpdiv.resync": ctx.vdd, "xtop.xpdiv.reset": ctx.vdd, "fdiv": 0.0, "cnt_tap": 0.0})
     held.update({f"xtop.xpdiv.{node}": 0.0 for node in ("out0", "out1", "out2", "mod0", "mod1", "mod2")})
+    held.update({f"xtop.xwindow.{node}": value for node, value in measurements.window_rest(ctx.vdd).items()})
+    held.update({"win_up": 0.0, "win_dn": 0.0})
     return held
 
 
@@ -705,7 +713,7 @@ def continued_lines(ctx, final, vctrl):
     return _continued(".ic", dict(sorted(held.items())))
 
 
-WHOLE = ["refn", "fdivn", "vctrl", "ring", "supply"]
+WHOLE = ["refn", "fdivn", "vctrl", "ring", "win_up", "win_dn", "supply"]
 
 
 def probe_run(ctx, band, vctrl, name):
@@ -754,13 +762,30 @@ def captured_reference(ctx, offset):
         ".ic v(seen)=0 v(elapsed)=0"]
 
 
+def window_levels(data, edges, vdd):
+    """win_up and win_dn (0 or 1) read WINDOW_READ after each edge, as two integer arrays."""
+    levels = {}
+    for name in ("win_up", "win_dn"):
+        time, value = data[name]
+        reads = np.asarray(edges, dtype=float) + WINDOW_READ
+        if reads.size == 0 or reads[0] < time[0] or reads[-1] > time[-1]:
+            raise LoopError(f"{name}: a read at edge + {WINDOW_READ * 1e9:.1f} ns falls outside the run")
+        read = np.interp(reads, time, value)
+        between = (read > WINDOW_SETTLED * vdd) & (read < (1 - WINDOW_SETTLED) * vdd)
+        if np.any(between):
+            first = int(np.argmax(between))
+            raise LoopError(f"{name} at {read[first]:.3f} V after reference edge {first}, between the rails")
+        levels[name] = (read > vdd / 2).astype(int)
+    return levels["win_up"], levels["win_dn"]
+
+
 def locked_run(ctx, band, initial, offset):
     """The whole deck in lock from the initial lines given, its first feedback edge `offset`
     after its reference edge: CYCLES counted reference cycles and one more edge that leads
     by SIGN_OFFSET."""
     threshold = ctx.vdd / 2
     name = "loop_locked"
-    stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY
+    stop = RELEASE + FIRST_FEEDBACK_BOUND + (CYCLES + 1) * REFERENCE + 2 * KICK_DELAY + WINDOW_READ
     deck = main_deck(ctx, band, initial, captured_reference(ctx, offset), stop, "loop whole deck, in lock")
     ctx.run(deck, name, stop * 1e9)
     data = measure.read_wrdata(ctx.folder / name / "whole.txt", whole_waves())
@@ -783,6 +808,7 @@ def locked_run(ctx, band, initial, offset):
         return float(np.interp(edge + KICK_DELAY, time, control) - np.interp(edge - KICK_DELAY, time, control))
 
     cycled = feedback[feedback < counted[-1] + REFERENCE / 2]
+    window_up, window_down = window_levels(data, reference, ctx.vdd)
     window = (counted[-LAST_CYCLES - 1], counted[-1])
     power = measure.supply_power(*data["supply"], ctx.vdd, *window)
     return {"offsets": measure.phase_offsets(reference, feedback),
@@ -792,6 +818,7 @@ def locked_run(ctx, band, initial, offset):
             "correction": step_across(lead_edge) - step_across(counted[-1]),
             "held_drift": float(np.interp(counted[0] - ENABLE_LEAD, time, control) - control[0]),
             "power": power,
+            "window_up": window_up, "window_down": window_down,
             "block_power": block_power(data, supply_blocks(), ctx.vdd, *window, power)}
 
 
@@ -1050,6 +1077,12 @@ def run(ctx):
           f"steady {int(steady)}; vctrl moved {result['held_drift'] * 1e3:+.3f} mV before the detector's release")
     print("  transistor run, offsets (ps): " + " ".join(f"{value * 1e12:.1f}" for value in result["offsets"])
           + f" (the last with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier)")
+    for side, key in (("up", "window_up"), ("down", "window_down")):
+        print(f"  transistor run, lock window {side}: " + " ".join(str(int(bit)) for bit in result[key])
+              + f" (the last with the reference {SIGN_OFFSET * 1e12:.0f} ps earlier)")
+    shown = bool(result["window_up"][CYCLES] or result["window_down"][CYCLES])
+    print(f"  transistor run: the reference {SIGN_OFFSET * 1e12:.0f} ps earlier lengthens up, the lag side, "
+          f"and {'shows' if shown else 'does not show'} in the window's samples")
     print("  transistor run, ring cycles per feedback cycle: " + " ".join(str(int(c)) for c in result["cycles"]))
     print("  transistor run, feedback edges per reference edge: "
           + " ".join(str(int(c)) for c in result["feedback_per_cycle"]))
@@ -1075,13 +1108,16 @@ def loop_figures(runs, seeds, whole):
     """The bench's rows from the settling runs {seed: figures} and the whole deck's run.
 
     Locked needs every settling run locked and the whole deck steady before release, with
-    RATIO ring cycles a feedback cycle, one feedback edge a reference edge and the right
-    sign of correction. The static phase error is the largest magnitude of the settling
+    RATIO ring cycles a feedback cycle, one feedback edge a reference edge, the right sign
+    of correction and the lock window clear on both sides over its last LAST_CYCLES counted
+    cycles. The static phase error is the largest magnitude of the settling
     runs' settled cycles and the whole deck's last LAST_CYCLES.
     """
     rows = combined(runs, seeds)
     counts_right = bool(np.all(whole["cycles"] == RATIO)) and bool(np.all(whole["feedback_per_cycle"] == 1))
-    locked = rows["locked"] and bool(whole["steady"]) and counts_right and whole["correction"] > 0
+    settled = slice(CYCLES - LAST_CYCLES, CYCLES)
+    clear = not (np.any(whole["window_up"][settled]) or np.any(whole["window_down"][settled]))
+    locked = rows["locked"] and bool(whole["steady"]) and counts_right and clear and whole["correction"] > 0
     whole_worst = measure.worst_magnitude(whole["offsets"][CYCLES - LAST_CYCLES:CYCLES])
     static = measure.worst_magnitude([rows["worst"], whole_worst])
     return {"locked": 1.0 if locked else 0.0,

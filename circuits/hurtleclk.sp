@@ -1,5 +1,5 @@
 * hurtleclk top: PLL core, 4.0 to 7.0 GHz from 250 MHz
-.subckt hurtleclk ref clkout fdiv cnt_tap en band0 band1 band2 band3 band4
+.subckt hurtleclk ref clkout fdiv cnt_tap win_up win_dn en band0 band1 band2 band3 band4
 + trim0 trim1 trim2 trim3 p0 p1 p2 icp0 icp1 inj_en preset div_rst pfd_en vdd vss
 
 * references
@@ -20,6 +20,9 @@ Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd vss pdiv
 Xpfd ref fdiv pfd_en up upb dn dnb vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd vss cp
 Xlf vctrl vbuf preset vdd vss lf r1=630 c1=215p c2=7.1p   $ 6.6 MHz crossover at 19.1 GHz/V, 100 uA
+
+* lock window, read by the logic once a reference cycle
+Xwindow up dn win_up win_dn vdd vss lock_window
 
 * wire loads
 Cw_icp_ref icp_ref vss {cwire*cscale}
@@ -46,4 +49,6 @@ Cw_upb upb vss {cwire*cscale}
 Cw_dn dn vss {cwire*cscale}
 Cw_dnb dnb vss {cwire*cscale}
 Cw_vbuf vbuf vss {cwire*cscale}
+Cw_win_up win_up vss {cwire*cscale}
+Cw_win_dn win_dn vss {cwire*cscale}
 .ends hurtleclk

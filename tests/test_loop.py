@@ -37,12 +37,16 @@ def settled(locked=True, worst=-2e-12, model_error=3.0):
     return {"locked": locked, "worst": worst, "model_error": model_error}
 
 
-def whole_run(worst=1e-12, steady=True, correction=2e-4):
+def whole_run(worst=1e-12, steady=True, correction=2e-4, window_up=(), window_down=()):
     offsets = np.zeros(loop.CYCLES + 1)
     offsets[loop.CYCLES - 1] = worst
     offsets[loop.CYCLES] = 20e-12
+    samples = {}
+    for key, cycles in (("window_up", window_up), ("window_down", window_down)):
+        samples[key] = np.zeros(loop.CYCLES + 1, dtype=int)
+        samples[key][list(cycles)] = 1
     return {"cycles": np.full(loop.CYCLES, loop.RATIO), "feedback_per_cycle": np.ones(loop.CYCLES),
-            "correction": correction, "steady": steady, "offsets": offsets, "power": 4.4e-3}
+            "correction": correction, "steady": steady, "offsets": offsets, "power": 4.4e-3, **samples}
 
 
 def test_worst_run_picked_in_both_orders():
@@ -75,6 +79,53 @@ def test_one_unlocked_run_makes_the_row_zero():
     runs = {name: settled() for name in SEEDS}
     assert loop.loop_figures(runs, SEEDS, whole_run(steady=False))["locked"] == 0.0
     assert loop.loop_figures(runs, SEEDS, whole_run(correction=-1e-4))["locked"] == 0.0
+
+
+def test_a_set_window_sample_in_the_last_cycles_unlocks_the_whole_deck():
+    runs = {name: settled() for name in SEEDS}
+    last = loop.CYCLES - 1
+    first_kept = loop.CYCLES - loop.LAST_CYCLES
+    for side in ("window_up", "window_down"):
+        for cycle, locked in ((last, 0.0), (first_kept, 0.0), (first_kept - 1, 1.0), (loop.CYCLES, 1.0)):
+            whole = whole_run(**{side: [cycle]})
+            assert loop.loop_figures(runs, SEEDS, whole)["locked"] == locked, (side, cycle)
+
+
+def window_waves(up, down, vdd=0.7):
+    """win_up and win_dn as steps: each level held from one reference edge (4 ns apart, the
+    first at 5 ns) to the next, switching 0.2 ns after the edge."""
+    time = np.linspace(0.0, 5e-9 + 4e-9 * len(up), 4001)
+    edges = 5e-9 + 4e-9 * np.arange(len(up))
+    data = {}
+    for name, levels in (("win_up", up), ("win_dn", down)):
+        index = np.searchsorted(edges + 0.2e-9, time, side="right") - 1
+        value = np.where(index >= 0, np.asarray(levels)[np.clip(index, 0, None)] * vdd, 0.0)
+        data[name] = (time, value)
+    return data, edges
+
+
+def test_window_levels_read_each_cycle_on_its_own_side():
+    up, down = [0, 0, 1, 0, 1], [1, 0, 0, 0, 0]
+    data, edges = window_waves(up, down)
+    read_up, read_down = loop.window_levels(data, edges, 0.7)
+    assert list(read_up) == up and list(read_down) == down
+    swapped, _ = window_waves(down, up)
+    read_up, read_down = loop.window_levels(swapped, edges, 0.7)
+    assert list(read_up) == down and list(read_down) == up
+
+
+def test_window_levels_refuse_a_read_beyond_the_run_or_between_rails():
+    data, edges = window_waves([0, 1, 0], [0, 0, 0])
+    with pytest.raises(loop.LoopError):
+        loop.window_levels(data, np.append(edges, edges[-1] + 4e-9), 0.7)
+    with pytest.raises(loop.LoopError):
+        loop.window_levels(data, [], 0.7)
+    time, value = data["win_up"]
+    data["win_up"] = (time, np.where(value > 0, 0.35, value))
+    with pytest.raises(loop.LoopError):
+        loop.window_levels(data, edges, 0.7)
+    with pytest.raises(KeyError):
+        loop.window_levels({"win_up": data["win_dn"]}, edges, 0.7)
 
 
 def test_missing_run_figures_fail():
@@ -378,16 +429,18 @@ def test_split_refuses_text_without_the_top():
         loop.split_supply(".subckt hurtleclk in out vdd vss\nRleak out vdd 1meg\n.ends\n")
 
 
-def test_the_top_splits_into_its_ten_blocks():
+def test_the_top_splits_into_its_eleven_blocks():
     assert loop.supply_blocks() == ["bias", "replica", "vco", "clkout", "ilfd", "ilfd_buffer",
-                                    "pdiv", "pfd", "cp", "lf"]
+                                    "pdiv", "pfd", "cp", "lf", "window"]
 
 
 def test_main_deck_includes_the_split_top_and_writes_each_current(tmp_path):
     deck = loop.main_deck(Deck(tmp_path), 26, [], None, 5e-9, "locked")
     assert f".include {tmp_path / loop.SPLIT_TOP}" in deck
     assert "i(vdd) i(v.xtop.vdd_bias) i(v.xtop.vdd_replica)" in deck
-    assert deck.count("i(v.xtop.vdd_") == 10
+    assert deck.count("i(v.xtop.vdd_") == 11
+    assert "Xtop ref clkout fdiv cnt_tap win_up win_dn en band0" in deck
+    assert "v(win_up) v(win_dn) i(vdd)" in deck
     written = (tmp_path / loop.SPLIT_TOP).read_text()
     assert "Xvco vbn vbp band0 band1 band2 band3 band4 ph0 ph1 ph2 ph3 ph4 ph5 vdd_vco vss vco" in written
     assert "Vdd_lf vdd_lf vdd 0" in written
