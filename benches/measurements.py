@@ -1065,48 +1065,36 @@ def measure_detector(ctx):
 
 # The window's edges are found by bisection on the detector and pump of the detector deck
 # with the window on up and dn. Every event runs alone from the operating point, because the
-# chain's delay depends on how long it has rested: at ss_hot it was 158.0 ps for an edge
-# after the operating point, 155.6 ps with edges 1 ns apart and 151.5 ps with 0.3 ns between
-# one event's last edge and the next one's first. A rested chain is nearest the loop's 4 ns.
+# chain's delay depends on how long it has rested. On a chain of seven HB2xp67 at ss_hot it
+# was 158.0 ps for an edge after the operating point, 155.6 ps with edges 1 ns apart and
+# 151.5 ps with 0.3 ns from one event's last edge to the next one's first. A rested chain is
+# the nearest to the loop's 4 ns cycle.
 WINDOW_WIDEST = 64e-12
 WINDOW_RESOLUTION = 1e-12
 WINDOW_RELEASE = 15e-12
 WINDOW_FIRST = 60e-12
-WINDOW_GAP = 0.3e-9
 WINDOW_HIGH = 0.15e-9
-WINDOW_READ = 20e-12
-WINDOW_TAIL = 0.3e-9
+
+# outputs read after they settle, by 0.32 ns at ss_hot
+WINDOW_READ = 0.34e-9
+WINDOW_STOP = 0.36e-9
 WINDOW_WAVES = ["up_v", "down_v", "sample_v", "win_up_v", "win_down_v"]
 
-# A 2 ps step put each edge where a 1 ps step did, at 1 ps resolution (tt), for 60 % of the
-# CPU; at 3 ps the lag edge moved by 1 ps.
+# At tt a 2 ps step put the lag edge in the same 1 ps bracket as a 1 ps step (a train of
+# events on the seven-stage chain), for 60 % of the CPU; at 3 ps it moved by 1 ps.
 WINDOW_STEP = 2e-12
 
 # outputs within this share of a rail at the read
 WINDOW_SETTLED = 0.1
 
 
-def window_events(offsets):
-    """Rising edges of the reference and fdiv for each offset (fdiv minus reference, s),
-    each event's (earliest edge, read time) and the stop time.
-
-    Each event's earliest edge comes WINDOW_GAP after the latest edge of the one before,
-    and its samples are read WINDOW_READ before the next one starts; the run stops
-    WINDOW_TAIL after the last event's earliest edge.
-    """
-    if not offsets:
-        raise ValueError("no events")
-    ref, fdiv, starts = [], [], []
-    start = WINDOW_FIRST
-    for offset in offsets:
-        if not (math.isfinite(offset) and abs(offset) < WINDOW_GAP):
-            raise ValueError(f"offset {offset!r} s")
-        starts.append(start)
-        ref.append(start - min(0.0, offset))
-        fdiv.append(ref[-1] + offset)
-        start = max(ref[-1], fdiv[-1]) + WINDOW_GAP
-    ends = starts[1:] + [starts[-1] + WINDOW_TAIL]
-    return ref, fdiv, [(begin, end - WINDOW_READ) for begin, end in zip(starts, ends)], ends[-1]
+def window_events(offset):
+    """Rising edges of the reference and fdiv for one offset (fdiv minus reference, s, at most
+    WINDOW_WIDEST either way), the event's (earliest edge, read time) and the stop time."""
+    if not (math.isfinite(offset) and abs(offset) <= WINDOW_WIDEST):
+        raise ValueError(f"offset {offset!r} s")
+    ref = WINDOW_FIRST - min(0.0, offset)
+    return [ref], [ref + offset], (WINDOW_FIRST, WINDOW_READ), WINDOW_STOP
 
 
 WINDOW_SOURCED = ("vdd", "ref_source", "fdiv_source", "en_source", "icp0", "icp1", "vctrl")
@@ -1163,8 +1151,8 @@ def window_deck(ctx, ref, fdiv, stop, guess=None):
     lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf", "win_up", "win_dn"])
     # At ff_cold Newton found no operating point with the window free, with 1 Gohm or 1 Tohm
-    # shunts, even from the printed operating point, and each failed attempt cost 36 s. Its
-    # rest state held by .ic serves.
+    # shunts, even from a printed operating point, and each failed attempt took 36 s. The
+    # window held at its rest state by .ic serves at every corner.
     held = {f"xwindow.{node}": value for node, value in window_rest(ctx.vdd).items()}
     lines += [""] + _node_lines(".ic", held)
     if guess:
@@ -1269,8 +1257,8 @@ def window_name(offset):
 
 def measure_window(ctx):
     """The lock window's lag (up) and lead (down) edges and its delay, schematic."""
-    # The operating point is the same for every run, and from scratch it costs more than a
-    # run's transient (2000 Newton iterations, tt), so it is found once and starts the others.
+    # The operating point is the same for every run and costs as much as one run's transient
+    # (2 s at tt, 4 s at ff_cold), so it is found once and starts the others.
     operating = "model_lock_window_op"
     guess = ctx.run(window_deck(ctx, [], [], None), operating)
     if "xwindow.sample" not in guess or "up" not in guess:
@@ -1280,8 +1268,8 @@ def measure_window(ctx):
     def probe(offsets):
         jobs = []
         for offset in offsets:
-            ref, fdiv, events, stop = window_events([offset])
-            jobs.append((window_deck(ctx, ref, fdiv, stop, guess), window_name(offset), stop * 1e9, events))
+            ref, fdiv, event, stop = window_events(offset)
+            jobs.append((window_deck(ctx, ref, fdiv, stop, guess), window_name(offset), stop * 1e9, [event]))
         ctx.run_many([job[:3] for job in jobs])
         names.extend(job[1] for job in jobs)
         return [window_samples(read_columns(ctx.folder / name / "window.txt", WINDOW_WAVES), events,

@@ -321,17 +321,15 @@ def test_window_edges_refuse_an_unbracketed_window_or_a_short_answer(probe):
 
 def test_window_events_place_leads_on_fdiv_and_lags_on_the_reference():
     first = measurements.WINDOW_FIRST
-    ref, fdiv, events, stop = measurements.window_events([-30e-12])
+    ref, fdiv, event, stop = measurements.window_events(-30e-12)
     assert fdiv == pytest.approx([first]) and ref == pytest.approx([first + 30e-12])
-    assert events[0][0] == pytest.approx(first)
-    assert stop == pytest.approx(first + measurements.WINDOW_TAIL)
-    ref, fdiv, events, stop = measurements.window_events([0.0, 30e-12])
-    assert ref == pytest.approx([first, first + measurements.WINDOW_GAP])
-    assert fdiv[1] - ref[1] == pytest.approx(30e-12)
-    assert events[0][1] == pytest.approx(ref[1] - measurements.WINDOW_READ)
-    for offsets in ([], [float("nan")], [1e-9]):
+    ref, fdiv, event, stop = measurements.window_events(45e-12)
+    assert ref == pytest.approx([first]) and fdiv == pytest.approx([first + 45e-12])
+    assert event == pytest.approx((first, measurements.WINDOW_READ))
+    assert first < event[1] < stop
+    for offset in (float("nan"), 1e-9, -1e-9):
         with pytest.raises(ValueError):
-            measurements.window_events(offsets)
+            measurements.window_events(offset)
 
 
 def test_window_names():
