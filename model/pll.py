@@ -142,6 +142,9 @@ class Cycle:
     up_time: float = 0.0             # s the up latch was set within the span
     down_time: float = 0.0           # s the down latch was set within the span
     charge: float = 0.0              # pump charge into vctrl over the span, leakage included, C
+    # The lock window's samples that fall in the span, (time, level) each; None without a window
+    win_up: tuple[tuple[float, bool], ...] | None = None
+    win_dn: tuple[tuple[float, bool], ...] | None = None
 
 
 # ILFD
@@ -351,6 +354,11 @@ class Loop:
     events the pump current is constant, so R1, C1 and C2 are updated exactly; the
     oscillator's phase is integrated over f(v_pole, band) with the pole.
 
+    With window_up and window_down set, the lock window samples the latches: when one latch
+    sets with both clear at t0, up is read at t0 + reset_pulse + window_up and down at
+    t0 + reset_pulse + window_down. A sample may fall in a later span, so the latches' recent
+    history is kept until every sample due has been read.
+
     The ILFD's phase advances at its own rate times the oscillator's (one half while
     locked), so it stays continuous when the lock state changes. The divider counts ILFD
     phases: next_trigger holds the ILFD edge that launches the next fdiv edge.
@@ -384,6 +392,9 @@ class Loop:
         self.divider_held = True
         self.next_trigger = None
         self.pending = []
+        self.window = None if parameters.window_up is None else (parameters.window_up, parameters.window_down)
+        self.latches = [(time, False, False)]
+        self.due = []
 
     def disturb(self, **changes):
         self.disturbance = replace(self.disturbance, **changes)
@@ -417,11 +428,14 @@ class Loop:
         self.pending = []
         self.up = self.down = False
         self.clear_at = None
+        self.latches = [(self.time + edge, False, False)]
+        self.due = []
         if offset >= 0:
             self.pending.append(self.time + offset)
             return
         if controls.pfd_en:
             self.down = True
+            self._note(self.time + offset, True)
         setting = _Setting(law=law, rate=rate, divide=8 + controls.p, pump=0.5 + 0.25 * controls.icp,
                            preset=controls.preset)
         current = parameters.pump.leakage - self.down * setting.pump * parameters.pump.down
@@ -450,12 +464,15 @@ class Loop:
 
         # Reference edge
         if not controls.pfd_en:
-            self.up = self.down = False
-            self.clear_at = None
+            if self.up or self.down:
+                self.up = self.down = False
+                self.clear_at = None
+                self._note(start, False)
         elif not self.up:
             self.up = True
             if self.down and self.clear_at is None:
                 self.clear_at = start + parameters.reset_pulse
+            self._note(start, not self.down)
 
         fdiv, taps = [], []
         up_time = down_time = charge = 0.0
@@ -464,6 +481,7 @@ class Loop:
         while True:
             if self.clear_at is not None and self.clear_at <= now:
                 self.up = self.down = False
+                self._note(self.clear_at, False)
                 self.clear_at = None
             while self.pending and self.pending[0] <= now and self.pending[0] < end:
                 edge = self.pending.pop(0)
@@ -472,6 +490,7 @@ class Loop:
                     self.down = True
                     if self.up and self.clear_at is None:
                         self.clear_at = edge + parameters.reset_pulse
+                    self._note(edge, not self.up)
             if now >= end:
                 break
 
@@ -494,12 +513,44 @@ class Loop:
             phase_error = fdiv[-1] - start
             if phase_error >= (end - start) / 2:
                 phase_error = fdiv[-1] - end
+        win_up, win_dn = self._samples(end)
         return Cycle(start=start, fdiv=tuple(fdiv), cnt_tap=tuple(taps), vctrl=self.v_ctrl,
                      frequency=setting.law.at(self.v_osc), ilfd_locked=locked,
-                     phase_error=phase_error, up_time=up_time, down_time=down_time, charge=charge)
+                     phase_error=phase_error, up_time=up_time, down_time=down_time, charge=charge,
+                     win_up=win_up, win_dn=win_dn)
 
     def run(self, controls, cycles):
         return [self.cycle(controls) for _ in range(cycles)]
+
+    def _note(self, time, was_clear):
+        """Logs the latches as they are from time on; a latch set from both clear schedules
+        the window's two samples."""
+        if self.window is None:
+            return
+        self.latches.append((time, self.up, self.down))
+        if was_clear and (self.up or self.down):
+            reset = self.parameters.reset_pulse
+            self.due.append((time + reset + self.window[0], 0))
+            self.due.append((time + reset + self.window[1], 1))
+            self.due.sort()
+
+    def _samples(self, end):
+        """The window's samples due before end, as (up, down) tuples of (time, level)."""
+        if self.window is None:
+            return None, None
+        found = ([], [])
+        times = [entry[0] for entry in self.latches]
+        while self.due and self.due[0][0] < end:
+            time, latch = self.due.pop(0)
+            # A latch that changes exactly at the sample is read after the change
+            index = bisect.bisect_right(times, time) - 1
+            found[latch].append((time, bool(self.latches[index][1 + latch])))
+
+        # Only the history that a later sample can still read is kept
+        oldest = self.due[0][0] if self.due else end
+        keep = max(bisect.bisect_right(times, oldest) - 1, 0)
+        del self.latches[:keep]
+        return tuple(found[0]), tuple(found[1])
 
     def _segment(self, start, stop, setting, current, taps):
         """Advance from start towards stop with a constant pump current; return the time reached.
@@ -637,6 +688,11 @@ def _check_parameters(parameters):
             raise ValueError(f"{name} must be zero or positive, not {value!r}")
     if not math.isfinite(parameters.pump.leakage) or not math.isfinite(parameters.ilfd.trim_step):
         raise ValueError("pump leakage and ILFD trim step must be finite")
+    edges = (parameters.window_up, parameters.window_down)
+    if edges != (None, None):
+        for name, value in zip(("window_up", "window_down"), edges):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 < value < 1 / parameters.reference_hz):
+                raise ValueError(f"{name} must be a time within a reference period, not {value!r}")
 
 
 def _check_controls(controls):

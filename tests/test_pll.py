@@ -339,6 +339,90 @@ def test_leakage_flows_with_detector_disabled():
     assert cycle.vctrl < start[1]
 
 
+# lock window
+
+def window_cycle(offset, up=35e-12, down=45e-12):
+    """The first cycle after fdiv is placed offset from the reference edge, with the window's
+    edges up and down and a reset pulse of 30 ps."""
+    parameters = make(window_up=up, window_down=down)
+    _, _, cycle = detector_cycle(parameters, offset)
+    return cycle
+
+
+def levels(samples):
+    return [level for _, level in samples]
+
+
+@pytest.mark.parametrize("lag, expected", [(36e-12, True), (34e-12, False)])
+def test_window_lag_either_side_of_the_up_edge(lag, expected):
+    # up is read at 30 + 35 ps and clears 30 ps after fdiv; down, read at 75 ps, has cleared
+    cycle = window_cycle(lag)
+    assert cycle.win_up == ((pytest.approx(65e-12, abs=1e-18), expected),)
+    assert cycle.win_dn == ((pytest.approx(75e-12, abs=1e-18), False),)
+
+
+@pytest.mark.parametrize("lead, expected", [(36e-12, True), (34e-12, False)])
+def test_window_lead_either_side_of_the_down_edge(lead, expected):
+    # fdiv at -lead sets down, read 30 + 35 ps later; it clears 30 ps after the reference edge
+    cycle = window_cycle(-lead, up=45e-12, down=35e-12)
+    assert levels(cycle.win_dn) == [expected] and levels(cycle.win_up) == [False]
+    assert cycle.win_dn[0][0] == pytest.approx(65e-12 - lead, abs=1e-18)
+    assert cycle.win_up[0][0] == pytest.approx(75e-12 - lead, abs=1e-18)
+
+
+def test_window_edges_not_swapped():
+    # A lag of 40 ps is beyond the up edge (35 ps) and inside the down edge (45 ps)
+    cycle = window_cycle(40e-12)
+    assert levels(cycle.win_up) == [True] and levels(cycle.win_dn) == [False]
+    cycle = window_cycle(40e-12, up=45e-12, down=35e-12)
+    assert levels(cycle.win_up) == [False] and levels(cycle.win_dn) == [True]
+
+
+def test_window_trailing_latch_held_by_the_reset_pulse():
+    # With equal edges a lag of 36 ps also leaves down set at its read, 6 ps after fdiv
+    cycle = window_cycle(36e-12, up=35e-12, down=35e-12)
+    assert levels(cycle.win_up) == [True] and levels(cycle.win_dn) == [True]
+    cycle = window_cycle(70e-12, up=35e-12, down=35e-12)
+    assert levels(cycle.win_up) == [True] and levels(cycle.win_dn) == [False]
+
+
+def test_window_sample_in_the_next_span():
+    # fdiv every 3940 ps from 10 ps: the second edge leads the next reference edge by 50 ps,
+    # so down sets at 3950 ps and is read at 4025 ps, in the next span
+    parameters = make(window_up=35e-12, window_down=45e-12)
+    loop = Loop(parameters, disturbance=Disturbance(railed_hz=28 / 3940e-12), vctrl=0.35)
+    loop.place_feedback(10e-12, RUNNING)
+    first = loop.cycle(RUNNING)
+    second = loop.cycle(RUNNING)
+    assert first.fdiv == (pytest.approx(10e-12, abs=1e-18), pytest.approx(3950e-12, abs=1e-18))
+    assert [time for time, _ in first.win_up + first.win_dn] == pytest.approx([65e-12, 75e-12], abs=1e-18)
+    assert second.win_dn[0] == (pytest.approx(4025e-12, abs=1e-18), True)
+    assert second.win_up[0] == (pytest.approx(4015e-12, abs=1e-18), True)
+
+
+def test_window_idle_without_detector():
+    parameters = make(window_up=35e-12, window_down=45e-12)
+    _, _, cycle = detector_cycle(parameters, 50e-12, replace(RUNNING, pfd_en=False))
+    assert cycle.win_up == () and cycle.win_dn == ()
+
+
+def test_no_window_gives_no_samples():
+    cycle = window_cycle(40e-12, up=None, down=None)
+    assert cycle.win_up is None and cycle.win_dn is None
+
+
+@pytest.mark.parametrize("up, down", [(35e-12, None), (None, 35e-12), (-1e-12, 35e-12), (35e-12, 4e-9),
+                                      (float("nan"), 35e-12), ("35e-12", 35e-12)])
+def test_garbled_window_raises(up, down):
+    with pytest.raises(ValueError):
+        Loop(make(window_up=up, window_down=down))
+
+
+def test_window_survives_json():
+    parameters = make(window_up=35e-12, window_down=45e-12)
+    assert Parameters.from_json(parameters.to_json()) == parameters
+
+
 # step response
 
 def test_step_response_settles_like_linear_view():
