@@ -23,7 +23,9 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set data_inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*]}]
+set window_inputs [get_ports {win_up win_dn}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $window_inputs
 set_load 4 [all_outputs]
 
 # port budgets against the reference's mean arrival at the registers
@@ -44,6 +46,10 @@ foreach {from to bound} [list \
   set_max_delay $bound -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
   set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }
+
+# The lock window's flops are clocked by the detector's edges, not by the reference, and
+# their outputs enter a two-flop synchroniser, so they are asynchronous and left untimed.
+set_false_path -from $window_inputs
 
 # The reset's release reaches the cnt_tap and fdiv reset synchronisers within one reference
 # cycle, including its input delay, and the synchronisers take it from there.

@@ -1,13 +1,16 @@
 // Calibration and lock control of the hurtleclk PLL, clocked by the reference.
 // The sequencer powers the loop up, trims the ILFD and picks the band from cnt_tap counts,
 // then closes the loop and watches lock_detect. count crosses from cnt_tap and the lock
-// detector's count from fdiv as buses that are still when read, so both are false paths.
+// detector's count from fdiv as buses that are still when read, and win_up and win_dn come
+// from the lock window's flops and are synchronised in lock_detect.
 
 module hurtleclk_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        fdiv,
     input  logic        cnt_tap,
+    input  logic        win_up,
+    input  logic        win_dn,
 
     // APB3
     input  logic        psel,
@@ -48,6 +51,8 @@ module hurtleclk_ctrl (
     logic       trim_force;
     logic [3:0] state_code;
     logic       lost;
+    logic       timed_out;
+    logic       window_clean;
     logic       window_active;
     logic       detect_enable;
     logic [9:0] count;
@@ -80,6 +85,8 @@ module hurtleclk_ctrl (
         .state_code    (state_code),
         .locked        (locked),
         .lost          (lost),
+        .timed_out     (timed_out),
+        .window_clean  (window_clean),
         .cal_fail      (cal_fail),
         .band          (band),
         .trim          (trim),
@@ -105,6 +112,7 @@ module hurtleclk_ctrl (
         .lost          (lost),
         .window_active (window_active),
         .detect_enable (detect_enable),
+        .timed_out     (timed_out),
         .en            (en),
         .band          (band),
         .trim          (trim),
@@ -131,8 +139,11 @@ module hurtleclk_ctrl (
         .rst_n      (rst_n),
         .enable     (detect_enable),
         .fdiv       (fdiv),
+        .win_up     (win_up),
+        .win_dn     (win_dn),
         .locked     (locked),
         .lost       (lost),
+        .clean      (window_clean),
         .last_count (detect_count)
     );
 

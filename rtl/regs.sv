@@ -1,7 +1,8 @@
 // APB3 register block in the reference domain, with no wait states.
 // A CTRL write whose channel is above 6 is refused whole: CTRL keeps its value, the access
-// ends with PSLVERR and STATUS.channel_error is set until written with 1. lock_lost is sticky
-// in the same way and drives the interrupt with cal_fail through the INT enables.
+// ends with PSLVERR and STATUS.channel_error is set until written with 1. lock_lost and
+// acquire_timeout are sticky in the same way, and lock_lost drives the interrupt with cal_fail
+// through the INT enables.
 
 module regs (
     input  logic        clk,
@@ -35,6 +36,8 @@ module regs (
     input  logic [3:0]  state_code,
     input  logic        locked,
     input  logic        lost,
+    input  logic        timed_out,
+    input  logic        window_clean,
     input  logic        cal_fail,
     input  logic [4:0]  band,
     input  logic [3:0]  trim,
@@ -67,6 +70,7 @@ module regs (
 
     // writes
     logic lock_lost;
+    logic acquire_timeout;
     logic channel_error;
     logic irq_lock_lost;
     logic irq_cal_fail;
@@ -84,8 +88,9 @@ module regs (
             trim_value    <= 4'd0;
             trim_override <= 1'b0;
             trim_force    <= 1'b0;
-            lock_lost     <= 1'b0;
-            channel_error <= 1'b0;
+            lock_lost       <= 1'b0;
+            acquire_timeout <= 1'b0;
+            channel_error   <= 1'b0;
             irq_lock_lost <= 1'b1;
             irq_cal_fail  <= 1'b0;
             irq           <= 1'b0;
@@ -105,8 +110,9 @@ module regs (
             end
 
             if (write && word == STATUS) begin
-                if (pwdata[5]) lock_lost     <= 1'b0;
-                if (pwdata[7]) channel_error <= 1'b0;
+                if (pwdata[5]) lock_lost       <= 1'b0;
+                if (pwdata[7]) channel_error   <= 1'b0;
+                if (pwdata[8]) acquire_timeout <= 1'b0;
             end
 
             if (write && word == BAND) begin
@@ -126,9 +132,11 @@ module regs (
                 irq_cal_fail  <= pwdata[1];
             end
 
-            // A loss in the same cycle as its clear wins
-            if (lost)
+            // A loss or a time-out in the same cycle as its clear wins
+            if (lost || timed_out)
                 lock_lost <= 1'b1;
+            if (timed_out)
+                acquire_timeout <= 1'b1;
 
             irq <= (lock_lost && irq_lock_lost) || (cal_fail && irq_cal_fail);
         end
@@ -139,7 +147,8 @@ module regs (
         if (psel) begin
             case (word)
                 CTRL:   prdata = {24'd0, icp, auto_relock, channel, 1'b0, enable};
-                STATUS: prdata = {24'd0, channel_error, cal_fail, lock_lost, locked, state_code};
+                STATUS: prdata = {22'd0, window_clean, acquire_timeout, channel_error, cal_fail, lock_lost,
+                                  locked, state_code};
                 BAND:   prdata = {11'd0, band, 6'd0, band_force, band_override, 3'd0, band_value};
                 TRIM:   prdata = {12'd0, trim, 6'd0, trim_force, trim_override, 4'd0, trim_value};
                 COUNT:  prdata = {SETTLE_CYCLES, WINDOW_CYCLES, detect_count, last_count};

@@ -2,7 +2,9 @@
 // Each measurement is a window of SETTLE + WINDOW reference cycles whose cnt_tap count is read
 // at the window's last edge, where the codes of the next window are set. The trim is found by
 // successive approximation against count A of the locked ILFD and the band against 8N. A failed
-// check, or a second loop that does not lock in time, parks the sequencer with cal_fail set.
+// check parks the sequencer with cal_fail set. A loop that does not lock in time raises
+// timed_out, then calibrates again under auto_relock or holds without it; the second time-out
+// of a start parks it with cal_fail set.
 
 module sequencer #(
     parameter int WINDOW          = 32,
@@ -19,9 +21,10 @@ module sequencer #(
     // lie 51.6 % over the target.
     parameter int BOTTOM_REACH    = 132,
     // Windows of WINDOW cycles that ACQUIRE waits for locked. The slowest release to lock in
-    // the logic bench and its sweep is 0.66 us (ss_hot, channel 0 three counts inside band 0's
-    // reach), and we wait twice that, rounded up to whole windows (1.41 us).
-    parameter int ACQUIRE_WINDOWS = 11,
+    // the logic bench and its sweep is 1.29 us (ss_hot, channel 0 three counts inside band 0's
+    // reach), where the phase takes long to settle into the lock window, and we wait twice
+    // that, rounded up to whole windows (2.69 us).
+    parameter int ACQUIRE_WINDOWS = 21,
     // Power-up band of each channel, channel 0 in the low five bits: the band the search
     // ends on with the tt tuning fit. The trim is taken on it.
     parameter logic [34:0] START_BANDS = {5'd26, 5'd24, 5'd22, 5'd20, 5'd18, 5'd14, 5'd10}
@@ -47,6 +50,7 @@ module sequencer #(
     input  logic       lost,
     output logic       window_active,
     output logic       detect_enable,
+    output logic       timed_out,
 
     // analog controls
     output logic       en,
@@ -102,6 +106,7 @@ module sequencer #(
     logic       fail, fail_d;
     logic [WAIT_WIDTH-1:0] waited, waited_d;
     logic       retried, retried_d;
+    logic       expired_d;
 
     // channel arithmetic
     logic [9:0]  target;
@@ -182,6 +187,7 @@ module sequencer #(
         fail_d         = fail;
         waited_d       = waited;
         retried_d      = retried;
+        expired_d      = 1'b0;
 
         if (!enable) begin
             state_d       = IDLE;
@@ -256,7 +262,10 @@ module sequencer #(
 
                 TRIM_CHECK: if (window_end) begin
                     trim_code_d = trim_kept;
-                    if (distance(count, count_a) <= 10'd1) begin
+                    if (distance(count, count_a) <= 10'd1 && band_override) begin
+                        state_d     = RELEASE;
+                        band_code_d = band_value;
+                    end else if (distance(count, count_a) <= 10'd1) begin
                         state_d     = BAND_SEARCH;
                         step_d      = 3'd4;
                         band_code_d = 5'b10000;
@@ -306,17 +315,21 @@ module sequencer #(
                         timer_d = (timer == CYCLE_LAST) ? '0 : timer + 1'b1;
                         if (timer == CYCLE_LAST) begin
                             waited_d = waited + 1'b1;
-                            // the first time-out of a start calibrates again, the second fails
+                            // The first time-out of a start calibrates again or holds, the
+                            // second fails
                             if (waited == WAITED) begin
-                                timer_d = '0;
+                                timer_d   = '0;
+                                expired_d = 1'b1;
                                 if (retried) begin
                                     state_d = FAIL;
                                     fail_d  = 1'b1;
-                                end else begin
+                                end else if (auto_relock) begin
                                     state_d     = POWER_UP;
                                     retried_d   = 1'b1;
                                     band_code_d = restart_band;
                                     trim_code_d = trim_override ? trim_value_code : 4'd8;
+                                end else begin
+                                    state_d = HOLD;
                                 end
                             end
                         end
@@ -351,6 +364,7 @@ module sequencer #(
             waited        <= '0;
             retried       <= 1'b0;
             last_count    <= '0;
+            timed_out     <= 1'b0;
             en            <= 1'b0;
             band          <= '0;
             trim          <= '0;
@@ -373,6 +387,7 @@ module sequencer #(
             fail         <= fail_d;
             waited       <= waited_d;
             retried      <= retried_d;
+            timed_out    <= expired_d;
             if (window_end)
                 last_count <= count;
 

@@ -72,8 +72,9 @@ def cocotb_cases(out, cases, sweep=False):
 
 
 def summary(name, values):
-    keys = ("lock_us", "acquire_us", "relock_us", "lost_us", "fail_us", "band", "trim", "trim_kept", "trim_check",
-            "state", "count_a_pulled", "locked_rose_us", "locked_fell_us", "recalibrations")
+    keys = ("lock_us", "acquire_us", "relock_us", "lost_us", "lost_after_ns", "fail_us", "band", "trim", "trim_kept",
+            "trim_check", "state", "flags", "count_a_pulled", "locked_rose_us", "locked_fell_us", "timeouts_us",
+            "recalibrations")
     parts = []
     for key in keys:
         if key in values and values[key] is not None:

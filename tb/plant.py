@@ -35,16 +35,49 @@ def signed4(value):
     return value - 16 if value >= 8 else value
 
 
-class EdgeDriver:
-    """Drives one clock net from a queue of (ps, level) events, each at its exact time."""
+class Driver:
+    """Drives one net from a queue of (ps, level) events, each at its exact time."""
 
     def __init__(self, signal):
         self.signal = signal
         self.events = deque()
         self.wake = Event()
+        self.largest_shift = 0
+
+    async def run(self):
+        while True:
+            if not self.events:
+                self.wake.clear()
+                await self.wake.wait()
+                continue
+            time_ps, level = self.events[0]
+            now = get_sim_time("ps")
+            if time_ps > now:
+                await Timer(time_ps - now, unit="ps")
+                continue
+            self.events.popleft()
+            self.signal.value = level
+
+
+class LevelDriver(Driver):
+    """A net that takes each level at its time, such as a window flop's output."""
+
+    def add(self, time_ps, level, now_ps):
+        at = max(time_ps, now_ps + 1)
+        if self.events and at <= self.events[-1][0]:
+            at = self.events[-1][0] + 1
+        self.largest_shift = max(self.largest_shift, at - time_ps)
+        self.events.append((at, int(level)))
+        self.wake.set()
+
+
+class EdgeDriver(Driver):
+    """A clock net driven at 50 % duty from the times of its rising edges."""
+
+    def __init__(self, signal):
+        super().__init__(signal)
         self.last_rise = None
         self.period = None
-        self.largest_shift = 0
 
     def add_rise(self, time_ps, now_ps, period_hint):
         # A pending fall that the new rise would overtake is moved halfway between the rises
@@ -66,20 +99,6 @@ class EdgeDriver:
         self.last_rise = None
         self.period = None
 
-    async def run(self):
-        while True:
-            if not self.events:
-                self.wake.clear()
-                await self.wake.wait()
-                continue
-            time_ps, level = self.events[0]
-            now = get_sim_time("ps")
-            if time_ps > now:
-                await Timer(time_ps - now, unit="ps")
-                continue
-            self.events.popleft()
-            self.signal.value = level
-
 
 @dataclass
 class Sample:
@@ -94,19 +113,26 @@ class Sample:
     vctrl: float | None
     fdiv_edges: int
     tap_edges: int
+    phase_error: float | None = None
 
 
 class Plant:
     """At every rising reference edge: read the DUT's controls, advance the loop one period,
-    and queue the cnt_tap and fdiv edges it returns."""
+    and queue the cnt_tap and fdiv edges and the lock window's samples it returns."""
 
     def __init__(self, dut, parameters, disturbance=None):
+        if parameters.window_up is None or parameters.window_down is None:
+            raise ValueError(f"parameter set {parameters.corner} has no lock window (window_up, window_down), "
+                             "so win_up and win_dn would have no source")
         self.dut = dut
         self.parameters = parameters
         self.disturbance = disturbance or Disturbance()
         self.loop = None
         self.tap = EdgeDriver(dut.cnt_tap)
         self.fdiv = EdgeDriver(dut.fdiv)
+        self.win_up = LevelDriver(dut.win_up)
+        self.win_dn = LevelDriver(dut.win_dn)
+        self.window_held = None
         self.samples = []
         self.violations = []
         self.unknown = 0
@@ -117,9 +143,12 @@ class Plant:
     def start(self):
         self.dut.cnt_tap.value = 0
         self.dut.fdiv.value = 0
+        self.dut.win_up.value = 0
+        self.dut.win_dn.value = 0
         self.clock = Clock(self.dut.ref_clk, REFERENCE_PS, unit="ps")
         self.clock.start(start_high=False)
-        for coroutine in (self.tap.run(), self.fdiv.run(), self.run(), self.watch_falling()):
+        for coroutine in (self.tap.run(), self.fdiv.run(), self.win_up.run(), self.win_dn.run(), self.run(),
+                          self.watch_falling()):
             self.tasks.append(cocotb.start_soon(coroutine))
 
     def stop(self):
@@ -138,6 +167,14 @@ class Plant:
         self.loop = None
         self.clock = Clock(self.dut.ref_clk, REFERENCE_PS, unit="ps")
         self.clock.start(start_high=False)
+
+    def hold_window(self, up, down):
+        """Drives win_up and win_dn at fixed levels from the next reference edge on, as a
+        window circuit stuck there would."""
+        self.window_held = (int(up), int(down))
+
+    def release_window(self):
+        self.window_held = None
 
     def disturb(self, **changes):
         self.disturbance = replace(self.disturbance, **changes)
@@ -199,9 +236,17 @@ class Plant:
                 self.tap.add_rise(round(time * 1e12), now, 1e12 * period / 8)
             for time in cycle.fdiv:
                 self.fdiv.add_rise(round(time * 1e12), now, 1e12 * period)
+            if self.window_held is not None:
+                self.win_up.add(now + 1, self.window_held[0], now)
+                self.win_dn.add(now + 1, self.window_held[1], now)
+            else:
+                for time, level in cycle.win_up:
+                    self.win_up.add(round(time * 1e12), level, now)
+                for time, level in cycle.win_dn:
+                    self.win_dn.add(round(time * 1e12), level, now)
             self.samples.append(Sample(now, state, controls, True, bool(dut.locked.value),
                                        bool(dut.cal_fail.value), cycle.frequency, cycle.ilfd_locked,
-                                       cycle.vctrl, len(cycle.fdiv), len(cycle.cnt_tap)))
+                                       cycle.vctrl, len(cycle.fdiv), len(cycle.cnt_tap), cycle.phase_error))
 
 
 class Apb:

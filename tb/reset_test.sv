@@ -10,6 +10,8 @@ module reset_test;
     logic        rst_n   = 1'b0;
     logic        fdiv    = 1'b0;
     logic        cnt_tap = 1'b0;
+    logic        win_up  = 1'b0;
+    logic        win_dn  = 1'b0;
     logic        psel    = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite  = 1'b0;
@@ -26,6 +28,7 @@ module reset_test;
 
     hurtleclk_ctrl dut (
         .ref_clk (ref_clk), .rst_n (rst_n), .fdiv (fdiv), .cnt_tap (cnt_tap),
+        .win_up (win_up), .win_dn (win_dn),
         .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
         .prdata (prdata), .pready (pready), .pslverr (pslverr), .irq (irq),
         .en (en), .band (band), .trim (trim), .p (p), .icp (icp), .inj_en (inj_en),
@@ -57,7 +60,7 @@ module reset_test;
         @(negedge ref_clk);
         rst_n = 1'b1;
 
-        // Reads of every register keep prdata live; fdiv and cnt_tap stay low
+        // Reads of every register keep prdata live; fdiv, cnt_tap and the window stay low
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             @(posedge ref_clk);
             #100;

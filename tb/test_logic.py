@@ -9,7 +9,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model.pll import REFERENCE_HZ, Disturbance, channel_ratio, count_window
+from model.pll import REFERENCE_HZ, Disturbance, channel_ratio, count_window, select_band
 from plant import (ACQUIRE, BAND, COUNT, CTRL, FAIL, HOLD, INT, LOCKED, POWER_UP, RELEASE, STATE_NAMES, STATUS,
                    TRIM, TRIM_COUNT, Apb, Plant, ctrl_word, entries, flag_edges, load_parameters, nearest_band,
                    reset, signed4)
@@ -17,11 +17,12 @@ from plant import (ACQUIRE, BAND, COUNT, CTRL, FAIL, HOLD, INT, LOCKED, POWER_UP
 LOCK_LIMIT_US = 3.0
 LOST_LIMIT_US = 2.0
 OFF_CHANNEL = 0.01
+OFF_LOCK = 1e-3
 HOLD_US = 0.4
 OUT_OF_REACH_US = 5.0
 
-# Two time-outs and a recalibration fit in this, counted from the reset release
-RAILED_RUN_US = 8.0
+# Two calibrations and two time-outs of 2.69 us fit in this, counted from the reset release
+RAILED_RUN_US = 9.5
 
 
 def cases_folder():
@@ -89,10 +90,12 @@ class Bench:
     async def status(self):
         value = await self.apb.read(STATUS)
         return {"state": value & 15, "locked": value >> 4 & 1, "lock_lost": value >> 5 & 1,
-                "cal_fail": value >> 6 & 1, "channel_error": value >> 7 & 1}
+                "cal_fail": value >> 6 & 1, "channel_error": value >> 7 & 1, "acquire_timeout": value >> 8 & 1,
+                "window_clean": value >> 9 & 1}
 
     def check_common(self):
-        shift = max(self.plant.tap.largest_shift, self.plant.fdiv.largest_shift)
+        shift = max(driver.largest_shift for driver in (self.plant.tap, self.plant.fdiv, self.plant.win_up,
+                                                        self.plant.win_dn))
         assert shift <= 1, f"an edge was driven {shift} ps late"
         assert self.plant.unknown == 0, f"{self.plant.unknown} reference edges with unknown outputs"
         assert not self.plant.violations, \
@@ -495,7 +498,29 @@ async def r12_ss_hot_channel_6_oscillator_out_of_reach(dut):
     await expect_cal_fail(b, name, 6, 31)
 
 
-# R13: a loop railed off its channel from the release must not leave every flag low
+# R13: a loop held off its channel must never be called locked, and no start may end with
+# every flag low
+
+def raised(status):
+    """The flags of a STATUS read that are set, by name."""
+    return [name for name in ("locked", "lock_lost", "cal_fail", "acquire_timeout") if status[name]]
+
+
+def locked_off_channel(samples, target):
+    """Times (ps) of the reference edges at which locked is high and the oscillator is more
+    than OFF_LOCK off target."""
+    return [s.time_ps for s in samples
+            if s.locked and s.frequency is not None and abs(s.frequency / target - 1) > OFF_LOCK]
+
+
+def timeouts(samples):
+    """Times (ps) at which ACQUIRE ends otherwise than in LOCKED or REPRESET."""
+    times = []
+    for before, after in zip(samples, samples[1:]):
+        if before.state == ACQUIRE and after.state in (POWER_UP, HOLD, FAIL):
+            times.append(after.time_ps)
+    return times
+
 
 async def rail_at_release(b, railed_hz):
     """Rails the oscillator from the first ACQUIRE edge of the start on."""
@@ -506,46 +531,259 @@ async def rail_at_release(b, railed_hz):
             return
 
 
-async def railed_from_release_case(dut, name, offset):
-    channel = 6
-    b = await bench(dut)
-    released = b.released
-    target = channel_ratio(channel) * REFERENCE_HZ
-    cocotb.start_soon(rail_at_release(b, target * (1 + offset)))
-    await b.start(channel)
-    await b.until(lambda: False, RAILED_RUN_US - (b.now_ps() - released) * 1e-6)
+async def record_run(b, name, target, since, **values):
+    """Reads STATUS at the end of a run and records how it went, times from `since`."""
     status = await b.status()
     samples = b.plant.samples
     rises, falls = flag_edges(samples)
     failed = entries(samples, FAIL)
-    record(name, railed_offset=offset, state=STATE_NAMES[status["state"]], locked=status["locked"],
-           lock_lost=status["lock_lost"], cal_fail=status["cal_fail"],
-           locked_rose_us=[(time - released) * 1e-6 for time in rises],
-           locked_fell_us=[(time - released) * 1e-6 for time in falls],
-           releases_us=[(time - released) * 1e-6 for time in entries(samples, ACQUIRE)],
+    offsets = [abs(s.frequency / target - 1) for s in samples if s.locked and s.frequency is not None]
+    record(name, state=STATE_NAMES[status["state"]], locked_offset_max=max(offsets, default=None), flags=" ".join(raised(status)) or "none",
+           locked_rose_us=[(time - since) * 1e-6 for time in rises],
+           locked_fell_us=[(time - since) * 1e-6 for time in falls],
+           timeouts_us=[(time - since) * 1e-6 for time in timeouts(samples)],
            recalibrations=len(entries(samples, POWER_UP)) - 1,
-           fail_us=(failed[0] - released) * 1e-6 if failed else None)
-    assert status["locked"] or status["lock_lost"] or status["cal_fail"], \
-        f"run ended in {STATE_NAMES[status['state']]} with locked, lock_lost and cal_fail all low"
+           fail_us=(failed[0] - since) * 1e-6 if failed else None, **values)
+    off = locked_off_channel(samples, target)
+    assert not off, f"locked with the oscillator more than {OFF_LOCK:.1%} off the channel at " \
+                    f"{(off[0] - since) * 1e-6:.3f} us"
+    assert raised(status), f"run ended in {STATE_NAMES[status['state']]} with every flag low"
+    return status
+
+
+async def railed_from_release_case(dut, name, offset, corner="tt", auto_relock=0):
+    channel = 6
+    b = await bench(dut, corner=corner)
+    released = b.released
+    target = channel_ratio(channel) * REFERENCE_HZ
+    cocotb.start_soon(rail_at_release(b, target * (1 + offset)))
+    await b.start(channel, auto_relock=auto_relock)
+    # Without auto_relock the run goes on in HOLD, where locked must not rise either
+    ended = await b.until(lambda: auto_relock and b.state() == FAIL, RAILED_RUN_US - (b.now_ps() - released) * 1e-6)
+    if ended is not None:
+        await b.cycles(40)
+    status = await record_run(b, name, target, released, railed_offset=offset)
+    expired = timeouts(b.plant.samples)
+    if auto_relock:
+        assert status["state"] == FAIL and status["cal_fail"] and status["acquire_timeout"], f"STATUS {status}"
+        assert len(expired) == 2 and len(entries(b.plant.samples, POWER_UP)) == 2, \
+            f"{len(expired)} time-outs, not two with one recalibration between"
+    else:
+        assert status["state"] == HOLD and status["acquire_timeout"] and not status["cal_fail"], f"STATUS {status}"
+        assert len(expired) == 1 and len(entries(b.plant.samples, POWER_UP)) == 1, f"{len(expired)} time-outs"
+    assert status["lock_lost"] and bool(b.dut.irq.value), f"time-out not flagged as a loss: STATUS {status}"
     b.check_common()
-    return b, status, rises
+    return b
 
 
 @cocotb.test()
 async def r13_railed_from_release_minus_3_percent(dut):
-    b, status, rises = await railed_from_release_case(dut, "r13_railed_from_release_minus_3_percent", -0.03)
-    samples = b.plant.samples
-    failed = entries(samples, FAIL)
-    assert status["state"] == FAIL and status["cal_fail"], f"STATUS {status}"
-    before = [s.state for s in samples if s.time_ps < failed[0]]
-    assert before[-1] == ACQUIRE, f"FAIL entered from {STATE_NAMES[before[-1]]}, not from a time-out"
-    assert len(entries(samples, ACQUIRE)) == 2 and len(entries(samples, POWER_UP)) == 2, \
-        "not one recalibration between two time-outs"
+    b = await railed_from_release_case(dut, "r13_railed_from_release_minus_3_percent", -0.03)
+
+    # acquire_timeout is cleared by writing 1 to it, and only by that
+    assert not await b.apb.write(STATUS, 1 << 5)
+    status = await b.status()
+    assert status["acquire_timeout"] == 1 and status["lock_lost"] == 0, f"STATUS {status}"
+    assert not await b.apb.write(STATUS, 1 << 8)
+    status = await b.status()
+    assert status["acquire_timeout"] == 0, f"STATUS {status}"
 
 
 @cocotb.test()
 async def r13_railed_from_release_plus_3_percent(dut):
     await railed_from_release_case(dut, "r13_railed_from_release_plus_3_percent", 0.03)
+
+
+# The same at every corner with auto_relock: a time-out, a recalibration, a second time-out
+# and FAIL
+
+@cocotb.test()
+async def r13_tt_railed_plus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_plus_0_3_percent", 0.003, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_minus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_minus_0_3_percent", -0.003, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_plus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_plus_1_percent", 0.01, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_minus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_minus_1_percent", -0.01, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_plus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_plus_3_percent", 0.03, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_minus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_minus_3_percent", -0.03, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_plus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_plus_10_percent", 0.10, "tt", 1)
+
+
+@cocotb.test()
+async def r13_tt_railed_minus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_tt_railed_minus_10_percent", -0.10, "tt", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_plus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_plus_0_3_percent", 0.003, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_minus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_minus_0_3_percent", -0.003, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_plus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_plus_1_percent", 0.01, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_minus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_minus_1_percent", -0.01, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_plus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_plus_3_percent", 0.03, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_minus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_minus_3_percent", -0.03, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_plus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_plus_10_percent", 0.10, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ss_hot_railed_minus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_ss_hot_railed_minus_10_percent", -0.10, "ss_hot", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_plus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_plus_0_3_percent", 0.003, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_minus_0_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_minus_0_3_percent", -0.003, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_plus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_plus_1_percent", 0.01, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_minus_1_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_minus_1_percent", -0.01, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_plus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_plus_3_percent", 0.03, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_minus_3_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_minus_3_percent", -0.03, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_plus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_plus_10_percent", 0.10, "ff_cold", 1)
+
+
+@cocotb.test()
+async def r13_ff_cold_railed_minus_10_percent(dut):
+    await railed_from_release_case(dut, "r13_ff_cold_railed_minus_10_percent", -0.10, "ff_cold", 1)
+
+
+# A slow acquisition: the band overridden two below the one the search would keep, so vctrl
+# climbs 25 to 30 mV and the frequency about 8 %
+
+async def slow_acquisition_case(dut, name, corner):
+    channel = 6
+    b = await bench(dut, corner=corner)
+    released = b.released
+    target = channel_ratio(channel) * REFERENCE_HZ
+    band = select_band(b.parameters, channel_ratio(channel)) - 2
+    assert not await b.apb.write(BAND, band | 1 << 8)
+    await b.start(channel, auto_relock=1)
+    reached = await b.until(lambda: b.locked() or b.state() == FAIL, RAILED_RUN_US - (b.now_ps() - released) * 1e-6)
+    assert reached is not None and b.locked(), f"no lock, state {STATE_NAMES[b.state()]}"
+    await b.stays_locked(channel)
+    await record_run(b, name, target, released, band=band, lock_us=(reached - released) * 1e-6,
+                     acquire_us=b.acquisition_us(reached))
+    assert len(entries(b.plant.samples, ACQUIRE)) == 1, "locked only after a time-out"
+    b.check_common()
+
+
+@cocotb.test()
+async def r13_tt_slow_acquisition(dut):
+    await slow_acquisition_case(dut, "r13_tt_slow_acquisition", "tt")
+
+
+@cocotb.test()
+async def r13_ss_hot_slow_acquisition(dut):
+    await slow_acquisition_case(dut, "r13_ss_hot_slow_acquisition", "ss_hot")
+
+
+@cocotb.test()
+async def r13_ff_cold_slow_acquisition(dut):
+    await slow_acquisition_case(dut, "r13_ff_cold_slow_acquisition", "ff_cold")
+
+
+# The loss rule of the phase window in lock: three dirty cycles in a row are let pass, four
+# drop lock
+
+async def dirty_cycles(b, up, down, cycles):
+    await RisingEdge(b.dut.ref_clk)
+    b.plant.hold_window(up, down)
+    await b.cycles(cycles)
+    b.plant.release_window()
+
+
+@cocotb.test()
+async def r13_window_dirty_cycles_in_lock(dut):
+    name = "r13_window_dirty_cycles_in_lock"
+    channel = 3
+    b = await bench(dut)
+    await b.lock(channel, name)
+    await b.stays_locked(channel, hold_us=0.2)
+    status = await b.status()
+    assert status["window_clean"] == 1, f"STATUS {status} in lock"
+    for up, down, cycles in ((1, 0, 1), (0, 1, 1), (1, 0, 3), (1, 1, 3)):
+        await dirty_cycles(b, up, down, cycles)
+        left = await b.until(lambda: not b.locked(), 0.1)
+        assert left is None, f"{cycles} dirty cycles of up {up}, down {down} dropped lock"
+    await dirty_cycles(b, 0, 1, 4)
+    dirtied = b.now_ps()
+    left = await b.until(lambda: not b.locked(), 0.1)
+    assert left is not None, "four dirty cycles did not drop lock"
+    await b.cycles(4)
+    status = await b.status()
+    record(name, lost_after_ns=(left - dirtied) * 1e-3)
+    assert status["lock_lost"] == 1 and b.state() == HOLD, f"STATUS {status}"
+    b.check_common()
 
 
 # The ACQUIRE time-out recalibrates once a start, and a lock clears that attempt
@@ -584,11 +822,13 @@ async def acquire_timeout_recalibrates(dut):
 
 # R8: a loop railed off after lock
 
-async def railed_case(dut, name, offset):
+async def railed_case(dut, name, offset, window_stuck=False):
     channel = 4
     b = await bench(dut)
     await b.lock(channel, name)
     await b.stays_locked(channel)
+    if window_stuck:
+        b.plant.hold_window(0, 0)
     target = channel_ratio(channel) * REFERENCE_HZ
     b.plant.disturb(railed_hz=target * (1 + offset))
     railed = b.now_ps()
@@ -616,6 +856,13 @@ async def r8_railed_minus_half_percent(dut):
 @cocotb.test()
 async def r8_railed_plus_2_percent(dut):
     await railed_case(dut, "r8_railed_plus_2_percent", 0.02)
+
+
+# The count guard alone drops a slipping loop when the window's bits are stuck clear
+
+@cocotb.test()
+async def r13_window_stuck_clean_railed_plus_half_percent(dut):
+    await railed_case(dut, "r13_window_stuck_clean_railed_plus_half_percent", 0.005, window_stuck=True)
 
 
 # S3: fdiv stops after lock

@@ -2,17 +2,20 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT))
 
 from logic_bench import SWEEP_CASE, parse_unknown_outputs, selected_cases, slowest, summary  # noqa: E402
-from plant import Sample, entries, flag_edges  # noqa: E402
+from model.pll import Parameters  # noqa: E402
+from plant import Plant, Sample, entries, flag_edges  # noqa: E402
 from simulate import BenchError, case_names, read_results  # noqa: E402
-from test_logic import Bench  # noqa: E402
+from test_logic import Bench, locked_off_channel, raised, timeouts  # noqa: E402
 
 
 def icarus(tmp_path, *sources, plusargs=()):
@@ -104,7 +107,7 @@ def test_case_names_none(tmp_path):
 
 STUB = """
 module hurtleclk_ctrl (
-    input  logic ref_clk, rst_n, fdiv, cnt_tap, psel, penable, pwrite,
+    input  logic ref_clk, rst_n, fdiv, cnt_tap, win_up, win_dn, psel, penable, pwrite,
     input  logic [7:0] paddr, input logic [31:0] pwdata,
     output logic [31:0] prdata, output logic pready, pslverr, irq, en,
     output logic [4:0] band, output logic [3:0] trim, output logic [2:0] p, output logic [1:0] icp,
@@ -259,6 +262,44 @@ def test_acquisition_from_the_last_release():
     assert bench.acquisition_us(48000) == pytest.approx(0.008)
     assert bench.acquisition_us(52000) == pytest.approx(0.012)
     assert bench.acquisition_us(8000) is None
+
+
+def test_timeouts_are_exits_from_acquire_other_than_lock():
+    # ACQUIRE left for POWER_UP, LOCKED, HOLD, REPRESET and FAIL in turn
+    run = samples([7, 8, 8, 1, 5, 7, 8, 9, 8, 10, 8, 11, 8, 12])
+    assert timeouts(run) == [12000, 36000, 52000]
+    assert timeouts(samples([8, 8, 9, 9])) == []
+
+
+def locked_at(offsets, target=7e9):
+    """Samples locked with the oscillator at target (1 + offset); None leaves locked low at 5 % off."""
+    return [Sample(4000 * index, 9, None, True, offset is not None, False,
+                   target * (1 + (0.05 if offset is None else offset)), True, 0.3, 1, 7)
+            for index, offset in enumerate(offsets)]
+
+
+def test_locked_off_channel_at_the_limit():
+    run = locked_at([0.0, 0.0009, -0.0009, 0.0011, None, -0.0011, -0.002, 0.0005])
+    assert locked_off_channel(run, 7e9) == [12000, 20000, 24000]
+    assert locked_off_channel(locked_at([0.0011]), 7.0077e9) == []
+
+
+def test_locked_off_channel_skips_a_cycle_without_the_loop():
+    run = locked_at([0.01]) + [Sample(4000, 9, None, False, True, False, None, None, None, 0, 0)]
+    assert locked_off_channel(run, 7e9) == [0]
+
+
+def test_raised_flags():
+    status = {"locked": 0, "lock_lost": 1, "cal_fail": 0, "acquire_timeout": 1, "channel_error": 1}
+    assert raised(status) == ["lock_lost", "acquire_timeout"]
+    assert raised(dict.fromkeys(status, 0)) == []
+
+
+def test_plant_without_a_window_fails():
+    parameters = Parameters.from_json((ROOT / "tests" / "cases" / "model_tt.json").read_text())
+    for changes in ({"window_up": None, "window_down": None}, {"window_down": None}):
+        with pytest.raises(ValueError, match="no lock window"):
+            Plant(None, replace(parameters, **changes))
 
 
 # the sweep's slowest acquisition
