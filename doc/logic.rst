@@ -43,14 +43,16 @@ with the analog blocks off.
      -
      - 4 ns
    * - lock detect
-     - two lock windows of 32 cycles within ±1
+     - two lock windows of 32 cycles within ±1, and 32 consecutive cycles with
+       the phase window clean
      - 2
-     - 0.26 µs
+     - 0.26 µs at least
    * - time-out
-     - 11 windows of 32 cycles in ACQUIRE without locked start the whole
-       sequence again once, and end in FAIL the second time
+     - 21 windows of 32 cycles in ACQUIRE without locked raise lost and the
+       time-out flag, then run the whole sequence again (auto_relock) or hold;
+       the second time-out of a start ends in FAIL
      -
-     - 1.41 µs
+     - 2.69 µs
 
 A window is 32 reference cycles of counting plus 2 cycles, so it takes 136 ns.
 The codes for a window are set on the reference edge that starts it. The
@@ -203,53 +205,97 @@ reference edge. It stays low from power-up until preset has fallen, and preset
 returns only after pfd_en has fallen again, so the pump never runs during a
 count or under preset.
 
-The lock detector toggles a tick every 32 cycles on the falling edge. The tick
-crosses into the fdiv domain through a synchroniser, and fdiv edges are counted
-between ticks. Every fdiv edge falls in exactly one window, so the sum of
-(count − 32) over contiguous windows is the number of cycles slipped. The first
-count after release covers part of a window and is dropped. Locked is set when
-the sum stays within ±1 over two windows, and the sum restarts at 0 there. Lock
-is lost when the sum reaches ±2, which takes two slips (a loop railed 0.5 % off
-slips once every 800 ns). It is also lost when no count reaches the reference
-domain for two windows and four cycles, which is what a stopped fdiv gives.
+Lock is judged by two checks that run side by side. The first is the phase
+window. The lock window circuit samples the detector's up and down a fixed
+delay after the first of the two edges of every cycle, so ``win_up`` is set
+when fdiv lags the reference by more than W_up and ``win_dn`` when it leads by
+more than W_down. Both bits are clear when the edges fall within the window.
+Note that the trailing latch is also caught set for a while beyond the window,
+because the detector's reset pulse holds it (a lag just past W_up sets both
+bits), which does not matter here since only "both clear" is used. The bits
+change about 0.1 ns after the detector's first edge, which in lock is just
+after the reference edge, but out of lock they can change at any time, so they
+pass through a two-flop synchroniser on the reference. A cycle is clean when
+both synchronised bits are clear. The first three cycles after the detector is
+enabled are not counted, because until the first detector event after pfd_en
+has left the synchroniser the bits still hold the samples of the last closed
+loop.
+
+Locked needs 32 consecutive clean cycles. A loop whose mean frequency is off by
+Δf/f drifts by Δf/f × 4 ns a cycle, so it cannot stay inside a window of
+W_up + W_down for 32 cycles unless Δf/f < (W_up + W_down) / (32 × 4 ns). With
+35 ps either side that is 0.055 %, below the 0.1 % that a fabric may see on
+locked. A loop 0.3 % off drifts 12 ps a cycle and stays clean for at most six
+cycles in a row.
+
+The second check is the count guard. It toggles
+a tick every 32 cycles on the falling edge. The tick crosses into the fdiv
+domain through a synchroniser, and fdiv edges are counted between ticks. Every
+fdiv edge falls in exactly one window, so the sum of (count − 32) over
+contiguous windows is the number of cycles slipped. The first count after
+release covers part of a window and is dropped. The guard passes when the sum
+stays within ±1 over two windows, and the sum restarts at 0 there. It lets a
+loop up to about 3 % off through (review finding R13), so it only backs up the
+window, for example when the window's bits are stuck clear. Locked rises on
+the first cycle at which the guard has passed and the last 32 cycles were
+clean.
+
+Lock is lost, with a lost pulse, on any of these:
+
+* the phase window dirty (either bit set) for four consecutive cycles,
+* the sum since the guard passed reaching ±2, which takes two slips (a loop
+  railed 0.5 % off slips once every 800 ns),
+* no count reaching the reference domain for two windows and four cycles,
+  which is what a stopped fdiv gives.
+
+A single dirty cycle in lock is let pass, since a metastable synchroniser or a
+stray reference edge can give one, and only lost lock resets the guard. A real
+frequency error of 0.1 % keeps the window dirty for hundreds of cycles in a
+row, so waiting for four costs 16 ns of reaction time and nothing else. A loop
+railed 0.5 % off after lock loses lock 40 ns after the rail. The count guard
+alone takes 1.25 µs, as a case with the window's bits stuck clear shows.
 
 A loss clears locked and sets the sticky STATUS.lock_lost, which raises the
 interrupt while INT.lock_lost is set. With CTRL.auto_relock set, the sequencer
 opens the loop, presets vctrl for 0.1 µs and runs the band search again with the
 trim it has. Otherwise it holds the loop as it is, and software restarts it by
-writing start.
+writing start. STATUS.window_clean shows the last synchronised cycle of the
+window live, which helps at bring-up: it reads 1 in lock, and a loop that
+toggles it without locking is near its channel but not settled.
 
 ACQUIRE time-out
 ----------------
 
-The lock detector raises lost only after a lock or when fdiv falls silent, so a
-loop that never comes within the lock window would leave the sequencer in
-ACQUIRE with locked, lock_lost and cal_fail all low. The sequencer therefore
-counts windows of 32 reference cycles in ACQUIRE. When 11 windows (1.41 µs)
-pass without locked, the first time-out of a start runs the whole calibration
-again: the loop opens, vctrl is preset with div_rst set, the channel's
-power-up band is loaded and the trim and band searches run as after a start. A
-second time-out in the same start ends in FAIL with cal_fail set. A lock clears
-the attempt, so after a loss that auto_relock follows, the next time-out
-recalibrates again rather than failing. The loop opens as it does for
+A loop that never settles into the window would otherwise leave the sequencer
+in ACQUIRE with every flag low, since lost is raised only after a lock or on
+silence. The sequencer therefore counts windows of 32 reference cycles in
+ACQUIRE. When 21 windows (2.69 µs) pass without locked, it pulses lost (so
+STATUS.lock_lost and the interrupt see the time-out like a loss of lock) and
+sets the sticky STATUS.acquire_timeout, which is cleared by writing 1 to it.
+
+* With auto_relock set, the first time-out of a start runs the whole
+  calibration again: the loop opens, vctrl is preset with div_rst set, the
+  channel's power-up band is loaded and the trim and band searches run as
+  after a start.
+* With auto_relock clear, the sequencer holds the loop as after a loss of lock
+  (HOLD), and software restarts it by writing start.
+* The second time-out in the same start ends in FAIL with cal_fail set.
+
+So no start ends with locked, lock_lost, cal_fail and acquire_timeout all low.
+A lock clears the attempt, so after a loss that auto_relock follows, the next
+time-out recalibrates again rather than failing. The loop opens as it does for
 auto_relock: pfd_en falls on the next falling edge and preset returns a cycle
 later.
 
-The 11 windows are twice the slowest release-to-lock time in the model, rounded
-up to whole windows. In the logic bench the slowest is 0.66 µs, channel 0 three
-counts inside band 0's reach at ss_hot. The sweep described under Verification
-runs every channel at the three corners with the oscillator at 0.80 and 1.10 of
-its law and the ILFD 5 % either side of its ratio, and its slowest is 0.54 µs
-(ss_hot, oscillator at 0.80, channel 6). In the logic bench a channel outside
-every band's reach still fails at the band search, 1.75 µs after reset, and a
-loop railed 3 % below channel 6 from its release times out 3.16 µs after reset,
-recalibrates and fails at 6.30 µs.
-
-The time-out does not judge whether a lock is true. A loop railed 3 % above
-channel 6 raises locked 0.28 µs after its release and drops it with lost
-0.26 µs later (review finding R13), and the sequencer then holds with
-STATUS.lock_lost set. While it holds, the detector raises locked twice more for
-0.26 µs each.
+The 21 windows are twice the slowest release-to-lock time in the model,
+rounded up to whole windows. The slowest in the logic bench is 1.29 µs, channel
+0 three counts inside band 0's reach at ss_hot, whose phase takes a long tail
+into the window after the frequency has settled. The sweep described under
+Verification is slowest at 1.05 µs (ss_hot, oscillator at 0.80 of its law,
+channel 6). A loop railed off channel 6 from its release times out 4.44 µs
+after reset, and with auto_relock it recalibrates and fails at 8.86 µs. It
+never raises locked, at any of the three corners, from 0.3 % to 10 % off either
+way.
 
 Failures
 --------
@@ -270,7 +316,7 @@ Clock domains
      - Logic
    * - ref
      - registers, sequencer, counter gate (falling edge), pfd_en (falling
-       edge), lock verdict and timeout
+       edge), window synchroniser, lock verdict and timeout
    * - cnt_tap
      - gate synchroniser and the count
    * - fdiv
@@ -281,7 +327,9 @@ goes through two flops of their own clock. The count and the fdiv count cross
 back to the reference as buses that are still when read. The flow bounds every
 crossing by one period of the clock that receives it (a maximum delay that
 ignores clock latency, with hold cut) rather than cutting it, so the buses stay
-timed.
+timed. win_up and win_dn come from flops clocked by the detector's edges and
+enter the window synchroniser as asynchronous inputs, so the flow leaves them
+untimed.
 
 The band search runs the ring faster than the channel on its trial bands. With
 the tuning laws of the three parameter sets at vdd/2, the fastest trial is
@@ -317,6 +365,10 @@ Ports
    * - cnt_tap
      - in
      - f_out / 4, free running
+   * - win_up, win_dn
+     - in
+     - lock window samples: fdiv later than the reference by more than W_up,
+       earlier by more than W_down; asynchronous
    * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
      - in
      - APB3 request
@@ -377,7 +429,9 @@ with PSLVERR and reads 0.
    * - 0x04
      - STATUS
      - [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6]
-       cal_fail, [7] channel_error (sticky, write 1 to clear)
+       cal_fail, [7] channel_error (sticky, write 1 to clear), [8]
+       acquire_timeout (sticky, write 1 to clear), [9] window_clean (live,
+       read only)
    * - 0x08
      - BAND
      - [4:0] value, [8] override, [9] force, [20:16] band in use (read only)
@@ -415,7 +469,7 @@ still run under force and see the forced code.
    * - 1
      - POWER_UP
      - 25 cycles of preset with div_rst set, after start or the first
-       time-out
+       time-out with auto_relock
    * - 2, 3, 4
      - TRIM_COUNT, TRIM_SEARCH, TRIM_CHECK
      - trim windows
@@ -427,11 +481,11 @@ still run under force and see the forced code.
      - the div_rst pulse
    * - 8, 9
      - ACQUIRE, LOCKED
-     - loop closed, before and after lock; ACQUIRE times out after 11
+     - loop closed, before and after lock; ACQUIRE times out after 21
        windows
    * - 10
      - HOLD
-     - lock lost with auto_relock clear
+     - lock lost or ACQUIRE timed out, with auto_relock clear
    * - 11
      - REPRESET
      - preset before a new band search
@@ -447,8 +501,14 @@ and prints failures, cal_fail_flagged and unknown_outputs. Each case closes the
 RTL around the loop model ``model.pll`` with a parameter set from
 ``tests/cases``. At every rising reference edge a plant reads the logic's
 outputs, advances the model one reference period and drives cnt_tap and fdiv
-with the edges it returns, at 50 % duty and to 1 ps. Every case also checks
-that no output is unknown, that no edge was driven late and that pfd_en is
+with the edges it returns, at 50 % duty and to 1 ps. It drives win_up and
+win_dn with the model's window samples, each at its own time, which may fall
+in the next period. The model reads its up latch reset_pulse + window_up after
+the first latch of a cycle sets, and its down latch reset_pulse + window_down
+after it, so with fdiv lagging by τ the up latch (cleared at τ + reset_pulse)
+reads set exactly when τ > window_up. A parameter set without window_up and
+window_down stops the plant with an error. Every case also checks that no
+output is unknown, that no edge or sample was driven late and that pfd_en is
 never high under preset or during a count.
 
 .. list-table::
@@ -498,9 +558,23 @@ never high under preset or during a count.
        within 5 µs of reset
    * - r13_railed_from_release_minus_3_percent,
        r13_railed_from_release_plus_3_percent
-     - the oscillator railed 3 % off channel 6 from its release at tt: after
-       8 µs locked, lock_lost and cal_fail are not all low, and 3 % low ends
-       in cal_fail after two time-outs and one recalibration
+     - the oscillator railed 3 % off channel 6 from its release at tt with
+       auto_relock clear: locked never rises, and one time-out ends in HOLD
+       with lock_lost, acquire_timeout and the interrupt set; acquire_timeout
+       clears by writing 1 to it
+   * - r13_CORNER_railed_plus_X_percent, r13_CORNER_railed_minus_X_percent
+     - at tt, ss_hot and ff_cold, channel 6 with auto_relock, the oscillator
+       railed 0.3, 1, 3 and 10 % either way from its release: locked is never
+       high with the oscillator more than 0.1 % off the channel, and the run
+       ends in FAIL after two time-outs and one recalibration
+   * - r13_tt_slow_acquisition, r13_ss_hot_slow_acquisition,
+       r13_ff_cold_slow_acquisition
+     - channel 6 with BAND.override two bands below the band the search keeps,
+       so vctrl climbs 25 to 30 mV: the loop locks before the time-out and
+       locked is never high more than 0.1 % off
+   * - r13_window_dirty_cycles_in_lock
+     - the window's bits forced set in lock: one or three dirty cycles in a
+       row leave lock alone, four drop it with lock_lost
    * - acquire_timeout_recalibrates
      - the first time-out recalibrates and the loop locks once the rail is
        lifted, and after a lock and a loss with auto_relock the next time-out
@@ -509,6 +583,9 @@ never high under preset or during a count.
        r8_railed_plus_2_percent
      - a loop railed off after lock sets lock_lost and the interrupt within
        2 µs
+   * - r13_window_stuck_clean_railed_plus_half_percent
+     - the same at 0.5 % with the window's bits stuck clear, so that the count
+       guard alone must drop lock
    * - s3_fdiv_stopped
      - a stopped fdiv clears locked and sets lock_lost within 0.45 µs
    * - reference_stop_restart
@@ -537,14 +614,15 @@ calibration_reach and trim_reach. Both run each start through the same routine
 ``python3 -u tb/logic_bench.py --sweep`` runs only ``acquisition_sweep``, a
 cocotb test that the bench leaves out. It starts every channel from reset with
 each parameter set, at the oscillator's law, at 0.80 and 1.10 of it, and with
-the ILFD 5 % either side of its ratio (105 starts, about 38 CPU seconds), and
+the ILFD 5 % either side of its ratio (105 starts, about 37 CPU seconds), and
 prints each release-to-lock time and the slowest. A start that does not lock,
 or locks only after a time-out, makes it fail.
 
 ``tests/test_logic_bench.py`` checks the bench's own
-parsing, the sweep's case selection and its slowest run, the state entries and
-flag edges taken from the plant's samples, the reset test on a stub with an
-unreset output, and the counter on
+parsing, the sweep's case selection and its slowest run, the state entries,
+flag edges, time-outs and off-channel locks taken from the plant's samples, the
+plant's refusal of a parameter set without a window, the reset test on a stub
+with an unreset output, and the counter on
 known cnt_tap periods (440 ps to 2.17 ns), across the low half's wraps and
 saturation, against the testbench's own tally of gated edges. Four deliberate
 bugs in ``tests/faults/counter_*.patch`` (a carry one edge late, a sticky bit
@@ -552,28 +630,73 @@ never set, a sticky bit kept over a restart, a restart that loads 0) are each
 applied to a copy, and the counter tests must fail on each. ``yosys -s tb/synth_check.ys`` (with TMPDIR=/tmp) fails
 on any latch.
 
-``tests/faults/lock_detect_window_alone.patch`` is a deliberate bug that makes
-the lock detector judge each window alone. With it the three r8 cases and
-auto_relock fail, because a loop that slips once every few windows never gives
-a window that is 2 off. r13_railed_from_release_minus_3_percent and
-acquire_timeout_recalibrates fail as well, since a loop 3 % low reads 31 in
-every window and is called locked before the time-out.
+Two deliberate bugs in the lock detector are kept in ``tests/faults``, and the
+logic bench must fail with each. ``lock_detect_one_clean_cycle.patch`` takes
+lock after one clean cycle instead of 32. A loop railed 0.3 or 1 % off crosses
+the window every 100 to 330 cycles and is then called locked, so 13 of the
+railed r13 cases fail (all the 0.3 and 1 % cases and 3 % high at ss_hot).
+``lock_detect_window_alone.patch`` makes the count guard judge each window
+alone. The window then drops a slipping loop by itself, so only
+r13_window_stuck_clean_railed_plus_half_percent fails, because a loop that
+slips once every few windows never gives a window that is 2 off.
 
 Results
 -------
 
-With the parameter sets of tt, ss_hot and ff_cold in ``tests/cases``, every
-channel locks 2.03 to 2.16 µs after the reset release. The longer figure is one
-more lock window, taken when the first window after release still holds a
-slipped cycle. A loop railed 0.5 % off loses lock 1.25 µs after the rail (0.35
-µs at 2 %), and a stopped fdiv 0.25 µs after it stops. All 42 cases pass, and
-the bench takes about 26 CPU seconds. The slowest lock of the bench is 2.41 µs
-after reset (r12_ss_hot_bottom_edge_inside), and an out-of-reach channel ends
-with cal_fail 1.75 µs after reset. The reset test finds no unknown output bit.
-Yosys maps the logic to 175 flip-flops and no latch.
+The figures below come from the model, through ``tb/logic_bench.py`` on the
+parameter sets of tt, ss_hot and ff_cold in ``tests/cases``, with the lock
+window's edges set by hand to 35 ps either side until the window circuit's
+measurement fills them in. Every channel at tt locks 2.05 to 2.22 µs after the
+reset release, and the end channels at ss_hot and ff_cold 2.04 to 2.38 µs.
+The release-to-lock time is 0.29 to 0.63 µs, set by how long the phase takes to
+come within the window and stay there for 32 cycles. A loop railed 0.5 % off
+after lock loses it 40 ns after the rail (36 ns at 2 %), and a stopped fdiv
+36 ns after it stops. With the window's bits stuck clear the count guard drops
+the 0.5 % loop after 1.26 µs. The bench takes about 65 CPU seconds.
+
+Of the 71 cases, 70 pass. r12_ss_hot_bottom_edge_inside misses: channel 0 at
+ss_hot with the oscillator three counts inside band 0's credited reach locks
+about 3.03 µs after reset, against 3 µs. Its release-to-lock time is 1.28 µs,
+most of it a slow tail of the phase (about −1 ns at 0.6 µs after the release,
+−35 ps at 1.14 µs) after the frequency has arrived. The count detector used to
+call this loop locked 0.66 µs after the release, when the oscillator was still
+1.0 % below the channel. The case guards the bottom reach against a fault
+rather than a corner, since it needs the oscillator at 2.4 times its law.
+
+Every railed r13 case ends with flags set and never raises locked, as listed
+below (µs from the reset release, time-outs at 4.44 and 8.86 µs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 38
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+     - End
+   * - railed ±0.3, ±1, ±3, ±10 %, auto_relock
+     - never locked
+     - never locked
+     - never locked
+     - FAIL at 8.86 with lock_lost, cal_fail and acquire_timeout
+   * - railed ±3 %, auto_relock clear
+     - never locked
+     -
+     -
+     - HOLD from 4.44 with lock_lost and acquire_timeout
+   * - slow acquisition
+     - 1.54
+     - 1.63
+     - 1.39
+     - LOCKED, 0.60, 0.69 and 0.45 µs after the release
+
+An out-of-reach channel ends with cal_fail 1.75 µs after reset. The reset test
+finds no unknown output bit. Yosys maps the logic to 194 flip-flops and no
+latch.
 
 The sweep gives these slowest release-to-lock times, in µs (model, parameter
-sets of ``tests/cases``). Every start locks once, within 2.29 µs of reset.
+sets of ``tests/cases``). Every start locks once, within 2.80 µs of reset.
 
 .. list-table::
    :header-rows: 1
@@ -586,30 +709,30 @@ sets of ``tests/cases``). Every start locks once, within 2.29 µs of reset.
      - ILFD +5 %
      - ILFD −5 %
    * - tt
-     - 0.41
-     - 0.41
-     - 0.41
-     - 0.41
-     - 0.41
+     - 0.47
+     - 0.48
+     - 0.52
+     - 0.48
+     - 0.48
    * - ss_hot
-     - 0.41
-     - 0.54
-     - 0.41
-     - 0.41
-     - 0.41
+     - 0.63
+     - 1.05
+     - 0.58
+     - 0.61
+     - 0.64
    * - ff_cold
      - 0.41
-     - 0.41
-     - 0.41
-     - 0.28
-     - 0.41
+     - 0.42
+     - 0.49
+     - 0.42
+     - 0.42
 
-The figures move in steps of a lock window (128 ns), since locked is decided
-at window ends. The model bench runs the reach cases of the rows
-calibration_reach and trim_reach on the parameters it measures itself, and in
-``make model`` at tt, ss_hot and ff_cold on commit 77fe113 all 28 starts of each
-corner lock 2.030 to 2.290 µs after reset.
+The figures move in steps of a reference cycle, since locked now rises on the
+32nd clean cycle once the count guard has passed. ``python3 tb/reach.py
+tests/cases/model_ss_hot.json`` locks all 28 starts 2.03 to 2.80 µs after
+reset, and ``tb/lock_time.py`` on the same set every channel within 2.38 µs.
 
-``make flow`` on this logic gives a setup slack of +55.7 ps and a hold slack of
-+22.8 ps at the slow corner, +256.3 ps and +18.9 ps at the fast one, and no
-routing violation, with 175 registers among 2215 cells.
+``make flow`` on this logic gives a setup slack of +47.3 ps and a hold slack of
++30.9 ps at the slow corner, +250.8 ps and +19.2 ps at the fast one, and no
+routing violation, with 194 registers among 2345 cells (266.1 µm² of standard
+cells, 43.8 % core utilisation).

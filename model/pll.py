@@ -689,9 +689,10 @@ def _check_parameters(parameters):
     if not math.isfinite(parameters.pump.leakage) or not math.isfinite(parameters.ilfd.trim_step):
         raise ValueError("pump leakage and ILFD trim step must be finite")
     edges = (parameters.window_up, parameters.window_down)
+    period = 1 / parameters.reference_hz
     if edges != (None, None):
         for name, value in zip(("window_up", "window_down"), edges):
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 < value < 1 / parameters.reference_hz):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 < value < period):
                 raise ValueError(f"{name} must be a time within a reference period, not {value!r}")
 
 

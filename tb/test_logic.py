@@ -538,7 +538,8 @@ async def record_run(b, name, target, since, **values):
     rises, falls = flag_edges(samples)
     failed = entries(samples, FAIL)
     offsets = [abs(s.frequency / target - 1) for s in samples if s.locked and s.frequency is not None]
-    record(name, state=STATE_NAMES[status["state"]], locked_offset_max=max(offsets, default=None), flags=" ".join(raised(status)) or "none",
+    record(name, state=STATE_NAMES[status["state"]], flags=" ".join(raised(status)) or "none",
+           locked_offset_max=max(offsets, default=None),
            locked_rose_us=[(time - since) * 1e-6 for time in rises],
            locked_fell_us=[(time - since) * 1e-6 for time in falls],
            timeouts_us=[(time - since) * 1e-6 for time in timeouts(samples)],
