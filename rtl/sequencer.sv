@@ -17,14 +17,15 @@ module sequencer #(
     // Band 31 at ss_hot rises 35.6 % from vdd/2 to vdd - 0.15 V. A credit of 26.7 % lets the
     // count lie 21.1 % short of the target.
     parameter int TOP_REACH       = 53,
-    // Band 0 at ss_hot falls 45.4 % from vdd/2 to 0.15 V. A credit of 34.1 % lets the count
-    // lie 51.6 % over the target.
-    parameter int BOTTOM_REACH    = 132,
+    // Band 0 at ss_hot falls 45.4 % from vdd/2 to 0.15 V. We credit only two thirds there,
+    // 30.3 %, so the count may lie 43.4 % over the target. At three quarters the loop pulled in
+    // from 51 % over, overshot to 2.8 % under and settled into the lock window on the zero's
+    // 150 ns tail, locking 3.03 us after reset.
+    parameter int BOTTOM_REACH    = 111,
     // Windows of WINDOW cycles that ACQUIRE waits for locked. The slowest release to lock in
-    // the logic bench and its sweep is 1.29 us (ss_hot, channel 0 three counts inside band 0's
-    // reach), where the phase takes long to settle into the lock window, and we wait twice
-    // that, rounded up to whole windows (2.69 us).
-    parameter int ACQUIRE_WINDOWS = 21,
+    // the logic bench and its sweep is 1.14 us (ss_hot, channel 0 three counts inside band 0's
+    // reach), and we wait twice that, rounded up to whole windows (2.30 us).
+    parameter int ACQUIRE_WINDOWS = 18,
     // Power-up band of each channel, channel 0 in the low five bits: the band the search
     // ends on with the tt tuning fit. The trim is taken on it.
     parameter logic [34:0] START_BANDS = {5'd26, 5'd24, 5'd22, 5'd20, 5'd18, 5'd14, 5'd10}

@@ -442,7 +442,7 @@ async def r12_ff_cold_trim_bottom(dut):
 
 
 # The credited reach at ss_hot, the corner of least span: 53/256 of the target short on band
-# 31 and 132/256 over on band 0. A count three inside the edge must lock, three beyond must fail.
+# 31 and 111/256 over on band 0. A count three inside the edge must lock, three beyond must fail.
 
 def edge_scale(parameters, channel, band, counts):
     """Oscillator scale that puts the band's count at vdd/2 `counts` past the channel's target."""
@@ -453,7 +453,7 @@ def edge_scale(parameters, channel, band, counts):
 
 def reach_edge(channel, band):
     window = count_window(channel_ratio(channel))
-    return -(window * 53 // 256) if band == 31 else window * 132 // 256
+    return -(window * 53 // 256) if band == 31 else window * 111 // 256
 
 
 @cocotb.test()

@@ -81,10 +81,10 @@ def test_band_search_keeps_the_nearer_of_the_pair():
 
 
 def test_band_search_fails_beyond_an_end_band():
-    # band 0 may lie 66 counts over 128 (132/256), band 31 46 short of 224 (53/256)
-    assert divider.band_search(lambda band: 194 + band, 128) == 0
+    # band 0 may lie 55 counts over 128 (111/256), band 31 46 short of 224 (53/256)
+    assert divider.band_search(lambda band: 183 + band, 128) == 0
     with pytest.raises(measurements.DividerError):
-        divider.band_search(lambda band: 195 + band, 128)
+        divider.band_search(lambda band: 184 + band, 128)
     assert divider.band_search(lambda band: 147 + band, 224) == 31
     with pytest.raises(measurements.DividerError):
         divider.band_search(lambda band: 146 + band, 224)
