@@ -3,7 +3,7 @@ CI run time and CPU
 
 CI runs ``bash .ci/run``, which runs pytest and then ``signoff run
 signoff/hurtleclk.toml``, and its ``times`` at exit gives the CPU of
-everything it ran. With the flow, a run must fit in 25 minutes and 150
+everything it ran. With the flow, a run must fit in 25 minutes and 140
 CPU-minutes.
 
 Runs
@@ -38,6 +38,13 @@ Runs
      - 12.1 minutes
      - 36.2 CPU-minutes
      - SIGNOFF OPEN
+   * - 64c268f
+     - a clean clone with an empty HOME on 8 cores, on a machine about three
+       times slower than for 2273962 (the osc bench at tt took 117 CPU
+       seconds against 39)
+     - 19.6 minutes
+     - 87.3 user and 1.9 system CPU-minutes
+     - SIGNOFF PASS, exit 0
 
 In the run of 130c56d the flow bench took 467 CPU seconds and its planted
 fault about as much, so the flow is now close to half of the run's CPU.

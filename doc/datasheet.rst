@@ -23,7 +23,7 @@ Features
   enable, current-steering charge pump with a unity-gain dummy hold, passive
   second-order filter.
 * Self-calibration from reset: divider trim, band search against a count of
-  f_out/4, release and lock detection, in about 2.2 µs.
+  f_out/4, release and lock detection on a phase window, in about 2.2 µs.
 * CML-to-CMOS output buffer for 20 fF, 0.7 V ±5 %, −40 to 110 °C.
 * APB3 register port in the reference's clock domain, with an interrupt on
   loss of lock or failed calibration.
@@ -41,14 +41,18 @@ Block diagram
                        └── TSPC ÷P ◄── CML-to-CMOS ◄── ILFD ÷2          CML-to-CMOS ──► clkout (20 fF)
                     cnt_tap ◄── TSPC ÷2 ◄──┘       (trim[3:0], inj_en)
 
-   ref_clk, fdiv, cnt_tap ──► hurtleclk_ctrl (sequencer, counter, lock detect, APB3 registers)
+   PFD up/dn ──► lock window (kit-cell delay, two flops) ──► win_up, win_dn
+
+   ref_clk, fdiv, cnt_tap, win_up, win_dn ──► hurtleclk_ctrl (sequencer, counter, lock detect, APB3 registers)
                                   └──► en, band, trim, p, icp, inj_en, preset, div_rst, pfd_en
 
 The analog core is the subcircuit ``hurtleclk`` (``circuits/hurtleclk.sp``).
 The logic ``hurtleclk_ctrl`` runs on the reference and drives every control
 of the core. They meet only through the ports below, so the core's controls
 are static CMOS levels except ``div_rst`` and ``pfd_en``, which the logic
-changes on a reference edge.
+changes on a reference edge. ``win_up`` and ``win_dn`` change a little after
+the detector's first edge of every cycle and reach the logic through a
+synchroniser.
 
 Ports of the analog core
 ------------------------
@@ -72,6 +76,10 @@ Ports of the analog core
    * - cnt_tap
      - out
      - f_out/4, free running, to the logic's counter
+   * - win_up, win_dn
+     - out
+     - lock window: the detector's up (down) sampled a fixed delay after its
+       first edge, set when fdiv lags (leads) beyond the window
    * - en
      - in
      - enables the bias, the replica bias and the ring
@@ -119,7 +127,7 @@ Ports of the logic
    * - rst_n
      - in
      - reset, active low, asynchronous
-   * - fdiv, cnt_tap
+   * - fdiv, cnt_tap, win_up, win_dn
      - in
      - from the analog core
    * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
@@ -155,7 +163,8 @@ Registers
    * - 0x04
      - STATUS
      - [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6]
-       cal_fail, [7] channel_error (sticky, write 1 to clear)
+       cal_fail, [7] channel_error (sticky, write 1 to clear), [8]
+       acquire_timeout (sticky, write 1 to clear), [9] window_clean (live)
    * - 0x08
      - BAND
      - [4:0] value, [8] override, [9] force, [20:16] band in use (read only)
@@ -177,6 +186,52 @@ CTRL write with a channel above 6 is refused: CTRL keeps its value, the access
 ends with PSLVERR and STATUS.channel_error is set. An unmapped address ends
 with PSLVERR and reads 0. The sequence and its rules are in the calibration
 and lock logic's description, section "Start-up sequence".
+
+Lock detection
+--------------
+
+Locked rises only after 32 consecutive reference cycles in which both window
+bits are clear, and after the fdiv count has stayed within ±1 of the
+reference's over two windows of 32 cycles. A loop off its channel by Δf/f
+drifts Δf/f × 4 ns a cycle through the window, so locked cannot rise while the
+error exceeds (W_up + W_down)/(32 × 4 ns), 0.070 % at the widest window
+below. Four dirty cycles in a row, two slips of the count or a silent fdiv
+raise lost. If ACQUIRE sees no lock within 2.30 µs, the logic pulses lost,
+sets STATUS.acquire_timeout and recalibrates (auto_relock) or holds, and the
+second time-out of a start ends in cal_fail, so no start ends with every flag
+low.
+
+The window's delay and edges come from the model bench's transistor runs of
+the detector and the window together, one event at a time, bisected to 1 ps
+(schematic; ``make model`` at tt and ff_cold on commit 39260fe, and at ss_hot
+``benches/make_cases.py`` on commit c35e45a, which runs the same measurement on
+the same circuits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay from the first edge
+     - W_up (fdiv late)
+     - W_down (fdiv early)
+   * - tt
+     - 106.6 ps
+     - 36.5 ps
+     - 35.5 ps
+   * - ss_hot
+     - 147.6 ps
+     - 45.5 ps
+     - 43.5 ps
+   * - ff_cold
+     - 80.1 ps
+     - 31.5 ps
+     - 30.5 ps
+
+The narrowest edge lies more than ten times the rms jitter estimate beyond
+the static phase error at every corner. In the loop bench's whole transistor
+deck at tt (``make loop`` on commit 4759bd7) both bits read clear on all
+eleven counted cycles, and the reference edge that comes 20 ps early does not
+show, since the lag it makes (20.4 ps) lies inside W_up.
 
 Operating conditions
 --------------------
@@ -279,11 +334,12 @@ are the other corners, given for information.
      - model bench, linear view of the fitted model, worst of the nominal pump and seeds mc1 and mc2
    * - lock_time (model.lock_time_us)
      - ≤ 3 µs
-     - 2.158
-     - 2.162
-     - 2.158
-     - 28 %
-     - model bench, logic in Icarus around the fitted model
+     - 2.218
+     - 2.346
+     - 2.170
+     - 22 %
+     - model bench, logic in Icarus around the fitted model (``make model``
+       at each corner on commit 39260fe)
    * - jitter (model.jitter_rms_ps)
      - ≤ 5 ps (stretch 4 ps)
      - 2.69
@@ -332,17 +388,17 @@ are the other corners, given for information.
      - 
      - 
      - met
-     - logic bench (42 cocotb cases, ``make logic`` on commit 0fc7724) and
+     - logic bench (71 cocotb cases, ``make logic`` on commit 39260fe) and
        the Icarus reset test
    * - flow_setup, flow_hold (flow.setup_slack_ns, flow.hold_slack_ns)
      - ≥ 0 ns
-     - 0.0557, 0.0189 ns
+     - 0.0609, 0.0191 ns
      - 
      - 
      - met
      - flow bench, the logic routed by the kit's stock ORFS flow, worst of the
        slow and fast Liberty corners with a 5 % derate (``make flow`` on
-       commit 0fc7724)
+       commit 39260fe)
    * - flow_routing (flow.route_violations)
      - = 0
      - 0
@@ -357,7 +413,7 @@ are the other corners, given for information.
      - 0
      - met
      - model bench, logic around the model, ``make model`` at each corner on
-       commit 77fe113
+       commit 39260fe
    * - trim_reach (model.trim_reach_failures)
      - = 0
      - 0
@@ -370,9 +426,10 @@ The rows calibration_reach and trim_reach ask that every channel lock from
 reset within 3 µs with the oscillator at 0.80 and 1.10 of its fitted law and
 with the ILFD's free-running ratio 5 % either side of its measured value. The
 model bench runs those 28 starts at each corner with the RTL around the model
-at that corner's parameters. Every one locks, the slowest 2.290 µs after reset
-(ss_hot, channel 6, oscillator at 0.80 of its law on band 31). The logic
-credits each end band with three quarters of the span that the oscillator bench
+at that corner's parameters. Every one locks, the slowest 2.774 µs after reset
+(ss_hot, channel 6, oscillator at 0.80 of its law on band 31, ``tb/reach.py``
+on the parameter set of ss_hot, commit 39260fe). The logic credits band 31 with
+three quarters and band 0 with two thirds of the span that the oscillator bench
 measures at ss_hot, where it is least, and sends an end trim code to its
 locked-ILFD check. The slowest release-to-lock of each corner and case is in
 the description of the calibration and lock logic.
@@ -732,7 +789,9 @@ law (see the calibration and lock logic's description, section "Clock
 domains"), with 20 ps of setup and 10 ps of hold uncertainty. Every crossing
 between the three clocks is bounded by one period of the clock that receives
 it, and the ports have 1.2 ns of budget against the reference's mean arrival at
-the registers. The figures are from ``make flow`` on commit 0fc7724.
+the registers. win_up and win_dn enter through a two-flop synchroniser and
+are cut as asynchronous inputs. The figures are from ``make flow`` on commit
+39260fe.
 
 .. list-table::
    :header-rows: 1
@@ -741,15 +800,15 @@ the registers. The figures are from ``make flow`` on commit 0fc7724.
      - Setup slack
      - Hold slack
    * - slow
-     - 55.7 ps
-     - 22.8 ps
+     - 60.9 ps
+     - 25.3 ps
    * - fast
-     - 256.3 ps
-     - 18.9 ps
+     - 255.7 ps
+     - 19.1 ps
 
-Detailed routing leaves no violation. The block holds 2215 cells without fill,
-175 of them registers, in 248.9 µm² of standard cells at 43.8 % core
-utilisation, and the flow took 620 CPU seconds. In the flow run of commit
+Detailed routing leaves no violation. The block holds 2379 cells without fill,
+194 of them registers, in 266.7 µm² of standard cells at 43.8 % core
+utilisation, and the flow took 665 CPU seconds. In the flow run of commit
 6c6254d (the same logic and SDC) the slowest path at the slow corner was the
 cnt_tap counter's high half, through its increment and back.
 

@@ -146,7 +146,7 @@ means no test or run of the project shows the case today.
      - serious
      - An end band is limited on its own side only, by a reach taken from the
        oscillator bench's measured span (R12): band 31 may count 53/256 of
-       8N short and band 0 132/256 over.
+       8N short and band 0 111/256 over.
      - ``logic`` bench cases ``s1_ss_hot_channel_0``, ``s1_ss_hot_channel_6``,
        ``s1_ff_cold_channel_0`` and ``s1_ff_cold_channel_6`` lock with those
        corners' parameter sets; ``s1_end_code_top_within_reach``,
@@ -341,34 +341,52 @@ means no test or run of the project shows the case today.
        code before its locked-ILFD check, so an ILFD 5 % below its measured
        ratio at ss_hot fails channels 1 to 5.
      - serious
-     - Each end band has a reach of its own, three quarters of the least span
-       that the oscillator bench measures over tt, ss_hot and ff_cold (ss_hot,
+     - Each end band has a reach of its own, taken from the least span that
+       the oscillator bench measures over tt, ss_hot and ff_cold (ss_hot,
        schematic: band 31 +35.6 % from vdd/2 to vdd − 0.15 V, band 0
-       −45.4 % to 0.15 V), so band 31 may count 53/256 of 8N short and band 0
-       132/256 over. An end trim code goes to the locked-ILFD check like any
-       other. ACQUIRE times out after 11 windows (1.41 µs, twice the slowest
-       release to lock in the model, 0.66 µs), recalibrates once and then
-       ends in cal_fail.
+       −45.4 % to 0.15 V). Band 31 is credited three quarters, so it may
+       count 53/256 of 8N short. Band 0 is credited two thirds, 111/256 over,
+       because with the phase-window detector (R13) a start at three quarters
+       locked only 3.03 µs after reset. An end trim code goes to the
+       locked-ILFD check like any other. ACQUIRE times out (R13).
      - ``model`` bench rows calibration_reach and trim_reach: 0 failures at
        tt, ss_hot and ff_cold over every channel with the oscillator at 0.80
-       and 1.10 of its law and the ILFD ratio 5 % either side, the slowest
-       lock 2.290 µs from reset (ss_hot, channel 6, oscillator at 0.80)
-       (``make model`` at each corner on commit 77fe113, model with the
-       schematic's parameters). ``logic`` bench r12 cases at the corner
-       parameter sets, among them the top channel at ss_hot with a slow ring,
-       channel 0 at ff_cold with a fast one, the trim on either end code, the
-       edges of both reaches and the oscillator at 0.6 of its law at ss_hot
-       (cal_fail at 1.750 µs); ``r13_railed_from_release_minus_3_percent``
-       ends in cal_fail through the time-out and a recalibration.
+       and 1.10 of its law and the ILFD ratio 5 % either side (``make model``
+       at each corner on commit 39260fe, model with the schematic's
+       parameters); the slowest locks 2.774 µs from reset (ss_hot, channel 6,
+       oscillator at 0.80, ``tb/reach.py`` on the same commit). ``logic``
+       bench r12 cases at the corner parameter sets, among them the top
+       channel at ss_hot with a slow ring, channel 0 at ff_cold with a fast
+       one, the trim on either end code, the edges of both reaches (inside
+       2.754 and 2.886 µs, beyond cal_fail at 1.750 µs) and the oscillator at
+       0.6 of its law at ss_hot (cal_fail at 1.750 µs).
    * - R13
      - The logic around the model at tt, channel 6, with the oscillator held
        0.3 to 3 % off its channel from the release, raises locked for 64 to
        544 reference cycles before lost. At 5 % or 10 % off the sequencer
        waits in ACQUIRE with locked, lost and cal_fail all low.
      - serious
-     - Not mended yet. The lock detector still judges the fdiv count alone.
-       ACQUIRE now times out (R12), so a start no longer waits there for
-       ever, but a loop held 3 % high still raises locked (from 2.030 to
-       2.286 µs after reset) and ends in HOLD with lock_lost set.
-     - Not covered yet. ``r13_railed_from_release_plus_3_percent`` records
-       the false lock without failing on it.
+     - A lock window circuit (kit-cell delay and two flops) samples the
+       detector's up and down a fixed delay after each cycle's first edge;
+       its edges measure 36.5/35.5 ps at tt, 45.5/43.5 ps at ss_hot and
+       31.5/30.5 ps at ff_cold (schematic). Locked needs 32 consecutive clean
+       cycles, which bounds the error to 0.070 % at the widest window, with
+       the fdiv count kept as a coarse guard; four dirty cycles drop lock.
+       ACQUIRE times out after 18 windows (2.30 µs, twice the slowest release
+       to lock in the model, 1.14 µs), pulses lost and sets the sticky
+       STATUS.acquire_timeout; it recalibrates under auto_relock or holds,
+       and the second time-out of a start ends in cal_fail.
+     - ``logic`` bench (``make logic`` on commit 39260fe): on each of the
+       tt, ss_hot and ff_cold parameter sets, channel 6 railed ±0.3, ±1, ±3
+       and ±10 % from the release never raises locked and ends in FAIL at
+       8.094 µs with lock_lost, cal_fail and acquire_timeout set, and a slow
+       acquisition locks at 1.546, 1.606 and 1.402 µs and stays locked
+       within 0.1 %; each case fails if locked is high while the model's
+       output is more than 0.1 % off, or if it ends with every flag low.
+       ``r13_railed_from_release_±3_percent`` (auto_relock clear) end in
+       HOLD at 4.054 µs with lock_lost and acquire_timeout. The planted
+       fault ``lock_detect_one_clean_cycle`` (confirmation after one clean
+       cycle) fails 13 cases. ``loop`` bench at tt (``make loop`` on commit
+       4759bd7): in the whole transistor deck both window bits read clear on
+       all eleven counted cycles, and the 20 ps early reference edge (a lag
+       of 20.4 ps) does not show, since it lies inside W_up.

@@ -740,3 +740,72 @@ goes to the locked-ILFD check like any other. The four starts above now lock in
 the model. The logic bench holds the last three as r12 cases, and channel 6 at
 ss_hot with the oscillator at 0.80 of its law rather than 0.90, together with
 the edges of the new reach and a channel out of every band's reach.
+
+Locked raised on a loop off its channel
+---------------------------------------
+
+With the oscillator held off channel 6 from the release, at tt's parameter set,
+the lock detector raised locked on loops 0.3 to 3 % off and held it for 64 to
+544 reference cycles before lost. It judged lock by the fdiv count alone, with
+a running sum of (count − 32) that had to stay within ±1 over two windows of
+32 cycles, so any error below about 1.5 % passed and the windows' alignment let
+3 % through. At 5 or 10 % off nothing was ever raised, and a start waited in
+ACQUIRE with every flag low until the time-out.
+
+Lock now also needs the phase window. The lock window circuit samples the
+detector's up and down a fixed delay after its first edge in every cycle, and
+locked waits for 32 consecutive cycles with both samples clear, which bounds
+the frequency error to 0.070 % at the widest measured window (ss_hot). The
+count stays as a coarse guard. An ACQUIRE time-out pulses lost and sets a
+sticky flag, so a start that never locks is seen at once. In the logic bench
+every railed case from 0.3 to 10 % either way, at all three parameter sets,
+ends with flags set and never raises locked (``make logic``, commit 39260fe).
+
+An honest lock flag moved the end of band 0's reach
+----------------------------------------------------
+
+With the phase window, r12_ss_hot_bottom_edge_inside locked 3.03 µs after
+reset, against 3 µs. Its oscillator runs at 2.46 times its law, so that band 0
+counts three inside the reach credited at three quarters of its span, 51 %
+over the target. A run of the model alone from the same release (ss_hot's
+parameter set, band 0, trim +1, vctrl preset to vdd/2), read cycle by cycle,
+shows the loop pulling in for about 0.44 µs, overshooting to 2.7 % below the
+channel at vctrl = 0.199 V, and then settling on the zero's tail of about
+150 ns. Its phase error was −1.10 ns 0.6 µs after the release and −49 ps at
+1.08 µs. The count detector had called this loop locked 0.66 µs after the
+release, while it was still 1.0 % below the channel.
+
+Band 0's credit is now two thirds of its span, 111/256 over the target. The
+edge case then locks 2.89 µs after reset (credits of 124, 116, 108 and 100/256
+gave 2.97, 2.92, 2.87 and 2.84 µs). The same model run at the new edge pulls in
+within 0.28 µs, overshoots as far and settles on the same tail, so the gain is
+the shorter pull-in. ``tb/reach.py`` still locks all 28
+starts at each corner, the slowest 2.774 µs after reset. Band 31 keeps three
+quarters, since its edge case locks at 2.75 µs and the rows' slowest start
+(channel 6 at ss_hot, oscillator at 0.80) lies on band 31 at 2.774 µs.
+
+Lock window's delay read short in an event train
+------------------------------------------------
+
+A first measurement of the window ran its events 0.3 ns apart in one transient.
+At ss_hot the delay chain of kit HB cells gave 158.0 ps after rest, 155.6 ps
+with events 1 ns apart and 151.5 ps with 0.3 ns between them, because the
+floating middle nodes of the cells' stacks had not returned to rest. A train
+therefore read the window 3 to 6 ps narrow. Each event now runs alone from the
+operating point, which is nearest the loop's 4 ns cycle. A check with events
+4 ns apart stopped with a vanishing time step under trap and Gear, so the
+remaining difference of 1 to 2 ps at ss_hot is not measured.
+
+At ff_cold the operating point of the window failed with 1 GΩ and 1 TΩ shunts,
+even from a printed solution, on the same floating stack nodes. The window's
+rest state is now given by .ic, in its measurement and in the loop bench's
+whole deck.
+
+Band override ignored after a trim search
+-----------------------------------------
+
+With BAND.override set and TRIM.override clear, the sequencer trimmed the ILFD
+and then ran the band search anyway, because the trim check always went on to
+it. The override band was used only when the trim was overridden too. The trim
+check now releases the loop on the override band. No case had depended on the
+old path, and the slow-acquisition cases of the logic bench rely on the new one.

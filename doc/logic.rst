@@ -48,11 +48,11 @@ with the analog blocks off.
      - 2
      - 0.26 µs at least
    * - time-out
-     - 21 windows of 32 cycles in ACQUIRE without locked raise lost and the
+     - 18 windows of 32 cycles in ACQUIRE without locked raise lost and the
        time-out flag, then run the whole sequence again (auto_relock) or hold;
        the second time-out of a start ends in FAIL
      -
-     - 2.69 µs
+     - 2.30 µs
 
 A window is 32 reference cycles of counting plus 2 cycles, so it takes 136 ns.
 The codes for a window are set on the reference edge that starts it. The
@@ -177,21 +177,24 @@ range (``make osc CORNER=...``):
      - 50.5 %
 
 We take ss_hot, where both end bands span least, and credit three quarters of
-its span in frequency: 26.7 % up from band 31's f(vdd/2) and 34.1 % down from
-band 0's. With the parameter sets' tuning fits, those points sit 54 to 62 mV
-inside the ends of the control range at ss_hot (71 to 99 mV at tt and ff_cold),
-which leaves room for the loop's overshoot while it acquires and for the curve
-flattening near the end. A band-31 reach u up means the count may lie
+band 31's span in frequency (26.7 % up from its f(vdd/2)) and two thirds of
+band 0's (30.3 % down). With the parameter sets' tuning fits, the top point
+sits 54 to 62 mV inside the end of the control range at ss_hot, which leaves
+room for the loop's overshoot while it acquires and for the curve flattening
+near the end. Band 0 gets less, because the loop pulled in from its edge
+overshoots and then settles into the lock window on the zero's tail. At three
+quarters the edge case below locked 3.03 µs after reset; at two thirds it
+locks at 2.89 µs. A band-31 reach u up means the count may lie
 target·u/(1 + u) short and a band-0 reach d down target·d/(1 − d) over, so the
 sequencer takes 53/256 of the target short on band 31 (46 counts at N = 28)
-and 132/256 over on band 0 (66 counts at N = 16), both rounded down. Band 31
+and 111/256 over on band 0 (55 counts at N = 16), both rounded down. Band 31
 with a count over the target, or band 0 under it, has its neighbour on the other
 side of the channel, so only those two directions are limited. Beyond the reach
 calibration fails.
 
 At ss_hot a count three inside either limit locks and three beyond fails. Band 0
 only carries channel 0 there once the oscillator runs 1.6 times faster than its
-law, and the limit lies at 2.46 times. Only the model can make such a shift, so
+law, and the limit lies at 2.33 times. Only the model can make such a shift, so
 the bottom limit guards against a fault rather than a corner. With the oscillator at 0.80 of its law, channel 6 at
 ss_hot reads 182 on band 31 against 224 and locks at vctrl = 0.43 V, 80 mV
 inside the top of the range.
@@ -223,9 +226,12 @@ loop.
 
 Locked needs 32 consecutive clean cycles. A loop whose mean frequency is off by
 Δf/f drifts by Δf/f × 4 ns a cycle, so it cannot stay inside a window of
-W_up + W_down for 32 cycles unless Δf/f < (W_up + W_down) / (32 × 4 ns). With
-35 ps either side that is 0.055 %, below the 0.1 % that a fabric may see on
-locked. A loop 0.3 % off drifts 12 ps a cycle and stays clean for at most six
+W_up + W_down for 32 cycles unless Δf/f < (W_up + W_down) / (32 × 4 ns). The
+model bench's schematic runs of the window measure W_up and W_down at 36.5 and
+35.5 ps at tt, 45.5 and 43.5 ps at ss_hot and 31.5 and 30.5 ps at ff_cold, so
+the bound is 0.070 % at the widest, below the 0.1 % that a fabric may see on
+locked. At every corner the window's nearer edge lies more than ten times the
+model's rms jitter estimate beyond the loop bench's static phase error. A loop 0.3 % off drifts 12 ps a cycle and stays clean for at most six
 cycles in a row.
 
 The second check is the count guard. It toggles
@@ -269,7 +275,7 @@ ACQUIRE time-out
 A loop that never settles into the window would otherwise leave the sequencer
 in ACQUIRE with every flag low, since lost is raised only after a lock or on
 silence. The sequencer therefore counts windows of 32 reference cycles in
-ACQUIRE. When 21 windows (2.69 µs) pass without locked, it pulses lost (so
+ACQUIRE. When 18 windows (2.30 µs) pass without locked, it pulses lost (so
 STATUS.lock_lost and the interrupt see the time-out like a loss of lock) and
 sets the sticky STATUS.acquire_timeout, which is cleared by writing 1 to it.
 
@@ -287,13 +293,13 @@ time-out recalibrates again rather than failing. The loop opens as it does for
 auto_relock: pfd_en falls on the next falling edge and preset returns a cycle
 later.
 
-The 21 windows are twice the slowest release-to-lock time in the model,
-rounded up to whole windows. The slowest in the logic bench is 1.29 µs, channel
+The 18 windows are twice the slowest release-to-lock time in the model,
+rounded up to whole windows. The slowest in the logic bench is 1.14 µs, channel
 0 three counts inside band 0's reach at ss_hot, whose phase takes a long tail
 into the window after the frequency has settled. The sweep described under
-Verification is slowest at 1.05 µs (ss_hot, oscillator at 0.80 of its law,
-channel 6). A loop railed off channel 6 from its release times out 4.44 µs
-after reset, and with auto_relock it recalibrates and fails at 8.86 µs. It
+Verification is slowest at 1.02 µs (ss_hot, oscillator at 0.80 of its law,
+channel 6). A loop railed off channel 6 from its release times out 4.05 µs
+after reset, and with auto_relock it recalibrates and fails at 8.09 µs. It
 never raises locked, at any of the three corners, from 0.3 % to 10 % off either
 way.
 
@@ -644,27 +650,27 @@ Results
 -------
 
 The figures below come from the model, through ``tb/logic_bench.py`` on the
-parameter sets of tt, ss_hot and ff_cold in ``tests/cases``, with the lock
-window's edges set by hand to 35 ps either side until the window circuit's
-measurement fills them in. Every channel at tt locks 2.05 to 2.22 µs after the
-reset release, and the end channels at ss_hot and ff_cold 2.04 to 2.38 µs.
-The release-to-lock time is 0.29 to 0.63 µs, set by how long the phase takes to
+parameter sets of tt, ss_hot and ff_cold in ``tests/cases``, whose lock window
+edges are the model bench's measurements of the window circuit (``make logic``
+on commit 39260fe). Every channel at tt locks 2.04 to 2.22 µs after the reset
+release, and the end channels at ss_hot and ff_cold 2.04 to 2.35 µs. The
+release-to-lock time is 0.29 to 0.60 µs, set by how long the phase takes to
 come within the window and stay there for 32 cycles. A loop railed 0.5 % off
 after lock loses it 40 ns after the rail (36 ns at 2 %), and a stopped fdiv
 36 ns after it stops. With the window's bits stuck clear the count guard drops
-the 0.5 % loop after 1.26 µs. The bench takes about 65 CPU seconds.
+the 0.5 % loop after 1.27 µs. All 71 cases pass, and the bench takes about
+70 CPU seconds.
 
-Of the 71 cases, 70 pass. r12_ss_hot_bottom_edge_inside misses: channel 0 at
-ss_hot with the oscillator three counts inside band 0's credited reach locks
-about 3.03 µs after reset, against 3 µs. Its release-to-lock time is 1.28 µs,
-most of it a slow tail of the phase (about −1 ns at 0.6 µs after the release,
-−35 ps at 1.14 µs) after the frequency has arrived. The count detector used to
-call this loop locked 0.66 µs after the release, when the oscillator was still
-1.0 % below the channel. The case guards the bottom reach against a fault
-rather than a corner, since it needs the oscillator at 2.4 times its law.
+The slowest case is r12_ss_hot_bottom_edge_inside, channel 0 at ss_hot with the
+oscillator three counts inside band 0's credited reach, which locks 2.89 µs
+after reset. Its loop pulls in from about 45 % over the channel, overshoots to
+about 2.8 % under it and then settles on the zero's tail of about 150 ns, so most of
+its 1.14 µs from release to lock is the phase coming into the window. The count
+detector used to call such a loop locked 0.66 µs after the release, when the
+oscillator was still 1.0 % below the channel.
 
 Every railed r13 case ends with flags set and never raises locked, as listed
-below (µs from the reset release, time-outs at 4.44 and 8.86 µs).
+below (µs from the reset release, time-outs at 4.05 and 8.09 µs).
 
 .. list-table::
    :header-rows: 1
@@ -679,24 +685,25 @@ below (µs from the reset release, time-outs at 4.44 and 8.86 µs).
      - never locked
      - never locked
      - never locked
-     - FAIL at 8.86 with lock_lost, cal_fail and acquire_timeout
+     - FAIL at 8.09 with lock_lost, cal_fail and acquire_timeout
    * - railed ±3 %, auto_relock clear
      - never locked
      -
      -
-     - HOLD from 4.44 with lock_lost and acquire_timeout
+     - HOLD from 4.05 with lock_lost and acquire_timeout
    * - slow acquisition
      - 1.54
-     - 1.63
-     - 1.39
-     - LOCKED, 0.60, 0.69 and 0.45 µs after the release
+     - 1.60
+     - 1.40
+     - LOCKED, 0.60, 0.66 and 0.46 µs after the release
 
 An out-of-reach channel ends with cal_fail 1.75 µs after reset. The reset test
 finds no unknown output bit. Yosys maps the logic to 194 flip-flops and no
 latch.
 
 The sweep gives these slowest release-to-lock times, in µs (model, parameter
-sets of ``tests/cases``). Every start locks once, within 2.80 µs of reset.
+sets of ``tests/cases``, ``tb/logic_bench.py --sweep`` on commit 39260fe).
+Every start locks once, within 2.78 µs of reset.
 
 .. list-table::
    :header-rows: 1
@@ -710,29 +717,30 @@ sets of ``tests/cases``). Every start locks once, within 2.80 µs of reset.
      - ILFD −5 %
    * - tt
      - 0.47
-     - 0.48
-     - 0.52
+     - 0.47
+     - 0.51
      - 0.48
      - 0.48
    * - ss_hot
-     - 0.63
-     - 1.05
+     - 0.60
+     - 1.02
+     - 0.54
      - 0.58
-     - 0.61
-     - 0.64
+     - 0.60
    * - ff_cold
-     - 0.41
      - 0.42
-     - 0.49
-     - 0.42
-     - 0.42
+     - 0.43
+     - 0.50
+     - 0.43
+     - 0.43
 
 The figures move in steps of a reference cycle, since locked now rises on the
 32nd clean cycle once the count guard has passed. ``python3 tb/reach.py
-tests/cases/model_ss_hot.json`` locks all 28 starts 2.03 to 2.80 µs after
-reset, and ``tb/lock_time.py`` on the same set every channel within 2.38 µs.
+tests/cases/model_ss_hot.json`` locks all 28 starts 2.03 to 2.77 µs after
+reset, and the model bench's lock time (``make model`` on commit 39260fe) is
+2.218, 2.346 and 2.170 µs at tt, ss_hot and ff_cold.
 
-``make flow`` on this logic gives a setup slack of +47.3 ps and a hold slack of
-+30.9 ps at the slow corner, +250.8 ps and +19.2 ps at the fast one, and no
-routing violation, with 194 registers among 2345 cells (266.1 µm² of standard
-cells, 43.8 % core utilisation).
+``make flow`` on commit 39260fe gives a setup slack of +60.9 ps and a hold
+slack of +25.3 ps at the slow corner, +255.7 ps and +19.1 ps at the fast one,
+and no routing violation, with 194 registers among 2379 cells (266.7 µm² of
+standard cells, 43.8 % core utilisation).

@@ -33,8 +33,10 @@ bias.
 
 The logic is SystemVerilog clocked by the reference. After power-up it trims
 the ILFD against the locked count, searches the band against 8N counts of
-cnt_tap, releases the loop and judges lock by the running sum of fdiv counts
-against the reference. The calibration and lock logic's description gives the
+cnt_tap, releases the loop and judges lock by a phase window (the detector's
+up and down sampled a fixed delay after each cycle's first edge must stay clear
+for 32 cycles), with the running sum of fdiv counts against the reference as a
+coarse guard. The calibration and lock logic's description gives the
 sequence, the rules and the verification, and the datasheet gives every port
 and register in full.
 
@@ -58,6 +60,7 @@ The logic and the core meet through ports of the same names on both sides:
 |---|---|---|
 | fdiv | core to logic | divider output, at the reference frequency in lock |
 | cnt_tap | core to logic | f_out / 4, free running |
+| win_up, win_dn | core to logic | lock window, set when fdiv lags (leads) the reference beyond the window |
 | en | logic to core | enables the bias, the replica bias and the ring |
 | band[4:0] | logic to core | oscillator and ILFD band |
 | trim[3:0] | logic to core | ILFD trim, two's complement, −8 to 7 |
@@ -74,7 +77,7 @@ trims the divider, searches the band, releases the loop and sets locked.
 | address | register | fields |
 |---|---|---|
 | 0x00 | CTRL | [0] enable, [1] start (reads 0), [4:2] channel = N/2 − 8, [5] auto_relock, [7:6] icp (2 after reset) |
-| 0x04 | STATUS | [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6] cal_fail, [7] channel_error (sticky, write 1 to clear) |
+| 0x04 | STATUS | [3:0] state, [4] locked, [5] lock_lost (sticky, write 1 to clear), [6] cal_fail, [7] channel_error (sticky, write 1 to clear), [8] acquire_timeout (sticky, write 1 to clear), [9] window_clean (live) |
 | 0x08 | BAND | [4:0] value, [8] override, [9] force, [20:16] band in use (read only) |
 | 0x0C | TRIM | [3:0] value, [8] override, [9] force, [19:16] trim in use (read only) |
 | 0x10 | COUNT | [9:0] count of the last calibration window, [15:10] fdiv count of the last lock window, [23:16] window length (32), [31:24] settle cycles (2), read only |
@@ -102,7 +105,7 @@ netlists. Rows without a bench stand in `signoff/pending` with their reason.
 | bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.35 | 9.01 | 11.53 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.89 | 14.94 | 12.42 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | phase_margin, model.pm_min_deg (≥ 55°) | 62.0 | 58.1 | 62.4 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
-| lock_time, model.lock_time_us (≤ 3 µs) | 2.158 | 2.162 | 2.158 | model bench, logic around the model |
+| lock_time, model.lock_time_us (≤ 3 µs) | 2.218 | 2.346 | 2.170 | model bench, logic around the model (`make model`, commit 39260fe) |
 | jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 2.69 | 3.10 | 2.09 | model bench, estimate from the ISF and .noise |
 | reference_spur, pump.ref_spur_dbc (≤ −35 dBc) | −76.3 | −72.4 | −79.8 | pump bench with the osc gain |
 | lock_typical, loop.locked (= 1) | 1 | | | loop bench, both runs |
@@ -110,13 +113,13 @@ netlists. Rows without a bench stand in `signoff/pending` with their reason.
 | static_phase_error, loop.static_phase_error_ps (≤ 30 ps) | 2.67 ps | 6.55 ps | 2.41 ps | loop bench, worst of the seeded settling runs and the whole deck |
 | power at 7.0 GHz, loop.power_mw (≤ 20 mW) | 5.15 mW | | | loop bench, whole-deck run |
 | model_agreement, loop.model_error_pct (≤ 20 %) | 1.89 | 4.16 | 1.99 | loop bench, model against each settling run |
-| logic_bench, logic.failures (= 0) | 0 | | | logic bench, 42 cases (`make logic`, commit 0fc7724) |
+| logic_bench, logic.failures (= 0) | 0 | | | logic bench, 71 cases (`make logic`, commit 39260fe) |
 | logic_calibration_failure, logic.cal_fail_flagged (= 1) | 1 | | | logic bench |
 | logic_reset, logic.unknown_outputs (= 0) | 0 | | | reset test |
-| flow_setup, flow.setup_slack_ns (≥ 0 ns) | 0.0557 | | | flow bench, worst of the slow and fast Liberty corners, 5 % derate (`make flow`, commit 0fc7724) |
-| flow_hold, flow.hold_slack_ns (≥ 0 ns) | 0.0189 | | | flow bench, as above |
+| flow_setup, flow.setup_slack_ns (≥ 0 ns) | 0.0609 | | | flow bench, worst of the slow and fast Liberty corners, 5 % derate (`make flow`, commit 39260fe) |
+| flow_hold, flow.hold_slack_ns (≥ 0 ns) | 0.0191 | | | flow bench, as above |
 | flow_routing, flow.route_violations (= 0) | 0 | | | flow bench, after detailed routing, as above |
-| calibration_reach, model.reach_failures (= 0) | 0 | 0 | 0 | model bench, logic around the model, every channel with the oscillator at 0.80 and 1.10 of its law (`make model`, commit 77fe113) |
+| calibration_reach, model.reach_failures (= 0) | 0 | 0 | 0 | model bench, logic around the model, every channel with the oscillator at 0.80 and 1.10 of its law (`make model`, commit 39260fe) |
 | trim_reach, model.trim_reach_failures (= 0) | 0 | 0 | 0 | model bench, as above, with the ILFD's ratio 5 % either side |
 
 With every net's wire load doubled to 0.30 fF (`make wires`, commit 130c56d)
@@ -168,8 +171,8 @@ Test, pytest and then the main job, `signoff run signoff/hurtleclk.toml`:
     make test signoff
 
 `bash .ci/run` runs both as CI does, after installing the system packages it
-needs. Its last run, of commit 2273962, took 12.1 minutes and 36.2
-CPU-minutes and ended SIGNOFF OPEN. Earlier runs and where the CPU goes are in
+needs. Its last recorded run, of commit 64c268f, took 19.6 minutes and 89.2
+CPU-minutes and ended SIGNOFF PASS. Earlier runs and where the CPU goes are in
 the CI history (CI run time and CPU).
 
 One bench at one corner while designing: `make osc CORNER=tt`,
@@ -197,17 +200,18 @@ the choices.
 | model | block measurements (the ILFD's locking range and the seeds' pump currents among them), linear view over N, lock time and the 28 reach starts through the RTL; then the jitter estimate | 51, 48, 56 (11 of the 51 at tt for the jitter estimate); the reach starts, added later, took 10 to 11 CPU seconds a corner in `make model` on commit 77fe113 |
 | pump | detector, pump and filter at the zero-charge lead, ripple and sidebands | 22, 21, 24 |
 | loop | two seeded settling runs and the whole deck, with the supply split by block | 78, 79, 92 |
-| logic | 42 cocotb cases around the model and the reset test, once | about 15 (22 for the 42 cases, `make logic` on commit 0fc7724) |
+| logic | 71 cocotb cases around the model and the reset test, once | about 15 (70 for the 71 cases, `make logic` on commit 39260fe) |
 | flow | the logic through the stock ORFS asap7 flow, once | 467 |
 
 The locked row of the jitter reads `model.jitter_rms_ps`, so the sign-off
 model bench runs the jitter bench's estimate after its own rows on the same
 parameters; `make jitter` runs the jitter bench alone.
 
-The four planted faults rerun the model bench with a slip in the pump's
+The five planted faults rerun the model bench with a slip in the pump's
 mirror, the pump bench with its faulty buffer, the logic bench with a lock
-detector that judges each window alone, and the flow bench with the cnt_tap
-period written in ns, and each is caught.
+detector that judges each window alone and again with one that confirms lock
+after a single clean cycle, and the flow bench with the cnt_tap period written
+in ns, and each is caught.
 
 ## Loop model
 
