@@ -229,9 +229,10 @@ the same circuits):
 
 The narrowest edge lies more than ten times the rms jitter estimate beyond
 the static phase error at every corner. In the loop bench's whole transistor
-deck at tt (``make loop`` on commit 4759bd7) both bits read clear on all
-eleven counted cycles, and the reference edge that comes 20 ps early does not
-show, since the lag it makes (20.4 ps) lies inside W_up.
+deck (``make loop`` at tt on commit 4759bd7, at ss_hot and ff_cold on commit
+77121aa) both bits read clear on all eleven counted cycles at every corner,
+and the reference edge that comes 20 ps early does not show, since the lag it
+makes (20.4, 15.1 and 20.8 ps) lies inside W_up.
 
 Operating conditions
 --------------------

@@ -386,7 +386,8 @@ means no test or run of the project shows the case today.
        ``r13_railed_from_release_±3_percent`` (auto_relock clear) end in
        HOLD at 4.054 µs with lock_lost and acquire_timeout. The planted
        fault ``lock_detect_one_clean_cycle`` (confirmation after one clean
-       cycle) fails 13 cases. ``loop`` bench at tt (``make loop`` on commit
-       4759bd7): in the whole transistor deck both window bits read clear on
-       all eleven counted cycles, and the 20 ps early reference edge (a lag
-       of 20.4 ps) does not show, since it lies inside W_up.
+       cycle) fails 13 cases. ``loop`` bench (``make loop`` at tt on commit
+       4759bd7, at ss_hot and ff_cold on commit 77121aa): in the whole
+       transistor deck both window bits read clear on all eleven counted
+       cycles at every corner, and the 20 ps early reference edge (a lag of
+       20.4, 15.1 and 20.8 ps) does not show, since it lies inside W_up.
