@@ -979,27 +979,36 @@ def detector_times():
     return ref, fdiv, windows
 
 
+DETECTOR_LINE = "Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd"
+
+
+def detector_lines(ctx, title, ref, fdiv, period, release):
+    """Deck lines of the detector on its pump at icp 2 and vdd/2, driven by rising edges at
+    ref and fdiv (s) and released at release."""
+    icp0, icp1 = code_levels(ICP, ctx.vdd)
+    ohms = DETECTOR_SOURCE_OHMS
+    return [ctx.preamble(title).rstrip("\n"),
+            "Vdd vdd 0 {vdd}",
+            f"Vref ref_source 0 pwl({_clock_pwl(ref, period, DETECTOR_EDGE)})",
+            f"Rref ref_source ref {ohms}",
+            f"Vfdiv fdiv_source 0 pwl({_clock_pwl(fdiv, period, DETECTOR_EDGE)})",
+            f"Rfdiv fdiv_source fdiv {ohms}",
+            f"Ven en_source 0 pwl(0 0 {release - 10e-12:.6e} 0 {release + 10e-12:.6e} {{vdd}})",
+            f"Ren en_source pfd_en {ohms}",
+            DETECTOR_LINE,
+            "Xbias vdd icp_ref iamp_cp iamp_rep vdd 0 bias",
+            REPLICA_BIAS_LOAD,
+            f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
+            "Vctrl vctrl 0 {vdd/2}",
+            "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
+
+
 def detector_deck(ctx):
     """Detector driving the pump at icp 2, edges together and then fdiv 50 ps late."""
     ref, fdiv, windows = detector_times()
-    icp0, icp1 = code_levels(ICP, ctx.vdd)
     release = DETECTOR_RELEASE
     stop = windows[-1][1]
-    ohms = DETECTOR_SOURCE_OHMS
-    lines = [ctx.preamble("model detector reset pulse").rstrip("\n"),
-             "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 pwl({_clock_pwl(ref, DETECTOR_PERIOD, DETECTOR_EDGE)})",
-             f"Rref ref_source ref {ohms}",
-             f"Vfdiv fdiv_source 0 pwl({_clock_pwl(fdiv, DETECTOR_PERIOD, DETECTOR_EDGE)})",
-             f"Rfdiv fdiv_source fdiv {ohms}",
-             f"Ven en_source 0 pwl(0 0 {release - 10e-12:.6e} 0 {release + 10e-12:.6e} {{vdd}})",
-             f"Ren en_source pfd_en {ohms}",
-             "Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd",
-             "Xbias vdd icp_ref iamp_cp iamp_rep vdd 0 bias",
-             REPLICA_BIAS_LOAD,
-             f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
-             "Vctrl vctrl 0 {vdd/2}",
-             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
+    lines = detector_lines(ctx, "model detector reset pulse", ref, fdiv, DETECTOR_PERIOD, release)
     lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf"])
     lines += ["",
@@ -1130,24 +1139,10 @@ def window_deck(ctx, ref, fdiv, stop, guess=None):
     {node: V}, such a print, starts each later run's operating point. The window starts at
     rest, each flop holding 0.
     """
-    icp0, icp1 = code_levels(ICP, ctx.vdd)
     period = 2 * WINDOW_HIGH
     release = WINDOW_RELEASE
-    lines = [ctx.preamble("model lock window").rstrip("\n"),
-             "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 pwl({_clock_pwl(ref, period, DETECTOR_EDGE)})",
-             f"Rref ref_source ref {DETECTOR_SOURCE_OHMS}",
-             f"Vfdiv fdiv_source 0 pwl({_clock_pwl(fdiv, period, DETECTOR_EDGE)})",
-             f"Rfdiv fdiv_source fdiv {DETECTOR_SOURCE_OHMS}",
-             f"Ven en_source 0 pwl(0 0 {release - 10e-12:.6e} 0 {release + 10e-12:.6e} {{vdd}})",
-             f"Ren en_source pfd_en {DETECTOR_SOURCE_OHMS}",
-             "Xpfd ref fdiv pfd_en up upb dn dnb vdd 0 pfd",
-             "Xwindow up dn win_up win_dn vdd 0 lock_window",
-             "Xbias vdd icp_ref iamp_cp iamp_rep vdd 0 bias",
-             REPLICA_BIAS_LOAD,
-             f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
-             "Vctrl vctrl 0 {vdd/2}",
-             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
+    lines = detector_lines(ctx, "model lock window", ref, fdiv, period, release)
+    lines.insert(lines.index(DETECTOR_LINE) + 1, "Xwindow up dn win_up win_dn vdd 0 lock_window")
     lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf", "win_up", "win_dn"])
     # At ff_cold Newton found no operating point with the window free, with 1 Gohm or 1 Tohm
