@@ -116,10 +116,10 @@ STEADY_SPAN = 2e-9
 STEADY_LIMIT = 5e-4
 
 # The lock window's flops are read a quarter cycle after each reference edge, long after the
-# detector's event has clocked them (0.25 ns at ss_hot), with each output within a tenth of
-# the supply of a rail.
+# detector's event has clocked them (0.25 ns at ss_hot), with each output as near a rail as
+# the window's own measurement asks.
 WINDOW_READ = REFERENCE / 4
-WINDOW_SETTLED = 0.1
+WINDOW_SETTLED = measurements.WINDOW_SETTLED
 
 # supply by block
 TOP = measurements.TOP

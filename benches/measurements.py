@@ -1272,7 +1272,6 @@ def measure_window(ctx):
 
     found = window_edges(probe)
     found["run"] = f"{operating} and {len(names)} runs {names[0]} to {names[-1]}"
-    found["runs"] = [operating] + names
     return found
 
 
