@@ -37,7 +37,7 @@ def print_figures(prefix, figures):
 
 
 def osc(ctx):
-    import measurements
+    import decks
     import osc as oscillator
 
     # Two decks at a time: this bench is among the first eight jobs, and the loop bench
@@ -45,7 +45,7 @@ def osc(ctx):
     # together within the cores.
     ctx.workers = max(ctx.workers, OSC_WORKERS)
     result = oscillator.measure(ctx)
-    table = {"corner": ctx.name, "controls": measurements.control_points(ctx.vdd),
+    table = {"corner": ctx.name, "controls": decks.control_points(ctx.vdd),
              "table": result["table"], "kvco_per_v": result["kvco_per_v"]}
     (ctx.folder / "osc_table.json").write_text(json.dumps(table, indent=1))
     print(f"osc {ctx.name}: f in GHz at vctrl = 0.15 V, vdd/2, vdd-0.15 V; Kvco/f at vdd/2 (schematic)")
@@ -70,6 +70,7 @@ def divider(ctx):
 def loop_parameters(ctx, seeds=()):
     """The loop parameters with the jitter bench's runs and each seed's pump currents in
     their pool; those runs; the currents {seed: pump_currents result}."""
+    import decks
     import jitter as jitter_bench
     import measurements
 
@@ -82,7 +83,7 @@ def loop_parameters(ctx, seeds=()):
     seeded = {}
 
     def start(pool, law):
-        seeded.update({seed: pool.submit(measurements.seeded_pump_currents, ctx, seed, measurements.ICP)
+        seeded.update({seed: pool.submit(measurements.seeded_pump_currents, ctx, seed, decks.ICP)
                        for seed in seeds})
         collect_jitter = start_jitter(pool, law)
 

@@ -12,6 +12,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
+import decks
 import measurements
 import spice
 from model import noise
@@ -417,7 +418,7 @@ def ring_period(ctx, ledger, band, vctrl, guess):
     """The ring's period (s) on the band at vctrl, from rising crossings after PERIOD_FROM."""
     folder = _retried(ctx, ledger, "jitter_period", lambda attempt: period_deck(ctx, band, vctrl, guess, attempt),
                       PERIOD_RUN * 1e9)
-    columns = measurements.read_columns(folder / "period.txt", ["diff"])
+    columns = decks.read_columns(folder / "period.txt", ["diff"])
     rises = edges(columns["time"], columns["diff"], 0.0)
     rises = rises[rises > PERIOD_FROM]
     if rises.size < 4:
@@ -544,7 +545,7 @@ def ring_noise(ctx, ledger, isf, wave):
 
 def detector_delay(ctx, run="model_detector_reset"):
     """ref edge to up rising in the loop parameters' detector run, edges together."""
-    columns = measurements.read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
+    columns = decks.read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
     reference, _, windows = measurements.detector_times()
     start, stop = windows[0]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
+import decks
 import measurements
 import mismatch
 from model import measure
@@ -334,7 +335,7 @@ def window_marks(first, enable, steps):
 
 def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
     r1, c1, c2 = measurements.filter_values()
-    icp0, icp1 = measurements.code_levels(code, ctx.vdd)
+    icp0, icp1 = decks.code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
 
@@ -891,7 +892,7 @@ def seeded_netlist(text, seed):
     decks run on them unchanged.
     """
     try:
-        return measurements.seeded_cells(text, seed, MISMATCHED)
+        return mismatch.seeded_cells(text, seed, MISMATCHED)
     except ValueError as error:
         raise LoopError(str(error)) from error
 
@@ -899,7 +900,7 @@ def seeded_netlist(text, seed):
 def seeded_context(ctx, seed):
     """A copy of ctx whose cells carry the seed's draw, with runs in a folder of the seed's
     own and their CPU counted in ctx under the seed's name."""
-    return measurements.seeded_context(ctx, seed, seeded_netlist(ctx.netlist.read_text(), seed), "loop")
+    return mismatch.seeded_context(ctx, seed, seeded_netlist(ctx.netlist.read_text(), seed), "loop")
 
 
 def combined(runs, seeds):
@@ -927,7 +928,7 @@ def combined(runs, seeds):
 
 def code_share(code):
     """Pump current at an icp code as a share of code 2's."""
-    measurements.code_levels(code, 1.0)
+    decks.code_levels(code, 1.0)
     return 0.5 + 0.25 * code
 
 

@@ -1,18 +1,18 @@
 """Block measurements and their decks, shared by the benches."""
 
-import copy
 import math
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 
-import mismatch
 import spice
+from decks import (CONTROL_MARGIN, DIVIDER_CLOCK, ICP, NUMERICAL_ABORT, POINTS_PER_DECADE, BlockError,
+                   bias_lines, code_bits, code_levels, control_points, number, read_columns, wire_loads)
+from mismatch import seeded_cells, seeded_context
 
 sys.path.insert(0, str(spice.ROOT))
 from model.measure import edges, frequency as mean_frequency, worst_magnitude  # noqa: E402
@@ -21,7 +21,6 @@ from model.tuning import fit_tuning  # noqa: E402
 
 # Ring fixture
 
-CONTROL_MARGIN = 0.15
 KVCO_STEP = 0.025
 BANDS = 32
 ANCHOR_BANDS = (0, BANDS - 1)
@@ -86,7 +85,6 @@ OPERATING_OPTIONS = ("method=trap", "method=trap noopiter")
 # point option and shorter steps; the third failure is reported.
 ATTEMPTS = 3
 RETRY_STEP = 0.8
-NUMERICAL_ABORT = re.compile(r"timestep too small|could not be simulated", re.IGNORECASE)
 
 # The divider loads ph1 through its injection input alone: a coupling capacitor into
 # the injector's gate, held at vbn by a resistor. The fixture copies that input (values
@@ -115,17 +113,6 @@ class OscillatorError(RuntimeError):
     pass
 
 
-class BlockError(RuntimeError):
-    pass
-
-
-def control_points(vdd):
-    """vlo, vmid, vhi of the pump's control range."""
-    if not (math.isfinite(vdd) and vdd > 2 * CONTROL_MARGIN):
-        raise ValueError(f"supply {vdd!r} leaves no control range")
-    return [CONTROL_MARGIN, vdd / 2, vdd - CONTROL_MARGIN]
-
-
 def _band_level(vdd, band, bit):
     return vdd if (band >> bit) & 1 else 0.0
 
@@ -133,10 +120,6 @@ def _band_level(vdd, band, bit):
 def _has_subckt(netlist_text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", netlist_text,
                      re.IGNORECASE | re.MULTILINE) is not None
-
-
-def _number(value):
-    return f"{value:.6g}"
 
 
 def replica_reference(netlist):
@@ -156,7 +139,7 @@ def ring_fixture(ctx, band):
     # The ring and its replica bias draw from vdd alone, so its current is their power.
     lines = ["Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
              "Vctrl vctrl 0 {vdd/2}"]
-    lines += [f"Vband{bit} band{bit} 0 {_number(_band_level(ctx.vdd, band, bit))}"
+    lines += [f"Vband{bit} band{bit} 0 {number(_band_level(ctx.vdd, band, bit))}"
               for bit in range(5)]
 
     lines += replica_reference(netlist)
@@ -176,7 +159,7 @@ def kick(ctx, band, name, source, sink):
     """Current pulse from source into sink that starts a ring of the band near full swing."""
     cscale = float(ctx.corner.get("params", {}).get("cscale", 1.0))
     charge = KICK_VOLTS * (NODE_FIXED + NODE_UNIT * (BANDS - 1 - band)) * cscale
-    return f"{name} {source} {sink} pulse(0 {_number(charge / KICK_WIDTH)} 0 5p 5p {_number(KICK_WIDTH)})"
+    return f"{name} {source} {sink} pulse(0 {number(charge / KICK_WIDTH)} 0 5p 5p {number(KICK_WIDTH)})"
 
 
 def operating_options(attempt, guess):
@@ -192,7 +175,7 @@ def operating_deck(ctx, band, attempt=0):
     lines = [ctx.preamble(f"osc operating point band {band}").rstrip("\n")]
     lines += ring_fixture(ctx, band)
     lines += [""] + operating_options(attempt, None)
-    lines += ["", ".control", f"alter vctrl = {_number(ctx.vdd / 2)}", "op", "print all",
+    lines += ["", ".control", f"alter vctrl = {number(ctx.vdd / 2)}", "op", "print all",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -236,23 +219,23 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
     wait = 0.0 if settle is None else settle
     density = STEPS_PER_PERIOD if settle is None else TUNING_STEPS_PER_PERIOD
     for index, vctrl in enumerate(points):
-        lines.append(f"alter vctrl = {_number(vctrl)}")
+        lines.append(f"alter vctrl = {number(vctrl)}")
         if periods is not None:
             step = min(periods[index] / density, LONGEST_STEP) * scale
             stop = wait + periods[index] * stop_periods
-            lines.append(f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}")
+            lines.append(f"tran {number(step / 4)} {number(stop)} 0 {number(step)}")
         elif index == 0:
             step = BLIND_STEP * scale
             span = first_span(settle, first_period)
-            lines.append(f"tran {_number(step / 4)} {_number(wait + span)} 0 {_number(step)}")
+            lines.append(f"tran {number(step / 4)} {number(wait + span)} 0 {number(step)}")
         else:
             # the previous period bounds this one from above
             growth = math.exp(FASTEST_GAIN * (vctrl - points[index - 1]))
-            lines += [f"let step = period_{index - 1} * {_number(scale / (density * growth))}",
-                      f"if step > {_number(LONGEST_STEP * scale)}",
-                      f"  let step = {_number(LONGEST_STEP * scale)}",
+            lines += [f"let step = period_{index - 1} * {number(scale / (density * growth))}",
+                      f"if step > {number(LONGEST_STEP * scale)}",
+                      f"  let step = {number(LONGEST_STEP * scale)}",
                       "end",
-                      f"let stop = {_number(wait)} + period_{index - 1} * {_number(later_periods)}",
+                      f"let stop = {number(wait)} + period_{index - 1} * {number(later_periods)}",
                       "let first = step / 4",
                       "tran $&first $&stop 0 $&step"]
         lines += _measure_lines(index, settle)
@@ -263,7 +246,7 @@ def ring_deck(ctx, band, points, periods=None, attempt=0, guess=None, settle=Non
 def _measure_lines(index, settle=None):
     first, last, delay = FIRST_RISE, LAST_RISE, ""
     if settle is not None:
-        first, last, delay = 1, 1 + LAST_RISE - FIRST_RISE, f" td={_number(settle)}"
+        first, last, delay = 1, 1 + LAST_RISE - FIRST_RISE, f" td={number(settle)}"
     return [
         "let diff = v(ph0) - v(ph3)",
         f"meas tran first_{index} when diff=0 rise={first}{delay}",
@@ -429,8 +412,6 @@ def tuning(ctx, band, points, slowest=None):
     frequency = {index: 1e-9 / point[0] for index, point in zip(order, measured)}
     return [(points[index], frequency[index]) for index in range(len(points))]
 
-
-# Band selection
 
 # The law is fitted over the bands that a corner's channels use (about 20 of the 32),
 # so each corner first finds them from three probes at vmid and fits four bands across
@@ -609,50 +590,11 @@ def tuning_residuals(law, points):
     return [100 * (law.frequency(vctrl, band) / frequency - 1) for band, vctrl, frequency in points]
 
 
-# Column reader
-
-def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays.
-
-    The header must name the scale and then exactly `names`; every row must hold one
-    finite number a column.
-    """
-    path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BlockError(f"{path}: no data")
-    header = lines[0].split()
-    if header[1:] != list(names) or header[0] not in ("time", "frequency"):
-        raise BlockError(f"{path}: columns {header}, expected a scale and {list(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        cells = line.split()
-        if len(cells) != len(header):
-            raise BlockError(f"{path}:{number}: {len(cells)} columns, expected {len(header)}")
-        try:
-            rows.append([float(cell) for cell in cells])
-        except ValueError as error:
-            raise BlockError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BlockError(f"{path}: the scale does not rise")
-    return {name: data[:, index] for index, name in enumerate(header)}
-
-
-# Filter
-
 TOP = spice.ROOT / "circuits" / "hurtleclk.sp"
-ICP = 2
 
 # Small-signal sweeps
 FILTER_START, FILTER_STOP = 1e4, 1e9
 FILTER_FIT_ERROR = 0.02
-REPLICA_START, REPLICA_STOP = 1e5, 1e11
-POINTS_PER_DECADE = 20
 
 
 def top_filter(text):
@@ -731,10 +673,6 @@ def fit_filter(frequency, impedance):
     return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "largest_error": float(error)}
 
 
-def _wires(nets):
-    return [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
-
-
 def filter_deck(ctx, values):
     """Filter as instanced in the top, preset low, with the pump off and the replica bias
     on vctrl; a 1 A AC current into vctrl reads its impedance."""
@@ -744,12 +682,12 @@ def filter_deck(ctx, values):
              "Xbias en icp_ref iamp_cp iamp_rep vdd 0 bias",
              "Xreplica vctrl vbn vbp iamp_rep en preset vdd 0 replica_bias",
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-             f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
+             f"Vicp0 icp0 0 {number(icp0)}", f"Vicp1 icp1 0 {number(icp1)}",
              "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp",
              "Vpreset preset 0 0",
-             f"Xlf vctrl vbuf preset vdd 0 lf r1={_number(values['r1'])} "
-             f"c1={_number(values['c1'])} c2={_number(values['c2'])}"]
-    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "up", "upb",
+             f"Xlf vctrl vbuf preset vdd 0 lf r1={number(values['r1'])} "
+             f"c1={number(values['c1'])} c2={number(values['c2'])}"]
+    lines += wire_loads(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "up", "upb",
                      "dn", "dnb", "vbuf"])
     lines += ["",
               "* Only leakage sets vctrl's DC level, so 1 MH holds it at vdd/2; at 10 kHz that",
@@ -758,7 +696,7 @@ def filter_deck(ctx, values):
               "Iprobe 0 vctrl dc 0 ac 1",
               ".option rshunt=1e12 reltol=1e-4",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"ac dec {POINTS_PER_DECADE} {_number(FILTER_START)} {_number(FILTER_STOP)}",
+              f"ac dec {POINTS_PER_DECADE} {number(FILTER_START)} {number(FILTER_STOP)}",
               "let resistance = real(v(vctrl))", "let reactance = imag(v(vctrl))",
               "wrdata filter.txt resistance reactance",
               ".endc", ".end", ""]
@@ -777,20 +715,10 @@ def measure_filter(ctx):
     return {"drawn": values, "fit": fit, "run": name}
 
 
-# Pump
-
 # Load of the replica bias's reference input, standing in for that block
 REPLICA_BIAS_LOAD = "Nreplica_load iamp_rep iamp_rep 0 0 nmos_lvt nfin=2 l=84n"
 
 STATES = {"up": (1, 0), "down": (0, 1), "off": (0, 0), "both": (1, 1)}
-
-
-def code_levels(icp, vdd):
-    """Levels of icp0 and icp1 for a code 0 to 3."""
-    if isinstance(icp, bool) or icp not in (0, 1, 2, 3):
-        raise ValueError(f"icp code {icp!r} is not 0, 1, 2 or 3")
-    return (vdd * (icp & 1), vdd * (icp >> 1))
-
 
 # The shunt and the tighter reltol help the operating points converge at -40 C, but with
 # seed mc1 drawn on a pump whose base segment had half its units, ff_cold's leakage deck
@@ -812,8 +740,8 @@ def pump_deck(ctx, title, icp, pump="cp", loop_filter=False, hold_dummy=False, r
     filter_lines = ""
     if loop_filter:
         values = top_filter(TOP.read_text())
-        filter_lines = (f"Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf r1={_number(values['r1'])} "
-                        f"c1={_number(values['c1'])} c2={_number(values['c2'])}\n")
+        filter_lines = (f"Vpreset preset 0 0\nXlf vctrl vbuf preset vdd 0 lf r1={number(values['r1'])} "
+                        f"c1={number(values['c1'])} c2={number(values['c2'])}\n")
     if hold_dummy:
         filter_lines += "Ehold hold 0 vctrl 0 1\nRhold hold vbuf 1 noisy=0\n"
     return f"""{ctx.preamble(title)}
@@ -904,38 +832,9 @@ def measured_pump(currents):
                 leakage=currents["leak_na"][1] * 1e-9)
 
 
-def seeded_cells(text, seed, names):
-    """The cells with the thresholds of each subcircuit in names drawn for one seed.
-
-    The drawn copies keep their names, so the blocks' measurement decks run on them
-    unchanged.
-    """
-    for name in names:
-        found = len(re.findall(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE))
-        if found != 1:
-            raise ValueError(f"the cells define subcircuit {name} {found} times, not once")
-        block = mismatch.subcircuit_text(text, name)
-        text = text.replace(block, mismatch.with_mismatch(block, seed).rstrip("\n"))
-    return text
-
-
 def seeded_pump_netlist(text, seed):
     """The cells with the pump's thresholds drawn for one seed, as the loop bench draws them."""
     return seeded_cells(text, seed, ["cp"])
-
-
-def seeded_context(ctx, seed, cells, prefix):
-    """A copy of ctx whose cells are the text cells, with runs in the folder PREFIX_SEED
-    of their own and their CPU counted in ctx under the seed's name."""
-    folder = ctx.folder / f"{prefix}_{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "cells.spice"
-    netlist.write_text(cells)
-    seeded = copy.copy(ctx)
-    seeded.netlist = netlist
-    seeded.folder = folder
-    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
-    return seeded
 
 
 def seeded_pump_currents(ctx, seed, icp=ICP):
@@ -943,8 +842,6 @@ def seeded_pump_currents(ctx, seed, icp=ICP):
     cells = seeded_pump_netlist(ctx.netlist.read_text(), seed)
     return pump_currents(seeded_context(ctx, seed, cells, "pump"), icp)
 
-
-# Detector reset pulse
 
 # Edges 20 ps wide through 200 ohm, 1.5 ns cycles. The first edges come while the
 # detector is held off, and the enable is released while both inputs are high. Every
@@ -998,7 +895,7 @@ def detector_lines(ctx, title, ref, fdiv, period, release):
             DETECTOR_LINE,
             "Xbias vdd icp_ref iamp_cp iamp_rep vdd 0 bias",
             REPLICA_BIAS_LOAD,
-            f"Vicp0 icp0 0 {_number(icp0)}", f"Vicp1 icp1 0 {_number(icp1)}",
+            f"Vicp0 icp0 0 {number(icp0)}", f"Vicp1 icp1 0 {number(icp1)}",
             "Vctrl vctrl 0 {vdd/2}",
             "Xcp up upb dn dnb icp0 icp1 icp_ref iamp_cp vctrl vbuf vdd 0 cp"]
 
@@ -1009,7 +906,7 @@ def detector_deck(ctx):
     release = DETECTOR_RELEASE
     stop = windows[-1][1]
     lines = detector_lines(ctx, "model detector reset pulse", ref, fdiv, DETECTOR_PERIOD, release)
-    lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
+    lines += wire_loads(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf"])
     lines += ["",
               "* The detector's latches give more than one operating point with both inputs",
@@ -1069,8 +966,6 @@ def measure_detector(ctx):
                          f"{DETECTOR_LATE * 1e12:.0f} ps late")
     return {"together": widths[0], "late": widths[1], "lead": lead, "run": name}
 
-
-# Lock window
 
 # The window's edges are found by bisection on the detector and pump of the detector deck
 # with the window on up and dn. Every event runs alone from the operating point, because the
@@ -1143,7 +1038,7 @@ def window_deck(ctx, ref, fdiv, stop, guess=None):
     release = WINDOW_RELEASE
     lines = detector_lines(ctx, "model lock window", ref, fdiv, period, release)
     lines.insert(lines.index(DETECTOR_LINE) + 1, "Xwindow up dn win_up win_dn vdd 0 lock_window")
-    lines += _wires(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
+    lines += wire_loads(["ref", "fdiv", "up", "upb", "dn", "dnb", "icp_ref", "iamp_cp", "iamp_rep",
                      "vbuf", "win_up", "win_dn"])
     # At ff_cold Newton found no operating point with the window free, with 1 Gohm or 1 Tohm
     # shunts, even from a printed operating point, and each failed attempt took 36 s. The
@@ -1158,7 +1053,7 @@ def window_deck(ctx, ref, fdiv, stop, guess=None):
         lines += ["op", "print all"]
     else:
         lines += ["set wr_singlescale", "set wr_vecnames",
-                  f"tran {_number(WINDOW_STEP / 4)} {stop:.6e} 0 {_number(WINDOW_STEP)}",
+                  f"tran {number(WINDOW_STEP / 4)} {stop:.6e} 0 {number(WINDOW_STEP)}",
                   "let up_v = v(up)", "let down_v = v(dn)", "let sample_v = v(xwindow.sample)",
                   "let win_up_v = v(win_up)", "let win_down_v = v(win_dn)",
                   "wrdata window.txt " + " ".join(WINDOW_WAVES)]
@@ -1275,13 +1170,8 @@ def measure_window(ctx):
     return found
 
 
-# Replica pole
-
-def _bias_lines():
-    """Bias block as at the top level, its two other outputs into their loads."""
-    return ["Xbias en icp_ref iamp_cp iamp_rep vdd_load 0 bias",
-            "Nsink_cp icp_ref icp_ref 0 0 nmos_lvt nfin=4 m=4 l=100n",
-            "Nsink_amp iamp_cp iamp_cp 0 0 nmos_lvt nfin=2 l=84n"]
+# Small-signal sweep
+REPLICA_START, REPLICA_STOP = 1e5, 1e11
 
 
 def replica_deck(ctx):
@@ -1289,17 +1179,17 @@ def replica_deck(ctx):
     lines = [ctx.preamble("model replica bias response, vctrl to vbn and vbp").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
              "Vctrl vctrl 0 dc {vdd/2} ac 1"]
-    lines += _bias_lines()
+    lines += bias_lines()
     lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
               "Xvco vbn vbp 0 0 0 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
               "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f",
               "Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd ilfd_p ilfd_n vdd_load 0 ilfd",
               "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd_load 0 cml2cmos scale=1",
               f"Cilfd_clk ilfd_clk 0 {DIVIDER_CLOCK}"]
-    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "ph0", "ph1",
+    lines += wire_loads(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "ph0", "ph1",
                      "ph2", "ph3", "ph4", "ph5", "clkout", "ilfd_p", "ilfd_n", "ilfd_clk"])
     lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"ac dec {POINTS_PER_DECADE} {_number(REPLICA_START)} {_number(REPLICA_STOP)}",
+              f"ac dec {POINTS_PER_DECADE} {number(REPLICA_START)} {number(REPLICA_STOP)}",
               "let vbn_real = real(v(vbn))", "let vbn_imag = imag(v(vbn))",
               "let vbp_real = real(v(vbp))", "let vbp_imag = imag(v(vbp))",
               "wrdata replica.txt vbn_real vbn_imag vbp_real vbp_imag",
@@ -1348,8 +1238,6 @@ def measure_replica(ctx):
     return result
 
 
-# Divider latency
-
 # The supply ramps and the run skips the operating point, since the TSPC nodes have no
 # DC solution at ff_cold. The buffer's coupling capacitors then start away from their
 # bias and settle with 100 kohm and 10 fF, so div_rst is released only after LATENCY_RELEASE
@@ -1367,10 +1255,6 @@ LATENCY_STEP = 1e-12
 LATENCY_LONGEST_STEP = 2e-12
 
 
-def _bits(value, count):
-    return [(value >> bit) & 1 for bit in range(count)]
-
-
 def latency_times(frequency):
     period = 1 / frequency
     release = LATENCY_RELEASE
@@ -1383,14 +1267,14 @@ def latency_deck(ctx, frequency, swing):
     fdiv loaded by the detector's input."""
     period, release, stop = latency_times(frequency)
     amplitude = swing / 2
-    bits = _bits(LATENCY_P_CODE, 3)
+    bits = code_bits(LATENCY_P_CODE, 3)
     levels = {0: "0", 1: "{vdd}"}
     lines = [ctx.preamble("model divider latency, ILFD edge to fdiv edge").rstrip("\n"),
              "Vdd vdd 0 pwl(0 0 50p {vdd})",
-             f"Vilfd_p ilfd_p 0 sin({{vdd-{_number(amplitude)}}} {_number(amplitude)} "
-             f"{_number(frequency)} 100p)",
-             f"Vilfd_n ilfd_n 0 sin({{vdd-{_number(amplitude)}}} {_number(-amplitude)} "
-             f"{_number(frequency)} 100p)",
+             f"Vilfd_p ilfd_p 0 sin({{vdd-{number(amplitude)}}} {number(amplitude)} "
+             f"{number(frequency)} 100p)",
+             f"Vilfd_n ilfd_n 0 sin({{vdd-{number(amplitude)}}} {number(-amplitude)} "
+             f"{number(frequency)} 100p)",
              "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd 0 cml2cmos scale=1",
              "Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd 0 pdiv"]
     lines += [f"Vp{bit} p{bit} 0 {levels[level]}" for bit, level in enumerate(bits)]
@@ -1399,10 +1283,10 @@ def latency_deck(ctx, frequency, swing):
               "* fdiv's load, the detector's first input inverter",
               "Nfdiv_load_n fdiv_load fdiv 0 0 nmos_lvt nfin=2 l=21n",
               "Nfdiv_load_p fdiv_load fdiv vdd vdd pmos_lvt nfin=1 l=21n"]
-    lines += _wires(["ilfd_p", "ilfd_n", "ilfd_clk", "fdiv", "cnt_tap", "fdiv_load", "p0", "p1",
+    lines += wire_loads(["ilfd_p", "ilfd_n", "ilfd_clk", "fdiv", "cnt_tap", "fdiv_load", "p0", "p1",
                      "p2", "div_rst"])
     lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(LATENCY_STEP)} {stop:.6e} 0 {_number(LATENCY_LONGEST_STEP)} uic",
+              f"tran {number(LATENCY_STEP)} {stop:.6e} 0 {number(LATENCY_LONGEST_STEP)} uic",
               "let drive = v(ilfd_p) - v(ilfd_n)", "let clock = v(ilfd_clk)",
               "let divided = v(fdiv)",
               "linearize drive clock divided",
@@ -1456,8 +1340,6 @@ def measure_latency(ctx, frequency, swing):
     return result
 
 
-# ILFD
-
 # Both rings start from the balanced operating point with a kick each, as the ring's
 # decks do, and settle for ILFD_SETTLE. A start from .ic leaves the idle bank plates
 # charged by up to 0.15 V, which their keepers bleed over tens of nanoseconds, so the
@@ -1481,9 +1363,6 @@ ILFD_LEAST_CYCLES = 6
 ILFD_LEAST_SWING = 0.1
 ILFD_SETTLED = 0.003
 ILFD_DRIFT = 0.02
-
-# The divider's clock input, as the cml2cmos deck measures it at tt
-DIVIDER_CLOCK = "3.6f"
 
 ILFD_WAVE = "ilfd_wave.txt"
 
@@ -1514,8 +1393,8 @@ def ilfd_fixture(ctx, band, trim=0, inj_en=False):
               f"Cclock clock 0 {DIVIDER_CLOCK}"]
 
     levels = {0: "0", 1: "{vdd}"}
-    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
-    lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(trim & 15, 4))]
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(code_bits(band, 5))]
+    lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}" for bit, level in enumerate(code_bits(trim & 15, 4))]
     lines.append(f"Vinj_en inj_en 0 {levels[1 if inj_en else 0]}")
     return lines
 
@@ -1541,7 +1420,7 @@ def ilfd_deck(ctx, band, vco_ghz, trim=0, inj_en=False):
               kick(ctx, band, "Ikick_ilfd", "xilfd.ring1n", "xilfd.ring1p"),
               ".option method=trap", "", ".control",
               "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(step)} {_number(stop)} 0 {_number(step)}",
+              f"tran {number(step)} {number(stop)} 0 {number(step)}",
               "let vco = v(ph0) - v(ph3)",
               "let divider = v(outp) - v(outn)",
               "let current = -i(vilfd)",
@@ -1609,10 +1488,27 @@ def ilfd_analyse(wave, start, stop):
     return result
 
 
-# The ratio comes from the ILFD's own deck above at the 7 GHz band, the locking range
-# from the divider's staircase below. LOCK_RANGE is the planned range, used only where
-# a behavioural divider stands in for the ILFD.
+# The locking range comes from the divider's staircase (ilfd_range). LOCK_RANGE is the
+# planned range, used only where a behavioural divider stands in for the ILFD.
 LOCK_RANGE = 0.10
+
+
+def measure_ratio(ctx, band, vco_ghz):
+    """The ILFD's free-running deck at one band, sized from the law's f at vdd/2."""
+    name = f"model_ilfd_free_{band}"
+    stop = ILFD_SETTLE + ilfd_timing(vco_ghz)[1]
+    ctx.run(ilfd_deck(ctx, band, vco_ghz), name, simulated_ns=stop * 1e9)
+    result = ilfd_analyse(ilfd_read_wave(ctx.folder / name / ILFD_WAVE), ILFD_SETTLE, stop)
+    result["run"] = name
+    return result
+
+
+def measure_divider(ctx, band, vco_ghz):
+    """The ILFD's free-running run, then the divider latency at its frequency and swing."""
+    free = measure_ratio(ctx, band, vco_ghz)
+    return free, measure_latency(ctx, free["f_divider"], free["swing_divider"])
+
+
 TRIMS = (-4, 4)
 
 # The trim decks hold the divider alone on the replica bias. With inj_en low the
@@ -1640,7 +1536,7 @@ def trim_deck(ctx, band, trim):
     lines = [ctx.preamble(f"model ilfd free-running alone, band {band}, trim {trim}").rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Vilfd vdd_ilfd 0 {vdd}", "Vload vdd_load 0 {vdd}",
              "Venable en 0 {vdd}", "Vctrl vctrl 0 {vdd/2}"]
-    lines += _bias_lines()
+    lines += bias_lines()
     lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
               "* the oscillator node, at its common mode",
               "Vinj inj 0 {vdd-0.13}",
@@ -1649,15 +1545,15 @@ def trim_deck(ctx, band, trim):
               "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
               f"Cclock clock 0 {DIVIDER_CLOCK}",
               "Vinj_en inj_en 0 0"]
-    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(code_bits(band, 5))]
     lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
-              for bit, level in enumerate(_bits(trim & 15, 4))]
-    lines += _wires(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "outp", "outn",
+              for bit, level in enumerate(code_bits(trim & 15, 4))]
+    lines += wire_loads(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "outp", "outn",
                      "clock"])
     stop = TRIM_SETTLE + TRIM_WINDOW
     lines += ["", ".ic v(xilfd.ring1p)=0.45 v(xilfd.ring1n)=0.6", ".option method=trap",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {_number(TRIM_STEP)} {_number(stop)} 0 {_number(TRIM_LONGEST_STEP)}",
+              f"tran {number(TRIM_STEP)} {number(stop)} 0 {number(TRIM_LONGEST_STEP)}",
               "let divider = v(outp) - v(outn)", "linearize divider",
               "wrdata trim.txt divider", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -1690,22 +1586,6 @@ def free_frequency(time, divider, start, stop, agreement=TRIM_AGREEMENT):
     if abs(first / second - 1) > agreement:
         raise BlockError(f"divider not settled: {first:.6g} Hz then {second:.6g} Hz")
     return frequency
-
-
-def measure_ratio(ctx, band, vco_ghz):
-    """The ILFD's free-running deck at one band, sized from the law's f at vdd/2."""
-    name = f"model_ilfd_free_{band}"
-    stop = ILFD_SETTLE + ilfd_timing(vco_ghz)[1]
-    ctx.run(ilfd_deck(ctx, band, vco_ghz), name, simulated_ns=stop * 1e9)
-    result = ilfd_analyse(ilfd_read_wave(ctx.folder / name / ILFD_WAVE), ILFD_SETTLE, stop)
-    result["run"] = name
-    return result
-
-
-def measure_divider(ctx, band, vco_ghz):
-    """The ILFD's free-running run, then the divider latency at its frequency and swing."""
-    free = measure_ratio(ctx, band, vco_ghz)
-    return free, measure_latency(ctx, free["f_divider"], free["swing_divider"])
 
 
 def trim_name(trim):
@@ -1966,8 +1846,8 @@ def oscillator_deck(ctx, band, points, attempt=0, guess=None, windows=OSC_WINDOW
                                                                       "set wr_vecnames"]
     step = OSC_STEP * RETRY_STEP ** attempt
     for index, (vctrl, window) in enumerate(zip(points, windows)):
-        lines += [f"alter vctrl = {_number(vctrl)}",
-                  f"tran {_number(step / 2)} {_number(OSC_SETTLE + window)} 0 {_number(step)}",
+        lines += [f"alter vctrl = {number(vctrl)}",
+                  f"tran {number(step / 2)} {number(OSC_SETTLE + window)} 0 {number(step)}",
                   "let ring = v(ph1)", "let bias_n = v(vbn)", "let bias_p = v(vbp)",
                   "linearize ring bias_n bias_p",
                   f"wrdata osc_{index}.txt ring bias_n bias_p"]
@@ -2009,9 +1889,9 @@ def divider_deck(ctx, case, ring, trim, spans, library, attempt=0):
              f"outp outn vdd_ilfd 0 {library['name']}",
              "Xbuffer outp outn clock vdd_ilfd 0 cml2cmos scale=1",
              f"Cclock clock 0 {DIVIDER_CLOCK}"]
-    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(_bits(band, 5))]
+    lines += [f"Vband{bit} band{bit} 0 {levels[level]}" for bit, level in enumerate(code_bits(band, 5))]
     lines += [f"Vtrim{bit} trim{bit} 0 {levels[level]}"
-              for bit, level in enumerate(_bits(trim & 15, 4))]
+              for bit, level in enumerate(code_bits(trim & 15, 4))]
 
     # injection: the ring's waveform on the integral of a frequency the run sets span by span
     if len(spans) == 1:
@@ -2069,7 +1949,7 @@ def run_control(spans, step):
     # room for each pause to land a step late
     stop = spans[-1][2] + 2 * step * len(spans)
     lines = [f"stop when time > {spans[0][2]:.9e}",
-             f"tran {_number(step / 2)} {_number(stop)} 0 {_number(step)}",
+             f"tran {number(step / 2)} {number(stop)} 0 {number(step)}",
              "let span_now = time[length(time) - 1]", "let span_free = span_now", "print span_free"]
     for name, start, end, frequency in spans[1:]:
         cycles = round((end - start) * frequency / 2, 6)
@@ -2330,8 +2210,6 @@ def ilfd_lock_range(ctx, band):
                             for trim in sorted(trimmed["free"])])
     return found
 
-
-# Loop parameters
 
 TARGET_HZ = 7.0e9
 

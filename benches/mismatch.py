@@ -1,5 +1,6 @@
 """Threshold mismatch drawn into copies of subcircuits, for the benches that run seeds."""
 
+import copy
 import math
 import random
 import re
@@ -87,3 +88,34 @@ def with_mismatch(subcircuit, seed, name=None):
         if out[-1].lower().startswith(".ends"):
             out[-1] = ".ends"
     return "\n".join(out) + "\n"
+
+
+# Seeded copies of the cells
+
+def seeded_cells(text, seed, names):
+    """The cells with the thresholds of each subcircuit in names drawn for one seed.
+
+    The drawn copies keep their names, so the blocks' measurement decks run on them
+    unchanged.
+    """
+    for name in names:
+        found = len(re.findall(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE))
+        if found != 1:
+            raise ValueError(f"the cells define subcircuit {name} {found} times, not once")
+        block = subcircuit_text(text, name)
+        text = text.replace(block, with_mismatch(block, seed).rstrip("\n"))
+    return text
+
+
+def seeded_context(ctx, seed, cells, prefix):
+    """A copy of ctx whose cells are the text cells, with runs in the folder PREFIX_SEED
+    of their own and their CPU counted in ctx under the seed's name."""
+    folder = ctx.folder / f"{prefix}_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    seeded = copy.copy(ctx)
+    seeded.netlist = netlist
+    seeded.folder = folder
+    seeded.count = lambda name, simulated_ns, cpu: ctx.count(f"{seed}/{name}", simulated_ns, cpu)
+    return seeded

@@ -2,9 +2,10 @@
 
 import math
 
-from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, control_points,
-                          first_span, interpolated_periods, operating_guess, operating_points,
-                          period_points, ring_deck, run_decks, run_sized)
+from decks import control_points
+from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, first_span,
+                          interpolated_periods, operating_guess, operating_points, period_points, ring_deck,
+                          run_decks, run_sized)
 
 
 # Band figures

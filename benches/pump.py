@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 import mismatch as mismatch_draw
-from measurements import (KVCO_STEP, REPLICA_BIAS_LOAD, TOP, code_levels, control_points, overlap_width,
-                          period_bound, pump_currents, pump_deck, pump_state, select_band, top_filter,
-                          tuning)
+from decks import code_levels, control_points
+from measurements import (KVCO_STEP, REPLICA_BIAS_LOAD, TOP, overlap_width, period_bound, pump_currents,
+                          pump_deck, pump_state, select_band, top_filter, tuning)
 from model import measure
 from model.pll import REFERENCE_HZ
 

@@ -17,6 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import decks  # noqa: E402
 import measurements  # noqa: E402
 import spice  # noqa: E402
 
@@ -28,7 +29,7 @@ def sweep_points(vdd, count=POINTS):
     """count control voltages evenly from vlo to vhi, vdd/2 among them for an odd count."""
     if count < 2:
         raise ValueError(f"{count} points cannot span the control range")
-    low, _, high = measurements.control_points(vdd)
+    low, _, high = decks.control_points(vdd)
     return [round(low + (high - low) * index / (count - 1), 6) for index in range(count)]
 
 

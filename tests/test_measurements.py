@@ -10,43 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import decks  # noqa: E402
 import measurements  # noqa: E402
 import spice  # noqa: E402
 
 
-# Readers
-
 def write(path, text):
     path.write_text(text)
     return path
-
-
-def test_read_columns_known_file(tmp_path):
-    path = write(tmp_path / "wave.txt", " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n")
-    columns = measurements.read_columns(path, ["up_v", "down_v"])
-    assert list(columns) == ["time", "up_v", "down_v"]
-    assert columns["time"][1] == pytest.approx(1e-12)
-    assert columns["up_v"][2] == pytest.approx(0.2)
-    assert columns["down_v"][0] == pytest.approx(0.7)
-
-
-@pytest.mark.parametrize("text", [
-    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1 x\n 2e-12 0.2 0.5\n",
-    " time up_v down_v\n 0 0 0.7\n 1e-12 0.1\n 2e-12 0.2 0.5\n",
-    " time down_v up_v\n 0 0 0.7\n 1e-12 0.1 0.6\n 2e-12 0.2 0.5\n",
-    " time up_v down_v\n 0 0 0.7\n 2e-12 0.1 0.6\n 1e-12 0.2 0.5\n",
-    " time up_v down_v\n 0 0 0.7\n 1e-12 nan 0.6\n 2e-12 0.2 0.5\n",
-    " time up_v down_v\n 0 0 0.7\n",
-    "",
-])
-def test_read_columns_garbled_fails(tmp_path, text):
-    with pytest.raises(measurements.BlockError):
-        measurements.read_columns(write(tmp_path / "wave.txt", text), ["up_v", "down_v"])
-
-
-def test_read_columns_missing_file_fails(tmp_path):
-    with pytest.raises(measurements.BlockError):
-        measurements.read_columns(tmp_path / "none.txt", ["up_v"])
 
 
 def test_top_filter_reads_the_top():
@@ -248,24 +219,24 @@ def test_window_samples_refuse_garbled_waves():
     for name in ("win_up_v", "sample_v", "time"):
         broken = dict(good)
         del broken[name]
-        with pytest.raises(measurements.BlockError):
+        with pytest.raises(decks.BlockError):
             measurements.window_samples(broken, WINDOW_EVENTS, 0.7)
 
     # no clock in the second event, then two
     broken = dict(good)
     broken["sample_v"] = np.where((good["time"] > 0.6e-9) & (good["time"] < 1.0e-9), 0.0, good["sample_v"])
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_samples(broken, WINDOW_EVENTS, 0.7)
     broken["sample_v"] = good["sample_v"] + pulse(good["time"], 0.94e-9, 0.97e-9)
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_samples(broken, WINDOW_EVENTS, 0.7)
 
     # an output half way at the read, and an event beyond the run
     broken = dict(good)
     broken["win_down_v"] = np.where(good["time"] > 0.9e-9, 0.35, good["win_down_v"])
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_samples(broken, WINDOW_EVENTS, 0.7)
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_samples(good, WINDOW_EVENTS + [(1.5e-9, 2.0e-9)], 0.7)
 
 
@@ -273,7 +244,7 @@ def test_window_samples_refuse_a_clock_before_the_detector():
     columns = window_waves([(0.15e-9, 1, 0)])
     columns["up_v"] = np.roll(columns["up_v"], 400)
     columns["down_v"] = np.roll(columns["down_v"], 400)
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_samples(columns, WINDOW_EVENTS[:1], 0.7)
 
 
@@ -315,7 +286,7 @@ def test_window_edges_bisect_each_side_to_a_picosecond(up, down):
     lambda offsets: [(0, 0, 1e-10)] * (len(offsets) - 1),
 ])
 def test_window_edges_refuse_an_unbracketed_window_or_a_short_answer(probe):
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.window_edges(probe)
 
 
@@ -381,7 +352,7 @@ def test_divider_latency_known_answer():
 
 def test_divider_latency_without_an_fdiv_edge_fails():
     time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9, fdiv_after=False)
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
 
 
@@ -396,7 +367,7 @@ def test_free_frequency_known_answer():
 def test_free_frequency_drifting_fails():
     time = np.arange(0, 4e-9, 1e-12)
     divider = np.sin(2 * np.pi * 3.5e9 * time * (1 + 0.02 * time / 4e-9))
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.free_frequency(time, divider, 2e-9, 4e-9)
 
 
@@ -630,7 +601,6 @@ def test_currents_fail_on_a_log_without_figures():
         measurements.pump_currents(LogContext({}), 2)
 
 
-
 def cells_with_pump_and_detector():
     return spice.cells_text(["cp", "pfd", "bias"])
 
@@ -754,7 +724,6 @@ def test_case_file_reads_back_with_its_sources(corner):
     assert 0.9 < parameters.ilfd.ratio < 1.1
     assert 0.004 < parameters.ilfd.trim_step < 0.03
     assert 3.5e9 < parameters.tuning.frequency(parameters.vdd / 2, 31)
-
 
 
 # The model's locking range
@@ -920,9 +889,9 @@ def test_predicted_band_follows_a_quadratic_period():
     assert measurements.predicted_band(measured, 7.0 * 1.0401, 32) == 26
     assert measurements.predicted_band(measured, 100.0, 32) == 30
     assert measurements.predicted_band(measured, 0.1, 32) == 0
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.predicted_band({16: 5.0, 24: 6.5}, 7.0, 32)
-    with pytest.raises(measurements.BlockError):
+    with pytest.raises(decks.BlockError):
         measurements.predicted_band({16: 5.0, 24: 6.5, 31: float("nan")}, 7.0, 32)
 
 
@@ -944,7 +913,6 @@ def test_period_bound_allows_the_fastest_gain_below_vmid_only():
     for bad in (0.0, -5.0, float("nan"), 5):
         with pytest.raises(ValueError):
             measurements.period_bound(bad, middle, middle)
-
 
 
 def test_trim_and_latency_decks_write_a_1_ps_grid_with_steps_up_to_2_ps():

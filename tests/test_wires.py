@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import measurements  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 import wires  # noqa: E402
 
@@ -38,7 +38,7 @@ def generate(base, doubled, output):
 def test_the_wire_load_reaches_plain_and_seeded_decks(monkeypatch, tmp_path):
     monkeypatch.setenv("HURTLECLK_CWIRE", "0.30f")
     ctx = spice.Context("ss_hot", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, workers=1)
-    seeded = measurements.seeded_context(ctx, "mc1", "* cells\n", "pump")
+    seeded = mismatch.seeded_context(ctx, "mc1", "* cells\n", "pump")
     for context in (ctx, seeded):
         preamble = context.preamble("deck")
         assert preamble.count(".param cwire=") == 1 and ".param cwire=0.30f\n" in preamble
