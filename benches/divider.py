@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-import measurements
 import mismatch
 import spice
 from measurements import DividerError, count, locking_range, ring_points, trim_case
+from ring import ANCHOR_BANDS, operating_guess, operating_points, tuning
 
 sys.path.insert(0, str(spice.ROOT))
 from model.pll import REFERENCE_HZ  # noqa: E402
@@ -190,10 +190,10 @@ def measure(ctx, bands=None, seeds=mismatch.SEEDS):
     cell_text = ctx.netlist.read_text()
     libraries = {seed: dict(zip(("text", "name"), mismatched_ilfd(seed, parent_text, cell_text)))
                  for seed in seeds}
-    operating = measurements.operating_points(ctx, measurements.ANCHOR_BANDS, "divider")
+    operating = operating_points(ctx, ANCHOR_BANDS, "divider")
 
     def guesses(band):
-        return measurements.operating_guess(operating, band)
+        return operating_guess(operating, band)
 
     pool = ThreadPoolExecutor(ctx.workers)
     try:
@@ -228,7 +228,7 @@ def measure(ctx, bands=None, seeds=mismatch.SEEDS):
 
 def _probe(ctx, guesses):
     """Oscillator period at vmid of the probe band."""
-    (_, frequency), = measurements.tuning(ctx, PROBE_BAND, [ctx.vdd / 2])
+    (_, frequency), = tuning(ctx, PROBE_BAND, [ctx.vdd / 2])
     return 1e-9 / frequency
 
 

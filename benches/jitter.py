@@ -12,12 +12,14 @@ from types import SimpleNamespace
 
 import numpy as np
 
-import decks
 import measurements
 import spice
+from decks import read_columns
 from model import noise
 from model.measure import edges
 from model.pll import REFERENCE_HZ, channel_ratio, linear_view, select_band
+from ring import (RETRY_STEP, kick, operating_guess, operating_options, operating_points, ring_fixture,
+                  run_retried)
 
 RATIO = channel_ratio(6)
 CARRIER_HZ = 7.0e9
@@ -119,18 +121,18 @@ def _kick_line(name, node, centre, current):
 
 
 def _ring_lines(ctx, band, vctrl):
-    lines = [line for line in measurements.ring_fixture(ctx, band)
+    lines = [line for line in ring_fixture(ctx, band)
              if not line.startswith(("Vctrl", "Xclkout", "Cclkout"))]
     lines += [f"Vctrl vctrl 0 {_number(vctrl)}"] + BUFFER_LOAD
-    lines.append(measurements.kick(ctx, band, "Istart", "ph3", "ph0"))
+    lines.append(kick(ctx, band, "Istart", "ph3", "ph0"))
     return lines
 
 
 def period_deck(ctx, band, vctrl, guess, attempt=0):
     """The ring alone for a few periods, to place the kicks."""
     lines = [ctx.preamble(f"jitter ring period, band {band}").rstrip("\n")] + _ring_lines(ctx, band, vctrl)
-    step = ISF_STEP * measurements.RETRY_STEP ** attempt
-    lines += [""] + measurements.operating_options(attempt, guess)
+    step = ISF_STEP * RETRY_STEP ** attempt
+    lines += [""] + operating_options(attempt, guess)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 4)} {_number(PERIOD_RUN)} 0 {_number(step)}",
               "let diff = v(ph0) - v(ph3)", "wrdata period.txt diff", ".endc", ".end", ""]
@@ -146,9 +148,9 @@ def isf_deck(ctx, band, vctrl, sign, guess, period, attempt=0):
     lines += [_kick_line(f"Ikick{index}", node, centre, current)
               for index, (node, centre) in enumerate(plan)]
     stop = plan[-1][1] + TAIL_PERIODS * period
-    step = ISF_STEP * measurements.RETRY_STEP ** attempt
+    step = ISF_STEP * RETRY_STEP ** attempt
     probes = " ".join(f"v({node})" for node in STAGE_NODES.values())
-    lines += [""] + measurements.operating_options(attempt, guess)
+    lines += [""] + operating_options(attempt, guess)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {_number(step / 4)} {_number(stop)} 0 {_number(step)}",
               "let diff = v(ph0) - v(ph3)", "let supply = -i(vdd)",
@@ -409,7 +411,7 @@ class Ledger:
 
 def _retried(ctx, ledger, name, make, simulated_ns):
     """Run make(attempt) in its own folder, again with shorter steps after a numerical abort."""
-    _, cpu, folder = measurements.run_retried(ctx, name, make)
+    _, cpu, folder = run_retried(ctx, name, make)
     ledger.add(ctx, name, simulated_ns, cpu)
     return folder
 
@@ -418,7 +420,7 @@ def ring_period(ctx, ledger, band, vctrl, guess):
     """The ring's period (s) on the band at vctrl, from rising crossings after PERIOD_FROM."""
     folder = _retried(ctx, ledger, "jitter_period", lambda attempt: period_deck(ctx, band, vctrl, guess, attempt),
                       PERIOD_RUN * 1e9)
-    columns = decks.read_columns(folder / "period.txt", ["diff"])
+    columns = read_columns(folder / "period.txt", ["diff"])
     rises = edges(columns["time"], columns["diff"], 0.0)
     rises = rises[rises > PERIOD_FROM]
     if rises.size < 4:
@@ -445,8 +447,8 @@ def start(ctx, pool, tuning):
     """
     band, vctrl = operating_point(tuning, ctx.vdd)
     ledger = Ledger()
-    operating = measurements.operating_points(ledger.counting(ctx), [band], "jitter")
-    guess = measurements.operating_guess(operating, band)
+    operating = operating_points(ledger.counting(ctx), [band], "jitter")
+    guess = operating_guess(operating, band)
     period = ring_period(ctx, ledger, band, vctrl, guess)
     return {"band": band, "vctrl": vctrl, "ledger": ledger, "period": period,
             "plus": pool.submit(run_isf, ctx, ledger, band, vctrl, +1, guess, period),
@@ -545,7 +547,7 @@ def ring_noise(ctx, ledger, isf, wave):
 
 def detector_delay(ctx, run="model_detector_reset"):
     """ref edge to up rising in the loop parameters' detector run, edges together."""
-    columns = decks.read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
+    columns = read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
     reference, _, windows = measurements.detector_times()
     start, stop = windows[0]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)

@@ -9,12 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
-import decks
 import measurements
 import mismatch
+from band_search import TUNING_DEGREE, period_bound, select_band
+from decks import code_levels
 from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
 from model.tuning import Tuning
+from ring import tuning
 
 CHANNEL_GHZ = 7.0
 RATIO = 28
@@ -174,8 +176,8 @@ def fit_points(vdd):
 
 def fitted_tuning(ctx, band, middle_ghz):
     points = fit_points(ctx.vdd)
-    slowest = measurements.period_bound(middle_ghz, points[0], ctx.vdd / 2)
-    fit = measurements.tuning(ctx, band, points, slowest)
+    slowest = period_bound(middle_ghz, points[0], ctx.vdd / 2)
+    fit = tuning(ctx, band, points, slowest)
     frequencies = [value for _, value in fit]
     if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
         raise LoopError(f"band {band} does not rise monotonically with vctrl: {frequencies}")
@@ -335,7 +337,7 @@ def window_marks(first, enable, steps):
 
 def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
     r1, c1, c2 = measurements.filter_values()
-    icp0, icp1 = decks.code_levels(code, ctx.vdd)
+    icp0, icp1 = code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
 
@@ -928,7 +930,7 @@ def combined(runs, seeds):
 
 def code_share(code):
     """Pump current at an icp code as a share of code 2's."""
-    decks.code_levels(code, 1.0)
+    code_levels(code, 1.0)
     return 0.5 + 0.25 * code
 
 
@@ -938,7 +940,7 @@ def band_tuning(fit, vdd):
     model bench fits it."""
     controls = np.array([point[0] for point in fit], dtype=float)
     frequencies = np.array([point[1] for point in fit], dtype=float)
-    degree = measurements.TUNING_DEGREE
+    degree = TUNING_DEGREE
     if controls.size < degree + 2 or np.any(np.diff(controls) <= 0) or np.any(frequencies <= 0):
         raise LoopError(f"{controls.size} points with rising vctrl and positive f are needed, "
                         f"at least {degree + 2}")
@@ -1022,7 +1024,7 @@ def run(ctx):
         counted(name, simulated_ns, cpu)
 
     ctx.count = count
-    band, searched = measurements.select_band(ctx, CHANNEL_GHZ)
+    band, searched = select_band(ctx, CHANNEL_GHZ)
     for candidate, value in sorted(searched.items()):
         print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
 

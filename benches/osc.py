@@ -3,9 +3,8 @@
 import math
 
 from decks import control_points
-from measurements import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, first_span,
-                          interpolated_periods, operating_guess, operating_points, period_points, ring_deck,
-                          run_decks, run_sized)
+from ring import (ANCHOR_BANDS, BANDS, BLIND_STOP, KVCO_STEP, STOP_PERIODS, first_span, interpolated_periods,
+                  operating_guess, operating_points, period_points, ring_deck, run_decks, run_sized)
 
 
 # Band figures

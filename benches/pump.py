@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 import mismatch as mismatch_draw
+from band_search import period_bound, select_band
 from decks import code_levels, control_points
-from measurements import (KVCO_STEP, REPLICA_BIAS_LOAD, TOP, overlap_width, period_bound, pump_currents,
-                          pump_deck, pump_state, select_band, top_filter, tuning)
+from measurements import (REPLICA_BIAS_LOAD, TOP, overlap_width, pump_currents, pump_deck, pump_state,
+                          top_filter)
 from model import measure
 from model.pll import REFERENCE_HZ
+from ring import KVCO_STEP, tuning
 
 
 # With both switches on neither drains the dummy node, so the buffer holds it. At

@@ -2,7 +2,7 @@
 
     python3 benches/tuning_sweep.py [CORNER] [JSON]
 
-Runs measurements.tuning on each band with two ngspice runs at a time and writes the
+Runs ring.tuning on each band with two ngspice runs at a time and writes the
 frequencies, with the tree and the cost of the run, to JSON (default
 doc/tuning_CORNER.json). At tt it took 18 CPU-minutes; it is not part of CI.
 """
@@ -18,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import decks  # noqa: E402
-import measurements  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 POINTS = 9
@@ -58,13 +58,13 @@ def sweep(corner, folder, workers=WORKERS):
 
     # one band a thread; tuning() runs its own decks one at a time
     def one(band):
-        return band, [frequency for _, frequency in measurements.tuning(ctx, band, points)]
+        return band, [frequency for _, frequency in ring.tuning(ctx, band, points)]
 
     started = time.time()
     with ThreadPoolExecutor(workers) as pool:
-        bands = dict(pool.map(one, range(measurements.BANDS)))
+        bands = dict(pool.map(one, range(ring.BANDS)))
     return {"corner": corner,
-            "run": {"bench": "measurements.tuning", "tree": tree(), "ngspice": ngspice_version(),
+            "run": {"bench": "ring.tuning", "tree": tree(), "ngspice": ngspice_version(),
                     "date": time.strftime("%Y-%m-%d", time.gmtime()),
                     "cpu_s": round(ctx.cpu_seconds), "wall_s": round(time.time() - started),
                     "simulated_ns": round(ctx.simulated_ns)},

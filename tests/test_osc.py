@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import measurements  # noqa: E402
 import osc  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -53,7 +53,7 @@ def fake_runs(monkeypatch, tmp_path, log_text=None):
             raise spice.SimulationError("measure failed")
         return [figures(200e-12)]
 
-    monkeypatch.setattr(measurements, "run_decks", run_decks)
+    monkeypatch.setattr(ring, "run_decks", run_decks)
     return stops
 
 
