@@ -73,6 +73,7 @@ def loop_parameters(ctx, seeds=()):
     import decks
     import jitter as jitter_bench
     import measurements
+    import pump_currents
 
     # Three decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
     # bench at its last corner waits for the first of them to finish, which is this one.
@@ -83,7 +84,7 @@ def loop_parameters(ctx, seeds=()):
     seeded = {}
 
     def start(pool, law):
-        seeded.update({seed: pool.submit(measurements.seeded_pump_currents, ctx, seed, decks.ICP)
+        seeded.update({seed: pool.submit(pump_currents.seeded_pump_currents, ctx, seed, decks.ICP)
                        for seed in seeds})
         collect_jitter = start_jitter(pool, law)
 

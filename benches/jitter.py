@@ -18,6 +18,7 @@ from decks import read_columns
 from model import noise
 from model.measure import edges
 from model.pll import REFERENCE_HZ, channel_ratio, linear_view, select_band
+from pump_currents import pump_deck, pump_state
 from ring import (RETRY_STEP, kick, operating_guess, operating_options, operating_points, ring_fixture,
                   run_retried)
 
@@ -345,7 +346,7 @@ def split_spectrum(frequency, psd):
 
 def pump_noise_deck(ctx, vctrl):
     """Bias and pump at the locked state, both halves on, vctrl held through a silent 1 ohm."""
-    base = measurements.pump_deck(ctx, "jitter pump noise, both halves on", ICP, hold_dummy=True)
+    base = pump_deck(ctx, "jitter pump noise, both halves on", ICP, hold_dummy=True)
     for old, new in ((f"Vctrl vctrl 0 {ctx.vdd / 2}\n",
                       f"Vctrl vctrl_source 0 {_number(vctrl)}\nRsense vctrl_source vctrl 1 noisy=0\n"),
                      ("Vdd vdd 0 ", "Vdd vdd 0 ac 0 dc ")):
@@ -353,7 +354,7 @@ def pump_noise_deck(ctx, vctrl):
             raise JitterError(f"the pump deck no longer holds {old.strip()!r} once")
         base = base.replace(old, new)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               measurements.pump_state("both", ctx.vdd).rstrip(),
+               pump_state("both", ctx.vdd).rstrip(),
                f"noise v(vctrl, vctrl_source) vdd {NOISE_SWEEP}",
                "setplot noise1", "wrdata pump.txt onoise_spectrum", ".endc", ".end", ""]
     return base + "\n".join(control)

@@ -13,9 +13,11 @@ import measurements
 import mismatch
 from band_search import TUNING_DEGREE, period_bound, select_band
 from decks import code_levels
+from loop_filter import TOP, filter_values, measure_filter
 from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
 from model.tuning import Tuning
+from pump_currents import pump_currents
 from ring import tuning
 
 CHANNEL_GHZ = 7.0
@@ -125,7 +127,6 @@ WINDOW_READ = REFERENCE / 4
 WINDOW_SETTLED = measurements.WINDOW_SETTLED
 
 # supply by block
-TOP = measurements.TOP
 TOP_NAME = "hurtleclk"
 SPLIT_TOP = "hurtleclk_split.sp"
 
@@ -336,7 +337,7 @@ def window_marks(first, enable, steps):
 
 
 def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
-    r1, c1, c2 = measurements.filter_values()
+    r1, c1, c2 = filter_values()
     icp0, icp1 = code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
@@ -626,7 +627,7 @@ def analog_state(ctx, band, vctrl, name="loop_operating_point"):
     levels.update({f"trim{bit}": 0 for bit in range(4)})
     levels.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1,
                    "up": 0, "upb": 1, "dn": 0, "dnb": 1})
-    r1, c1, c2 = measurements.filter_values()
+    r1, c1, c2 = filter_values()
     deck = "\n".join([
         ctx.preamble("analog operating point of the whole deck").rstrip("\n"),
         "Vdd vdd 0 {vdd}",
@@ -988,7 +989,7 @@ def seed_branch(ctx, seed, code, fit, vctrl, latency):
     """One seed's settling run, then its pump currents and detector reset pulse."""
     seeded = seeded_context(ctx, seed)
     settle = settling_run(seeded, fit, vctrl, latency, code)
-    settle["currents"] = measurements.pump_currents(seeded, code)
+    settle["currents"] = pump_currents(seeded, code)
     settle["detector"] = measurements.measure_detector(seeded)
     return settle
 
@@ -1047,7 +1048,7 @@ def run(ctx):
         whole = pool.submit(whole_deck, ctx, fit, band)
         seeds = {seed: pool.submit(seed_branch, ctx, seed, code, fit, vctrl, latency)
                  for seed, code in SETTLING_CODES.items()}
-        filtered = pool.submit(measurements.measure_filter, ctx)
+        filtered = pool.submit(measure_filter, ctx)
         replica = pool.submit(measurements.measure_replica, ctx)
         runs = {seed: job.result() for seed, job in seeds.items()}
         filtered, replica = filtered.result(), replica.result()

@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import mismatch
 import spice
-from measurements import measured_pump
+from pump_currents import measured_pump
 
 sys.path.insert(0, str(spice.ROOT / "tb"))
 import lock_time as logic_lock_time  # noqa: E402

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import pump  # noqa: E402
-from test_measurements import LogContext  # noqa: E402
+from test_pump_currents import LogContext  # noqa: E402
 
 PERIOD = 1 / pump.REFERENCE_HZ
 OMEGA = 2 * math.pi / PERIOD
