@@ -15,6 +15,7 @@ import numpy as np
 import measurements
 import spice
 from decks import read_columns
+from detector import detector_times
 from model import noise
 from model.measure import edges
 from model.pll import REFERENCE_HZ, channel_ratio, linear_view, select_band
@@ -549,7 +550,7 @@ def ring_noise(ctx, ledger, isf, wave):
 def detector_delay(ctx, run="model_detector_reset"):
     """ref edge to up rising in the loop parameters' detector run, edges together."""
     columns = read_columns(ctx.folder / run / "detector.txt", ["up_v", "down_v"])
-    reference, _, windows = measurements.detector_times()
+    reference, _, windows = detector_times()
     start, stop = windows[0]
     inside = (columns["time"] >= start) & (columns["time"] <= stop)
     rises = edges(columns["time"][inside], columns["up_v"][inside], ctx.vdd / 2)

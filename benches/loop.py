@@ -13,6 +13,8 @@ import measurements
 import mismatch
 from band_search import TUNING_DEGREE, period_bound, select_band
 from decks import code_levels
+from detector import measure_detector
+from lock_window import WINDOW_SETTLED, window_rest
 from loop_filter import TOP, filter_values, measure_filter
 from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
@@ -124,7 +126,6 @@ STEADY_LIMIT = 5e-4
 # detector's event has clocked them (0.25 ns at ss_hot), with each output as near a rail as
 # the window's own measurement asks.
 WINDOW_READ = REFERENCE / 4
-WINDOW_SETTLED = measurements.WINDOW_SETTLED
 
 # supply by block
 TOP_NAME = "hurtleclk"
@@ -699,7 +700,7 @@ def logic_idle(ctx):
     held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
     held.update({"xtop.xpdiv.resync": ctx.vdd, "xtop.xpdiv.reset": ctx.vdd, "fdiv": 0.0, "cnt_tap": 0.0})
     held.update({f"xtop.xpdiv.{node}": 0.0 for node in ("out0", "out1", "out2", "mod0", "mod1", "mod2")})
-    held.update({f"xtop.xwindow.{node}": value for node, value in measurements.window_rest(ctx.vdd).items()})
+    held.update({f"xtop.xwindow.{node}": value for node, value in window_rest(ctx.vdd).items()})
     held.update({"win_up": 0.0, "win_dn": 0.0})
     return held
 
@@ -990,7 +991,7 @@ def seed_branch(ctx, seed, code, fit, vctrl, latency):
     seeded = seeded_context(ctx, seed)
     settle = settling_run(seeded, fit, vctrl, latency, code)
     settle["currents"] = pump_currents(seeded, code)
-    settle["detector"] = measurements.measure_detector(seeded)
+    settle["detector"] = measure_detector(seeded)
     return settle
 
 

@@ -13,8 +13,8 @@ import numpy as np
 import mismatch as mismatch_draw
 from band_search import period_bound, select_band
 from decks import code_levels, control_points
+from detector import overlap_width
 from loop_filter import TOP, top_filter
-from measurements import overlap_width
 from model import measure
 from model.pll import REFERENCE_HZ
 from pump_currents import REPLICA_BIAS_LOAD, pump_currents, pump_deck, pump_state
