@@ -12,7 +12,6 @@ from types import SimpleNamespace
 
 import numpy as np
 
-import measurements
 import spice
 from decks import read_columns
 from detector import detector_times
@@ -20,6 +19,7 @@ from model import noise
 from model.measure import edges
 from model.pll import REFERENCE_HZ, channel_ratio, linear_view, select_band
 from pump_currents import pump_deck, pump_state
+from replica import replica_deck
 from ring import (RETRY_STEP, kick, operating_guess, operating_options, operating_points, ring_fixture,
                   run_retried)
 
@@ -363,7 +363,7 @@ def pump_noise_deck(ctx, vctrl):
 
 def replica_noise_deck(ctx, vctrl):
     """The replica pole's deck at the locked vctrl, its vbp noise referred to vctrl."""
-    deck = measurements.replica_deck(ctx)
+    deck = replica_deck(ctx)
     original = "Vctrl vctrl 0 dc {vdd/2} ac 1"
     if original not in deck:
         raise JitterError("the replica deck's vctrl source has changed")
@@ -467,7 +467,7 @@ def collect(runs):
 
 
 def pooled(ctx):
-    """A jitter_start for measurements.loop_parameters, and the dict that then holds the runs."""
+    """A jitter_start for loop_parameters, and the dict that then holds the runs."""
     runs = {}
 
     def start_in(pool, law):

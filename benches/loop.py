@@ -20,6 +20,7 @@ from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
 from model.tuning import Tuning
 from pump_currents import pump_currents
+from replica import measure_replica
 from ring import tuning
 
 CHANNEL_GHZ = 7.0
@@ -1050,7 +1051,7 @@ def run(ctx):
         seeds = {seed: pool.submit(seed_branch, ctx, seed, code, fit, vctrl, latency)
                  for seed, code in SETTLING_CODES.items()}
         filtered = pool.submit(measure_filter, ctx)
-        replica = pool.submit(measurements.measure_replica, ctx)
+        replica = pool.submit(measure_replica, ctx)
         runs = {seed: job.result() for seed, job in seeds.items()}
         filtered, replica = filtered.result(), replica.result()
         result, lines = whole.result()

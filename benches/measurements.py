@@ -10,12 +10,14 @@ import numpy as np
 import spice
 from band_search import (PROBE_BANDS, TUNING_DEGREE, band_span, check_band, fitted_bands, nearest_band,
                          slowest_period, tuning_controls, tuning_residuals)
-from decks import (DIVIDER_CLOCK, ICP, POINTS_PER_DECADE, BlockError, bias_lines, code_bits, control_points,
-                   number, read_columns, wire_loads)
+from decks import (DIVIDER_CLOCK, ICP, BlockError, bias_lines, code_bits, control_points, number,
+                   read_columns, wire_loads)
 from detector import measure_detector
+from latency import measure_latency
 from lock_window import WINDOW_RESOLUTION, measure_window
 from loop_filter import measure_filter
 from pump_currents import measured_pump, pump_currents
+from replica import measure_replica
 from ring import (LONGEST_STEP, RETRY_STEP, kick, operating_guess, operating_options, operating_points,
                   replica_reference, ring_fixture, run_retried, tuning)
 
@@ -23,176 +25,6 @@ sys.path.insert(0, str(spice.ROOT))
 from model.measure import edges, frequency as mean_frequency  # noqa: E402
 from model.pll import REFERENCE_HZ, Filter, Ilfd, Parameters, select_band as searched_band  # noqa: E402
 from model.tuning import fit_tuning  # noqa: E402
-
-# Small-signal sweep
-REPLICA_START, REPLICA_STOP = 1e5, 1e11
-
-
-def replica_deck(ctx):
-    """Replica bias with the ring and the divider on vbn and vbp as in the top, AC on vctrl."""
-    lines = [ctx.preamble("model replica bias response, vctrl to vbn and vbp").rstrip("\n"),
-             "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Venable en 0 {vdd}",
-             "Vctrl vctrl 0 dc {vdd/2} ac 1"]
-    lines += bias_lines()
-    lines += ["Xreplica vctrl vbn vbp iamp_rep en 0 vdd 0 replica_bias",
-              "Xvco vbn vbp 0 0 0 0 vdd ph0 ph1 ph2 ph3 ph4 ph5 vdd 0 vco",
-              "Xclkout ph0 ph3 clkout vdd_load 0 cml2cmos scale=4", "Cclkout clkout 0 20f",
-              "Xilfd ph1 vbn vbp 0 0 0 0 vdd 0 0 0 0 vdd ilfd_p ilfd_n vdd_load 0 ilfd",
-              "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd_load 0 cml2cmos scale=1",
-              f"Cilfd_clk ilfd_clk 0 {DIVIDER_CLOCK}"]
-    lines += wire_loads(["icp_ref", "iamp_cp", "iamp_rep", "vctrl", "vbn", "vbp", "ph0", "ph1",
-                     "ph2", "ph3", "ph4", "ph5", "clkout", "ilfd_p", "ilfd_n", "ilfd_clk"])
-    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"ac dec {POINTS_PER_DECADE} {number(REPLICA_START)} {number(REPLICA_STOP)}",
-              "let vbn_real = real(v(vbn))", "let vbn_imag = imag(v(vbn))",
-              "let vbp_real = real(v(vbp))", "let vbp_imag = imag(v(vbp))",
-              "wrdata replica.txt vbn_real vbn_imag vbp_real vbp_imag",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def corner_frequency(frequency, response):
-    """Where |response| first falls 3 dB below its value at the lowest frequency.
-
-    Interpolated in log frequency and dB. The sweep must start well below the corner.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response, dtype=complex))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 3:
-        raise ValueError("need at least three (frequency, response) points of one length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))
-            and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
-        raise ValueError("frequencies must rise and values be finite")
-    if magnitude[0] <= 0:
-        raise ValueError("no response at the lowest frequency")
-    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
-    if level[1] < -0.1:
-        raise ValueError("the sweep starts too close to the corner")
-    below = np.nonzero(level <= -20 * math.log10(math.sqrt(2)))[0]
-    if below.size == 0:
-        raise ValueError("the response does not fall 3 dB within the sweep")
-    index = below[0]
-    target = -20 * math.log10(math.sqrt(2))
-    left, right = math.log10(frequency[index - 1]), math.log10(frequency[index])
-    fraction = (target - level[index - 1]) / (level[index] - level[index - 1])
-    return 10 ** (left + fraction * (right - left))
-
-
-def measure_replica(ctx):
-    name = "model_replica_pole"
-    ctx.run(replica_deck(ctx), name)
-    columns = read_columns(ctx.folder / name / "replica.txt",
-                           ["vbn_real", "vbn_imag", "vbp_real", "vbp_imag"])
-    frequency = columns["frequency"]
-    result = {"run": name}
-    for node in ("vbn", "vbp"):
-        response = columns[f"{node}_real"] + 1j * columns[f"{node}_imag"]
-        result[f"{node}_gain"] = float(np.abs(response[0]))
-        result[f"{node}_corner"] = corner_frequency(frequency, response)
-    return result
-
-
-# The supply ramps and the run skips the operating point, since the TSPC nodes have no
-# DC solution at ff_cold. The buffer's coupling capacitors then start away from their
-# bias and settle with 100 kohm and 10 fF, so div_rst is released only after LATENCY_RELEASE
-# and the first fdiv edge after it is timed. By then the buffer's delay moves by less than
-# 0.4 ps a nanosecond at every corner. That edge came 3.8 to 4.1 periods of the drive
-# after the release at tt, ss_hot and ff_cold, so the run ends five periods after it.
-LATENCY_RELEASE = 3e-9
-LATENCY_PERIODS_AFTER = 5
-LATENCY_P_CODE = 6
-LATENCY_SETTLED = 1e-12
-
-# Steps of up to 2 ps, about 140 a drive period, on a written grid of 1 ps. At tt the
-# latency read 49.82 ps against 49.71 ps at 1 ps steps, for 40 % less CPU.
-LATENCY_STEP = 1e-12
-LATENCY_LONGEST_STEP = 2e-12
-
-
-def latency_times(frequency):
-    period = 1 / frequency
-    release = LATENCY_RELEASE
-    stop = release + (LATENCY_PERIODS_AFTER) * period
-    return period, release, stop
-
-
-def latency_deck(ctx, frequency, swing):
-    """ILFD outputs as a differential sine into its buffer and the divider at P = 14,
-    fdiv loaded by the detector's input."""
-    period, release, stop = latency_times(frequency)
-    amplitude = swing / 2
-    bits = code_bits(LATENCY_P_CODE, 3)
-    levels = {0: "0", 1: "{vdd}"}
-    lines = [ctx.preamble("model divider latency, ILFD edge to fdiv edge").rstrip("\n"),
-             "Vdd vdd 0 pwl(0 0 50p {vdd})",
-             f"Vilfd_p ilfd_p 0 sin({{vdd-{number(amplitude)}}} {number(amplitude)} "
-             f"{number(frequency)} 100p)",
-             f"Vilfd_n ilfd_n 0 sin({{vdd-{number(amplitude)}}} {number(-amplitude)} "
-             f"{number(frequency)} 100p)",
-             "Xilfd_buffer ilfd_p ilfd_n ilfd_clk vdd 0 cml2cmos scale=1",
-             "Xpdiv ilfd_clk p0 p1 p2 div_rst fdiv cnt_tap vdd 0 pdiv"]
-    lines += [f"Vp{bit} p{bit} 0 {levels[level]}" for bit, level in enumerate(bits)]
-    lines += [f"Vreset div_rst 0 pwl(0 0 50p {{vdd}} {release - 10e-12:.6e} {{vdd}} "
-              f"{release + 10e-12:.6e} 0)",
-              "* fdiv's load, the detector's first input inverter",
-              "Nfdiv_load_n fdiv_load fdiv 0 0 nmos_lvt nfin=2 l=21n",
-              "Nfdiv_load_p fdiv_load fdiv vdd vdd pmos_lvt nfin=1 l=21n"]
-    lines += wire_loads(["ilfd_p", "ilfd_n", "ilfd_clk", "fdiv", "cnt_tap", "fdiv_load", "p0", "p1",
-                     "p2", "div_rst"])
-    lines += ["", ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {number(LATENCY_STEP)} {stop:.6e} 0 {number(LATENCY_LONGEST_STEP)} uic",
-              "let drive = v(ilfd_p) - v(ilfd_n)", "let clock = v(ilfd_clk)",
-              "let divided = v(fdiv)",
-              "linearize drive clock divided",
-              "wrdata latency.txt drive clock divided", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def edge_delays(causes, effects):
-    """For each effect edge, its delay from the latest cause edge before it."""
-    causes = np.sort(np.asarray(causes, dtype=float))
-    effects = np.asarray(effects, dtype=float)
-    if causes.size == 0 or effects.size == 0:
-        raise ValueError("need edges on both sides")
-    index = np.searchsorted(causes, effects) - 1
-    if np.any(index < 0):
-        raise ValueError("an effect edge comes before every cause edge")
-    return effects - causes[index]
-
-
-def divider_latency(time, drive, clock, divided, threshold, release, settled=LATENCY_SETTLED):
-    """ILFD crossing to fdiv edge for the first fdiv edge after release.
-
-    Returns the latency, the buffer's share and the flop's. The buffer's delays over the
-    four clock edges before that fdiv edge must agree within settled.
-    """
-    drive_rises = edges(time, drive, 0.0)
-    clock_rises = edges(time, clock, threshold)
-    fdiv_rises = edges(time, divided, threshold)
-    fdiv_rises = fdiv_rises[fdiv_rises > release]
-    if fdiv_rises.size == 0:
-        raise BlockError("no fdiv edge after the release")
-    edge = fdiv_rises[0]
-    launching = clock_rises[clock_rises < edge]
-    if launching.size < 4:
-        raise BlockError("fewer than four clock edges before the fdiv edge")
-    buffer = edge_delays(drive_rises, launching[-4:])
-    if np.ptp(buffer) > settled:
-        raise BlockError(f"buffer delay not settled: {buffer * 1e12} ps")
-    flop = float(edge - launching[-1])
-    return {"latency": float(buffer[-1]) + flop, "buffer": float(buffer[-1]), "flop": flop}
-
-
-def measure_latency(ctx, frequency, swing):
-    name = "model_divider_latency"
-    _, release, stop = latency_times(frequency)
-    ctx.run(latency_deck(ctx, frequency, swing), name, simulated_ns=stop * 1e9)
-    columns = read_columns(ctx.folder / name / "latency.txt", ["drive", "clock", "divided"])
-    result = divider_latency(columns["time"], columns["drive"], columns["clock"],
-                             columns["divided"], ctx.vdd / 2, release)
-    result["run"] = name
-    return result
-
 
 # Both rings start from the balanced operating point with a kick each, as the ring's
 # decks do, and settle for ILFD_SETTLE. A start from .ic leaves the idle bank plates

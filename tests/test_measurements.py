@@ -20,75 +20,6 @@ class DeckContext:
         return f"{title}\n"
 
 
-# Replica response
-
-def test_corner_frequency_single_pole():
-    frequency = np.logspace(5, 11, 121)
-    response = -0.235 / (1 + 1j * frequency / 434e6)
-    assert measurements.corner_frequency(frequency, response) == pytest.approx(434e6, rel=5e-3)
-
-
-def test_corner_frequency_two_poles():
-    frequency = np.logspace(5, 11, 121)
-    first, second = 300e6, 900e6
-    response = 1 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
-    # |H|^2 = 1/2: (1 + x^2)(1 + x^2 r^2) = 2 with x = f/first, r = first/second
-    ratio = first / second
-    x = math.sqrt((-(1 + ratio ** 2) + math.sqrt((1 + ratio ** 2) ** 2 + 4 * ratio ** 2)) / (2 * ratio ** 2))
-    assert measurements.corner_frequency(frequency, response) == pytest.approx(x * first, rel=5e-3)
-
-
-@pytest.mark.parametrize("frequency, response", [
-    (np.logspace(5, 11, 121), np.ones(121) + 0j),
-    (np.logspace(9, 11, 41), 1 / (1 + 1j * np.logspace(9, 11, 41) / 434e6)),
-    (np.logspace(11, 5, 121), 1 / (1 + 1j * np.logspace(11, 5, 121) / 434e6)),
-    (np.logspace(5, 11, 121), np.zeros(121) + 0j),
-])
-def test_corner_frequency_garbled_fails(frequency, response):
-    with pytest.raises(ValueError):
-        measurements.corner_frequency(frequency, response)
-
-
-def pulse(time, rise, fall, edge=10e-12, high=0.7):
-    return high * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
-
-
-# Divider latency
-
-def test_edge_delays_known_answer():
-    assert measurements.edge_delays([0.0, 1.0, 2.0], [0.3, 2.5]) == pytest.approx([0.3, 0.5])
-    with pytest.raises(ValueError):
-        measurements.edge_delays([1.0, 2.0], [0.5])
-    with pytest.raises(ValueError):
-        measurements.edge_delays([], [0.5])
-
-
-def latency_waves(buffer, flop, release, fdiv_after=True):
-    frequency = 3.5e9
-    period = 1 / frequency
-    time = np.arange(0, 3e-9, 0.25e-12)
-    drive = 0.13 * np.sin(2 * np.pi * frequency * time)
-    clock_edges = np.arange(0, 3e-9, period) + buffer
-    clock = sum(pulse(time, edge, edge + period / 2) for edge in clock_edges)
-    launching = clock_edges[clock_edges > release][3]
-    divided = pulse(time, launching + flop, 3e-9 + 1e-9) if fdiv_after else np.zeros_like(time)
-    return time, drive, clock, divided
-
-
-def test_divider_latency_known_answer():
-    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9)
-    result = measurements.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
-    assert result["buffer"] == pytest.approx(35e-12, abs=0.1e-12)
-    assert result["flop"] == pytest.approx(15e-12, abs=0.1e-12)
-    assert result["latency"] == pytest.approx(50e-12, abs=0.2e-12)
-
-
-def test_divider_latency_without_an_fdiv_edge_fails():
-    time, drive, clock, divided = latency_waves(35e-12, 15e-12, 1.0e-9, fdiv_after=False)
-    with pytest.raises(decks.BlockError):
-        measurements.divider_latency(time, drive, clock, divided, 0.35, 1.0e-9)
-
-
 # ILFD
 
 def test_free_frequency_known_answer():
@@ -269,6 +200,3 @@ def test_oscillator_deck_needs_a_window_for_every_point():
 def test_trim_and_latency_decks_write_a_1_ps_grid_with_steps_up_to_2_ps():
     trim = measurements.trim_deck(DeckContext(), 26, 4)
     assert tran_lines(trim) == ["tran 1e-12 2.25e-09 0 2e-12"]
-    latency = measurements.latency_deck(DeckContext(), 3.5e9, 0.27)
-    _, _, stop = measurements.latency_times(3.5e9)
-    assert tran_lines(latency) == [f"tran 1e-12 {stop:.6e} 0 2e-12 uic"]
