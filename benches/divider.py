@@ -10,7 +10,7 @@ import numpy as np
 
 import mismatch
 import spice
-from measurements import DividerError, count, locking_range, ring_points, trim_case
+from ilfd_range import DividerError, count, locking_range, ring_points, trim_case
 from ring import ANCHOR_BANDS, operating_guess, operating_points, tuning
 
 sys.path.insert(0, str(spice.ROOT))

@@ -9,11 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
-import measurements
 import mismatch
 from band_search import TUNING_DEGREE, period_bound, select_band
 from decks import code_levels
 from detector import measure_detector
+from ilfd import LOCK_RANGE
 from lock_window import WINDOW_SETTLED, window_rest
 from loop_filter import TOP, filter_values, measure_filter
 from model import measure
@@ -968,8 +968,8 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
     pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
     return Parameters(
         corner=ctx.name, vdd=ctx.vdd, tuning=law,
-        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_lower=measurements.LOCK_RANGE,
-                  lock_upper=measurements.LOCK_RANGE),
+        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_lower=LOCK_RANGE,
+                  lock_upper=LOCK_RANGE),
         pump=Pump(up=currents["up_ua"][1] * 1e-6 / share, down=currents["down_ua"][1] * 1e-6 / share,
                   leakage=currents["leak_na"][1] * 1e-9),
         filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
@@ -982,7 +982,7 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
                  "filter": filtered["run"], "replica_pole": replica["run"],
                  "divider_latency": "the settling run's behavioural dividers",
                  "ilfd": f"the settling run's behavioural divider by two; locking range the planned "
-                         f"{measurements.LOCK_RANGE:.0%} on either side, not simulated"})
+                         f"{LOCK_RANGE:.0%} on either side, not simulated"})
 
 
 # Whole bench

@@ -8,10 +8,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import divider  # noqa: E402
-import measurements  # noqa: E402
+import ilfd  # noqa: E402
+import ilfd_range  # noqa: E402
 import spice  # noqa: E402
+from model.measure import edges  # noqa: E402
 
 
 def adler_wave(f_vco, centre, half_width, step=0.5e-12):
@@ -20,7 +23,7 @@ def adler_wave(f_vco, centre, half_width, step=0.5e-12):
     Twice the divider's phase follows f_centre + half_width sin(2 pi (injection - twice
     the divider)) once the injection is on, and runs free at the centre before.
     """
-    spans = measurements.schedule(f_vco)
+    spans = ilfd_range.schedule(f_vco)
     stop = spans[-1][2]
     times = np.arange(0.0, stop, step)
     injection = np.empty_like(times)
@@ -36,10 +39,10 @@ def adler_wave(f_vco, centre, half_width, step=0.5e-12):
 
 
 def edges_of(f_vco, result):
-    upward = [result[f"up{index}"] for index in range(len(measurements.UPPER_OFFSETS))]
-    downward = [result[f"down{index}"] for index in range(len(measurements.OFFSETS))]
-    upper = measurements.staircase_edge(upward, measurements.UPPER_OFFSETS, f_vco)
-    lower = measurements.staircase_edge(downward, tuple(-offset for offset in measurements.OFFSETS), f_vco)
+    upward = [result[f"up{index}"] for index in range(len(ilfd_range.UPPER_OFFSETS))]
+    downward = [result[f"down{index}"] for index in range(len(ilfd_range.OFFSETS))]
+    upper = ilfd_range.staircase_edge(upward, ilfd_range.UPPER_OFFSETS, f_vco)
+    lower = ilfd_range.staircase_edge(downward, tuple(-offset for offset in ilfd_range.OFFSETS), f_vco)
     return lower, upper
 
 
@@ -47,30 +50,30 @@ def edges_of(f_vco, result):
 
 def test_count_of_a_known_divider():
     # 3.5 GHz divider, cnt_tap at 1.75 GHz over 128 ns
-    assert measurements.count(3.5e9) == 224
-    assert measurements.count(2.0e9) == 128
-    assert measurements.count(2.0e9 - 1e6) == 127
+    assert ilfd_range.count(3.5e9) == 224
+    assert ilfd_range.count(2.0e9) == 128
+    assert ilfd_range.count(2.0e9 - 1e6) == 127
 
 
 @pytest.mark.parametrize("value", [0, -1e9, math.nan, math.inf, "3e9", None])
 def test_bad_count_input_fails(value):
     with pytest.raises(ValueError):
-        measurements.count(value)
+        ilfd_range.count(value)
 
 
 def test_trim_search_ends_on_the_highest_code_not_fast():
     def count_at(trim):
         return 200 + 2 * trim
 
-    trim, tried = measurements.trim_search(count_at, 205)
+    trim, tried = ilfd_range.trim_search(count_at, 205)
     assert trim == 2
     assert tried == [0, 4, 2, 3]
-    assert measurements.trim_search(count_at, 194)[0] == -3
+    assert ilfd_range.trim_search(count_at, 194)[0] == -3
 
 
 def test_trim_search_keeps_an_end_code():
-    assert measurements.trim_search(lambda trim: 300, 200) == (-8, [0, -4, -6, -7])
-    assert measurements.trim_search(lambda trim: 100, 200) == (7, [0, 4, 6, 7])
+    assert ilfd_range.trim_search(lambda trim: 300, 200) == (-8, [0, -4, -6, -7])
+    assert ilfd_range.trim_search(lambda trim: 100, 200) == (7, [0, 4, 6, 7])
 
 
 def test_band_search_keeps_the_nearer_of_the_pair():
@@ -83,10 +86,10 @@ def test_band_search_keeps_the_nearer_of_the_pair():
 def test_band_search_fails_beyond_an_end_band():
     # band 0 may lie 55 counts over 128 (111/256), band 31 46 short of 224 (53/256)
     assert divider.band_search(lambda band: 183 + band, 128) == 0
-    with pytest.raises(measurements.DividerError):
+    with pytest.raises(ilfd_range.DividerError):
         divider.band_search(lambda band: 184 + band, 128)
     assert divider.band_search(lambda band: 147 + band, 224) == 31
-    with pytest.raises(measurements.DividerError):
+    with pytest.raises(ilfd_range.DividerError):
         divider.band_search(lambda band: 146 + band, 224)
 
 
@@ -118,16 +121,16 @@ def test_tuning_curve_refuses_rising_periods():
 
 def test_staircase_edge_between_last_locked_and_first_lost():
     offsets = (0.03, 0.06, 0.10, 0.15)
-    edge, bracket = measurements.staircase_edge([True, True, False, False], offsets, 1e9)
+    edge, bracket = ilfd_range.staircase_edge([True, True, False, False], offsets, 1e9)
     assert edge == pytest.approx(1.08e9)
     assert bracket == pytest.approx((1.06e9, 1.10e9))
-    edge, bracket = measurements.staircase_edge([True, True, False, False],
-                                           tuple(-offset for offset in offsets), 1e9)
+    edge, bracket = ilfd_range.staircase_edge([True, True, False, False],
+                                              tuple(-offset for offset in offsets), 1e9)
     assert edge == pytest.approx(0.92e9)
     assert bracket == pytest.approx((0.90e9, 0.94e9))
-    edge, bracket = measurements.staircase_edge([False, False, False, False], offsets, 1e9)
+    edge, bracket = ilfd_range.staircase_edge([False, False, False, False], offsets, 1e9)
     assert bracket == pytest.approx((1.0e9, 1.03e9))
-    edge, bracket = measurements.staircase_edge([True] * 4, offsets, 1e9)
+    edge, bracket = ilfd_range.staircase_edge([True] * 4, offsets, 1e9)
     assert edge == pytest.approx(1.15e9) and bracket[1] is None
 
 
@@ -139,7 +142,7 @@ def test_staircase_edge_between_last_locked_and_first_lost():
 ])
 def test_staircase_edge_refuses_garbled_steps(verdicts, offsets):
     with pytest.raises(ValueError):
-        measurements.staircase_edge(verdicts, offsets, 1e9)
+        ilfd_range.staircase_edge(verdicts, offsets, 1e9)
 
 
 def test_margin_and_least_in_both_orders():
@@ -159,7 +162,7 @@ def test_known_range_is_bracketed():
     # 2 f_free at 7 GHz with a half-width of 12.5 %: edges at 6.125 and 7.875 GHz
     f_vco = 7.0e9
     wave, spans = adler_wave(f_vco, 7.0e9, 0.875e9)
-    result = measurements.analyse(wave, spans)
+    result = ilfd_range.analyse(wave, spans)
     assert result["free"] == pytest.approx(7.0e9, rel=1e-3)
     assert result["lock"] and result["relock"]
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
@@ -172,7 +175,7 @@ def test_offset_range_gives_the_smaller_margin_below():
     # centre 2 % above the oscillator: edges at -12.5 % and +16.5 %
     f_vco = 7.0e9
     wave, spans = adler_wave(f_vco, 7.14e9, 1.015e9)
-    result = measurements.analyse(wave, spans)
+    result = ilfd_range.analyse(wave, spans)
     (lower, lower_bracket), (upper, upper_bracket) = edges_of(f_vco, result)
     assert lower_bracket[0] < 6.125e9 < lower_bracket[1]
     assert upper_bracket[0] < 8.155e9 < upper_bracket[1]
@@ -185,29 +188,29 @@ def test_offset_range_gives_the_smaller_margin_below():
 def test_divider_at_the_injection_frequency_is_not_locked():
     times = np.arange(0.0, 4e-9, 0.5e-12)
     injection = 7e9 * times
-    rises = measurements.edges(times, np.sin(2 * np.pi * injection + 0.3), 0.0)
-    phase = measurements.injection_phase(times, injection, rises)
-    locked, _ = measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)
+    rises = edges(times, np.sin(2 * np.pi * injection + 0.3), 0.0)
+    phase = ilfd_range.injection_phase(times, injection, rises)
+    locked, _ = ilfd_range.lock_verdict(rises, phase, 1e-9, 4e-9, 3)
     assert not locked
-    rises = measurements.edges(times, np.sin(np.pi * injection + 0.3), 0.0)
-    phase = measurements.injection_phase(times, injection, rises)
-    assert measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+    rises = edges(times, np.sin(np.pi * injection + 0.3), 0.0)
+    phase = ilfd_range.injection_phase(times, injection, rises)
+    assert ilfd_range.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
 
 
 def test_slow_drift_is_not_lock():
     # twice the divider 1 % slow: 0.02 cycles lost a cycle
     times = np.arange(0.0, 4e-9, 0.5e-12)
     injection = 7e9 * times
-    rises = measurements.edges(times, np.sin(np.pi * 0.99 * injection), 0.0)
-    phase = measurements.injection_phase(times, injection, rises)
-    assert not measurements.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
+    rises = edges(times, np.sin(np.pi * 0.99 * injection), 0.0)
+    phase = ilfd_range.injection_phase(times, injection, rises)
+    assert not ilfd_range.lock_verdict(rises, phase, 1e-9, 4e-9, 3)[0]
 
 
 def test_oscillator_harmonics_of_a_known_wave():
     times = np.arange(0.0, 3e-9, 0.5e-12)
     angle = 2 * np.pi * 5e9 * times
     wave = 0.5 + 0.13 * np.cos(angle + 0.4) + 0.01 * np.cos(3 * angle)
-    found = measurements.harmonics(times, wave, 0.5e-9, 3e-9)
+    found = ilfd_range.harmonics(times, wave, 0.5e-9, 3e-9)
     assert found["frequency"] == pytest.approx(5e9, rel=1e-4)
     assert found["mean"] == pytest.approx(0.5, abs=1e-3)
     assert found["terms"][0][0] == pytest.approx(0.13, rel=1e-2)
@@ -219,21 +222,21 @@ def test_oscillator_harmonics_of_a_known_wave():
 
 def test_missing_or_garbled_wave_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        measurements.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
+        ilfd_range.read_wave(tmp_path / "none.txt", ("divider", "cycles"))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" time divider cycles\n 0 0.1 0\n 1e-12 0.2\n")
-    with pytest.raises(measurements.IlfdError):
-        measurements.read_wave(garbled, ("divider", "cycles"))
+    with pytest.raises(ilfd.IlfdError):
+        ilfd_range.read_wave(garbled, ("divider", "cycles"))
     short = tmp_path / "short.txt"
     short.write_text(" time divider\n 0 0.1\n 1e-12 0.2\n")
-    with pytest.raises(measurements.DividerError):
-        measurements.read_wave(short, ("divider", "cycles"))
+    with pytest.raises(ilfd_range.DividerError):
+        ilfd_range.read_wave(short, ("divider", "cycles"))
 
 
 def test_schedule_needs_the_free_span_first():
     wave, spans = adler_wave(7.0e9, 7.0e9, 0.875e9)
     with pytest.raises(ValueError):
-        measurements.analyse(wave, spans[1:])
+        ilfd_range.analyse(wave, spans[1:])
 
 
 # Mismatch copies
@@ -268,7 +271,7 @@ def verdict_of(drifts):
     """Lock verdict over divider edges whose injection phases step by 2 + each drift."""
     phase = np.concatenate(([0.0], np.cumsum(2 + np.asarray(drifts))))
     rises = np.arange(phase.size) * 1e-10
-    return measurements.lock_verdict(rises, phase, -1e-11, rises[-1] + 1e-11, 2)[0]
+    return ilfd_range.lock_verdict(rises, phase, -1e-11, rises[-1] + 1e-11, 2)[0]
 
 
 @pytest.mark.parametrize("drifts, locked", [
@@ -290,8 +293,8 @@ def printed(names, length=1e-9):
 
 
 def test_spans_that_ran_keep_their_order_and_frequency():
-    spans = measurements.schedule(1e9)
-    ran = measurements.run_spans(printed(["free", "lock", "up0", "up1", "relock", "down0"]), spans)
+    spans = ilfd_range.schedule(1e9)
+    ran = ilfd_range.run_spans(printed(["free", "lock", "up0", "up1", "relock", "down0"]), spans)
     assert [span[0] for span in ran] == ["free", "lock", "up0", "up1", "relock", "down0"]
     assert ran[2][1:] == pytest.approx((2e-9, 3e-9, 1.025e9))
     assert ran[5][1:] == pytest.approx((5e-9, 6e-9, 0.975e9))
@@ -304,25 +307,25 @@ def test_spans_that_ran_keep_their_order_and_frequency():
     ["free", "lock", "up0", "relock", "down0", "down2"],
 ])
 def test_spans_with_a_gap_fail(names):
-    with pytest.raises(measurements.DividerError):
-        measurements.run_spans(printed(names), measurements.schedule(1e9))
+    with pytest.raises(ilfd_range.DividerError):
+        ilfd_range.run_spans(printed(names), ilfd_range.schedule(1e9))
 
 
 def test_spans_that_do_not_advance_fail():
     found = printed(["free", "lock", "up0", "relock", "down0"])
     found["span_up0"] = found["span_lock"]
-    with pytest.raises(measurements.DividerError):
-        measurements.run_spans(found, measurements.schedule(1e9))
+    with pytest.raises(ilfd_range.DividerError):
+        ilfd_range.run_spans(found, ilfd_range.schedule(1e9))
 
 
 def test_steps_left_out_read_as_lost_only_after_a_lost_one():
     result = {"up0": True, "up1": False, "down0": False}
-    assert measurements.side_verdicts(result, "up", 4) == [True, False, False, False]
-    assert measurements.side_verdicts(result, "down", 3) == [False, False, False]
-    with pytest.raises(measurements.DividerError):
-        measurements.side_verdicts({"up0": True, "up1": True}, "up", 4)
-    with pytest.raises(measurements.DividerError):
-        measurements.side_verdicts({"up0": True, "up2": False}, "up", 4)
+    assert ilfd_range.side_verdicts(result, "up", 4) == [True, False, False, False]
+    assert ilfd_range.side_verdicts(result, "down", 3) == [False, False, False]
+    with pytest.raises(ilfd_range.DividerError):
+        ilfd_range.side_verdicts({"up0": True, "up1": True}, "up", 4)
+    with pytest.raises(ilfd_range.DividerError):
+        ilfd_range.side_verdicts({"up0": True, "up2": False}, "up", 4)
 
 
 def behavioural_run(folder, low, high, slip=0.0):
@@ -332,25 +335,25 @@ def behavioural_run(folder, low, high, slip=0.0):
     slip cycles of its own each cycle.
     """
     f_vco = 1e9
-    spans = measurements.schedule(f_vco)
-    step = 1 / (f_vco * measurements.STEPS_PER_INJECTION)
+    spans = ilfd_range.schedule(f_vco)
+    step = 1 / (f_vco * ilfd_range.STEPS_PER_INJECTION)
     share = "(v(frequency) - 1)"
     outside = (f"sin(3.141592654 * {1 - slip / 2} * v(phase))" if slip
                else f"sin(3.141592654 * {f_vco} * time)")
-    lines = ["behavioural divider"] + measurements.phase_lines(f_vco)
+    lines = ["behavioural divider"] + ilfd_range.phase_lines(f_vco)
     lines += [f"Bdivider outp 0 V = ({share} > {low}) && ({share} < {high}) ? "
               f"sin(3.141592654 * v(phase)) : {outside}",
               "Voutn outn 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-    lines += measurements.run_control(spans, step)
+    lines += ilfd_range.run_control(spans, step)
     lines += ["let divider = v(outp) - v(outn)", "let cycles = v(phase)",
-              f"wrdata {measurements.DIVIDER_WAVE} divider cycles", ".endc", ".end", ""]
+              f"wrdata {ilfd_range.DIVIDER_WAVE} divider cycles", ".endc", ".end", ""]
     found, _ = spice.run("\n".join(lines), folder, "control", devices=False)
-    ran = measurements.run_spans(found, spans)
-    result = measurements.analyse(measurements.read_wave(folder / measurements.DIVIDER_WAVE, ("divider", "cycles")), ran)
-    upper = measurements.staircase_edge(measurements.side_verdicts(result, "up", len(measurements.UPPER_OFFSETS)),
-                                   measurements.UPPER_OFFSETS, f_vco)
-    lower = measurements.staircase_edge(measurements.side_verdicts(result, "down", len(measurements.OFFSETS)),
-                                   tuple(-offset for offset in measurements.OFFSETS), f_vco)
+    ran = ilfd_range.run_spans(found, spans)
+    result = ilfd_range.analyse(ilfd_range.read_wave(folder / ilfd_range.DIVIDER_WAVE, ("divider", "cycles")), ran)
+    upper = ilfd_range.staircase_edge(ilfd_range.side_verdicts(result, "up", len(ilfd_range.UPPER_OFFSETS)),
+                                      ilfd_range.UPPER_OFFSETS, f_vco)
+    lower = ilfd_range.staircase_edge(ilfd_range.side_verdicts(result, "down", len(ilfd_range.OFFSETS)),
+                                      tuple(-offset for offset in ilfd_range.OFFSETS), f_vco)
     return [span[0] for span in ran], {span[0]: span for span in ran}, result, lower, upper
 
 
@@ -364,9 +367,9 @@ def test_run_ends_each_side_after_its_first_lost_step(tmp_path):
     assert lower[1] == pytest.approx((0.85e9, 0.89e9))
     # a quiet lock ends at its first check
     _, start, stop, frequency = spans["lock"]
-    assert (stop - start) * frequency / 2 == pytest.approx(measurements.LOCK_LEAST, abs=0.05)
+    assert (stop - start) * frequency / 2 == pytest.approx(ilfd_range.LOCK_LEAST, abs=0.05)
     _, start, stop, frequency = spans["up1"]
-    assert (stop - start) * frequency / 2 == pytest.approx(measurements.STEP_SPAN, abs=0.05)
+    assert (stop - start) * frequency / 2 == pytest.approx(ilfd_range.STEP_SPAN, abs=0.05)
 
 
 def test_run_goes_on_past_a_step_lost_by_less_than_the_margin(tmp_path):

@@ -1,71 +1,14 @@
-import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import decks  # noqa: E402
+import ilfd_range  # noqa: E402
 import measurements  # noqa: E402
-
-
-class DeckContext:
-    vdd = 0.7
-
-    def preamble(self, title):
-        return f"{title}\n"
-
-
-# ILFD
-
-def test_free_frequency_known_answer():
-    time = np.arange(0, 4e-9, 1e-12)
-    divider = 0.27 * np.sin(2 * np.pi * 3.5e9 * time)
-    assert measurements.free_frequency(time, divider, 2e-9, 4e-9) == pytest.approx(3.5e9, rel=1e-4)
-
-
-def test_free_frequency_drifting_fails():
-    time = np.arange(0, 4e-9, 1e-12)
-    divider = np.sin(2 * np.pi * 3.5e9 * time * (1 + 0.02 * time / 4e-9))
-    with pytest.raises(decks.BlockError):
-        measurements.free_frequency(time, divider, 2e-9, 4e-9)
-
-
-def test_trim_step_known_answer():
-    f0, step = 3.54e9, 0.011
-    values = {-4: f0 * (1 - 4 * step), 4: f0 * (1 + 4 * step)}
-    assert measurements.trim_step(values) == pytest.approx(step, rel=1e-9)
-    reversed_order = {4: values[4], -4: values[-4]}
-    assert measurements.trim_step(reversed_order) == pytest.approx(step, rel=1e-9)
-    falling = {-4: values[4], 4: values[-4]}
-    assert measurements.trim_step(falling) == pytest.approx(-step, rel=1e-9)
-
-
-@pytest.mark.parametrize("values", [{4: 3.5e9}, {-4: 3.4e9, 4: -3.6e9}, {-4: 3.4e9, 4: math.nan}])
-def test_trim_step_garbled_fails(values):
-    with pytest.raises(ValueError):
-        measurements.trim_step(values)
-
-
-def tran_lines(deck):
-    return [line for line in deck.splitlines() if line.startswith("tran")]
-
-
-# Divider
-
-def test_measure_divider_sizes_the_latency_from_the_free_run(monkeypatch):
-    free = {"f_divider": 3.5e9, "swing_divider": 0.27, "ratio": 1.001}
-    seen = []
-    monkeypatch.setattr(measurements, "measure_ratio", lambda ctx, band, ghz: seen.append((band, ghz)) or free)
-    monkeypatch.setattr(measurements, "measure_latency",
-                        lambda ctx, frequency, swing: {"latency": 50e-12, "frequency": frequency, "swing": swing})
-    result, latency = measurements.measure_divider(None, 26, 7.04)
-    assert seen == [(26, 7.04)] and result is free
-    assert latency == {"latency": 50e-12, "frequency": 3.5e9, "swing": 0.27}
 
 
 # Generated cases
@@ -96,26 +39,6 @@ def test_case_file_reads_back_with_its_sources(corner):
     assert 3.5e9 < parameters.tuning.frequency(parameters.vdd / 2, 31)
 
 
-# The model's locking range
-
-def test_range_fractions_known_answer():
-    lower, upper = measurements.range_fractions({"free": 7.0e9, "lower": 5.6e9, "upper": 9.1e9})
-    assert lower == pytest.approx(0.2) and upper == pytest.approx(0.3)
-
-
-@pytest.mark.parametrize("free, lower, upper", [(7.0e9, 9.1e9, 5.6e9), (7.0e9, 7.2e9, 9.1e9),
-                                                (7.0e9, 5.6e9, 6.9e9), (float("nan"), 5.6e9, 9.1e9),
-                                                (7.0e9, None, 9.1e9), (0.0, 5.6e9, 9.1e9)])
-def test_range_fractions_swapped_or_garbled_fails(free, lower, upper):
-    with pytest.raises(measurements.DividerError):
-        measurements.range_fractions({"free": free, "lower": lower, "upper": upper})
-
-
-def test_range_fractions_without_an_edge_fails():
-    with pytest.raises(KeyError):
-        measurements.range_fractions({"free": 7.0e9, "lower": 5.6e9})
-
-
 def test_logic_band_is_the_model_search_at_the_preset():
     from model.pll import select_band
     from model.tuning import Tuning
@@ -134,7 +57,7 @@ def locking_found(outer=9.3e9):
              "upper_bracket": (9.0e9, outer), "run": "model_ilfd_26_nominal_vmid_m1_range", "band": 26,
              "trim": -1, "trim_runs": ["model_ilfd_26_nominal_vmid_m4", "model_ilfd_26_nominal_vmid_p0"],
              "ring_run": "model_ilfd_osc_26", "frequency": 7.05e9}
-    found["lower_fraction"], found["upper_fraction"] = measurements.range_fractions(found)
+    found["lower_fraction"], found["upper_fraction"] = ilfd_range.range_fractions(found)
     return found
 
 
@@ -156,47 +79,3 @@ def test_print_range_gives_both_edges_as_fractions(capsys):
     measurements.print_range(locking_found(outer=None), 25)
     text = capsys.readouterr().out
     assert "(9.000 to open)" in text and "the ratio's band is 25" in text
-
-
-def test_ilfd_lock_range_runs_the_nominal_divider_at_vmid(monkeypatch):
-    calls = []
-    ring = {"vmid": {"frequency": 7.05e9}}
-    monkeypatch.setattr(measurements, "operating_points", lambda ctx, bands, prefix: {bands[0]: {"vbn": 0.3}})
-
-    def ring_points(ctx, band, guesses, points, prefix):
-        calls.append(("ring", band, tuple(points), prefix, guesses(band)))
-        return ring
-
-    def trim_case(ctx, case, rings, library, prefix):
-        calls.append(("trim", case["band"], library["name"], library["text"], prefix))
-        return {"trim": -1, "free": {0: 3.6e9, -4: 3.45e9}}
-
-    def locking_range(ctx, case, point, found, trim, library, prefix):
-        calls.append(("range", point, found is ring["vmid"], trim, library["name"], prefix))
-        return {"free": 7.0e9, "lower": 5.6e9, "upper": 9.1e9, "run": "x"}
-
-    monkeypatch.setattr(measurements, "ring_points", ring_points)
-    monkeypatch.setattr(measurements, "trim_case", trim_case)
-    monkeypatch.setattr(measurements, "locking_range", locking_range)
-    found = measurements.ilfd_lock_range(None, 26)
-    assert calls == [("ring", 26, ("vmid",), "model_ilfd", {"vbn": 0.3}),
-                     ("trim", 26, "ilfd", "", "model_ilfd"),
-                     ("range", "vmid", True, -1, "ilfd", "model_ilfd")]
-    assert (found["lower_fraction"], found["upper_fraction"]) == (pytest.approx(0.2), pytest.approx(0.3))
-    assert found["trim_runs"] == ["model_ilfd_26_nominal_vmid_m4", "model_ilfd_26_nominal_vmid_p0"]
-    assert found["ring_run"] == "model_ilfd_osc_26" and found["trim"] == -1
-
-
-def test_ring_points_refuses_an_unknown_point():
-    with pytest.raises(ValueError):
-        measurements.ring_points(None, 26, lambda band: None, ("vmid", "vtop"))
-
-
-def test_oscillator_deck_needs_a_window_for_every_point():
-    with pytest.raises(ValueError):
-        measurements.oscillator_deck(None, 26, [0.15, 0.35], windows=(2e-9,))
-
-
-def test_trim_and_latency_decks_write_a_1_ps_grid_with_steps_up_to_2_ps():
-    trim = measurements.trim_deck(DeckContext(), 26, 4)
-    assert tran_lines(trim) == ["tran 1e-12 2.25e-09 0 2e-12"]
