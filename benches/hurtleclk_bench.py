@@ -72,7 +72,7 @@ def loop_parameters(ctx, seeds=()):
     their pool; those runs; the currents {seed: pump_currents result}."""
     import decks
     import jitter as jitter_bench
-    import measurements
+    import loop_parameters as model_parameters
     import pump_currents
 
     # Three decks at a time whatever the pool: signoff starts at most eight jobs, and the loop
@@ -95,7 +95,7 @@ def loop_parameters(ctx, seeds=()):
 
         return collect
 
-    parameters = measurements.loop_parameters(ctx, start)
+    parameters = model_parameters.loop_parameters(ctx, start)
     return parameters, runs, {seed: job.result() for seed, job in seeded.items()}
 
 

@@ -1,9 +1,8 @@
-"""Block measurements and their decks, shared by the benches."""
+"""Loop parameters: every parameter of the loop model at one corner, from the block measurements."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
-
 
 import spice
 from band_search import (PROBE_BANDS, TUNING_DEGREE, band_span, check_band, fitted_bands, nearest_band,

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import ilfd_range  # noqa: E402
-import measurements  # noqa: E402
+import loop_parameters  # noqa: E402
 
 
 # Generated cases
@@ -45,11 +45,11 @@ def test_logic_band_is_the_model_search_at_the_preset():
 
     # 263 ps at band 0 and 0.35 V, 4.2 ps shorter a band code, 7 GHz between bands 28 and 29
     law = Tuning(offset=(263e-12, -3 * 263e-12), slope=(-4.2e-12, 3 * 4.2e-12), centre=0.35, low=0.1, high=0.6)
-    assert measurements.logic_band(law, 0.35, 7.0e9) == 29
-    assert measurements.logic_band(law, 0.35, 4.0e9) == 3
-    assert measurements.logic_band(law, 0.45, 7.0e9) < 29
+    assert loop_parameters.logic_band(law, 0.35, 7.0e9) == 29
+    assert loop_parameters.logic_band(law, 0.35, 4.0e9) == 3
+    assert loop_parameters.logic_band(law, 0.45, 7.0e9) < 29
     parameters = type("Held", (), {"tuning": law, "preset_v": 0.35, "reference_hz": 250e6})
-    assert measurements.logic_band(law, 0.35, 6.0e9) == select_band(parameters, 24)
+    assert loop_parameters.logic_band(law, 0.35, 6.0e9) == select_band(parameters, 24)
 
 
 def locking_found(outer=9.3e9):
@@ -62,20 +62,20 @@ def locking_found(outer=9.3e9):
 
 
 def test_range_source_names_every_run():
-    text = measurements.range_source(locking_found())
+    text = loop_parameters.range_source(locking_found())
     for name in ("model_ilfd_26_nominal_vmid_m1_range", "model_ilfd_26_nominal_vmid_m4",
                  "model_ilfd_26_nominal_vmid_p0", "model_ilfd_osc_26", "band 26", "trim -1"):
         assert name in text
     assert "bound" not in text
-    assert "upper edge held lock" in measurements.range_source(locking_found(outer=None))
+    assert "upper edge held lock" in loop_parameters.range_source(locking_found(outer=None))
 
 
 def test_print_range_gives_both_edges_as_fractions(capsys):
-    measurements.print_range(locking_found(), 26)
+    loop_parameters.print_range(locking_found(), 26)
     text = capsys.readouterr().out
     assert "lower 0.2000, upper 0.3000" in text
     assert "5.600 GHz (5.500 to 5.700)" in text and "9.100 GHz (9.000 to 9.300)" in text
     assert "model_ilfd_26_nominal_vmid_m1_range" in text and "ratio's band" not in text
-    measurements.print_range(locking_found(outer=None), 25)
+    loop_parameters.print_range(locking_found(outer=None), 25)
     text = capsys.readouterr().out
     assert "(9.000 to open)" in text and "the ratio's band is 25" in text

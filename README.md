@@ -245,7 +245,7 @@ reset through the RTL itself (cocotb on Icarus, with this corner's model).
 | folder | holds |
 |---|---|
 | circuits/ | one subcircuit a file |
-| benches/ | the bench script (`hurtleclk_bench.py`), its modes, the block measurements they share (`measurements.py`), the block decks in `blocks/` and the area estimate (`area.py`) |
+| benches/ | the bench script (`hurtleclk_bench.py`), its modes, the block measurements they share in one module a measured block (`ring.py`, `band_search.py`, `loop_filter.py`, `pump_currents.py`, `detector.py`, `lock_window.py`, `replica.py`, `latency.py`, `ilfd.py`, `trim.py`, `ilfd_range.py` and `loop_parameters.py`, with the deck pieces they share in `decks.py`), the block decks in `blocks/` and the area estimate (`area.py`) |
 | model/ | the loop model, its tuning law, the linear loop view and the measurements |
 | rtl/ | the calibration and lock logic, one module a file |
 | flow/ | the logic's ORFS configuration, its SDC and the flow bench |
