@@ -12,7 +12,7 @@ SHELL := /bin/bash
 # the benches run as python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic flow flow-plot block wires wires-base wires-table keep crossings tuning plots clean
+.PHONY: setup signoff test osc divider divider-sweep model jitter loop pump logic flow flow-plot block wires wires-base wires-table keep crossings tuning window-seeds plots clean
 
 # the project's Python packages, in a virtual environment of their own
 setup:
@@ -89,6 +89,12 @@ keep:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) -u benches/crossings.py doc/crossings.json
+
+# the lock window's edges nominal and with seeds mc1 and mc2 on the detector and the window,
+# at tt, ss_hot and ff_cold, kept out of CI
+window-seeds:
+	mkdir -p build
+	$(PYTHON) -u benches/window_seeds.py doc/window_seeds.txt build/window_seeds
 
 # nine points a band at tt for the tuning plot, about 18 CPU-minutes, kept out of CI
 tuning:

@@ -8,6 +8,7 @@ import numpy as np
 import spice
 from decks import BlockError, number, read_columns, wire_loads
 from detector import DETECTOR_LINE, detector_lines
+from mismatch import seeded_cells, seeded_context
 
 sys.path.insert(0, str(spice.ROOT))
 from model.measure import edges  # noqa: E402
@@ -35,6 +36,9 @@ WINDOW_STEP = 2e-12
 
 # outputs within this share of a rail at the read
 WINDOW_SETTLED = 0.1
+
+# cells a seed is drawn on: the detector and the window itself
+WINDOW_CELLS = ("pfd", "lock_window")
 
 
 def window_events(offset):
@@ -212,4 +216,25 @@ def measure_window(ctx):
 
     found = window_edges(probe)
     found["run"] = f"{operating} and {len(names)} runs {names[0]} to {names[-1]}"
+    return found
+
+
+def seeded_window(ctx, seed=None):
+    """measure_window with the seed's thresholds drawn on WINDOW_CELLS, or nominal without a
+    seed, in the folder window_SEED; the result also names the seed and the CPU of its runs."""
+    name = seed or "nominal"
+    cells = ctx.netlist.read_text()
+    if seed is not None:
+        cells = seeded_cells(cells, seed, WINDOW_CELLS)
+    case = seeded_context(ctx, name, cells, "window")
+    spent = []
+    forward = case.count
+
+    def count(run, simulated_ns, cpu):
+        spent.append(cpu)
+        forward(run, simulated_ns, cpu)
+
+    case.count = count
+    found = measure_window(case)
+    found.update(seed=name, cpu=sum(spent))
     return found

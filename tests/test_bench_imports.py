@@ -7,7 +7,7 @@ BENCHES_DIR = Path(__file__).resolve().parent.parent / "benches"
 BENCHES = ("osc", "divider", "model_bench", "jitter", "loop", "pump")
 MEASUREMENTS = ("decks", "ring", "band_search", "loop_filter", "pump_currents", "detector", "lock_window",
                 "replica", "latency", "ilfd", "trim", "ilfd_range", "loop_parameters")
-SCRIPTS = ("make_cases", "tuning_sweep", "crossings", "run_block", "wires", "area")
+SCRIPTS = ("make_cases", "tuning_sweep", "crossings", "run_block", "wires", "area", "window_seeds")
 HELPERS = ("spice", "mismatch", "junctions", "behavioural")
 
 # The bench script runs every bench by its mode, so it alone imports them.

@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 import decks  # noqa: E402
 import lock_window  # noqa: E402
+import mismatch  # noqa: E402
+import spice  # noqa: E402
 from test_detector import pulse  # noqa: E402
 
 
@@ -150,3 +152,64 @@ def test_window_rest_names_only_nodes_of_the_cell():
     rest = lock_window.window_rest(0.7)
     assert set(rest) <= nets
     assert rest["up_slave"] == 0.0 and rest["up_qn"] == 0.7 and rest["sample"] == 0.0
+
+
+# Seeds on the window's path
+
+class WindowContext:
+    """A corner whose cells are the detector, the window and the pump, and whose runs are counted."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(spice.cells_text(["pfd", "lock_window", "cp"]))
+        self.counted = []
+
+    def count(self, name, simulated_ns, cpu):
+        self.counted.append(name)
+
+
+def measured_on(seen):
+    """A measure_window that keeps the cells it ran on and counts two runs of 2 s and 1.5 s."""
+    def measure_window(ctx):
+        seen.append(ctx.netlist.read_text())
+        ctx.count("model_lock_window_op", 0.0, 2.0)
+        ctx.count("model_lock_window_together", 0.36, 1.5)
+        return {"up": 36.5e-12, "down": 35.5e-12, "delay": 106.6e-12}
+    return measure_window
+
+
+def test_seeded_window_draws_the_seed_on_the_detector_and_the_window_alone(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(lock_window, "measure_window", measured_on(seen))
+    ctx = WindowContext(tmp_path)
+    nominal = lock_window.seeded_window(ctx)
+    drawn = lock_window.seeded_window(ctx, "mc1")
+    lock_window.seeded_window(ctx, "mc2")
+    assert (nominal["seed"], drawn["seed"]) == ("nominal", "mc1")
+    assert nominal["cpu"] == pytest.approx(3.5) and drawn["cpu"] == pytest.approx(3.5)
+    assert drawn["up"] == pytest.approx(36.5e-12)
+    assert ctx.counted == [f"{seed}/model_lock_window_{run}" for seed in ("nominal", "mc1", "mc2")
+                           for run in ("op", "together")]
+
+    cells = ctx.netlist.read_text()
+    assert seen[0] == cells and "delvtrand=" not in cells
+    for name in ("pfd", "lock_window"):
+        block = mismatch.subcircuit_text(seen[1], name)
+        assert block.count("delvtrand=") == mismatch.subcircuit_text(cells, name).count("\nN") > 0
+        assert block != mismatch.subcircuit_text(seen[2], name)
+    assert mismatch.subcircuit_text(seen[1], "cp") == mismatch.subcircuit_text(cells, "cp")
+    assert (tmp_path / "window_mc1" / "cells.spice").read_text() == seen[1]
+
+
+def test_seeded_window_without_a_seeded_cell_fails(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(lock_window, "measure_window", measured_on(seen))
+    ctx = WindowContext(tmp_path)
+    ctx.netlist.write_text(spice.cells_text(["pfd", "cp"]))
+    with pytest.raises(ValueError):
+        lock_window.seeded_window(ctx, "mc1")
+    ctx.netlist.write_text(spice.cells_text(["pfd", "lock_window", "pfd"]))
+    with pytest.raises(ValueError):
+        lock_window.seeded_window(ctx, "mc1")
+    assert seen == []
