@@ -323,16 +323,24 @@ means no test or run of the project shows the case today.
        circle, so a change to one block measurement moved figures in four
        benches.
      - minor
-     - The shared block measurements (ring fixture and tuning probes, band
-       search, pump currents and leakage, filter fit, detector reset pulse,
-       replica pole, divider latency, ILFD free-running ratio and trim, column
-       reader, the loop model's parameters) live in
-       ``benches/measurements.py`` below the benches, and the ILFD's zero
-       crossings come from ``model.measure.edges``.
+     - The shared block measurements live below the benches in one module a
+       measured block: the ring fixture and tuning probes
+       (``benches/ring.py``), band search (``band_search.py``), pump currents
+       and leakage (``pump_currents.py``), filter fit (``loop_filter.py``),
+       detector reset pulse (``detector.py``), lock window
+       (``lock_window.py``), replica pole (``replica.py``), divider latency
+       (``latency.py``), ILFD free-running ratio (``ilfd.py``) and trim
+       (``trim.py``), the ILFD's locking range (``ilfd_range.py``) and the
+       loop model's parameters (``loop_parameters.py``), on the deck pieces
+       and column reader of ``decks.py``. The ILFD's zero crossings come from
+       ``model.measure.edges``.
      - ``tests/test_bench_imports.py`` fails when a bench imports another
-       bench or the measurements import a bench. The model, pump and osc
-       benches at tt after the move wrote the same decks byte for byte and
-       printed the same figures as before it.
+       bench, when a measurement module, script or helper imports a bench, or
+       when the measurement modules import one another in a circle. The model,
+       pump and osc benches at tt after the move into one module wrote the
+       same decks byte for byte and printed the same figures as before it. The
+       osc, divider, pump, model and loop benches at tt did the same across
+       the split into one module a measured block (commit 843c527).
    * - R12
      - The logic around the model at ss_hot with the oscillator 10 % slower
        than its fitted law ends channel 6 in cal_fail on band 31, which still
