@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 import spice
-from decks import BlockError, number, read_columns, wire_loads
+from decks import NUMERICAL_ABORT, BlockError, number, read_columns, wire_loads
 from detector import DETECTOR_LINE, detector_lines
 from mismatch import seeded_cells, seeded_context
 
@@ -194,14 +194,25 @@ def window_name(offset):
     return f"model_lock_window_{side}_{abs(picoseconds):g}".replace(".", "p")
 
 
-def measure_window(ctx):
-    """The lock window's lag (up) and lead (down) edges and its delay, schematic."""
+def window_operating_point(ctx, name="model_lock_window_op", cells=None):
+    """Every node voltage of the window deck at rest, run in ctx; cells, a context, gives the
+    deck's cells in place of ctx's own."""
+    guess = ctx.run(window_deck(cells or ctx, [], [], None), name)
+    if "xwindow.sample" not in guess or "up" not in guess:
+        raise BlockError(f"{name} printed no window or detector node")
+    return guess
+
+
+def measure_window(ctx, guess=None, operating="model_lock_window_op"):
+    """The lock window's lag (up) and lead (down) edges and its delay, schematic.
+
+    guess, node voltages {node: V} from the run named operating, starts each run's operating
+    point; without it that run comes first.
+    """
     # The operating point is the same for every run and costs as much as one run's transient
     # (2 s at tt, 4 s at ff_cold), so it is found once and starts the others.
-    operating = "model_lock_window_op"
-    guess = ctx.run(window_deck(ctx, [], [], None), operating)
-    if "xwindow.sample" not in guess or "up" not in guess:
-        raise BlockError(f"{operating} printed no window or detector node")
+    if guess is None:
+        guess = window_operating_point(ctx, operating)
     names = []
 
     def probe(offsets):
@@ -235,6 +246,20 @@ def seeded_window(ctx, seed=None):
         forward(run, simulated_ns, cpu)
 
     case.count = count
-    found = measure_window(case)
+
+    # In the operating-point deck .ic does not hold the window's flops. At ff_cold seeds mc1
+    # and mc2 left Newton, gmin and source stepping without a solution there, and so did mc1
+    # drawn on either cell alone, while an event's transient, its flops held by .ic, solved.
+    # The nominal cells' operating point then starts the seed's runs instead.
+    operating = "model_lock_window_op"
+    try:
+        guess = window_operating_point(case, operating)
+    except spice.SimulationError:
+        log = case.folder / operating / f"{operating}.log"
+        if seed is None or not (log.exists() and NUMERICAL_ABORT.search(log.read_text(errors="replace"))):
+            raise
+        operating = "model_lock_window_op_nominal"
+        guess = window_operating_point(case, operating, ctx)
+    found = measure_window(case, guess, operating)
     found.update(seed=name, cpu=sum(spent))
     return found

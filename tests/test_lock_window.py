@@ -157,23 +157,38 @@ def test_window_rest_names_only_nodes_of_the_cell():
 # Seeds on the window's path
 
 class WindowContext:
-    """A corner whose cells are the detector, the window and the pump, and whose runs are counted."""
+    """A corner whose cells are the detector, the window and the pump; each run prints the two
+    nodes an operating point must hold, or aborts as failing(deck) says."""
+    vdd = 0.7
 
-    def __init__(self, folder):
+    def __init__(self, folder, failing=lambda deck: None):
         self.folder = folder
         self.netlist = folder / "cells.spice"
         self.netlist.write_text(spice.cells_text(["pfd", "lock_window", "cp"]))
-        self.counted = []
+        self.failing = failing
+        self.counted, self.decks = [], []
+
+    def preamble(self, title):
+        return f"{title}\n.include {self.netlist}\n"
+
+    def run(self, deck, name, simulated_ns=0.0):
+        self.decks.append((name, deck))
+        self.count(name, simulated_ns, 2.0)
+        log = self.failing(deck)
+        if log:
+            (self.folder / name).mkdir(parents=True, exist_ok=True)
+            (self.folder / name / f"{name}.log").write_text(log)
+            raise spice.SimulationError(f"{name}: ngspice exit 1")
+        return {"xwindow.sample": 0.0, "up": 0.0, "vdd": self.vdd}
 
     def count(self, name, simulated_ns, cpu):
         self.counted.append(name)
 
 
 def measured_on(seen):
-    """A measure_window that keeps the cells it ran on and counts two runs of 2 s and 1.5 s."""
-    def measure_window(ctx):
-        seen.append(ctx.netlist.read_text())
-        ctx.count("model_lock_window_op", 0.0, 2.0)
+    """A measure_window that keeps the cells it ran on and its start, and counts a 1.5 s run."""
+    def measure_window(ctx, guess=None, operating="model_lock_window_op"):
+        seen.append((ctx.netlist.read_text(), guess, operating))
         ctx.count("model_lock_window_together", 0.36, 1.5)
         return {"up": 36.5e-12, "down": 35.5e-12, "delay": 106.6e-12}
     return measure_window
@@ -191,15 +206,47 @@ def test_seeded_window_draws_the_seed_on_the_detector_and_the_window_alone(tmp_p
     assert drawn["up"] == pytest.approx(36.5e-12)
     assert ctx.counted == [f"{seed}/model_lock_window_{run}" for seed in ("nominal", "mc1", "mc2")
                            for run in ("op", "together")]
+    assert [operating for _, guess, operating in seen] == ["model_lock_window_op"] * 3
+    assert all(guess["xwindow.sample"] == 0.0 for _, guess, _ in seen)
 
     cells = ctx.netlist.read_text()
-    assert seen[0] == cells and "delvtrand=" not in cells
+    assert seen[0][0] == cells and "delvtrand=" not in cells
     for name in ("pfd", "lock_window"):
-        block = mismatch.subcircuit_text(seen[1], name)
+        block = mismatch.subcircuit_text(seen[1][0], name)
         assert block.count("delvtrand=") == mismatch.subcircuit_text(cells, name).count("\nN") > 0
-        assert block != mismatch.subcircuit_text(seen[2], name)
-    assert mismatch.subcircuit_text(seen[1], "cp") == mismatch.subcircuit_text(cells, "cp")
-    assert (tmp_path / "window_mc1" / "cells.spice").read_text() == seen[1]
+        assert block != mismatch.subcircuit_text(seen[2][0], name)
+    assert mismatch.subcircuit_text(seen[1][0], "cp") == mismatch.subcircuit_text(cells, "cp")
+    assert (tmp_path / "window_mc1" / "cells.spice").read_text() == seen[1][0]
+
+
+def aborts_on_seeded_operating_points(log):
+    def failing(deck):
+        return log if "window_mc1" in deck and "\nop\n" in deck else None
+    return failing
+
+
+def test_seeded_window_starts_from_the_nominal_operating_point_when_its_own_aborts(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(lock_window, "measure_window", measured_on(seen))
+    ctx = WindowContext(tmp_path, aborts_on_seeded_operating_points("doAnalyses: OP:  Timestep too small"))
+    found = lock_window.seeded_window(ctx, "mc1")
+    assert [name for name, _ in ctx.decks] == ["model_lock_window_op", "model_lock_window_op_nominal"]
+    assert f".include {ctx.netlist}\n" in ctx.decks[1][1] and "window_mc1" not in ctx.decks[1][1]
+    assert "delvtrand=" in seen[0][0] and seen[0][2] == "model_lock_window_op_nominal"
+    assert found["cpu"] == pytest.approx(5.5)
+    assert ctx.counted[:2] == ["mc1/model_lock_window_op", "mc1/model_lock_window_op_nominal"]
+
+
+def test_seeded_window_does_not_start_again_from_another_failure_or_without_a_seed(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(lock_window, "measure_window", measured_on(seen))
+    ctx = WindowContext(tmp_path, aborts_on_seeded_operating_points("Error on line 12: unknown subckt"))
+    with pytest.raises(spice.SimulationError):
+        lock_window.seeded_window(ctx, "mc1")
+    ctx = WindowContext(tmp_path, lambda deck: "doAnalyses: OP:  Timestep too small")
+    with pytest.raises(spice.SimulationError):
+        lock_window.seeded_window(ctx)
+    assert len(ctx.decks) == 1 and seen == []
 
 
 def test_seeded_window_without_a_seeded_cell_fails(tmp_path, monkeypatch):
@@ -212,4 +259,12 @@ def test_seeded_window_without_a_seeded_cell_fails(tmp_path, monkeypatch):
     ctx.netlist.write_text(spice.cells_text(["pfd", "lock_window", "pfd"]))
     with pytest.raises(ValueError):
         lock_window.seeded_window(ctx, "mc1")
-    assert seen == []
+    assert seen == [] and ctx.decks == []
+
+
+def test_an_operating_point_without_the_window_fails(tmp_path):
+    class Empty(WindowContext):
+        def run(self, deck, name, simulated_ns=0.0):
+            return {"vdd": 0.7}
+    with pytest.raises(decks.BlockError):
+        lock_window.window_operating_point(Empty(tmp_path))
