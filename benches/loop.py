@@ -9,11 +9,19 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import behavioural
-import measurements
 import mismatch
+from band_search import TUNING_DEGREE, period_bound, select_band
+from decks import code_levels
+from detector import measure_detector
+from ilfd import LOCK_RANGE
+from lock_window import WINDOW_SETTLED, window_rest
+from loop_filter import TOP, filter_values, measure_filter
 from model import measure
 from model.pll import Filter, Ilfd, Parameters, Pump, step_response
 from model.tuning import Tuning
+from pump_currents import pump_currents
+from replica import measure_replica
+from ring import tuning
 
 CHANNEL_GHZ = 7.0
 RATIO = 28
@@ -119,10 +127,8 @@ STEADY_LIMIT = 5e-4
 # detector's event has clocked them (0.25 ns at ss_hot), with each output as near a rail as
 # the window's own measurement asks.
 WINDOW_READ = REFERENCE / 4
-WINDOW_SETTLED = measurements.WINDOW_SETTLED
 
 # supply by block
-TOP = measurements.TOP
 TOP_NAME = "hurtleclk"
 SPLIT_TOP = "hurtleclk_split.sp"
 
@@ -173,8 +179,8 @@ def fit_points(vdd):
 
 def fitted_tuning(ctx, band, middle_ghz):
     points = fit_points(ctx.vdd)
-    slowest = measurements.period_bound(middle_ghz, points[0], ctx.vdd / 2)
-    fit = measurements.tuning(ctx, band, points, slowest)
+    slowest = period_bound(middle_ghz, points[0], ctx.vdd / 2)
+    fit = tuning(ctx, band, points, slowest)
     frequencies = [value for _, value in fit]
     if any(right <= left for left, right in zip(frequencies, frequencies[1:])):
         raise LoopError(f"band {band} does not rise monotonically with vctrl: {frequencies}")
@@ -333,8 +339,8 @@ def window_marks(first, enable, steps):
 
 
 def settling_deck(ctx, fit, vctrl, latency, model, code=RESET_CODE):
-    r1, c1, c2 = measurements.filter_values()
-    icp0, icp1 = measurements.code_levels(code, ctx.vdd)
+    r1, c1, c2 = filter_values()
+    icp0, icp1 = code_levels(code, ctx.vdd)
     first = SETTLE_FIRST_EDGE
     frequency = float(np.interp(vctrl, *zip(*fit)))
 
@@ -623,7 +629,7 @@ def analog_state(ctx, band, vctrl, name="loop_operating_point"):
     levels.update({f"trim{bit}": 0 for bit in range(4)})
     levels.update({"icp0": 0, "icp1": 1, "inj_en": 1, "preset": 0, "en": 1,
                    "up": 0, "upb": 1, "dn": 0, "dnb": 1})
-    r1, c1, c2 = measurements.filter_values()
+    r1, c1, c2 = filter_values()
     deck = "\n".join([
         ctx.preamble("analog operating point of the whole deck").rstrip("\n"),
         "Vdd vdd 0 {vdd}",
@@ -695,7 +701,7 @@ def logic_idle(ctx):
     held.update({f"xtop.xpfd.{node}": 0.0 for node in ("ulatchb", "dlatchb")})
     held.update({"xtop.xpdiv.resync": ctx.vdd, "xtop.xpdiv.reset": ctx.vdd, "fdiv": 0.0, "cnt_tap": 0.0})
     held.update({f"xtop.xpdiv.{node}": 0.0 for node in ("out0", "out1", "out2", "mod0", "mod1", "mod2")})
-    held.update({f"xtop.xwindow.{node}": value for node, value in measurements.window_rest(ctx.vdd).items()})
+    held.update({f"xtop.xwindow.{node}": value for node, value in window_rest(ctx.vdd).items()})
     held.update({"win_up": 0.0, "win_dn": 0.0})
     return held
 
@@ -891,7 +897,7 @@ def seeded_netlist(text, seed):
     decks run on them unchanged.
     """
     try:
-        return measurements.seeded_cells(text, seed, MISMATCHED)
+        return mismatch.seeded_cells(text, seed, MISMATCHED)
     except ValueError as error:
         raise LoopError(str(error)) from error
 
@@ -899,7 +905,7 @@ def seeded_netlist(text, seed):
 def seeded_context(ctx, seed):
     """A copy of ctx whose cells carry the seed's draw, with runs in a folder of the seed's
     own and their CPU counted in ctx under the seed's name."""
-    return measurements.seeded_context(ctx, seed, seeded_netlist(ctx.netlist.read_text(), seed), "loop")
+    return mismatch.seeded_context(ctx, seed, seeded_netlist(ctx.netlist.read_text(), seed), "loop")
 
 
 def combined(runs, seeds):
@@ -927,7 +933,7 @@ def combined(runs, seeds):
 
 def code_share(code):
     """Pump current at an icp code as a share of code 2's."""
-    measurements.code_levels(code, 1.0)
+    code_levels(code, 1.0)
     return 0.5 + 0.25 * code
 
 
@@ -937,7 +943,7 @@ def band_tuning(fit, vdd):
     model bench fits it."""
     controls = np.array([point[0] for point in fit], dtype=float)
     frequencies = np.array([point[1] for point in fit], dtype=float)
-    degree = measurements.TUNING_DEGREE
+    degree = TUNING_DEGREE
     if controls.size < degree + 2 or np.any(np.diff(controls) <= 0) or np.any(frequencies <= 0):
         raise LoopError(f"{controls.size} points with rising vctrl and positive f are needed, "
                         f"at least {degree + 2}")
@@ -962,8 +968,8 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
     pole_node = min(("vbn", "vbp"), key=lambda node: replica[f"{node}_corner"])
     return Parameters(
         corner=ctx.name, vdd=ctx.vdd, tuning=law,
-        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_lower=measurements.LOCK_RANGE,
-                  lock_upper=measurements.LOCK_RANGE),
+        ilfd=Ilfd(ratio=1.0, trim_step=0.0, lock_lower=LOCK_RANGE,
+                  lock_upper=LOCK_RANGE),
         pump=Pump(up=currents["up_ua"][1] * 1e-6 / share, down=currents["down_ua"][1] * 1e-6 / share,
                   leakage=currents["leak_na"][1] * 1e-9),
         filter=Filter(r1=fit["r1"], c1=fit["c1"], c2=fit["c2"]),
@@ -976,7 +982,7 @@ def settling_parameters(ctx, law, currents, filtered, replica, detector, latency
                  "filter": filtered["run"], "replica_pole": replica["run"],
                  "divider_latency": "the settling run's behavioural dividers",
                  "ilfd": f"the settling run's behavioural divider by two; locking range the planned "
-                         f"{measurements.LOCK_RANGE:.0%} on either side, not simulated"})
+                         f"{LOCK_RANGE:.0%} on either side, not simulated"})
 
 
 # Whole bench
@@ -985,8 +991,8 @@ def seed_branch(ctx, seed, code, fit, vctrl, latency):
     """One seed's settling run, then its pump currents and detector reset pulse."""
     seeded = seeded_context(ctx, seed)
     settle = settling_run(seeded, fit, vctrl, latency, code)
-    settle["currents"] = measurements.pump_currents(seeded, code)
-    settle["detector"] = measurements.measure_detector(seeded)
+    settle["currents"] = pump_currents(seeded, code)
+    settle["detector"] = measure_detector(seeded)
     return settle
 
 
@@ -1021,7 +1027,7 @@ def run(ctx):
         counted(name, simulated_ns, cpu)
 
     ctx.count = count
-    band, searched = measurements.select_band(ctx, CHANNEL_GHZ)
+    band, searched = select_band(ctx, CHANNEL_GHZ)
     for candidate, value in sorted(searched.items()):
         print(f"  band search: band {candidate:2d} runs at {value:.3f} GHz at vdd/2")
 
@@ -1044,8 +1050,8 @@ def run(ctx):
         whole = pool.submit(whole_deck, ctx, fit, band)
         seeds = {seed: pool.submit(seed_branch, ctx, seed, code, fit, vctrl, latency)
                  for seed, code in SETTLING_CODES.items()}
-        filtered = pool.submit(measurements.measure_filter, ctx)
-        replica = pool.submit(measurements.measure_replica, ctx)
+        filtered = pool.submit(measure_filter, ctx)
+        replica = pool.submit(measure_replica, ctx)
         runs = {seed: job.result() for seed, job in seeds.items()}
         filtered, replica = filtered.result(), replica.result()
         result, lines = whole.result()
