@@ -312,14 +312,14 @@ are the other corners, given for information.
      - 23.6
      - 136 %
      - divider bench, schematic, seeds mc1 and mc2
-   * - bandwidth_low (model.bw_min_mhz)
+   * - bandwidth_low, closed-loop −3 dB (model.bw_min_mhz)
      - ≥ 8 MHz
      - 11.35
      - 9.01
      - 11.53
      - 13 %
      - model bench, linear view of the fitted model, worst of the nominal pump and seeds mc1 and mc2
-   * - bandwidth_high (model.bw_max_mhz)
+   * - bandwidth_high, closed-loop −3 dB (model.bw_max_mhz)
      - ≤ 16 MHz
      - 12.89
      - 14.94

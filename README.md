@@ -102,8 +102,8 @@ netlists. Rows without a bench stand in `signoff/pending` with their reason.
 | range_high, osc.fmax_ghz (≥ 7.0 GHz) | 11.98 | 9.657 | 15.10 | osc bench |
 | band_overlap, osc.band_overlap_pct (≥ 5 %) | 137.4 | 114.8 | 146.4 | osc bench |
 | divider_margin, divider.lock_margin_pct (≥ 10 %) | 29.2 | 33.3 | 23.6 | divider bench, seeds mc1 and mc2 |
-| bandwidth_low, model.bw_min_mhz (≥ 8 MHz) | 11.35 | 9.01 | 11.53 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
-| bandwidth_high, model.bw_max_mhz (≤ 16 MHz) | 12.89 | 14.94 | 12.42 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
+| bandwidth_low, closed-loop −3 dB, model.bw_min_mhz (≥ 8 MHz) | 11.35 | 9.01 | 11.53 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
+| bandwidth_high, closed-loop −3 dB, model.bw_max_mhz (≤ 16 MHz) | 12.89 | 14.94 | 12.42 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | phase_margin, model.pm_min_deg (≥ 55°) | 62.0 | 58.1 | 62.4 | model bench, linear view, worst of the nominal pump and seeds mc1 and mc2 |
 | lock_time, model.lock_time_us (≤ 3 µs) | 2.218 | 2.346 | 2.170 | model bench, logic around the model (`make model`, commit 39260fe) |
 | jitter, model.jitter_rms_ps (≤ 5 ps, stretch 4 ps) | 2.69 | 3.10 | 2.09 | model bench, estimate from the ISF and .noise |
